@@ -1,0 +1,76 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck_path, log_path=None, timeout_s=3600):
+    """Run ngspice in batch on one deck and return its CPU seconds."""
+    deck_path = os.path.abspath(deck_path)
+    log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
+    before = os.times()
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path],
+            cwd=os.path.dirname(deck_path),
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            timeout=timeout_s,
+        )
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    text = open(log_path, errors="replace").read()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exit {result.returncode} on {deck_path}, see {log_path}")
+    for pattern in (r"^Error", r"[Ee]rror on line", r"simulation\(s\) aborted", r"doAnalyses: ", r"Timestep too small"):
+        match = re.search(pattern, text, re.MULTILINE)
+        if match:
+            line = text[match.start():text.find("\n", match.start())]
+            raise SimulationError(f"ngspice reported '{line.strip()}' in {log_path}")
+    return cpu
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file of real vectors into a dict of arrays."""
+    if not os.path.exists(path):
+        raise SimulationError(f"no raw file {path}")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1])
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path} holds complex data, expected a transient")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path} has a garbled header") from error
+    if count != len(names):
+        raise SimulationError(f"{path} lists {len(names)} of {count} variables")
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size < count * points:
+        raise SimulationError(f"{path} is cut short: {body.size} of {count * points} values")
+    body = body[: count * points].reshape(points, count)
+    return {name.lower(): body[:, index].copy() for index, name in enumerate(names)}

@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+from lane import spice
+
+
+RC_DECK = """rc step
+V1 in 0 pwl(0 0 1p 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+set filetype=binary
+tran 5p 5n
+write {raw} v(out) v(in)
+.endc
+.end
+"""
+
+
+def test_raw_reader_reads_an_rc_step(tmp_path):
+    raw = tmp_path / "rc.raw"
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(raw=raw))
+    spice.run(deck)
+    data = spice.read_raw(raw)
+    time, out = data["time"], data["v(out)"]
+    assert np.interp(1e-9, time, out) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert data["v(in)"][-1] == pytest.approx(1.0)
+
+
+def test_raw_reader_rejects_garbled_files(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "missing.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(garbled)
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\nR1 a 0 1k\nX1 a nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck)
