@@ -18,6 +18,9 @@ venv: $(VENV)/stamp
 tables: venv
 	$(PY) tables/gen_tables.py
 
+channel: venv
+	$(PY) -m model.channel ladder
+
 test: venv
 	$(PY) -m pytest -q tests
 

@@ -5,6 +5,9 @@ import subprocess
 import numpy as np
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -13,6 +16,11 @@ def run(deck_path, log_path=None, timeout_s=3600):
     """Run ngspice in batch on one deck and return its CPU seconds."""
     deck_path = os.path.abspath(deck_path)
     log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
+    # Some SKY130 bins stop in the parameter check without hsa compatibility.
+    init = os.path.join(os.path.dirname(deck_path), ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as handle:
+            handle.write(SPICEINIT)
     before = os.times()
     with open(log_path, "w") as log:
         result = subprocess.run(

@@ -1,0 +1,93 @@
+tapdac code sweep into 0.8 V
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* REFERENCE
+* The bias mirror is modelled as 20 uA with a 1 Mohm shunt.
+Iref vdd ib 20u
+Rref vdd ib 1Meg
+
+* CODE
+* The code is swept as a DC voltage, and each bit is decoded from it and driven through 1 kohm.
+Vcode code 0 0
+Bb0 b0s 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+Bb1 b1s 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bb2 b2s 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bb3 b3s 0 V = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Bb4 b4s 0 V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Bb5 b5s 0 V = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+Bb6 b6s 0 V = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
+Rb4 b4s b4 1k
+Rb5 b5s b5 1k
+Rb6 b6s b6 1k
+
+* DEVICE UNDER TEST
+Xdac b0 b1 b2 b3 b4 b5 b6 ib io0 io1 io2 io3 ic0 ic1 ic2 ic3 vdd vss tapdac
+
+* OUTPUTS
+Vio0 io0 0 0.8
+Vio1 io1 0 0.8
+Vio2 io2 0 0.8
+Vio3 io3 0 0.8
+Vic0 ic0 0 0.8
+Vic1 ic1 0 0.8
+Vic2 ic2 0 0.8
+Vic3 ic3 0 0.8
+
+.control
+let ok = 0
+dc vcode 0 127 1
+let dnl_worst = 0
+let nonmono = 0
+let lsb_sum = 0
+let fs_min = 1
+let fs_max = 0
+let sum_min = 1
+let sum_max = 0
+let ok = length(v(code)) eq 128
+foreach k 0 1 2 3
+  let io = -i(vio$k)
+  let ic = -i(vic$k)
+  let steps = io[1,127] - io[0,126]
+  let lsb = (io[127] - io[0]) / 127
+  let dnl = vecmax(abs(steps / lsb - 1))
+  let dnl_worst = max(dnl_worst, dnl)
+  let nonmono = nonmono + mean(steps le 0) * 127
+  let lsb_sum = lsb_sum + lsb
+  let fs_min = min(fs_min, io[127])
+  let fs_max = max(fs_max, io[127])
+  let sum_min = min(sum_min, vecmin(io + ic))
+  let sum_max = max(sum_max, vecmax(io + ic))
+end
+let lsb_ua = lsb_sum / 4 * 1e6
+if ok = 0
+  echo "tapdac: the code sweep did not complete"
+  let dnl_worst = 99
+  let nonmono = 127
+end
+echo "dnl_worst_lsb = $&dnl_worst"
+echo "nonmonotonic_steps = $&nonmono"
+echo "lsb_ua = $&lsb_ua"
+let v1 = fs_min * 1e6
+let v2 = fs_max * 1e6
+let v3 = sum_min * 1e6
+let v4 = sum_max * 1e6
+echo "full_scale_min_ua = $&v1"
+echo "full_scale_max_ua = $&v2"
+echo "io_plus_ic_min_ua = $&v3"
+echo "io_plus_ic_max_ua = $&v4"
+
+* COMPLIANCE
+alter vcode dc = 127
+dc vio0 0.2 0.8 0.05
+let io = -i(vio0)
+let droop = (io[12] - io[2]) / io[12] * 100
+echo "compliance_loss_300mv_pct = $&droop"
+.endc
+.end

@@ -1,0 +1,108 @@
+.subckt slicer in_p in_n clk out_p out_n t0 t1 t2 t3 t4 t5 vdd vss
+
+* TAIL AND INPUT PAIR
+XMtail cs clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ clock switch, 432 uA/um at VGS 1.8 V, L 0.15 (nfet_01v8, tt), pulls cs down within 30 ps
+XMin_p dp in_p cs vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ gm/ID 8 at VGS 0.8 V, L 0.25, 28 uA/um (nfet_01v8_lvt, tt), WL of 1.5 um2 for 4.5 mV sigma Vth
+XMin_n dn in_n cs vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ copy of XMin_p
+
+* KICKBACK NEUTRALISATION
+* Half-width dummies of the input pair, gate on one input and channel on the other
+* side's integration node. Their capacitance follows the input device's Cgd through
+* saturation and triode, so the differential kick at the summer output cancels.
+XMnt_p dn in_p dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ half of XMin_p, same L so Cgd tracks
+XMnt_n dp in_n dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ copy of XMnt_p
+
+* LATCH
+XMln_p xp xn dp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 3 at VGS 1.2 V, 152 uA/um (nfet_01v8, tt), regeneration near 25 ps
+XMln_n xn xp dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of XMln_p
+XMlp_p xp xn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 3.4 at VGS 1.2 V, 44 uA/um (pfet_01v8, tt), restores the winning side
+XMlp_n xn xp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of XMlp_p
+
+* PRECHARGE
+XMrx_p xp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 144 uA/um at VGS 1.8 V (pfet_01v8, tt), resets xp within the 1.6 ns low phase
+XMrx_n xn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMrx_p
+XMrd_p dp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 uA/um at VGS 1.8 V (pfet_01v8, tt), recharges dp and the whole capacitor array from vss within 1 ns
+XMrd_n dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of XMrd_p
+
+* TRIM CAPACITORS
+* A unit is on (inverted, 1.3 fF) with its channel at vss and off with its channel
+* at vdd. Code c leaves 64 - c units on at dp against 32 fixed units at dn, so
+* code 32 is balanced and a higher code moves the threshold negative.
+XMcp0 sp0 dp sp0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ unit, Cgg 1.35 fF/um from gm/ID 1.15 and ft 59 GHz at VGS 1.8 V, L 0.15 (nfet_01v8, tt), about 2.4 mV a step
+XMcp1 sp1 dp sp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=2 mult=2 $ 2 units
+XMcp2 sp2 dp sp2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=4 mult=4 $ 4 units
+XMcp3 sp3 dp sp3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=8 mult=8 $ 8 units
+XMcp4 sp4 dp sp4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16 mult=16 $ 16 units
+XMcp5 sp5 dp sp5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=32 mult=32 $ 32 units
+XMcpx vss dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ unit, always on, centres code 32
+XMcn0 sn0 dn sn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ dummy of XMcp0, off
+XMcn1 sn1 dn sn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=2 mult=2 $ dummy of XMcp1, off
+XMcn2 sn2 dn sn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=4 mult=4 $ dummy of XMcp2, off
+XMcn3 sn3 dn sn3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=8 mult=8 $ dummy of XMcp3, off
+XMcn4 sn4 dn sn4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16 mult=16 $ dummy of XMcp4, off
+XMcn5 sn5 dn sn5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=32 mult=32 $ dummy of XMcp5, on
+XMcnx vdd dn vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ dummy of XMcpx, off
+
+* TRIM DRIVERS
+* Each driver scales with its bit. A small driver lets dp drag the channel node of
+* a large bit along, which reversed the step at code 32.
+XMti0_n tb0 t0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1.6 fF on the code line (inverter table, tt)
+XMti0_p tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+XMti1_n tb1 t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMti0_n
+XMti1_p tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMti0_p
+XMti2_n tb2 t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMti0_n
+XMti2_p tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMti0_p
+XMti3_n tb3 t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMti0_n
+XMti3_p tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMti0_p
+XMti4_n tb4 t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMti0_n
+XMti4_p tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMti0_p
+XMti5_n tb5 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMti0_n
+XMti5_p tb5 t5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMti0_p
+XMtp0_n sp0 tb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, 27 ps into fanout 1 (inverter table, tt)
+XMtp0_p sp0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+XMtp1_n sp1 tb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ 2 units, one per capacitor unit
+XMtp1_p sp1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2 $ 2 units
+XMtp2_n sp2 tb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units, one per capacitor unit
+XMtp2_p sp2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ 4 units
+XMtp3_n sp3 tb3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ 8 units, one per capacitor unit
+XMtp3_p sp3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8 mult=8 $ 8 units
+XMtp4_n sp4 tb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ 16 units, one per capacitor unit
+XMtp4_p sp4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16 mult=16 $ 16 units
+XMtp5_n sp5 tb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ 32 units, one per capacitor unit
+XMtp5_p sp5 tb5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32 mult=32 $ 32 units
+XMtn0_n sn0 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy of XMtp0_n
+XMtn0_p sn0 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy of XMtp0_p
+XMtn1_n sn1 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ dummy of XMtp1_n
+XMtn1_p sn1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2 $ dummy of XMtp1_p
+XMtn2_n sn2 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ dummy of XMtp2_n
+XMtn2_p sn2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ dummy of XMtp2_p
+XMtn3_n sn3 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ dummy of XMtp3_n
+XMtn3_p sn3 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8 mult=8 $ dummy of XMtp3_p
+XMtn4_n sn4 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ dummy of XMtp4_n
+XMtn4_p sn4 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16 mult=16 $ dummy of XMtp4_p
+XMtn5_n sn5 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ dummy of XMtp5_n
+XMtn5_p sn5 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32 mult=32 $ dummy of XMtp5_p
+
+* OUTPUT BUFFERS
+* The NAND inputs load xp and xn by a state that depends on the last decision, which
+* gave 21 mV of hysteresis. Two inverters keep it off the latch.
+XMb1_pn yp xp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1.6 fF on xp (inverter table, tt)
+XMb1_pp yp xp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+XMb1_nn yn xn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XMb1_pn
+XMb1_np yn xn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XMb1_pp
+XMb2_pn zp yp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fanout 2, 25 ps (inverter table, tt)
+XMb2_pp zp yp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
+XMb2_nn zn yn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XMb2_pn
+XMb2_np zn yn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of XMb2_pp
+
+* SR LATCH
+XMsa_p1 out_p zp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the deserialiser input and 50 um of route, about 10 fF
+XMsa_p2 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMsa_p1
+XMsa_n1 out_p zp sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, same width as the pfets for a mid-rail trip
+XMsa_n2 sa out_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMsa_n1
+XMsb_p1 out_n zn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMsa_p1
+XMsb_p2 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMsa_p2
+XMsb_n1 out_n zn sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMsa_n1
+XMsb_n2 sb out_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMsa_n2
+
+.ends slicer

@@ -1,0 +1,79 @@
+# Deserialiser and word clock
+
+The word path turns the four slicer decisions into a 20-bit word on the 62.5 MHz word clock. It has one `div5` and five `deser5` cells (four data slicers and the error slicer). Every flop is a static transmission-gate master-slave flop with clocked-inverter keepers, built from nfet_01v8 and pfet_01v8 at L 0.15 um. Each cell buffers its own clocks, so a clock port presents one inverter to the route.
+
+## deser5
+
+Each deserialiser holds three 5-bit registers:
+
+- The shift register takes `d` on the falling edge of `clk`. The slicer output moves 100 to 300 ps after the rise of its clock and then holds for 3.2 ns, so the falling edge lands in the middle of the valid window. A rising-edge shift would leave a hold margin of the slicer delay minus our own clock buffer delay.
+- The load register takes the shift register on the rising edge of `clk` while `ld` is high, and recirculates otherwise (a pass-gate mux in front of each flop). This is the first rising edge after the fifth bit was shifted in.
+- The word register takes the load register on the rising edge of `wclk`, and `q0` to `q4` are buffered copies of it.
+
+The oldest bit goes to `q0`. Deserialiser k therefore puts serial bit k + 4j of the word on `q_j`, and the four data deserialisers together give word bit i = serial bit i, with slicer 0's decision as bit 0.
+
+| Port | Direction | Connection |
+|---|---|---|
+| d | in | slicer k `out_p` |
+| clk | in | sck_k |
+| ld | in | ld_k from div5 (ld0 for the error deserialiser) |
+| wclk | in | word clock |
+| q0 ... q4 | out | word bits k, k+4, k+8, k+12, k+16 (error bits 0 to 4) |
+
+## div5
+
+Three rising-edge flops on `p0` form a ring in which q0 takes nor(q1, q2). The ring steps through (q0 q1 q2) = 000, 100, 110, 011, 001. The unused states are self-clearing: 010 goes to 001, 111 goes to 011, and 101 goes to 010 and then 001. No reset is needed.
+
+| Output | Source | High while |
+|---|---|---|
+| ld0 | q0 and not q1 | state 100 |
+| ld1, ld2 | ld0 retimed on the falling edge of p0 | state 100, delayed by half a p0 cycle |
+| ld3 | q0 and q1 | state 110 |
+| wclk | not q2 | states 000, 100, 110 (60 % duty) |
+
+The retimed copy exists because sck1 is p0 itself. An enable taken straight from the ring state would change on the very edge that sck1 loads on.
+
+## Timing
+
+Times are in ns from a rise of p0, for the word whose bit 0 is decided at 2.4 ns (sck0 = P3). Bit n is decided by slicer n mod 4 on the rise of sck_(n mod 4), 0.8 ns after bit n-1. The ring enters state 100 at 16.0. Margins are ideal clock to clock and leave out the divider and buffer delays, which the bench measures.
+
+| Deserialiser | clk | ld | Bits decided | Load edge | ld high | ld setup | ld hold | Word setup | Word hold |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | sck0 (P3) | ld0 | 2.4 to 15.2 | 18.4 | 16.0 to 19.2 | 2.4 | 0.8 | 10.4 | 5.6 |
+| 1 | sck1 (P0) | ld1 | 3.2 to 16.0 | 19.2 | 17.6 to 20.8 | 1.6 | 1.6 | 9.6 | 6.4 |
+| 2 | sck2 (P1) | ld2 | 4.0 to 16.8 | 20.0 | 17.6 to 20.8 | 2.4 | 0.8 | 8.8 | 7.2 |
+| 3 | sck3 (P2) | ld3 | 4.8 to 17.6 | 20.8 | 19.2 to 22.4 | 1.6 | 1.6 | 8.0 | 8.0 |
+| error | sck0 (P3) | ld0 | 2.4 to 15.2 | 18.4 | 16.0 to 19.2 | 2.4 | 0.8 | 10.4 | 5.6 |
+
+The word clock rises at 28.8, when the ring enters state 000, and the next loads start at 34.4. The word leaves the word register a clock-to-output delay after 28.8 and holds for 16 ns. The divider's own delay moves every ld edge and wclk later by the same amount (0.37 to 0.65 ns from p0 to wclk), which adds to ld hold and takes from ld setup.
+
+Which of the five slicer-0 decisions starts a word depends on the state the ring powers up in. The word order does not, so the logic aligns the symbols itself. Words before the first full load after power-up carry stale bits.
+
+## Benches
+
+`div5_start` starts eight dividers from all eight ring states with `.ic` on both latches of each flop, checks that each started where it was set, and from the third p0 cycle on checks a 16 ns word period, a 3.2 ns ld0 pulse, ld1 1.6 ns and ld3 3.2 ns after ld0, and wclk 12.8 ns after ld0.
+
+`wordmap` runs the divider and all five deserialisers with stand-in slicers (PWL sources with 100 ps edges through 1 kohm, changing 200 ps after their sck rise) on 180 serial bits and 45 error bits, both PRBS7 segments. Clocks come from bench trapezoids with 50 ps edges through kit inverters. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. Every swapped pair of adjacent deserialisers and every shift of one or four bits gives at least two wrong bits in each checked word of this pattern.
+
+Results (schematic):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| div5_start_failures (of 8) | 0 | 0 | 0 |
+| div5_ck_to_wclk_ps | 479 | 647 | 369 |
+| words_checked | 8 | 8 | 8 |
+| wordmap_errors | 0 | 0 | 0 |
+| wordmap_load_setup_ps | 1097 | 922 | 1212 |
+| wordmap_load_hold_ps | 1272 | 1437 | 1162 |
+| wordmap_word_setup_ps | 8549 | 8732 | 8429 |
+| wordmap_word_hold_ps | 5122 | 4950 | 5235 |
+
+The margins are the worst of the four data deserialisers at their ports, clock to clock. The load register's clock-to-output delay was not measured on its own and still comes off the word setup figure, which leaves several ns either way.
+
+## Problems met
+
+- The first timing plan took all four load enables from the ring state on the rising edge of p0. Working out the table showed that ld1 would then change on the sck1 edge it loads on. ld1 and ld2 now come from the falling-edge retime flop.
+- The first `div5_start` run put `.ic` on `xdiv0.xq0.q`, which is a port of the flop and so has no node of that name. ngspice only warned, and every divider started from its DC solution. The `.ic` now names the parent net (`xdiv0.q0`) and the bench checks each start level at 0.5 ns.
+- A start-level check treated any negative reading as a failed measure, and a low output of a few uV below ground tripped it. The sentinel is now below -0.5 V.
+- `wordmap` took 11.5 min at tt with a 20 ps time step. With a 50 ps step it takes 7 to 10 min a corner.
+- The first `wordmap` loop read one wclk rise past the last word it checks. At fast that rise fell after the end of the run, and the failed measure counted as an error although every word was right. The loop now stops at the last rise that leaves a whole word and its read point inside the run.

@@ -1,0 +1,94 @@
+# Front end notes
+
+The front end is the termination (`rx_term`), one CTLE stage (`ctle`) and the bias mirror (`bias`). The pads are AC coupled off chip, so rx_term sets the input common mode and the ctle takes it directly on the gates of a PMOS pair.
+
+## Design
+
+**rx_term.** Each 50 ohm side is four res_high_po_5p73 legs of 200 ohm in parallel, so that the poly head (about 60 ohm at 5.73 um) stays a small part of each leg. The centre tap `vcm` is set by a string of seven equal res_high_po_0p35 units (about 50 uA from vdd), which puts it at 2/7 of vdd. A 2 pF MIM capacitor holds vcm against common-mode steps. We chose 2/7 of vdd (0.49 V at slow) so that the tail sources of the ctle keep 0.2 V above VSD(sat) at slow with the pair at 0.95 mA.
+
+**ctle.** A PMOS lvt pair (W 200, L 0.5), each device in its own n-well tied to its source, is fed by two PMOS tails of 0.95 mA. Between the sources sit 870 ohm of res_high_po and two NMOS gate capacitors with their channels on vss (3.9 pF each, 1.9 pF differential). The loads are 467 ohm res_high_po to vss, giving a 0.45 V output common mode. The 20 uA at `ib` ends in an NMOS diode and is scaled by 5 and then by 9 up to the tails.
+
+We used MOS gate capacitance for the degeneration instead of MIM. The peak frequency is set by RC products (degeneration and output pole), and with a MIM capacitor the kit's 11 % MIM corner stacked on the 14 % resistor corner. The slow and fast corners then put the peak at 479 and 832 MHz.
+
+**cal.** While cal is high, transmission gates in series with each gate (NMOS W 16, PMOS W 8) open, and two small NMOS switches tie both gates to a local 2/7 divider (10 uA). The outputs are never shorted, so the slicer trim sees the ctle's own offset. In normal operation the series switches cost no gain at 625 MHz. The gate-to-pad transfer is +0.2 dB there, because the pair's input has a slightly negative real part, and it falls 3 dB at 2.7 GHz at slow.
+
+**bias.** The 20 uA at `iref` ends in an NMOS diode (L 2), folds once through an NMOS copy into a PMOS lvt diode (W 20, L 2) and is copied to six PMOS outputs of the same size. The gate rail has 0.5 pF of MIM to vdd. The bias block draws 150 uA from vdd beside the reference.
+
+## Ports
+
+| Cell | Port | Direction | Level |
+|---|---|---|---|
+| rx_term | in_p, in_n | in | pads, AC coupled, 100 ohm differential |
+| rx_term | vcm | out | 2/7 vdd centre tap, for monitoring |
+| ctle | in_p, in_n | in | from the pads, common mode from rx_term |
+| ctle | cal | in | CMOS, high isolates and ties the gates |
+| ctle | out_p, out_n | out | 0.45 V common mode into th_quad |
+| ctle | ib | in | 20 uA from bias into an NMOS diode |
+| bias | iref | in | 20 uA from the bench |
+| bias | ib_ctle, ib_th, ib_pre, ib_main, ib_post, ib_pi | out | 20 uA each from PMOS, into a diode at 0.5 to 1.2 V |
+
+## Benches
+
+Every ctle bench drives the pads from 50 ohm per side through the off-chip 100 nF capacitors, with 200 fF of pad load, feeds `ib` from the bias cell, and loads the outputs with `benches/ctle_load.sp`. That stand-in copies the th_quad input with one slice tracking (6 um lvt switches and MIM hold capacitors) plus 180 um of route. It presents 166 fF per side at 625 MHz, against 151 fF measured on th_quad itself with static clocks at tt, plus the 100 um route of the lane.
+
+- `ctle_ac` gives gains from pad to output, the peak by a three-point fit on a 0.01 decade grid, the operating point and the series-switch transfer.
+- `ctle_tran` compares a ±250 mV pad tone at 20 MHz and at 625 MHz with a ±10 mV one. The source is scaled from the small tone so the pads see exactly ±250 mV at every corner. With cal high it reports the gate difference, the swing on one gate, the output swing relative to normal operation, and the output offset against cal low.
+- `ctle_noise` runs `.noise` on Sparse, with noiseless source resistors, and integrates the output noise divided by the pad-to-output gain from 1 MHz to 2 GHz.
+- `rx_term_dc` forces ±1 mA across the pads with the ctle attached.
+- `bias_dc` loads every output with 0.8 V and sweeps the ctle output from 0.5 to 1.2 V.
+
+## Results
+
+All figures are schematic, from `signoff sim signoff/rx.toml BENCH --corner C`.
+
+| Figure | Target | tt | slow | fast |
+|---|---|---|---|---|
+| rx_term_dc.diff_res_ohm | 80 to 120 | 100.1 | 116.6 | 84.9 |
+| rx_term_dc.vcm_v | | 0.514 | 0.489 | 0.540 |
+| rx_term_dc.vcm_current_ua | about 50 | 48.1 | 40.1 | 58.3 |
+| ctle_ac.dc_gain_db | at least -6 | -2.30 | -2.14 | -2.51 |
+| ctle_ac.peak_gain_db | | 6.41 | 6.37 | 6.06 |
+| ctle_ac.peaking_db | 6 to 10 | 8.71 | 8.51 | 8.57 |
+| ctle_ac.peak_freq_mhz | 500 to 800 | 633 | 507 | 790 |
+| ctle_ac.out_cm_v | 0.35 to 0.55 | 0.451 | 0.519 | 0.391 |
+| ctle_ac.ctle_supply_ma | about 2.0 | 2.05 | 2.01 | 2.12 |
+| ctle_ac.switch_gain_625_db | | 0.23 | 0.21 | 0.19 |
+| ctle_ac.switch_bw_mhz | | 3890 | 2692 | 5888 |
+| ctle_tran.compression_20m_db | under 1 | 0.03 | 0.05 | 0.03 |
+| ctle_tran.compression_625m_db | under 1 | 0.44 | 0.66 | 0.36 |
+| ctle_tran.cal_gate_diff_uv | | 1.1 | 3.1 | 0.7 |
+| ctle_tran.cal_feedthrough_uv | | 0.8 | 3.5 | 0.4 |
+| ctle_tran.cal_isolation_db | | -113 | -104 | -117 |
+| ctle_noise.input_noise_uv | under 500 | 181 | 221 | 156 |
+| bias_dc.ib_ctle_ua (each output) | 20 | 21.59 | 21.33 | 21.94 |
+| bias_dc.iref_ua | | 21.04 | 20.95 | 21.13 |
+| bias_dc.ib_compliance_min_ua to max_ua | | 21.17 to 21.86 | 20.87 to 21.58 | 21.53 to 22.23 |
+| bias_dc.bias_supply_ua | under 200 | 152 | 150 | 154 |
+
+The off-switch capacitances of the kit's models are in the aF range, which is why the cal feedthrough is only microvolts.
+
+With mismatch (`--samples 20` at tt) the ctle output offset is 3.2 mV rms (a 1 % mismatch between the tails or between the loads alone gives 4.5 mV), and the peak moves by 3.7 MHz rms. A 5-sample run of `ctle_tran` shows that cal changes the output offset by less than 7 uV, so the trim sees the ctle offset unchanged.
+
+## Problems met
+
+**Too little peaking in the first cut.** A pair at L 0.35 (W 120) with 570 ohm and 1.15 pF gave 4.0 dB of peaking at 776 MHz. The pair's gds (gds/ID 0.46 at L 0.35) took a fifth of the load, and the degeneration was still active at the peak. We moved the pair to L 0.5 (gds/ID 0.25) and raised gm Rs/2 to about 3.
+
+**Peak frequency outside 500 to 800 MHz with a MIM degeneration capacitor.** With 1.6 pF of MIM the peak sat at 479 MHz at slow and 832 MHz at fast. NMOS gate capacitors carry no MIM corner and brought the spread inside.
+
+**res_xhigh_po did not help.** We tried res_xhigh_po for the degeneration and for the loads, expecting its negative temperature coefficient to cancel its corner at slow and fast. In this kit's model it moves by only 1 % from -20 to 95 C, and its 15 % corner remains, so the peak moved by less than 1 %. We went back to res_high_po.
+
+**The first load stand-in was 18 fF heavier than th_quad.** The first stand-in (150 fF MIM and 3 um switches) presented 184 fF per side. Once th_quad was sized, we measured its input at 151 fF and rebuilt the stand-in to 166 fF including the lane's route. The peak moved from 506 to 548 MHz at slow and from 785 to 852 MHz at fast, and the degeneration capacitors were enlarged to bring it back.
+
+**Tail current fell 15 % at ss and -20 C.** With L 0.5 tails and diode, the 1:9 copy lost 15 % when the tail VSD fell to 0.40 V against the diode's 0.85 V (ss, 1.71 V, -20 C, run with `--at temp=-20`). The tails and diode are now L 1 (gds/ID 0.09), and the supply current spans 1.88 to 2.21 mA over ss at -20 C and ff at 95 C.
+
+## Margins and caveats
+
+- The ratio of the fast to the slow peak frequency stayed at 1.55 to 1.56 for every variant we tried (pair W 140 to 280, degeneration 0.6 to 1.4 kohm), against 1.6 allowed. It is set by the output pole, where the load resistor and the th_quad MIM hold capacitor both follow their corners, and by the pair's gm over temperature. The margins are 1.4 % at slow and 1.3 % at fast.
+- The peak moves by about -2 % for every 10 fF added to each output. If th_quad's input changes by more than about 5 fF from 151 fF, the width of XCs_p and XCs_n must be retuned (ctle_ac at slow and fast).
+- The bench's 1 Mohm in parallel with its 20 uA source adds about 1 uA to iref, and the mirror's VDS difference adds 2.6 %, so each output carries 21.3 to 21.9 uA. We tried L 4 in the NMOS diode and copy, which gained only 0.4 %.
+- Off the signoff pairs of process and temperature, the ctle keeps its targets: ss at -20 C peaks at 595 MHz with 9.3 dB, and ff at 95 C at 677 MHz with 7.6 dB. rx_term measured 111.7 and 88.6 ohm there.
+
+## What was not run
+
+- The ctle has not been run with the real th_quad as its load or in the lane.
+- Noise and compression were not run with mismatch, and nothing was run on an extracted layout.
