@@ -64,31 +64,32 @@ Cld3_7 ld3_7 0 24f
 
 * START STATES
 * Instance k starts with (q0 q1 q2) = bits 2, 1, 0 of k, master and slave
-* agreeing. The high level is 1.7 V, below every corner supply.
-.ic v(xdiv0.q0)=0 v(xdiv0.xq0.s)=1.7 v(xdiv0.xq0.m)=0 v(xdiv0.xq0.mb)=1.7
-.ic v(xdiv0.q1)=0 v(xdiv0.xq1.s)=1.7 v(xdiv0.xq1.m)=0 v(xdiv0.xq1.mb)=1.7
-.ic v(xdiv0.q2)=0 v(xdiv0.xq2.s)=1.7 v(xdiv0.xq2.m)=0 v(xdiv0.xq2.mb)=1.7
-.ic v(xdiv1.q0)=0 v(xdiv1.xq0.s)=1.7 v(xdiv1.xq0.m)=0 v(xdiv1.xq0.mb)=1.7
-.ic v(xdiv1.q1)=0 v(xdiv1.xq1.s)=1.7 v(xdiv1.xq1.m)=0 v(xdiv1.xq1.mb)=1.7
-.ic v(xdiv1.q2)=1.7 v(xdiv1.xq2.s)=0 v(xdiv1.xq2.m)=1.7 v(xdiv1.xq2.mb)=0
-.ic v(xdiv2.q0)=0 v(xdiv2.xq0.s)=1.7 v(xdiv2.xq0.m)=0 v(xdiv2.xq0.mb)=1.7
-.ic v(xdiv2.q1)=1.7 v(xdiv2.xq1.s)=0 v(xdiv2.xq1.m)=1.7 v(xdiv2.xq1.mb)=0
-.ic v(xdiv2.q2)=0 v(xdiv2.xq2.s)=1.7 v(xdiv2.xq2.m)=0 v(xdiv2.xq2.mb)=1.7
-.ic v(xdiv3.q0)=0 v(xdiv3.xq0.s)=1.7 v(xdiv3.xq0.m)=0 v(xdiv3.xq0.mb)=1.7
-.ic v(xdiv3.q1)=1.7 v(xdiv3.xq1.s)=0 v(xdiv3.xq1.m)=1.7 v(xdiv3.xq1.mb)=0
-.ic v(xdiv3.q2)=1.7 v(xdiv3.xq2.s)=0 v(xdiv3.xq2.m)=1.7 v(xdiv3.xq2.mb)=0
-.ic v(xdiv4.q0)=1.7 v(xdiv4.xq0.s)=0 v(xdiv4.xq0.m)=1.7 v(xdiv4.xq0.mb)=0
-.ic v(xdiv4.q1)=0 v(xdiv4.xq1.s)=1.7 v(xdiv4.xq1.m)=0 v(xdiv4.xq1.mb)=1.7
-.ic v(xdiv4.q2)=0 v(xdiv4.xq2.s)=1.7 v(xdiv4.xq2.m)=0 v(xdiv4.xq2.mb)=1.7
-.ic v(xdiv5.q0)=1.7 v(xdiv5.xq0.s)=0 v(xdiv5.xq0.m)=1.7 v(xdiv5.xq0.mb)=0
-.ic v(xdiv5.q1)=0 v(xdiv5.xq1.s)=1.7 v(xdiv5.xq1.m)=0 v(xdiv5.xq1.mb)=1.7
-.ic v(xdiv5.q2)=1.7 v(xdiv5.xq2.s)=0 v(xdiv5.xq2.m)=1.7 v(xdiv5.xq2.mb)=0
-.ic v(xdiv6.q0)=1.7 v(xdiv6.xq0.s)=0 v(xdiv6.xq0.m)=1.7 v(xdiv6.xq0.mb)=0
-.ic v(xdiv6.q1)=1.7 v(xdiv6.xq1.s)=0 v(xdiv6.xq1.m)=1.7 v(xdiv6.xq1.mb)=0
-.ic v(xdiv6.q2)=0 v(xdiv6.xq2.s)=1.7 v(xdiv6.xq2.m)=0 v(xdiv6.xq2.mb)=1.7
-.ic v(xdiv7.q0)=1.7 v(xdiv7.xq0.s)=0 v(xdiv7.xq0.m)=1.7 v(xdiv7.xq0.mb)=0
-.ic v(xdiv7.q1)=1.7 v(xdiv7.xq1.s)=0 v(xdiv7.xq1.m)=1.7 v(xdiv7.xq1.mb)=0
-.ic v(xdiv7.q2)=1.7 v(xdiv7.xq2.s)=0 v(xdiv7.xq2.m)=1.7 v(xdiv7.xq2.mb)=0
+* agreeing (the master node m is the inverted bit). The high level is 1.7 V,
+* below every corner supply.
+.ic v(xdiv0.q0)=0 v(xdiv0.xq0.m)=1.7
+.ic v(xdiv0.q1)=0 v(xdiv0.xq1.m)=1.7
+.ic v(xdiv0.q2)=0 v(xdiv0.xq2.m)=1.7
+.ic v(xdiv1.q0)=0 v(xdiv1.xq0.m)=1.7
+.ic v(xdiv1.q1)=0 v(xdiv1.xq1.m)=1.7
+.ic v(xdiv1.q2)=1.7 v(xdiv1.xq2.m)=0
+.ic v(xdiv2.q0)=0 v(xdiv2.xq0.m)=1.7
+.ic v(xdiv2.q1)=1.7 v(xdiv2.xq1.m)=0
+.ic v(xdiv2.q2)=0 v(xdiv2.xq2.m)=1.7
+.ic v(xdiv3.q0)=0 v(xdiv3.xq0.m)=1.7
+.ic v(xdiv3.q1)=1.7 v(xdiv3.xq1.m)=0
+.ic v(xdiv3.q2)=1.7 v(xdiv3.xq2.m)=0
+.ic v(xdiv4.q0)=1.7 v(xdiv4.xq0.m)=0
+.ic v(xdiv4.q1)=0 v(xdiv4.xq1.m)=1.7
+.ic v(xdiv4.q2)=0 v(xdiv4.xq2.m)=1.7
+.ic v(xdiv5.q0)=1.7 v(xdiv5.xq0.m)=0
+.ic v(xdiv5.q1)=0 v(xdiv5.xq1.m)=1.7
+.ic v(xdiv5.q2)=1.7 v(xdiv5.xq2.m)=0
+.ic v(xdiv6.q0)=1.7 v(xdiv6.xq0.m)=0
+.ic v(xdiv6.q1)=1.7 v(xdiv6.xq1.m)=0
+.ic v(xdiv6.q2)=0 v(xdiv6.xq2.m)=1.7
+.ic v(xdiv7.q0)=1.7 v(xdiv7.xq0.m)=0
+.ic v(xdiv7.q1)=1.7 v(xdiv7.xq1.m)=0
+.ic v(xdiv7.q2)=1.7 v(xdiv7.xq2.m)=0
 
 .tran 20p 60n
 

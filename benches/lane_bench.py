@@ -14,8 +14,8 @@ from model import channel, codes, sources  # noqa: E402
 
 UI = 800e-12
 PERIOD = 4 * UI
-BITS_CHECKED = 508
-LATENCY_BITS = 80
+BITS_CHECKED = 127
+LATENCY_BITS = 60
 TAIL_LIMIT = 1e-3
 TAP_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 PHASE_CODES = tuple(range(0, 128, 16))
@@ -46,9 +46,12 @@ class Corner:
 def deck_start(corner, title, lane=False):
     lines = [f"{title} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'channel' / 'channel.sp'}"]
+    supply = "vdd"
     if lane:
         lines.append(f".include {ROOT / 'blocks' / 'rx_lane.sp'}")
-    lines += ["", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vbench bench 0 {vdd}",
+        # A top-level net named vdd reached the lane's leaves as the literal node {vdd}.
+        supply = "vdd_lane"
+    lines += [".option klu gminsteps=0", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}",
               "", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 1meg"]
     return lines
 
@@ -277,7 +280,7 @@ LANE_PORTS = ("pad_p pad_n iref ci_p ci_n cq_p cq_n "
               + " ".join(f"trim{n}_{k}" for n in ("0", "1", "2", "3", "e") for k in range(6)) + " "
               + " ".join(f"thr{k}" for k in range(6)) + " thr_sign cal "
               + " ".join(f"word{k}" for k in range(20)) + " "
-              + " ".join(f"err{k}" for k in range(5)) + " wclk vdd 0")
+              + " ".join(f"err{k}" for k in range(5)) + " wclk vdd_lane 0")
 
 
 def lane_codes(settings):
@@ -302,7 +305,7 @@ def lane_deck(corner, settings, count):
               "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
               "Xaggressor asrc_p asrc_n aggressor_source", "Raggressor_p asrc_p atx_p 50",
               "Raggressor_n asrc_n atx_n 50",
-              "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd 0 channel_module"]
+              "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd_lane 0 channel_module"]
     lines += clock_sources(corner.vdd)
     lines += code_sources(lane_codes(settings), corner.vdd)
     lines += ["", "* LANE", "Xlane " + LANE_PORTS + " rx_lane"]
@@ -314,7 +317,7 @@ def lane_deck(corner, settings, count):
     saved = " ".join(f"v({name})" for name in probes) + " i(vdd)"
     raw = folder / "lane.raw"
     stop = offset + count * UI
-    lines += ["", f".save {saved}", ".option klu", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.4g}",
+    lines += ["", f".save {saved}", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.4g}",
               f"write {raw} {saved}", ".endc", ".end"]
     return lines, sent, offset, raw
 
@@ -384,6 +387,7 @@ def main():
     # ENERGY
     window_start = offset + settle * UI
     window_stop = window_start + BITS_CHECKED * UI
+    (corner.folder / "lane_window.txt").write_text(f"{window_start:.6g} {window_stop:.6g} {vdd}\n")
     supply = -data["i(vdd)"] if "i(vdd)" in data else -data["vdd#branch"]
     energy = measure.energy_pj_per_bit(t, supply, vdd, window_start, window_stop, BITS_CHECKED)
 

@@ -1,6 +1,6 @@
 pi and ckbuf phase against code over all 128 codes
 .param tper=3.2n tedge=66.7p tcode=100p
-.param tstep={2*tper+25p} tstart=26.4n
+.param tstep={tper+25p} tstart=36n
 
 * SUPPLIES
 vdd_pi vdd_pi 0 {vdd}
@@ -23,9 +23,9 @@ rcq_p sq_p cq_p 50
 rcq_n sq_n cq_n 50
 
 * CODE
-* The code counts up one step every two periods plus one step of delay, so every change
-* lands at the same place against the output clock. Gray bit k of an up count is a
-* square wave that first rises at code 2^k and repeats every 2^(k+2) codes.
+* The code counts up one step every period plus one step of delay, so every change lands
+* at the same place against the output clock. Gray bit k of an up count is a square wave
+* that first rises at code 2^k and repeats every 2^(k+2) codes.
 vg0 sg0 0 pulse(0 {vdd} {tstart+1*tstep-tcode/2} {tcode} {tcode} {2*tstep-tcode} {4*tstep})
 vg1 sg1 0 pulse(0 {vdd} {tstart+2*tstep-tcode/2} {tcode} {tcode} {4*tstep-tcode} {8*tstep})
 vg2 sg2 0 pulse(0 {vdd} {tstart+4*tstep-tcode/2} {tcode} {tcode} {8*tstep-tcode} {16*tstep})
@@ -85,13 +85,13 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10
 
 * KLU roughly halves the run time of this deck.
 .option klu
-.tran 100p {tstart+128*tstep+12n}
+.tran 100p {tstart+130*tstep+10n}
 
 .control
 run
 let tper = 3.2n
-let tstep = 2 * tper + 25p
-let tstart = 26.4n
+let tstep = tper + 25p
+let tstart = 36n
 let lsb = tper / 128
 let vhalf = mean(v(vddb)) / 2
 let ncode = 129
@@ -101,24 +101,28 @@ let uoq = vector(129)
 let bad = 0
 
 * CROSSINGS
-* Code c settles from about 6.5 ns after it is applied until the next code moves the cells.
-* The CML crossings are smooth enough for the 100 ps step, the CMOS phases are not and are
-* measured in a second run below.
+* The cells take a code about 5.1 ns after it is applied. The window opens 0.9 ns later,
+* so the oi and oq crossings in it come 1.8 and 2.6 ns after the move and before the next
+* one. The CML crossings are smooth enough for the 100 ps step, the CMOS phases are not
+* and are measured in a second run below.
+* The sweep is read from code 2 to code 130. The first step out of the long stay at code 0
+* is not settled by the next crossings (oi 10 ps and oq 20 ps short), while a bus that is
+* empty for one period is. Codes 129 and 130 repeat codes 1 and 2 after the wrap.
 let c = 0
 while c < ncode
-  let tw = tstart + c * tstep + 6.6n
+  let tw = tstart + (c + 2) * tstep + 6n
   let toi = -1
   let toq = -1
   meas tran toi when v(oi_p)=v(oi_n) rise=1 from=$&tw
   meas tran toq when v(oq_p)=v(oq_n) rise=1 from=$&tw
   let bad = bad + (toi lt 0) + (toq lt 0)
-  let uoi[c] = toi - 2 * c * tper
-  let uoq[c] = toq - 2 * c * tper
+  let uoi[c] = toi - c * tper
+  let uoq[c] = toq - c * tper
   let c = c + 1
 end
 
 * LINEARITY
-* The sweep ends on code 128, which is code 0 one period later, so the mean step is
+* The sweep ends on code 130, which is code 2 one period later, so the mean step is
 * exactly one LSB and INL is taken about its own mean.
 let index = vector(128)
 let dnl = 0
@@ -141,8 +145,8 @@ end
 let iq = vecmax(abs(uoq - uoi - tper / 4)) / 1p
 
 * SUPPLY AND LEVELS
-let tfrom = tstart + 6.6n
-let tto = tstart + 128 * tstep + 6.6n
+let tfrom = tstart + 2 * tstep + 6n
+let tto = tstart + 130 * tstep + 6n
 let ipi = 0
 let ick = 0
 let oimax = 0

@@ -110,7 +110,8 @@ Ce2 e2 0 17f $ 100 um of route and a logic flop input
 Ce3 e3 0 17f $ 100 um of route and a logic flop input
 Ce4 e4 0 17f $ 100 um of route and a logic flop input
 
-.tran 50p 162n
+.option klu
+.tran 100p 64n
 
 .control
 run
@@ -128,7 +129,7 @@ let nbits = length(serial)
 * rounding to the nearest 3.2 ns step gives n0 with 1.6 ns of slack either way.
 let t_bit0 = 3.4e-9
 let t_word = 26.9e-9
-let t_stop = 162e-9
+let t_stop = 64e-9
 
 * READ WORDS
 let wrong = 0
@@ -181,7 +182,12 @@ end
 
 * LOAD AND WORD REGISTER MARGINS
 * Clock to clock at the ports, from the first load after 20 ns. The load edge
-* of deserialiser k is the sck rise inside its ld pulse.
+* of deserialiser k is the sck rise inside its ld pulse. The load register is
+* dynamic and holds for a whole word, so the worst loss of level of its
+* outputs between two loads is taken as well, and the worst excursion past
+* their rail (clock and data coupling while the node floats).
+let droop = 0
+let overshoot = 0
 let load_setup = 1
 let load_hold = 1
 let word_setup = 1
@@ -215,12 +221,44 @@ foreach k 0 1 2 3
     if t_edge2 - t_wclk < word_hold
       let word_hold = t_edge2 - t_wclk
     end
+    let t_from = t_edge + 1e-9
+    foreach j 0 1 2 3 4
+      let level_max = -1
+      let level_min = -1
+      meas tran level_max max v(xdes{$k}.l$j) from=$&t_from to=$&t_edge2
+      meas tran level_min min v(xdes{$k}.l$j) from=$&t_from to=$&t_edge2
+      if level_max < -0.5 | level_min < -0.5
+        let wrong = wrong + 1
+        echo "deser5 $k: l$j level not found"
+      else
+        let distance = level_max
+        let excess = -level_min
+        if level_max > vh
+          let distance = 2 * vh - level_min
+          let excess = level_max - 2 * vh
+        end
+        if distance > droop
+          let droop = distance
+        end
+        if excess > overshoot
+          let overshoot = excess
+        end
+      end
+    end
   end
 end
+let droop_mv = droop * 1e3
+let overshoot_mv = overshoot * 1e3
+
 let load_setup_ps = load_setup * 1e12
 let load_hold_ps = load_hold * 1e12
 let word_setup_ps = word_setup * 1e12
 let word_hold_ps = word_hold * 1e12
+
+if words < 2
+  let wrong = wrong + 1
+  echo "fewer than two words checked"
+end
 
 echo "words_checked = $&words"
 echo "wordmap_errors = $&wrong"
@@ -228,6 +266,8 @@ echo "wordmap_load_setup_ps = $&load_setup_ps"
 echo "wordmap_load_hold_ps = $&load_hold_ps"
 echo "wordmap_word_setup_ps = $&word_setup_ps"
 echo "wordmap_word_hold_ps = $&word_hold_ps"
+echo "wordmap_load_hold_droop_mv = $&droop_mv"
+echo "wordmap_load_hold_overshoot_mv = $&overshoot_mv"
 .endc
 
 .end

@@ -1,28 +1,21 @@
 * FLIP-FLOP
-* Static transmission-gate master-slave flop, rising edge of ck. Swap ck and
-* ckb at the instance for a falling-edge flop.
-.subckt div5_dff d q ck ckb vdd vss
+* C2MOS master-slave flop without keepers, rising edge of ck. Swap ck and ckb
+* at the instance for a falling-edge flop. Both latches are dynamic, which is
+* safe only because p0 runs continuously.
+.subckt div5_ff d q ck ckb vdd vss
 
 * master, open while ck is low
-Xmtn d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width pass gate, passes a full 0
-Xmtp d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, the nfet alone crosses the trip point
-Xmin mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 27 ps at fanout 1 (inverter_tt, wn 0.42)
-Xmip mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Wp = 2 Wn as in the table row
-Xmkn1 m ck mkn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper, off while the pass gate is on
-Xmkn2 mkn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
-Xmkp1 m ckb mkp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
-Xmkp2 mkp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
+Xmp1 mp d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Wp = 2 Wn as in the inverter row (inverter_tt, wn 0.42)
+Xmp2 m ck mp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock device, same width as its data device
+Xmn2 m ckb mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width clock device
+Xmn1 mn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one slave gate pair, 27 ps at fanout 1 before stacking (inverter_tt, wn 0.42)
 
 * slave, open while ck is high
-Xstn mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width pass gate
-Xstp mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width pass gate
-Xsin q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, q drives at most 2 gates and 5 fF, 40 ps at slow (inverter_slow, wn 0.42, fanout 1)
-Xsip q s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Wp = 2 Wn as in the table row
-Xskn1 s ckb skn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
-Xskn2 skn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
-Xskp1 s ck skp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
-Xskp2 skp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width keeper
-.ends div5_dff
+Xsp1 sp m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Wp = 2 Wn (inverter_tt, wn 0.42)
+Xsp2 q ckb sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock device, same width as its data device
+Xsn2 q ck sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width clock device
+Xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, q drives at most 3 gate pairs and 5 fF, about 60 ps at slow before stacking (inverter_slow, wn 0.42, fanout 4)
+.ends div5_ff
 
 * DIVIDER
 .subckt div5 ck wclk ld0 ld1 ld2 ld3 vdd vss
@@ -43,9 +36,9 @@ Xnrp2 d0 q2 nra vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Xnrn1 d0 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one flop input (inverter_tt, wn 0.42)
 Xnrn2 d0 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-Xq0 d0 q0 cki ckb vdd vss div5_dff
-Xq1 q0 q1 cki ckb vdd vss div5_dff
-Xq2 q1 q2 cki ckb vdd vss div5_dff
+Xq0 d0 q0 cki ckb vdd vss div5_ff
+Xq1 q0 q1 cki ckb vdd vss div5_ff
+Xq2 q1 q2 cki ckb vdd vss div5_ff
 
 * LOAD ENABLES
 * ld0 is state 100 and ld3 is state 110. ld1 and ld2 are ld0 moved to the
@@ -67,7 +60,7 @@ Xa3p2 a3 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Xl3n ld3 a3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 150 um of route and a deser5 input, 25 fF, near fanout 4 (inverter_slow, wn 1.68)
 Xl3p ld3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ Wp = 2 Wn
 
-Xr12 ld0 r12 ckb cki vdd vss div5_dff
+Xr12 ld0 r12 ckb cki vdd vss div5_ff
 Xr12bn r12b r12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two ld drivers, 13 fF, fanout 4 (inverter_tt, wn 0.84)
 Xr12bp r12b r12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ Wp = 2 Wn
 Xl1n ld1 r12b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the ld3 driver

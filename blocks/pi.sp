@@ -17,8 +17,8 @@ Xcore_i fi_p fi_n fq_p fq_n xi yi pos5b pos5 pos6b pos6 mi_p mi_n vdd vss pi_cor
 Xcore_q fi_p fi_n fq_p fq_n xq yq pos6 pos6b pos5b pos5 mq_p mq_n vdd vss pi_core
 
 * CURRENT CELLS
-* Cell k carries its weight on the Y bus when t<k> is set. The Q cells take the complement,
-* which with symmetric weights is the I code plus 32.
+* Cell k of the I interpolator is on the Y bus while t<k> is high. The Q cells take the
+* complement, which with symmetric weights is the I code plus 32.
 Xcell_i0 xi yi t0 tb0 nb vss pi_cell w=1.217
 Xcell_i1 xi yi t1 tb1 nb vss pi_cell w=1.275
 Xcell_i2 xi yi t2 tb2 nb vss pi_cell w=1.263
@@ -93,170 +93,159 @@ Xbuf_i mi_p mi_n oi_p oi_n nb vdd vss pi_buffer
 Xbuf_q mq_p mq_n oq_p oq_n nb vdd vss pi_buffer
 
 * REGISTER CLOCK
-* Taken from the rise of oq (P1). The cells move a few hundred ps later, between the P1
-* and P2 sampling edges. The same converter sits on the other three outputs to keep
-* their loads equal.
+* Taken from the rise of oq (P1). The same converter sits on the other three outputs, so
+* all four see the same input network.
 Xsense_oq_p oq_p ck_a vdd vss pi_sense
 Xsense_oq_n oq_n open_qn vdd vss pi_sense
 Xsense_oi_p oi_p open_ip vdd vss pi_sense
 Xsense_oi_n oi_n open_in vdd vss pi_sense
-Xck_b ck_a ck_b vdd vss pi_inv
-Xck_c ck_b ck_c vdd vss pi_inv
-Xck_d ck_c ck_d vdd vss pi_inv
-XMn_ck_e ck_e ck_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1, 47 ps fall at fanout 4 (inverter Wn 0.84, tt)
+Xck_d ck_a ck_d vdd vss pi_inv
+XMn_ck_e ck_e ck_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1 (inverter Wn 0.84, tt)
 XMp_ck_e ck_e ck_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
-XMn_ck ck ck_e vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ fanout near 4 into 41 flops and route
-XMp_ck ck ck_e vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ twice the nfet (inverter, tt)
-XMn_ckb ckb ck_d vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ one stage earlier than ck, overlap is far below the flop clock to q
-XMp_ckb ckb ck_d vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ twice the nfet (inverter, tt)
-Cw_ck ck vss 30f $ 200 um
-Cw_ckb ckb vss 30f $ 200 um
+XMn_ck ck ck_e vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ about 45 fF of flop clock gates and route, fanout near 9, about 56 ps rise at fanout 4 (inverter Wn 1.68, tt) scaled
+XMp_ck ck ck_e vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ twice the nfet (inverter, tt)
+XMn_ckb ckb ck_d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mn_ck, one stage earlier, C2MOS tolerates the overlap
+XMp_ckb ckb ck_d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ twice the nfet (inverter, tt)
+Cw_ck ck vss 15f $ 100 um
+Cw_ckb ckb vss 15f $ 100 um
 
-* CODE REGISTER
-* The first stage takes the asynchronous Gray code. A single bit moves per step, so a
-* sample taken while it moves is the old or the new code. The second stage holds the
-* decoded weights, so that all cells move on one edge and no decoder hazard reaches them.
-Xsync0 c0 ck ckb g0 g0b vdd vss pi_dff
-Xsync1 c1 ck ckb g1 g1b vdd vss pi_dff
-Xsync2 c2 ck ckb g2 g2b vdd vss pi_dff
-Xsync3 c3 ck ckb g3 g3b vdd vss pi_dff
-Xsync4 c4 ck ckb g4 g4b vdd vss pi_dff
-Xsync5 c5 ck ckb g5 g5b vdd vss pi_dff
-Xsync6 c6 ck ckb g6 g6b vdd vss pi_dff
+* GRAY REGISTER
+* A single code bit moves per step, so a sample taken while it moves is the old or the
+* new code.
+Xsync0 c0 ck ckb g0 g0b vdd vss pi_dffb
+Xsync1 c1 ck ckb g1 g1b vdd vss pi_dffb
+Xsync2 c2 ck ckb g2 g2b vdd vss pi_dffb
+Xsync3 c3 ck ckb g3 g3b vdd vss pi_dffb
+Xsync4 c4 ck ckb g4 g4b vdd vss pi_dffb
+Xsync5 c5 ck ckb g5 g5b vdd vss pi_dffb
+Xsync6 c6 ck ckb g6 g6b vdd vss pi_dffb
 
 * GRAY TO BINARY
-Xq0 g6 g5 q0 vdd vss pi_xor
-Xm3 g4 g3 m3 vdd vss pi_xor
-Xm2 m3 g2 m2 vdd vss pi_xor
-Xm1 m2 g1 m1 vdd vss pi_xor
-Xm0 m1 g0 m0 vdd vss pi_xor
-* m is the quadrant fraction. It counts down in odd quadrants, where cells move back.
+* odd is bit 5 of the binary code. m is the fraction within the quadrant, which counts
+* down in odd quadrants, where the cells move back.
+Xodd g6 g6b g5 g5b odd vdd vss pi_xor
+Xm3 g4 g4b g3 g3b m3 vdd vss pi_xor
+Xm3b m3 m3b vdd vss pi_inv
+Xm2 m3 m3b g2 g2b m2 vdd vss pi_xor
+Xm2b m2 m2b vdd vss pi_inv
+Xm1 m2 m2b g1 g1b m1 vdd vss pi_xor
+Xm1b m1 m1b vdd vss pi_inv
+Xm0 m1 m1b g0 g0b m0 vdd vss pi_xor
 
-* THERMOMETER
-Xrgt0 g4 m3 rgt0 vdd vss pi_or
-Xrgt2 g4 m3 rgt2 vdd vss pi_and
-XMn_m3b m3b m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMp_m3b m3b m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
-XMn_g4b g4b g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMp_g4b g4b g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
-Xreq0 g4 m3 req0 vdd vss pi_nor
-Xreq1 g4 m3b req1 vdd vss pi_nor
-Xreq2 g4b m3 req2 vdd vss pi_nor
-Xcgt01 m1 m0 or10 vdd vss pi_or
-Xcgt0 m2 or10 cgt0 vdd vss pi_or
-Xcgt1 m2 m1 cgt1 vdd vss pi_or
-Xand10 m1 m0 and10 vdd vss pi_and
-Xcgt2 m2 and10 cgt2 vdd vss pi_or
-Xcgt4 m2 or10 cgt4 vdd vss pi_and
-Xcgt5 m2 m1 cgt5 vdd vss pi_and
-Xcgt6 m2 and10 cgt6 vdd vss pi_and
-Xth0 rgt0 req0 cgt0 th0 vdd vss pi_ao21
-Xth1 rgt0 req0 cgt1 th1 vdd vss pi_ao21
-Xth2 rgt0 req0 cgt2 th2 vdd vss pi_ao21
-Xth3 rgt0 req0 m2 th3 vdd vss pi_ao21
-Xth4 rgt0 req0 cgt4 th4 vdd vss pi_ao21
-Xth5 rgt0 req0 cgt5 th5 vdd vss pi_ao21
-Xth6 rgt0 req0 cgt6 th6 vdd vss pi_ao21
-Xth8 g4 req1 cgt0 th8 vdd vss pi_ao21
-Xth9 g4 req1 cgt1 th9 vdd vss pi_ao21
-Xth10 g4 req1 cgt2 th10 vdd vss pi_ao21
-Xth11 g4 req1 m2 th11 vdd vss pi_ao21
-Xth12 g4 req1 cgt4 th12 vdd vss pi_ao21
-Xth13 g4 req1 cgt5 th13 vdd vss pi_ao21
-Xth14 g4 req1 cgt6 th14 vdd vss pi_ao21
-Xth16 rgt2 req2 cgt0 th16 vdd vss pi_ao21
-Xth17 rgt2 req2 cgt1 th17 vdd vss pi_ao21
-Xth18 rgt2 req2 cgt2 th18 vdd vss pi_ao21
-Xth19 rgt2 req2 m2 th19 vdd vss pi_ao21
-Xth20 rgt2 req2 cgt4 th20 vdd vss pi_ao21
-Xth21 rgt2 req2 cgt5 th21 vdd vss pi_ao21
-Xth22 rgt2 req2 cgt6 th22 vdd vss pi_ao21
-Xth24 rgt2 cgt0 th24 vdd vss pi_and
-Xth25 rgt2 cgt1 th25 vdd vss pi_and
-Xth26 rgt2 cgt2 th26 vdd vss pi_and
-Xth27 rgt2 m2 th27 vdd vss pi_and
-Xth28 rgt2 cgt4 th28 vdd vss pi_and
-Xth29 rgt2 cgt5 th29 vdd vss pi_and
-Xth30 rgt2 cgt6 th30 vdd vss pi_and
-XMn_q0b q0b q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMp_q0b q0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
-* Odd quadrants hold one more cell on the Y bus.
-Xsel0 q0 th0 sel0 vdd vss pi_or
-Xsel1 q0 q0b th0 th1 sel1 vdd vss pi_mux
-Xsel2 q0 q0b th1 th2 sel2 vdd vss pi_mux
-Xsel3 q0 q0b th2 th3 sel3 vdd vss pi_mux
-Xsel4 q0 q0b th3 th4 sel4 vdd vss pi_mux
-Xsel5 q0 q0b th4 th5 sel5 vdd vss pi_mux
-Xsel6 q0 q0b th5 th6 sel6 vdd vss pi_mux
-Xsel7 q0 q0b th6 rgt0 sel7 vdd vss pi_mux
-Xsel8 q0 q0b rgt0 th8 sel8 vdd vss pi_mux
-Xsel9 q0 q0b th8 th9 sel9 vdd vss pi_mux
-Xsel10 q0 q0b th9 th10 sel10 vdd vss pi_mux
-Xsel11 q0 q0b th10 th11 sel11 vdd vss pi_mux
-Xsel12 q0 q0b th11 th12 sel12 vdd vss pi_mux
-Xsel13 q0 q0b th12 th13 sel13 vdd vss pi_mux
-Xsel14 q0 q0b th13 th14 sel14 vdd vss pi_mux
-Xsel15 q0 q0b th14 g4 sel15 vdd vss pi_mux
-Xsel16 q0 q0b g4 th16 sel16 vdd vss pi_mux
-Xsel17 q0 q0b th16 th17 sel17 vdd vss pi_mux
-Xsel18 q0 q0b th17 th18 sel18 vdd vss pi_mux
-Xsel19 q0 q0b th18 th19 sel19 vdd vss pi_mux
-Xsel20 q0 q0b th19 th20 sel20 vdd vss pi_mux
-Xsel21 q0 q0b th20 th21 sel21 vdd vss pi_mux
-Xsel22 q0 q0b th21 th22 sel22 vdd vss pi_mux
-Xsel23 q0 q0b th22 rgt2 sel23 vdd vss pi_mux
-Xsel24 q0 q0b rgt2 th24 sel24 vdd vss pi_mux
-Xsel25 q0 q0b th24 th25 sel25 vdd vss pi_mux
-Xsel26 q0 q0b th25 th26 sel26 vdd vss pi_mux
-Xsel27 q0 q0b th26 th27 sel27 vdd vss pi_mux
-Xsel28 q0 q0b th27 th28 sel28 vdd vss pi_mux
-Xsel29 q0 q0b th28 th29 sel29 vdd vss pi_mux
-Xsel30 q0 q0b th29 th30 sel30 vdd vss pi_mux
-Xsel31 q0 th30 sel31 vdd vss pi_and
+* BINARY REGISTER
+Xreg4 g4 ck ckb f4 f4b vdd vss pi_dffb
+Xreg3 m3 ck ckb f3 f3b vdd vss pi_dffb
+Xreg2 m2b ck ckb f2b vdd vss pi_dff
+Xreg1 m1b ck ckb f1b vdd vss pi_dff
+Xreg0 m0 ck ckb f0 vdd vss pi_dff
+Xregodd odd ck ckb fodd vdd vss pi_dff
+Xreg5 g5 ck ckb p5 vdd vss pi_dff
+Xreg6 g6 ck ckb p6 vdd vss pi_dff
 
-* WEIGHT REGISTER
-Xw0 sel0 ck ckb t0 tb0 vdd vss pi_dff
-Xw1 sel1 ck ckb t1 tb1 vdd vss pi_dff
-Xw2 sel2 ck ckb t2 tb2 vdd vss pi_dff
-Xw3 sel3 ck ckb t3 tb3 vdd vss pi_dff
-Xw4 sel4 ck ckb t4 tb4 vdd vss pi_dff
-Xw5 sel5 ck ckb t5 tb5 vdd vss pi_dff
-Xw6 sel6 ck ckb t6 tb6 vdd vss pi_dff
-Xw7 sel7 ck ckb t7 tb7 vdd vss pi_dff
-Xw8 sel8 ck ckb t8 tb8 vdd vss pi_dff
-Xw9 sel9 ck ckb t9 tb9 vdd vss pi_dff
-Xw10 sel10 ck ckb t10 tb10 vdd vss pi_dff
-Xw11 sel11 ck ckb t11 tb11 vdd vss pi_dff
-Xw12 sel12 ck ckb t12 tb12 vdd vss pi_dff
-Xw13 sel13 ck ckb t13 tb13 vdd vss pi_dff
-Xw14 sel14 ck ckb t14 tb14 vdd vss pi_dff
-Xw15 sel15 ck ckb t15 tb15 vdd vss pi_dff
-Xw16 sel16 ck ckb t16 tb16 vdd vss pi_dff
-Xw17 sel17 ck ckb t17 tb17 vdd vss pi_dff
-Xw18 sel18 ck ckb t18 tb18 vdd vss pi_dff
-Xw19 sel19 ck ckb t19 tb19 vdd vss pi_dff
-Xw20 sel20 ck ckb t20 tb20 vdd vss pi_dff
-Xw21 sel21 ck ckb t21 tb21 vdd vss pi_dff
-Xw22 sel22 ck ckb t22 tb22 vdd vss pi_dff
-Xw23 sel23 ck ckb t23 tb23 vdd vss pi_dff
-Xw24 sel24 ck ckb t24 tb24 vdd vss pi_dff
-Xw25 sel25 ck ckb t25 tb25 vdd vss pi_dff
-Xw26 sel26 ck ckb t26 tb26 vdd vss pi_dff
-Xw27 sel27 ck ckb t27 tb27 vdd vss pi_dff
-Xw28 sel28 ck ckb t28 tb28 vdd vss pi_dff
-Xw29 sel29 ck ckb t29 tb29 vdd vss pi_dff
-Xw30 sel30 ck ckb t30 tb30 vdd vss pi_dff
-Xw31 sel31 ck ckb t31 tb31 vdd vss pi_dff
-Xw32 g5 ck ckb p5 p5b vdd vss pi_dff
-Xw33 g6 ck ckb p6 p6b vdd vss pi_dff
-XMn_pos5 pos5 p5b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1, 47 ps fall at fanout 4 (inverter Wn 0.84, tt)
-XMp_pos5 pos5 p5b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
-XMn_pos5b pos5b p5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1, 47 ps fall at fanout 4 (inverter Wn 0.84, tt)
+* POLARITY DRIVERS
+* pos5 lags pos5b by one inverter. The polarity switch that changes carries no current.
+XMn_pos5b pos5b p5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 47 ps fall at fanout 4 (inverter Wn 0.84, tt), two 8 um switch gates
 XMp_pos5b pos5b p5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
-XMn_pos6 pos6 p6b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1, 47 ps fall at fanout 4 (inverter Wn 0.84, tt)
-XMp_pos6 pos6 p6b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
-XMn_pos6b pos6b p6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1, 47 ps fall at fanout 4 (inverter Wn 0.84, tt)
-XMp_pos6b pos6b p6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
+XMn_pos5 pos5 pos5b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mn_pos5b
+XMp_pos5 pos5 pos5b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as Mp_pos5b
+XMn_pos6b pos6b p6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mn_pos5b
+XMp_pos6b pos6b p6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as Mp_pos5b
+XMn_pos6 pos6 pos6b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mn_pos5b
+XMp_pos6 pos6 pos6b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as Mp_pos5b
+
+* ROW DECODE
+* Rows are f4 f3, eight cells each.
+Xe0 f4 f3 e0 vdd vss pi_nor
+Xe1 f4 f3b e1 vdd vss pi_nor
+Xe2 f4b f3 e2 vdd vss pi_nor
+Xe3 f4b f3b e3 vdd vss pi_nor
+Xe0b e0 e0b vdd vss pi_inv
+Xe1b e1 e1b vdd vss pi_inv
+Xe2b e2 e2b vdd vss pi_inv
+Xe3b e3 e3b vdd vss pi_inv
+
+* COLUMN DECODE
+* Column j is high when {f2 f1 f0 odd} is at least 2j + 1, so odd quadrants hold one
+* more cell on the Y bus.
+Xor01b f0 fodd or01b vdd vss pi_nor
+Xand01b f0 fodd and01b vdd vss pi_nand
+Xl0 f2b f1b or01b l0 vdd vss pi_nand3
+Xl1 f2b f1b and01b l1 vdd vss pi_nand3
+Xl2 f1b or01b f2b l2 vdd vss pi_oai21
+Xl3 f1b and01b f2b l3 vdd vss pi_oai21
+Xl4 f1b or01b f2b l4 vdd vss pi_aoi21
+Xl5 f1b and01b f2b l5 vdd vss pi_aoi21
+Xl6 f2b f1b or01b l6 vdd vss pi_nor3
+Xl7 f2b f1b and01b l7 vdd vss pi_nor3
+
+* CELL SELECTS
+* Each select is the column line while its row is current, and is pulled to the rail
+* otherwise. The select node and the cell switches filter decoder hazards of a few tens
+* of ps, well below the step at the output.
+Xsel0 l0 e0 e0b t0 vdd vss pi_row_first
+Xsel1 l1 e0 e0b t1 vdd vss pi_row_first
+Xsel2 l2 e0 e0b t2 vdd vss pi_row_first
+Xsel3 l3 e0 e0b t3 vdd vss pi_row_first
+Xsel4 l4 e0 e0b t4 vdd vss pi_row_first
+Xsel5 l5 e0 e0b t5 vdd vss pi_row_first
+Xsel6 l6 e0 e0b t6 vdd vss pi_row_first
+Xsel7 l7 e0 e0b t7 vdd vss pi_row_first
+Xsel8 l0 e1 e1b t8 f4b e0 vdd vss pi_row_mid
+Xsel9 l1 e1 e1b t9 f4b e0 vdd vss pi_row_mid
+Xsel10 l2 e1 e1b t10 f4b e0 vdd vss pi_row_mid
+Xsel11 l3 e1 e1b t11 f4b e0 vdd vss pi_row_mid
+Xsel12 l4 e1 e1b t12 f4b e0 vdd vss pi_row_mid
+Xsel13 l5 e1 e1b t13 f4b e0 vdd vss pi_row_mid
+Xsel14 l6 e1 e1b t14 f4b e0 vdd vss pi_row_mid
+Xsel15 l7 e1 e1b t15 f4b e0 vdd vss pi_row_mid
+Xsel16 l0 e2 e2b t16 e3b f4b vdd vss pi_row_mid
+Xsel17 l1 e2 e2b t17 e3b f4b vdd vss pi_row_mid
+Xsel18 l2 e2 e2b t18 e3b f4b vdd vss pi_row_mid
+Xsel19 l3 e2 e2b t19 e3b f4b vdd vss pi_row_mid
+Xsel20 l4 e2 e2b t20 e3b f4b vdd vss pi_row_mid
+Xsel21 l5 e2 e2b t21 e3b f4b vdd vss pi_row_mid
+Xsel22 l6 e2 e2b t22 e3b f4b vdd vss pi_row_mid
+Xsel23 l7 e2 e2b t23 e3b f4b vdd vss pi_row_mid
+Xsel24 l0 e3 e3b t24 vdd vss pi_row_last
+Xsel25 l1 e3 e3b t25 vdd vss pi_row_last
+Xsel26 l2 e3 e3b t26 vdd vss pi_row_last
+Xsel27 l3 e3 e3b t27 vdd vss pi_row_last
+Xsel28 l4 e3 e3b t28 vdd vss pi_row_last
+Xsel29 l5 e3 e3b t29 vdd vss pi_row_last
+Xsel30 l6 e3 e3b t30 vdd vss pi_row_last
+Xsel31 l7 e3 e3b t31 vdd vss pi_row_last
+Xtb0 t0 tb0 vdd vss pi_inv
+Xtb1 t1 tb1 vdd vss pi_inv
+Xtb2 t2 tb2 vdd vss pi_inv
+Xtb3 t3 tb3 vdd vss pi_inv
+Xtb4 t4 tb4 vdd vss pi_inv
+Xtb5 t5 tb5 vdd vss pi_inv
+Xtb6 t6 tb6 vdd vss pi_inv
+Xtb7 t7 tb7 vdd vss pi_inv
+Xtb8 t8 tb8 vdd vss pi_inv
+Xtb9 t9 tb9 vdd vss pi_inv
+Xtb10 t10 tb10 vdd vss pi_inv
+Xtb11 t11 tb11 vdd vss pi_inv
+Xtb12 t12 tb12 vdd vss pi_inv
+Xtb13 t13 tb13 vdd vss pi_inv
+Xtb14 t14 tb14 vdd vss pi_inv
+Xtb15 t15 tb15 vdd vss pi_inv
+Xtb16 t16 tb16 vdd vss pi_inv
+Xtb17 t17 tb17 vdd vss pi_inv
+Xtb18 t18 tb18 vdd vss pi_inv
+Xtb19 t19 tb19 vdd vss pi_inv
+Xtb20 t20 tb20 vdd vss pi_inv
+Xtb21 t21 tb21 vdd vss pi_inv
+Xtb22 t22 tb22 vdd vss pi_inv
+Xtb23 t23 tb23 vdd vss pi_inv
+Xtb24 t24 tb24 vdd vss pi_inv
+Xtb25 t25 tb25 vdd vss pi_inv
+Xtb26 t26 tb26 vdd vss pi_inv
+Xtb27 t27 tb27 vdd vss pi_inv
+Xtb28 t28 tb28 vdd vss pi_inv
+Xtb29 t29 tb29 vdd vss pi_inv
+Xtb30 t30 tb30 vdd vss pi_inv
+Xtb31 t31 tb31 vdd vss pi_inv
 .ends pi
 
 .subckt pi_filter a_p a_n f_p f_n vss
@@ -303,7 +292,6 @@ XMy y sel d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 XC in x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 4 fF of gate
 XR out x vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ about 110 kohm, holds x at the trip point
 X1 x out vdd vss pi_inv
-X2 out y vdd vss pi_inv
 .ends
 
 .subckt pi_buffer in_p in_n out_p out_n nb vdd vss
@@ -314,86 +302,108 @@ XRl_p vdd out_p vss sky130_fd_pr__res_high_po_1p41 l=5.8 $ 1.67 kohm, 0.5 V swin
 XRl_n vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=5.8 $ as XRl_p
 .ends
 
+* LOGIC
 .subckt pi_inv a y vdd vss
 XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
 .ends
 
-.subckt pi_invw a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, overridden by the pass gate
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-.ends
-
 .subckt pi_nand a b y vdd vss
 XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
-XMn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
+XMn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
 XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
-XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mp1
 .ends
 
 .subckt pi_nor a b y vdd vss
 XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mn1
 XMp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
-XMp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
+XMp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
 .ends
 
-.subckt pi_and a b y vdd vss
-X1 a b n vdd vss pi_nand
-X2 n y vdd vss pi_inv
+.subckt pi_nand3 a b c y vdd vss
+XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of three at twice the inverter
+XMn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mn1
+XMn3 n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mn1
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, rise and fall within 7 ps (inverter Wn 0.42, tt)
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mp1
+XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mp1
 .ends
 
-.subckt pi_or a b y vdd vss
-X1 a b n vdd vss pi_nor
-X2 n y vdd vss pi_inv
+.subckt pi_nor3 a b c y vdd vss
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mn1
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mn1
+XMp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stack of three at twice the inverter pull-up
+XMp2 p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as Mp1
+XMp3 y c p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as Mp1
 .ends
 
-.subckt pi_xor a b y vdd vss
-* y = a ? !b : b, restored
-X1 a ab vdd vss pi_inv
-X2 b bb vdd vss pi_inv
-XMt1n b ab n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt1p b a n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-XMt2n bb a n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt2p bb ab n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-X3 n nn vdd vss pi_inv
-X4 nn y vdd vss pi_inv
-.ends
-
-.subckt pi_ao21 a b c y vdd vss
-* y = a | (b & c)
-XMn1 n a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMn2 n b n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
-XMn3 n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
+.subckt pi_oai21 a b c y vdd vss
+* y = !((a | b) & c)
+XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
+XMn2 y b n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
+XMn3 n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
 XMp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
-XMp2 n b p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
-XMp3 n c p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
-X1 n y vdd vss pi_inv
+XMp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
+XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet, single device (inverter Wn 0.42, tt)
 .ends
 
-.subckt pi_mux s sb a b y vdd vss
-* y = s ? a : b, restored
-XMt1n a s n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt1p a sb n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-XMt2n b sb n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt2p b s n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-X1 n nn vdd vss pi_inv
-X2 nn y vdd vss pi_inv
+.subckt pi_aoi21 a b c y vdd vss
+* y = !((a & b) | c)
+XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
+XMn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
+XMp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
+XMp2 p1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
+XMp3 y c p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
 .ends
 
-.subckt pi_dff d ck ckb q qb vdd vss
-* master, open while ck is low
-XMt1n d ckb ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt1p d ck ma vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-Xm1 ma mb vdd vss pi_inv
-Xm2 mb mc vdd vss pi_invw
-XMt2n mc ck ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt2p mc ckb ma vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-* slave, open while ck is high
-XMt3n mb ck sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt3p mb ckb sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
-Xs1 sa q vdd vss pi_inv
-Xs2 q qb vdd vss pi_inv
-XMt4n qb ckb sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
-XMt4p qb ck sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, pass gate or weak keeper
+.subckt pi_xor a ab b bb y vdd vss
+XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair at 1.5 times the inverter to match its pull-down
+XMn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
+XMn3 y ab n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
+XMn4 n2 bb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as Mn1
+XMp1 p1 ab vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair at 1.5 times the inverter to match its pull-up
+XMp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
+XMp3 p2 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
+XMp4 y bb p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mp1
+.ends
+
+.subckt pi_dff d ck ckb q vdd vss
+* C2MOS without keepers. The clock runs without pause, so q floats for at most half a period.
+XMp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair at twice the nfet (inverter Wn 0.42, tt)
+XMp2 a ck n1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mp1
+XMn2 a ckb n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 27 ps at fanout 1 (inverter Wn 0.42, tt)
+XMn1 n2 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mn2
+XMp3 n3 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mp1
+XMp4 q ckb n3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mp1
+XMn4 q ck n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mn2
+XMn3 n4 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mn2
+.ends
+
+.subckt pi_dffb d ck ckb q qb vdd vss
+X1 d ck ckb q vdd vss pi_dff
+XMn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 47 ps fall at fanout 4 (inverter Wn 0.84, tt), up to 16 select pull-up and pull-down gates
+XMp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
+.ends
+
+.subckt pi_row_first l e eb t vdd vss
+XMtn l e t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pass gate into the select inverter and two 1 um switch gates, about 8 fF
+XMtp l eb t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mtn
+XMu t e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mtn
+.ends
+
+.subckt pi_row_mid l e eb t up_b down vdd vss
+XMtn l e t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pass gate into the select inverter and two 1 um switch gates, about 8 fF
+XMtp l eb t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mtn
+XMu t up_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mtn
+XMd t down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, matches the pull-up
+.ends
+
+.subckt pi_row_last l e eb t vdd vss
+XMtn l e t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pass gate into the select inverter and two 1 um switch gates, about 8 fF
+XMtp l eb t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as Mtn
+XMd t eb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic width, 57 ps rise at fanout 4 (inverter Wn 0.42, tt)
 .ends

@@ -23,19 +23,19 @@ First review
      - binding
      - The fit puts the delay back. Lane and model share one timing origin (bit 0's edge centre and the rise of ci_p at a multiple of 3.2 ns). Codes come from a 0 ppm search.
      - lane bench, ``eye_centre_offset_ps`` (transistor eye centre at the T/H input against the chosen phase), at most 50 ps
-     - STATUS_DR1
+     - see the lane run in the README
    * - DR2
      - Loads derived from wclk put word bits in swapped pairs.
      - binding
      - Load edges chosen so that word bit i is serial bit i, slicer 0's decision is bit 0, and error bit j sits beside word bit 4j.
      - ``wordmap`` bench at tt, slow and fast (div5 and five deser5 on a known pattern). The logic case with a permuted map is not built yet.
-     - STATUS_DR2
+     - covered by ``wordmap`` at tt, slow and fast (schematic); logic case not built
    * - DR3
      - A DC-coupled bench sets the input common mode, or a stiff vcm sinks the bench's current.
      - binding
      - The module's 100 nF coupling capacitors are part of the channel model, and rx_term's divider sets the common mode.
      - lane bench, ``ctle_input_cm_v``, ``vcm_v`` and ``bench_dc_current_ua``
-     - STATUS_DR3
+     - see the lane run in the README
    * - DR4
      - Acquire ran the phase detector with the threshold at zero, so it had no phase information.
      - binding
@@ -53,13 +53,13 @@ First review
      - binding
      - Only the rising edge of each track pulse is delayed. The sampling edge stays on the undelayed path.
      - ``th_quad_gap`` at tt, slow and fast: ``gap_ps`` and ``sample_error_mv``
-     - STATUS_DR6
+     - covered: gap 114 ps at fast, 196 ps at slow, sampled error 0.002 mV (schematic)
    * - DR7
      - A one-step proportional path dithered at 34 to 50 ps rms, and the clamp biased the learned frequency.
      - binding
      - Proportional gain of a quarter step per word or less through a fractional accumulator, carried remainders, sine-shaped interpolator weights.
      - ``pi_phase`` (INL and DNL) for the weights. The loop's model run is not built.
-     - STATUS_DR7
+     - weights covered at tt (INL 0.41 LSB); loop not built
    * - DR8
      - Model and transistor eye heights were measured differently.
      - binding
@@ -71,37 +71,37 @@ First review
      - margin
      - Trim runs with the main tap at its code and the CTLE's input gates tied together by cal (see R3).
      - ``ctle_tran`` (cal isolates the pads and nulls the input). The mismatch run of the whole path through the trim is not built.
-     - STATUS_DR9
+     - cal covered (``ctle_tran``); trim run not built
    * - DR10
      - Skewed interpolator code bits gave large phase glitches.
      - margin
      - pi registers its Gray-coded code on its own output clock in two stages and decodes it there (see R2).
      - ``pi_step``: extra and missing edges and the largest displacement over every carry
-     - STATUS_DR10
+     - see the lane run in the README0
    * - DR11
      - A trim current fixed while gm falls with temperature left a cold trim off when hot.
      - margin
      - The trim step tracks the slicer's own tail.
      - ``slicer_dc`` trim step at each corner. The trim-cold, measure-hot mismatch deck is not built.
-     - STATUS_DR11
+     - see the lane run in the README1
    * - DR12
      - A start at a bit level leaves a skin-effect tail for about 1,000 UI.
      - binding
      - Sources start at their mean, and the settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
      - lane bench, ``settling_bits``. The make target comparing the first and last 127 bits is not built.
-     - STATUS_DR12
+     - see the lane run in the README2
    * - DR13
      - The noise budget counted only the 1 mV at the input.
      - margin
      - The receiver's own noise is added in the model. The CTLE and summer have noise limits and the main tap a gain of at least 1.5.
      - ``ctle_noise``, ``summer_tap`` (main gain). The noise run referred to the pad is part of the model (not built).
-     - STATUS_DR13
+     - see the lane run in the README3
    * - DR14
      - 127 bits show each slicer only 32 patterns.
      - binding
      - The lane compares 508 bits.
      - lane bench, ``bits_checked``
-     - STATUS_DR14
+     - see the lane run in the README4
    * - DR15
      - Mueller-Müller locks late on a tail-heavy pulse and frozen pre keeps it there.
      - binding
@@ -127,19 +127,19 @@ Second review
      - binding
      - The error threshold gets a sign bit (eslicer port ``ds``, ``thr_sign`` at the lane) so that samples with d_k = -1 are used too. The logic alternates its polarity.
      - ``slicer_eslicer`` (threshold of both signs). The logic bench case with the idle pattern at four alignments is not built.
-     - STATUS_R1
+     - sign bit covered (+-131 mV at code 32, tt); logic case not built
    * - R2
      - A binary code captured half-changed on a carry (63 to 64) jumps the phase by about 2 UI.
      - margin
      - pi_code is Gray coded and pi registers it in two stages before decoding.
      - ``pi_step`` across every carry with skewed bits
-     - STATUS_R2
+     - covered at tt by ``pi_step``
    * - R3
      - cal shorting the CTLE outputs hides the CTLE's own offset from the trim.
      - margin
      - cal opens series switches between the pads and the CTLE gates and ties the gates together, so the trim sees the CTLE's offset. Pre and post sit at seed codes during trim (logic).
      - ``ctle_tran`` (cal isolation). The logic's cal output and seed codes are not built.
-     - STATUS_R3
+     - cal covered; logic not built
    * - R4
      - Re-adapting pre after centring moves the phase away from the centre.
      - binding

@@ -1,14 +1,24 @@
 # Deserialiser and word clock
 
-The word path turns the four slicer decisions into a 20-bit word on the 62.5 MHz word clock. It has one `div5` and five `deser5` cells (four data slicers and the error slicer). Every flop is a static transmission-gate master-slave flop with clocked-inverter keepers, built from nfet_01v8 and pfet_01v8 at L 0.15 um. Each cell buffers its own clocks, so a clock port presents one inverter to the route.
+The word path turns the four slicer decisions into a 20-bit word on the 62.5 MHz word clock. It has one `div5` and five `deser5` cells (four data slicers and the error slicer). Every flop is a C2MOS master-slave flop without keepers (two clocked inverters, eight transistors), built from nfet_01v8 and pfet_01v8 at L 0.15 um. Both latches of such a flop are dynamic. This is acceptable here because every clock of the word path runs continuously (sck and p0 at 312.5 MHz, wclk at 62.5 MHz), so the longest hold is one word (16 ns). Each cell buffers its own clocks, so a clock port presents about one inverter to the route.
+
+The first cut used static transmission-gate flops with clocked-inverter keepers and a pass-gate mux in front of each load flop. We cut it down because the whole transistor lane is dominated by device evaluation and the five deserialisers were a third of its transistors.
+
+| Cell | First cut | Now |
+|---|---|---|
+| deser5 | 296 | 152 |
+| div5 | 98 | 66 |
+| word path (5 deser5 and div5) | 1578 | 826 |
 
 ## deser5
 
 Each deserialiser holds three 5-bit registers:
 
 - The shift register takes `d` on the falling edge of `clk`. The slicer output moves 100 to 300 ps after the rise of its clock and then holds for 3.2 ns, so the falling edge lands in the middle of the valid window. A rising-edge shift would leave a hold margin of the slicer delay minus our own clock buffer delay.
-- The load register takes the shift register on the rising edge of `clk` while `ld` is high, and recirculates otherwise (a pass-gate mux in front of each flop). This is the first rising edge after the fifth bit was shifted in.
-- The word register takes the load register on the rising edge of `wclk`, and `q0` to `q4` are buffered copies of it.
+- The load register takes the shift register on the rising edge of a gated clock `gck`. A clock gate latches `ld` while `clk` is low and passes the next high phase of `clk` only when `ld` was high, so `gck` is either one whole high phase or nothing. This is the first rising edge of `clk` after the fifth bit was shifted in.
+- The word register takes the load register on the rising edge of `wclk`, and `q0` to `q4` are inverters driven from it.
+
+The gate takes `clk` straight from the port, one inverter ahead of the shift clocks, so the load slave is shut before the next bit reaches the load master. The shift and load registers carry the inverted bit, because one input inverter is cheaper than a second inverter on every output.
 
 The oldest bit goes to `q0`. Deserialiser k therefore puts serial bit k + 4j of the word on `q_j`, and the four data deserialisers together give word bit i = serial bit i, with slicer 0's decision as bit 0.
 
@@ -45,35 +55,46 @@ Times are in ns from a rise of p0, for the word whose bit 0 is decided at 2.4 ns
 | 3 | sck3 (P2) | ld3 | 4.8 to 17.6 | 20.8 | 19.2 to 22.4 | 1.6 | 1.6 | 8.0 | 8.0 |
 | error | sck0 (P3) | ld0 | 2.4 to 15.2 | 18.4 | 16.0 to 19.2 | 2.4 | 0.8 | 10.4 | 5.6 |
 
-The word clock rises at 28.8, when the ring enters state 000, and the next loads start at 34.4. The word leaves the word register a clock-to-output delay after 28.8 and holds for 16 ns. The divider's own delay moves every ld edge and wclk later by the same amount (0.37 to 0.65 ns from p0 to wclk), which adds to ld hold and takes from ld setup.
+The word clock rises at 28.8, when the ring enters state 000, and the next loads start at 34.4. The word leaves the word register a clock-to-output delay after 28.8 and holds for 16 ns. The divider's own delay moves every ld edge and wclk later by the same amount (0.36 to 0.61 ns from p0 to wclk), which adds to ld hold and takes from ld setup. The clock gate samples ld on the rise of clk, exactly where the first cut's mux flop did, so the ld setup and hold in the table still apply.
 
 Which of the five slicer-0 decisions starts a word depends on the state the ring powers up in. The word order does not, so the logic aligns the symbols itself. Words before the first full load after power-up carry stale bits.
 
 ## Benches
 
-`div5_start` starts eight dividers from all eight ring states with `.ic` on both latches of each flop, checks that each started where it was set, and from the third p0 cycle on checks a 16 ns word period, a 3.2 ns ld0 pulse, ld1 1.6 ns and ld3 3.2 ns after ld0, and wclk 12.8 ns after ld0.
+`div5_start` starts eight dividers from all eight ring states with `.ic` on both latches of each flop (the slave output and the master node), checks that each started where it was set, and from the third p0 cycle on checks a 16 ns word period, a 3.2 ns ld0 pulse, ld1 1.6 ns and ld3 3.2 ns after ld0, and wclk 12.8 ns after ld0.
 
-`wordmap` runs the divider and all five deserialisers with stand-in slicers (PWL sources with 100 ps edges through 1 kohm, changing 200 ps after their sck rise) on 180 serial bits and 45 error bits, both PRBS7 segments. Clocks come from bench trapezoids with 50 ps edges through kit inverters. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. Every swapped pair of adjacent deserialisers and every shift of one or four bits gives at least two wrong bits in each checked word of this pattern.
+`wordmap` runs the divider and all five deserialisers with stand-in slicers (PWL sources with 100 ps edges through 1 kohm, changing 200 ps after their sck rise) on PRBS7 segments. Clocks come from bench trapezoids with 50 ps edges through kit inverters. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. The run ends at 64 ns, which leaves two whole words after the first full load for any power-up state of the ring, and fewer than two checked words counts as an error. At every corner the checked words start at bits 12 and 32. In each of them, every swapped pair of adjacent deserialisers gives at least 2 wrong data bits, every shift of one or four bits at least 6, and a one-bit shift of the error bits at least 3. Any first bit from 4 to 36 still gives at least 2 wrong bits for each of these faults. The deck uses KLU and a 100 ps maximum step.
+
+The bench also reads the load register outputs of the four data deserialisers between two loads. The droop figure is the worst loss of level toward the other rail, and the overshoot figure is the worst excursion past the rail, which comes from clock and data coupling while the node floats.
 
 Results (schematic):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | div5_start_failures (of 8) | 0 | 0 | 0 |
-| div5_ck_to_wclk_ps | 479 | 647 | 369 |
-| words_checked | 8 | 8 | 8 |
+| div5_ck_to_wclk_ps | 455 | 610 | 356 |
+| words_checked | 2 | 2 | 2 |
 | wordmap_errors | 0 | 0 | 0 |
-| wordmap_load_setup_ps | 1097 | 922 | 1212 |
-| wordmap_load_hold_ps | 1272 | 1437 | 1162 |
-| wordmap_word_setup_ps | 8549 | 8732 | 8429 |
-| wordmap_word_hold_ps | 5122 | 4950 | 5235 |
+| wordmap_load_setup_ps | 1138 | 989 | 1240 |
+| wordmap_load_hold_ps | 1162 | 1302 | 1075 |
+| wordmap_word_setup_ps | 8519 | 8710 | 8412 |
+| wordmap_word_hold_ps | 5154 | 4973 | 5254 |
+| wordmap_load_hold_droop_mv | 5.0 | 8.7 | 18.2 |
+| wordmap_load_hold_overshoot_mv | 120 | 124 | 138 |
+| wordmap CPU time (s) | 56 | 63 | 69 |
+| div5_start CPU time (s) | 41 | 41 | 50 |
 
-The margins are the worst of the four data deserialisers at their ports, clock to clock. The load register's clock-to-output delay was not measured on its own and still comes off the word setup figure, which leaves several ns either way.
+The margins are the worst of the four data deserialisers at their ports, clock to clock. The load register's clock-to-output delay was not measured on its own and still comes off the word setup figure, which leaves several ns either way. The word register's own dynamic nodes are covered only by the word check, not by the droop figure.
 
 ## Problems met
 
 - The first timing plan took all four load enables from the ring state on the rising edge of p0. Working out the table showed that ld1 would then change on the sck1 edge it loads on. ld1 and ld2 now come from the falling-edge retime flop.
 - The first `div5_start` run put `.ic` on `xdiv0.xq0.q`, which is a port of the flop and so has no node of that name. ngspice only warned, and every divider started from its DC solution. The `.ic` now names the parent net (`xdiv0.q0`) and the bench checks each start level at 0.5 ns.
 - A start-level check treated any negative reading as a failed measure, and a low output of a few uV below ground tripped it. The sentinel is now below -0.5 V.
-- `wordmap` took 11.5 min at tt with a 20 ps time step. With a 50 ps step it takes 7 to 10 min a corner.
+- `wordmap` took 11.5 min at tt with a 20 ps time step and 7 to 10 min a corner with a 50 ps step, on 180 bits. The slim cells, KLU, a 100 ps step and two checked words bring it to about one CPU minute a corner.
 - The first `wordmap` loop read one wclk rise past the last word it checks. At fast that rise fell after the end of the run, and the failed measure counted as an error although every word was right. The loop now stops at the last rise that leaves a whole word and its read point inside the run.
+- The first slim clock gate was a NOR of the buffered clock `ckb` and the latched enable. At the end of each load pulse the next shifted bit reached the load master while the load slave was still closing, and held highs on the load register rose 0.33 V above vdd at slow and 0.42 V at fast (2.31 V on a 1.89 V supply). Wider gate devices only brought fast to 0.32 V. The gate is now a NAND of the port clock and the enable, so the slave shuts before the shift clocks move, and the overshoot is 0.12 to 0.14 V. It costs two transistors (the enable inverter), hence 152 rather than 150.
+- Cutting the run to 56 ns left only one checked word at tt, because the ring powered up at a later phase than in the first cut. The run now ends at 64 ns, which covers every power-up phase.
+- A loop index written as `xdes$k.l$j` in a `meas` vector name was read as a variable `k.l`. It must be written `xdes{$k}.l$j`.
+
+We did not run the whole lane with the slim cells, and no mismatch run was made on the word path.

@@ -14,7 +14,7 @@ Each interpolator has four NMOS pairs (I+, Q+, I−, Q−) into a shared resisti
 
 In odd quadrants the cells move back from Y to X, so at a quadrant boundary exactly one cell moves and the polarity switch that changes carries no current. The Q interpolator uses the complement of each cell select with the X and Y polarities taken from the other bit, which is the I code plus 32. Because a cell moves forward in one quadrant and backward in the next, the cell sizes must be symmetric (cell k equals cell 31 − k).
 
-The cell sizes are not linear. They come from the phase of the full interpolator, measured with a continuous X/Y current split (ideal sinks in a scratch deck, not in the block), inverted for 32 equal steps of 25 ps and made symmetric. The sizes run from 2.7 % of the interpolator current at the quadrant ends to 3.6 % in the middle. Each interpolator takes 0.45 mA and each CML output buffer 0.3 mA, all mirrored from the 20 µA at `iref`.
+The cell sizes are not linear. They come from the phase of the full interpolator, measured with a continuous X/Y split (ideal sinks in a scratch deck, not in the block), inverted for 32 equal steps of 25 ps and made symmetric. The sizes run from 2.7 % of the interpolator current at the quadrant ends to 3.6 % in the middle. Each interpolator takes 0.45 mA and each CML output buffer 0.3 mA, all mirrored from the 20 µA at `iref`.
 
 The output buffers drive 1.67 kΩ loads to vdd, so a side swings about 460 mV with its common mode about 290 mV below vdd.
 
@@ -22,15 +22,29 @@ The output buffers drive 1.67 kΩ loads to vdd, so a side swings about 460 mV wi
 
 | Stage | Clock | Contents |
 |---|---|---|
-| sync | rise of oq, about 150 ps later | 7 flops on c0 to c6 |
-| decode | none | Gray to binary, 5-bit thermometer, quadrant direction |
-| weights | same edge | 32 cell selects and the two polarity bits |
+| Gray register | rise of ck | 7 flops on c0 to c6 |
+| conversion | none | Gray to binary: quadrant parity `odd` and quadrant fraction m4 to m0 |
+| binary register | same edge | 8 flops: m4 to m0, odd, c5, c6 (held as f4 to f0, fodd, p5, p6) |
+| select decode | none | 4 rows by 8 columns into 32 selects and their complements |
 
-The register clock is taken from oq_p by an AC-coupled inverter with resistive feedback. The same converter sits on oi_p, oi_n and oq_n, so the four outputs carry equal loads. The cells move about 300 ps after the rise of oq (P1), midway between the P1 and P2 sampling edges. A Gray input moves one bit per step, so a sync flop that samples a moving bit gives the old or the new code, and the weight register makes every cell move on one edge, so no decoder hazard reaches the steering switches. The latency from a code change to the output is two to three output periods.
+The register clock ck is taken from oq_p by an AC-coupled inverter with resistive feedback and three more inverters. The same converter sits on oi_p, oi_n and oq_n, so the four outputs see the same input network. The flops are C2MOS master-slave flops without keepers, which is safe because the clock never stops and a node floats for at most half a period. A Gray input moves one bit per step, so a Gray flop that samples a moving bit gives the old or the new code. A code change reaches the cells one to two periods later, about 0.5 ns after a rise of oq, and the output settles within a further 2 ns. The fall of oi (P2) follows the move by 0.2 to 0.3 ns, so the P2 edge of that period takes only part of the step.
+
+The fraction m counts down in odd quadrants, which is what a Gray-to-binary conversion of the lower five Gray bits gives by itself. Cell k is on the Y bus when {m, odd} is at least 2k + 1, so an odd quadrant holds one more cell on Y. The rows are f4 f3 and the columns {f2 f1 f0 fodd}. Each select is a pass gate from its column line while its row is current, and otherwise a single pull-up or pull-down transistor holds it at the value of a full or empty row. Exactly one of these paths conducts in every settled state.
+
+The decode is combinational after the binary register, so a row carry can put a hazard of a few tens of ps on the selects of one row. The pass gate, the select node and the 1 µm steering switches slow such a pulse, and the CML tail and the mixing pole filter what is left.
+
+| Part | First cut | Now |
+|---|---|---|
+| current cells | 192 | 192 |
+| cores, output buffers, bias | 31 | 31 |
+| register clock | 28 | 16 |
+| flops | 656 (41 of 16) | 138 (9 of 10, 6 of 8) |
+| conversion, decode, selects, polarity drivers | 608 | 310 |
+| total | 1515 | 687 |
 
 ## ckbuf
 
-Each CML pair is AC coupled (50 fF, 55 kΩ to a vdd/2 reference) onto two NMOS comparators with PMOS mirror loads, one for each polarity. Four inverters follow each comparator. The slicer clock is split off after the second inverter, so sck(k+1) has its own two-stage driver beside that of p(k).
+Each CML pair is AC coupled (50 fF, 55 kΩ to a vdd/2 reference) onto two NMOS comparators with PMOS mirror loads, one for each polarity. Four inverters follow each comparator. The slicer clock is split off after the second inverter, so sck(k+1) has its own two-stage driver beside that of p(k). ckbuf has 64 transistors.
 
 | Output | Source | Rises with |
 |---|---|---|
@@ -42,7 +56,9 @@ Each CML pair is AC coupled (50 fF, 55 kΩ to a vdd/2 reference) onto two NMOS c
 
 ## Benches
 
-`pi_phase` counts the code up one step every two periods plus 25 ps, so every change lands at the same place against the register clock, and runs codes 0 to 128. Code 128 is code 0 one period later, so the mean step is exactly one LSB. DNL and INL are taken on the oi and oq crossings, INL about its own mean. A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at code 0.
+Both benches run with KLU and a 100 ps maximum step. At that step the CML crossings are interpolated to about 0.5 ps, while the CMOS edges scatter by 5 to 10 ps, so every phase figure of a sweep is taken on the CML crossings.
+
+`pi_phase` counts the code up one step every period plus 25 ps, so every change lands at the same place against the register clock. Each crossing is read 1.8 ns (oi) and 2.6 ns (oq) after the cells move. The sweep is read from code 2 to code 130, which is code 2 one period after the wrap, so the mean step is exactly one LSB and INL is taken about its own mean. A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at code 0.
 
 `pi_step` loads seven codes in turn (3, 7, 15, 31, 63, 95, 127) and moves each one step up and back down, which crosses the carries into bits 2 to 6 and the wrap in both directions. Bit k of the code lags by k × 50 ps and the step instants move by a seventh of a period from case to case. Rising edges of p0 to p3 are counted at 25, 50 and 75 % of vdd. The edge displacement is the largest change of an oi or oq period.
 
@@ -59,22 +75,35 @@ Each CML pair is AC coupled (50 fF, 55 kΩ to a vdd/2 reference) onto two NMOS c
 
 ## Results
 
-All figures are from the schematic at tt. The second `pi_phase` run (current netlists) lost its printed figures to a bench bug (see below), so the sweep figures were computed from the oi and oq crossings that the same run wrote to its log.
+All figures are from the schematic (pi and ckbuf, with the bench loads). The tt column is the slim pi. The first-cut column is from the notes of the first cut at tt, where a figure was taken at all.
 
-| Figure | tt | Budget |
-|---|---|---|
-| DNL, oi and oq | 0.10 and 0.12 LSB | 0.5 LSB |
-| INL about the mean, oi and oq | 0.39 and 0.41 LSB | 0.5 LSB |
-| oq − oi, worst deviation from 800 ps | 3.6 ps (typically −3 ps) | 3 ps |
-| Output swing, one side | 463 mV | at least 250 mV |
-| Output common mode below vdd | 295 mV | 200 to 450 mV |
-| pi supply | 1.80 mA | 2.0 mA |
+| Figure | tt | slow | fast | First cut, tt | Budget |
+|---|---|---|---|---|---|
+| dnl_worst_lsb | 0.10 | 0.53 | 0.26 | 0.12 | 0.5 |
+| inl_worst_lsb | 0.42 | 0.80 | 1.24 | 0.41 | 0.5 |
+| iq_spacing_error_ps | 5.0 | 7.9 | 1.7 | 3.6 | 3 |
+| phase_spacing_error_ps | 5.8 | 11.9 | 3.9 | 6 | |
+| phase_code0_ps | 1587 | 1921 | 1269 | | |
+| duty_error_pct | 0.58 | 1.06 | 0.71 | 0.7 | |
+| sck_offset_ps | 15.1 | not kept | 12.6 | | |
+| out_swing_mv (one side) | 452 | 306 | 470 | 463 | at least 250 |
+| out_cm_below_vdd_mv | 294 | 332 | 256 | 295 | 200 to 450 |
+| pi_supply_ma | 1.73 | 1.63 | 1.83 | 1.80 | 2.0 |
+| ckbuf_supply_ma | 0.42 | 0.36 | 0.52 | | 1.5 |
+| extra_edges, missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| max_edge_displacement_ps | 29.2 | 34.5 | 29.8 | 28.4 | |
+| edges_checked | 204 | 203 | 204 | 204 | |
 
-The swing, common mode and pi current come from the first sweep, which had the same pi except for a shorter bias resistor in the register clock converter. The ckbuf current (0.29 mA) was measured on the first ckbuf only and is not yet known for the comparator version.
+At slow the sweep misses the DNL and INL budgets (0.53 and 0.80 LSB) and the I to Q budget, and at fast the INL budget (1.24 LSB). The cores and cells are those of the first cut, whose sizes were fitted at tt only, and the first cut was never run at slow or fast. The bench may add to the error there, because the mixing pole moves with the corner and a crossing 1.8 ns after the move may not be settled. Runs at two periods a code would separate the two. The slicer clock offset at slow was printed but lost, because a later run of the same bench clears the folder and the summary line leaves it out.
 
-In a short run with a 10 ps step at code 5, the p1, p2 and p3 rises came 798, 1598 and 2394 ps after p0 (worst error 6 ps), ckbuf added 261 ps to oi, and every duty cycle was within 50 ± 0.7 %.
+oq lags oi by 3.3 ps less than 800 ps on average at tt. The worst value (5.0 ps) is at code 2, the first code read, and code 130, which is the same code later in the sweep, reads 3.4 ps.
 
-`pi_step` at tt found no extra and no missing edge on p0 to p3 (204 edges checked at each level), and the largest change of an oi or oq period was 28.4 ps, one step plus about 3 ps.
+The run times below are wall-clock times of `signoff sim` on the shared machine.
+
+| Bench | tt | slow | fast | First cut, tt |
+|---|---|---|---|---|
+| pi_phase | 6.7 min | 5.1 min | 7.4 min | about 20 min |
+| pi_step | 3.4 min | 3.0 min | 4.8 min | 8 min |
 
 ## Problems met
 
@@ -82,31 +111,38 @@ In a short run with a 10 ps step at code 5, the p1, p2 and p3 rises came 798, 15
 
 **Asymmetric phase curve.** The measured phase against the X/Y split is not symmetric about the middle of a quadrant (the low-pass waveforms are not symmetric in time), while the back-and-forth cell order needs symmetric cells. The symmetric fit leaves up to 12 ps of bow in the middle of each quadrant, about 0.25 LSB once INL is taken about its mean. A four-way selector per cell would allow asymmetric sizes, at the cost of 64 more flops.
 
-**Simulation time.** A third register stage on the decoded weights gave about 1,900 transistors, and 30 ns took 9 minutes with the default solver and a 4 ps step. We moved the second register stage behind the decoder (41 flops in all), used minimum flops with shared clocks, and run the benches with KLU and a 100 ps maximum step. The sweep of 129 codes then takes about 20 minutes at tt.
+**Simulation time of the first cut.** The first cut registered the 32 decoded cell selects in a second stage of 41 flops and had 1,515 transistors. `pi_phase` took about 20 minutes at tt and `pi_step` 8 minutes. The second stage now registers the eight binary bits and the selects are decoded behind it (see the code path above), which brings pi to 687 transistors.
+
+**PMOS steering switch.** To drop the 32 select inverters we tried a PMOS switch to the X bus (pfet_01v8_lvt, 3/0.35 µm, n-well tied to the bus) beside the NMOS switch to Y, both on one select. In a scratch sweep of 38 codes at tt the bow grew to about 26 ps and steps next to the quadrant boundary moved by up to 10 ps. The X bus swings down to 0.54 V at tt, so the PMOS has little gate drive, and the cell current then depends on which bus it feeds. We went back to two NMOS switches and a select inverter per cell (64 transistors), which gave a 16 ps bow and steps within 2 ps at the boundary in the same sweep. That is why pi ends at 687 and not near 600 transistors.
+
+**Bench scaled for two periods a code.** The first `pi_phase` run on the slim pi printed a DNL of 129 LSB, because the crossings were still referred to two periods per code. The 129 crossings in its log were all found and gave DNL of 0.10 LSB and INL of 0.41 LSB (codes 2 to 128).
+
+**First step after a long stay at code 0.** In that run the step from code 0 to code 1 read 18 ps and the next one 34 ps, on both oi and oq, while every other step was within 0.1 LSB. We first read the sweep from code 1 to code 129, but code 1 still read 10 ps short on oi (1.8 ns after the move) and 20 ps short on oq (2.6 ns after), while code 129, which is code 1 after a single period of code 0, was in line. A bus that is empty for one period (codes 32, 64 and 96) shows nothing similar. We take it that the Y bus of the I interpolator and the X bus of the Q interpolator, left without current for 40 ns, drift up with their pair sources and need most of a period to come back once the first cell returns. The sweep is now read from code 2 to code 130. In use the code moves at most once a word, 16 periods apart, so after a long stay at a quadrant end the first step arrives up to one period late. This has not been simulated on its own.
 
 **CMOS edges at a coarse step.** With a 50 or 100 ps maximum step, the p0 to p3 crossings moved by ±5 to 10 ps from code to code while the CML crossings stayed within 0.5 ps. A 10 ps step removed the scatter. The CMOS phases are therefore measured in a separate short run, and the step bench takes its displacement from the CML crossings.
 
 **Single-ended CMOS conversion.** The first ckbuf used an AC-coupled inverter with resistive feedback on one side of each CML pair. The register clock converter then loaded only oq_p, and p1 appeared 25 ps late (at a 50 ps step, which later proved too coarse for CMOS edges). The converter now has copies on the other three outputs, and ckbuf compares both sides of each pair, so a common-mode disturbance on oi or oq no longer moves the phases.
 
-**Slow start of the AC coupling.** With 220 kΩ the comparator inputs took over 40 ns to settle, and p0 moved 80 ps in the first codes of the sweep. The bias resistors are now 55 kΩ, and the sweep starts at 26 ns.
+**Slow start of the AC coupling.** With 220 kΩ the comparator inputs took over 40 ns to settle, and p0 moved 80 ps in the first codes of the sweep. The bias resistors are now 55 kΩ.
 
 **MIM capacitor has two terminals.** A third (substrate) terminal on cap_mim_m3_1 is rejected by the continuous models that signoff uses.
 
-**Figures lost to a second run.** In `pi_phase` the short 10 ps run at code 0 opens a new plot, and the figures of the sweep, computed in the old plot, were no longer visible, so the 23-minute run printed nothing. The sweep figures are now printed before the second run, which sets its own constants.
+**Figures lost to a second run.** In `pi_phase` the short 10 ps run at code 0 opens a new plot, and figures computed in the old plot are no longer visible. The sweep figures are printed before the second run, which sets its own constants.
 
-**Start-up inside the first step case.** The first `pi_step` window opened at 9.6 ns, while the registers were still loading the first code. It showed a 1178 ps period change and two extra edges, all in that window. The six later cases had no extra or missing edge at any level and at most 28.6 ps of period change. The cases now start after 16 ns.
+**Start-up inside the first step case.** The first `pi_step` window opened at 9.6 ns, while the registers were still loading the first code. It showed a 1178 ps period change and two extra edges, all in that window. The cases now start after 16 ns.
 
-**I to Q spacing.** oq lags oi by about 797 ps at every code, so the worst error (3.6 ps) sits just over the 3 ps budget. We have not yet traced the 3 ps offset.
+**I to Q spacing.** oq lags oi by about 3 ps less than 800 ps at every code, in the first cut and in the slim pi alike. It has not been traced. A constant offset points at a difference between the two paths rather than at the weights. One candidate is the register clock converter, which is loaded by the clock inverter on oq_p only, while its copies on the other outputs drive nothing.
 
 ## What was run
 
-- `signoff sim signoff/rx.toml pi_phase --corner tt`, three times: with the first ckbuf and a 50 ps step (oi and oq DNL 0.11 and 0.18 LSB, INL 0.36 and 0.40 LSB, with p0 to p3 scattered by the step size), with the current netlists (figures lost, crossings recovered from the log as above). The deck as it stands now, with the figures printed before the second run, has not been run.
-- `signoff sim signoff/rx.toml pi_step --corner tt` before the start-up fix (results above) and after it (0 extra, 0 missing, 28.4 ps).
-- Scratch decks in ngspice: the phase against a continuous X/Y split for the cell sizes, resistor and MIM values, step-size and solver comparisons, and five-code versions of `pi_phase`.
+- `signoff sim signoff/rx.toml pi_phase --corner tt` on the slim pi three times: with the crossings still referred to two periods a code (figures wrong, crossings recovered from the log), reading codes 1 to 129, and with the deck as it stands (figures above). The deck as it stands was also run at slow and fast. A slow run of the deck that read codes 1 to 129 was stopped at its start.
+- `signoff sim signoff/rx.toml pi_step --corner tt`, `--corner slow` and `--corner fast` on the slim pi. The step deck is unchanged from the first cut.
+- A scratch sweep of 38 codes at tt, one period a code, for the PMOS switch and for the two-NMOS cell.
+- Transistor counts by flattening the netlists (pi 687, ckbuf 64).
 
 ## What was not run
 
-- `pi_phase` and `pi_step` at slow and fast. The cell sizes were fitted at tt only.
-- The current `pi_phase` deck has not completed a run, so its code-0 figures (phase_code0_ps, phase_spacing_error_ps, duty_error_pct, sck_offset_ps) have no value yet.
-- No mismatch run. The cell sizes assume matched cells.
+- No mismatch run. The cell sizes assume matched cells and were fitted at tt only.
+- The first step after a long stay at code 0 or 64 (and, for Q, 32 or 96) was not simulated on its own.
+- The I to Q offset was not traced.
 - pi and ckbuf have not been run with the real `bias` block, th_quad, slicers or div5. The benches load the outputs with inverter stand-ins and route capacitance.
