@@ -170,7 +170,8 @@ def sampling_phases(corner):
     lines += clock_sources(corner.vdd)
     lines += stepped_codes(PHASE_CODES, PHASE_HOLD * PERIOD, 2 * PERIOD, corner.vdd)
     table = folder / "phases.txt"
-    stop = 2 * PERIOD + len(PHASE_CODES) * PHASE_HOLD * PERIOD
+    # One spare period, so that the last code's held value lies inside the run.
+    stop = 3 * PERIOD + len(PHASE_CODES) * PHASE_HOLD * PERIOD
     control = [".control", f"tran 10p {stop:.4g}", f"echo code instant held > {table}"]
     for index, code in enumerate(PHASE_CODES):
         last = 2 * PERIOD + ((index + 1) * PHASE_HOLD - 1) * PERIOD
@@ -396,7 +397,12 @@ def main():
     weights = ((-1) ** pre_sign * float(np.interp(pre_code, *transfer["pre"])), main_gain,
                (-1) ** post_sign * float(np.interp(post_code, *transfer["post"])))
     around = offset + delay + np.arange(-UI, UI, 5e-12)
-    centre, _ = measure.eye_centre(t - settle * UI, ctle, UI, sent[settle:settle + BITS_CHECKED], weights, around)
+    try:
+        centre, _ = measure.eye_centre(t - settle * UI, ctle, UI, sent[settle:settle + BITS_CHECKED], weights,
+                                       around)
+    except measure.MeasurementError as error:
+        print(f"lane bench: no eye centre at the track-and-hold input: {error}", file=sys.stderr)
+        centre = None
 
     # OPERATING POINT
     window = (t >= window_start) & (t <= window_stop)
@@ -410,7 +416,6 @@ def main():
         "eye_height_mv": eye * 1e3,
         "eye_height_worst_slicer": worst,
         "energy_pj_per_bit": energy,
-        "eye_centre_offset_ps": abs(centre - (offset + delay)) * 1e12,
         "pi_code": pi_code,
         "pi_phase_error_ps": abs(pi_error) * 1e12,
         "tap_pre_code": pre_code * (-1) ** pre_sign,
@@ -426,6 +431,8 @@ def main():
         "lane_cpu_s_per_bit": lane_cpu / count,
         "bench_cpu_s": total_cpu + lane_cpu,
     }
+    if centre is not None:
+        figures["eye_centre_offset_ps"] = abs(centre - (offset + delay)) * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
