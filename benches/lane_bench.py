@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -348,7 +347,9 @@ def slicer_samples(t, data, n, vdd, sent, first, count):
 
 def main():
     corner = Corner()
-    started = time.process_time()
+    if corner.name != "tt":
+        raise SystemExit(f"lane bench: not run at {corner.name}; the transistor lane runs at tt only "
+                         "until the slow and fast corners are closed")
 
     # BLOCKS
     transfer = tap_transfer(corner)
@@ -409,7 +410,8 @@ def main():
     pad_cm = 0.5 * (data["v(pad_p)"] + data["v(pad_n)"])
     bench_current = (data["v(vsrc_p)"] - data["v(vtx_p)"] + data["v(vsrc_n)"] - data["v(vtx_n)"]) / 50
 
-    total_cpu = time.process_time() - started
+    spent = os.times()
+    total_cpu = spent.user + spent.system + spent.children_user + spent.children_system
     figures = {
         "bit_errors": errors,
         "bits_checked": checked,
@@ -429,7 +431,7 @@ def main():
         "settling_bits": settle,
         "bits_simulated": count,
         "lane_cpu_s_per_bit": lane_cpu / count,
-        "bench_cpu_s": total_cpu + lane_cpu,
+        "bench_cpu_s": total_cpu,
     }
     if centre is not None:
         figures["eye_centre_offset_ps"] = abs(centre - (offset + delay)) * 1e12

@@ -69,7 +69,10 @@ def best_phase(time, pulse, ui, main, limits, delays):
             continue
         if p[k == 0][0] <= 0:
             continue
-        pre, post = zero_forcing(k, p, main)
+        try:
+            pre, post = zero_forcing(k, p, main)
+        except CodeSearchError:
+            continue
         pre = float(np.clip(pre, -limits[0], limits[0]))
         post = float(np.clip(post, -limits[1], limits[1]))
         ky, y = equalised_pulse(k, p, (pre, main, post))
