@@ -23,7 +23,7 @@ First review
      - binding
      - The fit puts the delay back. Lane and model share one timing origin (bit 0's edge centre and the rise of ci_p at a multiple of 3.2 ns). Codes come from a 0 ppm search.
      - lane bench, ``eye_centre_offset_ps`` (transistor eye centre at the T/H input against the chosen phase), at most 50 ps
-     - see the lane run in the README
+     - open: 80 ps at tt, printed but not yet a row
    * - DR2
      - Loads derived from wclk put word bits in swapped pairs.
      - binding
@@ -35,7 +35,7 @@ First review
      - binding
      - The module's 100 nF coupling capacitors are part of the channel model, and rx_term's divider sets the common mode.
      - lane bench, ``ctle_input_cm_v``, ``vcm_v`` and ``bench_dc_current_ua``
-     - see the lane run in the README
+     - covered at tt: CTLE input common mode 0.514 V, DC bench current -1.1 uA
    * - DR4
      - Acquire ran the phase detector with the threshold at zero, so it had no phase information.
      - binding
@@ -59,7 +59,7 @@ First review
      - binding
      - Proportional gain of a quarter step per word or less through a fractional accumulator, carried remainders, sine-shaped interpolator weights.
      - ``pi_phase`` (INL and DNL) for the weights. The loop's model run is not built.
-     - weights covered at tt (INL 0.41 LSB); loop not built
+     - weights meet INL at tt only (0.42 LSB; 0.80 and 1.24 at slow and fast, listed); loop not built
    * - DR8
      - Model and transistor eye heights were measured differently.
      - binding
@@ -77,31 +77,31 @@ First review
      - margin
      - pi registers its Gray-coded code on its own output clock in two stages and decodes it there (see R2).
      - ``pi_step``: extra and missing edges and the largest displacement over every carry
-     - see the lane run in the README0
+     - covered at tt, slow and fast: no extra or missing edge over about 204 edges (schematic)
    * - DR11
      - A trim current fixed while gm falls with temperature left a cold trim off when hot.
      - margin
      - The trim step tracks the slicer's own tail.
      - ``slicer_dc`` trim step at each corner. The trim-cold, measure-hot mismatch deck is not built.
-     - see the lane run in the README1
+     - covered by the ``slicer`` mismatch deck, which trims at -20 C and measures at 95 C and the reverse (4.05 mV worst of 30 samples)
    * - DR12
      - A start at a bit level leaves a skin-effect tail for about 1,000 UI.
      - binding
      - Sources start at their mean, and the settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
      - lane bench, ``settling_bits``. The make target comparing the first and last 127 bits is not built.
-     - see the lane run in the README2
+     - covered at tt: 133 bits; first-and-last target not built
    * - DR13
      - The noise budget counted only the 1 mV at the input.
      - margin
      - The receiver's own noise is added in the model. The CTLE and summer have noise limits and the main tap a gain of at least 1.5.
      - ``ctle_noise``, ``summer_tap`` (main gain). The noise run referred to the pad is part of the model (not built).
-     - see the lane run in the README3
+     - limits covered (CTLE 181 uV at tt, main gain 1.64); pad-referred run not built
    * - DR14
      - 127 bits show each slicer only 32 patterns.
      - binding
      - The lane compares 508 bits.
      - lane bench, ``bits_checked``
-     - see the lane run in the README4
+     - open: CI compares 127 bits at tt
    * - DR15
      - Mueller-Müller locks late on a tail-heavy pulse and frozen pre keeps it there.
      - binding
@@ -133,7 +133,7 @@ Second review
      - margin
      - pi_code is Gray coded and pi registers it in two stages before decoding.
      - ``pi_step`` across every carry with skewed bits
-     - covered at tt by ``pi_step``
+     - covered at tt, slow and fast by ``pi_step``
    * - R3
      - cal shorting the CTLE outputs hides the CTLE's own offset from the trim.
      - margin

@@ -20,11 +20,32 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet) and from ngspice with the SKY130 models. The transistor lane adds no noise, so its bit count proves no low error rate.
+
+| Figure | Value | Run |
+|---|---|---|
+| PRBS7 bit errors, pad to word, aggressor on | 0 errors in 127 compared bits (after 133 settling bits) | `lane` at tt in the `.ci/run` of commit e491989 on a clean clone |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 260 mV | same run |
+| Energy of the analog lane with interpolator and clock buffers | 18.8 pJ/bit | same run |
+| Lane simulation cost | 4.7 CPU s per simulated bit, 1,730 CPU s for the whole bench | same run |
+| Channel SDD21 and FEXT at 625 MHz | -15.98 dB and -30.03 dB | `channel_ac` at tt, slow and fast |
+| Termination, differential | 100.1 ohm (84.9 to 116.6 over the corners) | `rx_term_dc` |
+| CTLE peaking and peak frequency | 8.7 dB at 633 MHz (8.5 dB at 507 MHz slow, 8.6 dB at 790 MHz fast) | `ctle_ac` |
+| CTLE input-referred noise, 1 MHz to 2 GHz | 181 uV rms (221 uV at slow) | `ctle_noise` |
+| Track-and-hold gain and smallest track gap | 0.877, 114 ps at fast | `th_quad_tran`, `th_quad_gap` |
+| Summer main-tap gain at full scale | 1.64 (1.56 at fast) | `summer_tap` |
+| Tap DAC worst DNL, 30 mismatch samples | 0.34 LSB, no non-monotonic step | `tapdac` in the same `.ci/run` |
+| Slicer offset after trim, 30 mismatch samples | 4.05 mV worst (trim at -20 C, measure at 95 C and the reverse included) | `slicer` in the same `.ci/run` |
+| Interpolator DNL and INL at tt | 0.10 and 0.42 LSB (INL 0.80 LSB at slow, 1.24 LSB at fast) | `pi_phase` |
+| Word map, serial bit i at word bit i | 0 wrong bits at tt, slow and fast | `wordmap` in the same `.ci/run` |
+
+The lane runs at tt only for now. That whole `.ci/run` took 33 minutes on 8 cores, most of it the lane. The lane's eye centre at the track-and-hold input lay 80 ps from the chosen sampling delay (DR1 asks for 2 steps), and its operating point put the CTLE input common mode at 0.514 V. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 Block figures come from the block testbenches in `benches/`, run on the schematic with `signoff sim signoff/rx.toml BENCH --corner CORNER`. The notes in `doc/notes/` give every figure at every corner and what was not run.
 
-LANE_EYE
+![Summer outputs at the slicer clocks, transistor lane at tt](doc/lane_eye.png)
+
+The plot shows each summer's differential output around its slicer's clock edge over the compared window of the same `.ci/run` (schematic). It is drawn by `doc/plot_lane_eye.py` from that run's waveforms.
 
 ## Use
 

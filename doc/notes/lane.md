@@ -15,7 +15,7 @@ The first tap-transfer deck gave a main-tap gain of 3.2 at full scale against 1.
 - ngspice limits its internal step to the print step when that is shorter than a fiftieth of the run. A 2 ps print step therefore forced 2 ps steps everywhere, and a 25.6 ns run of pi, ckbuf and th_quad took three minutes. The lane uses a 25 ps step and lets the truncation-error control shorten it at the edges.
 - The operating point of the whole lane failed dynamic and true gmin stepping before source stepping converged, which cost about 5,700 Newton iterations (three minutes). In one run gmin stepping also hit a floating-point overflow inside a poly resistor's body expression, which the bench treats as a failed simulation. With `gminsteps=0` ngspice goes straight to source stepping and converges in about 1,000 iterations.
 - KLU cut the matrix factor time of the lane from 185 s to 24 s in a 2 ns run, so every deck of the bench sets `.option klu`.
-- The lane costs about 6.9 CPU seconds per simulated bit at tt with about 3,500 transistors, most of it device evaluation. pi (1,515 transistors in its first cut) and the five deserialisers (1,480 in their first cut, 760 now) were the largest parts. The bench therefore compares 127 bits after the 133-bit settling window. Comparing 508 bits (DR14) would take about 80 CPU minutes per corner.
+- The lane cost 6.9 CPU seconds per simulated bit at tt with the first-cut pi and word path, and 4.7 with the slimmer ones (about 3,000 transistors), most of it device evaluation. pi (1,515 transistors in its first cut) and the five deserialisers (1,480 in their first cut, 760 now) were the largest parts. The bench therefore compares 127 bits after the 133-bit settling window. Comparing 508 bits (DR14) would add about 30 CPU minutes at tt.
 
 ## What was run
 
