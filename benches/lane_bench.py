@@ -267,7 +267,7 @@ def settling_bits(corner):
     t, pulse = channel.pulse_response(fitted, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
     peak = t[int(np.argmax(pulse))]
     k, samples = codes.cursors(t, pulse, peak, UI, before=0, after=int((t[-1] - peak) / UI) - 1)
-    return codes.settling_bits(samples[1:], TAIL_LIMIT) + 1, fitted.delay
+    return codes.settling_bits(samples[1:], TAIL_LIMIT) + 1
 
 
 # LANE
@@ -354,7 +354,7 @@ def main():
     # BLOCKS
     transfer = tap_transfer(corner)
     phase_codes, instants, th_gain = sampling_phases(corner)
-    settle, channel_delay = settling_bits(corner)
+    settle = settling_bits(corner)
     t_pulse, pulse, input_cm = front_end_pulse(corner)
 
     # CODES
