@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all venv tables channel test lane check clean
+.PHONY: all venv tables channel test lane lane508 model-bench check clean rtl-lint rtl-synth
 
 all: venv
 
@@ -27,12 +27,34 @@ test: venv
 lane: venv
 	$(SIGNOFF) sim signoff/rx.toml lane --corner tt
 
+lane508: venv
+	LANE_BITS_CHECKED=508 $(SIGNOFF) sim signoff/rx.toml lane --corner tt,slow,fast --out build/signoff/lane508
+
+model-bench: venv
+	$(PY) -m model.plant
+
 check: venv test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	cpu=$$(times | tail -n 1 | awk '{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
+	  printf "%.1f", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }'); \
+	echo "== CPU minutes of the sign-off runs: $$cpu"; \
+	echo "== minutes of each bench's runs"; $(PY) benches/run_times.py build/signoff/rx/spec || status=1; \
+	exit $$status
+
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+
+# Yosys's abc hangs on a long TMPDIR.
+rtl-synth:
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log \
+	  -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; stat; write_verilog -noattr build/rtl/rx_logic.v"
 
 clean:
 	rm -rf build $(VENV)

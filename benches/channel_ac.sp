@@ -1,6 +1,9 @@
 channel_ac: SDD21, FEXT and delay of the channel ladder with 50 ohm ports
 .include $ROOT/channel/channel.sp
 
+* The ladder has no supply. This rail only gives the operating-point check its limits.
+Vrail vdd 0 {vdd}
+
 * VICTIM DRIVEN
 Vvp evp 0 dc 0 ac 1
 Vvn evn 0 dc 0 ac 1 180
@@ -28,6 +31,9 @@ Ryap yap 0 50
 Ryan yan 0 50
 
 .control
+op
+write op_check.raw
+
 ac lin 600 5e6 3e9
 
 * 1 V EMF per side sends 1 V of differential incident wave, so the far-end difference is SDD21

@@ -17,9 +17,9 @@ Cpad_n pad_n vss 200f
 
 * BIAS
 Iref vdd iref dc 20u
-Rref vdd iref 1meg
+Rref vdd iref 100meg
 Vrest ib_rest vss 0.8
-Xbias iref ib_ctle ib_rest ib_rest ib_rest ib_rest ib_rest vdd vss bias
+Xbias iref ib_ctle ib_th ib_rest ib_rest ib_rest ib_rest vdd vss bias
 
 * CAL LOW
 Vcal cal_src vss 0
@@ -29,10 +29,11 @@ Rcal cal_src cal 1k
 Xterm pad_p pad_n vcm vdd vss rx_term
 Vctle vdd vdd_ctle 0
 Xctle pad_p pad_n cal out_p out_n ib_ctle vdd_ctle vss ctle
-Xload out_p out_n vdd vss ctle_load
+Xload out_p out_n ib_th vdd vss ctle_load
 
 .control
 op
+write op_check.raw
 let out_cm_v = (v(out_p) + v(out_n)) / 2
 let in_cm_v = (v(pad_p) + v(pad_n)) / 2
 let ctle_supply_ma = i(Vctle) * 1e3

@@ -21,9 +21,9 @@ Cpad_n pad_n vss 200f
 
 * BIAS
 Iref vdd iref dc 20u
-Rref vdd iref 1meg
+Rref vdd iref 100meg
 Vrest ib_rest vss 0.8
-Xbias iref ib_ctle ib_rest ib_rest ib_rest ib_rest ib_rest vdd vss bias
+Xbias iref ib_ctle ib_th ib_rest ib_rest ib_rest ib_rest vdd vss bias
 
 * CAL LOW
 Vcal cal_src vss 0
@@ -32,9 +32,12 @@ Rcal cal_src cal 1k
 * DEVICE UNDER TEST
 Xterm pad_p pad_n vcm vdd vss rx_term
 Xctle pad_p pad_n cal out_p out_n ib_ctle vdd vss ctle
-Xload out_p out_n vdd vss ctle_load
+Xload out_p out_n ib_th vdd vss ctle_load
 
 .control
+op
+write op_check.raw
+
 ac dec 100 1e6 2e9
 let pad_gain = mag((v(out_p) - v(out_n)) / (v(pad_p) - v(pad_n)))
 noise v(out_p, out_n) Vd dec 100 1e6 2e9

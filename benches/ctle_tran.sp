@@ -19,9 +19,9 @@ Cpad_n pad_n vss 200f
 
 * BIAS
 Iref vdd iref dc 20u
-Rref vdd iref 1meg
+Rref vdd iref 100meg
 Vrest ib_rest vss 0.8
-Xbias iref ib_ctle ib_rest ib_rest ib_rest ib_rest ib_rest vdd vss bias
+Xbias iref ib_ctle ib_th ib_rest ib_rest ib_rest ib_rest vdd vss bias
 
 * CAL
 Vcal cal_src vss {cal_level * vdd}
@@ -30,13 +30,14 @@ Rcal cal_src cal 1k
 * DEVICE UNDER TEST
 Xterm pad_p pad_n vcm vdd vss rx_term
 Xctle pad_p pad_n cal out_p out_n ib_ctle vdd vss ctle
-Xload out_p out_n vdd vss ctle_load
+Xload out_p out_n ib_th vdd vss ctle_load
 
 .control
 * Results are kept in shell variables, because every tran opens a new plot.
 
 * OUTPUT OFFSET, CAL LOW
 op
+write op_check.raw
 let offset = (v(out_p) - v(out_n)) * 1e3
 set normal_offset = $&offset
 
@@ -80,6 +81,7 @@ end
 alterparam cal_level=1
 reset
 op
+write op_check_cal.raw
 let offset = (v(out_p) - v(out_n)) * 1e3
 set cal_offset = $&offset
 let offset_change = offset - $normal_offset

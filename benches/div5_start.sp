@@ -6,8 +6,8 @@ Vgnd vss 0 0
 * P0 CLOCK
 * The source is inverted, so p0 rises at about 1 ns, then every 3.2 ns.
 Vp0 p0src 0 PULSE({vdd} 0 1n 50p 50p 1.55n 3.2n)
-Xp0n p0 p0src vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp0p p0 p0src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp0n p0 p0src vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bench clock driver, near the wn 0.84 row (inverter_tt)
+Xp0p p0 p0src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp = 2 Wn
 
 * DIVIDERS
 Xdiv0 p0 wclk0 ld0_0 ld1_0 ld2_0 ld3_0 vdd vss div5
@@ -98,6 +98,38 @@ run
 let vh = v(vdd)[0] / 2
 let failures = 0
 
+* OPERATING POINT
+* Every net at the first time point, the DC solution with the start states
+* held, must lie within 0.3 V of the rails.
+let rail = v(vdd)[0]
+let nets = 0
+foreach net vdd p0src p0
+  let level = v($net)[0]
+  let nets = nets + 1
+  if level > rail + 0.3 | level < -0.3
+    let failures = failures + 1
+    echo "operating point: $net at $&level V"
+  end
+end
+foreach k 0 1 2 3 4 5 6 7
+  foreach net wclk$k ld0_$k ld1_$k ld2_$k ld3_$k
+    let level = v($net)[0]
+    let nets = nets + 1
+    if level > rail + 0.3 | level < -0.3
+      let failures = failures + 1
+      echo "operating point: $net at $&level V"
+    end
+  end
+  foreach net ckb cki nra d0 q0 q1 q2 nq1 a0 a0s a3 a3s r12 r12b w1 w2 xq0.mp xq0.m xq0.mn xq0.sp xq0.sn xq1.mp xq1.m xq1.mn xq1.sp xq1.sn xq2.mp xq2.m xq2.mn xq2.sp xq2.sn xr12.mp xr12.m xr12.mn xr12.sp xr12.sn
+    let level = v(xdiv{$k}.$net)[0]
+    let nets = nets + 1
+    if level > rail + 0.3 | level < -0.3
+      let failures = failures + 1
+      echo "operating point: xdiv{$k}.$net at $&level V"
+    end
+  end
+end
+
 * CHECK EACH START STATE
 * Timing is read from the third P0 cycle on, once every ring has left the
 * unused states.
@@ -180,6 +212,7 @@ else
   let lead = (t_wclk - t_p0 - 3.2e-9 * floor(phase)) * 1e12
 end
 
+echo "op_nets_checked = $&nets"
 echo "div5_start_states = 8"
 echo "div5_start_failures = $&failures"
 echo "div5_ck_to_wclk_ps = $&lead"

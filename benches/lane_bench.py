@@ -8,20 +8,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import measure, spice  # noqa: E402
+from lane import measure, operating, ports, spice  # noqa: E402
 from model import channel, codes, sources  # noqa: E402
 
 UI = 800e-12
 PERIOD = 4 * UI
-BITS_CHECKED = 127
+# CI compares one PRBS7 period; make lane508 sets four, so that every slicer sees every pattern.
+BITS_CHECKED = int(os.environ.get("LANE_BITS_CHECKED", "127"))
+PRBS_PERIOD = 127
 LATENCY_BITS = 60
+SPARE_BITS = 20  # one word, so the last compared word lies inside the record
 TAIL_LIMIT = 1e-3
 TAP_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 127)
+HELD_CM = 1.1
+HELD_LEVELS = (-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2, 0.3)  # V differential, the held-sample range
+TAP_SMALL = 0.05
 PHASE_CODES = tuple(range(0, 128, 16))
-PHASE_HOLD = 3
-TAP_INPUT = 0.1
+PHASE_WAIT = 7  # periods before the first code, while the clock buffers' coupling settles
+PHASE_HOLD = 8  # periods at each code; pi applies a new code about three periods after its pins change
+PHASE_TOLERANCE = 2e-12
+STEP_QUIET, STEP_HIGH = 40, 100
+STATE_PERIODS = 8
 MAIN_CODE = 127
 LANE_STEP = 25e-12
+LANE_NETLIST = ROOT / "blocks" / "rx_lane.sp"
+CLOCK_NETS = ({"oi_p", "oi_n", "oq_p", "oq_n", "esck", "ctle_p", "ctle_n"} | {f"p{k}" for k in range(4)}
+              | {f"sck{k}" for k in range(4)} | {f"h{k}_{side}" for k in range(4) for side in ("p", "n")})
+START_DELAY = UI / 2  # clocks and data both start half a UI late, so t = 0 lies between clock edges
 
 
 class Corner:
@@ -37,6 +50,7 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"lane bench: {path} is missing")
+        self.cells = self.netlist.read_text()
 
 
 # DECK PIECES
@@ -50,8 +64,10 @@ def deck_start(corner, title, lane=False):
         lines.append(f".include {ROOT / 'blocks' / 'rx_lane.sp'}")
         # A top-level net named vdd reached the lane's leaves as the literal node {vdd}.
         supply = "vdd_lane"
-    lines += [".option klu gminsteps=0", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}",
-              "", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 1meg"]
+    # Default gmin stepping. Source stepping alone once settled a bias node on xhigh_po
+    # resistors at -185 V, which the body resistance's voltage term makes self-consistent.
+    lines += [".option klu", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}",
+              "", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 100meg"]
     return lines
 
 
@@ -61,7 +77,7 @@ def clock_sources(vdd):
     width = PERIOD / 2 - rise
     lines = ["", "* QUADRATURE CLOCKS"]
     for name, lag in (("ci", 0.0), ("cq", UI)):
-        start = PERIOD + lag - rise / 2
+        start = lag + START_DELAY - rise / 2
         for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
             lines.append(f"V{name}_{side} {name}_{side}_src 0 pulse({first:.4f} {second:.4f} {start:.4g} "
                          f"{rise:.4g} {rise:.4g} {width:.4g} {PERIOD:.4g})")
@@ -81,13 +97,9 @@ def code_sources(names_and_values, vdd):
     return lines
 
 
-def bits_of(value, count):
-    return [(value >> k) & 1 for k in range(count)]
-
-
-def data_pair(folder, stem, bits, common_mode=0.0):
+def data_pair(folder, stem, bits, common_mode=0.0, delay=0.0):
     path = folder / f"{stem}.sp"
-    offset = sources.write_pair(path, stem, bits, common_mode)
+    offset = sources.write_pair(path, stem, bits, common_mode, delay=delay)
     return path, offset
 
 
@@ -101,57 +113,91 @@ def run(folder, name, lines):
 
 
 def tap_transfer(corner):
-    """Summer gain of each tap against its DAC code, from operating points."""
+    """Summer output against the held differential input of each tap at each DAC code, from operating points.
+
+    Returns the small-signal gains that the code search uses and the transfer over the held range.
+    """
     folder = corner.folder
     lines = deck_start(corner, "summer tap transfer")
     lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_ctle ib_ctle 0 30k", "Rload_th ib_th 0 30k", "Rload_pi ib_pi 0 30k"]
-    for tap in ("pre", "main", "post"):
+    for tap in ports.TAPS:
         lines.append(f"Xdac_{tap} " + " ".join(f"{tap}_b{k}" for k in range(7)) + f" ib_{tap} "
                      + " ".join(f"io_{tap}{k}" for k in range(4)) + " "
                      + " ".join(f"ic_{tap}{k}" for k in range(4)) + " vdd 0 tapdac")
     lines.append("Xsum pre_p pre_n main_p main_n post_p post_n io_pre0 io_main0 io_post0 "
                  "ic_pre0 ic_main0 ic_post0 sp sm so out_p out_n vdd 0 summer")
     for k in (1, 2, 3):
-        for tap in ("pre", "main", "post"):
+        for tap in ports.TAPS:
             lines += [f"Rdump_io_{tap}{k} io_{tap}{k} vdd 1k", f"Rdump_ic_{tap}{k} ic_{tap}{k} vdd 1k"]
     lines += ["", "* HELD SAMPLES"]
-    for tap in ("pre", "main", "post"):
+    for tap in ports.TAPS:
         for side in ("p", "n"):
-            lines += [f"V{tap}_{side} {tap}_{side}_src 0 1.1", f"R{tap}_{side} {tap}_{side}_src {tap}_{side} 100"]
-    codes_and_signs = [(f"{tap}_b{k}", 0) for tap in ("pre", "main", "post") for k in range(7)]
+            lines += [f"V{tap}_{side} {tap}_{side}_src 0 {HELD_CM}",
+                      f"R{tap}_{side} {tap}_{side}_src {tap}_{side} 100"]
+    codes_and_signs = [(f"{tap}_b{k}", 0) for tap in ports.TAPS for k in range(7)]
     codes_and_signs += [("sp", 0), ("sm", 0), ("so", 0)]
     lines += code_sources(codes_and_signs, corner.vdd)
     table = folder / "taps.txt"
-    control = [".control", f"echo tap code polarity out > {table}"]
-    for tap in ("pre", "main", "post"):
+    operating_raw = folder / "taps_op.raw"
+    control = [".control", "set filetype=binary", "op", f"write {operating_raw}",
+               f"echo tap code held out_p out_n > {table}"]
+    for tap in ports.TAPS:
         for code in TAP_CODES:
-            for k, bit in enumerate(bits_of(code, 7)):
+            for k, bit in enumerate(ports.bits_of(code, 7)):
                 control.append(f"alter vcode_{tap}_b{k} dc = {corner.vdd * bit:.4f}")
-            for polarity in (1, -1):
-                half = polarity * TAP_INPUT / 4
-                control += [f"alter v{tap}_p dc = {1.1 + half:.4f}", f"alter v{tap}_n dc = {1.1 - half:.4f}", "op",
-                            f"echo {tap} {code} {polarity} $&v(out_p) $&v(out_n) >> {table}"]
+            for level in HELD_LEVELS:
+                control += [f"alter v{tap}_p dc = {HELD_CM + level / 2:.4f}",
+                            f"alter v{tap}_n dc = {HELD_CM - level / 2:.4f}", "op",
+                            f"echo {tap} {code} {level * 1e3:.0f} $&v(out_p) $&v(out_n) >> {table}"]
             for k in range(7):
                 control.append(f"alter vcode_{tap}_b{k} dc = 0")
-        control += [f"alter v{tap}_p dc = 1.1", f"alter v{tap}_n dc = 1.1"]
+        control += [f"alter v{tap}_p dc = {HELD_CM}", f"alter v{tap}_n dc = {HELD_CM}"]
     control += [".endc", ".end"]
     run(folder, "taps", lines + control)
-    rows = {}
+    operating.check_rails(spice.read_raw(operating_raw), corner.vdd, "taps")
+    rows, outputs = {}, []
     for line in table.read_text().splitlines()[1:]:
-        tap, code, polarity, out_p, out_n = line.split()
-        rows[(tap, int(code), int(polarity))] = float(out_p) - float(out_n)
-    transfer = {}
-    for tap in ("pre", "main", "post"):
         try:
-            gains = [(rows[(tap, c, 1)] - rows[(tap, c, -1)]) / TAP_INPUT for c in TAP_CODES]
-        except KeyError as missing:
-            raise spice.SimulationError(f"tap transfer lacks {missing}")
-        transfer[tap] = (np.array(TAP_CODES), np.array(gains))
-    return transfer
+            tap, code, level, out_p, out_n = line.split()
+            rows[(tap, int(code), int(level) * 1e-3)] = float(out_p) - float(out_n)
+            outputs += [float(out_p), float(out_n)]
+        except ValueError:
+            raise spice.SimulationError(f"tap transfer line '{line}' is garbled")
+    operating.check_rails({"v(out)": np.array(outputs)}, corner.vdd, "taps")
+    levels = tuple(round(level, 3) for level in HELD_LEVELS)
+    rows = {(tap, code, round(level, 3)): value for (tap, code, level), value in rows.items()}
+    try:
+        return ports.tap_tables(rows, TAP_CODES, levels, TAP_SMALL)
+    except ports.PortError as error:
+        raise spice.SimulationError(str(error))
 
 
 # SAMPLING INSTANTS AND TRACK-AND-HOLD GAIN
+
+
+def instance(corner, name, cell, nets):
+    """Instance of cell with the ports in the netlist's order. A port keeps its own name as its net unless
+    nets maps it, and vss goes to ground."""
+    try:
+        names = ports.subckt_ports(corner.cells, cell)
+    except ports.PortError as error:
+        raise SystemExit(f"lane bench: {error} in {corner.netlist}")
+    return f"{name} " + " ".join(nets.get(port.lower(), "0" if port.lower() == "vss" else port.lower())
+                                 for port in names) + f" {cell}"
+
+
+def clock_blocks(corner):
+    """pi, ckbuf and th_quad with the instance names and net names of rx_lane."""
+    lines = [instance(corner, "Xpi", "pi", {**{f"c{k}": f"pi_c{k}" for k in range(7)}, "iref": "ib_pi"}),
+             instance(corner, "Xckbuf", "ckbuf", {}),
+             instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
+    clocks = [port.lower() for port in ports.subckt_ports(corner.cells, "ckbuf")]
+    if "esck" in clocks:
+        lines += ["Cload_sck0 sck0 0 20f", "Cload_esck esck 0 20f"]
+    else:
+        lines.append("Cload_sck0 sck0 0 40f")
+    return lines + ["Cload_sck1 sck1 0 20f", "Cload_sck2 sck2 0 20f", "Cload_sck3 sck3 0 20f"]
 
 
 def sampling_phases(corner):
@@ -160,36 +206,53 @@ def sampling_phases(corner):
     lines = deck_start(corner, "sampling instants")
     lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_ctle ib_ctle 0 30k", "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k",
-              "Rload_post ib_post 0 30k",
-              "Xpi ci_p ci_n cq_p cq_n " + " ".join(f"pi_c{k}" for k in range(7)) + " ib_pi oi_p oi_n oq_p oq_n vdd 0 pi",
-              "Xck oi_p oi_n oq_p oq_n p0 p1 p2 p3 sck0 sck1 sck2 sck3 vdd 0 ckbuf",
-              "Xth in_p in_n p0 p1 p2 p3 h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_th vdd 0 th_quad",
-              "Cload_sck0 sck0 0 40f", "Cload_sck1 sck1 0 20f", "Cload_sck2 sck2 0 20f", "Cload_sck3 sck3 0 20f",
-              "Vin_p in_p_src 0 0.475", "Rin_p in_p_src in_p 400", "Vin_n in_n_src 0 0.425", "Rin_n in_n_src in_n 400"]
+              "Rload_post ib_post 0 30k"]
+    lines += clock_blocks(corner)
+    lines += ["Vin_p in_p_src 0 0.475", "Rin_p in_p_src ctle_p 400", "Vin_n in_n_src 0 0.425",
+              "Rin_n in_n_src ctle_n 400"]
     lines += clock_sources(corner.vdd)
-    lines += stepped_codes(PHASE_CODES, PHASE_HOLD * PERIOD, 2 * PERIOD, corner.vdd)
+    lines += stepped_codes(PHASE_CODES, PHASE_HOLD * PERIOD, PHASE_WAIT * PERIOD, corner.vdd)
     table = folder / "phases.txt"
-    # One spare period, so that the last code's held value lies inside the run.
-    stop = 3 * PERIOD + len(PHASE_CODES) * PHASE_HOLD * PERIOD
-    control = [".control", f"tran 10p {stop:.4g}", f"echo code instant held > {table}"]
+    operating_raw, raw = folder / "phases_op.raw", folder / "phases.raw"
+    saved = " ".join(f"v({node})" for node in ("p0", "p1", "p2", "p3", "sck0", "sck1", "sck2", "sck3", "oi_p",
+                                                "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"))
+    stop = (PHASE_WAIT + len(PHASE_CODES) * PHASE_HOLD + 1) * PERIOD
+    control = [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.4g}",
+               f"write {raw} {saved}", f"echo code first last held > {table}"]
+    marks = []
     for index, code in enumerate(PHASE_CODES):
-        last = 2 * PERIOD + ((index + 1) * PHASE_HOLD - 1) * PERIOD
-        control += [f"meas tran instant when v(xth.trk0)={corner.vdd / 2:.4f} fall=1 from={last:.4g}",
-                    "let later = instant + 1n",
+        # The next code's pins change at end. The instants are printed from mark, because echo
+        # keeps six digits, which is 1 ps at 200 ns.
+        end = (PHASE_WAIT + (index + 1) * PHASE_HOLD) * PERIOD - PERIOD / 2
+        mark = end - 2 * PERIOD
+        marks.append(mark)
+        control += [f"meas tran first when v(xth.trk0)={corner.vdd / 2:.4f} fall=1 from={mark:.6e}",
+                    f"meas tran last when v(xth.trk0)={corner.vdd / 2:.4f} fall=1 from={end - PERIOD:.6e}",
+                    "let later = last + 1n",
                     "let held = v(h0_p) - v(h0_n)",
                     "meas tran hold_value find held at=$&later",
-                    f"echo {code} $&instant $&hold_value >> {table}",
-                    "let instant = 0", "let hold_value = 0"]
+                    f"let first_late = first - {mark:.6e}", f"let last_late = last - {mark:.6e}",
+                    f"echo {code} $&first_late $&last_late $&hold_value >> {table}",
+                    "let first = 0", "let last = 0", "let hold_value = 0"]
     control += [".endc", ".end"]
     run(folder, "phases", lines + control)
+    operating.check_rails(spice.read_raw(operating_raw), corner.vdd, "phases operating point")
+    operating.check_rails(spice.read_raw(raw), corner.vdd, "phases")
     rows = [line.split() for line in table.read_text().splitlines()[1:]]
-    if len(rows) != len(PHASE_CODES):
+    if len(rows) != len(PHASE_CODES) or any(len(row) != 4 for row in rows):
         raise spice.SimulationError("sampling instants are incomplete")
-    instants = np.array([float(row[1]) for row in rows])
-    held = np.array([float(row[2]) for row in rows])
-    if np.any(instants <= 0) or np.any(held == 0):
+    first = np.array([float(row[1]) for row in rows])
+    last = np.array([float(row[2]) for row in rows])
+    held = np.array([float(row[3]) for row in rows])
+    if np.any(first <= 0) or np.any(last <= first) or np.any(held == 0):
         raise spice.SimulationError("a sampling-instant measure failed")
-    return np.array(PHASE_CODES), instants % PERIOD, float(np.median(held / 0.05))
+    first, last = first + np.array(marks), last + np.array(marks)
+    moving = np.abs(last - first - PERIOD)
+    if np.any(moving > PHASE_TOLERANCE):
+        worst = int(np.argmax(moving))
+        raise spice.SimulationError(f"pi has not settled at code {PHASE_CODES[worst]}: the last two instants "
+                                    f"differ by {moving[worst] * 1e12:.1f} ps")
+    return np.array(PHASE_CODES), last % PERIOD, float(np.median(held / 0.05))
 
 
 def stepped_codes(values, hold, start, vdd):
@@ -210,21 +273,25 @@ def stepped_codes(values, hold, start, vdd):
 # FRONT-END PULSE
 
 
-def phase_sources(vdd):
-    """CMOS sampling phases for block benches, 50 ps edges through 100 ohm."""
+def phase_sources(vdd, held=False):
+    """CMOS sampling phases for block benches, 50 ps edges through 100 ohm. Held, p0 stays high and the
+    others low, so slice 0 tracks throughout and the CTLE always carries one slice."""
     lines = ["", "* SAMPLING PHASES"]
     for k in range(4):
-        start = PERIOD + k * UI - 25e-12
-        lines.append(f"Vp{k} p{k}_src 0 pulse(0 {vdd:.4f} {start:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})")
+        if held:
+            lines.append(f"Vp{k} p{k}_src 0 {vdd if k == 0 else 0:.4f}")
+        else:
+            start = PERIOD + k * UI - 25e-12
+            lines.append(f"Vp{k} p{k}_src 0 pulse(0 {vdd:.4f} {start:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} "
+                         f"{PERIOD:.4g})")
         lines.append(f"Rp{k} p{k}_src p{k} 100")
     return lines
 
 
-def front_end_pulse(corner):
-    """Pulse at the CTLE output from a step through the channel, loaded by the track-and-hold."""
+def step_run(corner, name, held):
+    """A step through the channel to the CTLE output, loaded by the track-and-hold."""
     folder = corner.folder
-    quiet, high = 40, 100
-    bits = [0] * quiet + [1] * high
+    bits = [0] * STEP_QUIET + [1] * STEP_HIGH
     victim, offset = data_pair(folder, "step_source", bits)
     lines = deck_start(corner, "front-end step")
     lines += [f".include {victim}", "", "* DATA", "Xsrc src_p src_n step_source",
@@ -236,24 +303,65 @@ def front_end_pulse(corner):
               "Xterm pad_p pad_n vcm vdd 0 rx_term",
               "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle",
               "Rload_pi ib_pi 0 30k",
-              "Xth ctle_p ctle_n p0 p1 p2 p3 h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_th vdd 0 th_quad"]
-    lines += phase_sources(corner.vdd)
+              instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
+    lines += phase_sources(corner.vdd, held)
     lines += code_sources([("cal", 0)], corner.vdd)
-    raw = folder / "step.raw"
+    operating_raw, raw = folder / f"{name}_op.raw", folder / f"{name}.raw"
     stop = offset + len(bits) * UI
-    lines += [".control", "set filetype=binary", f"tran 10p {stop:.4g}",
-              f"write {raw} v(ctle_p) v(ctle_n) v(pad_p) v(pad_n)", ".endc", ".end"]
-    run(folder, "step", lines)
+    saved = "v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm) v(h0_p) v(h0_n) v(h1_p) v(h1_n) v(h2_p) v(h2_n) v(h3_p) v(h3_n)"
+    lines += [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.4g}",
+              f"write {raw} {saved}", ".endc", ".end"]
+    run(folder, name, lines)
+    operating.check_rails(spice.read_raw(operating_raw), corner.vdd, f"{name} operating point")
     data = spice.read_raw(raw)
-    t = data["time"]
-    ctle = data["v(ctle_p)"] - data["v(ctle_n)"]
-    edge = offset + quiet * UI
-    grid = np.arange(0, (high - 2) * UI, 5e-12)
+    operating.check_rails(data, corner.vdd, name)
+    operating.check_vcm(data["v(vcm)"][0], corner.vdd, name)
+    return data, offset + STEP_QUIET * UI
+
+
+def front_end_pulse(corner):
+    """Pulse at the CTLE output with slice 0 held in track, and the clocked track-and-hold's kick.
+
+    Returns the pulse on a 5 ps grid from the step's edge, the pad common mode, and the kick.
+    """
+    held, edge = step_run(corner, "step", held=True)
+    t = held["time"]
+    ctle = held["v(ctle_p)"] - held["v(ctle_n)"]
+    grid = np.arange(0, (STEP_HIGH - 2) * UI, 5e-12)
     step_response = np.interp(edge + grid, t, ctle)
     delayed = np.interp(edge + grid - UI, t, ctle)
     pulse = 0.5 * (step_response - delayed)
-    common_mode = float(np.mean(0.5 * (data["v(pad_p)"] + data["v(pad_n)"])[t > edge]))
-    return grid, pulse, common_mode
+    common_mode = float(np.mean(0.5 * (held["v(pad_p)"] + held["v(pad_n)"])[t > edge]))
+    clocked, _ = step_run(corner, "step_clocked", held=False)
+    kick = front_end_kick(t, ctle, clocked["time"], clocked["v(ctle_p)"] - clocked["v(ctle_n)"], edge)
+    return grid, pulse, common_mode, kick
+
+
+def front_end_kick(held_time, held, clocked_time, clocked, edge):
+    """The T/H kick on the CTLE output against the opening slice's sampling edge.
+
+    The clocked run less the held run is cut around each slice opening in the first UIs after the
+    step, where the opening slice's held sample and the CTLE output differ by about the whole step.
+    Slice k opens at p(k) and samples at p(k+1) in phase_sources. Returns the time from the sampling
+    edge, the largest kick per volt of step, and its peak in V.
+    """
+    grid = np.arange(-UI, 3 * UI, 5e-12)
+    difference = np.interp(clocked_time, held_time, held)
+    difference = clocked - difference
+    openings = [PERIOD + k * UI + n * PERIOD for n in range(200) for k in range(4)]
+    openings = [t for t in openings if edge + UI < t < edge + 6 * UI]
+    if not openings:
+        raise spice.SimulationError("no slice opened after the step")
+    level = float(np.interp(edge + 10 * UI, held_time, held) - np.interp(edge - UI, held_time, held))
+    if abs(level) < 1e-3:
+        raise spice.SimulationError("the step did not reach the CTLE output")
+    traces = []
+    for opening in openings:
+        sampling = opening + UI
+        traces.append(np.interp(sampling + grid, clocked_time, difference))
+    traces = np.array(traces)
+    worst = int(np.argmax(np.max(np.abs(traces), axis=1)))
+    return grid, traces[worst] / level, float(np.max(np.abs(traces)))
 
 
 # CHANNEL SETTLING
@@ -270,36 +378,95 @@ def settling_bits(corner):
     return codes.settling_bits(samples[1:], TAIL_LIMIT) + 1
 
 
+# LANE START
+
+
+def clock_state(corner, settings):
+    """Node voltages of the front end and the clock path after STATE_PERIODS periods.
+
+    The lane starts from this state, so that the clock buffers' coupling capacitors hold their running
+    charge and one slice tracks.
+    """
+    folder = corner.folder
+    lines = deck_start(corner, "clock path start")
+    lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
+              "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k", "Rload_post ib_post 0 30k",
+              "Xterm pad_p pad_n vcm vdd 0 rx_term", "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle",
+              "Cw_ctle_p ctle_p 0 15f", "Cw_ctle_n ctle_n 0 15f"]
+    lines += clock_blocks(corner)
+    lines += [f"Cload_h{k}_{side} h{k}_{side} 0 60f" for k in range(4) for side in ("p", "n")]
+    lines += clock_sources(corner.vdd)
+    clock_codes = [(port, bit) for port, bit in ports.lane_codes(settings) if port.startswith("pi_c") or port == "cal"]
+    lines += code_sources(clock_codes, corner.vdd)
+    raw = folder / "clock_state.raw"
+    stop = STATE_PERIODS * PERIOD
+    lines += [".control", "set filetype=binary", f"tran 10p {stop:.4g}", f"write {raw}", ".endc", ".end"]
+    run(folder, "clock_state", lines)
+    data = spice.read_raw(raw)
+    operating.check_rails(data, corner.vdd, "clock path start")
+    operating.check_vcm(data["v(vcm)"], corner.vdd, "clock path start")
+    if abs(data["time"][-1] - stop) > 1e-13:
+        raise spice.SimulationError("the clock path run stopped early")
+    snapshot = {name: float(wave[-1]) for name, wave in data.items()}
+    return snapshot
+
+
+def lane_start(corner, operating_point, snapshot):
+    """.ic lines for every node of the lane deck, from its operating point, with the clock path, the
+    track-and-hold and the pads taken from the clock path's state and every slicer latch decided.
+
+    The lane then runs with uic. Its own operating point has the clock buffers' coupled inputs at
+    their bias, all four phases high and every slicer balanced at its metastable point, from which
+    the transient creeps out at tens of Newton iterations a point.
+    """
+    text = LANE_NETLIST.read_text()
+    lane_nets = set(text.lower().split())
+    keep = {node for node in CLOCK_NETS if node in lane_nets} | {"xpi", "xckbuf", "xth", "xctle"}
+    values = {}
+    for name, wave in operating_point.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" not in node and node != "time" and not node.startswith("i("):
+            values[node] = float(wave[0])
+    carried = operating.initial_conditions(snapshot, "xlane.", keep)
+    carried += operating.initial_conditions(snapshot, "", {"pad_p", "pad_n"})
+    for line in carried:
+        node, value = line[len(".ic v("):].split(")=")
+        if node not in values:
+            raise spice.SimulationError(f"the lane has no node {node} for the clock path's state")
+        values[node] = float(value)
+    vdd = corner.vdd
+
+    # A latch clocked at t = 0 would sit at its metastable point with equal inputs.
+    slicers = [(f"xsl{n}", f"xlane.sck{n}", f"dec{n}") for n in range(4)]
+    error_clock = next((line.split()[3] for line in text.splitlines() if line.lower().startswith("xesl ")), None)
+    if error_clock is None:
+        raise spice.SimulationError("rx_lane has no error slicer Xesl")
+    slicers.append(("xesl", f"xlane.{error_clock.lower()}", "edec"))
+    for name, clock, out in slicers:
+        if clock not in values:
+            raise spice.SimulationError(f"the lane has no slicer clock {clock}")
+        forced = {f"xlane.{out}_p": 0.0, f"xlane.{out}_n": vdd}
+        if values[clock] > vdd / 2:
+            forced.update({f"xlane.{name}.xp": vdd, f"xlane.{name}.xn": 0.0})
+        for node, value in forced.items():
+            if node not in values:
+                raise spice.SimulationError(f"the lane has no node {node}")
+            values[node] = value
+    return ["", "* START"] + [f".ic v({node})={value:.6f}" for node, value in sorted(values.items())]
+
+
 # LANE
 
 
-LANE_PORTS = ("pad_p pad_n iref ci_p ci_n cq_p cq_n "
-              + " ".join(f"pi_c{k}" for k in range(7)) + " "
-              + " ".join(f"{tap}_b{k}" for tap in ("pre", "main", "post") for k in range(7))
-              + " sp sm so "
-              + " ".join(f"trim{n}_{k}" for n in ("0", "1", "2", "3", "e") for k in range(6)) + " "
-              + " ".join(f"thr{k}" for k in range(6)) + " thr_sign cal "
-              + " ".join(f"word{k}" for k in range(20)) + " "
-              + " ".join(f"err{k}" for k in range(5)) + " wclk vdd_lane 0")
-
-
-def lane_codes(settings):
-    values = [("cal", 0), ("thr_sign", 0)]
-    values += [(f"pi_c{k}", b) for k, b in enumerate(bits_of(codes.gray(settings["pi"]), 7))]
-    for tap in ("pre", "main", "post"):
-        values += [(f"{tap}_b{k}", b) for k, b in enumerate(bits_of(settings[tap], 7))]
-    values += [("sp", settings["sp"]), ("sm", settings["sm"]), ("so", settings["so"])]
-    for n in ("0", "1", "2", "3", "e"):
-        values += [(f"trim{n}_{k}", b) for k, b in enumerate(bits_of(32, 6))]
-    values += [(f"thr{k}", b) for k, b in enumerate(bits_of(settings["thr"], 6))]
-    return values
-
-
-def lane_deck(corner, settings, count):
+def lane_deck(corner, settings, count, start=None):
+    """The lane deck, its operating point alone when start is None, else a transient from start."""
     folder = corner.folder
+    subckt = ports.subckt_ports(LANE_NETLIST.read_text(), "rx_lane")
+    if tuple(port.lower() for port in subckt[:-2]) != ports.LANE_PORTS[:-2]:
+        raise SystemExit("lane bench: the rx_lane ports are not those that the bench drives")
     sent = sources.prbs7(count)
-    victim, offset = data_pair(folder, "victim_source", sent)
-    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count))
+    victim, offset = data_pair(folder, "victim_source", sent, delay=START_DELAY)
+    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY)
     lines = deck_start(corner, "receiver lane", lane=True)
     lines += [f".include {victim}", f".include {aggressor}", "", "* DATA",
               "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
@@ -307,55 +474,60 @@ def lane_deck(corner, settings, count):
               "Raggressor_n asrc_n atx_n 50",
               "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd_lane 0 channel_module"]
     lines += clock_sources(corner.vdd)
-    lines += code_sources(lane_codes(settings), corner.vdd)
-    lines += ["", "* LANE", "Xlane " + LANE_PORTS + " rx_lane"]
+    lines += code_sources(ports.lane_codes(settings), corner.vdd)
+    lines += ["", "* LANE", "Xlane " + " ".join(ports.LANE_PORTS) + " rx_lane"]
+    if start is None:
+        raw = folder / "lane_op.raw"
+        lines += [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
+        return lines, sent, offset, raw
+    lines += list(start)
     probes = [f"word{k}" for k in range(20)] + [f"err{k}" for k in range(5)] + ["wclk", "pad_p", "pad_n",
                                                                               "vsrc_p", "vsrc_n", "vtx_p", "vtx_n"]
-    probes += [f"xlane.{name}" for name in ("ctle_p", "ctle_n", "vcm")]
+    probes += [f"xlane.{name}" for name in ("ctle_p", "ctle_n", "vcm", "xckbuf.vb", "ib_main")]
     for n in range(4):
-        probes += [f"xlane.sum{n}_p", f"xlane.sum{n}_n", f"xlane.sck{n}", f"xlane.dec{n}_p"]
+        probes += [f"xlane.sum{n}_p", f"xlane.sum{n}_n", f"xlane.sck{n}", f"xlane.dec{n}_p", f"xlane.p{n}",
+                   f"xlane.xth.trk{n}"]
     saved = " ".join(f"v({name})" for name in probes) + " i(vdd)"
     raw = folder / "lane.raw"
     stop = offset + count * UI
-    lines += ["", f".save {saved}", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.4g}",
+    lines += ["", f".save {saved}", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.4g} uic",
               f"write {raw} {saved}", ".endc", ".end"]
     return lines, sent, offset, raw
 
 
-def slicer_samples(t, data, n, vdd, sent, first, count):
-    """Summer n's output at its slicer's clock edges, labelled with the bits sent."""
-    edges = measure.rising_edges(t, data[f"v(xlane.sck{n})"], vdd / 2)
-    summer = data[f"v(xlane.sum{n}_p)"] - data[f"v(xlane.sum{n}_n)"]
-    values = np.interp(edges, t, summer)
-    decided = np.interp(np.append(0.5 * (edges[:-1] + edges[1:]), edges[-1] + UI), t,
-                        data[f"v(xlane.dec{n}_p)"]) > vdd / 2
-    best = None
-    for residue in range(4):
-        stream = sent[residue::4]
-        lo = (first - residue + 3) // 4
-        hi = (first + count - residue) // 4
-        if hi - lo < 8:
-            continue
-        errors, _, lag = measure.align(decided.astype(int), stream, first=lo, count=hi - lo)
-        if best is None or errors < best[0]:
-            best = (errors, residue, lag, lo, hi)
-    _, residue, lag, lo, hi = best
-    index = np.arange(len(edges)) + lag
-    keep = (index >= lo) & (index < hi)
-    return values[keep], sent[residue::4][index[keep]]
+def check_lane(data, corner, offset, settle):
+    """Rails over the whole record, and the centre tap and pad common mode at t = 0 and in the window."""
+    operating.check_rails(data, corner.vdd, "lane")
+    operating.check_vcm(data["v(xlane.vcm)"][0], corner.vdd, "lane at t = 0")
+    operating.check_vcm(0.5 * (data["v(pad_p)"][0] + data["v(pad_n)"][0]), corner.vdd, "lane pads at t = 0")
+    start = offset + settle * UI
+    window = (data["time"] >= start) & (data["time"] <= start + BITS_CHECKED * UI)
+    operating.check_vcm(np.mean(data["v(xlane.vcm)"][window]), corner.vdd, "lane window")
+
+
+def summer_drift(data, offset, settle):
+    """Worst drift of the four summers' output common mode over the compared window."""
+    start = offset + settle * UI
+    periods = int(BITS_CHECKED * UI // PERIOD)
+    pairs = [(data[f"v(xlane.sum{n}_p)"], data[f"v(xlane.sum{n}_n)"]) for n in range(4)]
+    return operating.common_mode_drift(data["time"], pairs, start, PERIOD, periods)
 
 
 def main():
     corner = Corner()
-    if corner.name != "tt":
-        raise SystemExit(f"lane bench: not run at {corner.name}; the transistor lane runs at tt only "
-                         "until the slow and fast corners are closed")
 
     # BLOCKS
-    transfer = tap_transfer(corner)
-    phase_codes, instants, th_gain = sampling_phases(corner)
-    settle = settling_bits(corner)
-    t_pulse, pulse, input_cm = front_end_pulse(corner)
+    try:
+        transfer, tap_curves = tap_transfer(corner)
+        phase_codes, instants, th_gain = sampling_phases(corner)
+        settle = settling_bits(corner)
+        t_pulse, pulse, input_cm, (t_kick, kick, kick_peak) = front_end_pulse(corner)
+    except (spice.SimulationError, operating.OperatingPointError) as error:
+        raise SystemExit(f"lane bench: {error}")
+    held, outputs = tap_curves["main"][1], tap_curves["main"][2][list(TAP_CODES).index(MAIN_CODE)]
+    main_compression = ports.compression(held, outputs, float(transfer["main"][1][-1]), 0.3)
+    np.savetxt(corner.folder / "front_end_kick.txt", np.column_stack([t_kick, kick]),
+               header="time from the opening slice's sampling edge (s), kick per volt of step")
 
     # CODES
     main_gain = float(np.interp(MAIN_CODE, *transfer["main"]))
@@ -364,46 +536,75 @@ def main():
     delay, pre, post, model_eye = codes.best_phase(t_pulse, th_gain * pulse, UI, main_gain, limits, delays)
     pre_code, pre_sign = codes.code_for_gain(pre, *transfer["pre"])
     post_code, post_sign = codes.code_for_gain(post, *transfer["post"])
-    offset = sources.offset()
+    offset = sources.offset(delay=START_DELAY)
     pi_code, pi_error = codes.pi_code_for_delay(phase_codes, instants, offset + delay, PERIOD)
     settings = {"pi": pi_code, "pre": pre_code, "main": MAIN_CODE, "post": post_code,
                 "sp": pre_sign, "sm": 0, "so": post_sign, "thr": 0}
     print(f"# codes {settings}, model eye {model_eye * 1e3:.1f} mV, delay {delay * 1e12:.0f} ps")
 
     # LANE
-    count = settle + BITS_CHECKED + LATENCY_BITS
-    lines, sent, offset, raw = lane_deck(corner, settings, count)
-    lane_cpu = run(corner.folder, "lane", lines)
-    data = spice.read_raw(raw)
+    count = settle + BITS_CHECKED + LATENCY_BITS + SPARE_BITS
+    try:
+        state = clock_state(corner, settings)
+        lines, _, _, operating_raw = lane_deck(corner, settings, count)
+        lane_cpu = run(corner.folder, "lane_op", lines)
+        operating_point = spice.read_raw(operating_raw)
+        operating.check_rails(operating_point, corner.vdd, "lane operating point")
+        operating.check_vcm(operating_point["v(xlane.vcm)"], corner.vdd, "lane operating point")
+        start = lane_start(corner, operating_point, state)
+        lines, sent, offset, raw = lane_deck(corner, settings, count, start)
+        lane_cpu += run(corner.folder, "lane", lines)
+        data = spice.read_raw(raw)
+        check_lane(data, corner, offset, settle)
+        drift, drift_summer = summer_drift(data, offset, settle)
+    except (spice.SimulationError, operating.OperatingPointError) as error:
+        raise SystemExit(f"lane bench: {error}")
     t = data["time"]
     vdd = corner.vdd
 
     # BIT COMPARE
-    _, rows = measure.words(t, [data[f"v(word{k})"] for k in range(20)], data["v(wclk)"], vdd / 2)
-    errors, checked, lag = measure.align(rows.reshape(-1), sent, first=settle, count=BITS_CHECKED)
-
-    # EYE HEIGHT
-    per_slicer = [slicer_samples(t, data, n, vdd, sent, settle, BITS_CHECKED) for n in range(4)]
-    eye, worst = measure.worst_eye(per_slicer)
-
-    # ENERGY
-    window_start = offset + settle * UI
-    window_stop = window_start + BITS_CHECKED * UI
-    (corner.folder / "lane_window.txt").write_text(f"{window_start:.6g} {window_stop:.6g} {vdd}\n")
-    supply = -data["i(vdd)"] if "i(vdd)" in data else -data["vdd#branch"]
-    energy = measure.energy_pj_per_bit(t, supply, vdd, window_start, window_stop, BITS_CHECKED)
-
-    # EYE CENTRE AGAINST THE MODEL
-    ctle = data["v(xlane.ctle_p)"] - data["v(xlane.ctle_n)"]
-    weights = ((-1) ** pre_sign * float(np.interp(pre_code, *transfer["pre"])), main_gain,
-               (-1) ** post_sign * float(np.interp(post_code, *transfer["post"])))
-    around = offset + delay + np.arange(-UI, UI, 5e-12)
+    level = vdd / 2
+    track = [data[f"v(xlane.xth.trk{n})"] for n in range(4)]
+    clocks = [data[f"v(xlane.sck{n})"] for n in range(4)]
     try:
-        centre, _ = measure.eye_centre(t - settle * UI, ctle, UI, sent[settle:settle + BITS_CHECKED], weights,
-                                       around)
+        rows, starts = measure.timed_words(t, [data[f"v(word{k})"] for k in range(20)], data["v(wclk)"],
+                                           clocks[3], track[3], level, offset, delay, UI)
+        errors, checked = measure.compare_words(rows, starts, sent, settle, BITS_CHECKED)
+
+        # EYE HEIGHT
+        per_slicer = [measure.slicer_samples(t, data[f"v(xlane.sum{n}_p)"] - data[f"v(xlane.sum{n}_n)"],
+                                             clocks[n], track[n], level, offset, delay, UI) for n in range(4)]
+        eye, worst, heights = measure.lane_eye(per_slicer, sent, settle, BITS_CHECKED)
+        if BITS_CHECKED >= 2 * PRBS_PERIOD:
+            first_eye, _, _ = measure.lane_eye(per_slicer, sent, settle, PRBS_PERIOD)
+            last_eye, _, _ = measure.lane_eye(per_slicer, sent, settle + BITS_CHECKED - PRBS_PERIOD, PRBS_PERIOD)
+
+        # ENERGY
+        window_start, window_stop = measure.window_times(offset, settle, BITS_CHECKED, UI)
+        (corner.folder / "lane_window.txt").write_text(
+            f"{window_start:.6g} {window_stop:.6g} {vdd} {offset:.6g} {delay:.6g} {settle} {BITS_CHECKED}\n")
+        supply = -data["i(vdd)"] if "i(vdd)" in data else -data["vdd#branch"]
+        energy = measure.energy_pj_per_bit(t, supply, vdd, window_start, window_stop, BITS_CHECKED)
+
+        # EYE CENTRE AGAINST THE SAMPLING INSTANTS
+        # The centre is read from the T/H input with the lane's own tap weights, and set
+        # against the mean of the instants at which the slices really sampled.
+        instants, labels = [], []
+        for n in range(4):
+            falls = measure.falling_edges(t, track[n], level)
+            instants.append(falls)
+            labels.append(measure.bit_labels(falls, offset, delay, UI))
+        instants, labels = np.concatenate(instants), np.concatenate(labels)
+        inside = (labels >= settle) & (labels < settle + BITS_CHECKED)
+        sampled = measure.mean_delay(instants[inside], labels[inside], offset, UI)
+        ctle = data["v(xlane.ctle_p)"] - data["v(xlane.ctle_n)"]
+        weights = ((-1) ** pre_sign * float(np.interp(pre_code, *transfer["pre"])), main_gain,
+                   (-1) ** post_sign * float(np.interp(post_code, *transfer["post"])))
+        around = offset + sampled + np.arange(-UI, UI, 5e-12)
+        centre, _, width = measure.eye_centre(t - settle * UI, ctle, UI, sent[settle:settle + BITS_CHECKED],
+                                              weights, around)
     except measure.MeasurementError as error:
-        print(f"lane bench: no eye centre at the track-and-hold input: {error}", file=sys.stderr)
-        centre = None
+        raise SystemExit(f"lane bench: {error}")
 
     # OPERATING POINT
     window = (t >= window_start) & (t <= window_stop)
@@ -417,6 +618,11 @@ def main():
         "bits_checked": checked,
         "eye_height_mv": eye * 1e3,
         "eye_height_worst_slicer": worst,
+        **{f"eye_height_slicer{n}_mv": height * 1e3 for n, height in enumerate(heights)},
+        "eye_width_ui": width / UI,
+        "eye_centre_offset_ps": abs(centre - (offset + sampled)) * 1e12,
+        "sampling_delay_ps": sampled * 1e12,
+        "requested_delay_ps": delay * 1e12,
         "energy_pj_per_bit": energy,
         "pi_code": pi_code,
         "pi_phase_error_ps": abs(pi_error) * 1e12,
@@ -427,14 +633,21 @@ def main():
         "ctle_input_cm_v": float(np.mean(pad_cm[window])),
         "step_input_cm_v": input_cm,
         "vcm_v": float(np.mean(data["v(xlane.vcm)"][window])),
+        "vcm_operating_point_v": float(data["v(xlane.vcm)"][0]),
+        "ckbuf_bias_operating_point_v": float(data["v(xlane.xckbuf.vb)"][0]),
+        "summer_cm_drift_mv": abs(drift) * 1e3,
+        "summer_cm_drift_worst_summer": drift_summer,
+        "main_compression_pct": main_compression * 100,
+        "front_end_kick_mv": kick_peak * 1e3,
         "bench_dc_current_ua": float(np.mean(bench_current[window])) * 1e6,
         "settling_bits": settle,
         "bits_simulated": count,
         "lane_cpu_s_per_bit": lane_cpu / count,
         "bench_cpu_s": total_cpu,
     }
-    if centre is not None:
-        figures["eye_centre_offset_ps"] = abs(centre - (offset + delay)) * 1e12
+    if BITS_CHECKED >= 2 * PRBS_PERIOD:
+        figures["eye_height_first_period_mv"] = first_eye * 1e3
+        figures["eye_height_last_period_mv"] = last_eye * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,7 +9,7 @@ vdd_bench vddb 0 {vdd}
 
 * REFERENCE
 iref vddb iref 20u
-rref vddb iref 1meg
+rref vddb iref 100meg
 
 * QUADRATURE CLOCKS
 * 50 % points of ci_p rises fall on the timing origin, k * tper.
@@ -47,17 +47,17 @@ Cw_oi_p oi_p 0 6f $ 40 um
 Cw_oi_n oi_n 0 6f $ 40 um
 Cw_oq_p oq_p 0 6f $ 40 um
 Cw_oq_n oq_n 0 6f $ 40 um
-xck oi_p oi_n oq_p oq_n p0 p1 p2 p3 sck0 sck1 sck2 sck3 vdd_ck 0 ckbuf
+xck oi_p oi_n oq_p oq_n p0 p1 p2 p3 sck0 sck1 sck2 sck3 esck vdd_ck 0 ckbuf
 
 * LOADS
-* th_quad local clock buffers, div5 on p0, slicer clock inputs (two on sck0)
+* th_quad local clock buffers, div5 on p0, slicer clock inputs
 xl_p0 p0 vddb 0 pi_bench_gate_trk
 xl_p1 p1 vddb 0 pi_bench_gate_trk
 xl_p2 p2 vddb 0 pi_bench_gate_trk
 xl_p3 p3 vddb 0 pi_bench_gate_trk
 xl_div p0 vddb 0 pi_bench_gate_div
-xl_s0a sck0 vddb 0 pi_bench_gate_slicer
-xl_s0b sck0 vddb 0 pi_bench_gate_slicer
+xl_s0 sck0 vddb 0 pi_bench_gate_slicer
+xl_se esck vddb 0 pi_bench_gate_slicer
 xl_s1 sck1 vddb 0 pi_bench_gate_slicer
 xl_s2 sck2 vddb 0 pi_bench_gate_slicer
 xl_s3 sck3 vddb 0 pi_bench_gate_slicer
@@ -69,6 +69,7 @@ Cw_sck0 sck0 0 15f $ 100 um
 Cw_sck1 sck1 0 15f $ 100 um
 Cw_sck2 sck2 0 15f $ 100 um
 Cw_sck3 sck3 0 15f $ 100 um
+Cw_esck esck 0 15f $ 100 um
 
 .subckt pi_bench_gate_trk a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,6 +89,9 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10
 .tran 100p {tstart+130*tstep+10n}
 
 .control
+set filetype=binary
+op
+write op_check.raw
 run
 let tper = 3.2n
 let tstep = tper + 25p

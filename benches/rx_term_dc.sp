@@ -10,9 +10,9 @@ Itest pad_n pad_p dc 0
 
 * BIAS
 Iref vdd iref dc 20u
-Rref vdd iref 1meg
+Rref vdd iref 100meg
 Vrest ib_rest vss 0.8
-Xbias iref ib_ctle ib_rest ib_rest ib_rest ib_rest ib_rest vdd vss bias
+Xbias iref ib_ctle ib_th ib_rest ib_rest ib_rest ib_rest vdd vss bias
 
 * CAL LOW
 Vcal cal_src vss 0
@@ -22,10 +22,11 @@ Rcal cal_src cal 1k
 Vterm vdd vdd_term 0
 Xterm pad_p pad_n vcm vdd_term vss rx_term
 Xctle pad_p pad_n cal out_p out_n ib_ctle vdd vss ctle
-Xload out_p out_n vdd vss ctle_load
+Xload out_p out_n ib_th vdd vss ctle_load
 
 .control
 op
+write op_check.raw
 let vcm_v = v(vcm)
 let vcm_current_ua = i(Vterm) * 1e6
 echo "vcm_v = $&vcm_v"

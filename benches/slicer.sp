@@ -14,9 +14,10 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCK
-* One edge from the precharged operating point, which keeps the 30-sample run short.
-* The slicer_dc bench finds no hysteresis from the previous decision.
-Vck ck_src vss pulse(0 {vdd} 0.2n 50p 50p 1.55n 3.2n)
+* One edge from the precharged operating point per decision, read 1.2 ns after the edge,
+* which keeps the 30-sample run short. The slicer_dc bench finds no hysteresis from the
+* previous decision.
+Vck ck_src vss pulse(0 {vdd} 0.1n 50p 50p 1.55n 3.2n)
 Rck ck_src ck 100
 Xck ck clk vdd vss slicer_clock_driver
 
@@ -73,7 +74,7 @@ Xloade oute_p vdd vss slicer_load
 .control
 set trim_temps = ( 27 -20 95 )
 let worst = 0
-let hot = 0
+let undecided = 0
 let cd = 0
 let ce = 0
 let td = 0
@@ -96,12 +97,12 @@ foreach ttrim $trim_temps
     alterparam vid_e = 0
     reset
     option temp=$ttrim
-    tran 5p 1.8n
+    tran 5p 1.4n
     let last = length(v(outd_p)) - 1
     let swingd = v(outd_p)[last] - v(outd_n)[last]
     let swinge = v(oute_p)[last] - v(oute_n)[last]
     if abs(swingd) < 1 or abs(swinge) < 1
-      echo Error: no decision during trim at $ttrim C
+      let undecided = undecided + 1
     end
     if swingd < 0
       let cd = td
@@ -109,10 +110,33 @@ foreach ttrim $trim_temps
     if swinge < 0
       let ce = te
     end
+
+* OPERATING POINT
+* Checked at the first time point of the first decision at each temperature.
+    if $bit = 32
+      let rail = v(vdd)[0]
+      let outside = 0
+      foreach net ind_p ind_n ine_p ine_n clk outd_p outd_n oute_p oute_n xdata.dp xdata.dn xdata.cs xdata.xp xdata.xn xerror.dp xerror.dn xerror.cs xerror.xp xerror.xn xerror.vcm_in
+        if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
+          let outside = outside + 1
+        end
+      end
+      let vcm_error = v(xerror.vcm_in)[0] - (v(ine_p)[0] + v(ine_n)[0]) / 2
+      if outside > 0
+        echo "error: a node of the operating point lies outside the rails by more than 0.3 V at $ttrim C"
+        quit 1
+      end
+      if abs(vcm_error) > 0.01
+        echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value at $ttrim C"
+        quit 1
+      end
+    end
     destroy all
   end
 
 * RESIDUAL OFFSET
+* Bisection over +-12.8 mV to 0.1 mV. A residual beyond the window reads 12.75 mV,
+* which already fails the 12 mV limit.
   let tmeas = $ttrim
   if $ttrim = -20
     let tmeas = 95
@@ -120,12 +144,12 @@ foreach ttrim $trim_temps
   if $ttrim = 95
     let tmeas = -20
   end
-  let lod = -0.0256
-  let hid = 0.0256
-  let loe = -0.0256
-  let hie = 0.0256
+  let lod = -0.0128
+  let hid = 0.0128
+  let loe = -0.0128
+  let hie = 0.0128
   let k = 0
-  while k < 9
+  while k < 8
     let midd = (lod + hid) / 2
     let mide = (loe + hie) / 2
     alterparam code_d = $&cd
@@ -134,12 +158,12 @@ foreach ttrim $trim_temps
     alterparam vid_e = $&mide
     reset
     option temp=$&tmeas
-    tran 5p 1.8n
+    tran 5p 1.4n
     let last = length(v(outd_p)) - 1
     let swingd = v(outd_p)[last] - v(outd_n)[last]
     let swinge = v(oute_p)[last] - v(oute_n)[last]
     if abs(swingd) < 1 or abs(swinge) < 1
-      echo Error: no decision during the residual search at $&tmeas C
+      let undecided = undecided + 1
     end
     if swingd > 0
       let hid = midd
@@ -165,6 +189,10 @@ foreach ttrim $trim_temps
   end
 end
 
+if undecided > 0
+  echo "error: $&undecided decisions were not complete 1.2 ns after the clock edge"
+  quit 1
+end
 echo "offset_trimmed_mv = $&worst"
 .endc
 .end

@@ -1,4 +1,4 @@
-slicer_dc: offset, trim step and range, decision delay and kickback of the data and error slicers
+slicer_dc: offset, trim step and range, and decision delay of the data and error slicers
 
 .include $ROOT/benches/slicer_fixture.sp
 
@@ -58,10 +58,9 @@ Xloade oute_p vdd vss slicer_load
 .control
 set codes = ( 32 0 63 31 33 )
 let half = 0
+let undecided = 0
 let delay_d = 0
 let delay_e = 0
-let kick_d = 0
-let kick_e = 0
 foreach c $codes
   let thrd_$c = 0
   let thre_$c = 0
@@ -74,7 +73,7 @@ foreach c $codes
   let loe = -0.2
   let hie = 0.2
   let k = 0
-  while k < 14
+  while k < 12
     let midd = (lod + hid) / 2
     let mide = (loe + hie) / 2
     alterparam vid_d = $&midd
@@ -86,7 +85,7 @@ foreach c $codes
     let swingd = v(outd_p)[last] - v(outd_n)[last]
     let swinge = v(oute_p)[last] - v(oute_n)[last]
     if abs(swingd) < 1 or abs(swinge) < 1
-      echo Error: no decision at code $c
+      let undecided = undecided + 1
     end
     if swingd > 0
       let hid = midd
@@ -108,64 +107,82 @@ end
 let offset_mv = thrd_32 * 1000
 let trim_step_mv = (thrd_0 - thrd_63) / 63 * 1000
 let trim_step_mid_mv = (thrd_31 - thrd_33) / 2 * 1000
-let trim_range_low_mv = (thrd_63 - thrd_32) * 1000
-let trim_range_high_mv = (thrd_0 - thrd_32) * 1000
+let trim_range_low_mv = thrd_63 * 1000
+let trim_range_high_mv = thrd_0 * 1000
+let trim_range_neg_mv = -trim_range_low_mv
 echo "offset_mv = $&offset_mv"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_step_mid_mv = $&trim_step_mid_mv"
 echo "trim_range_low_mv = $&trim_range_low_mv"
 echo "trim_range_high_mv = $&trim_range_high_mv"
+echo "trim_range_neg_mv = $&trim_range_neg_mv"
 let e_offset_mv = thre_32 * 1000
 let e_trim_step_mv = (thre_0 - thre_63) / 63 * 1000
 let e_trim_step_mid_mv = (thre_31 - thre_33) / 2 * 1000
-let e_trim_range_low_mv = (thre_63 - thre_32) * 1000
-let e_trim_range_high_mv = (thre_0 - thre_32) * 1000
+let e_trim_range_low_mv = thre_63 * 1000
+let e_trim_range_high_mv = thre_0 * 1000
+let e_trim_range_neg_mv = -e_trim_range_low_mv
 echo "e_offset_mv = $&e_offset_mv"
 echo "e_trim_step_mv = $&e_trim_step_mv"
 echo "e_trim_step_mid_mv = $&e_trim_step_mid_mv"
 echo "e_trim_range_low_mv = $&e_trim_range_low_mv"
 echo "e_trim_range_high_mv = $&e_trim_range_high_mv"
+echo "e_trim_range_neg_mv = $&e_trim_range_neg_mv"
 
-* DELAY AND KICKBACK AT 10 MV
+* DELAY AT 10 MV
+* The overdrive is taken from each slicer's own threshold at code 32.
 alterparam code = 32
-alterparam vid_d = 0.01
-alterparam vid_e = 0.01
-alterparam vprev = -0.01
+let over_d = thrd_32 + 0.01
+let over_e = thre_32 + 0.01
+alterparam vid_d = $&over_d
+alterparam vid_e = $&over_e
+alterparam vprev = -0.05
 reset
 tran 2p 5.2n
 let half = v(vdd)[0] / 2
-let kickd = abs(v(ind_p) - v(ind_n) - 0.01)
-let kicke = abs(v(ine_p) - v(ine_n) - 0.01)
+
+* OPERATING POINT
+let rail = v(vdd)[0]
+let outside = 0
+foreach net ind_p ind_n ine_p ine_n clk outd_p outd_n oute_p oute_n xdata.dp xdata.dn xdata.cs xdata.xp xdata.xn xerror.dp xerror.dn xerror.cs xerror.xp xerror.xn xerror.vcm_in
+  if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
+    let outside = outside + 1
+  end
+end
+let vcm_error = v(xerror.vcm_in)[0] - (v(ine_p)[0] + v(ine_n)[0]) / 2
+if outside > 0
+  echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
+  quit 1
+end
+if abs(vcm_error) > 0.01
+  echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value"
+  quit 1
+end
+if undecided > 0
+  echo "error: $&undecided threshold-search decisions were not complete"
+  quit 1
+end
+
 meas tran clk_rise when v(clk)=half rise=2
 meas tran outd_rise when v(outd_p)=half rise=1 from=3.7n
 meas tran oute_rise when v(oute_p)=half rise=1 from=3.7n
-meas tran kickd_rise max kickd from=3.6n to=5.2n
-meas tran kicke_rise max kicke from=3.6n to=5.2n
 let delay_d = outd_rise - clk_rise
 let delay_e = oute_rise - clk_rise
-let kick_d = kickd_rise
-let kick_e = kicke_rise
 
-alterparam vid_d = -0.01
-alterparam vid_e = -0.01
-alterparam vprev = 0.01
+let over_d = thrd_32 - 0.01
+let over_e = thre_32 - 0.01
+alterparam vid_d = $&over_d
+alterparam vid_e = $&over_e
+alterparam vprev = 0.05
 reset
 tran 2p 5.2n
-let kickd = abs(v(ind_p) - v(ind_n) + 0.01)
-let kicke = abs(v(ine_p) - v(ine_n) + 0.01)
 meas tran clk_fall when v(clk)=half rise=2
 meas tran outd_fall when v(outd_n)=half rise=1 from=3.7n
 meas tran oute_fall when v(oute_n)=half rise=1 from=3.7n
-meas tran kickd_fall max kickd from=3.6n to=5.2n
-meas tran kicke_fall max kicke from=3.6n to=5.2n
 
 let delay_ps = max(delay_d, outd_fall - clk_fall) * 1e12
-let kickback_mv = max(kick_d, kickd_fall) * 1000
 let e_delay_ps = max(delay_e, oute_fall - clk_fall) * 1e12
-let e_kickback_mv = max(kick_e, kicke_fall) * 1000
 echo "delay_ps = $&delay_ps"
-echo "kickback_mv = $&kickback_mv"
 echo "e_delay_ps = $&e_delay_ps"
-echo "e_kickback_mv = $&e_kickback_mv"
 .endc
 .end

@@ -54,6 +54,8 @@ set codes = ( 0 32 63 )
 set signs = ( 0 1 )
 let thr_0_0 = 0
 let thr_0_63 = 0
+let thr_1_63 = 0
+let undecided = 0
 
 * THRESHOLD SEARCH
 foreach s $signs
@@ -61,7 +63,7 @@ foreach s $signs
     let lo = -0.3
     let hi = 0.3
     let k = 0
-    while k < 15
+    while k < 12
       let mid = (lo + hi) / 2
       alterparam vid = $&mid
       alterparam code = $c
@@ -72,12 +74,32 @@ foreach s $signs
       let last = length(v(out_p)) - 1
       let swing = v(out_p)[last] - v(out_n)[last]
       if abs(swing) < 1
-        echo Error: no decision at code $c, sign $s, vid $&mid
+        let undecided = undecided + 1
       end
       if swing > 0
         let hi = mid
       else
         let lo = mid
+      end
+
+* OPERATING POINT
+      if k = 0
+        let rail = v(vdd)[0]
+        let outside = 0
+        foreach net in_p in_n clk out_p out_n xdut.dp xdut.dn xdut.cs xdut.xp xdut.xn xdut.vcm_in
+          if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
+            let outside = outside + 1
+          end
+        end
+        let vcm_error = v(xdut.vcm_in)[0] - (v(in_p)[0] + v(in_n)[0]) / 2
+        if outside > 0
+          echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
+          quit 1
+        end
+        if abs(vcm_error) > 0.01
+          echo "error: vcm_in is $&vcm_error V from its divider value"
+          quit 1
+        end
       end
       let k = k + 1
       destroy all
@@ -88,7 +110,15 @@ foreach s $signs
   end
 end
 
+if undecided > 0
+  echo "error: $&undecided decisions were not complete"
+  quit 1
+end
 let thr_step_mv = (thr_0_63 - thr_0_0) / 63
+let thr_top_pos_mv = thr_0_63
+let thr_top_neg_mv = -thr_1_63
 echo "thr_step_mv = $&thr_step_mv"
+echo "thr_top_pos_mv = $&thr_top_pos_mv"
+echo "thr_top_neg_mv = $&thr_top_neg_mv"
 .endc
 .end

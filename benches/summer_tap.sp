@@ -1,4 +1,5 @@
 summer tap gain, linearity, common mode, settling, noise and supply current
+.include $ROOT/benches/th_quad_parts.sp
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -6,61 +7,65 @@ Vss vss 0 0
 Vsum vdd vdd_sum 0
 Vpark park 0 0.8
 
-* REFERENCES
-* Each bias mirror output is modelled as 20 uA with a 1 Mohm shunt.
-Iref_pre vdd ib_pre 20u
-Rref_pre vdd ib_pre 1Meg
-Iref_main vdd ib_main 20u
-Rref_main vdd ib_main 1Meg
-Iref_post vdd ib_post 20u
-Rref_post vdd ib_post 1Meg
+* FRONT END, BIAS AND TRACK-AND-HOLD AT REST
+* The tap DAC references come from the bias block. The held common mode is read from a real
+* th_quad with slice 0 tracking the ctle at rest, and hcm is set to it before the tests.
+.param hcm=1.1
+Xfront vcm ctle_p ctle_n ib_th ib_pre ib_main ib_post vdd vss frontend_rest
+Rp0 vdd p0 1k
+Rp1 p1 vss 1k
+Rp2 p2 vss 1k
+Rp3 p3 vss 1k
+Xth ctle_p ctle_n p0 p1 p2 p3 r0_p r0_n r1_p r1_n r2_p r2_n r3_p r3_n ib_th vdd vss th_quad
+Cw_r0_p r0_p vss 30f $ 200 um
+Cw_r0_n r0_n vss 30f $ 200 um
 
 * CODES AND SIGNS
-* Each tap code is a DC voltage, decoded to bits that are driven through 1 kohm.
+* Each tap code is a DC voltage of 10 mV per step, decoded to bits that are driven through 1 kohm.
 Vcode_pre code_pre 0 0
-Bpre_b0 pre_b0s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 1) - 2 * floor((v(code_pre) + 0.5) / 2))
+Bpre_b0 pre_b0s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 1) - 2 * floor((100 * v(code_pre) + 0.5) / 2))
 Rpre_b0 pre_b0s pre_b0 1k
-Bpre_b1 pre_b1s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 2) - 2 * floor((v(code_pre) + 0.5) / 4))
+Bpre_b1 pre_b1s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 2) - 2 * floor((100 * v(code_pre) + 0.5) / 4))
 Rpre_b1 pre_b1s pre_b1 1k
-Bpre_b2 pre_b2s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 4) - 2 * floor((v(code_pre) + 0.5) / 8))
+Bpre_b2 pre_b2s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 4) - 2 * floor((100 * v(code_pre) + 0.5) / 8))
 Rpre_b2 pre_b2s pre_b2 1k
-Bpre_b3 pre_b3s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 8) - 2 * floor((v(code_pre) + 0.5) / 16))
+Bpre_b3 pre_b3s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 8) - 2 * floor((100 * v(code_pre) + 0.5) / 16))
 Rpre_b3 pre_b3s pre_b3 1k
-Bpre_b4 pre_b4s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 16) - 2 * floor((v(code_pre) + 0.5) / 32))
+Bpre_b4 pre_b4s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 16) - 2 * floor((100 * v(code_pre) + 0.5) / 32))
 Rpre_b4 pre_b4s pre_b4 1k
-Bpre_b5 pre_b5s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 32) - 2 * floor((v(code_pre) + 0.5) / 64))
+Bpre_b5 pre_b5s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 32) - 2 * floor((100 * v(code_pre) + 0.5) / 64))
 Rpre_b5 pre_b5s pre_b5 1k
-Bpre_b6 pre_b6s 0 V = {vdd} * (floor((v(code_pre) + 0.5) / 64) - 2 * floor((v(code_pre) + 0.5) / 128))
+Bpre_b6 pre_b6s 0 V = {vdd} * (floor((100 * v(code_pre) + 0.5) / 64) - 2 * floor((100 * v(code_pre) + 0.5) / 128))
 Rpre_b6 pre_b6s pre_b6 1k
 Vcode_main code_main 0 0
-Bmain_b0 main_b0s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 1) - 2 * floor((v(code_main) + 0.5) / 2))
+Bmain_b0 main_b0s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 1) - 2 * floor((100 * v(code_main) + 0.5) / 2))
 Rmain_b0 main_b0s main_b0 1k
-Bmain_b1 main_b1s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 2) - 2 * floor((v(code_main) + 0.5) / 4))
+Bmain_b1 main_b1s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 2) - 2 * floor((100 * v(code_main) + 0.5) / 4))
 Rmain_b1 main_b1s main_b1 1k
-Bmain_b2 main_b2s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 4) - 2 * floor((v(code_main) + 0.5) / 8))
+Bmain_b2 main_b2s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 4) - 2 * floor((100 * v(code_main) + 0.5) / 8))
 Rmain_b2 main_b2s main_b2 1k
-Bmain_b3 main_b3s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 8) - 2 * floor((v(code_main) + 0.5) / 16))
+Bmain_b3 main_b3s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 8) - 2 * floor((100 * v(code_main) + 0.5) / 16))
 Rmain_b3 main_b3s main_b3 1k
-Bmain_b4 main_b4s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 16) - 2 * floor((v(code_main) + 0.5) / 32))
+Bmain_b4 main_b4s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 16) - 2 * floor((100 * v(code_main) + 0.5) / 32))
 Rmain_b4 main_b4s main_b4 1k
-Bmain_b5 main_b5s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 32) - 2 * floor((v(code_main) + 0.5) / 64))
+Bmain_b5 main_b5s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 32) - 2 * floor((100 * v(code_main) + 0.5) / 64))
 Rmain_b5 main_b5s main_b5 1k
-Bmain_b6 main_b6s 0 V = {vdd} * (floor((v(code_main) + 0.5) / 64) - 2 * floor((v(code_main) + 0.5) / 128))
+Bmain_b6 main_b6s 0 V = {vdd} * (floor((100 * v(code_main) + 0.5) / 64) - 2 * floor((100 * v(code_main) + 0.5) / 128))
 Rmain_b6 main_b6s main_b6 1k
 Vcode_post code_post 0 0
-Bpost_b0 post_b0s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 1) - 2 * floor((v(code_post) + 0.5) / 2))
+Bpost_b0 post_b0s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 1) - 2 * floor((100 * v(code_post) + 0.5) / 2))
 Rpost_b0 post_b0s post_b0 1k
-Bpost_b1 post_b1s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 2) - 2 * floor((v(code_post) + 0.5) / 4))
+Bpost_b1 post_b1s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 2) - 2 * floor((100 * v(code_post) + 0.5) / 4))
 Rpost_b1 post_b1s post_b1 1k
-Bpost_b2 post_b2s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 4) - 2 * floor((v(code_post) + 0.5) / 8))
+Bpost_b2 post_b2s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 4) - 2 * floor((100 * v(code_post) + 0.5) / 8))
 Rpost_b2 post_b2s post_b2 1k
-Bpost_b3 post_b3s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 8) - 2 * floor((v(code_post) + 0.5) / 16))
+Bpost_b3 post_b3s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 8) - 2 * floor((100 * v(code_post) + 0.5) / 16))
 Rpost_b3 post_b3s post_b3 1k
-Bpost_b4 post_b4s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 16) - 2 * floor((v(code_post) + 0.5) / 32))
+Bpost_b4 post_b4s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 16) - 2 * floor((100 * v(code_post) + 0.5) / 32))
 Rpost_b4 post_b4s post_b4 1k
-Bpost_b5 post_b5s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 32) - 2 * floor((v(code_post) + 0.5) / 64))
+Bpost_b5 post_b5s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 32) - 2 * floor((100 * v(code_post) + 0.5) / 64))
 Rpost_b5 post_b5s post_b5 1k
-Bpost_b6 post_b6s 0 V = {vdd} * (floor((v(code_post) + 0.5) / 64) - 2 * floor((v(code_post) + 0.5) / 128))
+Bpost_b6 post_b6s 0 V = {vdd} * (floor((100 * v(code_post) + 0.5) / 64) - 2 * floor((100 * v(code_post) + 0.5) / 128))
 Rpost_b6 post_b6s post_b6 1k
 Vsp sp_s 0 0
 Rsp sp_s sp 1k
@@ -82,9 +87,10 @@ Cw_ic_main ic_main vss 15f $ 100 um
 Cw_ic_post ic_post vss 15f $ 100 um
 
 * HELD SAMPLES
-* Held outputs sit at 1.1 V, and 1 kohm stands in for the follower output resistance.
-* The 1 kohm resistors are noiseless so that the noise figures count the summer alone.
-Vcm cm 0 1.1
+* Held outputs sit at the th_quad output common mode, and 1 kohm stands in for the follower
+* output resistance. The 1 kohm resistors are noiseless so that the noise figures count the
+* summer alone.
+Vcm cm 0 {hcm}
 Vd_pre d_pre 0 0
 Bpre_p pre_ps 0 V = v(cm) + v(d_pre) / 2
 Bpre_n pre_ns 0 V = v(cm) - v(d_pre) / 2
@@ -110,19 +116,27 @@ Cw_post_n post_n vss 30f $ 200 um
 * DEVICE UNDER TEST
 Xsum pre_p pre_n main_p main_n post_p post_n it_pre it_main it_post ic_pre ic_main ic_post sp sm so out_p out_n vdd_sum vss summer
 
-* SLICER INPUT
+* SLICERS
+* Summer 0 drives a data slicer and the error slicer, both in reset, with trims at mid-code.
 Cw_out_p out_p vss 7.5f $ 50 um
 Cw_out_n out_n vss 7.5f $ 50 um
-Cs_p out_p vss 10f
-Cs_n out_n vss 10f
-Xsl_p vdd out_p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slicer input device, reset phase
-Xsl_n vdd out_n vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xsl_p
+Xsl out_p out_n vss dec_p dec_n vss vss vss vss vss vdd vdd vss slicer
+Xesl out_p out_n vss edec_p edec_n vss vss vss vss vss vdd vss vss vss vss vss vss vss vdd vss eslicer
 
 .control
 
-* OPERATING POINT
-alter vcode_main dc = 127
+* HELD COMMON MODE
 op
+let cm = (v(r0_p) + v(r0_n)) / 2
+set held_cm = "$&cm"
+alterparam hcm = $held_cm
+reset
+echo "held_cm_v = $held_cm"
+
+* OPERATING POINT
+alter vcode_main dc = 1.27
+op
+write op_check.raw
 let vhigh = v(vdd)
 let cm_main = (v(out_p) + v(out_n)) / 2 * 1000
 let isup = i(vsum) * 1000
@@ -142,9 +156,9 @@ let cm_zero = (v(out_p) + v(out_n)) / 2 * 1000
 set cm_zero = "$&cm_zero"
 let dummy_tail = v(ic_main) * 1000
 echo "dummy_tail_mv = $&dummy_tail"
-alter vcode_pre dc = 127
-alter vcode_main dc = 127
-alter vcode_post dc = 127
+alter vcode_pre dc = 1.27
+alter vcode_main dc = 1.27
+alter vcode_post dc = 1.27
 op
 let cm_full = (v(out_p) + v(out_n)) / 2 * 1000
 let shift = max(abs($cm_zero - $cm_main), abs(cm_full - $cm_main))
@@ -161,11 +175,12 @@ let nz = onoise_total * 1000
 echo "out_noise_mv = $&nz"
 
 * FULL-SCALE TRANSFER
+set lin_worst = 0
 foreach tap pre main post
   alter vcode_pre dc = 0
   alter vcode_main dc = 0
   alter vcode_post dc = 0
-  alter vcode_$tap dc = 127
+  alter vcode_$tap dc = 1.27
   dc vd_$tap -0.3 0.3 0.01
   let vo = v(out_p) - v(out_n)
   let vo = vo - vo[30]
@@ -177,10 +192,14 @@ foreach tap pre main post
   echo "gain_{$tap}_300mv = $&g300"
   echo "lin_err_{$tap}_pct = $&lin"
   echo "lin_err_{$tap}_150mv_pct = $&lin150"
+  let worst = max(lin, $lin_worst)
+  set lin_worst = "$&worst"
   let dev = (abs(vo - g0 * v(d_$tap)) - 0.05 * abs(g0 * v(d_$tap))) * (abs(v(d_$tap)) gt 0.015)
   let reach = vecmin((dev gt 0) * abs(v(d_$tap)) + (dev le 0) * 1) * 1000
   echo "linear_range_{$tap}_mv = $&reach"
 end
+
+echo "lin_err_worst_pct = $lin_worst"
 
 * GAIN AGAINST CODE
 foreach tap pre main post
@@ -188,7 +207,8 @@ foreach tap pre main post
   alter vcode_main dc = 0
   alter vcode_post dc = 0
   foreach code 16 32 64
-    alter vcode_$tap dc = $code
+    let level = $code / 100
+    alter vcode_$tap dc = $&level
     dc vd_$tap -0.02 0.02 0.01
     let vo = v(out_p) - v(out_n)
     let g = (vo[3] - vo[1]) / 0.02
@@ -199,7 +219,7 @@ end
 * NEGATIVE SIGN
 alter vcode_pre dc = 0
 alter vcode_post dc = 0
-alter vcode_main dc = 127
+alter vcode_main dc = 1.27
 alter vsm dc = $vhigh
 dc vd_main -0.02 0.02 0.01
 let vo = v(out_p) - v(out_n)

@@ -5,9 +5,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * REFERENCE
-* The bias mirror is modelled as 20 uA with a 1 Mohm shunt.
 Iref vdd ib 20u
-Rref vdd ib 1Meg
+Rref vdd ib 100Meg
 
 * CODE
 * The code is swept as a DC voltage, and each bit is decoded from it and driven through 1 kohm.
@@ -41,6 +40,35 @@ Vic2 ic2 0 0.8
 Vic3 ic3 0 0.8
 
 .control
+op
+* OPERATING POINT CHECK
+* ngspice cannot loop over its own vectors, so sed turns the node list into one line per
+* node in a script that is sourced. Sourcing loads that script as a second circuit, and
+* setcirc 2 returns to this one.
+let vdd_op = v(vdd)
+let rail_nodes = 0
+let rail_excess = 1
+display > rail_op.txt
+echo 'rail check' > rail.scr
+echo '.control' >> rail.scr
+echo 'let rail_excess = -1' >> rail.scr
+echo '.include rail_body.scr' >> rail.scr
+echo '.endc' >> rail.scr
+echo 's/^ *\([^ ]*\) *: voltage.*/let rail_excess = max(rail_excess, max(v(\1) - vdd_op, -v(\1)))\nlet rail_nodes = rail_nodes + 1/w rail_body.scr' > rail.sed
+shell sed -n -f rail.sed rail_op.txt
+source rail.scr
+setcirc 2
+echo "op_nodes_checked = $&rail_nodes"
+if rail_nodes < 10
+  echo "error: the operating point check read too few nodes"
+  quit 1
+end
+if rail_excess > 0.3
+  echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
+  quit 1
+end
+
+* CODE SWEEP
 let ok = 0
 dc vcode 0 127 1
 let dnl_worst = 0

@@ -2,16 +2,15 @@ th_quad track pulse gaps and sampled error from the next slice opening
 .include $ROOT/benches/th_quad_parts.sp
 
 .param t0=2n tper=3.2n tui=0.8n tclk=50p
-.param vcm=0.45 vside=0.15
+.param in_cm=0.45 vside=0.15
 
 * SUPPLIES
 vdd_dut vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
 
-* REFERENCE AND BIAS
-iref vddb ref 20u
-rref vddb ref 1meg
-xbias ref ib vddb 0 th_quad_bias_source
+* FRONT END AND BIAS
+* in_cm is replaced by the ctle output common mode of the corner before the transient.
+xfront vcm ctle_p ctle_n ib ib_pre ib_main ib_post vddb 0 frontend_rest
 
 * CLOCKS
 * The drivers invert, so each source falls where its phase rises.
@@ -28,31 +27,36 @@ xd3 c3 p3 vddb 0 th_quad_clock_driver
 * Bit j is sampled by slice j mod 4 on the rise of p(j+1), at t0 + (j+1) tui, and changes half a
 * UI earlier. All bits are high except 5, 14, 15, 16 and 18 onwards. Slice 0 then takes bits 8
 * and 12 high, with bit n-3 low and high, and bits 20 and 24 low, with bit n-3 high and low.
-vdata_p src_p 0 pwl(0 {vcm+vside}
-+ {t0+5*tui+0.35n} {vcm+vside} {t0+5*tui+0.45n} {vcm-vside}
-+ {t0+6*tui+0.35n} {vcm-vside} {t0+6*tui+0.45n} {vcm+vside}
-+ {t0+14*tui+0.35n} {vcm+vside} {t0+14*tui+0.45n} {vcm-vside}
-+ {t0+17*tui+0.35n} {vcm-vside} {t0+17*tui+0.45n} {vcm+vside}
-+ {t0+18*tui+0.35n} {vcm+vside} {t0+18*tui+0.45n} {vcm-vside})
-vdata_n src_n 0 pwl(0 {vcm-vside}
-+ {t0+5*tui+0.35n} {vcm-vside} {t0+5*tui+0.45n} {vcm+vside}
-+ {t0+6*tui+0.35n} {vcm+vside} {t0+6*tui+0.45n} {vcm-vside}
-+ {t0+14*tui+0.35n} {vcm-vside} {t0+14*tui+0.45n} {vcm+vside}
-+ {t0+17*tui+0.35n} {vcm+vside} {t0+17*tui+0.45n} {vcm-vside}
-+ {t0+18*tui+0.35n} {vcm-vside} {t0+18*tui+0.45n} {vcm+vside})
+vdata_p src_p 0 pwl(0 {in_cm+vside}
++ {t0+5*tui+0.35n} {in_cm+vside} {t0+5*tui+0.45n} {in_cm-vside}
++ {t0+6*tui+0.35n} {in_cm-vside} {t0+6*tui+0.45n} {in_cm+vside}
++ {t0+14*tui+0.35n} {in_cm+vside} {t0+14*tui+0.45n} {in_cm-vside}
++ {t0+17*tui+0.35n} {in_cm-vside} {t0+17*tui+0.45n} {in_cm+vside}
++ {t0+18*tui+0.35n} {in_cm+vside} {t0+18*tui+0.45n} {in_cm-vside})
+vdata_n src_n 0 pwl(0 {in_cm-vside}
++ {t0+5*tui+0.35n} {in_cm-vside} {t0+5*tui+0.45n} {in_cm+vside}
++ {t0+6*tui+0.35n} {in_cm+vside} {t0+6*tui+0.45n} {in_cm-vside}
++ {t0+14*tui+0.35n} {in_cm-vside} {t0+14*tui+0.45n} {in_cm+vside}
++ {t0+17*tui+0.35n} {in_cm+vside} {t0+17*tui+0.45n} {in_cm-vside}
++ {t0+18*tui+0.35n} {in_cm-vside} {t0+18*tui+0.45n} {in_cm+vside})
 xctle src_p src_n in_p in_n 0 th_quad_ctle_output
 
 * DUT AND LOAD
 xdut in_p in_n p0 p1 p2 p3 h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib vdd 0 th_quad
-xl0 h0_p h0_n vddb 0 th_quad_summer_inputs
-xl1 h1_p h1_n vddb 0 th_quad_summer_inputs
-xl2 h2_p h2_n vddb 0 th_quad_summer_inputs
-xl3 h3_p h3_n vddb 0 th_quad_summer_inputs
-
-.tran 1p {t0+21.8n}
+xload h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_main sum0_p sum0_n vddb 0 th_quad_summers
 
 .control
-run
+* INPUT COMMON MODE
+op
+let cm = (v(ctle_p) + v(ctle_n)) / 2
+set input_cm = "$&cm"
+alterparam in_cm = $input_cm
+reset
+op
+write op_check.raw
+echo "input_cm_v = $input_cm"
+
+tran 2p 23.8n
 let hd = v(h0_p) - v(h0_n)
 let ind = v(in_p) - v(in_n)
 * the timing parameters again, for use in the measures

@@ -2,7 +2,7 @@ th_quad gain, settling, droop, feedthrough and supply current
 .include $ROOT/benches/th_quad_parts.sp
 
 .param t0=2n tper=3.2n tui=0.8n tclk=50p
-.param vcm=0.45 vside=0.1 fsine=625meg
+.param in_cm=0.45 vside=0.1 fsine=625meg
 .param tstep={t0+2*tper-0.15n} tdroop={t0+4*tper+1.2n} tsine={t0+5*tper+0.9n}
 
 * SUPPLIES
@@ -10,10 +10,9 @@ th_quad gain, settling, droop, feedthrough and supply current
 vdd_dut vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
 
-* REFERENCE AND BIAS
-iref vddb ref 20u
-rref vddb ref 1meg
-xbias ref ib vddb 0 th_quad_bias_source
+* FRONT END AND BIAS
+* in_cm is replaced by the ctle output common mode of the corner before the transient.
+xfront vcm ctle_p ctle_n ib ib_pre ib_main ib_post vddb 0 frontend_rest
 
 * CLOCKS
 * The drivers invert, so each source falls where its phase rises.
@@ -29,24 +28,30 @@ xd3 c3 p3 vddb 0 th_quad_clock_driver
 * INPUT
 * Low level until just before slice 0 opens in period 2, high until shortly after it samples in
 * period 4, then low with a 625 MHz tone from period 5 on.
-vdata_p dp 0 pwl(0 {vcm-vside} {tstep} {vcm-vside} {tstep+100p} {vcm+vside} {tdroop} {vcm+vside} {tdroop+100p} {vcm-vside})
-vdata_n dn 0 pwl(0 {vcm+vside} {tstep} {vcm+vside} {tstep+100p} {vcm-vside} {tdroop} {vcm-vside} {tdroop+100p} {vcm+vside})
+vdata_p dp 0 pwl(0 {in_cm-vside} {tstep} {in_cm-vside} {tstep+100p} {in_cm+vside} {tdroop} {in_cm+vside} {tdroop+100p} {in_cm-vside})
+vdata_n dn 0 pwl(0 {in_cm+vside} {tstep} {in_cm+vside} {tstep+100p} {in_cm-vside} {tdroop} {in_cm-vside} {tdroop+100p} {in_cm+vside})
 vtone_p src_p dp sin(0 {vside} {fsine} {tsine})
 vtone_n src_n dn sin(0 {-vside} {fsine} {tsine})
 xctle src_p src_n in_p in_n 0 th_quad_ctle_output
 
 * DUT AND LOAD
 xdut in_p in_n p0 p1 p2 p3 h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib vdd 0 th_quad
-xl0 h0_p h0_n vddb 0 th_quad_summer_inputs
-xl1 h1_p h1_n vddb 0 th_quad_summer_inputs
-xl2 h2_p h2_n vddb 0 th_quad_summer_inputs
-xl3 h3_p h3_n vddb 0 th_quad_summer_inputs
-
-.tran 2p {t0+6*tper+0.2n}
+xload h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_main sum0_p sum0_n vddb 0 th_quad_summers
 
 .control
-run
+* INPUT COMMON MODE
+op
+let cm = (v(ctle_p) + v(ctle_n)) / 2
+set input_cm = "$&cm"
+alterparam in_cm = $input_cm
+reset
+op
+write op_check.raw
+echo "input_cm_v = $input_cm"
+
+tran 5p 21.4n
 let hd = v(h0_p) - v(h0_n)
+let cd = v(xdut.xs0.hold_p) - v(xdut.xs0.hold_n)
 let hc = (v(h0_p) + v(h0_n)) / 2
 let ind = v(in_p) - v(in_n)
 * the timing parameters again, for use in the measures
@@ -69,6 +74,8 @@ let hfinal = -9
 let hstep = -9
 let hdroop0 = -9
 let hdroop1 = -9
+let odroop0 = -9
+let odroop1 = -9
 let outmax = -9
 let outmin = -9
 let inmax = -9
@@ -94,17 +101,19 @@ let ta = t0 + 2 * tper
 meas tran ton when v(xdut.trk0)=0.9 rise=1 from=$&ta
 let ta = ton + 0.6 * tui
 let tb = ta + tper
-meas tran hold find hd at=$&ton
-meas tran hpart find hd at=$&ta
-meas tran hfinal find hd at=$&tb
+meas tran hold find cd at=$&ton
+meas tran hpart find cd at=$&ta
+meas tran hfinal find cd at=$&tb
 
 * droop over the hold that starts in period 4, input at the far level
 let ta = t0 + 4 * tper
 meas tran ts4 when v(xdut.trk0)=0.9 fall=1 from=$&ta
 let ta = ts4 + 0.45n
 let tb = ts4 + 2.35n
-meas tran hdroop0 find hd at=$&ta
-meas tran hdroop1 find hd at=$&tb
+meas tran hdroop0 find cd at=$&ta
+meas tran hdroop1 find cd at=$&tb
+meas tran odroop0 find hd at=$&ta
+meas tran odroop1 find hd at=$&tb
 
 * feedthrough over the hold that starts in period 5
 let ta = t0 + 5 * tper
@@ -121,7 +130,7 @@ let tb = t0 + 2 * tper
 meas tran isupply avg i(vdd_dut) from=$&ta to=$&tb
 
 let bad = (ton lt 0) + (ts4 lt 0) + (ts5 lt 0) + (hminus lt -5) + (hplus lt -5) + (inminus lt -5) + (inplus lt -5)
-let bad = bad + (hcm lt -5) + (hold lt -5) + (hpart lt -5) + (hfinal lt -5) + (hdroop0 lt -5) + (hdroop1 lt -5)
+let bad = bad + (hcm lt -5) + (hold lt -5) + (hpart lt -5) + (hfinal lt -5) + (hdroop0 lt -5) + (hdroop1 lt -5) + (odroop0 lt -5) + (odroop1 lt -5)
 let bad = bad + (hstep lt -5)
 let bad = bad + (outmax lt -5) + (outmin lt -5) + (inmax lt -5) + (inmin lt -5) + (isupply lt -5)
 if bad gt 0
@@ -130,14 +139,16 @@ else
   let gain = (hplus - hminus) / (inplus - inminus)
   let settle_error_pct = 100 * abs(hpart - hfinal) / abs(hfinal - hold)
   let held_error_pct = 100 * abs(hstep - hplus) / abs(hplus - hminus)
-  let droop_mv = 1000 * abs(hdroop1 - hdroop0) * 3 * tui / 1.9n
+  let droop_uv = 1e6 * gain * abs(hdroop1 - hdroop0) * 3 * tui / 1.9n
+  let output_drift_mv = 1000 * abs(odroop1 - odroop0) * 3 * tui / 1.9n
   let feedthrough_db = 20 * log10((outmax - outmin) / gain / (inmax - inmin))
   let supply_ma = -1000 * isupply
   echo "gain = $&gain"
   echo "output_cm_v = $&hcm"
   echo "settle_error_pct = $&settle_error_pct"
   echo "held_error_pct = $&held_error_pct"
-  echo "droop_mv = $&droop_mv"
+  echo "droop_uv = $&droop_uv"
+  echo "output_drift_mv = $&output_drift_mv"
   echo "feedthrough_db = $&feedthrough_db"
   echo "supply_ma = $&supply_ma"
 end

@@ -45,8 +45,8 @@ XRs src_p src_n vss sky130_fd_pr__res_high_po_5p73 L=14 $ 870 ohm, gm Rs/2 of 2.
 * The degeneration capacitor is two NMOS gate capacitors in series between the sources,
 * with their channels on vss. A MIM capacitor here adds its own 11 % corner spread to the
 * resistor's and moves the peak out of 500 to 800 MHz at the slow and fast corners.
-XCs_p vss src_p vss vss sky130_fd_pr__nfet_01v8 W=255 L=2 nf=10 ad=36.97 as=44.37 pd=257.9 ps=309.5 $ 3.9 pF at VGS 1.2 V (tt op, 7.6 fF/um2 against 6.2 from the L 1 table row), zero near 95 MHz
-XCs_n vss src_n vss vss sky130_fd_pr__nfet_01v8 W=255 L=2 nf=10 ad=36.97 as=44.37 pd=257.9 ps=309.5 $ copy of XCs_p
+XCs_p vss src_p vss vss sky130_fd_pr__nfet_01v8 W=296 L=2 nf=10 ad=42.92 as=51.5 pd=298.9 ps=358.7 $ 4.5 pF at VGS 1.2 V (tt op, 7.6 fF/um2 against 6.2 from the L 1 table row), zero near 82 MHz, width set by ctle_ac at slow and fast with th_quad as load
+XCs_n vss src_n vss vss sky130_fd_pr__nfet_01v8 W=296 L=2 nf=10 ad=42.92 as=51.5 pd=298.9 ps=358.7 $ copy of XCs_p
 
 * LOADS
 XRl_p out_p vss vss sky130_fd_pr__res_high_po_5p73 L=6.95 $ 467 ohm, 0.45 V output common mode at 0.95 mA

@@ -1,7 +1,7 @@
 * FLIP-FLOP
 * C2MOS master-slave flop without keepers, rising edge of ck. Swap ck and ckb
 * at the instance for a falling-edge flop. Both latches are dynamic, which is
-* safe only because every clock of this cell runs continuously.
+* safe in the shift and word registers because their clocks run continuously.
 .subckt deser5_ff d q ck ckb vdd vss
 
 * master, open while ck is low
@@ -17,14 +17,33 @@ Xsn2 q ck sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 Xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, q drives one gate pair and 2 fF, 40 ps at slow before stacking (inverter_slow, wn 0.42, fanout 1)
 .ends deser5_ff
 
+* KEPT FLIP-FLOP
+* Inverting C2MOS flop whose slave node k is held by a weak keeper. The load
+* register holds for a whole word, and a floating slave lost 235 mV of it at
+* ff, 1.89 V and 95 C.
+.subckt deser5_keep d q ck ckb vdd vss
+
+* master, open while ck is low
+Xmp1 mp d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as deser5_ff
+Xmp2 m ck mp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as deser5_ff
+Xmn2 m ckb mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as deser5_ff
+Xmn1 mn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as deser5_ff
+
+* slave, open while ck is high
+Xsp1 sp m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, about 60 uA at tt, several times either keeper device (pfet_01v8_tt, L 0.15 um, 144 uA/um)
+Xsp2 k ckb sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock device, same width as its data device
+Xsn2 k ck sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width clock device
+Xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of two, about 90 uA at tt (nfet_01v8_tt, L 0.15 um, 432 uA/um)
+
+* output inverter and keeper
+Xqn q k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate pair, the keeper and 2 fF (inverter_tt, wn 0.42)
+Xqp q k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Wp = 2 Wn
+Xkn k q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 12 uA at tt, a fifth of the slave pfet stack (nfet_01v8_tt, L 1 um, 119 uA/um, scaled to L 4 um)
+Xkp k q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 9 uA at tt, a tenth of the slave nfet stack (pfet_01v8_tt, L 1 um, 22 uA/um)
+.ends deser5_keep
+
 * DESERIALISER
 .subckt deser5 d clk ld wclk q0 q1 q2 q3 q4 vdd vss
-
-* input inverter
-* The shift and load registers carry the inverted bit, and the output
-* inverters restore it.
-Xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1.6 fF on the slicer output (inverter_tt, wn 0.42)
-Xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Wp = 2 Wn
 
 * clock buffers
 Xcbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ five flops, the latch, the next stage and 9 fF of route, 21 fF, near fanout 6, about 80 ps at slow (inverter_slow, wn 0.84)
@@ -43,7 +62,7 @@ Cw_wcki wcki vss 6f $ 40 um
 * SHIFT REGISTER
 * Shift on the falling edge of clk, in the middle of the slicer's 3.2 ns
 * output window, because the slicer output moves 100 to 300 ps after the rise.
-Xs0 db s0 ckb cki vdd vss deser5_ff
+Xs0 d s0 ckb cki vdd vss deser5_ff
 Xs1 s0 s1 ckb cki vdd vss deser5_ff
 Xs2 s1 s2 ckb cki vdd vss deser5_ff
 Xs3 s2 s3 ckb cki vdd vss deser5_ff
@@ -71,12 +90,13 @@ Cw_gck gck vss 6f $ 40 um
 Cw_gckb gckb vss 6f $ 40 um
 
 * LOAD REGISTER
-* The oldest bit (s4) goes to q0.
-Xl0 s4 l0 gck gckb vdd vss deser5_ff
-Xl1 s3 l1 gck gckb vdd vss deser5_ff
-Xl2 s2 l2 gck gckb vdd vss deser5_ff
-Xl3 s1 l3 gck gckb vdd vss deser5_ff
-Xl4 s0 l4 gck gckb vdd vss deser5_ff
+* The oldest bit (s4) goes to q0. The kept flops invert, so the word register
+* carries the inverted bit and the output inverters restore it.
+Xl0 s4 l0 gck gckb vdd vss deser5_keep
+Xl1 s3 l1 gck gckb vdd vss deser5_keep
+Xl2 s2 l2 gck gckb vdd vss deser5_keep
+Xl3 s1 l3 gck gckb vdd vss deser5_keep
+Xl4 s0 l4 gck gckb vdd vss deser5_keep
 
 * WORD REGISTER
 Xw0 l0 w0 wcki wckb vdd vss deser5_ff

@@ -87,11 +87,11 @@ Xsl0 sum0_p sum0_n sck0 dec0_p dec0_n trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 tr
 Xsl1 sum1_p sum1_n sck1 dec1_p dec1_n trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd vss slicer
 Xsl2 sum2_p sum2_n sck2 dec2_p dec2_n trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd vss slicer
 Xsl3 sum3_p sum3_n sck3 dec3_p dec3_n trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd vss slicer
-Xesl sum0_p sum0_n sck0 edec_p edec_n trime_0 trime_1 trime_2 trime_3 trime_4 trime_5 thr0 thr1 thr2 thr3 thr4 thr5 thr_sign vdd vss eslicer
+Xesl sum0_p sum0_n esck edec_p edec_n trime_0 trime_1 trime_2 trime_3 trime_4 trime_5 thr0 thr1 thr2 thr3 thr4 thr5 thr_sign vdd vss eslicer
 
 * CLOCKS
 Xpi ci_p ci_n cq_p cq_n pi_c0 pi_c1 pi_c2 pi_c3 pi_c4 pi_c5 pi_c6 ib_pi oi_p oi_n oq_p oq_n vdd vss pi
-Xckbuf oi_p oi_n oq_p oq_n p0 p1 p2 p3 sck0 sck1 sck2 sck3 vdd vss ckbuf
+Xckbuf oi_p oi_n oq_p oq_n p0 p1 p2 p3 sck0 sck1 sck2 sck3 esck vdd vss ckbuf
 Cw_oi_p oi_p vss 7.5f $ 50 um
 Cw_oi_n oi_n vss 7.5f $ 50 um
 Cw_oq_p oq_p vss 7.5f $ 50 um
@@ -104,6 +104,7 @@ Cw_sck0 sck0 vss 15f $ 100 um
 Cw_sck1 sck1 vss 15f $ 100 um
 Cw_sck2 sck2 vss 15f $ 100 um
 Cw_sck3 sck3 vss 15f $ 100 um
+Cw_esck esck vss 15f $ 100 um
 
 * WORD PATH
 Xdiv p0 wclk ld0 ld1 ld2 ld3 vdd vss div5
@@ -111,7 +112,7 @@ Xdes0 dec0_p sck0 ld0 wclk word0 word4 word8 word12 word16 vdd vss deser5
 Xdes1 dec1_p sck1 ld1 wclk word1 word5 word9 word13 word17 vdd vss deser5
 Xdes2 dec2_p sck2 ld2 wclk word2 word6 word10 word14 word18 vdd vss deser5
 Xdes3 dec3_p sck3 ld3 wclk word3 word7 word11 word15 word19 vdd vss deser5
-Xdese edec_p sck0 ld0 wclk err0 err1 err2 err3 err4 vdd vss deser5
+Xdese edec_p esck ld0 wclk err0 err1 err2 err3 err4 vdd vss deser5
 Cw_wclk wclk vss 45f $ 300 um
 Cw_ld0 ld0 vss 15f $ 100 um
 Cw_ld1 ld1 vss 15f $ 100 um

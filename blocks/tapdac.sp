@@ -1,11 +1,16 @@
 .subckt tapdac b0 b1 b2 b3 b4 b5 b6 ib io0 io1 io2 io3 ic0 ic1 ic2 ic3 vdd vss
 
 * REFERENCE
-* The reference has 19 units against 3 per LSB, so 20 uA gives an LSB of 3.16 uA.
-* Units are instances with m, and mult carries the same count so that the kit's mismatch
-* scales with the total area. Units drawn as nf fingers fall in other model bins.
-Xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=19 mult=19 $ same unit as the sources, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
-Cw_ib ib vss 45f $ 300 um
+* The gate line carries about 30 pF of unit gates. A step on a summer tail (clock start,
+* a code change, a large input swing) moves the units' channel charge onto it, and a
+* 19-unit diode at 20 uA gave it a 150 ns time constant. The 20 uA is therefore folded
+* and multiplied by 16, and the gate line is held by a 300-unit diode at 320 uA.
+Xrin ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=19 mult=19 $ takes the bias 20 uA, same unit and density as the sources, gm/ID 8 at L 4, 1.05 uA a unit (own sweep past the table's 1 um)
+Xfold pr ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=19 mult=19 $ copy of Xrin, 20 uA into the PMOS diode
+Xpd pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=2 mult=2 $ gm/ID 8.3 at L 1, 1.79 uA/um (pfet_01v8, tt), 11 um for 20 uA
+Xpm g pr vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=32 mult=32 $ 16 copies of Xpd, 320 uA, its VSD within 0.25 V of the diode's at every corner
+Xref g g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=300 mult=300 $ 16 x 19 units less 4, which puts back the 1.4 % that the fold and PMOS mirror lose to their drain voltages, so VGS and the LSB stay; gm 2.7 mS on 30 pF settles in 11 ns
+Cw_g g vss 45f $ 300 um
 
 * CODE BUFFERS
 Xin0 bn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static code
@@ -54,13 +59,13 @@ Cw_bp6 bp6 vss 22.5f $ 150 um
 * OUTPUT 0
 * Wider units would ease compliance, but the source drains load the summer tail, and at
 * twice this width the tail recovers too slowly after a full-scale input swing.
-Xs0_0 n0_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
-Xs1_0 n1_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
-Xs2_0 n2_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
-Xs3_0 n3_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
-Xs4_0 n4_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
-Xs5_0 n5_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
-Xs6_0 n6_0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
+Xs0_0 n0_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
+Xs1_0 n1_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
+Xs2_0 n2_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
+Xs3_0 n3_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
+Xs4_0 n4_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
+Xs5_0 n5_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
+Xs6_0 n6_0 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
 Xo0_0 io0 bp0 n0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one 0.42 um finger per LSB, about 4 mV drop at 3.2 uA
 Xc0_0 ic0 bn0 n0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the io switch
 Xo1_0 io0 bp1 n1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one finger per LSB, equal drop in every bit
@@ -79,13 +84,13 @@ Cw_io0 io0 vss 7.5f $ 50 um
 Cw_ic0 ic0 vss 7.5f $ 50 um
 
 * OUTPUT 1
-Xs0_1 n0_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
-Xs1_1 n1_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
-Xs2_1 n2_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
-Xs3_1 n3_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
-Xs4_1 n4_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
-Xs5_1 n5_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
-Xs6_1 n6_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
+Xs0_1 n0_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
+Xs1_1 n1_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
+Xs2_1 n2_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
+Xs3_1 n3_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
+Xs4_1 n4_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
+Xs5_1 n5_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
+Xs6_1 n6_1 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
 Xo0_1 io1 bp0 n0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one 0.42 um finger per LSB, about 4 mV drop at 3.2 uA
 Xc0_1 ic1 bn0 n0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the io switch
 Xo1_1 io1 bp1 n1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one finger per LSB, equal drop in every bit
@@ -104,13 +109,13 @@ Cw_io1 io1 vss 7.5f $ 50 um
 Cw_ic1 ic1 vss 7.5f $ 50 um
 
 * OUTPUT 2
-Xs0_2 n0_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
-Xs1_2 n1_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
-Xs2_2 n2_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
-Xs3_2 n3_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
-Xs4_2 n4_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
-Xs5_2 n5_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
-Xs6_2 n6_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
+Xs0_2 n0_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
+Xs1_2 n1_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
+Xs2_2 n2_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
+Xs3_2 n3_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
+Xs4_2 n4_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
+Xs5_2 n5_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
+Xs6_2 n6_2 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
 Xo0_2 io2 bp0 n0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one 0.42 um finger per LSB, about 4 mV drop at 3.2 uA
 Xc0_2 ic2 bn0 n0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the io switch
 Xo1_2 io2 bp1 n1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one finger per LSB, equal drop in every bit
@@ -129,13 +134,13 @@ Cw_io2 io2 vss 7.5f $ 50 um
 Cw_ic2 ic2 vss 7.5f $ 50 um
 
 * OUTPUT 3
-Xs0_3 n0_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
-Xs1_3 n1_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
-Xs2_3 n2_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
-Xs3_3 n3_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
-Xs4_3 n4_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
-Xs5_3 n5_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
-Xs6_3 n6_3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
+Xs0_3 n0_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=3 mult=3 $ 3 units per LSB, sigma(I)/I 0.9 % at WL 8.4 um2, gm/ID 8 at L 4, 1.5 uA/um (nfet_01v8, tt, own sweep past the table's 1 um)
+Xs1_3 n1_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6 mult=6 $ 2 LSB
+Xs2_3 n2_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12 mult=12 $ 4 LSB
+Xs3_3 n3_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24 mult=24 $ 8 LSB
+Xs4_3 n4_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48 mult=48 $ 16 LSB
+Xs5_3 n5_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=96 mult=96 $ 32 LSB
+Xs6_3 n6_3 g vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=192 mult=192 $ 64 LSB
 Xo0_3 io3 bp0 n0_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one 0.42 um finger per LSB, about 4 mV drop at 3.2 uA
 Xc0_3 ic3 bn0 n0_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the io switch
 Xo1_3 io3 bp1 n1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one finger per LSB, equal drop in every bit

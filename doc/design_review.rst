@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below was shown with a failing case. The first table holds the findings of the first review (DR1 to DR15), the second those of a second reading of the plan (R1 to R5). Severity is *binding* where the case fails a row of the specification, *margin* where it costs margin that no row sees, and *plan* where it changes a block's interface.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below was shown with a failing case. The first table holds the findings of the first review (DR1 to DR15), the second those of a second reading of the plan (R1 to R5), and the third those of a reading of the first transistor lane's netlists, waveforms and measurement code (L1 to L16). Severity is *binding* where the case fails a row of the specification, *margin* where it costs margin that no row sees, and *plan* where it changes a block's interface.
 
 A finding is *covered* once the named test or run exists and passes, *open* where the test exists and misses, and *not built* where the part it needs does not exist yet. The status column says which.
 
@@ -22,56 +22,56 @@ First review
      - The channel fit drops the line delay, so codes found on the model sample the transistor lane at (delay mod 800 ps) from the lock point.
      - binding
      - The fit puts the delay back. Lane and model share one timing origin (bit 0's edge centre and the rise of ci_p at a multiple of 3.2 ns). Codes come from a 0 ppm search.
-     - lane bench, ``eye_centre_offset_ps`` (transistor eye centre at the T/H input against the chosen phase), at most 50 ps
-     - open: 80 ps at tt, printed but not yet a row
+     - lane bench, row ``eye_centre_distance`` (eye centre at the T/H input against the mean instant at which the slices sampled), at most 50 ps
+     - open: 113 ps at tt, 115 ps at slow, 122 ps at fast against 50 ps, now row ``eye_centre_distance`` measured against the lane's real sampling instants (L5)
    * - DR2
      - Loads derived from wclk put word bits in swapped pairs.
      - binding
      - Load edges chosen so that word bit i is serial bit i, slicer 0's decision is bit 0, and error bit j sits beside word bit 4j.
-     - ``wordmap`` bench at tt, slow and fast (div5 and five deser5 on a known pattern). The logic case with a permuted map is not built yet.
-     - covered by ``wordmap`` at tt, slow and fast (schematic); logic case not built
+     - ``wordmap`` at tt, slow and fast (div5 and five deser5 on a known pattern, stand-in slicers at the real slicer delays). Logic bench case ``dr2_word_map`` with two deserialiser outputs swapped.
+     - wordmap covered at tt, slow and fast (schematic). The logic case is a listed miss: the logic stops in trim failure (status 9) where the case asks for the acquire failure (status A)
    * - DR3
      - A DC-coupled bench sets the input common mode, or a stiff vcm sinks the bench's current.
      - binding
      - The module's 100 nF coupling capacitors are part of the channel model, and rx_term's divider sets the common mode.
      - lane bench, ``ctle_input_cm_v``, ``vcm_v`` and ``bench_dc_current_ua``
-     - covered at tt: CTLE input common mode 0.514 V, DC bench current -1.1 uA
+     - covered at tt, slow and fast: the lane bench fails when vcm or the pads sit more than 10 mV off 2/7 of vdd; CTLE input common mode 0.514 V at tt, DC bench current -0.6 uA
    * - DR4
      - Acquire ran the phase detector with the threshold at zero, so it had no phase information.
      - binding
      - Acquire adapts the threshold from a register seed before lock is tested.
-     - logic bench cases from thr 0 and full scale (logic not built)
-     - not built
+     - logic bench case ``dr4_acquire``: thr at 0 and at full scale, codes 0, 32, 64 and 96, +-100 ppm
+     - covered on the plant's synthetic record: 16 of 16 lock. Not yet on figures from tt block simulations
    * - DR5
      - Pre and post LMS null the detector's terms, so the phase walked during adapt.
      - binding
      - Pre adapts only in bursts with the proportional path held. Adapt is bounded by a word count.
-     - logic bench case at the longest adapt over 20 seeds (logic not built)
-     - not built
+     - logic bench case ``dr5_adapt``: longest adapt, 20 seeds, +-100 ppm
+     - open: 21 of 40 runs walk 2.2 to 13.9 steps, 7 of 20 at -100 ppm never lock (synthetic record)
    * - DR6
      - Track windows overlapped, sharing charge between the slice that samples and the next one.
      - binding
      - Only the rising edge of each track pulse is delayed. The sampling edge stays on the undelayed path.
      - ``th_quad_gap`` at tt, slow and fast: ``gap_ps`` and ``sample_error_mv``
-     - covered: gap 114 ps at fast, 196 ps at slow, sampled error 0.002 mV (schematic)
+     - covered: gap 141.5 ps at tt, 196.4 ps at slow, 113.7 ps at fast, sampled error under 4.6 mV with the real summers as load (schematic)
    * - DR7
      - A one-step proportional path dithered at 34 to 50 ps rms, and the clamp biased the learned frequency.
      - binding
      - Proportional gain of a quarter step per word or less through a fractional accumulator, carried remainders, sine-shaped interpolator weights.
-     - ``pi_phase`` (INL and DNL) for the weights. The loop's model run is not built.
-     - weights meet INL at tt only (0.42 LSB; 0.80 and 1.24 at slow and fast, listed); loop not built
+     - ``pi_phase`` (INL and DNL) for the weights; the loop filter's unit cases and the logic bench's lock cases; hmargin from the plant's locked-phase histogram (model)
+     - loop built: the lock cases learn +0.0624 and -0.0650 step a word against +-0.064. Interpolator INL misses at slow and fast (0.80 and 1.24 LSB, listed). The model bench that feeds hmargin the histogram is not built
    * - DR8
      - Model and transistor eye heights were measured differently.
      - binding
      - The model replays the lane's window without noise and is measured with the lane's own eye-height code.
-     - model replay (not built)
-     - not built
+     - the model's replay of the lane window through the lane's own eye-height code
+     - replay built and read back at 0 % in its unit test; the lane bench does not call it yet
    * - DR9
      - Trim with the taps at zero left the follower and Gilbert offsets untrimmed.
      - margin
      - Trim runs with the main tap at its code and the CTLE's input gates tied together by cal (see R3).
      - ``ctle_tran`` (cal isolates the pads and nulls the input). The mismatch run of the whole path through the trim is not built.
-     - cal covered (``ctle_tran``); trim run not built
+     - cal covered (``ctle_tran``); the trim covered in the logic bench on the plant; the mismatch run of the whole path through the trim is not built
    * - DR10
      - Skewed interpolator code bits gave large phase glitches.
      - margin
@@ -83,31 +83,31 @@ First review
      - margin
      - The trim step tracks the slicer's own tail.
      - ``slicer_dc`` trim step at each corner. The trim-cold, measure-hot mismatch deck is not built.
-     - covered by the ``slicer`` mismatch deck, which trims at -20 C and measures at 95 C and the reverse (4.05 mV worst of 30 samples)
+     - covered by the ``slicer`` mismatch deck, trimmed at -20 C and measured at 95 C and the reverse: 4.15 mV worst of 30 samples
    * - DR12
      - A start at a bit level leaves a skin-effect tail for about 1,000 UI.
      - binding
      - Sources start at their mean, and the settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
-     - lane bench, ``settling_bits``. The make target comparing the first and last 127 bits is not built.
-     - covered at tt: 133 bits; first-and-last target not built
+     - lane bench, ``settling_bits``; ``make lane508`` (eye over the first and last 127 of 508 compared bits)
+     - settling window 133 bits at tt. ``make lane508`` prints the eye over the first and last 127 compared bits, but has not been run
    * - DR13
      - The noise budget counted only the 1 mV at the input.
      - margin
      - The receiver's own noise is added in the model. The CTLE and summer have noise limits and the main tap a gain of at least 1.5.
-     - ``ctle_noise``, ``summer_tap`` (main gain). The noise run referred to the pad is part of the model (not built).
-     - limits covered (CTLE 181 uV at tt, main gain 1.64); pad-referred run not built
+     - ``ctle_noise``, ``summer_tap`` (main gain), ``th_quad_noise``, ``slicer_noise``; the model refers the receiver's noise to the pads
+     - CTLE 178 uV at tt, T/H output 0.28 to 0.32 mV, slicer 0.34 to 0.43 mV (schematic); summer noise misses at 0.85 to 0.93 mV (listed); the pad-referred sum is computed by the model but not yet fed by a corner's record
    * - DR14
      - 127 bits show each slicer only 32 patterns.
      - binding
      - The lane compares 508 bits.
-     - lane bench, ``bits_checked``
-     - open: CI compares 127 bits at tt
+     - lane bench, ``bits_checked``; ``make lane508``
+     - open: CI compares 127 bits at tt, slow and fast; ``make lane508`` compares 508 but has not been run
    * - DR15
      - Mueller-Müller locks late on a tail-heavy pulse and frozen pre keeps it there.
      - binding
      - A centring step sweeps the detector's offset after adapt.
-     - logic bench case with skin-only and half-skin fits (logic not built)
-     - not built
+     - logic bench case ``dr15_centre`` with skin-only and half-skin fits
+     - open: skin-only settles at 0.205 UI against 0.264 UI best, half skin never locks (synthetic CTLE response)
 
 Second review
 -------------
@@ -126,8 +126,8 @@ Second review
      - The 8b/10b idle pair repeats every 20 bits, so at three of four alignments the error slicer sees only samples whose neighbours are equal and the detector coasts.
      - binding
      - The error threshold gets a sign bit (eslicer port ``ds``, ``thr_sign`` at the lane) so that samples with d_k = -1 are used too. The logic alternates its polarity.
-     - ``slicer_eslicer`` (threshold of both signs). The logic bench case with the idle pattern at four alignments is not built.
-     - sign bit covered (+-131 mV at code 32, tt); logic case not built
+     - ``slicer_eslicer`` (threshold of both signs); logic bench case ``r1_idle_pair`` at four alignments
+     - covered: threshold +242 and -219 mV at the top code at tt, and the idle pair locks at all four alignments on the plant
    * - R2
      - A binary code captured half-changed on a carry (63 to 64) jumps the phase by about 2 UI.
      - margin
@@ -138,17 +138,127 @@ Second review
      - cal shorting the CTLE outputs hides the CTLE's own offset from the trim.
      - margin
      - cal opens series switches between the pads and the CTLE gates and ties the gates together, so the trim sees the CTLE's offset. Pre and post sit at seed codes during trim (logic).
-     - ``ctle_tran`` (cal isolation). The logic's cal output and seed codes are not built.
-     - cal covered; logic not built
+     - ``ctle_tran`` (cal isolation); logic bench case ``trim`` (cal, thr 0 and seed codes held during trim)
+     - covered
    * - R4
      - Re-adapting pre after centring moves the phase away from the centre.
      - binding
      - Hold the proportional path during re-adaptation and load the detector's offset register with its mean output before release.
-     - logic bench (not built)
-     - not built
+     - logic bench lock cases
+     - covered: the track phase lies +0.81 and +0.72 steps from the centre the sweep chose
    * - R5
      - The resume bench starts near lock, never from the detector's unstable zero.
      - binding
      - A full-step proportional path for a fixed count of words after idle, with a default direction, and resume taken over starting phases across a UI.
-     - model bench ``resume_ns`` (not built)
-     - not built
+     - model bench ``resume_ns``; logic bench case ``idle_resume``
+     - open: the logic's resume is built, and the idle case counts 444 errors in 1,766 words after resume; the model bench is not built
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The bit compare took the lag with fewest errors over a record one PRBS7 period longer than the window, so 32 errors inside the window read as 0.
+     - binding
+     - Each word's place in the serial stream comes from timing: its bit 19 is the decision of the sck3 edge 11.7 ns before the wclk rise that captured it, labelled by the sampling instant of slice 3 before that edge. Every bit of the window must be read exactly once, or the bench fails. The record holds 80 bits after the window.
+     - ``tests/test_measure.py``: 32 errors inside the window with a clean earlier period counted, errors outside it ignored, a record one word short fails, a word clock one period late counted as errors. The lane bench at every corner.
+     - covered: 0 errors in 127 bits at tt, slow and fast, each bit of the window read once (schematic)
+   * - L2
+     - The eye height picked each slicer's residue by fewest errors, so three slicers were measured 96 ns before their bits, and only 124 of 127 bits were used.
+     - binding
+     - Each slicer's samples are labelled by the fall of its slice's track pulse 1.5 to 2.5 UI before its clock edge. The labels must follow the word map (slicer k takes bit n with n - k in one class) and cover the window exactly once.
+     - ``tests/test_measure.py``: a synthetic lane with a 40 mV eye inside the window and 260 mV outside reads 40 mV at every slicer; the worst slicer in both orders; the next slicer's clock, swapped slicers, the opening edge of the track pulse and a short record all fail
+     - covered
+   * - L3
+     - The lane bench's own measurement code was untested, and three planted slips passed.
+     - margin
+     - Slicer samples, word labels, energy window and eye centre live in ``lane/measure.py``, the code ports and tap-table arithmetic in ``lane/ports.py``, each with known-answer tests.
+     - ``tests/test_measure.py``, ``tests/test_ports.py``
+     - covered
+   * - L4
+     - The sampling-instant table was read while pi settled, code 0 off by 98 ps.
+     - binding
+     - The deck waits 7 periods, holds each code 8 periods and reads the last two edges, and fails when they differ by more than 2 ps.
+     - lane bench, sampling-instant deck
+     - covered: the last two edges agree within 1 ps at tt, slow and fast. A 5-period hold failed the check at every corner
+   * - L5
+     - The DR1 distance compared the eye centre with the requested delay, and vanished when no eye opened.
+     - binding
+     - The distance is taken against the mean of the instants at which the slices sampled in the compared window, read from the lane's track pulses. A closed eye fails the bench.
+     - row ``eye_centre_distance`` (at most 50 ps) from the lane bench
+     - open: 113 ps at tt, 115 ps at slow, 122 ps at fast (schematic). The first-cut search picks the delay of the best peak-distortion eye, and the lane samples 57 ps later than it asked at tt
+   * - L6
+     - P0 to P3 spread 19 ps at slow from the clocks alone.
+     - binding
+     - Weak cross-coupled inverters tie the P0/P2 and P1/P3 chains in ckbuf, and its coupling resistors settle in 0.9 ns. The interpolator weights are not refitted over corners yet.
+     - ``thskew`` (pi, ckbuf and th_quad on bench clocks, four codes), the figure of ``sampling_skew``
+     - open: 5.3 ps at tt, 8.3 ps at slow, 2.8 ps at fast on the schematic. Slow misses by 0.3 ps, from the interpolator's I to Q error
+   * - L7
+     - The slicer-to-track guard was 30 to 45 ps at fast, and sck0 lagged under its double load.
+     - binding
+     - Slicer clocks are taken two inverters after the comparator, and the error slicer has its own driver (``esck``).
+     - ``track_guard`` at fast, row ``slicer_track_guard`` (at least 100 ps)
+     - covered: 204.5 ps at fast (schematic)
+   * - L8
+     - The summer settled in 411 ps at slow against 400 ps once fed the real common modes.
+     - binding
+     - Every front-end bench takes its common modes from the real upstream blocks at the corner and loads each block with its real next stage.
+     - ``summer_tap``, row ``summer_settling``
+     - open: 264 ps at tt, 388 ps at slow, 441 ps at fast. At fast the held common mode of 1.00 V leaves the summer tail near the tap DAC's compliance
+   * - L9
+     - The block budgets had no rows, so CI never ran their benches. The slicer's noise had never been simulated.
+     - margin
+     - Every budget of the block table is a project row at three corners. The slicer's noise comes from a decision-statistics run with a seeded source sized by ``.noise``.
+     - rows for termination, CTLE, T/H, summer, bias, tap DAC settling, slicer noise, kickback, trim and threshold range, interpolator DNL, INL, I to Q spacing and steps
+     - covered as rows. Misses listed in ``signoff/pending``: T/H held error at slow, summer settling at fast, summer linearity and noise, interpolator DNL, INL and I to Q spacing, slicer kickback. Slicer noise 0.37, 0.34 and 0.43 mV at tt, slow and fast
+   * - L10
+     - deser5's load register drooped 235 mV in a word at ff 95 C.
+     - margin
+     - A weak keeper on the load register's slave. ``wordmap`` places its stand-in slicers one real slicer delay after their clocks.
+     - ``wordmap``, row ``load_register_droop`` at 95 C, and the crossed corners
+     - covered: 4.1, 9.8 and 10.6 mV at tt, slow and fast at 95 C, 10.6 mV at ff 1.89 V 95 C
+   * - L11
+     - The tap transfer was a +-50 mV slope while the summer compresses 30 % at +-300 mV.
+     - margin
+     - The lane bench measures each tap over +-300 mV at 10 codes, and the model takes the table, not a gain.
+     - lane bench (``main_compression_pct``), model unit tests of compressive transfers
+     - covered: main tap compresses 36.7, 29.8 and 41.3 % at tt, slow and fast. The first-cut code search still uses the small-signal gain
+   * - L12
+     - 1 Mohm beside the 20 uA reference shifted every bias 5 %, the channel fit ran outside its run folder, and the FIR barely acted.
+     - margin
+     - 100 Mohm in every deck, the channel's deck and log kept in the run folder. The eye with pre and post at zero beside the trained one is for the model bench.
+     - every bench; ``tests/test_channel.py``
+     - covered, except the model's eye without the FIR, which is not built
+   * - L13
+     - The summer common mode recovered from clock start-up with 155 ns, so the eye fell 281, 259, 253 mV over identical periods.
+     - binding
+     - The tap DAC's gate line is held by a 16-times reference (300-unit diode at 320 uA). The lane starts from the clock path's running state with one slice tracking.
+     - ``tapdac_settle`` (row, at most 60 ns), row ``summer_cm_drift`` (at most 3 mV) from the lane bench
+     - covered: 0 errors in 127 bits at tt, slow and fast, each bit of the window read once (schematic)3
+   * - L14
+     - Slicer kickback moved the summer output 40 to 68 mV common mode and 12 to 17 mV differential.
+     - binding
+     - Measured on the real summer with its tap DACs. Halving the input pair, removing the neutralising dummies and clock-coupled capacitors were tried and failed. An isolating preamplifier per slicer is needed.
+     - ``slicer_kick``, row ``slicer_kickback``
+     - open: 65.8 to 97.0 mV common mode at tt, 51.6 to 72.3 at slow, 76.9 to 120.1 at fast, differential at most 2.4 mV
+   * - L15
+     - With gminsteps=0 a deck started from -185 V on a ckbuf bias node, and a fast lane from a 42 mV low input common mode.
+     - binding
+     - Default gmin stepping in every deck, clamp junctions on ckbuf's bias, and a check of every operating point: a node 0.3 V beyond a rail or vcm 10 mV off its divider fails the run.
+     - ``benches/op_check.py`` after every block deck, ``lane/operating.py`` in the lane bench, ``tests/test_op_check.py``, ``tests/test_operating.py``
+     - covered: every deck at tt, slow and fast passed, ckbuf's bias at 0.945 V at fast
+   * - L16
+     - The front-end pulse carried the T/H's signal-dependent kick, a 25 mV dent 260 ps before the peak.
+     - margin
+     - The pulse is taken with the slice held in track, and the kick is its own term at its place against the opening slice's sampling edge. The model takes the kick as its own term.
+     - lane bench (``front_end_kick_mv``), model unit tests
+     - covered: the largest kick after the step is 86.5, 93.8 and 72.4 mV at tt, slow and fast

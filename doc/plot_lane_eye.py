@@ -24,13 +24,21 @@ UI = 800e-12
 def main(folder, output):
     folder = Path(folder)
     data = spice.read_raw(folder / "lane.raw")
-    start, stop, vdd = (float(x) for x in (folder / "lane_window.txt").read_text().split())
+    fields = (folder / "lane_window.txt").read_text().split()
+    if len(fields) != 7:
+        raise SystemExit(f"{folder / 'lane_window.txt'} is not a window record of this bench")
+    _, _, vdd, origin, delay = (float(x) for x in fields[:5])
+    first, count = int(fields[5]), int(fields[6])
     t = data["time"]
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.4), dpi=100, sharex=True, sharey=True)
     for n, axis in enumerate(axes.flat):
         summer = (data[f"v(xlane.sum{n}_p)"] - data[f"v(xlane.sum{n}_n)"]) * 1e3
-        edges = measure.rising_edges(t, data[f"v(xlane.sck{n})"], vdd / 2)
-        edges = edges[(edges > start) & (edges < stop)]
+        clock, track = data[f"v(xlane.sck{n})"], data[f"v(xlane.xth.trk{n})"]
+        edges = measure.rising_edges(t, clock, vdd / 2)
+        instants = measure.falling_edges(t, track, vdd / 2)
+        kept, labels = measure.label_edges(edges, instants, measure.bit_labels(instants, origin, delay, UI),
+                                           1.5 * UI, 2.5 * UI)
+        edges = edges[kept][(labels >= first) & (labels < first + count)]
         for edge in edges:
             keep = (t > edge - 1.2 * UI) & (t < edge + 0.4 * UI)
             axis.plot((t[keep] - edge) * 1e12, summer[keep], color="tab:blue", linewidth=0.4, alpha=0.35)

@@ -30,11 +30,17 @@ def rising_edges(time, wave, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def words(time, bit_waves, word_clock, level):
-    """Word register contents, read halfway between rising edges of the word clock.
+def falling_edges(time, wave, level):
+    """Times at which wave crosses level going down."""
+    time, wave = _checked(time, wave)
+    return rising_edges(time, -wave, -level)
 
-    Returns one row per word with word bit i in column i, so that the rows
-    joined end to end are the serial stream.
+
+def words(time, bit_waves, word_clock, level):
+    """Word register contents and the word-clock edge that captured each.
+
+    Each word is read halfway to the next rising edge of the word clock.
+    Returns (capture edges, rows) with word bit i in column i of each row.
     """
     edges = rising_edges(time, word_clock, level)
     if len(edges) < 2:
@@ -46,36 +52,172 @@ def words(time, bit_waves, word_clock, level):
         if wave.shape != np.shape(time):
             raise MeasurementError("a bit waveform does not match the time axis")
         rows.append(np.interp(middles, time, wave) > level)
-    return middles, np.array(rows, dtype=int).T
+    return edges[:-1], np.array(rows, dtype=int).T
 
 
-def align(received, sent, first=0, count=None):
-    """Bit errors of received against sent at the best lag.
+# TIMING LABELS
 
-    received[j] is compared with sent[j + lag] for the j whose sent index lies
-    in [first, first + count). Returns (errors, checked, lag), taking the
-    lowest error count and, among equals, the smallest lag.
+
+def bit_labels(instants, origin, delay, ui):
+    """Bit taken at each sampling instant: bit n is due at origin + delay + n ui."""
+    (instants,) = _checked(instants)
+    if not (ui > 0 and np.isfinite(origin) and np.isfinite(delay)):
+        raise MeasurementError("origin, delay and ui must be finite, ui positive")
+    return np.rint((instants - origin - delay) / ui).astype(int)
+
+
+def label_edges(edges, instants, labels, earliest, latest):
+    """Label of each clock edge, taken from the one sampling instant in [edge - latest, edge - earliest).
+
+    Edges with no such instant (before the first sample) are left out, and
+    an edge with two is an error. Returns (indices of the labelled edges, labels).
     """
-    received = np.asarray(received)
+    edges = np.asarray(edges, dtype=float)
+    instants, labels = np.asarray(instants, dtype=float), np.asarray(labels)
+    if instants.shape != labels.shape or instants.ndim != 1:
+        raise MeasurementError("instants and labels differ in shape")
+    if not (0 <= earliest < latest):
+        raise MeasurementError("the label window is empty")
+    kept, found = [], []
+    for index, edge in enumerate(edges):
+        inside = np.nonzero((instants >= edge - latest) & (instants < edge - earliest))[0]
+        if len(inside) > 1:
+            raise MeasurementError(f"two sampling instants before the edge at {edge:.4g} s")
+        if len(inside) == 1:
+            kept.append(index)
+            found.append(int(labels[inside[0]]))
+    return np.array(kept, dtype=int), np.array(found, dtype=int)
+
+
+def window_samples(values, labels, sent, first, count):
+    """Values and sent bits of the samples whose label lies in [first, first + count)."""
+    values, labels = np.asarray(values, dtype=float), np.asarray(labels)
     sent = np.asarray(sent)
-    for name, bits in (("received", received), ("sent", sent)):
-        if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
-            raise MeasurementError(f"{name} bits are empty or not 0/1")
-    count = len(sent) - first if count is None else count
+    if values.shape != labels.shape:
+        raise MeasurementError("values and labels differ in shape")
     if first < 0 or count <= 0 or first + count > len(sent):
-        raise MeasurementError("compare window lies outside the sent bits")
-    best = None
-    for lag in range(first - len(received) + 1, first + count):
-        lo = max(first, lag)
-        hi = min(first + count, lag + len(received))
-        if hi - lo < count:
-            continue
-        errors = int(np.count_nonzero(received[lo - lag:hi - lag] != sent[lo:hi]))
-        if best is None or errors < best[0]:
-            best = (errors, hi - lo, lag)
-    if best is None:
-        raise MeasurementError("too few received bits to cover the compare window")
-    return best
+        raise MeasurementError("the window lies outside the sent bits")
+    keep = (labels >= first) & (labels < first + count)
+    return values[keep], sent[labels[keep]]
+
+
+def check_coverage(labels, first, count):
+    """Every bit of the window must be taken exactly once."""
+    labels = np.asarray(labels)
+    inside = labels[(labels >= first) & (labels < first + count)]
+    seen = np.bincount(inside - first, minlength=count)
+    if np.any(seen == 0):
+        missing = int(np.count_nonzero(seen == 0))
+        raise MeasurementError(f"{missing} bits of the window are not in the record")
+    if np.any(seen > 1):
+        raise MeasurementError("a bit of the window is taken twice")
+
+
+def check_residues(per_slicer_labels):
+    """Slicer k must take the bits n with n - k in one residue class mod 4, the same for every slicer."""
+    residues = set()
+    for k, labels in enumerate(per_slicer_labels):
+        labels = np.asarray(labels)
+        if labels.size == 0:
+            raise MeasurementError(f"slicer {k} has no labelled decisions")
+        residues |= set(((labels - k) % 4).tolist())
+    if len(residues) != 1:
+        raise MeasurementError(f"slicers take bits against the word map (residues {sorted(residues)})")
+    return residues.pop()
+
+
+def slicer_samples(time, summer, sck, trk, level, origin, delay, ui):
+    """Summer output at its slicer's clock edges, each labelled with the bit its slice sampled.
+
+    Slice n samples on the fall of its track pulse and slicer n fires about
+    2 UI later, so each edge takes the one sampling instant 1.5 to 2.5 UI
+    before it. Returns (values, labels).
+    """
+    time, summer, sck, trk = _checked(time, summer, sck, trk)
+    edges = rising_edges(time, sck, level)
+    instants = falling_edges(time, trk, level)
+    kept, labels = label_edges(edges, instants, bit_labels(instants, origin, delay, ui), 1.5 * ui, 2.5 * ui)
+    return np.interp(edges[kept], time, summer), labels
+
+
+def lane_eye(per_slicer, sent, first, count):
+    """Worst eye height over the window, from (values, labels) of each slicer.
+
+    Every bit of the window must be read once by the slicer that the word map
+    gives it. Returns (height, worst slicer, heights of all slicers).
+    """
+    check_residues([labels[(labels >= first) & (labels < first + count)] for _, labels in per_slicer])
+    check_coverage(np.concatenate([labels for _, labels in per_slicer]), first, count)
+    samples = [window_samples(values, labels, sent, first, count) for values, labels in per_slicer]
+    heights = [eye_height(values, bits) for values, bits in samples]
+    worst = int(np.argmin(heights))
+    return heights[worst], worst, heights
+
+
+# BIT COMPARE
+
+# From the rise of sck3 that decides word bit 19 to the wclk rise that captures the
+# word: 11.2 ns of deserialiser timing plus the divider's own delay (0.36 to 0.61 ns).
+WORD_LATENCY = 11.7e-9
+
+
+def word_labels(captures, last_edges, last_labels, latency=WORD_LATENCY, tolerance=1.6e-9):
+    """Serial index of bit 0 of each captured word, or -1 where no decision matches.
+
+    The decision of word bit 19 is the labelled sck3 edge that lies latency
+    before the capture, within +-tolerance (half a period, so at most one).
+    """
+    captures = np.asarray(captures, dtype=float)
+    last_edges = np.asarray(last_edges, dtype=float)
+    last_labels = np.asarray(last_labels)
+    if last_edges.shape != last_labels.shape:
+        raise MeasurementError("edges and labels differ in shape")
+    starts = np.full(len(captures), -1, dtype=int)
+    for j, capture in enumerate(captures):
+        near = np.nonzero(np.abs(capture - latency - last_edges) < tolerance)[0]
+        if len(near) > 1:
+            raise MeasurementError(f"two deciding edges for the word captured at {capture:.4g} s")
+        if len(near) == 1:
+            starts[j] = last_labels[near[0]] - 19
+    return starts
+
+
+def compare_words(rows, starts, sent, first, count):
+    """Bit errors over the window [first, first + count), each word bit at its timed place.
+
+    Fails unless every bit of the window is read exactly once.
+    Returns (errors, checked).
+    """
+    rows, starts, sent = np.asarray(rows), np.asarray(starts), np.asarray(sent)
+    if rows.ndim != 2 or rows.shape[0] != len(starts) or rows.size == 0:
+        raise MeasurementError("words and their starts differ in count")
+    if not np.isin(rows, (0, 1)).all() or not np.isin(sent, (0, 1)).all():
+        raise MeasurementError("bits are not 0/1")
+    if first < 0 or count <= 0 or first + count > len(sent):
+        raise MeasurementError("the window lies outside the sent bits")
+    width = rows.shape[1]
+    timed = starts >= 0
+    labels = (starts[timed, None] + np.arange(width)).reshape(-1)
+    bits = rows[timed].reshape(-1)
+    check_coverage(labels, first, count)
+    keep = (labels >= first) & (labels < first + count)
+    errors = int(np.count_nonzero(bits[keep] != sent[labels[keep]]))
+    return errors, int(np.count_nonzero(keep))
+
+
+def timed_words(time, word_waves, wclk, sck3, trk3, level, origin, delay, ui):
+    """Words and the serial index of each word's bit 0, from timing alone.
+
+    Returns (rows, starts); a start is -1 where no labelled decision matches.
+    """
+    captures, rows = words(time, word_waves, wclk, level)
+    edges = rising_edges(time, sck3, level)
+    instants = falling_edges(time, trk3, level)
+    kept, labels = label_edges(edges, instants, bit_labels(instants, origin, delay, ui), 1.5 * ui, 2.5 * ui)
+    return rows, word_labels(captures, edges[kept], labels)
+
+
+# EYE
 
 
 def eye_height(values, bits):
@@ -97,6 +239,14 @@ def worst_eye(per_slicer):
     heights = [eye_height(values, bits) for values, bits in per_slicer]
     index = int(np.argmin(heights))
     return heights[index], index
+
+
+def window_times(origin, first, count, ui):
+    """Start and end of the window's bits at the source."""
+    if count <= 0 or ui <= 0:
+        raise MeasurementError("count and ui must be positive")
+    start = origin + first * ui
+    return start, start + count * ui
 
 
 def energy_pj_per_bit(time, current, vdd, start, stop, bits):
@@ -125,13 +275,18 @@ def equalised(samples, weights):
 
 
 def eye_centre(time, wave, ui, bits, weights, delays):
-    """Sampling delay at the middle of the open equalised eye.
+    """Middle and width of the open equalised eye against sampling delay.
 
-    Bit n is sampled at n * ui + delay. Returns (centre delay, eye height there).
+    Bit n is sampled at n * ui + delay. The edges of the open range are
+    interpolated to where the eye height crosses zero, and a range that runs
+    to either end of the sweep fails. Returns (centre, height at the best
+    delay, width), in the units of delays and wave.
     """
     time, wave = _checked(time, wave)
     bits = np.asarray(bits)
     delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) < 3 or np.any(np.diff(delays) <= 0):
+        raise MeasurementError("delays must rise")
     n = np.arange(len(bits))
     heights = []
     for delay in delays:
@@ -154,5 +309,17 @@ def eye_centre(time, wave, ui, bits, weights, delays):
     hi = best
     while hi < len(heights) - 1 and heights[hi + 1] > 0:
         hi += 1
-    centre = 0.5 * (delays[lo] + delays[hi])
-    return float(centre), float(heights[best])
+    if lo == 0 or hi == len(heights) - 1 or not np.isfinite(heights[[lo - 1, hi + 1]]).all():
+        raise MeasurementError("the open eye runs to the end of the delay sweep")
+    left = delays[lo - 1] + (delays[lo] - delays[lo - 1]) * -heights[lo - 1] / (heights[lo] - heights[lo - 1])
+    right = delays[hi] + (delays[hi + 1] - delays[hi]) * heights[hi] / (heights[hi] - heights[hi + 1])
+    return float(0.5 * (left + right)), float(heights[best]), float(right - left)
+
+
+def mean_delay(instants, labels, origin, ui):
+    """Mean of each sampling instant less the due time of its bit, origin + label ui."""
+    instants = np.asarray(instants, dtype=float)
+    labels = np.asarray(labels)
+    if instants.size == 0 or instants.shape != labels.shape:
+        raise MeasurementError("no labelled sampling instants")
+    return float(np.mean(instants - origin - labels * ui))

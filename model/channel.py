@@ -3,7 +3,6 @@ import dataclasses
 import os
 import shutil
 import subprocess
-import tempfile
 import warnings
 from pathlib import Path
 
@@ -199,30 +198,33 @@ def _includes(header, netlist, ladder):
     return lines
 
 
-def sparameters(output, header=None, netlist=None, ladder=LADDER, step=5e6, stop=8e9):
-    """Run the ladder in ngspice .ac with 50 ohm ports and write an 8-port Touchstone file."""
+def sparameters(output, header=None, netlist=None, ladder=LADDER, step=5e6, stop=8e9, folder=None):
+    """Run the ladder in ngspice .ac with 50 ohm ports and write an 8-port Touchstone file.
+
+    The deck, its log and its table stay in folder, by default the output's own folder.
+    """
     output = Path(output)
     count = int(round(stop / step))
-    with tempfile.TemporaryDirectory() as scratch:
-        folder = Path(scratch)
-        lines = ["* channel S-parameters", *_includes(header, netlist, ladder)]
-        probes = []
-        for driven in range(len(PORTS)):
-            nodes = [f"d{driven}_{port}" for port in PORTS]
-            lines.append(f"X{driven} {' '.join(nodes)} channel")
-            for k, node in enumerate(nodes):
-                if k == driven:
-                    lines += [f"V{driven} e{driven} 0 dc 0 ac 1", f"Rs{driven}_{k} e{driven} {node} {PORT_RESISTANCE}"]
-                else:
-                    lines.append(f"Rs{driven}_{k} {node} 0 {PORT_RESISTANCE}")
-            probes += [f"v({node})" for node in nodes]
-        table = folder / "ports.txt"
-        lines += [".control", "set num_threads=1", "set wr_singlescale", f"ac lin {count} {step} {count * step}",
-                  f"wrdata {table} {' '.join(probes)}", ".endc", ".end"]
-        deck = folder / "sparameters.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        _ngspice(deck, folder)
-        data = np.loadtxt(table)
+    folder = Path(folder) if folder is not None else output.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* channel S-parameters", *_includes(header, netlist, ladder)]
+    probes = []
+    for driven in range(len(PORTS)):
+        nodes = [f"d{driven}_{port}" for port in PORTS]
+        lines.append(f"X{driven} {' '.join(nodes)} channel")
+        for k, node in enumerate(nodes):
+            if k == driven:
+                lines += [f"V{driven} e{driven} 0 dc 0 ac 1", f"Rs{driven}_{k} e{driven} {node} {PORT_RESISTANCE}"]
+            else:
+                lines.append(f"Rs{driven}_{k} {node} 0 {PORT_RESISTANCE}")
+        probes += [f"v({node})" for node in nodes]
+    table = folder / "sparameters.txt"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", f"ac lin {count} {step} {count * step}",
+              f"wrdata {table} {' '.join(probes)}", ".endc", ".end"]
+    deck = folder / "sparameters.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    _ngspice(deck, folder)
+    data = np.loadtxt(table)
     frequency = data[:, 0]
     volts = data[:, 1::2] + 1j * data[:, 2::2]
     n = len(PORTS)

@@ -48,12 +48,14 @@ def ramp(edge=EDGE):
     return edge / 0.6
 
 
-def offset(ui=UI, edge=EDGE):
-    """Centre of bit 0's edge, after one UI held at the mean."""
-    return ui + ramp(edge) / 2
+def offset(ui=UI, edge=EDGE, delay=0.0):
+    """Centre of bit 0's edge, after one UI and delay held at the mean."""
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ValueError("delay must be finite and not negative")
+    return ui + ramp(edge) / 2 + delay
 
 
-def waveform(bits, ui=UI, swing=SWING, edge=EDGE):
+def waveform(bits, ui=UI, swing=SWING, edge=EDGE, delay=0.0):
     """Corner points (time, differential EMF) of the data waveform."""
     bits = np.asarray(bits)
     if bits.ndim != 1 or len(bits) == 0 or not np.all((bits == 0) | (bits == 1)):
@@ -63,7 +65,7 @@ def waveform(bits, ui=UI, swing=SWING, edge=EDGE):
     width = ramp(edge)
     if width >= ui:
         raise ValueError("the edge is longer than a UI")
-    start = offset(ui, edge)
+    start = offset(ui, edge, delay)
     points = [(0.0, 0.0)]
     level = 0.0
     for n, bit in enumerate(bits):
@@ -83,13 +85,13 @@ def _pwl_lines(name, node, times, volts):
     return lines
 
 
-def write_pair(path, name, bits, common_mode, ui=UI, swing=SWING, edge=EDGE):
+def write_pair(path, name, bits, common_mode, ui=UI, swing=SWING, edge=EDGE, delay=0.0):
     """Write subcircuit NAME with ports p and n, two PWL sources around common_mode. Returns bit 0's edge time."""
     if not math.isfinite(common_mode):
         raise ValueError("common_mode must be finite")
     if not name.isidentifier():
         raise ValueError(f"{name!r} is not a usable subcircuit name")
-    points = waveform(bits, ui, swing, edge)
+    points = waveform(bits, ui, swing, edge, delay)
     times = [t for t, _ in points]
     differential = np.array([v for _, v in points])
     lines = [f".subckt {name} p n"]
@@ -99,7 +101,7 @@ def write_pair(path, name, bits, common_mode, ui=UI, swing=SWING, edge=EDGE):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-    return offset(ui, edge)
+    return offset(ui, edge, delay)
 
 
 def victim(path, count, common_mode, name="victim_source"):

@@ -130,6 +130,13 @@ def test_missing_file_fails(tmp_path):
         channel.load(tmp_path / "absent.s8p")
 
 
+@needs_ngspice
+def test_deck_and_log_stay_in_the_run_folder(tmp_path_factory, touchstone):
+    folder = touchstone.parent
+    assert (folder / "sparameters.sp").is_file()
+    assert (folder / "sparameters.log").is_file()
+
+
 def test_missing_header_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         channel.sparameters(tmp_path / "out.s8p", header=tmp_path / "absent.spice")

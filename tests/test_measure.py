@@ -55,35 +55,181 @@ def test_words_need_a_clock():
         measure.words(time, [np.zeros(3)], 1.8 * ((time % 2e-9) > 1e-9), 0.9)
 
 
-# ALIGNMENT AND BIT COMPARE
-def test_align_finds_lag_and_errors():
-    sent = prbs7(400)
-    received = sent[37:37 + 300].copy()
-    received[[120, 200]] ^= 1
-    errors, checked, lag = measure.align(received, sent, first=100, count=200)
-    assert (errors, checked, lag) == (2, 200, 37)
+# SYNTHETIC LANE
+UI = 800e-12
+ORIGIN = 858e-12
+DELAY = 3.05e-9
+LEVEL = 0.9
+FIRST, COUNT = 133, 127
 
 
-def test_align_counts_an_inverted_or_swapped_stream():
-    sent = prbs7(400)
-    received = 1 - sent[10:310]
-    errors, _, _ = measure.align(received, sent, first=50, count=254)
-    assert errors > 80
-    swapped = sent[10:310].copy()
-    pairs = swapped.reshape(-1, 2)
-    swapped = pairs[:, ::-1].reshape(-1)
-    errors, _, _ = measure.align(swapped, sent, first=50, count=254)
-    assert errors > 40
+def square(time, rises, width):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + width)] = 1.8
+    return wave
 
 
-def test_align_rejects_bad_input():
-    sent = prbs7(200)
+def held(time, edges, values, before):
+    """Each value held from before ahead of its edge until before ahead of the next one."""
+    index = np.searchsorted(np.asarray(edges) - before, time, side="right") - 1
+    out = np.zeros_like(time)
+    inside = index >= 0
+    out[inside] = np.asarray(values)[index[inside]]
+    return out
+
+
+class Lane:
+    """Track pulses, slicer clocks, summer outputs and words of an ideal lane.
+
+    Slice k takes the bits n with n - k = residue mod 4, samples bit n at
+    ORIGIN + DELAY + n UI, and its slicer fires 2 UI later. Word j holds bits
+    start + 20 j .. start + 20 j + 19 and is captured WORD_LATENCY after the
+    decision of its bit 19.
+    """
+
+    def __init__(self, sent, residue=1, start=9, bits=330, word_errors=(), levels=None, capture_shift=0.0):
+        self.time = np.arange(0, (bits + 12) * UI, 10e-12)
+        self.sent = np.asarray(sent)
+        instants = ORIGIN + DELAY + np.arange(bits) * UI
+        self.trk, self.sck, self.summer = [], [], []
+        for k in range(4):
+            mine = np.arange(bits)[(np.arange(bits) - k) % 4 == residue]
+            self.trk.append(square(self.time, instants[mine] - UI, UI))
+            edges = instants[mine] + 2 * UI - 20e-12
+            self.sck.append(square(self.time, edges, 2 * UI))
+            values = levels[mine] if levels is not None else 0.1 * (2.0 * self.sent[mine] - 1.0)
+            self.summer.append(held(self.time, edges, values, 0.4 * UI))
+        starts = np.arange(start, bits - 20, 20)
+        captures = instants[starts + 19] + 2 * UI - 20e-12 + measure.WORD_LATENCY + capture_shift
+        self.wclk = square(self.time, captures, 9.6e-9)
+        received = self.sent.copy()
+        received[list(word_errors)] ^= 1
+        rows = np.array([received[s:s + 20] for s in starts])
+        self.words = [held(self.time, captures, 1.8 * rows[:, i], -0.3e-9) for i in range(20)]
+
+    def slicer(self, k, clock=None):
+        clock = k if clock is None else clock
+        return measure.slicer_samples(self.time, self.summer[k], self.sck[clock], self.trk[k], LEVEL,
+                                      ORIGIN, DELAY, UI)
+
+    def compare(self, first=FIRST, count=COUNT):
+        rows, starts = measure.timed_words(self.time, self.words, self.wclk, self.sck[3], self.trk[3], LEVEL,
+                                           ORIGIN, DELAY, UI)
+        return measure.compare_words(rows, starts, self.sent, first, count)
+
+
+# BIT COMPARE
+def test_falling_edge_of_a_ramp():
+    time = np.linspace(0, 2e-9, 201)
+    assert measure.falling_edges(time, 2.0 - time / 1e-9, 1.0) == pytest.approx([1e-9])
+    assert len(measure.falling_edges(time, time / 1e-9, 1.0)) == 0
+
+
+def test_bit_labels_round_to_the_due_bit():
+    instants = ORIGIN + DELAY + np.array([0, 5, 9]) * UI + np.array([0.3, -0.3, 0.0]) * UI
+    assert measure.bit_labels(instants, ORIGIN, DELAY, UI).tolist() == [0, 5, 9]
+    assert measure.bit_labels(instants + UI, ORIGIN, DELAY, UI).tolist() == [1, 6, 10]
+
+
+def test_compare_counts_errors_inside_the_window():
+    sent = prbs7(340)
+    window = np.arange(FIRST, FIRST + COUNT)
+    flipped = window[::4][:32]
+    lane = Lane(sent, word_errors=flipped)
+    assert lane.compare() == (32, COUNT)
+
+
+def test_compare_ignores_errors_outside_the_window():
+    sent = prbs7(340)
+    lane = Lane(sent, word_errors=[FIRST - 1, FIRST + COUNT])
+    assert lane.compare() == (0, COUNT)
+
+
+def test_compare_fails_on_a_record_one_word_short():
+    sent = prbs7(340)
+    lane = Lane(sent, bits=FIRST + COUNT + 20)
     with pytest.raises(MeasurementError):
-        measure.align([], sent)
+        lane.compare()
+
+
+def test_compare_counts_a_word_clock_one_period_late():
+    sent = prbs7(340)
+    errors, checked = Lane(sent, capture_shift=4 * UI).compare()
+    assert checked == COUNT and errors > 40
+
+
+def test_compare_rejects_garbled_input():
+    sent = prbs7(340)
     with pytest.raises(MeasurementError):
-        measure.align([0, 2, 1], sent)
+        measure.compare_words(np.array([[0, 2, 1]]), np.array([0]), sent, 0, 3)
     with pytest.raises(MeasurementError):
-        measure.align(sent[:50], sent, first=0, count=127)
+        measure.compare_words(np.zeros((2, 20), dtype=int), np.array([0]), sent, 0, 20)
+    with pytest.raises(MeasurementError):
+        measure.compare_words(np.zeros((1, 20), dtype=int), np.array([0]), sent, 330, 20)
+
+
+# SLICER SAMPLES
+def test_eye_over_the_window_only_for_every_slicer():
+    sent = prbs7(340)
+    inside = (np.arange(340) >= FIRST) & (np.arange(340) < FIRST + COUNT)
+    levels = np.where(inside, 0.02, 0.13) * (2.0 * sent - 1.0)
+    lane = Lane(sent, levels=levels)
+    per_slicer = [lane.slicer(k) for k in range(4)]
+    height, _, heights = measure.lane_eye(per_slicer, sent, FIRST, COUNT)
+    assert height == pytest.approx(0.04)
+    assert heights == pytest.approx([0.04] * 4)
+
+
+def test_lane_eye_names_the_worst_slicer_in_both_orders():
+    sent = prbs7(340)
+    for narrow in (0, 3):
+        bits = np.arange(340)
+        levels = np.where((bits - narrow) % 4 == 1, 0.02, 0.13) * (2.0 * sent - 1.0)
+        lane = Lane(sent, levels=levels)
+        height, worst, _ = measure.lane_eye([lane.slicer(k) for k in range(4)], sent, FIRST, COUNT)
+        assert (height, worst) == (pytest.approx(0.04), narrow)
+
+
+def test_eye_on_the_next_slicers_clock_fails():
+    sent = prbs7(340)
+    lane = Lane(sent)
+    per_slicer = [lane.slicer(k, clock=(k + 1) % 4) for k in range(4)]
+    with pytest.raises(MeasurementError):
+        measure.lane_eye(per_slicer, sent, FIRST, COUNT)
+
+
+def test_eye_on_the_opening_edge_of_the_track_pulse_fails():
+    sent = prbs7(340)
+    lane = Lane(sent)
+    per_slicer = [measure.slicer_samples(lane.time, lane.summer[k], lane.sck[k], 1.8 - lane.trk[k], LEVEL,
+                                         ORIGIN, DELAY, UI) for k in range(4)]
+    with pytest.raises(MeasurementError):
+        measure.lane_eye(per_slicer, sent, FIRST, COUNT)
+
+
+def test_eye_with_swapped_slicers_fails():
+    sent = prbs7(340)
+    lane = Lane(sent)
+    per_slicer = [lane.slicer(k) for k in (1, 0, 2, 3)]
+    with pytest.raises(MeasurementError):
+        measure.lane_eye(per_slicer, sent, FIRST, COUNT)
+
+
+def test_eye_of_a_short_record_fails():
+    sent = prbs7(340)
+    lane = Lane(sent, bits=FIRST + COUNT - 2)
+    with pytest.raises(MeasurementError):
+        measure.lane_eye([lane.slicer(k) for k in range(4)], sent, FIRST, COUNT)
+
+
+def test_labels_follow_a_late_sampling_delay():
+    sent = prbs7(340)
+    lane = Lane(sent)
+    _, labels = lane.slicer(2)
+    _, early = measure.slicer_samples(lane.time, lane.summer[2], lane.sck[2], lane.trk[2], LEVEL,
+                                      ORIGIN, DELAY + UI, UI)
+    assert (early == labels - 1).all()
 
 
 # EYE HEIGHT
@@ -116,6 +262,22 @@ def test_energy_known_answer():
     current = np.full_like(time, 10e-3)
     energy = measure.energy_pj_per_bit(time, current, 1.8, 50e-9, 150e-9, 125)
     assert energy == pytest.approx(14.4)
+
+
+def test_window_times_span_the_whole_window():
+    start, stop = measure.window_times(ORIGIN, FIRST, COUNT, UI)
+    assert start == pytest.approx(ORIGIN + FIRST * UI)
+    assert stop - start == pytest.approx(COUNT * UI)
+    with pytest.raises(MeasurementError):
+        measure.window_times(ORIGIN, FIRST, 0, UI)
+
+
+def test_mean_delay_of_labelled_instants():
+    labels = np.array([4, 5, 6])
+    instants = ORIGIN + labels * UI + np.array([3.0e-9, 3.1e-9, 3.2e-9])
+    assert measure.mean_delay(instants, labels, ORIGIN, UI) == pytest.approx(3.1e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean_delay([], [], ORIGIN, UI)
 
 
 def test_energy_rejects_sign_and_window():
@@ -159,11 +321,12 @@ def test_eye_centre_follows_the_waveform():
     time = np.arange(0, 127 * ui, 5e-12)
     delays = np.arange(0, 1.5 * ui, 10e-12)
     wave = nrz(bits, ui, 400e-12, 0.0, time)
-    centre, height = measure.eye_centre(time, wave, ui, bits, (0, 1, 0), delays)
+    centre, height, width = measure.eye_centre(time, wave, ui, bits, (0, 1, 0), delays)
     assert centre == pytest.approx(400e-12, abs=10e-12)
     assert height == pytest.approx(2.0, abs=0.05)
+    assert width == pytest.approx(ui, abs=20e-12)
     late = nrz(bits, ui, 400e-12, 100e-12, time)
-    centre, _ = measure.eye_centre(time, late, ui, bits, (0, 1, 0), delays)
+    centre, _, _ = measure.eye_centre(time, late, ui, bits, (0, 1, 0), delays)
     assert centre == pytest.approx(500e-12, abs=10e-12)
 
 

@@ -132,3 +132,17 @@ def test_ngspice_reads_the_pair(tmp_path):
     values = {name: float(value) for name, value in re.findall(r"(?m)^(high|low)\s*=\s*(\S+)", log)}
     assert values["high"] == pytest.approx(VCM + 0.2, abs=1e-4)
     assert values["low"] == pytest.approx(VCM - 0.2, abs=1e-4)
+
+
+def test_delay_moves_every_edge(tmp_path):
+    bits = [0, 1, 1, 0, 1]
+    plain = sources.waveform(bits)
+    late = sources.waveform(bits, delay=400e-12)
+    assert late[0] == (0.0, 0.0)
+    for (t0, v0), (t1, v1) in zip(plain[1:], late[1:]):
+        assert t1 - t0 == pytest.approx(400e-12, abs=1e-18)
+        assert v1 == v0
+    offset = sources.write_pair(tmp_path / "late.sp", "late", bits, VCM, delay=400e-12)
+    assert offset == pytest.approx(sources.offset() + 400e-12)
+    with pytest.raises(ValueError):
+        sources.offset(delay=-1e-12)

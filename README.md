@@ -16,7 +16,7 @@ bench PRBS7, 800 mVppd EMF, 35 ps, 50 ohm/side       bench aggressor, PRBS15
  bench I/Q 312.5 MHz, 20 uA -- bias -- pi (Gray code, 7 bit) -- ckbuf --> p0..p3, sck0..sck3 -- div5 --> wclk
 ```
 
-Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm/ID and delay tables in `tables/`. `blocks/rx_lane.sp` is the top level. The training logic and the statistical model are not built yet (see the open items below).
+Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm/ID and delay tables in `tables/`. `blocks/rx_lane.sp` is the top level. The training logic is synthesisable SystemVerilog under `rtl/` (top `rx_logic`), and the statistical eye, replay and bit-level plant are NumPy under `model/`. The logic runs closed-loop on the plant in the logic bench. The lane still takes its codes from a first-cut search, because no bench builds a corner's block record for the model yet (see the open items below).
 
 ## Results
 
@@ -54,35 +54,46 @@ Two commands, from a fresh clone (they create the Python venv in `.venv` from `r
 | Command | What it does |
 |---|---|
 | `make lane` | runs the lane bench at tt and prints its figures |
-| `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, the CPU minutes of the sign-off runs and the minutes of each bench |
 
-`make tables` and `make channel` regenerate the sizing tables and the channel ladder.
+Other targets:
 
-The project needs `signoff`, the sign-off command of this workplace, beside ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The locked limits in `signoff/rx.limits.toml` are the specification's and are never edited.
+| Command | What it does |
+|---|---|
+| `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), which also prints the eye over the first and last 127 of them (DR12) |
+| `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` |
+| `make model-bench` | the plant's speed in bits per second on one core |
+| `make tables`, `make channel` | regenerate the sizing tables and the channel ladder |
+
+The project needs `signoff`, the sign-off command of this workplace, beside ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT`. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The locked limits in `signoff/rx.limits.toml` and `signoff/th_quad.limits.toml` are the specification's and are never edited.
 
 ## The lane bench
 
 `benches/lane_bench.py` runs as the command bench `lane`. At each corner it measures the blocks through the corner's models and cells, chooses the codes on those measurements, and then runs the whole transistor lane from the bench sources through the channel to the word.
 
-1. Tap transfer: summer output against each tap's DAC code, from operating points.
-2. Sampling instants: slice 0's sampling edge against the interpolator code, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks.
+1. Tap transfer: summer output against the held differential input from -300 to +300 mV at ten codes of each tap, from operating points.
+2. Sampling instants: slice 0's sampling edge at eight interpolator codes, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks. The bench fails when the last two edges at a code differ by more than 2 ps.
 3. Channel settling: the ladder's S-parameters are fitted with scikit-rf (delay out, then back in). The settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
-4. Front-end pulse: a step through the channel, rx_term and ctle, loaded by th_quad.
+4. Front-end pulse: a step through the channel, rx_term and ctle with slice 0 held in track, and the track-and-hold's kick as its own term.
 5. Codes: the main tap at full scale, pre and post by zero forcing at the sampling delay that opens the peak-distortion eye most, and the interpolator code whose sampling instant falls on that delay. This first-cut search will be replaced by the logic running on the model.
-6. The lane: PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, for the settling window, 127 compared bits and 60 bits of latency.
+6. The lane: PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, for the settling window, 127 compared bits, 60 bits of latency and one spare word. It starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point.
 
-It compares the words with the bits sent after the settling window and prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero), `energy_pj_per_bit` (lane supply over the compared window), `eye_centre_offset_ps` (the transistor eye centre at the T/H input against the chosen phase), the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
+Every deck uses ngspice's default gmin stepping, and the bench fails when a saved node lies more than 0.3 V beyond a rail or vcm is more than 10 mV off its divider value.
+
+Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_width_ui` (the open equalised eye at the T/H input, through the taps' small-signal weights, against sampling phase), `eye_centre_offset_ps` (its middle against the mean instant at which the slices sampled), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one subcircuit per leaf, and `rx_lane.sp` |
-| `benches/` | block testbenches (ngspice decks) and the lane bench |
+| `benches/` | block testbenches (ngspice decks), the lane, logic and reset benches, and the operating-point check |
 | `channel/` | the channel ladder and module parts, generated by `python -m model.channel ladder` |
-| `model/` | channel fit, sources and the first-cut code search |
-| `lane/` | the lane's own measurements (bit compare, eye height, energy, raw-file reader) |
+| `model/` | channel fit, sources, the first-cut code search, the block record, statistical eye, replay and plant |
+| `rtl/` | the training logic in SystemVerilog |
+| `faults/` | deliberate test bugs, applied by signoff to a copy of the project |
+| `lane/` | the lane's own measurements (bit compare, eye height, energy, raw-file reader), ports and operating-point checks |
 | `tables/` | gm/ID and delay tables and their generator |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, plots |
-| `tests/` | unit tests of our own measurements, sources and channel fit |
+| `tests/` | unit tests of our own measurements, sources, channel fit, model, and the logic's cocotb cases |

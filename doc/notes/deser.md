@@ -1,24 +1,25 @@
 # Deserialiser and word clock
 
-The word path turns the four slicer decisions into a 20-bit word on the 62.5 MHz word clock. It has one `div5` and five `deser5` cells (four data slicers and the error slicer). Every flop is a C2MOS master-slave flop without keepers (two clocked inverters, eight transistors), built from nfet_01v8 and pfet_01v8 at L 0.15 um. Both latches of such a flop are dynamic. This is acceptable here because every clock of the word path runs continuously (sck and p0 at 312.5 MHz, wclk at 62.5 MHz), so the longest hold is one word (16 ns). Each cell buffers its own clocks, so a clock port presents about one inverter to the route.
+The word path turns the four slicer decisions into a 20-bit word on the 62.5 MHz word clock. It has one `div5` and five `deser5` cells (four data slicers and the error slicer). Most flops are C2MOS master-slave flops without keepers (two clocked inverters, eight transistors), built from nfet_01v8 and pfet_01v8 at L 0.15 um. Both latches of such a flop are dynamic, which is acceptable where the clock runs continuously and a latch holds for at most 9.6 ns (sck and p0 at 312.5 MHz, wclk at 62.5 MHz). The load register is the exception. Its clock is gated, so its slave holds for a whole word (16 ns), and that slave is static (see below). Each cell buffers its own clocks, so a clock port presents about one inverter to the route.
 
 The first cut used static transmission-gate flops with clocked-inverter keepers and a pass-gate mux in front of each load flop. We cut it down because the whole transistor lane is dominated by device evaluation and the five deserialisers were a third of its transistors.
 
-| Cell | First cut | Now |
-|---|---|---|
-| deser5 | 296 | 152 |
-| div5 | 98 | 66 |
-| word path (5 deser5 and div5) | 1578 | 826 |
+| Cell | First cut | Slim | With the kept load register |
+|---|---|---|---|
+| deser5 | 296 | 152 | 170 |
+| div5 | 98 | 66 | 66 |
+| word path (5 deser5 and div5) | 1578 | 826 | 916 |
 
 ## deser5
 
 Each deserialiser holds three 5-bit registers:
 
-- The shift register takes `d` on the falling edge of `clk`. The slicer output moves 100 to 300 ps after the rise of its clock and then holds for 3.2 ns, so the falling edge lands in the middle of the valid window. A rising-edge shift would leave a hold margin of the slicer delay minus our own clock buffer delay.
+- The shift register takes `d` on the falling edge of `clk`. The slicer output moves 318 to 699 ps after the rise of its clock (`slicer_dc`, the data slicer at fast to the error slicer at slow) and then holds for 3.2 ns, so the falling edge at 1.6 ns leaves at least 0.9 ns of setup and 1.9 ns of hold. A rising-edge shift would leave a hold margin of the slicer delay minus our own clock buffer delay.
 - The load register takes the shift register on the rising edge of a gated clock `gck`. A clock gate latches `ld` while `clk` is low and passes the next high phase of `clk` only when `ld` was high, so `gck` is either one whole high phase or nothing. This is the first rising edge of `clk` after the fifth bit was shifted in.
+- Each load flop (`deser5_keep`) has a C2MOS master and slave, and the slave node `k` drives an output inverter whose output a weak inverter feeds back to `k`. The keeper devices are long (pfet L 1 um, nfet L 4 um, both 0.42 um wide, about 10 uA at tt), so the slave's stacked devices (60 to 90 uA) overwrite them within the load pulse. The flop inverts, and the output inverter also drives the word register, so the load register's outputs are static nodes.
 - The word register takes the load register on the rising edge of `wclk`, and `q0` to `q4` are inverters driven from it.
 
-The gate takes `clk` straight from the port, one inverter ahead of the shift clocks, so the load slave is shut before the next bit reaches the load master. The shift and load registers carry the inverted bit, because one input inverter is cheaper than a second inverter on every output.
+The gate takes `clk` straight from the port, one inverter ahead of the shift clocks, so the load slave is shut before the next bit reaches the load master. The shift register takes `d` without an input inverter. The kept load flops invert, so the word register carries the inverted bit and the output inverters restore it.
 
 The oldest bit goes to `q0`. Deserialiser k therefore puts serial bit k + 4j of the word on `q_j`, and the four data deserialisers together give word bit i = serial bit i, with slicer 0's decision as bit 0.
 
@@ -63,11 +64,20 @@ Which of the five slicer-0 decisions starts a word depends on the state the ring
 
 `div5_start` starts eight dividers from all eight ring states with `.ic` on both latches of each flop (the slave output and the master node), checks that each started where it was set, and from the third p0 cycle on checks a 16 ns word period, a 3.2 ns ld0 pulse, ld1 1.6 ns and ld3 3.2 ns after ld0, and wclk 12.8 ns after ld0.
 
-`wordmap` runs the divider and all five deserialisers with stand-in slicers (PWL sources with 100 ps edges through 1 kohm, changing 200 ps after their sck rise) on PRBS7 segments. Clocks come from bench trapezoids with 50 ps edges through kit inverters. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. The run ends at 64 ns, which leaves two whole words after the first full load for any power-up state of the ring, and fewer than two checked words counts as an error. At every corner the checked words start at bits 12 and 32. In each of them, every swapped pair of adjacent deserialisers gives at least 2 wrong data bits, every shift of one or four bits at least 6, and a one-bit shift of the error bits at least 3. Any first bit from 4 to 36 still gives at least 2 wrong bits for each of these faults. The deck uses KLU and a 100 ps maximum step.
+`wordmap` runs the divider and all five deserialisers with stand-in slicers (PWL sources with 100 ps edges through 1 kohm) on PRBS7 segments. Clocks come from bench trapezoids with 50 ps edges through kit inverters. Each stand-in changes its midpoint one slicer delay after the half-supply crossing of its own sck. The delays are the clock-to-output figures of `slicer_dc` (schematic), kept as two parameters at the top of the deck:
 
-The bench also reads the load register outputs of the four data deserialisers between two loads. The droop figure is the worst loss of level toward the other rail, and the overshoot figure is the worst excursion past the rail, which comes from clock and data coupling while the node floats.
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| slicer_delay (data slicers) | 389 ps | 494 ps | 318 ps |
+| eslicer_delay (error slicer) | 537 ps | 699 ps | 426 ps |
 
-Results (schematic):
+The deck picks the column by supply, which tells the three corners apart. Any other corner must set both parameters (`--at slicer_delay=...`). The sck drivers' own delay depends on the corner, so a short run without an operating point measures it first, and the deck then places the stand-in edges with it. The delays as placed are read back from the waveforms and printed (`wordmap_slicer_delay_ps`, `wordmap_eslicer_delay_ps`), and a readback outside 0 to 1.5 ns counts as an error. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. The run ends at 64 ns, which leaves two whole words after the first full load for any power-up state of the ring, and fewer than two checked words counts as an error. At every corner the checked words start at bits 12 and 32. In each of them, every swapped pair of adjacent deserialisers gives at least 2 wrong data bits, every shift of one or four bits at least 6, and a one-bit shift of the error bits at least 3. Any first bit from 4 to 36 still gives at least 2 wrong bits for each of these faults. The deck uses KLU and a 100 ps maximum step.
+
+The bench also reads the kept slave nodes `k` of the four data deserialisers' load registers between two loads. The droop figure is the worst loss of level toward the other rail, and the overshoot figure is the worst excursion past the rail, which comes from clock and data coupling. The row `load_register_droop` holds the droop under 100 mV at each corner at 95 C, where leakage is worst. Within 100 mV of its rail the node leaves the output inverter's off device in deep subthreshold (under 1 nA/um at 0.2 V in the gm/ID tables at slow).
+
+Both decks check their operating point. Every net of the bench, div5 and deser5 (617 in `wordmap`, 331 in `div5_start`, the flops' inner nodes included) must lie within 0.3 V of the rails at the first time point, and each one outside counts as an error or a start failure.
+
+Results (schematic, `signoff sim signoff/rx.toml BENCH --corner CORNER`; the last row is `wordmap` at each corner's process and supply at 95 C, as the droop row runs it):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -75,14 +85,19 @@ Results (schematic):
 | div5_ck_to_wclk_ps | 455 | 610 | 356 |
 | words_checked | 2 | 2 | 2 |
 | wordmap_errors | 0 | 0 | 0 |
-| wordmap_load_setup_ps | 1138 | 989 | 1240 |
-| wordmap_load_hold_ps | 1162 | 1302 | 1075 |
-| wordmap_word_setup_ps | 8519 | 8710 | 8412 |
-| wordmap_word_hold_ps | 5154 | 4973 | 5254 |
-| wordmap_load_hold_droop_mv | 5.0 | 8.7 | 18.2 |
-| wordmap_load_hold_overshoot_mv | 120 | 124 | 138 |
-| wordmap CPU time (s) | 56 | 63 | 69 |
+| wordmap_slicer_delay_ps (as placed) | 390 | 496 | 320 |
+| wordmap_eslicer_delay_ps (as placed) | 518 | 675 | 410 |
+| wordmap_load_setup_ps | 1140 | 992 | 1243 |
+| wordmap_load_hold_ps | 1159 | 1300 | 1075 |
+| wordmap_word_setup_ps | 8519 | 8686 | 8407 |
+| wordmap_word_hold_ps | 5153 | 4999 | 5260 |
+| wordmap_load_hold_droop_mv | 4.0 | 9.8 | 3.2 |
+| wordmap_load_hold_overshoot_mv | 71 | 68 | 70 |
+| wordmap_load_hold_droop_mv at 95 C | 4.1 | 9.8 | 10.6 |
+| wordmap CPU time (s) | 116 | 108 | 116 |
 | div5_start CPU time (s) | 41 | 41 | 50 |
+
+The slim cells without keepers gave a droop of 5.0, 8.7 and 18.2 mV at the three corners and 235 mV at fast at 95 C. At the four crossed corners of the note "Crossed corners" (ss cold, ff hot at 1.71 V, and ss and ff with the passives against the transistors), `div5_start` starts from all eight states and `wordmap` reads every bit right, with the slicer delays of each crossing and at most 9.8 mV of droop. The CPU times were taken on a loaded machine, where the previous deck took 74 s at fast.
 
 The margins are the worst of the four data deserialisers at their ports, clock to clock. The load register's clock-to-output delay was not measured on its own and still comes off the word setup figure, which leaves several ns either way. The word register's own dynamic nodes are covered only by the word check, not by the droop figure.
 
@@ -96,5 +111,7 @@ The margins are the worst of the four data deserialisers at their ports, clock t
 - The first slim clock gate was a NOR of the buffered clock `ckb` and the latched enable. At the end of each load pulse the next shifted bit reached the load master while the load slave was still closing, and held highs on the load register rose 0.33 V above vdd at slow and 0.42 V at fast (2.31 V on a 1.89 V supply). Wider gate devices only brought fast to 0.32 V. The gate is now a NAND of the port clock and the enable, so the slave shuts before the shift clocks move, and the overshoot is 0.12 to 0.14 V. It costs two transistors (the enable inverter), hence 152 rather than 150.
 - Cutting the run to 56 ns left only one checked word at tt, because the ring powered up at a later phase than in the first cut. The run now ends at 64 ns, which covers every power-up phase.
 - A loop index written as `xdes$k.l$j` in a `meas` vector name was read as a variable `k.l`. It must be written `xdes{$k}.l$j`.
+- The load register's dynamic slave lost 235 mV in a word at ff, 1.89 V and 95 C (18 mV at fast, which is cold), from subthreshold and junction leakage over the 16 ns hold. A weak keeper on the slave node now holds it to 10.6 mV there. The keeper costs four transistors a bit, and dropping the input inverter gives two back, so a deserialiser has 170 transistors instead of 152. In `wordmap` the kept cells cost about 5 % more CPU time than the slim ones (78 s against 74 s at fast under the same load).
+- The stand-in slicers first changed 200 ps after the source edge of their sck, which put their midpoint only about 80 ps after the sck crossing, since the bench's sck drivers take 110 to 175 ps. They now sit at the measured slicer delays from the sck crossing.
 
 We did not run the whole lane with the slim cells, and no mismatch run was made on the word path.

@@ -29,7 +29,7 @@ We used MOS gate capacitance for the degeneration instead of MIM. The peak frequ
 
 ## Benches
 
-Every ctle bench drives the pads from 50 ohm per side through the off-chip 100 nF capacitors, with 200 fF of pad load, feeds `ib` from the bias cell, and loads the outputs with `benches/ctle_load.sp`. That stand-in copies the th_quad input with one slice tracking (6 um lvt switches and MIM hold capacitors) plus 180 um of route. It presents 166 fF per side at 625 MHz, against 151 fF measured on th_quad itself with static clocks at tt, plus the 100 um route of the lane.
+Every ctle bench drives the pads from 50 ohm per side through the off-chip 100 nF capacitors, with 200 fF of pad load, and feeds `ib` from the bias cell, whose 20 uA reference sits beside 100 Mohm. `benches/ctle_load.sp` loads the outputs with the real th_quad over the lane's 100 um route, with slice 0 tracking and the other three holding (static phases through 1 kohm), and feeds its `ib` from the same bias cell. Every deck writes its operating point, and `benches/op_check.py` fails the run when a node lies more than 0.3 V outside the rails or vcm is more than 10 mV from 2/7 of vdd.
 
 - `ctle_ac` gives gains from pad to output, the peak by a three-point fit on a 0.01 decade grid, the operating point and the series-switch transfer.
 - `ctle_tran` compares a ±250 mV pad tone at 20 MHz and at 625 MHz with a ±10 mV one. The source is scaled from the small tone so the pads see exactly ±250 mV at every corner. With cal high it reports the gate difference, the swing on one gate, the output swing relative to normal operation, and the output offset against cal low.
@@ -37,39 +37,45 @@ Every ctle bench drives the pads from 50 ohm per side through the off-chip 100 n
 - `rx_term_dc` forces ±1 mA across the pads with the ctle attached.
 - `bias_dc` loads every output with 0.8 V and sweeps the ctle output from 0.5 to 1.2 V.
 
+The project rows in `signoff/rx.toml` hold diff_res_ohm (80 to 120 ohm), peaking_db (6 to 10 dB), peak_freq_mhz (500 to 800 MHz), dc_gain_db (at least -6 dB), both compression figures (under 1 dB) and input_noise_uv (under 500 uV) at tt, slow and fast. The fault `ctle_degeneration_cap` draws the degeneration capacitors at a tenth of their width, and ctle_peak_freq must catch it.
+
 ## Results
 
-All figures are schematic, from `signoff sim signoff/rx.toml BENCH --corner C`.
+All figures are schematic, from `signoff sim signoff/rx.toml BENCH --corner C`, with the real th_quad as the ctle load and the 20 uA reference beside 100 Mohm. The bias_dc rows are older runs with 1 Mohm.
 
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
 | rx_term_dc.diff_res_ohm | 80 to 120 | 100.1 | 116.6 | 84.9 |
-| rx_term_dc.vcm_v | | 0.514 | 0.489 | 0.540 |
+| rx_term_dc.vcm_v | 2/7 vdd | 0.514 | 0.489 | 0.540 |
 | rx_term_dc.vcm_current_ua | about 50 | 48.1 | 40.1 | 58.3 |
-| ctle_ac.dc_gain_db | at least -6 | -2.30 | -2.14 | -2.51 |
-| ctle_ac.peak_gain_db | | 6.41 | 6.37 | 6.06 |
-| ctle_ac.peaking_db | 6 to 10 | 8.71 | 8.51 | 8.57 |
-| ctle_ac.peak_freq_mhz | 500 to 800 | 633 | 507 | 790 |
-| ctle_ac.out_cm_v | 0.35 to 0.55 | 0.451 | 0.519 | 0.391 |
-| ctle_ac.ctle_supply_ma | about 2.0 | 2.05 | 2.01 | 2.12 |
-| ctle_ac.switch_gain_625_db | | 0.23 | 0.21 | 0.19 |
+| ctle_ac.dc_gain_db | at least -6 | -2.37 | -2.22 | -2.58 |
+| ctle_ac.peak_gain_db | | 6.67 | 6.74 | 6.25 |
+| ctle_ac.peaking_db | 6 to 10 | 9.04 | 8.96 | 8.84 |
+| ctle_ac.peak_freq_mhz | 500 to 800 | 631 | 506 | 788 |
+| ctle_ac.out_cm_v | 0.35 to 0.55 | 0.430 | 0.498 | 0.372 |
+| ctle_ac.ctle_supply_ma | about 2.0 | 1.96 | 1.93 | 2.01 |
+| ctle_ac.switch_gain_625_db | | 0.19 | 0.15 | 0.17 |
 | ctle_ac.switch_bw_mhz | | 3890 | 2692 | 5888 |
 | ctle_tran.compression_20m_db | under 1 | 0.03 | 0.05 | 0.03 |
-| ctle_tran.compression_625m_db | under 1 | 0.44 | 0.66 | 0.36 |
-| ctle_tran.cal_gate_diff_uv | | 1.1 | 3.1 | 0.7 |
-| ctle_tran.cal_feedthrough_uv | | 0.8 | 3.5 | 0.4 |
+| ctle_tran.compression_625m_db | under 1 | 0.46 | 0.66 | 0.40 |
+| ctle_tran.cal_gate_diff_uv | | 1.1 | 3.0 | 0.7 |
+| ctle_tran.cal_feedthrough_uv | | 0.7 | 3.2 | 0.3 |
 | ctle_tran.cal_isolation_db | | -113 | -104 | -117 |
-| ctle_noise.input_noise_uv | under 500 | 181 | 221 | 156 |
+| ctle_noise.input_noise_uv | under 500 | 178 | 217 | 152 |
 | bias_dc.ib_ctle_ua (each output) | 20 | 21.59 | 21.33 | 21.94 |
 | bias_dc.iref_ua | | 21.04 | 20.95 | 21.13 |
 | bias_dc.ib_compliance_min_ua to max_ua | | 21.17 to 21.86 | 20.87 to 21.58 | 21.53 to 22.23 |
 | bias_dc.bias_supply_ua | under 200 | 152 | 150 | 154 |
+
+CPU time per corner: rx_term_dc 2 s, ctle_ac 3 to 4 s, ctle_noise 3 s, ctle_tran 105 to 112 s, channel_ac 4 to 5 s (operating-point check only). The fault `ctle_degeneration_cap`, applied to a copy, gave 1276 MHz and 2.8 dB of peaking at tt in ctle_ac, so ctle_peak_freq and ctle_peaking both miss.
 
 The off-switch capacitances of the kit's models are in the aF range, which is why the cal feedthrough is only microvolts.
 
 With mismatch (`--samples 20` at tt) the ctle output offset is 3.2 mV rms (a 1 % mismatch between the tails or between the loads alone gives 4.5 mV), and the peak moves by 3.7 MHz rms. A 5-sample run of `ctle_tran` shows that cal changes the output offset by less than 7 uV, so the trim sees the ctle offset unchanged.
 
 ## Problems met
+
+**Peak above 800 MHz at fast with the real th_quad as load.** The first ctle_load stand-in presented 166 fF per side. With the real th_quad (slice 0 tracking) and the lane's route the peak rose by about 6 % at every corner, to 673 MHz at tt, 540 MHz at slow and 841 MHz at fast. We widened the degeneration capacitors from 255 to 296 um, which puts the peak at 506 and 788 MHz, about 1.5 % inside each end.
 
 **Too little peaking in the first cut.** A pair at L 0.35 (W 120) with 570 ohm and 1.15 pF gave 4.0 dB of peaking at 776 MHz. The pair's gds (gds/ID 0.46 at L 0.35) took a fifth of the load, and the degeneration was still active at the peak. We moved the pair to L 0.5 (gds/ID 0.25) and raised gm Rs/2 to about 3.
 
@@ -83,12 +89,12 @@ With mismatch (`--samples 20` at tt) the ctle output offset is 3.2 mV rms (a 1 %
 
 ## Margins and caveats
 
-- The ratio of the fast to the slow peak frequency stayed at 1.55 to 1.56 for every variant we tried (pair W 140 to 280, degeneration 0.6 to 1.4 kohm), against 1.6 allowed. It is set by the output pole, where the load resistor and the th_quad MIM hold capacitor both follow their corners, and by the pair's gm over temperature. The margins are 1.4 % at slow and 1.3 % at fast.
+- The ratio of the fast to the slow peak frequency stayed at 1.55 to 1.56 for every variant we tried (pair W 140 to 280, degeneration 0.6 to 1.4 kohm), against 1.6 allowed. It is set by the output pole, where the load resistor and the th_quad MIM hold capacitor both follow their corners, and by the pair's gm over temperature. The margins are 1.2 % at slow and 1.5 % at fast.
 - The peak moves by about -2 % for every 10 fF added to each output. If th_quad's input changes by more than about 5 fF from 151 fF, the width of XCs_p and XCs_n must be retuned (ctle_ac at slow and fast).
-- The bench's 1 Mohm in parallel with its 20 uA source adds about 1 uA to iref, and the mirror's VDS difference adds 2.6 %, so each output carries 21.3 to 21.9 uA. We tried L 4 in the NMOS diode and copy, which gained only 0.4 %.
+- In bias_dc, which still has 1 Mohm in parallel with its 20 uA source, the resistor adds about 1 uA to iref, and the mirror's VDS difference adds 2.6 %, so each output carries 21.3 to 21.9 uA. We tried L 4 in the NMOS diode and copy, which gained only 0.4 %.
 - Off the signoff pairs of process and temperature, the ctle keeps its targets: ss at -20 C peaks at 595 MHz with 9.3 dB, and ff at 95 C at 677 MHz with 7.6 dB. rx_term measured 111.7 and 88.6 ohm there.
 
 ## What was not run
 
-- The ctle has not been run with the real th_quad as its load or in the lane.
+- The ctle has not been run with a clocked th_quad as its load. Its benches hold slice 0 in track.
 - Noise and compression were not run with mismatch, and nothing was run on an extracted layout.

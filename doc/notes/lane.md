@@ -1,22 +1,95 @@
 # Lane notes
 
-The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, picks the codes and runs the whole transistor lane. These are the problems met while closing it at tt, with their causes and fixes.
+The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, picks the codes and runs the whole transistor lane from the bench sources through the channel to the word. It runs at tt, slow and fast. The port order of `rx_lane`, the code bits and the tap tables are kept in `lane/ports.py`, and the operating-point checks in `lane/operating.py`, both with known-answer tests.
+
+## Block decks
+
+| Deck | What it gives the code search |
+|---|---|
+| `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from operating points; the small-signal gain is the slope over ±50 mV |
+| `phases` | slice 0's sampling instant at eight interpolator codes, and the track-and-hold gain |
+| `step`, `step_clocked` | the pulse at the CTLE output with slice 0 held in track, and the T/H kick as the clocked run less the held one |
+| `clock_state` | the state of the front end and the clock path after eight periods, from which the lane starts |
+
+The sampling-instant deck waits seven periods (22.4 ns) for the clock buffers' coupling capacitors, holds each code for eight periods and reads the last two falling edges of slice 0's track pulse. It fails when they differ by more than 2 ps from one period, which catches a reading taken while pi settles.
+
+The kick is written to `front_end_kick.txt` in the run folder, per volt of step at the CTLE output and against the sampling edge of the slice that opens. Its peak is printed as `front_end_kick_mv`. The main tap's compression at ±300 mV against its small-signal gain is printed as `main_compression_pct`.
+
+## Bit compare and eye labels
+
+Every compared bit and every eye sample takes its place in the serial stream from timing alone, never from the best match.
+
+- Bit n is due at the T/H input at `origin + delay + n UI`, where the origin is the centre of bit 0's edge at the source and the delay is the sampling delay the code search chose. Slice k samples on the fall of its track pulse (`xlane.xth.trkk` at half supply), and that instant is labelled with the nearest due bit. A lane that samples more than half a UI from the chosen delay therefore reads wrong bits and fails loudly.
+- Slicer k fires about 2 UI after its slice sampled. Each rising edge of `sckk` takes the one labelled instant of slice k that lies 1.5 to 2.5 UI before it, and the summer output at that edge is the eye sample of that bit. Inside the window the labels must follow the word map (slicer k takes the bits n with n - k in one class mod 4) and cover every bit once, or the bench fails.
+- Word bit 19 is slicer 3's decision, and the word register captures it 11.2 ns after the rise of sck3 that decided it, plus the divider's own delay (the timing table in the deserialiser notes). The bench takes, for each wclk rise, the labelled sck3 edge 11.7 ns before it within half a period, so word j's bit i is serial bit `n19 - 19 + i`. Every bit of the compared window must be read exactly once, or the bench fails.
+- The record runs 60 bits of latency and one spare word past the window.
+
+The compare and the eye code live in `lane/measure.py`. Their tests build a synthetic lane (track pulses, slicer clocks, summer outputs, word clock and words) and check that 32 errors inside the window are counted with a clean earlier period in the record, that errors outside it are not, that a record one word short fails, that a word clock one period late is counted as errors, and that a 40 mV eye inside the window and 260 mV outside reads 40 mV at every slicer. The next slicer's clock, swapped slicers and the opening edge of the track pulse all fail.
+
+The DR1 distance (`eye_centre_offset_ps`, row `eye_centre_distance`) compares the middle of the open equalised eye at the T/H input (the CTLE output through the lane's own tap weights, swept over sampling delay) with the mean of the instants at which the slices sampled in the window. The same sweep gives `eye_width_ui`, the width of the open equalised eye against sampling phase. It is formed from the transistor waveform at the T/H input and the taps' small-signal weights, not at the slicer input itself. A closed eye, or one open to the end of the sweep, fails the bench.
+
+## Operating points
+
+Every deck uses ngspice's default gmin stepping. Every deck writes its operating point or its whole record, and the bench fails when any saved node lies more than 0.3 V outside the rails, or when the termination's centre tap (or the pad common mode at t = 0) is more than 10 mV from 2/7 of vdd.
+
+With `gminsteps=0`, source stepping once settled ckbuf's input bias node at -185 V in the sampling-instant deck at fast. The kit's xhigh_po body resistance has a voltage term that makes such a runaway node self-consistent, and the node then hung on resistors alone. The same setting started a fast lane with the pads at 0.498 V against 0.540 V, which the 100 nF coupling capacitors then hold for milliseconds.
+
+## Lane start
+
+The lane's own operating point is a poor start. Its clock-buffer comparators see no differential through their coupling capacitors, so all four phases are high, no slice tracks, the hold nodes float near 0.16 V and every slicer is clocked with equal inputs. The transient then creeps out of the slicers' metastable point at about 27 Newton iterations a point, which took 529 of 652 CPU seconds of a 40-bit lane at tt.
+
+The lane therefore starts in three steps:
+
+1. The `clock_state` deck runs bias, rx_term, ctle, th_quad, pi and ckbuf under the lane's instance names for eight periods, from its own operating point.
+2. The lane deck's operating point is found alone (`lane_op`).
+3. The transient runs with `uic` from that point, with every node of pi, ckbuf, th_quad and ctle, the phases, the hold outputs and the pads taken from the `clock_state` deck, and every slicer latch forced decided (the SR latch outputs of all five, and the regenerative nodes of those whose clock is high at t = 0).
+
+The clocks and the data both start half a UI later than before, so t = 0 lies between clock edges with both bench clocks low. Their relative timing, and so the interpolator code, is unchanged.
+
+## Sampling instants read before pi had moved
+
+With five periods at each code, the settling check failed at every corner (tt code 96 by 15 ps, slow code 64 by 37 ps, fast code 112 by 11 ps). pi applies a new code about three periods after its pins change (one register on its own P1 clock, then the binary register), so the first of the two read periods was the first one at the new code, still settling. One period later the phase edges were steady within 1 ps. Each code is now held for eight periods.
 
 ## A top-level net named vdd became the node {vdd}
 
-The first lane run decided nothing: every node inside the lane sat near 0.67 V and the supply delivered no current. The expanded netlist (`listing e`) showed every leaf's supply pin on a node literally named `{vdd}`, while the deck's source drove the net `vdd`. The header that signoff supplies defines `.param vdd`, and a net of the same name passed through the `rx_lane` subcircuit was replaced by the parameter's text on the way down. Block benches that instantiate the cells directly at the top level were not affected. The lane deck now names its supply net `vdd_lane`, and `rx_lane` keeps `vdd` as its port name.
+The first lane run decided nothing: every node inside the lane sat near 0.67 V and the supply delivered no current. The header that signoff supplies defines `.param vdd`, and a net of the same name passed through the `rx_lane` subcircuit was replaced by the parameter's text on the way down. The lane deck names its supply net `vdd_lane`, and `rx_lane` keeps `vdd` as its port name.
 
 ## Tap gain read twice too high
 
-The first tap-transfer deck gave a main-tap gain of 3.2 at full scale against 1.64 from `summer_tap`. Each side of the held input was moved by half the differential step, so the differential step was twice what the gain was divided by. The sides now move by a quarter of the step in each direction. The codes chosen before the fix were unaffected, because the zero-forcing ratio uses the same wrong scale for every tap.
+The first tap-transfer deck gave a main-tap gain of 3.2 at full scale against 1.64 from `summer_tap`. Each side of the held input was moved by half the differential step. The held inputs are now set as differential levels, half on each side.
+
+## Bench reference
+
+The 1 Mohm resistor beside the bench's 20 uA reference moved every bias by about 5 %. Every deck of the bench now has 100 Mohm there.
 
 ## Run time
 
-- ngspice limits its internal step to the print step when that is shorter than a fiftieth of the run. A 2 ps print step therefore forced 2 ps steps everywhere, and a 25.6 ns run of pi, ckbuf and th_quad took three minutes. The lane uses a 25 ps step and lets the truncation-error control shorten it at the edges.
-- The operating point of the whole lane failed dynamic and true gmin stepping before source stepping converged, which cost about 5,700 Newton iterations (three minutes). In one run gmin stepping also hit a floating-point overflow inside a poly resistor's body expression, which the bench treats as a failed simulation. With `gminsteps=0` ngspice goes straight to source stepping and converges in about 1,000 iterations.
-- KLU cut the matrix factor time of the lane from 185 s to 24 s in a 2 ns run, so every deck of the bench sets `.option klu`.
-- The lane cost 6.9 CPU seconds per simulated bit at tt with the first-cut pi and word path, and 4.7 with the slimmer ones (about 3,000 transistors), most of it device evaluation. pi (1,515 transistors in its first cut) and the five deserialisers (1,480 in their first cut, 760 now) were the largest parts. The bench therefore compares 127 bits after the 133-bit settling window. Comparing 508 bits (DR14) would add about 30 CPU minutes at tt.
+- ngspice limits its internal step to the print step when that is shorter than a fiftieth of the run. The lane uses a 25 ps step and lets the truncation-error control shorten it at the edges. A 50 ps step changed the word registers and moved the eye 6 mV.
+- KLU cut the matrix factor time of the lane from 185 s to 24 s in a 2 ns run, so every deck sets `.option klu`.
+- The lane deck's operating point with default gmin stepping took 74 CPU s at tt (dynamic gmin stepping failed, true gmin stepping converged). Forcing the clock path's 500 nodes with `.ic` during that operating point instead made it far slower (over 13 CPU minutes in gmin stepping, and 5 minutes of source stepping), so the forced state is applied with `uic` after it.
+- The channel's S-parameter deck and its log stay in the run folder.
 
 ## What was run
 
-The lane was closed at tt with the first-cut blocks in private runs of the bench's functions on the tt header. A 100-bit run decided every bit right at each slicer (the first two words are read before the first full load and are stale, as expected). The figures in the README come from the CI run named there.
+Private 40-bit lanes at tt on the committed blocks, with fixed codes, compared the start from the lane's own operating point (833 CPU s) with the start described above (315 CPU s, of which 74 s operating point), on a shared machine. The start from the clock path's state passed every rail and vcm check, and the summers' common mode fell from 1.33 V at t = 0 to about 1.22 V within 2 ns. 40 bits do not reach the end of the settling window, so these runs do not show whether the decided words and the eye are the same once settled, and that comparison has not been made.
+
+The whole bench was started at tt, slow and fast. The first runs stopped at the sampling-instant check (see above). In the second runs at slow and fast every block deck and the clock path's deck passed its rail and vcm checks, but the lanes had not finished when this was written, so the lane figures are still missing. The tt run was stopped by hand to free a core.
+
+## Results
+
+Schematic, with the blocks as they stood in the working tree at each run.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| main-tap small-signal gain at code 127 | 1.602 | 1.589 | 1.536 | `taps` |
+| main-tap compression at ±300 mV held input, code 127 | 36.7 % | 29.8 % | 41.3 % | `taps` |
+| sampling instant step per 16 pi codes | 400 to 402 ps | | 391 to 410 ps | `phases` |
+| largest change between the last two instants at one code | 1.0 ps | 1.0 ps | 1.0 ps | `phases` (printed to 1 ps in these runs) |
+| track-and-hold gain | 0.884 | 0.879 | 0.883 | `phases` |
+| front-end pulse peak, slice 0 held in track | 111.6 mV | 126.4 mV | 93.3 mV | `step` |
+| largest T/H kick at the CTLE output after the step | 86.5 mV | 93.8 mV | 72.4 mV | `step_clocked` less `step` |
+| vcm and ckbuf bias at the clock path's operating point | | 0.489 V, 0.855 V | 0.540 V, 0.945 V | `clock_state` |
+| lane, 40 bits, CPU s (lane's own operating point, committed blocks) | 833 | | | private run |
+| lane, 40 bits, CPU s (start from the clock path's state) | 315 | | | private run |
+
+The tt block figures come from private runs of the bench's functions on the tt header, and the slow and fast ones from the second `lane` bench runs, so the blocks in the working tree differ between the columns.

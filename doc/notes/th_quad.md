@@ -19,78 +19,82 @@ The opening delay (P_k at vdd/2 to trk_k at 0.6 V) is 151 ps at fast and 278 ps 
 |---|---|---|
 | in_p, in_n | in | CTLE output, 0.35 to 0.55 V common mode. About 34 fF per side while all slices hold and 130 fF while one tracks (tt) |
 | p0 to p3 | in | CMOS 50 % phases, P_k+1 rising 800 ps after P_k |
-| h0_p to h3_n | out | held outputs, 1.06 to 1.10 V common mode for a 0.45 V input |
+| h0_p to h3_n | out | held outputs, 0.99 V (fast), 1.08 V (tt) and 1.15 V (slow) common mode at the ctle's own output level |
 | ib | in | 20 uA from bias, into an NMOS diode |
 
 ## Benches
 
-All benches use the same stand-ins, in `benches/th_quad_parts.sp`:
+The benches take the block's input levels and loads from the real blocks around it, at each corner. Shared parts are in `benches/th_quad_parts.sp`:
 
-- a 400 ohm res_high_po_5p73 per side from an ideal differential source at 0.45 V, with 100 ps data edges, for the CTLE output
-- one small inverter (W 1/2 um) per phase, driven from 0 to vdd with 50 ps edges, for the ckbuf output
-- a PMOS mirror from the bench's 20 uA (1 Mohm) for the bias output
-- on every held pair, three nfet_01v8_lvt input pairs (4 um / 0.15 um) with tails of about 70 uA and 15 fF of route per output, for the three summers
+- `frontend_rest`: the pads at rest behind the module's coupling capacitors, rx_term, the ctle with cal low, and the bias block with the bench's 20 uA reference beside 100 Mohm. Each deck runs an operating point on it first, reads the ctle output common mode and sets its data source to that level (`in_cm`) before the measurement. The bias block also feeds `ib` of th_quad and the summer tails.
+- `th_quad_ctle_output`: the ctle output seen from the held side, which is the ctle load device itself (res_high_po_5p73, 467 ohm at tt, following the res corner) and the ctle's own 40 um plus the lane's 100 um of route. The drain capacitance of the ctle pair is not in it.
+- `th_quad_summers`: the four summers wired as in the lane (summer n takes pre from slice n+1, main from slice n and post from slice n-1), every sign bit at 0, with the lane's route on every held output. Each tail is one mirror of tap DAC units at full scale (381 units of 0.7 um / 4 um against a 19-unit diode), so every held pair drives three input pairs at their largest tail. The three real DACs and four slicers in reset made th_quad_tran nine times slower (5 CPU minutes at slow).
+- one small inverter (W 1/2 um) per phase, driven from 0 to vdd with 50 ps edges, for the ckbuf output.
+
+`th_quad_noise` also loads summer 0 with a data slicer and the error slicer in reset. Every deck writes its operating point, and `benches/op_check.py` fails the run when a node lies more than 0.3 V outside the rails or vcm is more than 10 mV from 2/7 of vdd.
 
 The block has its own supply source, so supply_ma counts th_quad alone, with its clock gates but without the 20 uA at ib.
 
 | Bench | Figure | Definition |
 |---|---|---|
+| all | input_cm_v | ctle output common mode read from `frontend_rest`, used as the data source level |
 | th_quad_gap | gap_ps | worst of the four pairs, trk_k rising minus trk_k-1 falling, both at 0.6 V |
 | th_quad_gap | sample_error_mv | held bit n of slice 0 with bit n-3 at the opposite full level, minus the same bit with n-3 at its own level, worst polarity, referred to the input by the measured gain (±300 mV differential) |
 | th_quad_gap | edge_spread_ps | spread of the four trk falling edges at 0.9 V around 800 ps spacing |
 | th_quad_gap | opening_delay_ps | p0 rising at vdd/2 to trk0 rising at 0.6 V |
 | th_quad_tran | gain | held differential output over input, ±200 mV |
-| th_quad_tran | settle_error_pct | full-swing step present when slice 0 opens, error 0.6 UI after trk crosses 0.9 V, at the held output |
-| th_quad_tran | held_error_pct | held value of that first sample against the held value one period later, over the step |
-| th_quad_tran | droop_mv | held differential change from 0.45 to 2.35 ns after sampling with the input at the other level, scaled to 3 UI |
+| th_quad_tran | settle_error_pct | full-swing step present when slice 0 opens, hold capacitors 0.6 UI after trk crosses 0.9 V against the same instant one period later |
+| th_quad_tran | held_error_pct | held output of that first sample against the held output one period later, over the step |
+| th_quad_tran | droop_uv | hold capacitor change from 0.45 to 2.35 ns after sampling with the input at the other level, scaled to 3 UI and referred to the output by the gain |
+| th_quad_tran | output_drift_mv | the same change at the held output, which also carries what the summers couple back |
 | th_quad_tran | feedthrough_db | peak-to-peak held output during hold under a 625 MHz, ±200 mV tone, over the input's peak-to-peak times the gain |
 | th_quad_noise | sampled_noise_mv | rms differential on the hold capacitors with slice 0 tracking, 1 MHz to 20 GHz |
-| th_quad_noise | output_noise_mv | the same at h0, with no summer bandwidth |
+| th_quad_noise | output_noise_mv | output noise density at h0 weighted by the summer's response from h0 to its output, normalised to its gain at 10 MHz, 1 MHz to 20 GHz |
+| th_quad_noise | output_noise_20g_mv | the output noise at h0 with no weighting |
+
+The project rows in `signoff/rx.toml` hold these figures at tt, slow and fast: gain (0.7 to 0.95), settle_error_pct and held_error_pct (1 %), droop_uv (1000 uV, run at 95 C at every corner), feedthrough_db (-30 dB), sampled and output noise (0.4 mV) and gap_ps (20 ps).
 
 ## Results (schematic)
 
-| Figure | tt | fast | slow |
+From `signoff sim signoff/rx.toml BENCH --corner C`, schematic, real summers as load.
+
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| gap_ps | 141.7 | 114.1 | 195.9 |
-| sample_error_mv | 0.002 | 0.002 | 0.001 |
+| input_cm_v | 0.430 | 0.498 | 0.372 |
+| gap_ps | 141.5 | 196.4 | 113.7 |
+| sample_error_mv | 4.56 | 4.28 | 2.85 |
 | edge_spread_ps | 0 | 0 | 0 |
-| opening_delay_ps | 202.9 | 150.6 | 278.0 |
-| gain | 0.877 | 0.871 | 0.876 |
-| output_cm_v | 1.088 | 1.057 | 1.097 |
-| settle_error_pct | 0.03 | 0.03 | 0.59 |
-| held_error_pct | 0.012 | 0.000 | 0.108 |
-| droop_mv | 0.003 | 0.003 | 0.009 |
-| feedthrough_db | −51.6 | −58.5 | −45.9 |
-| supply_ma | 1.87 | 1.95 | 1.82 |
-| track_bw_ghz | 1.84 | 2.30 | 1.43 |
-| sampled_noise_mv | 0.26 | 0.24 | 0.29 |
-| output_noise_mv | 0.50 | 0.46 | 0.56 |
+| opening_delay_ps | 203.0 | 277.9 | 150.8 |
+| gain | 0.877 | 0.870 | 0.871 |
+| output_cm_v | 1.075 | 1.145 | 0.993 |
+| settle_error_pct | 0.96 | 0.44 | 0.63 |
+| held_error_pct | 0.50 | 1.83 | 0.16 |
+| droop_uv | 317 | 644 | 714 |
+| output_drift_mv | 1.20 | 2.65 | 2.42 |
+| feedthrough_db | -36.4 | -31.0 | -37.3 |
+| supply_ma | 1.92 | 1.85 | 2.03 |
+| track_bw_ghz | 1.05 | 0.86 | 1.24 |
+| sampled_noise_mv | 0.24 | 0.27 | 0.22 |
+| output_noise_mv | 0.29 | 0.32 | 0.28 |
+| output_noise_20g_mv | 0.35 | 0.39 | 0.32 |
 
-At slow the point 0.6 UI after opening lies about 100 ps before the sampling edge, and the 0.59 % at the output is mostly the follower catching up with its hold capacitors. The value actually held is within 0.11 % of the settled one.
+CPU time per corner: th_quad_tran 28 to 32 s, th_quad_gap 60 to 72 s, th_quad_noise 8 to 10 s.
 
-Droop is small because the switches leak little at ss even at 95 C. Leakage would be highest with fast devices when hot, which none of the three corners covers.
+The held error at slow (1.83 %) misses its 1 % and stands in the pending list. It comes from the follower. At the sampling edge the held output still lags the hold node, because each output drives three summer pairs of 24 um, and as the output catches up the charge on the follower's gate-source capacitance moves onto the hold capacitor. The 0.6 UI settling of the hold capacitors themselves meets 1 % at every corner.
 
-The sampled noise is under the 0.4 mV budget. The output noise is not, because the follower's own noise is integrated up to 20 GHz on about 60 fF of load. The summer's input bandwidth will cut most of it, so the figure that counts must come from a noise run of th_quad and summer together.
+With the summers attached, the held output is no longer quiet in hold. The summer quads work near triode, so each summer output swing reaches its input pairs' drains and couples through their gate-drain capacitance back onto the held outputs of the neighbouring slices. That is most of droop_uv and output_drift_mv, and of the sample_error_mv of 2.9 to 4.6 mV, which was 0.002 mV with the 4 um stand-in pairs. Leakage alone is a few microvolts. The lane's eye sees this coupling, so the model should take the th_quad pulse with the summers attached.
 
-## Load of the summer schematic
-
-The benches load each held output with three 4 um / 0.15 um input devices, the size first assumed for the summer. The summer schematic in `blocks/summer.sp` has 24 um (nf 12) input devices with 129 ohm degeneration, so each held output drives 72 um of gate instead of 12 um. We ran th_quad_tran privately with that load (drains on vdd, tails of about 200 uA):
-
-| Figure | tt | fast | slow |
-|---|---|---|---|
-| settle_error_pct | 1.06 | 0.37 | 3.52 |
-| held_error_pct | 0.28 | 0.04 | 1.35 |
-| feedthrough_db | −41.8 | −46.7 | −44.9 |
-
-We think the held error comes from the follower's gate. At the sampling edge the follower output still lags the hold node, and the charge on its gate-source capacitance (about 45 fF against 81 fF of hold capacitance at slow) moves onto the hold node as the output catches up. More follower current helps only slowly. At slow, 300 uA per follower with a 24 um follower (2.6 mA in all) gave 0.90 %, and 400 uA with a 32 um follower (3.4 mA) gave 0.73 %. Either the summer's input devices come down towards 4 um, or th_quad needs well over its 2.4 mA and a new hold capacitor and follower, and that choice belongs to the lane as a whole.
+The noise figures meet 0.4 mV. The summer pairs load the follower enough that even the unweighted output noise to 20 GHz is under 0.4 mV.
 
 ## Problems met
+
+**Held error with the real summer load.** The first benches loaded each held output with three 4 um input devices, a sixth of the summer schematic's 72 um of gate. Private runs with 24 um pairs (tails of about 200 uA) gave a held error of 1.35 % at slow, and the benches with the real summers now give 1.83 %. More follower current helps only slowly. At slow, 300 uA per follower with a 24 um follower (2.6 mA in all) gave 0.90 %, and 400 uA with a 32 um follower (3.4 mA) gave 0.73 %, both beyond the 2.4 mA budget. A 12 um follower at the same 200 uA halves its gate capacitance and gave 1.26 % at slow (gain 0.83), but it raises the held common mode by 104 mV, which costs the summer 26 ps of settling at slow (see the summer notes), so it was not kept. Either the summer's input devices come down, or th_quad needs more current and a new hold capacitor and follower. That choice belongs to the lane as a whole and is still open.
 
 **Slow opening edge.** The first cut made the opening delay with a weak NOR pull-up (2 um series PMOS) after one inverter. The switch gate then crawled through its threshold, and at slow the step had settled only to 5.3 % after 0.6 UI. We moved the delay into three inverters and widened the pull-up to 14 um, so trk now rises from 0.2 to 1.5 V in 84 ps at slow.
 
 **Hold capacitor too large for slow.** After that fix, an 8 um switch with a 6.5 x 6.5 um capacitor still gave 1.47 % at slow, and a 6 x 6 um capacitor 0.86 %. A 10 um switch did not help, because the 400 ohm source dominates and the wider gate slows trk. At slow with the CTLE common mode at 0.55 V the 6 um capacitor gave 1.08 %. We settled on 5.8 um, which keeps the sampled noise at 0.29 mV at slow.
 
-**Source impedance of the real CTLE.** The front-end notes give 467 ohm loads on the CTLE outputs. With a 470 ohm stand-in at slow the output error at 0.6 UI is 1.10 % (0.45 V common mode) and 1.40 % (0.55 V), while the hold capacitors are within 0.48 % at the same instant. A follower at 240 uA gained only 0.1 point and was dropped. The bench keeps the 400 ohm stand-in, and the lane with the real ctle will show the true figure.
+**Source impedance of the real CTLE.** The front-end notes give 467 ohm loads on the CTLE outputs. With a 470 ohm stand-in at slow the output error at 0.6 UI is 1.10 % (0.45 V common mode) and 1.40 % (0.55 V), while the hold capacitors are within 0.48 % at the same instant. A follower at 240 uA gained only 0.1 point and was dropped. The benches now use the ctle load device itself as the source, at the ctle's own common mode.
 
 **Measure checks that never fired.** The first decks tested failed measures with `<` inside `let`, which the ngspice control parser takes as input redirection. The check vector was never made and the figures printed anyway. The decks now use `lt` and `gt`, and a deliberately unreachable measure prints an error and no figure.
 
@@ -106,12 +110,14 @@ To confirm that th_quad_gap sees the review's overlap (DR6), a copy of the block
 
 ## What was run
 
-- `signoff sim signoff/rx.toml th_quad_gap`, `th_quad_tran` and `th_quad_noise`, each at tt, fast and slow, schematic.
+- `signoff sim signoff/rx.toml th_quad_gap`, `th_quad_tran` and `th_quad_noise`, each at tt, fast and slow, schematic, with the real summers as load and the ctle's common mode.
 - Private ngspice runs of th_quad_tran at slow with the CTLE common mode at 0.35 and 0.55 V (settle_error_pct 0.47 and 0.82 with the final sizes) and with a 470 ohm source, and at all three corners with the summer schematic's input devices as load.
 - Private runs of the input and p-pin capacitance at tt, and of the overlap copy described above.
+- `signoff sim signoff/rx.toml th_quad_tran --at temp=95` at tt and fast for the droop row: droop_uv 88 and 280, held_error_pct 0.99 and 0.32, feedthrough_db -36.2 and -37.5.
+- th_quad_tran at slow and summer_tap at slow and fast on a private copy with 12 um followers.
 
 ## What was not run
 
 - No mismatch run and no run of the thskew bench. edge_spread_ps here is zero only because the schematic is symmetric.
 - No layout, so the n-well capacitance of the followers (about 10 fF per output) and the drain-to-source fringe of the switches are not in these figures. Feedthrough will rise once the fringe is extracted.
-- No run with the real ctle, ckbuf, summer or slicer, and no check of the slicer-to-track guard.
+- No run with the real ckbuf, and no check of the slicer-to-track guard. The ctle sets the input level but is stood in by its load device, and the tap DACs by one mirror per tail.

@@ -1,0 +1,118 @@
+# Model notes
+
+The model is NumPy under `model/`. It takes the block figures of one corner as a record (`model/blocks.py`), builds a statistical eye from them (`model/stateye.py`), replays a lane window without noise (`model/replay.py`) and runs a bit-level plant for the logic bench (`model/plant.py`). It is not yet fed by the lane bench's block simulations, so today every record comes from a JSON file or from code. The only record in the repository is the single-pole known-answer record of `blocks.synthetic()`, which holds no corner's figures.
+
+## Signal path
+
+Every pulse is the response to one +1 symbol in ±1 signalling, timed from the bench origin, so a waveform is Σ s_j p(t − jT) with T = 800 ps. Bit 0's edge centre lies at one UI plus half an edge, as in the bench sources. `blocks.from_fits` makes the victim and FEXT pulses at the pads from the channel's scikit-rf fits with the delay put back (DR1), for the source's 0.8 Vppd EMF into a matched load.
+
+The path to one decision is:
+
+- front end: v(t) = channel ⊛ CTLE step response, or the front-end pulse at the T/H input measured with the T/H not clocked (L16)
+- held sample: x(t) = g_th [track(v)(t) + κ v(t + δ)] + pedestal, where track is the first-order tracking pole and κ v(t + δ) is the T/H kick at its fixed place δ against the sampling instant (L16)
+- reading a sample that is a UI old (a = 1, 2, 3 for pre, main, post): x_a = (1 − λa/3) x + g_th (λa/3 + f) v(t_d), with λ = droop / 0.4 V and f the hold feedthrough, both at the slicer's instant t_d
+- summer: y[n] = T_pre(c_pre, x[n+1]) + T_main(c_main, x[n]) + T_post(c_post, x[n−1]), where each T is the measured transfer over the held-sample range at the code in use, interpolated between measured codes, and the sign bit negates it (L11)
+- data slicer k: decides 1 when y + o_k + (trim_k − 32) s_trim > 0
+- error slicer (phase 0): decides 1 when y + o_e + (trim_e − 32) s_trim > ±thr(code), with the minus sign when thr_sign is 1
+
+Slice k samples at pi_phase[code] + clock_delay[k] + m·3.2 ns. Summer n reads slices n+1, n and n−1 and fires on the sampling edge of slice n+2, two UI after its main sample, so t_d is that edge.
+
+## Block record
+
+| Field | Unit | Meaning | Checked |
+|---|---|---|---|
+| time | s | uniform axis from the bench origin | step 0.05 to 10 ps, at least 20 UI |
+| channel, fext | V | victim and aggressor pulses at the pads | peak 1 mV to 0.5 V, FEXT under half of it |
+| ctle_step | V/V | CTLE step response on the same step | settles at 0.1 to 10 |
+| front_end, front_end_fext | V | pulses at the T/H input, replacing channel ⊛ CTLE | both or neither |
+| kick_offset, kick_gain | s, V/V | place and size of the T/H kick | −3 to +1 UI, at most 0.5 |
+| th_gain, th_bandwidth | V/V, Hz | T/H gain and tracking bandwidth | 0.3 to 1.5, 0.1 to 10,000 GHz |
+| th_droop, th_feedthrough, th_pedestal | V, V/V, V | droop over 3 UI, hold feedthrough over the gain, differential pedestal | 0 to 50 mV, 0 to 0.3, ±0.1 V |
+| taps | V | summer output against held input (±0.25 V at least) for 3 or more codes | rising in input, not falling in code |
+| slicer_offset | V | untrimmed offsets of d0 to d3 and e | 5 values, ±0.1 V |
+| trim_step | V | trim step | 0.5 to 10 mV |
+| threshold_codes, threshold_volts | V | error-slicer threshold against code | rising, 0 to 0.5 V |
+| ctle_noise, th_noise, summer_noise, slicer_noise | V rms | CTLE input, held sample, summer output, slicer input | 0.1 uV to 30 mV |
+| pi_phase | s | P0 rise against the bench origin, codes 0 to 127 | 128 rising steps of 5 to 60 ps, wrap included |
+| clock_delay | s | P0 rise to the sampling instant of slices 0 to 3 | within 100 ps of 1 UI spacing |
+
+A missing or garbled figure raises `BlockError`. The ranges are wide enough for every corner and narrow enough that a figure given in mV, ps or dB fails.
+
+## Noise
+
+The receiver's own noise is referred to the pads through the measured gains (DR13): the pad-to-summer gain is the main tap's slope at zero input times g_th times the CTLE gain (front-end pulse peak over channel pulse peak). `python -m model.blocks RECORD` prints the total and each part, and the specification's 1 mV rms input noise on top. The statistical eye adds, at the summer output,
+
+σ² = Σ_taps T'_tap² [(G σ_in)² + (G σ_ctle)² + σ_th²] + σ_summer² + σ_slicer²,
+
+with G = g_th × CTLE gain, because the three held samples of one summer were taken a UI apart and carry independent noise.
+
+## Statistical eye
+
+The eye of data slicer k at sampling phase φ (slice 0's instant in the frame of bit 0's pulse) is built in three parts:
+
+- the nine bits with the largest coefficients in the three held inputs, enumerated exactly through the measured transfers, each pattern with its own rms σ_p² = σ² + (5 ps × dy/dt)², the slope taken by moving every sampling instant of that summer by ±0.5 ps
+- every other victim bit and every aggressor bit as a two-point distribution, linear through each tap's mean slope over the near patterns, summed on a 20 uV grid
+- BER(φ, v) = ½ P(y < v | 1) + ½ P(y > v | 0)
+
+The data threshold is the slicer's residual offset after its trim (the ideal trim when the codes carry none). Eye height at a phase is the opening of the 1e-12 contour around that threshold. hmargin averages BER(φ, v_th) over the locked-phase histogram's spread about its mean, and takes the smaller of the left and right distances from the mean to 1e-12, worst over the four slicers (DR7). The histogram comes from the plant running the real loop, so CDR wander and interpolator INL enter through it.
+
+At the edge of an open eye the far level's tail adds nothing, so a Gaussian eye's 1e-12 contour lies at Φ⁻¹(2e-12) = 6.93 σ from each level, and a threshold exactly 7.03 σ from both levels reads 1e-12.
+
+## Replay
+
+`replay.summer_outputs` takes the lane window's PRBS7 and PRBS15 bits, the codes and each slice's real sampling instants, and gives each data slicer's summer output at its decisions, labelled with the victim bit at the main cursor. Sources rest at their mean outside the given bits, as in the lane. The lane's own `eye_height` and `worst_eye` measure it (DR8), or `lane_eye` when the outputs carry serial bit indices (`labels=True`), and `agreement_pct` gives |model − transistors| / transistors. With noise switched on it adds the receiver's noise and the specification's input noise.
+
+## Plant
+
+`Plant(params, seed, ppm, data="prbs7" or "idle")` runs one word per call of `word(codes)` and returns (word, err).
+
+| Code | Range | Meaning |
+|---|---|---|
+| pi_code | 0 to 127 | interpolator code, 128 steps over 4 UI; a step across 127 and 0 moves one step |
+| tap_pre, tap_main, tap_post | 0 to 255 | bit 7 sign, bits 6:0 magnitude |
+| trim_d0 to trim_d3, trim_e | 0 to 63 | adds (code − 32) × trim_step to the slicer input |
+| thr, thr_sign | 0 to 63, 0 or 1 | error-slicer threshold, negative when thr_sign is 1 |
+| cal | 0 or 1 | input isolated and tied, so the held samples carry only the pedestal and the front end's noise |
+
+- Word bit i is the decision of serial bit i and slicer i mod 4, error bit j lies beside word bit 4j.
+- A code set at one call acts on the sampling instants two words later (`LATENCY = 2`), from the third decision of that word. The first two decisions were sampled on the code before.
+- The receiver's reference runs ppm above the transmitter's, so its period is 3.2 ns / (1 + ppm·1e-6). At +100 ppm the sampling phase moves 0.064 steps earlier every word.
+- Noise and jitter come from one seeded generator: every held sample gets the input, CTLE and T/H noise, every summer output its own noise, every slicer its own noise, and every sampling instant 5 ps rms of jitter through the pulse's slope.
+- `locked_phase()` gives slice 0's phase in the same frame as the statistical eye, for the locked-phase histogram. `outputs` holds the last word's summer outputs and `last_bits` the victim bits at their main cursors.
+
+The plant keeps exact cursor tables of the held and input pulses at 512 phases per UI, computed on first use, and corrects each sample through the slope for the rest of the phase and for jitter. On a single-pole record with a 1 ns tail the held sample agrees with direct summation within 0.6 uV up to 1 ps from a table phase, 4 uV at 4 ps and 20 uV at 10 ps (two sigma of the jitter).
+
+`make model-bench` runs 20,000 words of the known-answer record at +100 ppm and prints `plant_bits_per_second`.
+
+## What was run
+
+No ngspice run was made for the model, and no corner's record exists yet. The unit tests (`tests/test_blocks.py`, `tests/test_stateye.py`, `tests/test_plant.py`, 131 tests) ran and passed. They hold:
+
+- every missing field, and figures made NaN, cut short, reordered or scaled by 1e3, 1e12 or a dB value, must fail
+- the single-pole pulse gives p_k = A (1 − e^(−T/τ)) e^(−kT/τ) when sampled at the end of its bit, to 1e-6 V, and through the T/H pole the known two-pole response, to 1e-6 V
+- a Gaussian eye reads 1e-12 at Q = 7.03 and its 1e-6 contour where expected, with half the noise too
+- a triangle pulse gives hmargin = (T/2)(1 − Qσ/A), doubling the noise moves it by (T/2) Qσ/A, unequal edge slopes take jitter through each edge's own slope, mirrored when the pulse is mirrored, and a histogram moved by ±10 ps or widened to ±20 ps moves the contour by exactly that
+- the worst pick over slicers and sides with unequal values in both orders, and the slicer with 12 ps of skew as the worst
+- the pre tap acts on the pre-cursor and the post tap on the post-cursor, a compressive transfer is used as measured, and FEXT closes the eye by its cursor
+- replaying a window built sample by sample reads 0 %, noise gives the expected spread, and swapping pre and post shows a gap
+- the plant gives error-free PRBS7 and idle words in serial order, one flipped channel bit gives exactly one word bit error, error bits sit beside every fourth word bit, ±100 ppm moves the phase by the expected steps, the code latency, the interpolator's INL and its wrap, the trim in cal against the whole path's offset, the slicer noise rms, the jitter through the slope, and seeded repeats
+- the plant's summer outputs agree with the replay's within 30 uV on a record with droop, feedthrough, pedestal, kick, skew, FEXT and compressive taps at +60 ppm, and its error rate over 50,000 bits agrees with the statistical eye's BER (1e-2) within 10 %
+
+| Run | Result |
+|---|---|
+| `make model-bench`, known-answer record (18 cursor columns), one core, other simulations on the machine | 1.0e5 to 1.5e5 bits/s |
+| the same plant on a single-pole record with a 4 ns tail (84 cursor columns) | 1.1e5 bits/s |
+| `python -m model.blocks` on the known-answer record | 920 uV rms at the pads from the receiver, 1.36 mV with the specification's 1 mV |
+| `stateye.hmargin` on the known-answer record, main at 127, post at −40, pre at 0, locked at the held pulse's peak | 0.167 UI (right side, the single-pole pulse peaks at the end of its bit), 10 CPU s for four slicers |
+
+## Problems met
+
+- The first plant evaluated every sample by interpolating the pulse at each cursor and ran at 2.3e4 bits/s. Numpy's call overhead dominated at 20 samples a word, so the cursors are now tabulated per phase level and per slot, and the samples of a word come from one batched product.
+- `einsum` over a table with the channel axis last cost 150 us a word at 300 cursors. The table now keeps the cursor axis last and uses a batched matrix product (19 us).
+- A test record built from an unsigned PRBS array gave 255 for a zero symbol in `2 × bit − 1`. The replay and plant convert bits to floats before forming symbols.
+- A Gaussian eye exactly at Q = 7.03 is closed at 1e-12 under the ½ P1 + ½ P0 definition, because both tails add at the threshold. The height tests therefore use eyes well inside the contour.
+
+## Not done
+
+- The lane and model benches do not build records from their block simulations yet, so no corner figure, hmargin or agreement row comes from the model.
+- DR14's per-slicer eyes over 127 and 508 bits are not printed.
