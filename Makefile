@@ -39,7 +39,8 @@ check: venv test
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	cpu=$$(times | tail -n 1 | awk '{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
+	mkdir -p build; times > build/check_times.txt; \
+	cpu=$$(tail -n 1 build/check_times.txt | awk '{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
 	  printf "%.1f", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }'); \
 	echo "== CPU minutes of the sign-off runs: $$cpu"; \
 	echo "== minutes of each bench's runs"; $(PY) benches/run_times.py build/signoff/rx/spec || status=1; \

@@ -20,32 +20,67 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and from ngspice with the SKY130 models. The transistor lane adds no noise, so its bit count proves no low error rate.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 14bb5c2 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners). The transistor lane adds no noise, so its bit count proves no low error rate. Missed figures are in bold, and each stands in `signoff/pending` with its reason.
 
-| Figure | Value | Run |
-|---|---|---|
-| PRBS7 bit errors, pad to word, aggressor on | 0 errors in 127 compared bits (after 133 settling bits) | `lane` at tt in the `.ci/run` of commit e491989 on a clean clone |
-| Eye height, worst of the four summer outputs at their slicer clock edges | 260 mV | same run |
-| Energy of the analog lane with interpolator and clock buffers | 18.8 pJ/bit | same run |
-| Lane simulation cost | 4.7 CPU s per simulated bit, 1,730 CPU s for the whole bench | same run |
-| Channel SDD21 and FEXT at 625 MHz | -15.98 dB and -30.03 dB | `channel_ac` at tt, slow and fast |
-| Termination, differential | 100.1 ohm (84.9 to 116.6 over the corners) | `rx_term_dc` |
-| CTLE peaking and peak frequency | 8.7 dB at 633 MHz (8.5 dB at 507 MHz slow, 8.6 dB at 790 MHz fast) | `ctle_ac` |
-| CTLE input-referred noise, 1 MHz to 2 GHz | 181 uV rms (221 uV at slow) | `ctle_noise` |
-| Track-and-hold gain and smallest track gap | 0.877, 114 ps at fast | `th_quad_tran`, `th_quad_gap` |
-| Summer main-tap gain at full scale | 1.64 (1.56 at fast) | `summer_tap` |
-| Tap DAC worst DNL, 30 mismatch samples | 0.34 LSB, no non-monotonic step | `tapdac` in the same `.ci/run` |
-| Slicer offset after trim, 30 mismatch samples | 4.05 mV worst (trim at -20 C, measure at 95 C and the reverse included) | `slicer` in the same `.ci/run` |
-| Interpolator DNL and INL at tt | 0.10 and 0.42 LSB (INL 0.80 LSB at slow, 1.24 LSB at fast) | `pi_phase` |
-| Word map, serial bit i at word bit i | 0 wrong bits at tt, slow and fast | `wordmap` in the same `.ci/run` |
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| PRBS7 bit errors, pad to word, aggressor on, after 133 settling bits | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 239 mV | 256 mV | 194 mV | `lane` |
+| Eye width, equalised eye at the T/H input against sampling phase | 0.71 UI | 0.68 UI | 0.67 UI | `lane` |
+| Eye centre against the mean sampling instant (at most 50 ps) | **113 ps** | **115 ps** | **122 ps** | `lane` |
+| Summer output common-mode drift across the window (at most 3 mV) | 0.87 mV | 0.89 mV | 0.59 mV | `lane` |
+| Energy of the analog lane with interpolator and clock buffers | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
+| Codes of the first-cut search (pi, pre, post; main at 127) | 20, -3, -8 | 5, -4, -11 | 97, -2, -7 | `lane` |
+| Lane simulation cost | 5.1 CPU s a bit, 48 CPU min | 4.9 CPU s a bit, 48 CPU min | 5.5 CPU s a bit, 51 CPU min | `lane` |
+| Channel SDD21 and FEXT at 625 MHz | -15.98 dB, -30.03 dB | same | same | `channel_ac` |
+| Termination, differential | 100.1 ohm | 116.6 ohm | 84.9 ohm | `rx_term_dc` |
+| CTLE peaking and peak frequency | 9.0 dB at 631 MHz | 9.0 dB at 506 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
+| CTLE input-referred noise, 1 MHz to 2 GHz | 178 uV | 217 uV | 152 uV | `ctle_noise` |
+| T/H gain, track settling error at 0.6 UI | 0.877, 0.96 % | 0.870, 0.44 % | 0.871, 0.63 % | `th_quad_tran` |
+| T/H first held sample after a full step (at most 1 %) | 0.50 % | **1.83 %** | 0.16 % | `th_quad_tran` |
+| T/H output noise with the real summers as load | 0.29 mV | 0.32 mV | 0.28 mV | `th_quad_noise` |
+| Gap between adjacent track windows | 142 ps | 196 ps | 114 ps | `th_quad_gap` |
+| Sampling skew of the four slices, bench clocks (at most 8 ps) | 5.3 ps | **8.3 ps** | 2.8 ps | `thskew` |
+| Summer main-tap gain at full scale | 1.60 | 1.58 | 1.52 | `summer_tap` |
+| Summer settling to 1 % (at most 400 ps) | 267 ps | 395 ps | **441 ps** | `summer_tap` |
+| Summer output noise (at most 0.7 mV) | **0.89 mV** | **0.93 mV** | **0.85 mV** | `summer_tap` |
+| Tap DAC settling after the tails leave triode (at most 60 ns) | 49 ns | 57 ns | 44 ns | `tapdac_settle` |
+| Tap DAC worst DNL, 30 mismatch samples at tt | 0.53 LSB, monotonic | | | `tapdac` |
+| Slicer offset after trim, 30 mismatch samples at tt, trimmed cold and measured hot and the reverse | 4.15 mV | | | `slicer` |
+| Slicer input noise | 0.37 mV | 0.34 mV | 0.43 mV | `slicer_noise` |
+| Slicer kickback on the real summer output (at most 5 mV) | **96 mV** | **72 mV** | **120 mV** | `slicer_kick` |
+| Slicer clock to the next track opening (at least 100 ps) | | | 205 ps | `track_guard` |
+| Interpolator DNL, INL (each at most 0.5 LSB) | 0.17, 0.43 LSB | **0.55**, **0.74 LSB** | 0.28, **1.35 LSB** | `pi_phase` |
+| Interpolator I to Q spacing error (at most 3 ps) | **5.0 ps** | **9.6 ps** | 2.1 ps | `pi_phase` |
+| Word map, serial bit i at word bit i | 0 wrong bits | 0 wrong bits | 0 wrong bits | `wordmap` |
+| Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` |
+| Logic bench around the plant (synthetic record) | **33 failed checks** in 12 cases | | | `logic` |
+| Output bits unknown after reset, Icarus | 0 | | | `reset` |
 
-The lane runs at tt only for now. That whole `.ci/run` took 33 minutes on 8 cores, most of it the lane. The lane's eye centre at the track-and-hold input lay 80 ps from the chosen sampling delay (DR1 asks for 2 steps), and its operating point put the CTLE input common mode at 0.514 V. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
-
-Block figures come from the block testbenches in `benches/`, run on the schematic with `signoff sim signoff/rx.toml BENCH --corner CORNER`. The notes in `doc/notes/` give every figure at every corner and what was not run.
+The logic bench's plant still runs on a synthetic single-pole record rather than on figures from block simulations, and its 33 misses are listed cases of the training loops (DR5, DR15, resume and the permuted word map), kept in as they fail. The notes in `doc/notes/` give the figures of every bench and what was not run, and `doc/design_review.rst` the status of every review finding.
 
 ![Summer outputs at the slicer clocks, transistor lane at tt](doc/lane_eye.png)
 
-The plot shows each summer's differential output around its slicer's clock edge over the compared window of the same `.ci/run` (schematic). It is drawn by `doc/plot_lane_eye.py` from that run's waveforms.
+The plot shows each summer's differential output around its slicer's clock edges for the bits of the compared window, labelled from the lane's sampling instants, in the same `.ci/run` at tt (schematic). It is drawn by `doc/plot_lane_eye.py` from that run's waveforms.
+
+## CI time
+
+That `.ci/run` took 57 minutes of wall time on 8 cores and 336 CPU minutes in all, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread). In that run:
+
+| Bench | Minutes, all corners | Bench | Minutes, all corners |
+|---|---|---|---|
+| lane | 148.8 | summer_tap | 6.4 |
+| slicer (30 samples) | 37.1 | slicer_kick | 5.9 |
+| pi_phase | 23.9 | tapdac_settle | 5.6 |
+| slicer_noise | 17.4 | track_guard | 5.1 |
+| slicer_dc | 16.4 | ctle_tran | 5.1 |
+| thskew | 15.6 | th_quad_tran | 3.7 |
+| pi_step | 13.5 | logic | 3.6 |
+| slicer_eslicer | 12.0 | th_quad_gap | 3.6 |
+| wordmap | 9.2 | div5_start | 2.4 |
+| tapdac (30 samples) | 1.8 | the rest | under 1 |
+
+The two faults took another 3 minutes, and the unit tests about 2.
 
 ## Use
 

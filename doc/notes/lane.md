@@ -73,7 +73,7 @@ The 1 Mohm resistor beside the bench's 20 uA reference moved every bias by about
 
 Private 40-bit lanes at tt on the committed blocks, with fixed codes, compared the start from the lane's own operating point (833 CPU s) with the start described above (315 CPU s, of which 74 s operating point), on a shared machine. The start from the clock path's state passed every rail and vcm check, and the summers' common mode fell from 1.33 V at t = 0 to about 1.22 V within 2 ns. 40 bits do not reach the end of the settling window, so these runs do not show whether the decided words and the eye are the same once settled, and that comparison has not been made.
 
-The whole bench was started at tt, slow and fast. The first runs stopped at the sampling-instant check (see above). In the second runs at slow and fast every block deck and the clock path's deck passed its rail and vcm checks, but the lanes had not finished when this was written, so the lane figures are still missing. The tt run was stopped by hand to free a core.
+The first whole-bench runs at tt, slow and fast stopped at the sampling-instant check (see above). The figures below come from the `.ci/run` of commit 14bb5c2 on a clean clone, where the lane ran at all three corners side by side with the other benches on 8 cores. An integration `signoff run` of the same tree just before gave the same figures.
 
 ## Results
 
@@ -93,3 +93,24 @@ Schematic, with the blocks as they stood in the working tree at each run.
 | lane, 40 bits, CPU s (start from the clock path's state) | 315 | | | private run |
 
 The tt block figures come from private runs of the bench's functions on the tt header, and the slow and fast ones from the second `lane` bench runs, so the blocks in the working tree differ between the columns.
+
+## Lane results
+
+Schematic, first-cut codes, no noise added, from the `.ci/run` of commit 14bb5c2 on a clean clone.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bit errors in the 127 compared bits | 0 | 0 | 0 |
+| eye height, worst slicer | 239.4 mV (slicer 1) | 255.6 mV (slicer 1) | 194.2 mV (slicer 1) |
+| eye height, slicers 0 to 3 | 251.0, 239.4, 253.8, 241.5 mV | 270.3, 255.6, 274.0, 260.3 mV | 205.7, 194.2, 204.9, 197.1 mV |
+| eye width at the T/H input | 0.715 UI | 0.684 UI | 0.669 UI |
+| eye centre against the mean sampling instant | 113 ps | 115 ps | 122 ps |
+| requested and measured sampling delay | 3650, 3707 ps | 3700, 3780 ps | 3615, 3647 ps |
+| summer common-mode drift across the window | 0.87 mV | 0.89 mV | 0.59 mV |
+| energy | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit |
+| codes (pi, pre, post; main 127) | 20, -3, -8 | 5, -4, -11 | 97, -2, -7 |
+| CTLE input common mode | 0.514 V | 0.489 V | 0.540 V |
+| lane transient, CPU s per simulated bit (340 bits) | 5.1 | 4.9 | 5.5 |
+| whole bench, CPU minutes | 47.8 | 47.8 | 50.7 |
+
+The lane samples 32 to 80 ps later than the first-cut search asks, and the middle of the open equalised eye lies more than 100 ps from where it samples at every corner, so `eye_centre_distance` misses. The lane still costs about 5 CPU s a simulated bit against the 3 we aim for, and `make lane508` (508 compared bits at each corner, with the eye over the first and last 127) has not been run.
