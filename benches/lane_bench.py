@@ -192,12 +192,7 @@ def clock_blocks(corner):
     lines = [instance(corner, "Xpi", "pi", {**{f"c{k}": f"pi_c{k}" for k in range(7)}, "iref": "ib_pi"}),
              instance(corner, "Xckbuf", "ckbuf", {}),
              instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
-    clocks = [port.lower() for port in ports.subckt_ports(corner.cells, "ckbuf")]
-    if "esck" in clocks:
-        lines += ["Cload_sck0 sck0 0 20f", "Cload_esck esck 0 20f"]
-    else:
-        lines.append("Cload_sck0 sck0 0 40f")
-    return lines + ["Cload_sck1 sck1 0 20f", "Cload_sck2 sck2 0 20f", "Cload_sck3 sck3 0 20f"]
+    return lines + [f"Cload_{clock} {clock} 0 20f" for clock in ("sck0", "sck1", "sck2", "sck3", "esck")]
 
 
 def sampling_phases(corner):
@@ -589,12 +584,9 @@ def main():
         # EYE CENTRE AGAINST THE SAMPLING INSTANTS
         # The centre is read from the T/H input with the lane's own tap weights, and set
         # against the mean of the instants at which the slices really sampled.
-        instants, labels = [], []
-        for n in range(4):
-            falls = measure.falling_edges(t, track[n], level)
-            instants.append(falls)
-            labels.append(measure.bit_labels(falls, offset, delay, UI))
-        instants, labels = np.concatenate(instants), np.concatenate(labels)
+        slices = [measure.sampling_instants(t, track[n], level, offset, delay, UI) for n in range(4)]
+        instants = np.concatenate([falls for falls, _ in slices])
+        labels = np.concatenate([labels for _, labels in slices])
         inside = (labels >= settle) & (labels < settle + BITS_CHECKED)
         sampled = measure.mean_delay(instants[inside], labels[inside], offset, UI)
         ctle = data["v(xlane.ctle_p)"] - data["v(xlane.ctle_n)"]

@@ -33,12 +33,9 @@ def main(folder, output):
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.4), dpi=100, sharex=True, sharey=True)
     for n, axis in enumerate(axes.flat):
         summer = (data[f"v(xlane.sum{n}_p)"] - data[f"v(xlane.sum{n}_n)"]) * 1e3
-        clock, track = data[f"v(xlane.sck{n})"], data[f"v(xlane.xth.trk{n})"]
-        edges = measure.rising_edges(t, clock, vdd / 2)
-        instants = measure.falling_edges(t, track, vdd / 2)
-        kept, labels = measure.label_edges(edges, instants, measure.bit_labels(instants, origin, delay, UI),
-                                           1.5 * UI, 2.5 * UI)
-        edges = edges[kept][(labels >= first) & (labels < first + count)]
+        edges, labels = measure.labelled_edges(t, data[f"v(xlane.sck{n})"], data[f"v(xlane.xth.trk{n})"], vdd / 2,
+                                               origin, delay, UI)
+        edges = edges[(labels >= first) & (labels < first + count)]
         for edge in edges:
             keep = (t > edge - 1.2 * UI) & (t < edge + 0.4 * UI)
             axis.plot((t[keep] - edge) * 1e12, summer[keep], color="tab:blue", linewidth=0.4, alpha=0.35)
@@ -50,7 +47,7 @@ def main(folder, output):
         axis.set_xlabel("time from slicer clock (ps)")
     for axis in axes[:, 0]:
         axis.set_ylabel("differential (mV)")
-    figure.suptitle("Transistor lane at tt, summer outputs over the compared window (schematic)", fontsize=10)
+    figure.suptitle(f"Transistor lane at {folder.name}, summer outputs over the compared window (schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -126,18 +126,29 @@ def check_residues(per_slicer_labels):
     return residues.pop()
 
 
-def slicer_samples(time, summer, sck, trk, level, origin, delay, ui):
-    """Summer output at its slicer's clock edges, each labelled with the bit its slice sampled.
+def sampling_instants(time, trk, level, origin, delay, ui):
+    """Falls of a slice's track pulse and the bit due at each. Returns (instants, labels)."""
+    instants = falling_edges(time, trk, level)
+    return instants, bit_labels(instants, origin, delay, ui)
+
+
+def labelled_edges(time, clock, trk, level, origin, delay, ui):
+    """Rising clock edges of slicer n, each labelled with the bit its slice sampled.
 
     Slice n samples on the fall of its track pulse and slicer n fires about
     2 UI later, so each edge takes the one sampling instant 1.5 to 2.5 UI
-    before it. Returns (values, labels).
+    before it. Returns (edges, labels).
     """
+    edges = rising_edges(time, clock, level)
+    kept, labels = label_edges(edges, *sampling_instants(time, trk, level, origin, delay, ui), 1.5 * ui, 2.5 * ui)
+    return edges[kept], labels
+
+
+def slicer_samples(time, summer, sck, trk, level, origin, delay, ui):
+    """Summer output at its slicer's labelled clock edges. Returns (values, labels)."""
     time, summer, sck, trk = _checked(time, summer, sck, trk)
-    edges = rising_edges(time, sck, level)
-    instants = falling_edges(time, trk, level)
-    kept, labels = label_edges(edges, instants, bit_labels(instants, origin, delay, ui), 1.5 * ui, 2.5 * ui)
-    return np.interp(edges[kept], time, summer), labels
+    edges, labels = labelled_edges(time, sck, trk, level, origin, delay, ui)
+    return np.interp(edges, time, summer), labels
 
 
 def lane_eye(per_slicer, sent, first, count):
@@ -211,10 +222,8 @@ def timed_words(time, word_waves, wclk, sck3, trk3, level, origin, delay, ui):
     Returns (rows, starts); a start is -1 where no labelled decision matches.
     """
     captures, rows = words(time, word_waves, wclk, level)
-    edges = rising_edges(time, sck3, level)
-    instants = falling_edges(time, trk3, level)
-    kept, labels = label_edges(edges, instants, bit_labels(instants, origin, delay, ui), 1.5 * ui, 2.5 * ui)
-    return rows, word_labels(captures, edges[kept], labels)
+    edges, labels = labelled_edges(time, sck3, trk3, level, origin, delay, ui)
+    return rows, word_labels(captures, edges, labels)
 
 
 # EYE
