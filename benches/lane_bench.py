@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import json
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,8 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import measure, operating, ports, spice  # noqa: E402
-from model import channel, codes, sources  # noqa: E402
+from lane import measure, operating, ports, record, spice  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
+from model import channel, codes, replay, sources, stateye  # noqa: E402
 
 UI = 800e-12
 PERIOD = 4 * UI
@@ -35,6 +38,12 @@ LANE_NETLIST = ROOT / "blocks" / "rx_lane.sp"
 CLOCK_NETS = ({"oi_p", "oi_n", "oq_p", "oq_n", "esck", "ctle_p", "ctle_n"} | {f"p{k}" for k in range(4)}
               | {f"sck{k}" for k in range(4)} | {f"h{k}_{side}" for k in range(4) for side in ("p", "n")})
 START_DELAY = UI / 2  # clocks and data both start half a UI late, so t = 0 lies between clock edges
+TRACK_STATUS = 0x5
+# Seven near bits, a 50 uV grid for the rest and a 4 ps phase step keep a slicer's margin near 20 CPU s.
+EYE_OPTIONS = {"near_bits": 7, "resolution": 50e-6, "step": 4e-12}
+RECORD_STEP = 2e-12
+BLOCK_DECKS = ("th_quad_tran", "th_quad_noise", "ctle_noise", "summer_tap", "slicer_dc", "slicer_eslicer",
+               "slicer_noise")
 
 
 class Corner:
@@ -196,7 +205,8 @@ def clock_blocks(corner):
 
 
 def sampling_phases(corner):
-    """Slice 0's sampling instant against the interpolator code, and the track-and-hold gain."""
+    """Sampling instants of the four slices against the interpolator code, P0's rise before them, and the
+    track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks."""
     folder = corner.folder
     lines = deck_start(corner, "sampling instants")
     lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
@@ -207,47 +217,54 @@ def sampling_phases(corner):
               "Rin_n in_n_src ctle_n 400"]
     lines += clock_sources(corner.vdd)
     lines += stepped_codes(PHASE_CODES, PHASE_HOLD * PERIOD, PHASE_WAIT * PERIOD, corner.vdd)
-    table = folder / "phases.txt"
     operating_raw, raw = folder / "phases_op.raw", folder / "phases.raw"
-    saved = " ".join(f"v({node})" for node in ("p0", "p1", "p2", "p3", "sck0", "sck1", "sck2", "sck3", "oi_p",
-                                                "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"))
+    probes = ["p0", "sck0", "sck1", "sck2", "sck3", "oi_p", "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"]
+    probes += [f"xth.trk{k}" for k in range(4)]
+    saved = " ".join(f"v({node})" for node in probes)
     stop = (PHASE_WAIT + len(PHASE_CODES) * PHASE_HOLD + 1) * PERIOD
     control = [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.4g}",
-               f"write {raw} {saved}", f"echo code first last held > {table}"]
-    marks = []
-    for index, code in enumerate(PHASE_CODES):
-        # The next code's pins change at end. The instants are printed from mark, because echo
-        # keeps six digits, which is 1 ps at 200 ns.
-        end = (PHASE_WAIT + (index + 1) * PHASE_HOLD) * PERIOD - PERIOD / 2
-        mark = end - 2 * PERIOD
-        marks.append(mark)
-        control += [f"meas tran first when v(xth.trk0)={corner.vdd / 2:.4f} fall=1 from={mark:.6e}",
-                    f"meas tran last when v(xth.trk0)={corner.vdd / 2:.4f} fall=1 from={end - PERIOD:.6e}",
-                    "let later = last + 1n",
-                    "let held = v(h0_p) - v(h0_n)",
-                    "meas tran hold_value find held at=$&later",
-                    f"let first_late = first - {mark:.6e}", f"let last_late = last - {mark:.6e}",
-                    f"echo {code} $&first_late $&last_late $&hold_value >> {table}",
-                    "let first = 0", "let last = 0", "let hold_value = 0"]
-    control += [".endc", ".end"]
+               f"write {raw} {saved}", ".endc", ".end"]
     run(folder, "phases", lines + control)
     operating.check_rails(spice.read_raw(operating_raw), corner.vdd, "phases operating point")
-    operating.check_rails(spice.read_raw(raw), corner.vdd, "phases")
-    rows = [line.split() for line in table.read_text().splitlines()[1:]]
-    if len(rows) != len(PHASE_CODES) or any(len(row) != 4 for row in rows):
-        raise spice.SimulationError("sampling instants are incomplete")
-    first = np.array([float(row[1]) for row in rows])
-    last = np.array([float(row[2]) for row in rows])
-    held = np.array([float(row[3]) for row in rows])
-    if np.any(first <= 0) or np.any(last <= first) or np.any(held == 0):
-        raise spice.SimulationError("a sampling-instant measure failed")
-    first, last = first + np.array(marks), last + np.array(marks)
-    moving = np.abs(last - first - PERIOD)
-    if np.any(moving > PHASE_TOLERANCE):
-        worst = int(np.argmax(moving))
-        raise spice.SimulationError(f"pi has not settled at code {PHASE_CODES[worst]}: the last two instants "
-                                    f"differ by {moving[worst] * 1e12:.1f} ps")
-    return np.array(PHASE_CODES), last % PERIOD, float(np.median(held / 0.05))
+    data = spice.read_raw(raw)
+    operating.check_rails(data, corner.vdd, "phases")
+    return phase_table(data, corner.vdd)
+
+
+def phase_table(data, vdd):
+    """The instants read from the last edges of each code, after the settling check."""
+    t = data["time"]
+    level = vdd / 2
+    try:
+        falls = [measure.falling_edges(t, data[f"v(xth.trk{k})"], level) for k in range(4)]
+        rises = measure.rising_edges(t, data["v(p0)"], level)
+    except (KeyError, measure.MeasurementError) as error:
+        raise spice.SimulationError(f"sampling instants: {error}")
+    held = data["v(h0_p)"] - data["v(h0_n)"]
+    instants, p0, gains = [], [], []
+    for index, code in enumerate(PHASE_CODES):
+        # The next code's pins change at end, and pi applies it about three periods later.
+        end = (PHASE_WAIT + (index + 1) * PHASE_HOLD) * PERIOD - PERIOD / 2
+        last = falls[0][(falls[0] >= end - 2 * PERIOD) & (falls[0] < end)]
+        if last.size != 2:
+            raise spice.SimulationError(f"slice 0 sampled {last.size} times in the last two periods of code {code}")
+        moving = abs(last[1] - last[0] - PERIOD)
+        if moving > PHASE_TOLERANCE:
+            raise spice.SimulationError(f"pi has not settled at code {code}: the last two instants differ by "
+                                        f"{moving * 1e12:.1f} ps")
+        row = [last[1]]
+        for k in (1, 2, 3):
+            later = falls[k][(falls[k] > last[1]) & (falls[k] < last[1] + PERIOD)]
+            if later.size == 0:
+                raise spice.SimulationError(f"slice {k} did not sample after slice 0 at code {code}")
+            row.append(later[0])
+        before = rises[rises < last[1]]
+        if before.size == 0:
+            raise spice.SimulationError(f"no P0 rise before slice 0's instant at code {code}")
+        instants.append(row)
+        p0.append(before[-1])
+        gains.append(float(np.interp(last[1] + 1e-9, t, held)) / 0.05)
+    return np.array(PHASE_CODES), np.array(instants), np.array(p0), float(np.median(gains))
 
 
 def stepped_codes(values, hold, start, vdd):
@@ -283,15 +300,17 @@ def phase_sources(vdd, held=False):
     return lines
 
 
-def step_run(corner, name, held):
-    """A step through the channel to the CTLE output, loaded by the track-and-hold."""
+def step_run(corner, name, held, aggressor=False):
+    """A step through the channel to the CTLE output, loaded by the track-and-hold, sent on the victim or on
+    the aggressor with the other pair at rest."""
     folder = corner.folder
     bits = [0] * STEP_QUIET + [1] * STEP_HIGH
     victim, offset = data_pair(folder, "step_source", bits)
     lines = deck_start(corner, "front-end step")
+    driven, quiet = ("atx", "vtx") if aggressor else ("vtx", "atx")
     lines += [f".include {victim}", "", "* DATA", "Xsrc src_p src_n step_source",
-              "Rsrc_p src_p vtx_p 50", "Rsrc_n src_n vtx_n 50",
-              "Ragg_p atx_p 0 50", "Ragg_n atx_n 0 50",
+              f"Rsrc_p src_p {driven}_p 50", f"Rsrc_n src_n {driven}_n 50",
+              f"Rquiet_p {quiet}_p 0 50", f"Rquiet_n {quiet}_n 0 50",
               "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd 0 channel_module",
               "", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k", "Rload_post ib_post 0 30k",
@@ -303,7 +322,8 @@ def step_run(corner, name, held):
     lines += code_sources([("cal", 0)], corner.vdd)
     operating_raw, raw = folder / f"{name}_op.raw", folder / f"{name}.raw"
     stop = offset + len(bits) * UI
-    saved = "v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm) v(h0_p) v(h0_n) v(h1_p) v(h1_n) v(h2_p) v(h2_n) v(h3_p) v(h3_n)"
+    saved = ("v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm) v(h0_p) v(h0_n) v(h1_p) v(h1_n) v(h2_p) v(h2_n) v(h3_p) "
+             "v(h3_n) v(xth.xs0.hold_p) v(xth.xs0.hold_n)")
     lines += [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.4g}",
               f"write {raw} {saved}", ".endc", ".end"]
     run(folder, name, lines)
@@ -315,21 +335,30 @@ def step_run(corner, name, held):
 
 
 def front_end_pulse(corner):
-    """Pulse at the CTLE output with slice 0 held in track, and the clocked track-and-hold's kick.
+    """Victim and aggressor pulses at the CTLE output with slice 0 held in track, and the clocked
+    track-and-hold's kick.
 
-    Returns the pulse on a 5 ps grid from the step's edge, the pad common mode, and the kick.
+    Returns the pulses on a 5 ps grid from the step's edge, the victim pulse on slice 0's hold capacitor,
+    the pad common mode, and the kick.
     """
-    held, edge = step_run(corner, "step", held=True)
-    t = held["time"]
-    ctle = held["v(ctle_p)"] - held["v(ctle_n)"]
     grid = np.arange(0, (STEP_HIGH - 2) * UI, 5e-12)
-    step_response = np.interp(edge + grid, t, ctle)
-    delayed = np.interp(edge + grid - UI, t, ctle)
-    pulse = 0.5 * (step_response - delayed)
-    common_mode = float(np.mean(0.5 * (held["v(pad_p)"] + held["v(pad_n)"])[t > edge]))
+    pulses = []
+    for name, aggressor in (("step", False), ("step_aggressor", True)):
+        held, edge = step_run(corner, name, held=True, aggressor=aggressor)
+        t = held["time"]
+        ctle = held["v(ctle_p)"] - held["v(ctle_n)"]
+        step_response = np.interp(edge + grid, t, ctle)
+        delayed = np.interp(edge + grid - UI, t, ctle)
+        pulses.append(0.5 * (step_response - delayed))
+        if not aggressor:
+            victim_time, victim_ctle = t, ctle
+            hold = held["v(xth.xs0.hold_p)"] - held["v(xth.xs0.hold_n)"]
+            hold_pulse = 0.5 * (np.interp(edge + grid, t, hold) - np.interp(edge + grid - UI, t, hold))
+            common_mode = float(np.mean(0.5 * (held["v(pad_p)"] + held["v(pad_n)"])[t > edge]))
     clocked, _ = step_run(corner, "step_clocked", held=False)
-    kick = front_end_kick(t, ctle, clocked["time"], clocked["v(ctle_p)"] - clocked["v(ctle_n)"], edge)
-    return grid, pulse, common_mode, kick
+    kick = front_end_kick(victim_time, victim_ctle, clocked["time"], clocked["v(ctle_p)"] - clocked["v(ctle_n)"],
+                          edge)
+    return grid, pulses, hold_pulse, common_mode, kick
 
 
 def front_end_kick(held_time, held, clocked_time, clocked, edge):
@@ -359,18 +388,71 @@ def front_end_kick(held_time, held, clocked_time, clocked, edge):
     return grid, traces[worst] / level, float(np.max(np.abs(traces)))
 
 
+# BLOCK DECKS
+
+
+def block_deck(corner, name):
+    """One of the project's block benches at this corner, its figures as printed.
+
+    The deck runs in its own folder with the corner's header and cells in front of it, as signoff
+    would run it, and an operating point it writes must lie within the rails.
+    """
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    text = (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
+    cpu = spice.run(deck)
+    point = folder / "op_check.raw"
+    if point.exists():
+        operating.check_rails(spice.read_raw(point), corner.vdd, f"{name} operating point")
+    try:
+        return record.figures((folder / f"{name}.log").read_text(), name), cpu
+    except record.RecordError as error:
+        raise spice.SimulationError(str(error))
+
+
+def block_figures(corner):
+    """T/H, CTLE, summer and slicer figures of the record, from the block benches. The T/H's tracking
+    bandwidth comes from the front-end pulse instead, where the hold capacitor follows the CTLE output."""
+    found, cpu = {}, 0.0
+    for name in BLOCK_DECKS:
+        found[name], spent = block_deck(corner, name)
+        cpu += spent
+    try:
+        (th_noise_mv,) = record.pick(found["th_quad_noise"], "th_quad_noise", "output_noise_mv")
+        droop_uv, feedthrough_db, pedestal_mv = record.pick(found["th_quad_tran"], "th_quad_tran", "droop_uv",
+                                                            "feedthrough_db", "pedestal_mv")
+        (ctle_noise_uv,) = record.pick(found["ctle_noise"], "ctle_noise", "input_noise_uv")
+        (summer_noise_mv,) = record.pick(found["summer_tap"], "summer_tap", "out_noise_mv")
+        offset_mv, e_offset_mv, trim_step_mv = record.pick(found["slicer_dc"], "slicer_dc", "offset_mv",
+                                                           "e_offset_mv", "trim_step_mv")
+        (slicer_noise_mv,) = record.pick(found["slicer_noise"], "slicer_noise", "noise_mv")
+        thresholds = record.threshold_table(found["slicer_eslicer"])
+    except record.RecordError as error:
+        raise spice.SimulationError(str(error))
+    th = {"th_noise": th_noise_mv * 1e-3, "th_droop": droop_uv * 1e-6,
+          "th_feedthrough": 10 ** (feedthrough_db / 20), "th_pedestal": pedestal_mv * 1e-3}
+    slicers = {"slicer_offset": [offset_mv * 1e-3] * 4 + [e_offset_mv * 1e-3], "trim_step": trim_step_mv * 1e-3,
+               "slicer_noise": slicer_noise_mv * 1e-3}
+    noise = {"ctle_noise": ctle_noise_uv * 1e-6, "summer_noise": summer_noise_mv * 1e-3}
+    return th, slicers, thresholds, noise, cpu
+
+
 # CHANNEL SETTLING
 
 
-def settling_bits(corner):
-    """Bits after which the fitted channel pulse's tail sums to under 1 mV."""
+def channel_fits(corner):
+    """The ladder's victim and FEXT fits, and the bits after which the victim pulse's tail sums to under 1 mV."""
     touchstone = channel.sparameters(corner.folder / "channel", corner.header, corner.netlist)
     network = channel.load(touchstone)
-    fitted = channel.fit(network.f, channel.sdd21(network))
-    t, pulse = channel.pulse_response(fitted, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
+    victim = channel.fit(network.f, channel.sdd21(network))
+    fext = channel.fit(network.f, channel.fext(network))
+    t, pulse = channel.pulse_response(victim, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
     peak = t[int(np.argmax(pulse))]
     k, samples = codes.cursors(t, pulse, peak, UI, before=0, after=int((t[-1] - peak) / UI) - 1)
-    return codes.settling_bits(samples[1:], TAIL_LIMIT) + 1
+    return victim, fext, codes.settling_bits(samples[1:], TAIL_LIMIT) + 1
 
 
 # LANE START
@@ -508,34 +590,151 @@ def summer_drift(data, offset, settle):
     return operating.common_mode_drift(data["time"], pairs, start, PERIOD, periods)
 
 
+# BLOCK RECORD
+
+
+def block_record(corner):
+    """The corner's block record for the model, from the lane's own block runs and the block benches."""
+    transfer, tap_curves = tap_transfer(corner)
+    phase_codes, instants, p0_rises, th_gain = sampling_phases(corner)
+    victim_fit, fext_fit, settle = channel_fits(corner)
+    t_pulse, (pulse, pulse_fext), hold_pulse, input_cm, (t_kick, kick, kick_peak) = front_end_pulse(corner)
+    th, slicers, thresholds, noise, deck_cpu = block_figures(corner)
+    try:
+        th["th_bandwidth"] = record.track_bandwidth(t_pulse, pulse, hold_pulse)
+        clock_delay = record.clock_delays(p0_rises, instants)
+        pi_phase = record.pi_table(phase_codes, instants[:, 0]) - clock_delay[0] - START_DELAY
+        time, (channel_pulse, fext_pulse) = block_figures_axis(victim_fit, fext_fit)
+        blocks = record.build(
+            corner.name, time, channel_pulse, fext_pulse, record.on_record_axis(time, t_pulse, pulse),
+            record.on_record_axis(time, t_pulse, pulse_fext), record.kick_terms(t_kick, kick),
+            {"th_gain": th_gain, **th}, record.tap_entries(tap_curves), slicers, thresholds, noise, pi_phase,
+            clock_delay)
+    except record.RecordError as error:
+        raise spice.SimulationError(str(error))
+    extras = {"transfer": transfer, "tap_curves": tap_curves, "settle": settle, "input_cm": input_cm,
+              "kick_peak": kick_peak, "t_pulse": t_pulse, "pulse": pulse, "deck_cpu": deck_cpu}
+    return blocks, extras
+
+
+def block_figures_axis(victim_fit, fext_fit):
+    """Victim and FEXT pulses at the pads on the record's axis, as long as the measured front-end pulse."""
+    return model_blocks.from_fits(victim_fit, fext_fit, step=RECORD_STEP,
+                                  span=sources.offset() + (STEP_HIGH - 2) * UI)
+
+
+# TRAINING
+
+
+def train(corner, path):
+    """rx_logic on the plant of this record at 0 and +-100 ppm, in cocotb on Verilator."""
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("verilator") is None:
+        raise SystemExit("lane bench: verilator is not on PATH")
+    folder = corner.folder / "training"
+    results = folder / "training.json"
+    results.unlink(missing_ok=True)
+    # The runner exports this interpreter's home, so Verilator's own Python helpers must be this one too.
+    os.environ["PATH"] = str(Path(sys.executable).parent) + os.pathsep + os.environ.get("PATH", "")
+    runner = get_runner("verilator")
+    build = folder / "build"
+    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="rx_logic", build_dir=build,
+                 timescale=("1ns", "1ps"), build_args=["-Wno-fatal"], log_file=folder / "build.log")
+    runner.test(hdl_toplevel="rx_logic", test_module="training", build_dir=build, test_dir=ROOT / "lane",
+                results_xml=str(folder / "results.xml"),
+                extra_env={"TRAIN_RECORD": str(path), "TRAIN_RESULTS": str(results)}, log_file=folder / "test.log")
+    if not results.exists():
+        raise SystemExit(f"lane bench: training left no results, see {folder / 'test.log'}")
+    trained = json.loads(results.read_text())
+    for ppm, entry in trained.items():
+        print(f"# logic at {int(ppm):+d} ppm: status {entry['status']:X} after {entry['words']} words, codes "
+              f"{entry['codes']}")
+    return trained
+
+
+# MODEL
+
+
+def model_figures(blocks, trained):
+    """hmargin from the locked-phase histograms at +-100 ppm, and the statistical eye with and without the FIR."""
+    figures, notes = {}, [f"# {stateye.assumptions()}"] + blocks.noise_report(trained["0"]["codes"]["tap_main"])
+    for ppm, entry in trained.items():
+        if entry["status"] != TRACK_STATUS:
+            raise ModelError(f"the logic ended in status {entry['status']:X} at {int(ppm):+d} ppm, not in track")
+    margins = {}
+    for ppm in ("100", "-100"):
+        entry = trained[ppm]
+        try:
+            histogram = record.phase_histogram(entry["phases"])
+        except record.RecordError as error:
+            raise ModelError(str(error))
+        margin, slicer, side, found = stateye.hmargin(blocks, entry["codes"], histogram, **EYE_OPTIONS)
+        margins[ppm] = margin
+        figures[f"hmargin_{'plus' if ppm == '100' else 'minus'}_100ppm_ui"] = margin
+        notes.append(f"# {int(ppm):+d} ppm: worst margin {margin:.3f} UI on slicer {slicer}, {side} side; "
+                     f"{entry['errors']} checker errors in {entry['compared']} words of track")
+    figures["hmargin_ui"], _ = record.worst_margin(margins)
+    codes = trained["0"]["codes"]
+    phase = float(np.mean(trained["0"]["phases"]))
+    flat = dict(codes, tap_pre=0, tap_post=0)
+    options = {key: value for key, value in EYE_OPTIONS.items() if key != "step"}
+    trained_eyes = [stateye.heights(blocks, codes, [phase], slicer, **options)[0] for slicer in range(4)]
+    flat_eyes = [stateye.heights(blocks, flat, [phase], slicer, **options)[0] for slicer in range(4)]
+    figures["model_eye_height_mv"] = min(trained_eyes) * 1e3
+    figures["model_eye_height_fir_off_mv"] = min(flat_eyes) * 1e3
+    figures["locked_phase_from_peak_ps"] = (phase - trained["0"]["peak"]) * 1e12
+    return figures, notes
+
+
+class ModelError(RuntimeError):
+    pass
+
+
 def main():
+    model_only = "--model" in sys.argv[1:]
+    name = "model bench" if model_only else "lane bench"
     corner = Corner()
 
     # BLOCKS
     try:
-        transfer, tap_curves = tap_transfer(corner)
-        phase_codes, instants, th_gain = sampling_phases(corner)
-        settle = settling_bits(corner)
-        t_pulse, pulse, input_cm, (t_kick, kick, kick_peak) = front_end_pulse(corner)
+        blocks, extras = block_record(corner)
     except (spice.SimulationError, operating.OperatingPointError) as error:
-        raise SystemExit(f"lane bench: {error}")
+        raise SystemExit(f"{name}: {error}")
+    record_path = corner.folder / "blocks.json"
+    model_blocks.save(blocks, record_path)
+    transfer, tap_curves, settle = extras["transfer"], extras["tap_curves"], extras["settle"]
+    for line in blocks.noise_report():
+        print(line)
+
+    # TRAINING AND MODEL
+    trained = train(corner, record_path)
+    if trained["0"]["status"] != TRACK_STATUS:
+        raise SystemExit(f"{name}: the logic ended in status {trained['0']['status']:X} at 0 ppm, not in track")
+    try:
+        model, notes = model_figures(blocks, trained)
+    except ModelError as error:
+        if model_only:
+            raise SystemExit(f"{name}: {error}")
+        model, notes = {}, [f"# no model figures: {error}"]
+    for line in notes:
+        print(line)
+    if model_only:
+        spent = os.times()
+        model.update({"plant_checker_errors": sum(entry["errors"] for entry in trained.values()),
+                      "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
+                      "block_deck_cpu_s": extras["deck_cpu"],
+                      "bench_cpu_s": spent.user + spent.system + spent.children_user + spent.children_system})
+        for key, value in model.items():
+            print(f"{key} = {value:.6g}")
+        return
+    codes_trained = trained["0"]["codes"]
+    settings = ports.settings_from_codes(codes_trained)
     held, outputs = tap_curves["main"][1], tap_curves["main"][2][list(TAP_CODES).index(MAIN_CODE)]
     main_compression = ports.compression(held, outputs, float(transfer["main"][1][-1]), 0.3)
-    np.savetxt(corner.folder / "front_end_kick.txt", np.column_stack([t_kick, kick]),
-               header="time from the opening slice's sampling edge (s), kick per volt of step")
-
-    # CODES
-    main_gain = float(np.interp(MAIN_CODE, *transfer["main"]))
-    limits = (float(transfer["pre"][1][-1]), float(transfer["post"][1][-1]))
-    delays = np.arange(0, t_pulse[-1] - 70 * UI, 5e-12)
-    delay, pre, post, model_eye = codes.best_phase(t_pulse, th_gain * pulse, UI, main_gain, limits, delays)
-    pre_code, pre_sign = codes.code_for_gain(pre, *transfer["pre"])
-    post_code, post_sign = codes.code_for_gain(post, *transfer["post"])
-    offset = sources.offset(delay=START_DELAY)
-    pi_code, pi_error = codes.pi_code_for_delay(phase_codes, instants, offset + delay, PERIOD)
-    settings = {"pi": pi_code, "pre": pre_code, "main": MAIN_CODE, "post": post_code,
-                "sp": pre_sign, "sm": 0, "so": post_sign, "thr": 0}
-    print(f"# codes {settings}, model eye {model_eye * 1e3:.1f} mV, delay {delay * 1e12:.0f} ps")
+    # Bits are labelled by their due time at the held pulse's peak, which the model's locked phase straddles.
+    delay = float(blocks.time[int(np.argmax(blocks.held_pulses[0]))]) - sources.offset()
+    print(f"# lane codes {settings}")
 
     # LANE
     count = settle + BITS_CHECKED + LATENCY_BITS + SPARE_BITS
@@ -590,12 +789,21 @@ def main():
         inside = (labels >= settle) & (labels < settle + BITS_CHECKED)
         sampled = measure.mean_delay(instants[inside], labels[inside], offset, UI)
         ctle = data["v(xlane.ctle_p)"] - data["v(xlane.ctle_n)"]
-        weights = ((-1) ** pre_sign * float(np.interp(pre_code, *transfer["pre"])), main_gain,
-                   (-1) ** post_sign * float(np.interp(post_code, *transfer["post"])))
+        weights = tuple((-1) ** settings[sign] * float(np.interp(settings[tap], *transfer[tap]))
+                        for tap, sign in (("pre", "sp"), ("main", "sm"), ("post", "so")))
         around = offset + sampled + np.arange(-UI, UI, 5e-12)
         centre, _, width = measure.eye_centre(t - settle * UI, ctle, UI, sent[settle:settle + BITS_CHECKED],
                                               weights, around)
-    except measure.MeasurementError as error:
+
+        # MODEL REPLAY OF THE WINDOW
+        # The model's frame has no start delay, so the lane's instants move back by it.
+        falls = [np.asarray(falls) - START_DELAY for falls, _ in slices]
+        victim_bits, aggressor_bits = sources.prbs7(count), sources.prbs15(count)
+        replayed = replay.summer_outputs(blocks, codes_trained, victim_bits, aggressor_bits, falls, first=settle,
+                                         count=BITS_CHECKED, labels=True)
+        model_eye, _, model_heights = measure.lane_eye(replayed, sent, settle, BITS_CHECKED)
+        agreement = replay.agreement_pct(model_eye, eye)
+    except (measure.MeasurementError, replay.ReplayError) as error:
         raise SystemExit(f"lane bench: {error}")
 
     # OPERATING POINT
@@ -614,23 +822,26 @@ def main():
         "eye_width_ui": width / UI,
         "eye_centre_offset_ps": abs(centre - (offset + sampled)) * 1e12,
         "sampling_delay_ps": sampled * 1e12,
-        "requested_delay_ps": delay * 1e12,
+        "label_delay_ps": delay * 1e12,
         "energy_pj_per_bit": energy,
-        "pi_code": pi_code,
-        "pi_phase_error_ps": abs(pi_error) * 1e12,
-        "tap_pre_code": pre_code * (-1) ** pre_sign,
-        "tap_main_code": MAIN_CODE,
-        "tap_post_code": post_code * (-1) ** post_sign,
-        "model_eye_height_mv": model_eye * 1e3,
+        "eye_height_model_mv": model_eye * 1e3,
+        **{f"eye_height_model_slicer{n}_mv": height * 1e3 for n, height in enumerate(model_heights)},
+        "eye_height_model_error_pct": agreement,
+        "pi_code": settings["pi"],
+        "tap_pre_code": settings["pre"] * (-1) ** settings["sp"],
+        "tap_main_code": settings["main"] * (-1) ** settings["sm"],
+        "tap_post_code": settings["post"] * (-1) ** settings["so"],
+        "thr_code": settings["thr"] * (-1) ** settings["thr_sign"],
+        **{f"model_{key}": value for key, value in model.items()},
         "ctle_input_cm_v": float(np.mean(pad_cm[window])),
-        "step_input_cm_v": input_cm,
+        "step_input_cm_v": extras["input_cm"],
         "vcm_v": float(np.mean(data["v(xlane.vcm)"][window])),
         "vcm_operating_point_v": float(data["v(xlane.vcm)"][0]),
         "ckbuf_bias_operating_point_v": float(data["v(xlane.xckbuf.vb)"][0]),
         "summer_cm_drift_mv": abs(drift) * 1e3,
         "summer_cm_drift_worst_summer": drift_summer,
         "main_compression_pct": main_compression * 100,
-        "front_end_kick_mv": kick_peak * 1e3,
+        "front_end_kick_mv": extras["kick_peak"] * 1e3,
         "bench_dc_current_ua": float(np.mean(bench_current[window])) * 1e6,
         "settling_bits": settle,
         "bits_simulated": count,

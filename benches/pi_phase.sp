@@ -86,7 +86,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10
 
 * KLU roughly halves the run time of this deck.
 .option klu
-.tran 100p {tstart+130*tstep+10n}
+.tran 100p {tstart+130*tstep+9n}
 
 .control
 set filetype=binary
@@ -123,6 +123,17 @@ while c < ncode
   let uoi[c] = toi - c * tper
   let uoq[c] = toq - c * tper
   let c = c + 1
+end
+
+* SETTLING
+* Code 130 is code 2 read again 128 periods later. The two readings must agree within a
+* tenth of a step, or the sweep started before the block had settled.
+let drift_i = abs(uoi[128] - uoi[0] - tper) / 1p
+let drift_q = abs(uoq[128] - uoq[0] - tper) / 1p
+let late = (drift_i gt 2.5) + (drift_q gt 2.5)
+if late gt 0
+  echo "error: code 2 read $&drift_i ps (oi) and $&drift_q ps (oq) apart at the start and end"
+  let bad = bad + 1
 end
 
 * LINEARITY
@@ -191,65 +202,78 @@ end
 
 * CMOS PHASES AT CODE 0
 * Code 0 holds until the first step moves the cells near tstart + tstep + 5 ns. The new run
-* opens a new plot, so the constants are set again.
-tran 10p 36n
+* opens a new plot, so the constants are set again. The phases are read in two periods in a
+* row, and the last one counts only if every figure moved less than 0.5 ps from the one before.
+tran 10p 35n
 let tper = 3.2n
-let tw = 26.4n + 3.4n
 let vhalf = mean(v(vddb)) / 2
 let bad = 0
-let r0 = -1
-let r1 = -1
-let r2 = -1
-let r3 = -1
-let f0 = -1
-let f1 = -1
-let f2 = -1
-let f3 = -1
-let k0 = -1
-let k1 = -1
-let k2 = -1
-let k3 = -1
-meas tran r0 when v(p0)=$&vhalf rise=1 from=$&tw
-meas tran r1 when v(p1)=$&vhalf rise=1 from=$&r0
-meas tran r2 when v(p2)=$&vhalf rise=1 from=$&r0
-meas tran r3 when v(p3)=$&vhalf rise=1 from=$&r0
-meas tran f0 when v(p0)=$&vhalf fall=1 from=$&r0
-meas tran f1 when v(p1)=$&vhalf fall=1 from=$&r1
-meas tran f2 when v(p2)=$&vhalf fall=1 from=$&r2
-meas tran f3 when v(p3)=$&vhalf fall=1 from=$&r3
-let tk = r0 - 1n
-meas tran k1 when v(sck1)=$&vhalf rise=1 from=$&tk
-meas tran k2 when v(sck2)=$&vhalf rise=1 from=$&k1
-meas tran k3 when v(sck3)=$&vhalf rise=1 from=$&k1
-meas tran k0 when v(sck0)=$&vhalf rise=1 from=$&k1
-let bad = bad + (r0 lt 0) + (r1 lt 0) + (r2 lt 0) + (r3 lt 0) + (f0 lt 0) + (f1 lt 0) + (f2 lt 0) + (f3 lt 0)
-let bad = bad + (k0 lt 0) + (k1 lt 0) + (k2 lt 0) + (k3 lt 0)
-let s1 = abs(r1 - r0 - tper / 4)
-let s2 = abs(r2 - r0 - tper / 2)
-let s3 = abs(r3 - r0 - 3 * tper / 4)
-let s12 = (s1 + s2 + abs(s1 - s2)) / 2
-let spacing = (s12 + s3 + abs(s12 - s3)) / 2 / 1p
-let duty = vector(4)
-let duty[0] = abs(100 * (f0 - r0) / tper - 50)
-let duty[1] = abs(100 * (f1 - r1) / tper - 50)
-let duty[2] = abs(100 * (f2 - r2) / tper - 50)
-let duty[3] = abs(100 * (f3 - r3) / tper - 50)
-let duty_err = vecmax(duty)
-let lead = vector(4)
-let lead[0] = abs(k1 - r0)
-let lead[1] = abs(k2 - r1)
-let lead[2] = abs(k3 - r2)
-let lead[3] = abs(k0 - r3)
-let sck_offset = vecmax(lead) / 1p
-let phase0 = (r0 - tper * floor(r0 / tper)) / 1p
+let last = vector(4)
+let figs = vector(4)
+let w = 0
+while w < 2
+  let tw = 26.6n + w * tper
+  let r0 = -1
+  let r1 = -1
+  let r2 = -1
+  let r3 = -1
+  let f0 = -1
+  let f1 = -1
+  let f2 = -1
+  let f3 = -1
+  let k0 = -1
+  let k1 = -1
+  let k2 = -1
+  let k3 = -1
+  meas tran r0 when v(p0)=$&vhalf rise=1 from=$&tw
+  meas tran r1 when v(p1)=$&vhalf rise=1 from=$&r0
+  meas tran r2 when v(p2)=$&vhalf rise=1 from=$&r0
+  meas tran r3 when v(p3)=$&vhalf rise=1 from=$&r0
+  meas tran f0 when v(p0)=$&vhalf fall=1 from=$&r0
+  meas tran f1 when v(p1)=$&vhalf fall=1 from=$&r1
+  meas tran f2 when v(p2)=$&vhalf fall=1 from=$&r2
+  meas tran f3 when v(p3)=$&vhalf fall=1 from=$&r3
+  let tk = r0 - 1n
+  meas tran k1 when v(sck1)=$&vhalf rise=1 from=$&tk
+  meas tran k2 when v(sck2)=$&vhalf rise=1 from=$&k1
+  meas tran k3 when v(sck3)=$&vhalf rise=1 from=$&k1
+  meas tran k0 when v(sck0)=$&vhalf rise=1 from=$&k1
+  let bad = bad + (r0 lt 0) + (r1 lt 0) + (r2 lt 0) + (r3 lt 0) + (f0 lt 0) + (f1 lt 0) + (f2 lt 0) + (f3 lt 0)
+  let bad = bad + (k0 lt 0) + (k1 lt 0) + (k2 lt 0) + (k3 lt 0)
+  let s1 = abs(r1 - r0 - tper / 4)
+  let s2 = abs(r2 - r0 - tper / 2)
+  let s3 = abs(r3 - r0 - 3 * tper / 4)
+  let s12 = (s1 + s2 + abs(s1 - s2)) / 2
+  let duty = vector(4)
+  let duty[0] = abs(100 * (f0 - r0) / tper - 50)
+  let duty[1] = abs(100 * (f1 - r1) / tper - 50)
+  let duty[2] = abs(100 * (f2 - r2) / tper - 50)
+  let duty[3] = abs(100 * (f3 - r3) / tper - 50)
+  let lead = vector(4)
+  let lead[0] = abs(k1 - r0)
+  let lead[1] = abs(k2 - r1)
+  let lead[2] = abs(k3 - r2)
+  let lead[3] = abs(k0 - r3)
+  let last = figs
+  let figs[0] = (s12 + s3 + abs(s12 - s3)) / 2 / 1p
+  let figs[1] = (r0 - tper * floor(r0 / tper)) / 1p
+  let figs[2] = vecmax(duty) * tper / 100 / 1p
+  let figs[3] = vecmax(lead) / 1p
+  let w = w + 1
+end
+let moved = vecmax(abs(figs - last))
+if moved gt 0.5
+  echo "error: the code 0 phases moved $&moved ps in the last period"
+  let bad = bad + 1
+end
 
 if bad gt 0
   echo "error: $&bad measures failed at code 0"
 else
-  let phase_spacing_error_ps = spacing
-  let phase_code0_ps = phase0
-  let duty_error_pct = duty_err
-  let sck_offset_ps = sck_offset
+  let phase_spacing_error_ps = figs[0]
+  let phase_code0_ps = figs[1]
+  let duty_error_pct = 100 * figs[2] * 1p / tper
+  let sck_offset_ps = figs[3]
   echo "phase_spacing_error_ps = $&phase_spacing_error_ps"
   echo "phase_code0_ps = $&phase_code0_ps"
   echo "duty_error_pct = $&duty_error_pct"

@@ -22,16 +22,18 @@ rcq_p sq_p cq_p 50
 rcq_n sq_n cq_n 50
 
 * CODE
-* Seven cases 38 ns apart after 16 ns of start-up. Each loads a code, steps it up one at
-* "up" and back down at "down". Bit k lags by k * 50 ps, and the step instants move by a
-* seventh of a period and by 0.29 ns from case to case.
+* Seven cases after 16 ns of start-up. Each loads a code, steps it up one at "up" and back
+* down at "down". Bit k lags by k * 50 ps. The cases are 38 ns plus a seventh of a period
+* apart, less one whole period in each of the first four gaps, so the step instants keep
+* their place against the clocks. The next code is loaded 0.5 to 3 ns after a window
+* closes, at least a period before the registers can pass it on.
 vg0 sg0 0 pwl(0.000n {0})
-vg1 sg1 0 pwl(0.000n {vdd} 54.050n {vdd} 54.150n {0})
-vg2 sg2 0 pwl(0.000n {0} 30.500n {0} 30.600n {vdd} 38.500n {vdd} 38.600n {0} 54.100n {0} 54.200n {vdd} 92.100n {vdd} 92.200n {0})
-vg3 sg3 0 pwl(0.000n {0} 69.007n {0} 69.107n {vdd} 77.297n {vdd} 77.397n {0} 92.150n {0} 92.250n {vdd} 130.150n {vdd} 130.250n {0})
-vg4 sg4 0 pwl(0.000n {0} 107.514n {0} 107.614n {vdd} 116.094n {vdd} 116.194n {0} 130.200n {0} 130.300n {vdd} 168.200n {vdd} 168.300n {0} 206.200n {0} 206.300n {vdd} 244.200n {vdd} 244.300n {0})
-vg5 sg5 0 pwl(0.000n {0} 146.021n {0} 146.121n {vdd} 154.891n {vdd} 154.991n {0} 168.250n {0} 168.350n {vdd} 222.936n {vdd} 223.036n {0} 232.386n {0} 232.486n {vdd} 244.250n {vdd} 244.350n {0})
-vg6 sg6 0 pwl(0.000n {0} 184.529n {0} 184.629n {vdd} 193.689n {vdd} 193.789n {0} 206.300n {0} 206.400n {vdd} 261.443n {vdd} 261.543n {0} 271.183n {0} 271.283n {vdd})
+vg1 sg1 0 pwl(0.000n {vdd} 50.850n {vdd} 50.950n {0})
+vg2 sg2 0 pwl(0.000n {0} 30.500n {0} 30.600n {vdd} 38.500n {vdd} 38.600n {0} 50.900n {0} 51.000n {vdd} 85.700n {vdd} 85.800n {0})
+vg3 sg3 0 pwl(0.000n {0} 65.807n {0} 65.907n {vdd} 74.097n {vdd} 74.197n {0} 85.750n {0} 85.850n {vdd} 120.550n {vdd} 120.650n {0})
+vg4 sg4 0 pwl(0.000n {0} 101.114n {0} 101.214n {vdd} 109.694n {vdd} 109.794n {0} 120.600n {0} 120.700n {vdd} 155.400n {vdd} 155.500n {0} 193.400n {0} 193.500n {vdd} 231.400n {vdd} 231.500n {0})
+vg5 sg5 0 pwl(0.000n {0} 136.421n {0} 136.521n {vdd} 145.291n {vdd} 145.391n {0} 155.450n {0} 155.550n {vdd} 210.136n {vdd} 210.236n {0} 219.586n {0} 219.686n {vdd} 231.450n {vdd} 231.550n {0})
+vg6 sg6 0 pwl(0.000n {0} 171.729n {0} 171.829n {vdd} 180.889n {vdd} 180.989n {0} 193.500n {0} 193.600n {vdd} 248.643n {vdd} 248.743n {0} 258.383n {0} 258.483n {vdd})
 rg0 sg0 c0 1k
 rg1 sg1 c1 1k
 rg2 sg2 c2 1k
@@ -85,7 +87,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10
 
 * KLU roughly halves the run time of this deck.
 .option klu
-.tran 100p 306n
+.tran 100p 276n
 
 .control
 set filetype=binary
@@ -108,7 +110,7 @@ let edges = 0
 * displacement is taken on the CML crossings of oi and oq, which the 100 ps step resolves
 * to about 0.5 ps, where the CMOS edges would be off by several ps.
 foreach case 0 1 2 3 4 5 6
-  let up = 30.4n + $case * 38n + $case * tper / 7
+  let up = 30.4n + $case * 38n + $case * tper / 7 - tper * ($case - ($case gt 4) * ($case - 4))
   let down = up + 8n + $case * 0.29n
   let ta = up - 4.8n
   let tb = down + 9.6n

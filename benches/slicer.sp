@@ -2,58 +2,52 @@ slicer: offset after trim of a data slicer and the error slicer, at 27 C and acr
 
 .include $ROOT/benches/slicer_fixture.sp
 
-.param vcm=1.25 vid_d=0 vid_e=0 code_d=32 code_e=32
-.param a0={vdd*(floor(code_d/1)-2*floor(code_d/2))} a1={vdd*(floor(code_d/2)-2*floor(code_d/4))}
-.param a2={vdd*(floor(code_d/4)-2*floor(code_d/8))} a3={vdd*(floor(code_d/8)-2*floor(code_d/16))}
-.param a4={vdd*(floor(code_d/16)-2*floor(code_d/32))} a5={vdd*(floor(code_d/32)-2*floor(code_d/64))}
-.param e0={vdd*(floor(code_e/1)-2*floor(code_e/2))} e1={vdd*(floor(code_e/2)-2*floor(code_e/4))}
-.param e2={vdd*(floor(code_e/4)-2*floor(code_e/8))} e3={vdd*(floor(code_e/8)-2*floor(code_e/16))}
-.param e4={vdd*(floor(code_e/16)-2*floor(code_e/32))} e5={vdd*(floor(code_e/32)-2*floor(code_e/64))}
+.param vcm=1.25
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCK
-* One edge from the precharged operating point per decision, read 1.2 ns after the edge,
-* which keeps the 30-sample run short. The slicer_dc bench finds no hysteresis from the
-* previous decision.
-Vck ck_src vss pulse(0 {vdd} 0.1n 50p 50p 1.55n 3.2n)
+* One edge from the precharged operating point per decision. At tt a previous
+* decision at -50 mV lowers the error slicer's threshold by 0.16 mV and leaves the
+* data slicer's within 1 uV, which the residuals here do not include.
+Vck ck_src vss pulse(0 {vdd} 0 50p 50p 1.55n 3.2n)
 Rck ck_src ck 100
 Xck ck clk vdd vss slicer_clock_driver
 
 * SUMMER STAND-INS
-Vd_p srcd_p vss {vcm+vid_d/2}
-Vd_n srcd_n vss {vcm-vid_d/2}
+Vd_p srcd_p vss {vcm}
+Vd_n srcd_n vss {vcm}
 Rd_p srcd_p ind_p 700
 Rd_n srcd_n ind_n 700
 Cw_ind_p ind_p vss 7.5f $ 50 um
 Cw_ind_n ind_n vss 7.5f $ 50 um
-Ve_p srce_p vss {vcm+vid_e/2}
-Ve_n srce_n vss {vcm-vid_e/2}
+Ve_p srce_p vss {vcm}
+Ve_n srce_n vss {vcm}
 Re_p srce_p ine_p 700
 Re_n srce_n ine_n 700
 Cw_ine_p ine_p vss 7.5f $ 50 um
 Cw_ine_n ine_n vss 7.5f $ 50 um
 
 * TRIM CODES
-Vta0 ta0_src vss {a0}
-Vta1 ta1_src vss {a1}
-Vta2 ta2_src vss {a2}
-Vta3 ta3_src vss {a3}
-Vta4 ta4_src vss {a4}
-Vta5 ta5_src vss {a5}
+Vta0 ta0_src vss 0
+Vta1 ta1_src vss 0
+Vta2 ta2_src vss 0
+Vta3 ta3_src vss 0
+Vta4 ta4_src vss 0
+Vta5 ta5_src vss {vdd}
 Rta0 ta0_src ta0 1k
 Rta1 ta1_src ta1 1k
 Rta2 ta2_src ta2 1k
 Rta3 ta3_src ta3 1k
 Rta4 ta4_src ta4 1k
 Rta5 ta5_src ta5 1k
-Vte0 te0_src vss {e0}
-Vte1 te1_src vss {e1}
-Vte2 te2_src vss {e2}
-Vte3 te3_src vss {e3}
-Vte4 te4_src vss {e4}
-Vte5 te5_src vss {e5}
+Vte0 te0_src vss 0
+Vte1 te1_src vss 0
+Vte2 te2_src vss 0
+Vte3 te3_src vss 0
+Vte4 te4_src vss 0
+Vte5 te5_src vss {vdd}
 Rte0 te0_src te0 1k
 Rte1 te1_src te1 1k
 Rte2 te2_src te2 1k
@@ -71,33 +65,87 @@ Xerror ine_p ine_n clk oute_p oute_n te0 te1 te2 te3 te4 te5 low low low low low
 Xloadd outd_p vdd vss slicer_load
 Xloade oute_p vdd vss slicer_load
 
+* DECISION TAKEN
+* Above 1.2 V once both latches have split by more than 1.2 V and each SR latch
+* output agrees with its latch by more than 1.2 V.
+Bdone done vss v = min(min((v(outd_p)-v(outd_n))*sgn(v(xdata.xn)-v(xdata.xp)), abs(v(xdata.xn)-v(xdata.xp))),
++ min((v(oute_p)-v(oute_n))*sgn(v(xerror.xn)-v(xerror.xp)), abs(v(xerror.xn)-v(xerror.xp))))
+
 .control
 set trim_temps = ( 27 -20 95 )
+
+* Every vector is made before the first analysis. One made later belongs to that
+* analysis's plot and is lost with destroy all.
 let worst = 0
 let undecided = 0
+let vcm = 0
+let rail = 0
+let full = 0
+let again = 0
+let steps = 0
+let window_lo = 0
+let window_hi = 0
+let lod = 0
+let hid = 0
+let loe = 0
+let hie = 0
+let midd = 0
+let mide = 0
+let k = 0
+let n = 0
+let level = 0
+let last = 0
+let swingd = 0
+let swinge = 0
+let outside = 0
+let vcm_error = 0
+let resd = 0
+let rese = 0
 let cd = 0
 let ce = 0
 let td = 0
 let te = 0
 let tmeas = 27
 
+op
+let rail = v(vdd)
+let vcm = v(srcd_p)
+destroy all
+
+* The transient stops once both decisions are taken, and runs on to 1.2 ns after
+* the clock edge only when one is still open, which fails the run.
+* ngspice logs 'tran simulation interrupted' at each stop. The 10 ps step moved a
+* threshold by at most 40 uV against 5 ps, where 2.5 ps already moves one by 20 uV.
+stop when v(done) > 1.2
+
 foreach ttrim $trim_temps
+  option temp=$ttrim
 
 * TRIM SEARCH
 * As the sequencer does it: keep a bit when the output stays low at zero input,
 * because a higher code moves the threshold negative.
+  alter vd_p dc = $&vcm
+  alter vd_n dc = $&vcm
+  alter ve_p dc = $&vcm
+  alter ve_n dc = $&vcm
   let cd = 0
   let ce = 0
   foreach bit 32 16 8 4 2 1
     let td = cd + $bit
     let te = ce + $bit
-    alterparam code_d = $&td
-    alterparam code_e = $&te
-    alterparam vid_d = 0
-    alterparam vid_e = 0
-    reset
-    option temp=$ttrim
-    tran 5p 1.4n
+    let n = 0
+    foreach source vta0 vta1 vta2 vta3 vta4 vta5
+      let level = rail * (floor(td / 2^n) - 2 * floor(td / 2^(n + 1)))
+      alter $source dc = $&level
+      let n = n + 1
+    end
+    let n = 0
+    foreach source vte0 vte1 vte2 vte3 vte4 vte5
+      let level = rail * (floor(te / 2^n) - 2 * floor(te / 2^(n + 1)))
+      alter $source dc = $&level
+      let n = n + 1
+    end
+    tran 10p 1.3n
     let last = length(v(outd_p)) - 1
     let swingd = v(outd_p)[last] - v(outd_n)[last]
     let swinge = v(oute_p)[last] - v(oute_n)[last]
@@ -135,8 +183,11 @@ foreach ttrim $trim_temps
   end
 
 * RESIDUAL OFFSET
-* Bisection over +-12.8 mV to 0.1 mV. A residual beyond the window reads 12.75 mV,
-* which already fails the 12 mV limit.
+* Bisection on a 0.1 mV grid over +-12.8 mV. A residual beyond that reads 12.75 mV,
+* which already fails the 12 mV limit. The search starts in a window of -1.6 to
+* +4.8 mV at the trim temperature, where the trim leaves a residual between zero and
+* one step, and of +-6.4 mV at the other end of the range. A result in an end step of
+* its window repeats the search over the whole +-12.8 mV.
   let tmeas = $ttrim
   if $ttrim = -20
     let tmeas = 95
@@ -144,39 +195,81 @@ foreach ttrim $trim_temps
   if $ttrim = 95
     let tmeas = -20
   end
-  let lod = -0.0128
-  let hid = 0.0128
-  let loe = -0.0128
-  let hie = 0.0128
-  let k = 0
-  while k < 8
-    let midd = (lod + hid) / 2
-    let mide = (loe + hie) / 2
-    alterparam code_d = $&cd
-    alterparam code_e = $&ce
-    alterparam vid_d = $&midd
-    alterparam vid_e = $&mide
-    reset
-    option temp=$&tmeas
-    tran 5p 1.4n
-    let last = length(v(outd_p)) - 1
-    let swingd = v(outd_p)[last] - v(outd_n)[last]
-    let swinge = v(oute_p)[last] - v(oute_n)[last]
-    if abs(swingd) < 1 or abs(swinge) < 1
-      let undecided = undecided + 1
-    end
-    if swingd > 0
-      let hid = midd
+  option temp=$&tmeas
+  let n = 0
+  foreach source vta0 vta1 vta2 vta3 vta4 vta5
+    let level = rail * (floor(cd / 2^n) - 2 * floor(cd / 2^(n + 1)))
+    alter $source dc = $&level
+    let n = n + 1
+  end
+  let n = 0
+  foreach source vte0 vte1 vte2 vte3 vte4 vte5
+    let level = rail * (floor(ce / 2^n) - 2 * floor(ce / 2^(n + 1)))
+    alter $source dc = $&level
+    let n = n + 1
+  end
+  let full = 0
+  let again = 1
+  while again > 0
+    if full > 0
+      let lod = -0.0128
+      let hid = 0.0128
+      let steps = 8
     else
-      let lod = midd
+      if tmeas = $ttrim
+        let lod = -0.0016
+        let hid = 0.0048
+        let steps = 6
+      else
+        let lod = -0.0064
+        let hid = 0.0064
+        let steps = 7
+      end
     end
-    if swinge > 0
-      let hie = mide
-    else
-      let loe = mide
+    let loe = lod
+    let hie = hid
+    let window_lo = lod
+    let window_hi = hid
+    let k = 0
+    while k < steps
+      let midd = (lod + hid) / 2
+      let mide = (loe + hie) / 2
+      let level = vcm + midd / 2
+      alter vd_p dc = $&level
+      let level = vcm - midd / 2
+      alter vd_n dc = $&level
+      let level = vcm + mide / 2
+      alter ve_p dc = $&level
+      let level = vcm - mide / 2
+      alter ve_n dc = $&level
+      tran 10p 1.3n
+      let last = length(v(outd_p)) - 1
+      let swingd = v(outd_p)[last] - v(outd_n)[last]
+      let swinge = v(oute_p)[last] - v(oute_n)[last]
+      if abs(swingd) < 1 or abs(swinge) < 1
+        let undecided = undecided + 1
+      end
+      if swingd > 0
+        let hid = midd
+      else
+        let lod = midd
+      end
+      if swinge > 0
+        let hie = mide
+      else
+        let loe = mide
+      end
+      let k = k + 1
+      destroy all
     end
-    let k = k + 1
-    destroy all
+    let again = 0
+    if full = 0
+      if lod - window_lo < 0.00005 or window_hi - hid < 0.00005 or loe - window_lo < 0.00005 or window_hi - hie < 0.00005
+        echo "trim $ttrim C: residual at the edge of its window, searching +-12.8 mV"
+        let full = 1
+        let again = 1
+      end
+    end
   end
   let resd = (lod + hid) / 2 * 1000
   let rese = (loe + hie) / 2 * 1000

@@ -2,42 +2,40 @@ slicer_dc: offset, trim step and range, and decision delay of the data and error
 
 .include $ROOT/benches/slicer_fixture.sp
 
-.param vcm=1.25 vprev=-0.05 vid_d=0 vid_e=0 code=32
-.param b0={vdd*(floor(code/1)-2*floor(code/2))} b1={vdd*(floor(code/2)-2*floor(code/4))}
-.param b2={vdd*(floor(code/4)-2*floor(code/8))} b3={vdd*(floor(code/8)-2*floor(code/16))}
-.param b4={vdd*(floor(code/16)-2*floor(code/32))} b5={vdd*(floor(code/32)-2*floor(code/64))}
+.param vcm=1.25
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCK
 * One driver serves both slicers, as sck0 does in the lane.
-Vck ck_src vss pulse(0 {vdd} 0.5n 50p 50p 1.55n 3.2n)
+Vck ck_src vss pulse(0 {vdd} 0.1n 50p 50p 1.55n 3.2n)
 Rck ck_src ck 100
 Xck ck clk vdd vss slicer_clock_driver
 
 * SUMMER STAND-INS
-* The first edge decides vprev, so the searched edge always follows the opposite decision.
-Vd_p srcd_p vss pwl(0 {vcm+vprev/2} 2n {vcm+vprev/2} 2.1n {vcm+vid_d/2})
-Vd_n srcd_n vss pwl(0 {vcm-vprev/2} 2n {vcm-vprev/2} 2.1n {vcm-vid_d/2})
+* The first edge decides the previous input, so the searched edge always follows
+* the opposite decision. The levels are set from the control section.
+Vd_p srcd_p vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
+Vd_n srcd_n vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
 Rd_p srcd_p ind_p 700
 Rd_n srcd_n ind_n 700
 Cw_ind_p ind_p vss 7.5f $ 50 um
 Cw_ind_n ind_n vss 7.5f $ 50 um
-Ve_p srce_p vss pwl(0 {vcm+vprev/2} 2n {vcm+vprev/2} 2.1n {vcm+vid_e/2})
-Ve_n srce_n vss pwl(0 {vcm-vprev/2} 2n {vcm-vprev/2} 2.1n {vcm-vid_e/2})
+Ve_p srce_p vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
+Ve_n srce_n vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
 Re_p srce_p ine_p 700
 Re_n srce_n ine_n 700
 Cw_ine_p ine_p vss 7.5f $ 50 um
 Cw_ine_n ine_n vss 7.5f $ 50 um
 
 * TRIM CODE
-Vt0 t0_src vss {b0}
-Vt1 t1_src vss {b1}
-Vt2 t2_src vss {b2}
-Vt3 t3_src vss {b3}
-Vt4 t4_src vss {b4}
-Vt5 t5_src vss {b5}
+Vt0 t0_src vss 0
+Vt1 t1_src vss 0
+Vt2 t2_src vss 0
+Vt3 t3_src vss 0
+Vt4 t4_src vss 0
+Vt5 t5_src vss {vdd}
 Rt0 t0_src t0 1k
 Rt1 t1_src t1 1k
 Rt2 t2_src t2 1k
@@ -55,50 +53,177 @@ Xerror ine_p ine_n clk oute_p oute_n t0 t1 t2 t3 t4 t5 low low low low low low l
 Xloadd outd_p vdd vss slicer_load
 Xloade oute_p vdd vss slicer_load
 
+* DECISION TAKEN
+* Above 1.2 V once both latches have split by more than 1.2 V and each SR latch
+* output agrees with its latch by more than 1.2 V.
+Bdone done vss v = min(min((v(outd_p)-v(outd_n))*sgn(v(xdata.xn)-v(xdata.xp)), abs(v(xdata.xn)-v(xdata.xp))),
++ min((v(oute_p)-v(oute_n))*sgn(v(xerror.xn)-v(xerror.xp)), abs(v(xerror.xn)-v(xerror.xp))))
+
 .control
-set codes = ( 32 0 63 31 33 )
-let half = 0
+* Every vector is made before the first analysis. One made later belongs to that
+* analysis's plot and is lost with destroy all.
+let rail = 0
+let vcm = 0
+let width = 0.4 / 4096
+let vprev = -0.05
+let vid_d = 0
+let vid_e = 0
 let undecided = 0
+let code = 32
+let centre_d = 0
+let centre_e = 0
+let bins = 256
+let steps = 8
+let n = 0
+let level = 0
+let a = 0
+let b = 0
+let k = 0
+let full = 0
+let again = 0
+let first = 0
+let lod = 0
+let hid = 0
+let loe = 0
+let hie = 0
+let window_lod = 0
+let window_hid = 0
+let window_loe = 0
+let window_hie = 0
+let last = 0
+let swingd = 0
+let swinge = 0
+let half = 0
 let delay_d = 0
 let delay_e = 0
-foreach c $codes
+let outside = 0
+let vcm_error = 0
+let wave = vector(6)
+set order = ( 32 31 33 0 63 )
+foreach c $order
   let thrd_$c = 0
   let thre_$c = 0
 end
+op
+let rail = v(vdd)
+let vcm = v(srcd_p)
+destroy all
+
+* The transient stops once both slicers have decided on the second edge, and runs on
+* to 1.5 ns after it only when one is still open.
+* ngspice logs 'tran simulation interrupted' at each stop.
+stop when v(done) > 1.2 when time > 3.2n
 
 * THRESHOLD SEARCH
-foreach c $codes
-  let lod = -0.2
-  let hid = 0.2
-  let loe = -0.2
-  let hie = 0.2
-  let k = 0
-  while k < 12
-    let midd = (lod + hid) / 2
-    let mide = (loe + hie) / 2
-    alterparam vid_d = $&midd
-    alterparam vid_e = $&mide
-    alterparam code = $c
-    reset
-    tran 5p 5.2n
-    let last = length(v(outd_p)) - 1
-    let swingd = v(outd_p)[last] - v(outd_n)[last]
-    let swinge = v(oute_p)[last] - v(oute_n)[last]
-    if abs(swingd) < 1 or abs(swinge) < 1
-      let undecided = undecided + 1
-    end
-    if swingd > 0
-      let hid = midd
+* Bisection on the 0.098 mV grid of a search over +-200 mV, within a window of 32 or
+* 128 grid steps around the expected threshold. A result in an end step of its window
+* repeats the search over the whole +-200 mV. The error slicer sits near +10 mV at
+* code 32, and a trim step is about 2.4 mV. A 7.5 ps step gave every figure of the
+* 5 ps step at tt, slow and fast, where 10 ps moved the trim ranges by a grid step.
+foreach c $order
+  let code = $c
+  let n = 0
+  foreach source vt0 vt1 vt2 vt3 vt4 vt5
+    let level = rail * (floor(code / 2^n) - 2 * floor(code / 2^(n + 1)))
+    alter $source dc = $&level
+    let n = n + 1
+  end
+  if code = 32
+    let centre_d = 0
+    let centre_e = 0.01
+    let bins = 128
+  end
+  if code = 31
+    let centre_d = thrd_32 + 0.0024
+    let centre_e = thre_32 + 0.0024
+    let bins = 32
+  end
+  if code = 33
+    let centre_d = thrd_32 - 0.0024
+    let centre_e = thre_32 - 0.0024
+    let bins = 32
+  end
+  if code = 0
+    let centre_d = thrd_32 + 29 * (thrd_31 - thrd_33) / 2
+    let centre_e = thre_32 + 29 * (thre_31 - thre_33) / 2
+    let bins = 128
+  end
+  if code = 63
+    let centre_d = thrd_32 - 35 * (thrd_31 - thrd_33) / 2
+    let centre_e = thre_32 - 35 * (thre_31 - thre_33) / 2
+    let bins = 128
+  end
+
+  let full = 0
+  let again = 1
+  while again > 0
+    if full > 0
+      let lod = -0.2
+      let hid = 0.2
+      let loe = -0.2
+      let hie = 0.2
+      let steps = 12
     else
-      let lod = midd
+      let first = min(max(floor((centre_d + 0.2) / width + 0.5) - bins / 2, 0), 4096 - bins)
+      let lod = -0.2 + first * width
+      let hid = lod + bins * width
+      let first = min(max(floor((centre_e + 0.2) / width + 0.5) - bins / 2, 0), 4096 - bins)
+      let loe = -0.2 + first * width
+      let hie = loe + bins * width
+      let steps = floor(log(bins) / log(2) + 0.5)
     end
-    if swinge > 0
-      let hie = mide
-    else
-      let loe = mide
+    let window_lod = lod
+    let window_hid = hid
+    let window_loe = loe
+    let window_hie = hie
+    let k = 0
+    while k < steps
+      let vid_d = (lod + hid) / 2
+      let vid_e = (loe + hie) / 2
+      let a = vcm + vprev / 2
+      let b = vcm + vid_d / 2
+      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+      alter @vd_p[pwl] = wave
+      let a = 2 * vcm - a
+      let b = 2 * vcm - b
+      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+      alter @vd_n[pwl] = wave
+      let a = vcm + vprev / 2
+      let b = vcm + vid_e / 2
+      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+      alter @ve_p[pwl] = wave
+      let a = 2 * vcm - a
+      let b = 2 * vcm - b
+      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+      alter @ve_n[pwl] = wave
+      tran 7.5p 4.8n
+      let last = length(v(outd_p)) - 1
+      let swingd = v(outd_p)[last] - v(outd_n)[last]
+      let swinge = v(oute_p)[last] - v(oute_n)[last]
+      if abs(swingd) < 1 or abs(swinge) < 1
+        let undecided = undecided + 1
+      end
+      if swingd > 0
+        let hid = vid_d
+      else
+        let lod = vid_d
+      end
+      if swinge > 0
+        let hie = vid_e
+      else
+        let loe = vid_e
+      end
+      let k = k + 1
+      destroy all
     end
-    let k = k + 1
-    destroy all
+    let again = 0
+    if full = 0
+      if lod - window_lod < width / 2 or window_hid - hid < width / 2 or loe - window_loe < width / 2 or window_hie - hie < width / 2
+        echo "code $&code: threshold at the edge of its window, searching +-200 mV"
+        let full = 1
+        let again = 1
+      end
+    end
   end
   let thrd_$c = (lod + hid) / 2
   let thre_$c = (loe + hie) / 2
@@ -131,57 +256,75 @@ echo "e_trim_range_neg_mv = $&e_trim_range_neg_mv"
 
 * DELAY AT 10 MV
 * The overdrive is taken from each slicer's own threshold at code 32.
-alterparam code = 32
-let over_d = thrd_32 + 0.01
-let over_e = thre_32 + 0.01
-alterparam vid_d = $&over_d
-alterparam vid_e = $&over_e
-alterparam vprev = -0.05
-reset
-tran 2p 5.2n
-let half = v(vdd)[0] / 2
+let code = 32
+let n = 0
+foreach source vt0 vt1 vt2 vt3 vt4 vt5
+  let level = rail * (floor(code / 2^n) - 2 * floor(code / 2^(n + 1)))
+  alter $source dc = $&level
+  let n = n + 1
+end
+let half = rail / 2
+foreach polarity 1 -1
+  let vprev = -0.05 * $polarity
+  let vid_d = thrd_32 + 0.01 * $polarity
+  let vid_e = thre_32 + 0.01 * $polarity
+  let a = vcm + vprev / 2
+  let b = vcm + vid_d / 2
+  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+  alter @vd_p[pwl] = wave
+  let a = vcm - vprev / 2
+  let b = vcm - vid_d / 2
+  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+  alter @vd_n[pwl] = wave
+  let a = vcm + vprev / 2
+  let b = vcm + vid_e / 2
+  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+  alter @ve_p[pwl] = wave
+  let a = vcm - vprev / 2
+  let b = vcm - vid_e / 2
+  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
+  alter @ve_n[pwl] = wave
+  tran 2p 4.8n
 
 * OPERATING POINT
-let rail = v(vdd)[0]
-let outside = 0
-foreach net ind_p ind_n ine_p ine_n clk outd_p outd_n oute_p oute_n xdata.dp xdata.dn xdata.cs xdata.xp xdata.xn xerror.dp xerror.dn xerror.cs xerror.xp xerror.xn xerror.vcm_in
-  if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
-    let outside = outside + 1
+  let outside = 0
+  foreach net ind_p ind_n ine_p ine_n clk outd_p outd_n oute_p oute_n xdata.dp xdata.dn xdata.cs xdata.xp xdata.xn xerror.dp xerror.dn xerror.cs xerror.xp xerror.xn xerror.vcm_in
+    if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
+      let outside = outside + 1
+    end
   end
-end
-let vcm_error = v(xerror.vcm_in)[0] - (v(ine_p)[0] + v(ine_n)[0]) / 2
-if outside > 0
-  echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
-  quit 1
-end
-if abs(vcm_error) > 0.01
-  echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value"
-  quit 1
+  let vcm_error = v(xerror.vcm_in)[0] - (v(ine_p)[0] + v(ine_n)[0]) / 2
+  if outside > 0
+    echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
+    quit 1
+  end
+  if abs(vcm_error) > 0.01
+    echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value"
+    quit 1
+  end
+
+  if $polarity > 0
+    meas tran clk_rise when v(clk)=half rise=2
+    meas tran outd_rise when v(outd_p)=half rise=1 from=3.3n
+    meas tran oute_rise when v(oute_p)=half rise=1 from=3.3n
+    let delay_d = outd_rise - clk_rise
+    let delay_e = oute_rise - clk_rise
+  else
+    meas tran clk_fall when v(clk)=half rise=2
+    meas tran outd_fall when v(outd_n)=half rise=1 from=3.3n
+    meas tran oute_fall when v(oute_n)=half rise=1 from=3.3n
+    let delay_d = max(delay_d, outd_fall - clk_fall)
+    let delay_e = max(delay_e, oute_fall - clk_fall)
+  end
+  destroy all
 end
 if undecided > 0
   echo "error: $&undecided threshold-search decisions were not complete"
   quit 1
 end
 
-meas tran clk_rise when v(clk)=half rise=2
-meas tran outd_rise when v(outd_p)=half rise=1 from=3.7n
-meas tran oute_rise when v(oute_p)=half rise=1 from=3.7n
-let delay_d = outd_rise - clk_rise
-let delay_e = oute_rise - clk_rise
-
-let over_d = thrd_32 - 0.01
-let over_e = thre_32 - 0.01
-alterparam vid_d = $&over_d
-alterparam vid_e = $&over_e
-alterparam vprev = 0.05
-reset
-tran 2p 5.2n
-meas tran clk_fall when v(clk)=half rise=2
-meas tran outd_fall when v(outd_n)=half rise=1 from=3.7n
-meas tran oute_fall when v(oute_n)=half rise=1 from=3.7n
-
-let delay_ps = max(delay_d, outd_fall - clk_fall) * 1e12
-let e_delay_ps = max(delay_e, oute_fall - clk_fall) * 1e12
+let delay_ps = delay_d * 1e12
+let e_delay_ps = delay_e * 1e12
 echo "delay_ps = $&delay_ps"
 echo "e_delay_ps = $&e_delay_ps"
 .endc

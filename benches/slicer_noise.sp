@@ -4,7 +4,7 @@ slicer_noise: input-referred noise of the data slicer from decision statistics
 
 * Summer output common mode at each corner (summer_tap, schematic)
 .param vcm={vdd < 1.75 ? 1.122 : (vdd < 1.85 ? 1.275 : 1.435)}
-.param sigma=1m unit=0.5m
+.param unit=0.5m
 .param period=3.2n cycles=50
 
 Vdd vdd 0 {vdd}
@@ -37,9 +37,10 @@ Rin_p src_p drv_p 50
 Rin_n src_n in_n 50
 
 * NOISE SOURCE
-* Seeded Gaussian steps of 10 ps stand in for the input pair's noise, which ngspice
-* does not simulate in transient. Sigma is set from the noise analysis below.
-Vnoise in_p drv_p dc 0 trrandom(2 10p 4p {sigma} 0)
+* Seeded Gaussian values 10 ps apart stand in for the input pair's noise, which ngspice
+* does not simulate in transient. The waveform is written from the control section
+* once the noise analysis below has given its sigma.
+Vnoise in_p drv_p pwl(0 0 1n 0)
 
 * DEVICE UNDER TEST
 Vtrim_hi trim_hi_src vss {vdd}
@@ -48,6 +49,9 @@ Vtrim_lo trim_lo_src vss 0
 Rtrim_lo trim_lo_src trim_lo 1k
 Xdut in_p in_n clk out_p out_n trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss slicer
 Xload out_p vdd vss slicer_load
+
+* LATCH SPLIT
+Bsplit split vss v = abs(v(xdut.xn)-v(xdut.xp))
 
 .control
 
@@ -79,23 +83,39 @@ if density_nv < 0.5 or density_nv > 100
   quit 1
 end
 
-* Stepped noise of step T has a one-sided density of 2 sigma^2 T at low frequency.
+* Gaussian values T apart, joined by straight lines, have a one-sided density of
+* 2 sigma^2 T at low frequency.
 let step_sigma = sqrt(density / (2 * 10e-12))
 let guess = sqrt(density / (2 * 200e-12))
 set step_sigma = "$&step_sigma"
 set guess = "$&guess"
-alterparam sigma = $step_sigma
 alterparam unit = $guess
 reset
 
+* NOISE WAVEFORM
+* Only the decisions read the noise, so it runs from 96 ps before each clock edge to
+* 904 ps after it and is zero elsewhere. Every latch must have split by the end of
+* its window. The 4 ps offset keeps the noise points off the clock's breakpoints.
+let index = vector(2 * 200 * 101)
+let point = floor(index / 2)
+let odd = index - 2 * point
+let cycle = floor(point / 101)
+let position = point - 101 * cycle
+let inside = (position gt 0) * (position lt 100)
+let wave = (0.5n - 96p + cycle * 3.2n + position * 10p) * (1 - odd) + sgauss(index) * $step_sigma * inside * odd
+alter @vnoise[pwl] = wave
+
 * DECISIONS
-save out_p out_n clk vdd
-tran 5p 0.6455u
+* The 10 ps step only coarsens the time between noise windows, where the noise
+* points do not already set the step. At 5 ps the 200 decisions were the same.
+save out_p out_n clk vdd split
+tran 10p 0.6455u
 let half = v(vdd)[0] / 2
 let decision = v(out_p) - v(out_n)
 let levels = vector(4)
 let ones = vector(4)
 let undecided = 0
+let late = 0
 let k = 0
 while k < 4
   let ones[k] = 0
@@ -107,6 +127,11 @@ while k < 4
     if abs(swing) < half
       let undecided = undecided + 1
     end
+    let tend = tsample - 1.5n + 904p
+    meas tran latch find v(split) at=$&tend
+    if latch < 1.2
+      let late = late + 1
+    end
     if swing > 0
       let ones[k] = ones[k] + 1
     end
@@ -116,6 +141,10 @@ while k < 4
 end
 if undecided > 0
   echo "error: $&undecided decisions were not complete"
+  quit 1
+end
+if late > 0
+  echo "error: $&late latches had not split by the end of their noise window"
   quit 1
 end
 echo "decisions of one at the four levels: $&ones"

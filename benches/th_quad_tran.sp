@@ -143,6 +143,7 @@ else
   let output_drift_mv = 1000 * abs(odroop1 - odroop0) * 3 * tui / 1.9n
   let feedthrough_db = 20 * log10((outmax - outmin) / gain / (inmax - inmin))
   let supply_ma = -1000 * isupply
+  let pedestal_mv = 1000 * ((hplus + hminus) - gain * (inplus + inminus)) / 2
   echo "gain = $&gain"
   echo "output_cm_v = $&hcm"
   echo "settle_error_pct = $&settle_error_pct"
@@ -151,6 +152,7 @@ else
   echo "output_drift_mv = $&output_drift_mv"
   echo "feedthrough_db = $&feedthrough_db"
   echo "supply_ma = $&supply_ma"
+  echo "pedestal_mv = $&pedestal_mv"
 end
 .endc
 .end

@@ -124,7 +124,7 @@ Cw_y y vss 9f $ 60 um
 set filetype=binary
 op
 write op_check.raw
-tran 5p 26n
+tran 5p 24n
 
 * GUARD
 * Slicer n reads the post sample of slice n-1, which reopens on the same phase that clocks

@@ -13,76 +13,77 @@ XRnb iref nb vss sky130_fd_pr__res_high_po_0p35 l=10 $ with XCnb, filters the ga
 Cw_nb nb vss 22f $ 150 um
 
 * INTERPOLATORS
-Xcore_i fi_p fi_n fq_p fq_n xi yi pos5b pos5 pos6b pos6 mi_p mi_n vdd vss pi_core
-Xcore_q fi_p fi_n fq_p fq_n xq yq pos6 pos6b pos5b pos5 mq_p mq_n vdd vss pi_core
+Xcore_i fi_p fi_n fq_p fq_n xi yi pos5b pos5 pos6b pos6 mi_p mi_n nb vdd vss pi_core
+Xcore_q fi_p fi_n fq_p fq_n xq yq pos6 pos6b pos5b pos5 mq_p mq_n nb vdd vss pi_core
 
 * CURRENT CELLS
 * Cell k of the I interpolator is on the Y bus while t<k> is high. The Q cells take the
-* complement, which with symmetric weights is the I code plus 32.
-Xcell_i0 xi yi t0 tb0 nb vss pi_cell w=1.217
-Xcell_i1 xi yi t1 tb1 nb vss pi_cell w=1.275
-Xcell_i2 xi yi t2 tb2 nb vss pi_cell w=1.263
-Xcell_i3 xi yi t3 tb3 nb vss pi_cell w=1.26
-Xcell_i4 xi yi t4 tb4 nb vss pi_cell w=1.275
-Xcell_i5 xi yi t5 tb5 nb vss pi_cell w=1.306
-Xcell_i6 xi yi t6 tb6 nb vss pi_cell w=1.31
-Xcell_i7 xi yi t7 tb7 nb vss pi_cell w=1.349
-Xcell_i8 xi yi t8 tb8 nb vss pi_cell w=1.397
-Xcell_i9 xi yi t9 tb9 nb vss pi_cell w=1.433
-Xcell_i10 xi yi t10 tb10 nb vss pi_cell w=1.481
-Xcell_i11 xi yi t11 tb11 nb vss pi_cell w=1.519
-Xcell_i12 xi yi t12 tb12 nb vss pi_cell w=1.566
-Xcell_i13 xi yi t13 tb13 nb vss pi_cell w=1.608
-Xcell_i14 xi yi t14 tb14 nb vss pi_cell w=1.629
-Xcell_i15 xi yi t15 tb15 nb vss pi_cell w=1.611
-Xcell_i16 xi yi t16 tb16 nb vss pi_cell w=1.611
-Xcell_i17 xi yi t17 tb17 nb vss pi_cell w=1.629
-Xcell_i18 xi yi t18 tb18 nb vss pi_cell w=1.608
-Xcell_i19 xi yi t19 tb19 nb vss pi_cell w=1.566
-Xcell_i20 xi yi t20 tb20 nb vss pi_cell w=1.519
-Xcell_i21 xi yi t21 tb21 nb vss pi_cell w=1.481
-Xcell_i22 xi yi t22 tb22 nb vss pi_cell w=1.433
-Xcell_i23 xi yi t23 tb23 nb vss pi_cell w=1.397
-Xcell_i24 xi yi t24 tb24 nb vss pi_cell w=1.349
-Xcell_i25 xi yi t25 tb25 nb vss pi_cell w=1.31
-Xcell_i26 xi yi t26 tb26 nb vss pi_cell w=1.306
-Xcell_i27 xi yi t27 tb27 nb vss pi_cell w=1.275
-Xcell_i28 xi yi t28 tb28 nb vss pi_cell w=1.26
-Xcell_i29 xi yi t29 tb29 nb vss pi_cell w=1.263
-Xcell_i30 xi yi t30 tb30 nb vss pi_cell w=1.275
-Xcell_i31 xi yi t31 tb31 nb vss pi_cell w=1.217
-Xcell_q0 xq yq tb0 t0 nb vss pi_cell w=1.217
-Xcell_q1 xq yq tb1 t1 nb vss pi_cell w=1.275
-Xcell_q2 xq yq tb2 t2 nb vss pi_cell w=1.263
-Xcell_q3 xq yq tb3 t3 nb vss pi_cell w=1.26
-Xcell_q4 xq yq tb4 t4 nb vss pi_cell w=1.275
-Xcell_q5 xq yq tb5 t5 nb vss pi_cell w=1.306
-Xcell_q6 xq yq tb6 t6 nb vss pi_cell w=1.31
-Xcell_q7 xq yq tb7 t7 nb vss pi_cell w=1.349
-Xcell_q8 xq yq tb8 t8 nb vss pi_cell w=1.397
-Xcell_q9 xq yq tb9 t9 nb vss pi_cell w=1.433
-Xcell_q10 xq yq tb10 t10 nb vss pi_cell w=1.481
-Xcell_q11 xq yq tb11 t11 nb vss pi_cell w=1.519
-Xcell_q12 xq yq tb12 t12 nb vss pi_cell w=1.566
-Xcell_q13 xq yq tb13 t13 nb vss pi_cell w=1.608
-Xcell_q14 xq yq tb14 t14 nb vss pi_cell w=1.629
-Xcell_q15 xq yq tb15 t15 nb vss pi_cell w=1.611
-Xcell_q16 xq yq tb16 t16 nb vss pi_cell w=1.611
-Xcell_q17 xq yq tb17 t17 nb vss pi_cell w=1.629
-Xcell_q18 xq yq tb18 t18 nb vss pi_cell w=1.608
-Xcell_q19 xq yq tb19 t19 nb vss pi_cell w=1.566
-Xcell_q20 xq yq tb20 t20 nb vss pi_cell w=1.519
-Xcell_q21 xq yq tb21 t21 nb vss pi_cell w=1.481
-Xcell_q22 xq yq tb22 t22 nb vss pi_cell w=1.433
-Xcell_q23 xq yq tb23 t23 nb vss pi_cell w=1.397
-Xcell_q24 xq yq tb24 t24 nb vss pi_cell w=1.349
-Xcell_q25 xq yq tb25 t25 nb vss pi_cell w=1.31
-Xcell_q26 xq yq tb26 t26 nb vss pi_cell w=1.306
-Xcell_q27 xq yq tb27 t27 nb vss pi_cell w=1.275
-Xcell_q28 xq yq tb28 t28 nb vss pi_cell w=1.26
-Xcell_q29 xq yq tb29 t29 nb vss pi_cell w=1.263
-Xcell_q30 xq yq tb30 t30 nb vss pi_cell w=1.275
-Xcell_q31 xq yq tb31 t31 nb vss pi_cell w=1.217
+* complement, which with symmetric weights is the I code plus 32. The widths are written by
+* tables/pi_cells.py from pi_phase runs at tt, slow and fast, so edit them there.
+Xcell_i0 xi yi t0 tb0 nb vss pi_cell w=1.270
+Xcell_i1 xi yi t1 tb1 nb vss pi_cell w=1.310
+Xcell_i2 xi yi t2 tb2 nb vss pi_cell w=1.355
+Xcell_i3 xi yi t3 tb3 nb vss pi_cell w=1.341
+Xcell_i4 xi yi t4 tb4 nb vss pi_cell w=1.338
+Xcell_i5 xi yi t5 tb5 nb vss pi_cell w=1.344
+Xcell_i6 xi yi t6 tb6 nb vss pi_cell w=1.345
+Xcell_i7 xi yi t7 tb7 nb vss pi_cell w=1.360
+Xcell_i8 xi yi t8 tb8 nb vss pi_cell w=1.359
+Xcell_i9 xi yi t9 tb9 nb vss pi_cell w=1.392
+Xcell_i10 xi yi t10 tb10 nb vss pi_cell w=1.399
+Xcell_i11 xi yi t11 tb11 nb vss pi_cell w=1.429
+Xcell_i12 xi yi t12 tb12 nb vss pi_cell w=1.436
+Xcell_i13 xi yi t13 tb13 nb vss pi_cell w=1.458
+Xcell_i14 xi yi t14 tb14 nb vss pi_cell w=1.468
+Xcell_i15 xi yi t15 tb15 nb vss pi_cell w=1.470
+Xcell_i16 xi yi t16 tb16 nb vss pi_cell w=1.470
+Xcell_i17 xi yi t17 tb17 nb vss pi_cell w=1.468
+Xcell_i18 xi yi t18 tb18 nb vss pi_cell w=1.458
+Xcell_i19 xi yi t19 tb19 nb vss pi_cell w=1.436
+Xcell_i20 xi yi t20 tb20 nb vss pi_cell w=1.429
+Xcell_i21 xi yi t21 tb21 nb vss pi_cell w=1.399
+Xcell_i22 xi yi t22 tb22 nb vss pi_cell w=1.392
+Xcell_i23 xi yi t23 tb23 nb vss pi_cell w=1.359
+Xcell_i24 xi yi t24 tb24 nb vss pi_cell w=1.360
+Xcell_i25 xi yi t25 tb25 nb vss pi_cell w=1.345
+Xcell_i26 xi yi t26 tb26 nb vss pi_cell w=1.344
+Xcell_i27 xi yi t27 tb27 nb vss pi_cell w=1.338
+Xcell_i28 xi yi t28 tb28 nb vss pi_cell w=1.341
+Xcell_i29 xi yi t29 tb29 nb vss pi_cell w=1.355
+Xcell_i30 xi yi t30 tb30 nb vss pi_cell w=1.310
+Xcell_i31 xi yi t31 tb31 nb vss pi_cell w=1.270
+Xcell_q0 xq yq tb0 t0 nb vss pi_cell w=1.270
+Xcell_q1 xq yq tb1 t1 nb vss pi_cell w=1.310
+Xcell_q2 xq yq tb2 t2 nb vss pi_cell w=1.355
+Xcell_q3 xq yq tb3 t3 nb vss pi_cell w=1.341
+Xcell_q4 xq yq tb4 t4 nb vss pi_cell w=1.338
+Xcell_q5 xq yq tb5 t5 nb vss pi_cell w=1.344
+Xcell_q6 xq yq tb6 t6 nb vss pi_cell w=1.345
+Xcell_q7 xq yq tb7 t7 nb vss pi_cell w=1.360
+Xcell_q8 xq yq tb8 t8 nb vss pi_cell w=1.359
+Xcell_q9 xq yq tb9 t9 nb vss pi_cell w=1.392
+Xcell_q10 xq yq tb10 t10 nb vss pi_cell w=1.399
+Xcell_q11 xq yq tb11 t11 nb vss pi_cell w=1.429
+Xcell_q12 xq yq tb12 t12 nb vss pi_cell w=1.436
+Xcell_q13 xq yq tb13 t13 nb vss pi_cell w=1.458
+Xcell_q14 xq yq tb14 t14 nb vss pi_cell w=1.468
+Xcell_q15 xq yq tb15 t15 nb vss pi_cell w=1.470
+Xcell_q16 xq yq tb16 t16 nb vss pi_cell w=1.470
+Xcell_q17 xq yq tb17 t17 nb vss pi_cell w=1.468
+Xcell_q18 xq yq tb18 t18 nb vss pi_cell w=1.458
+Xcell_q19 xq yq tb19 t19 nb vss pi_cell w=1.436
+Xcell_q20 xq yq tb20 t20 nb vss pi_cell w=1.429
+Xcell_q21 xq yq tb21 t21 nb vss pi_cell w=1.399
+Xcell_q22 xq yq tb22 t22 nb vss pi_cell w=1.392
+Xcell_q23 xq yq tb23 t23 nb vss pi_cell w=1.359
+Xcell_q24 xq yq tb24 t24 nb vss pi_cell w=1.360
+Xcell_q25 xq yq tb25 t25 nb vss pi_cell w=1.345
+Xcell_q26 xq yq tb26 t26 nb vss pi_cell w=1.344
+Xcell_q27 xq yq tb27 t27 nb vss pi_cell w=1.338
+Xcell_q28 xq yq tb28 t28 nb vss pi_cell w=1.341
+Xcell_q29 xq yq tb29 t29 nb vss pi_cell w=1.355
+Xcell_q30 xq yq tb30 t30 nb vss pi_cell w=1.310
+Xcell_q31 xq yq tb31 t31 nb vss pi_cell w=1.270
 Cw_xi xi vss 9f $ 60 um
 Cw_yi yi vss 9f $ 60 um
 Cw_xq xq vss 9f $ 60 um
@@ -94,12 +95,17 @@ Xbuf_q mq_p mq_n oq_p oq_n nb vdd vss pi_buffer
 
 * REGISTER CLOCK
 * Taken from the rise of oq (P1). The same converter sits on the other three outputs, so
-* all four see the same input network.
+* all four see the same input network, and each of them drives one inverter. The input
+* load of a converter follows its output load through the Miller capacitance, and with
+* the clock inverter on oq_p alone oq came 2.3 ps early against oi.
 Xsense_oq_p oq_p ck_a vdd vss pi_sense
-Xsense_oq_n oq_n open_qn vdd vss pi_sense
-Xsense_oi_p oi_p open_ip vdd vss pi_sense
-Xsense_oi_n oi_n open_in vdd vss pi_sense
+Xsense_oq_n oq_n side_qn vdd vss pi_sense
+Xsense_oi_p oi_p side_ip vdd vss pi_sense
+Xsense_oi_n oi_n side_in vdd vss pi_sense
 Xck_d ck_a ck_d vdd vss pi_inv
+Xside_qn side_qn open_qn vdd vss pi_inv
+Xside_ip side_ip open_ip vdd vss pi_inv
+Xside_in side_in open_in vdd vss pi_inv
 XMn_ck_e ck_e ck_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 25 ps at fanout 1 (inverter Wn 0.84, tt)
 XMp_ck_e ck_e ck_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet (inverter Wn 0.84, tt)
 XMn_ck ck ck_e vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ about 45 fF of flop clock gates and route, fanout near 9, about 56 ps rise at fanout 4 (inverter Wn 1.68, tt) scaled
@@ -259,12 +265,20 @@ Cw_f_p f_p vss 12f $ 80 um
 Cw_f_n f_n vss 12f $ 80 um
 .ends
 
-.subckt pi_core fi_p fi_n fq_p fq_n x y xpos xneg ypos yneg m_p m_n vdd vss
+.subckt pi_core fi_p fi_n fq_p fq_n x y xpos xneg ypos yneg m_p m_n nb vdd vss
 * polarity switches
 XMxp tip xpos x vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode, under 40 mV at the full 0.45 mA with VGS near 1 V
 XMxn tin xneg x vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Mxp
 XMyp tqp ypos y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Mxp
 XMyn tqn yneg y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Mxp
+* tail bleeds
+* Each pair keeps about 2 uA while its switch is open, so its source does not float up
+* between quadrants. Without them the first step after a quadrant boundary read 13 ps short
+* at slow. The bleeds of the + and - pairs cancel at the output.
+XMb_ip tip nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2 uA, 9.5 uA/um as Mref (nfet_01v8, tt) at twice the length
+XMb_in tin nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mb_ip
+XMb_qp tqp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mb_ip
+XMb_qn tqn nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Mb_ip
 * pairs
 XMip1 m_n fi_p tip vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 8.5 at L 0.15, 41.5 uA/um balanced (nfet_01v8_lvt, tt), soft enough to keep the mix near linear
 XMip2 m_p fi_n tip vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as Mip1

@@ -29,7 +29,7 @@ First review
      - binding
      - Load edges chosen so that word bit i is serial bit i, slicer 0's decision is bit 0, and error bit j sits beside word bit 4j.
      - ``wordmap`` at tt, slow and fast (div5 and five deser5 on a known pattern, stand-in slicers at the real slicer delays). Logic bench case ``dr2_word_map`` with two deserialiser outputs swapped.
-     - wordmap covered at tt, slow and fast (schematic). The logic case is a listed miss: the logic stops in trim failure (status 9) where the case asks for the acquire failure (status A)
+     - wordmap covered at tt, slow and fast (schematic). The logic case is a listed miss: the swapped slicers' trim searches read each other's slicer and part (codes 0 and 63 at the bench's seed), so the logic stops in trim failure (status 9) with d1 and d2 flagged, where the case asks for the acquire failure (status A); the logic notes show that status A follows only when the noise lets the two searches agree (3 of 10 seeds failed trim in a private run)
    * - DR3
      - A DC-coupled bench sets the input common mode, or a stiff vcm sinks the bench's current.
      - binding
@@ -47,7 +47,7 @@ First review
      - binding
      - Pre adapts only in bursts with the proportional path held. Adapt is bounded by a word count.
      - logic bench case ``dr5_adapt``: longest adapt, 20 seeds, +-100 ppm
-     - open: 21 of 40 runs walk 2.2 to 13.9 steps, 7 of 20 at -100 ppm never lock (synthetic record)
+     - covered: adapt is 32 cycles of 32 words of CDR alone and 32 words of pre and post together with both loop paths held, and the integral path waits in acquire until thr has settled; all 40 runs lock and the largest move over adapt is 1.59 steps (synthetic record). Post no longer adapts beside the CDR, which the plan allowed, because post then nulled the detector's post term and the loop followed it early
    * - DR6
      - Track windows overlapped, sharing charge between the slice that samples and the next one.
      - binding
@@ -59,13 +59,13 @@ First review
      - binding
      - Proportional gain of a quarter step per word or less through a fractional accumulator, carried remainders, sine-shaped interpolator weights.
      - ``pi_phase`` (INL and DNL) for the weights; the loop filter's unit cases and the logic bench's lock cases; hmargin from the plant's locked-phase histogram (model)
-     - loop built: the lock cases learn +0.0624 and -0.0650 step a word against +-0.064. Interpolator INL misses at slow and fast (0.80 and 1.24 LSB, listed). The model bench that feeds hmargin the histogram is not built
+     - covered in the model: the logic trains on each corner's record and hmargin from its locked-phase histograms at +-100 ppm is 0.274, 0.254 and 0.279 UI at tt, slow and fast (model bench, schematic records). Interpolator INL still misses at slow and fast (0.92 LSB each, listed)
    * - DR8
      - Model and transistor eye heights were measured differently.
      - binding
      - The model replays the lane's window without noise and is measured with the lane's own eye-height code.
      - the model's replay of the lane window through the lane's own eye-height code
-     - replay built and read back at 0 % in its unit test; the lane bench does not call it yet
+     - covered: the lane bench replays its window at the lane's own sampling instants and measures it with the lane's eye code, 220.4 mV against 225.6 mV at tt (2.3 %, private tt run of the bench's functions on the tt block runs); slow and fast in the README
    * - DR9
      - Trim with the taps at zero left the follower and Gilbert offsets untrimmed.
      - margin
@@ -95,7 +95,7 @@ First review
      - margin
      - The receiver's own noise is added in the model. The CTLE and summer have noise limits and the main tap a gain of at least 1.5.
      - ``ctle_noise``, ``summer_tap`` (main gain), ``th_quad_noise``, ``slicer_noise``; the model refers the receiver's noise to the pads
-     - CTLE 178 uV at tt, T/H output 0.28 to 0.32 mV, slicer 0.34 to 0.43 mV (schematic); summer noise misses at 0.85 to 0.93 mV (listed); the pad-referred sum is computed by the model but not yet fed by a corner's record
+     - the model bench prints the receiver's noise referred to the pads from each corner's record: 537, 647 and 576 uV rms at tt, slow and fast with the trained main tap (1.14, 1.19 and 1.15 mV with the specification's 1 mV), the summer's share the largest; summer noise still misses its 0.7 mV (listed)
    * - DR14
      - 127 bits show each slicer only 32 patterns.
      - binding
@@ -107,7 +107,7 @@ First review
      - binding
      - A centring step sweeps the detector's offset after adapt.
      - logic bench case ``dr15_centre`` with skin-only and half-skin fits
-     - open: skin-only settles at 0.205 UI against 0.264 UI best, half skin never locks (synthetic CTLE response)
+     - open: skin-only settles at 0.266 UI against 0.280 UI best (met), half skin at 0.232 UI against 0.297 UI (synthetic CTLE response). The sweep finds each edge by bisection at 5/16 of the adapted threshold with the loop held, lands on the middle with a half step, re-adapts and sweeps again before the offset is loaded
 
 Second review
 -------------
@@ -151,7 +151,7 @@ Second review
      - binding
      - A full-step proportional path for a fixed count of words after idle, with a default direction, and resume taken over starting phases across a UI.
      - model bench ``resume_ns``; logic bench case ``idle_resume``
-     - open: the logic's resume is built, and the idle case counts 444 errors in 1,766 words after resume; the model bench is not built
+     - open: resume holds the integral path at the average frequency, and the idle case counts 0 errors in 2,005 words after resume (synthetic record); the model bench trains the logic at every corner but does not run idle and resume yet
 
 Review of the first lane
 ------------------------
@@ -195,7 +195,7 @@ Review of the first lane
      - binding
      - The distance is taken against the mean of the instants at which the slices sampled in the compared window, read from the lane's track pulses. A closed eye fails the bench.
      - row ``eye_centre_distance`` (at most 50 ps) from the lane bench
-     - open: 113 ps at tt, 115 ps at slow, 122 ps at fast (schematic). The first-cut search picks the delay of the best peak-distortion eye, and the lane samples 57 ps later than it asked at tt
+     - open: with the logic's codes from the model, 84 ps at tt (private tt run); the first-cut search gave 113, 115 and 122 ps. The model centres its 1e-12 contour (margins 0.282 left and 0.274 right at tt), while the row takes the middle of the noiseless open eye at the T/H input through small-signal tap weights
    * - L6
      - P0 to P3 spread 19 ps at slow from the clocks alone.
      - binding
@@ -231,13 +231,13 @@ Review of the first lane
      - margin
      - The lane bench measures each tap over +-300 mV at 10 codes, and the model takes the table, not a gain.
      - lane bench (``main_compression_pct``), model unit tests of compressive transfers
-     - covered: main tap compresses 36.7, 29.8 and 41.3 % at tt, slow and fast. The first-cut code search still uses the small-signal gain
+     - covered: main tap compresses 36.7, 29.8 and 41.3 % at tt, slow and fast, and the model trains on the measured tables
    * - L12
      - 1 Mohm beside the 20 uA reference shifted every bias 5 %, the channel fit ran outside its run folder, and the FIR barely acted.
      - margin
      - 100 Mohm in every deck, the channel's deck and log kept in the run folder. The eye with pre and post at zero beside the trained one is for the model bench.
      - every bench; ``tests/test_channel.py``
-     - covered, except the model's eye without the FIR, which is not built
+     - covered: the model bench prints the eye at the locked phase with pre and post at zero beside the trained one, 135 against 168 mV at tt, 96 against 123 mV at slow and 123 against 160 mV at fast (model, schematic records)
    * - L13
      - The summer common mode recovered from clock start-up with 155 ns, so the eye fell 281, 259, 253 mV over identical periods.
      - binding

@@ -50,7 +50,9 @@ def lane_codes(settings):
     for key in ("pi", "pre", "main", "post", "sp", "sm", "so", "thr"):
         if key not in settings:
             raise PortError(f"setting {key} is missing")
-    values = [("cal", 0), ("thr_sign", 0)]
+    if settings.get("thr_sign", 0) not in (0, 1):
+        raise PortError("thr_sign must be 0 or 1")
+    values = [("cal", 0), ("thr_sign", settings.get("thr_sign", 0))]
     values += [(f"pi_c{k}", b) for k, b in enumerate(bits_of(gray(settings["pi"]), 7))]
     for tap in TAPS:
         values += [(f"{tap}_b{k}", b) for k, b in enumerate(bits_of(settings[tap], 7))]
@@ -63,6 +65,23 @@ def lane_codes(settings):
     values += [(f"thr{k}", b) for k, b in enumerate(bits_of(settings["thr"], 6))]
     check_codes(values)
     return values
+
+
+def settings_from_codes(codes):
+    """Lane settings from the logic's codes: sign-and-magnitude tap bytes, binary pi_code, trims and thr."""
+    try:
+        settings = {"pi": int(codes["pi_code"]), "thr": int(codes["thr"]), "thr_sign": int(codes["thr_sign"])}
+        for tap, sign in (("pre", "sp"), ("main", "sm"), ("post", "so")):
+            byte = int(codes[f"tap_{tap}"])
+            if not 0 <= byte <= 255:
+                raise PortError(f"tap_{tap} = {byte} is not a byte")
+            settings[tap], settings[sign] = byte & 0x7F, byte >> 7
+        for n in SLICERS:
+            settings[f"trim{n}"] = int(codes["trim_e" if n == "e" else f"trim_d{n}"])
+    except KeyError as missing:
+        raise PortError(f"the logic's codes lack {missing}") from None
+    lane_codes(settings)
+    return settings
 
 
 def check_codes(values):
@@ -84,6 +103,7 @@ def read_codes(values):
         settings[tap] = value_of([bit[f"{tap}_b{k}"] for k in range(7)])
     settings.update({sign: bit[sign] for sign in ("sp", "sm", "so")})
     settings["thr"] = value_of([bit[f"thr{k}"] for k in range(6)])
+    settings["thr_sign"] = bit["thr_sign"]
     for n in SLICERS:
         settings[f"trim{n}"] = value_of([bit[f"trim{n}_{k}"] for k in range(6)])
     return settings

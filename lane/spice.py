@@ -35,11 +35,19 @@ def run(deck_path, log_path=None, timeout_s=3600):
     text = open(log_path, errors="replace").read()
     if result.returncode != 0:
         raise SimulationError(f"ngspice exit {result.returncode} on {deck_path}, see {log_path}")
-    for pattern in (r"^Error", r"[Ee]rror on line", r"simulation\(s\) aborted", r"doAnalyses: ", r"Timestep too small"):
+    for pattern in (r"^Error", r"[Ee]rror on line", r"simulation\(s\) aborted", r"Timestep too small"):
         match = re.search(pattern, text, re.MULTILINE)
         if match:
             line = text[match.start():text.find("\n", match.start())]
             raise SimulationError(f"ngspice reported '{line.strip()}' in {log_path}")
+    # A stop condition that is met interrupts the analysis on purpose, and ngspice then prints a
+    # doAnalyses message of its own; any other doAnalyses message is a failure.
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("doAnalyses: "):
+            before = [earlier for earlier in lines[:index] if earlier.strip()]
+            if not (before and "condition met: stop" in before[-1]):
+                raise SimulationError(f"ngspice reported '{line.strip()}' in {log_path}")
     return cpu
 
 

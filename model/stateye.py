@@ -237,9 +237,9 @@ def worst(per_slicer):
     return best
 
 
-def hmargin(blocks, codes, histogram, slicers=range(4), ber=BER, **options):
+def hmargin(blocks, codes, histogram, slicers=range(4), ber=BER, step=2e-12, **options):
     """Worst horizontal margin in UI over the data slicers, with the slicer and side that set it."""
-    found = [margins(StatEye(blocks, codes, slicer, **options), histogram, ber) for slicer in slicers]
+    found = [margins(StatEye(blocks, codes, slicer, **options), histogram, ber, step) for slicer in slicers]
     value, index, side = worst(found)
     return value / UI, list(slicers)[index], side, found
 

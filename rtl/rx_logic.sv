@@ -44,10 +44,12 @@ module rx_logic (
 
   // REGISTERS
   logic        run, phase_invert, default_direction, prbs_clear;
-  logic [7:0]  main_code, pre_seed, post_seed, hit_limit, lock_limit, resume_words;
+  logic [7:0]  main_code, pre_seed, post_seed, lock_limit, resume_words;
+  logic [6:0]  hit_limit;
   logic [5:0]  thr_seed;
   logic [4:0]  kp;
-  logic [3:0]  ki, centre_fraction, centre_half_range;
+  logic [3:0]  ki, centre_fraction;
+  logic [4:0]  centre_half_range;
   logic [2:0]  tap_shift, thr_shift;
   logic [3:0]  status;
   logic        thr_settled, locked, prbs_synchronised;
@@ -87,6 +89,7 @@ module rx_logic (
   logic cal_next;
   logic [5:0] thr_centre;
   logic signed [1:0] command;
+  logic half_step;
 
   rx_sequencer sequencer (
     .wclk, .rst_n, .run, .idle_req, .trim_start, .trim_done, .trim_failed,
@@ -94,7 +97,7 @@ module rx_logic (
     .hit_limit, .resume_words, .status, .thr_settled, .locked, .centre_first, .centre_last,
     .cal(cal_next), .load_seeds, .thr_sign, .vote_valid, .thr_adapt, .pre_adapt, .post_adapt,
     .centre_threshold, .thr_centre, .loop_clear, .loop_freeze, .hold_proportional,
-    .hold_integral, .full_step, .command, .offset
+    .hold_integral, .full_step, .command, .half_step, .offset
   );
 
   // OFFSET TRIM
@@ -107,7 +110,7 @@ module rx_logic (
   rx_loop_filter loop_filter (
     .wclk, .rst_n, .enable(vote_valid), .vote(phase_vote), .offset, .invert(phase_invert),
     .kp, .ki, .hold_proportional, .hold_integral, .turn(1'b1), .full_step, .default_direction,
-    .command, .clear(loop_clear), .freeze(loop_freeze), .phase, .pi_code, .frequency
+    .command, .half_step, .clear(loop_clear), .freeze(loop_freeze), .phase, .pi_code, .frequency
   );
 
   // SIGN-SIGN LMS

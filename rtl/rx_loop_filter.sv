@@ -16,6 +16,7 @@ module rx_loop_filter (
   input  logic              full_step,        // one step per word by the vote's sign
   input  logic              default_direction,// full-step direction while votes balance, 1 is down
   input  logic signed [1:0] command,          // extra step from the sequencer
+  input  logic              half_step,        // extra half step from the sequencer
   input  logic              clear,
   input  logic              freeze,           // hold the code and every register
   output logic [6:0]        phase,            // binary interpolator code
@@ -87,7 +88,7 @@ module rx_loop_filter (
   assign average_next = average + (((30'(frequency) <<< 8) - average) >>> 8);
 
   assign integral_term = turn ? 25'(frequency) : '0;
-  assign commanded     = 25'(command) * STEP;
+  assign commanded     = 25'(command) * STEP + (half_step ? HALF : 25'sd0);
 
   // ONE STEP PER WORD
   // What the step leaves over stays in the accumulator for the next word. The accumulator is

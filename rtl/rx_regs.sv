@@ -22,8 +22,8 @@ module rx_regs (
   output logic [2:0]  tap_shift,
   output logic [2:0]  thr_shift,
   output logic [3:0]  centre_fraction,
-  output logic [3:0]  centre_half_range,
-  output logic [7:0]  hit_limit,
+  output logic [4:0]  centre_half_range,
+  output logic [6:0]  hit_limit,
   output logic [7:0]  lock_limit,
   output logic [7:0]  resume_words,
   output logic        prbs_clear,
@@ -80,8 +80,8 @@ module rx_regs (
   assign tap_shift         = lms_step[2:0];
   assign thr_shift         = lms_step[5:3];
   assign centre_fraction   = centre[3:0];
-  assign centre_half_range = centre[7:4];
-  assign hit_limit         = centre[15:8];
+  assign centre_half_range = centre[8:4];
+  assign hit_limit         = centre[15:9];
   assign lock_limit        = lock[7:0];
   assign resume_words      = resume[7:0];
   assign prbs_clear        = we && (addr == PRBS_ERRORS || addr == PRBS_WORDS);
@@ -96,7 +96,7 @@ module rx_regs (
       thr_seed  <= 6'd24;
       loop_gain <= 16'h0044;  // kp 4 (1/16 step a vote), ki 2
       lms_step  <= 16'h0024;  // 16 votes a tap code, 16 votes a threshold code
-      centre    <= 16'h0088;  // half the adapted level, +-8 codes, no hit allowed
+      centre    <= 16'h0145;  // 5/16 of the adapted level, up to 20 codes each side, no hit allowed
       lock      <= 16'd48;
       resume    <= 16'd64;
     end else if (we) begin

@@ -20,8 +20,8 @@ module rx_sequencer #(
   input  logic [5:0]        thr,
   input  logic [7:0]        lock_limit,
   input  logic [3:0]        centre_fraction,
-  input  logic [3:0]        centre_half_range,
-  input  logic [7:0]        hit_limit,
+  input  logic [4:0]        centre_half_range,
+  input  logic [6:0]        hit_limit,
   input  logic [7:0]        resume_words,
 
   // status
@@ -49,6 +49,7 @@ module rx_sequencer #(
   output logic              hold_integral,
   output logic              full_step,
   output logic signed [1:0] command,
+  output logic              half_step,
   output logic signed [11:0] offset
 );
 
@@ -65,16 +66,17 @@ module rx_sequencer #(
     FAILED  = 4'h8
   } state_t;
 
-  typedef enum logic [2:0] {MOVE_OUT, SETTLE, MEASURE, MOVE_BACK, READAPT, MEAN} centre_t;
+  typedef enum logic [2:0] {OUT, SETTLE, MEASURE, MOVE, READAPT, MEAN} centre_t;
+  typedef enum logic [1:0] {CHECK, LATE, EARLY, FOUND} search_t;
 
   localparam logic [15:0] RESET_WORDS   = 16'd64;
   localparam logic [15:0] TRIM_TIMEOUT  = 16'd512;
   localparam logic [15:0] ACQUIRE_WORDS = 16'd16384;  // time-out
   localparam logic [15:0] ADAPT_WORDS   = 16'd2048;
-  localparam logic [7:0]  BURST_START   = 8'd224;     // pre adapts in words 224 to 255 of 256
+  localparam int          BURST_BIT     = 5;          // taps adapt in the second 32 words of every 64
   localparam logic [8:0]  WINDOW_WORDS  = 9'd256;
   localparam logic [5:0]  POINT_WORDS   = 6'd63;      // hits are counted over 64 words
-  localparam logic [10:0] READAPT_WORDS = 11'd1024;
+  localparam logic [10:0] READAPT_WORDS = 11'd512;
   localparam logic [2:0]  SETTLE_WORDS  = 3'd4;
   localparam logic [2:0]  REVERSALS     = 3'd4;
   localparam logic [8:0]  STILL_WORDS   = 9'd256;   // thr at a rail counts as settled
@@ -100,11 +102,15 @@ module rx_sequencer #(
   logic signed [11:0] window_next, lock_bound;
 
   // centring
-  logic signed [7:0] cursor, target;
+  search_t           search;
+  logic signed [7:0] cursor, probe, target, toward_probe, toward_target;
+  logic signed [7:0] search_low, search_high, next_low, next_high, gap, far_late, far_early;
+  logic signed [8:0] span_sum;
+  logic              point_passed, moved;
+  logic              second;  // the sweep after re-adapt
   logic [5:0]        point_words;
   logic [2:0]        settle_words;
   logic [8:0]        point_hits;
-  logic              passed_any;
   logic [10:0]       readapt_words;
   logic [8:0]        mean_words;
   logic signed [15:0] mean_sum;
@@ -153,39 +159,42 @@ module rx_sequencer #(
     hold_integral     = 1'b0;
     full_step         = 1'b0;
     command           = 2'sd0;
+    half_step         = 1'b0;
     thr_adapt         = 1'b0;
     pre_adapt         = 1'b0;
     post_adapt        = 1'b0;
     centre_threshold  = 1'b0;
     case (state)
-      ACQUIRE: thr_adapt = 1'b1;
+      // Votes taken before thr settles carry no phase information (DR4), and integrating them
+      // winds the frequency up far enough at -100 ppm that the loop never pulls in.
+      ACQUIRE: begin
+        thr_adapt     = 1'b1;
+        hold_integral = !thr_settled;
+      end
+      // Post adapts in the bursts too. With the loop free it nulls the detector's post term, and
+      // the loop then walks early until the pre term is zero as well (DR5).
       ADAPT: begin
         thr_adapt = 1'b1;
-        if (state_words[7:0] >= BURST_START) begin
+        if (state_words[BURST_BIT]) begin
           pre_adapt         = 1'b1;
+          post_adapt        = 1'b1;
           hold_proportional = 1'b1;
           hold_integral     = 1'b1;
-        end else begin
-          post_adapt = 1'b1;
         end
       end
       CENTRE: begin
         hold_proportional = 1'b1;
         hold_integral     = 1'b1;
         case (centre_step)
-          MOVE_OUT: begin
+          OUT: begin
             centre_threshold = 1'b1;
-            command          = (centre_half_range != 4'd0) ? -2'sd1 : 2'sd0;
+            command          = toward_probe[1:0];
           end
-          SETTLE: centre_threshold = 1'b1;
-          MEASURE: begin
+          SETTLE, MEASURE: centre_threshold = 1'b1;
+          MOVE: begin
             centre_threshold = 1'b1;
-            if (point_words == POINT_WORDS && cursor != 8'(centre_half_range))
-              command = 2'sd1;
-          end
-          MOVE_BACK: begin
-            centre_threshold = 1'b1;
-            command          = (passed_any && cursor > target) ? -2'sd1 : 2'sd0;
+            command          = toward_target[1:0];
+            half_step        = !moved && span_sum[0];
           end
           READAPT: begin
             thr_adapt  = 1'b1;
@@ -203,9 +212,12 @@ module rx_sequencer #(
         hold_proportional = 1'b1;
         hold_integral     = 1'b1;
       end
+      // The full-step votes are far larger than track's, so the integral path is held at the
+      // average frequency until track.
       RESUME: begin
-        full_step = 1'b1;
-        thr_adapt = 1'b1;
+        full_step     = 1'b1;
+        hold_integral = 1'b1;
+        thr_adapt     = 1'b1;
       end
       default: ;
     endcase
@@ -213,7 +225,22 @@ module rx_sequencer #(
 
   assign window_next = window_sum + 12'(phase_vote);
   assign lock_bound  = $signed({4'd0, lock_limit});
-  assign target      = (centre_first + centre_last) >>> 1;
+
+  // CENTRING SEARCH
+  // Each edge of the passing range is found by bisection between the sweep's start code, which
+  // passes, and one code beyond the half range. The target is the middle, with a half step when
+  // the span is odd.
+  assign span_sum      = 9'(centre_first) + 9'(centre_last);
+  assign target        = span_sum[8:1];
+  assign toward_probe  = (probe > cursor) ? 8'sd1 : ((probe < cursor) ? -8'sd1 : 8'sd0);
+  assign toward_target = (target > cursor) ? 8'sd1 : ((target < cursor) ? -8'sd1 : 8'sd0);
+  assign point_passed  = point_hits + 9'(vote_valid ? hits : 3'd0) <= 9'(hit_limit);
+  assign far_late      = $signed({3'd0, centre_half_range}) + 8'sd1;
+  assign far_early     = -far_late;
+  assign next_low      = (search != CHECK && point_passed) ? probe : search_low;
+  assign next_high     = (search != CHECK && !point_passed) ? probe : search_high;
+  assign gap           = next_high - next_low;
+
   assign thr_moved   = thr != thr_last;
   assign thr_rising  = thr > thr_last;
 
@@ -234,12 +261,17 @@ module rx_sequencer #(
       window_words  <= '0;
       window_sum    <= '0;
       good_windows  <= '0;
-      centre_step   <= MOVE_OUT;
+      centre_step   <= OUT;
+      search        <= CHECK;
+      second        <= 1'b0;
       cursor        <= '0;
+      probe         <= '0;
+      search_low    <= '0;
+      search_high   <= '0;
+      moved         <= 1'b0;
       point_words   <= '0;
       settle_words  <= '0;
       point_hits    <= '0;
-      passed_any    <= 1'b0;
       centre_first  <= '0;
       centre_last   <= '0;
       readapt_words <= '0;
@@ -338,25 +370,28 @@ module rx_sequencer #(
             state        <= CENTRE;
             status       <= 4'h4;
             state_words  <= '0;
-            centre_step  <= MOVE_OUT;
+            centre_step  <= OUT;
+            search       <= CHECK;
+            second       <= 1'b0;
             cursor       <= '0;
-            passed_any   <= 1'b0;
+            probe        <= '0;
+            moved        <= 1'b0;
             centre_first <= '0;
             centre_last  <= '0;
           end
         end
 
         // DR15 and R4: sweep, move to the middle of the passing range, re-adapt there with the
-        // proportional path held, and load the detector's mean into the offset before release.
+        // proportional path held, sweep again from there, and load the detector's mean into the
+        // offset before release.
         CENTRE: begin
           case (centre_step)
-            MOVE_OUT: begin
-              cursor <= cursor - 8'sd1;
-              if (cursor == -8'(centre_half_range) + 8'sd1 || centre_half_range == 4'd0) begin
+            OUT: begin
+              if (cursor == probe) begin
                 centre_step  <= SETTLE;
                 settle_words <= '0;
-                if (centre_half_range == 4'd0)
-                  cursor <= '0;
+              end else begin
+                cursor <= cursor + toward_probe;
               end
             end
             SETTLE: begin
@@ -372,38 +407,66 @@ module rx_sequencer #(
               if (vote_valid)
                 point_hits <= point_hits + 9'(hits);
               if (point_words == POINT_WORDS) begin
-                if (point_hits + 9'(vote_valid ? hits : 3'd0) <= 9'(hit_limit)) begin
-                  if (!passed_any)
-                    centre_first <= cursor;
-                  centre_last <= cursor;
-                  passed_any  <= 1'b1;
-                end
-                if (cursor == 8'(centre_half_range)) begin
-                  centre_step <= MOVE_BACK;
-                end else begin
-                  cursor       <= cursor + 8'sd1;
-                  centre_step  <= SETTLE;
-                  settle_words <= '0;
-                end
+                centre_step <= OUT;
+                case (search)
+                  CHECK: begin
+                    search      <= LATE;
+                    search_low  <= '0;
+                    search_high <= far_late;
+                    probe       <= far_late >>> 1;
+                    if (!point_passed) begin
+                      state  <= FAILED;
+                      status <= 4'hC;
+                    end
+                  end
+                  LATE: begin
+                    search_low  <= next_low;
+                    search_high <= next_high;
+                    probe       <= (next_low + next_high) >>> 1;
+                    if (gap <= 8'sd1) begin
+                      centre_last <= next_low;
+                      search      <= EARLY;
+                      search_low  <= '0;
+                      search_high <= far_early;
+                      probe       <= (centre_half_range == 5'd0) ? 8'sd0 : far_early >>> 1;
+                    end
+                  end
+                  EARLY: begin
+                    search_low  <= next_low;
+                    search_high <= next_high;
+                    probe       <= (next_low + next_high) >>> 1;
+                    if (gap >= -8'sd1) begin
+                      centre_first <= next_low;
+                      search       <= FOUND;
+                      centre_step  <= MOVE;
+                    end
+                  end
+                  default: ;
+                endcase
               end
             end
-            MOVE_BACK: begin
-              if (!passed_any) begin
-                state  <= FAILED;
-                status <= 4'hC;
-              end else if (cursor > target) begin
-                cursor <= cursor - 8'sd1;
-              end else begin
+            MOVE: begin
+              moved <= 1'b1;
+              if (cursor == target && second) begin
+                centre_step <= MEAN;
+                mean_words  <= '0;
+                mean_sum    <= '0;
+              end else if (cursor == target) begin
                 centre_step   <= READAPT;
                 readapt_words <= '0;
+              end else begin
+                cursor <= cursor + toward_target;
               end
             end
             READAPT: begin
               readapt_words <= readapt_words + 11'd1;
               if (readapt_words == READAPT_WORDS - 11'd1) begin
-                centre_step <= MEAN;
-                mean_words  <= '0;
-                mean_sum    <= '0;
+                centre_step <= OUT;
+                search      <= CHECK;
+                second      <= 1'b1;
+                cursor      <= '0;
+                probe       <= '0;
+                moved       <= 1'b0;
               end
             end
             MEAN: begin
@@ -423,7 +486,7 @@ module rx_sequencer #(
                 state_words <= '0;
               end
             end
-            default: centre_step <= MOVE_OUT;
+            default: centre_step <= OUT;
           endcase
         end
 

@@ -12,8 +12,9 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 @pytest.mark.parametrize("top, module, count", [
     ("rx_prbs7_check", "prbs7_cases", 3),
     ("rx_trim", "trim_cases", 3),
-    ("rx_loop_filter", "loop_filter_cases", 6),
+    ("rx_loop_filter", "loop_filter_cases", 7),
     ("rx_detector", "detector_cases", 2),
+    ("rx_sequencer", "sequencer_cases", 2),
     ("rx_logic", "register_cases", 3),
 ])
 def test_logic_unit(tmp_path, top, module, count):

@@ -42,3 +42,21 @@ def test_failed_simulation_raises(tmp_path):
     deck.write_text("bad deck\nR1 a 0 1k\nX1 a nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck)
+
+
+def test_a_stop_condition_is_no_failure_but_a_small_timestep_is(tmp_path):
+    stopped = tmp_path / "stop.sp"
+    stopped.write_text(RC_DECK.replace("tran 5p 5n", "stop when v(out) > 0.5\ntran 5p 5n").format(raw=tmp_path / "s.raw"))
+    spice.run(stopped)
+    assert "pause requested" in (tmp_path / "stop.log").read_text()
+    log = tmp_path / "fake.log"
+    deck = tmp_path / "fake.sp"
+    deck.write_text("echo deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho doAnalyses: TRAN:  Timestep too small\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, log)
+    deck.write_text("echo deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho doAnalyses: Too many iterations without convergence\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, log)
+    deck.write_text("echo deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho 1 : condition met: stop when v(done) above 1.2\n"
+                    "echo doAnalyses: Too many iterations without convergence\n.endc\n.end\n")
+    spice.run(deck, log)

@@ -1,6 +1,7 @@
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge
+
+from unit_start import start_unit
 
 STEP = 1 << 20  # accumulator units a step
 
@@ -10,16 +11,10 @@ def gray(code):
 
 
 async def start(dut, **inputs):
-    cocotb.start_soon(Clock(dut.wclk, 16, unit="ns").start())
     values = dict(enable=1, vote=0, offset=0, invert=0, kp=0, ki=0, hold_proportional=0, hold_integral=0,
-                  turn=1, full_step=0, default_direction=0, command=0, clear=0, freeze=0)
+                  turn=1, full_step=0, default_direction=0, command=0, half_step=0, clear=0, freeze=0)
     values.update(inputs)
-    for name, value in values.items():
-        getattr(dut, name).value = value
-    dut.rst_n.value = 0
-    await Timer(40, unit="ns")
-    await FallingEdge(dut.wclk)
-    dut.rst_n.value = 1
+    await start_unit(dut, values)
 
 
 async def steps_over(dut, words):
@@ -85,6 +80,17 @@ async def full_step_follows_votes_then_default(dut):
     assert await steps_over(dut, 8) in (7, 8)
     dut.default_direction.value = 1
     assert await steps_over(dut, 8) in (-7, -8)
+
+
+@cocotb.test()
+async def half_steps_carry(dut):
+    # A half step moves the code at once and leaves minus a half step behind, so two make one step.
+    await start(dut, hold_integral=1, hold_proportional=1)
+    dut.half_step.value = 1
+    assert await steps_over(dut, 1) == 1
+    assert await steps_over(dut, 1) == 0
+    dut.half_step.value = 0
+    assert await steps_over(dut, 20) == 0
 
 
 @cocotb.test()

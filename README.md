@@ -16,7 +16,7 @@ bench PRBS7, 800 mVppd EMF, 35 ps, 50 ohm/side       bench aggressor, PRBS15
  bench I/Q 312.5 MHz, 20 uA -- bias -- pi (Gray code, 7 bit) -- ckbuf --> p0..p3, sck0..sck3 -- div5 --> wclk
 ```
 
-Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm/ID and delay tables in `tables/`. `blocks/rx_lane.sp` is the top level. The training logic is synthesisable SystemVerilog under `rtl/` (top `rx_logic`), and the statistical eye, replay and bit-level plant are NumPy under `model/`. The logic runs closed-loop on the plant in the logic bench. The lane still takes its codes from a first-cut search, because no bench builds a corner's block record for the model yet (see the open items below).
+Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm/ID and delay tables in `tables/`. `blocks/rx_lane.sp` is the top level. The training logic is synthesisable SystemVerilog under `rtl/` (top `rx_logic`), and the statistical eye, replay and bit-level plant are NumPy under `model/`. At each corner the `model` and `lane` benches build the model's block record from their own block simulations, and the logic trains on the plant built from it. The lane runs on the codes the logic finds there. The logic bench closes the logic's loops around the plant in its own cases.
 
 ## Results
 
@@ -102,20 +102,24 @@ Other targets:
 
 The project needs `signoff`, the sign-off command of this workplace, beside ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT`. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The locked limits in `signoff/rx.limits.toml` and `signoff/th_quad.limits.toml` are the specification's and are never edited.
 
-## The lane bench
+## The model and lane benches
 
-`benches/lane_bench.py` runs as the command bench `lane`. At each corner it measures the blocks through the corner's models and cells, chooses the codes on those measurements, and then runs the whole transistor lane from the bench sources through the channel to the word.
+`benches/lane_bench.py` runs as two command benches. As `model` it measures the blocks at its corner, builds the model's block record from those runs, trains the logic on the model's plant and prints the model's figures. As `lane` it does the same and then runs the whole transistor lane on the logic's codes.
 
 1. Tap transfer: summer output against the held differential input from -300 to +300 mV at ten codes of each tap, from operating points.
-2. Sampling instants: slice 0's sampling edge at eight interpolator codes, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks. The bench fails when the last two edges at a code differ by more than 2 ps.
-3. Channel settling: the ladder's S-parameters are fitted with scikit-rf (delay out, then back in). The settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
-4. Front-end pulse: a step through the channel, rx_term and ctle with slice 0 held in track, and the track-and-hold's kick as its own term.
-5. Codes: the main tap at full scale, pre and post by zero forcing at the sampling delay that opens the peak-distortion eye most, and the interpolator code whose sampling instant falls on that delay. This first-cut search will be replaced by the logic running on the model.
-6. The lane: PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, for the settling window, 127 compared bits, 60 bits of latency and one spare word. It starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point.
+2. Sampling instants: the four slices' sampling edges and P0's rise at eight interpolator codes, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks. The bench fails when the last two edges at a code differ by more than 2 ps.
+3. Channel: the ladder's victim and FEXT S-parameters are fitted with scikit-rf (delay out, then back in). The settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
+4. Front end: a step on the victim and one on the aggressor through the channel, rx_term and ctle with slice 0 held in track, read at the CTLE output and on slice 0's hold capacitor, and the track-and-hold's kick from a clocked run.
+5. Block benches: `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer` and `slicer_noise` run again in the run folder through the corner's models and cells, for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold.
+6. Record: the figures above make the corner's block record (`blocks.json` in the run folder), which the model checks.
+7. Training: `rx_logic` runs in cocotb on Verilator around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm, and the plant's locked phase is kept over 2,048 words of track.
+8. Model: `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, and the receiver's noise referred to the pads.
+9. The lane (bench `lane` only): the 0 ppm run's codes (interpolator, taps, trims, threshold and its sign) drive the lane. PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, run for the settling window, 127 compared bits, 60 bits of latency and one spare word. The lane starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point.
+10. Agreement: the model replays the compared window at the instants where the lane's slices really sampled, and the lane's own eye-height code measures both (`eye_height_model_error_pct`).
 
 Every deck uses ngspice's default gmin stepping, and the bench fails when a saved node lies more than 0.3 V beyond a rail or vcm is more than 10 mV off its divider value.
 
-Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_width_ui` (the open equalised eye at the T/H input, through the taps' small-signal weights, against sampling phase), `eye_centre_offset_ps` (its middle against the mean instant at which the slices sampled), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
+Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, taking the held pulse's peak in the corner's record as the due time. Each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_width_ui` (the open equalised eye at the T/H input, through the taps' small-signal weights, against sampling phase), `eye_centre_offset_ps` (its middle against the mean instant at which the slices sampled), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the model's figures, the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
 
 ## Layout of the repository
 
@@ -124,10 +128,10 @@ Each sampling instant is read at the fall of its slice's track pulse and labelle
 | `blocks/` | one subcircuit per leaf, and `rx_lane.sp` |
 | `benches/` | block testbenches (ngspice decks), the lane, logic and reset benches, and the operating-point check |
 | `channel/` | the channel ladder and module parts, generated by `python -m model.channel ladder` |
-| `model/` | channel fit, sources, the first-cut code search, the block record, statistical eye, replay and plant |
+| `model/` | channel fit, sources, cursor arithmetic, the block record, statistical eye, replay and plant |
 | `rtl/` | the training logic in SystemVerilog |
 | `faults/` | deliberate test bugs, applied by signoff to a copy of the project |
-| `lane/` | the lane's own measurements (bit compare, eye height, energy, raw-file reader), ports and operating-point checks |
+| `lane/` | the lane's own measurements (bit compare, eye height, energy, raw-file reader), ports, operating-point checks, the block record's arithmetic and the training run on the plant |
 | `tables/` | gm/ID and delay tables and their generator |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, plots |

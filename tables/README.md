@@ -57,3 +57,7 @@ The input capacitance includes the Miller charge of the switching stage, so it d
 | bw_ghz | -3 dB frequency of output over input |
 
 Because the pair is scaled with the tail, gain and delay depend mostly on the swing. At 200 mV the pair does not switch fully, so the measured swing falls short of the target.
+
+## Interpolator cells
+
+`tables/pi_cells.py` writes the widths of the 32 current cells in `blocks/pi.sp`. It reads the code-to-phase curve of one `pi_phase` run log at each corner, inverts the mean of the three curves for 32 equal steps of 25 ps, makes the cells symmetric (cell k equals cell 31 - k) and keeps their total width, so the interpolator's current is unchanged. The notes on the interpolator name the runs that the present widths come from.

@@ -1,17 +1,22 @@
 # Lane notes
 
-The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, picks the codes and runs the whole transistor lane from the bench sources through the channel to the word. It runs at tt, slow and fast. The port order of `rx_lane`, the code bits and the tap tables are kept in `lane/ports.py`, and the operating-point checks in `lane/operating.py`, both with known-answer tests.
+The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, builds the model's block record from those runs, trains the logic on the model's plant, and runs the whole transistor lane from the bench sources through the channel to the word on the logic's codes. It runs at tt, slow and fast. The same script without the lane is the `model` bench. The port order of `rx_lane`, the code bits and the tap tables are kept in `lane/ports.py`, the operating-point checks in `lane/operating.py` and the record's arithmetic in `lane/record.py`, all with known-answer tests.
 
 ## Block decks
 
-| Deck | What it gives the code search |
+| Deck | What it gives |
 |---|---|
-| `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from operating points; the small-signal gain is the slope over ±50 mV |
-| `phases` | slice 0's sampling instant at eight interpolator codes, and the track-and-hold gain |
-| `step`, `step_clocked` | the pulse at the CTLE output with slice 0 held in track, and the T/H kick as the clocked run less the held one |
+| `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from operating points |
+| `phases` | the four slices' sampling instants and P0's rise at eight interpolator codes, and the track-and-hold gain |
+| `step`, `step_aggressor` | the pulse at the CTLE output and on slice 0's hold capacitor with slice 0 held in track, for a step on the victim and on the aggressor |
+| `step_clocked` | the T/H kick, as the clocked run less the held one |
+| `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer`, `slicer_noise` | the project's block benches, run again in their own folders for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold |
+| `training` | rx_logic in cocotb on Verilator around the plant of the record, at 0 and +-100 ppm |
 | `clock_state` | the state of the front end and the clock path after eight periods, from which the lane starts |
 
-The sampling-instant deck waits seven periods (22.4 ns) for the clock buffers' coupling capacitors, holds each code for eight periods and reads the last two falling edges of slice 0's track pulse. It fails when they differ by more than 2 ps from one period, which catches a reading taken while pi settles.
+The sampling-instant deck waits seven periods (22.4 ns) for the clock buffers' coupling capacitors, holds each code for eight periods and reads the last two falling edges of slice 0's track pulse. It fails when they differ by more than 2 ps from one period, which catches a reading taken while pi settles. A six-period hold failed this check at slow at code 64, where the first step after a quadrant boundary still moved 5.3 ps.
+
+The lane takes the 0 ppm run's codes as the logic holds them at the end of 2,048 words of track: the binary interpolator code, the three tap bytes as sign and magnitude, the five trims and the threshold with its sign.
 
 The kick is written to `front_end_kick.txt` in the run folder, per volt of step at the CTLE output and against the sampling edge of the slice that opens. Its peak is printed as `front_end_kick_mv`. The main tap's compression at ±300 mV against its small-signal gain is printed as `main_compression_pct`.
 
@@ -19,7 +24,7 @@ The kick is written to `front_end_kick.txt` in the run folder, per volt of step 
 
 Every compared bit and every eye sample takes its place in the serial stream from timing alone, never from the best match.
 
-- Bit n is due at the T/H input at `origin + delay + n UI`, where the origin is the centre of bit 0's edge at the source and the delay is the sampling delay the code search chose. Slice k samples on the fall of its track pulse (`xlane.xth.trkk` at half supply), and that instant is labelled with the nearest due bit. A lane that samples more than half a UI from the chosen delay therefore reads wrong bits and fails loudly.
+- Bit n is due at the T/H input at `origin + delay + n UI`, where the origin is the centre of bit 0's edge at the source and the delay is that of the held pulse's peak in the corner's record. Slice k samples on the fall of its track pulse (`xlane.xth.trkk` at half supply), and that instant is labelled with the nearest due bit. A lane that samples more than half a UI from the pulse peak therefore reads wrong bits and fails loudly.
 - Slicer k fires about 2 UI after its slice sampled. Each rising edge of `sckk` takes the one labelled instant of slice k that lies 1.5 to 2.5 UI before it, and the summer output at that edge is the eye sample of that bit. Inside the window the labels must follow the word map (slicer k takes the bits n with n - k in one class mod 4) and cover every bit once, or the bench fails.
 - Word bit 19 is slicer 3's decision, and the word register captures it 11.2 ns after the rise of sck3 that decided it, plus the divider's own delay (the timing table in the deserialiser notes). The bench takes, for each wclk rise, the labelled sck3 edge 11.7 ns before it within half a period, so word j's bit i is serial bit `n19 - 19 + i`. Every bit of the compared window must be read exactly once, or the bench fails.
 - The record runs 60 bits of latency and one spare word past the window.
@@ -68,6 +73,21 @@ The 1 Mohm resistor beside the bench's 20 uA reference moved every bias by about
 - KLU cut the matrix factor time of the lane from 185 s to 24 s in a 2 ns run, so every deck sets `.option klu`.
 - The lane deck's operating point with default gmin stepping took 74 CPU s at tt (dynamic gmin stepping failed, true gmin stepping converged). Forcing the clock path's 500 nodes with `.ic` during that operating point instead made it far slower (over 13 CPU minutes in gmin stepping, and 5 minutes of source stepping), so the forced state is applied with `uic` after it.
 - The channel's S-parameter deck and its log stay in the run folder.
+
+### Speed trials, not yet in the bench
+
+We tried to bring the lane transient under 3 CPU s a simulated bit at tt, on a private clone at the committed tree before the model bench went in, with 40-bit lanes compared at the slicer edges against a lane at the committed settings, and one 324-bit lane compared with a full bench run (`signoff sim ... lane --corner tt`, 5.03 CPU s a bit, 340 bits). All of it is schematic, on a machine at a load of 9 to 14 on 8 cores, so CPU seconds varied by up to a factor of two between runs and the counts of time points and Newton iterations are the firmer figures.
+
+| Change | Time points a bit | Effect at the slicer edges | Kept |
+|---|---|---|---|
+| data and clock sources as behavioural `pwl()` of the same corners, which set no breakpoints | 44.5 to 32.8 | eyes +1.08, -0.84, +0.86, -1.64 mV on slicers 0 to 3, single samples up to 3.9 mV, the same words | promising |
+| `.option vntol=1e-3` in the lane transient | unchanged, 10 % fewer iterations | 0.21 mV | promising |
+| record length from the compare's timing (64 bits past the window for 60 + 20) | 340 to 324 bits | the compare still reads the window at 319 bits and fails at 318 | promising |
+| `bypass=1` | unchanged | 23.7 mV, one word changed | no |
+| `method=gear` | more | 3.6 mV | no |
+| `abstol=1e-9`, `vntol=3e-3`, `reltol=2e-3` | little or none | up to 3.4 mV | no |
+
+Together the three kept changes gave about 4.0 CPU s a bit in the 324-bit lane. The full bench run with them failed its rail check, because `pwl()` carries on along its last segment past its last point, which was an edge, and the source ran to 5.3 V after 258 ns. Holding the last level to the end cured it in a 40-bit lane, but the change has not been confirmed by a whole bench run at any corner, so it is not in the bench. Outside the sources, the word path (916 of 2,779 transistors) cost about a quarter of the CPU in a 40-bit trial with it removed, the error path about a tenth of the iterations, and 133 of the 324 bits only settle the channel, which a channel-only pre-run with its inductor currents carried over could save.
 
 ## What was run
 

@@ -44,7 +44,8 @@ The net phase vote of a word (-5 to +5) and the detector offset make an error in
 - The accumulator moves the code by at most one step a word. What a step leaves over stays in the accumulator, so neither the proportional fraction nor a clipped remainder is lost (DR7). It is bounded at four steps.
 - A positive vote (sampling early) moves the code up. CTRL bit 1 reverses this if the interpolator's sense proves the other way.
 - A word registered at edge n moves pi_code at edge n+1. On the plant, whose latency is 2 words, the loop delay is therefore 3 words from a code to the code it causes.
-- At +-100 ppm the frequency settles near +-0.064 step a word. The integral register wanders with every vote, so it also keeps an average over about 256 words. Wherever the integral path is held (pre bursts, centring, idle) the loop turns at that average, and the integral restarts from it on release.
+- At +-100 ppm the frequency settles near +-0.064 step a word. The integral register wanders with every vote, so it also keeps an average over about 256 words. Wherever the integral path is held (tap bursts, centring, idle, resume) the loop turns at that average, and the integral restarts from it on release.
+- The sequencer can add one whole step a word (`command`) or one half step (`half_step`) to the accumulator. A half step moves the code at once and leaves minus a half step behind, so the mean phase moves by exactly half a step.
 
 ### Offset trim
 
@@ -66,12 +67,12 @@ The sequencer leaves reset after 64 words when CTRL bit 0 (run) is set, which it
 |---|---|---|---|
 | 0 | reset | seeds loaded into pre, post and thr, loop cleared, codes held | after 64 words |
 | 1 | trim | binary search with cal high | at the search's end, at most 512 words |
-| 2 | acquire | CDR (both paths) and thr-only LMS from its seed (DR4) | locked, at most 16384 words |
-| 3 | adapt | 8 cycles of 256 words: CDR and post for 224 words, then pre for 32 words with the proportional and integral paths held (DR5) | after 2048 words |
-| 4 | centre | sweep, move to the middle, re-adapt, offset (DR15, R4) | after the steps below, about 2,550 words |
+| 2 | acquire | CDR and thr-only LMS from its seed (DR4), the integral path held at zero until thr has settled | locked, at most 16384 words |
+| 3 | adapt | 32 cycles of 64 words: CDR for 32 words, then pre and post together for 32 words with the proportional and integral paths held (DR5) | after 2048 words |
+| 4 | centre | sweep, move to the middle, re-adapt, second sweep, offset (DR15, R4) | after the steps below, about 2,300 to 2,500 words |
 | 5 | track | CDR with the offset and thr LMS, pre and post frozen | idle_req |
 | 6 | idle | every code held, interpolator turning at the average frequency | idle_req low |
-| 7 | resume | full-step proportional path and thr LMS (R5) | after RESUME words (64), or idle_req |
+| 7 | resume | full-step proportional path, integral path held at the average, thr LMS (R5) | after RESUME words (64), or idle_req |
 | 9 | failed in trim | a slicer's output did not change sign, or time-out | run cleared |
 | A | failed in acquire | no lock within 16384 words | run cleared |
 | C | failed in centre | no phase of the sweep passed | run cleared |
@@ -80,15 +81,20 @@ In a failed state every code is held, the interpolator does not turn and cal is 
 
 Lock in acquire is tested only once thr has settled, which is when it has turned back 4 times or has not moved for 256 words (at a rail). Lock is then two consecutive windows of 256 valid words whose net phase votes sum to within the LOCK register (48).
 
-Centring holds the proportional path, turns at the average frequency, and sets thr to the adapted level times CENTRE fraction/16 (half after reset):
+In adapt, pre and post adapt only in the bursts, with both paths of the loop held, and the CDR runs alone in between. If post adapted with the loop free, it would null the detector's post term while the loop kept the two terms equal, so the loop would walk early until the pre term was zero too (DR5). With both taps moving in the same held bursts, each nulls its own term at the same phase and the detector's balance there does not change.
 
-1. The code is stepped down by the half range (8 codes after reset), one step a word.
-2. At each code up to +8, 4 words settle and hits are counted over the next 64 words. A code passes with no more hits than the CENTRE hit limit (0). The first and last passing codes are kept in CENTRE_SPAN.
-3. The code moves back to the middle of the first and last passing codes, rounded down.
-4. thr returns to its adapted value, and pre and post adapt together for 1024 words with the proportional path still held.
-5. The net phase votes of the next 256 valid words are summed, and the offset register is loaded with their negative, so the detector's mean is zero at the centre when the loop is released into track.
+Centring holds the proportional path and turns at the average frequency throughout. The sweep sets thr to the adapted level times CENTRE fraction/16 (5/16 after reset). A probe moves the code to an offset from the sweep's start code, one step a word, lets 4 words settle and counts hits over the next 64 words. It passes with no more hits than the CENTRE hit limit (0 after reset).
 
-After idle, resume moves the code one whole step each word by the sign of the net vote, and in the CTRL default direction when the votes balance, for RESUME words. Track's gains then return.
+1. Offset 0 is probed first. If it fails, the sequencer stops in status C.
+2. The late edge of the passing range is found by bisection between 0 and one code beyond the half range (20 after reset), then the early edge in the same way. That takes 5 probes a side, about 800 words in all. CENTRE_SPAN keeps the two edges.
+3. The code moves to the middle of the two edges, with a half step when their sum is odd.
+4. thr returns to its adapted value, and pre and post adapt together for 512 words with the proportional path still held.
+5. Steps 1 to 3 run again from the new code, because the re-adapted taps move the eye's centre (by about 60 ps on the half-skin line of the logic bench).
+6. The net phase votes of the next 256 valid words are summed, and the offset register is loaded with their negative, so the detector's mean is zero at the centre when the loop is released into track.
+
+Every held word lets the phase drift by the error of the average frequency and by the interpolator's INL, so the edges are found by bisection. A full scan of 41 codes would hold the loop for about 2,800 words.
+
+After idle, resume moves the code one whole step each word by the sign of the net vote, and in the CTRL default direction when the votes balance, for RESUME words. The integral path stays at the average frequency during resume, because the full-step votes are far larger than track's. Track's gains then return.
 
 ## Register map
 
@@ -105,7 +111,7 @@ Registers are 16 bits at addresses 0x00 to 0x17, written on wclk when we is high
 | 0x06 | THR_SEED | read, write | 0x0018 | error threshold at the start of acquire |
 | 0x07 | LOOP_GAIN | read, write | 0x0044 | bits 4-0 kp (1/64 step a vote, at most 16), bits 8-5 ki (1/4096 step a word per vote) |
 | 0x08 | LMS_STEP | read, write | 0x0024 | bits 2-0 tap shift, bits 5-3 threshold shift (2^shift votes a code) |
-| 0x09 | CENTRE | read, write | 0x0088 | bits 3-0 threshold fraction in 16ths, 7-4 half range in codes, 15-8 hits allowed |
+| 0x09 | CENTRE | read, write | 0x0145 | bits 3-0 threshold fraction in 16ths, 8-4 half range in codes, 15-9 hits allowed |
 | 0x0A | LOCK | read, write | 0x0030 | net votes allowed in a lock window |
 | 0x0B | RESUME | read, write | 0x0040 | words of full-step proportional path after idle |
 | 0x0C | PHASE | read | 0x0000 | binary interpolator code |
@@ -128,18 +134,18 @@ Read-only registers show their values in the sequencer's reset state, where thr 
 | Check | Result |
 |---|---|
 | `make rtl-lint` (Verilator 5.046, `--lint-only -Wall`) | no warning |
-| `make rtl-synth` (Yosys 0.69, read_slang, `synth -top rx_logic`) | 6031 generic cells, 594 flops, no latch |
+| `make rtl-synth` (Yosys 0.69, read_slang, `synth -top rx_logic`) | 6300 generic cells, 620 flops, no latch |
 | `signoff sim signoff/rx.toml reset --corner tt` (Icarus 13, no analog corner) | unknown_output_bits = 0 |
-| tests/test_logic_units.py (cocotb 2.1 on Icarus) | 17 cases pass: PRBS7 checker 3, trim 3, loop filter 6, detector 2, registers 3 |
+| tests/test_logic_units.py (cocotb 2.1 on Icarus) | 20 cases pass: PRBS7 checker 3, trim 3, loop filter 7, detector 2, sequencer 2, registers 3 |
 | tests/test_reset_bench.py | 16 cases pass |
-| `signoff sim signoff/rx.toml logic --corner tt` (Verilator 5.046, cocotb 2.1, plant on the synthetic record) | failures = 33, cases = 12 |
+| `signoff sim signoff/rx.toml logic --corner tt` (Verilator 5.046, cocotb 2.1, plant on the synthetic record) | failures = 2, cases = 12 |
 | tests/test_logic_bench.py | 9 cases pass |
 
 The `reset` bench samples all 85 output bits once before the first clock edge with rst_n low, after each of four clock edges in reset, and at 128 words after release, with every input driven and the register address stepping through all 64 addresses. Because every flop resets asynchronously the outputs must be known in reset too, and they are counted there. A planted unknown on the tap_pre reset (in the unit test) reads 40.
 
-The unit tests use behavioural stand-ins in Python. The trim cases search five comparators with offsets of -62 to +45 mV at 2.4 mV a code and must land exactly on the largest code whose output stays low, within one code with 0.5 mV rms noise, and end in the failure mask 0b10010 for offsets of +100 and -100 mV. The PRBS7 cases count seven planted errors in four words exactly, drop and regain sync on a burst, and never sync on words with their bit order reversed. The loop filter cases check a sixteenth of a step a vote over 160 words (10 steps), the quarter-step clip, the reversed sense, full step with its default direction, the hold, and a commanded slew on top of 0.3 step a word whose three excess steps must come out later. The detector cases compare 600 random words with the formulas written in +-1 arithmetic, beside four cases worked by hand. The register cases read all 64 addresses in the reset state, write two patterns to every writable register, and check that trim starts with cal high, thr at 0 and the seeds on pre and post.
+The unit tests use behavioural stand-ins in Python. The trim cases search five comparators with offsets of -62 to +45 mV at 2.4 mV a code and must land exactly on the largest code whose output stays low, within one code with 0.5 mV rms noise, and end in the failure mask 0b10010 for offsets of +100 and -100 mV. The PRBS7 cases count seven planted errors in four words exactly, drop and regain sync on a burst, and never sync on words with their bit order reversed. The loop filter cases check a sixteenth of a step a vote over 160 words (10 steps), the quarter-step clip, the reversed sense, full step with its default direction, the hold, a commanded slew on top of 0.3 step a word whose three excess steps must come out later, and two half steps that make exactly one step. The detector cases compare 600 random words with the formulas written in +-1 arithmetic, beside four cases worked by hand. The sequencer cases bring the sequencer to centring with steady votes and follow the code from its step commands on an eye without noise. Both sweeps must find the edges exactly and leave the code on the middle of an odd span (-3.5 steps for an eye from -13 to +6), and an eye that does not contain the start code must end in status C. The register cases read all 64 addresses in the reset state, write two patterns to every writable register, and check that trim starts with cal high, thr at 0 and the seeds on pre and post.
 
-We also ran the whole logic on the model's plant in cocotb as a private smoke test (not a project figure), with the plant's synthetic single-pole record (no corner), the main tap at 60 and 10,000 to 14,000 words. It went through trim (codes 31 and 32 for zero offsets), acquire, adapt, centre and track at +100 and -100 ppm, from thr seeds of 0, 24 and 63, and with the idle pair as data. With the logic as it stands, 3,000 words of idle moved the phase by 71 ps at +100 ppm and by 53 ps at -100 ppm, and the 400 words after resume had no checker error at either. Track at -100 ppm then counted 13 bit errors in the next 1,650 words, which the logic bench will have to explain. Over 6,250 words of idle at +100 ppm the phase did not move (1,602 ps before and after) in an earlier run. No logic bench on the corners' records has been run.
+We also ran the logic on the model's plant in private cocotb runs (not project figures) that print the codes and the plant's sampling phase every 32 to 128 words. The traces quoted under Problems met come from them. No logic bench on the corners' records has been run.
 
 ## Closed-loop bench
 
@@ -147,28 +153,36 @@ The command bench `logic` (`benches/logic_bench.py`) builds `rx_logic` with Veri
 
 The plant runs on the synthetic single-pole record of `model/blocks.py`, with clean blocks and no corner's figures in it, because no bench builds a block record from the tt block simulations yet. The bench prints this on its first line. Setting `LOGIC_BENCH_RECORD` to a block record file puts a corner's figures under every case. The DR15 case builds its own channels: a matched 0.4 m line with 16 dB of loss at 625 MHz, all of it from skin effect or half of it, fitted by `model.channel.fit` (scikit-rf) with a FEXT term 30 dB down, behind a CTLE of one zero (210 MHz) and two poles (950 MHz, 2.4 GHz) with about 8 dB of peaking. That front end is written for the bench and is not the CTLE's measured response.
 
-The bench prints one line per check, `failures` (failed checks, a case that left no result counts as one) and `cases` (cases that reported). A case that misses stays in and is counted. Seeds are fixed. The whole bench took 237 to 268 CPU s in our runs, about 60 % of it in the DR5 case. The statistical eye of the DR15 case uses 7 near bits, a 100 uV grid and an 8 ps phase step, because at the model's defaults one phase costs 0.3 CPU s on a line fit.
+The bench prints one line per check, `failures` (failed checks, a case that left no result counts as one) and `cases` (cases that reported). A case that misses stays in and is counted. Seeds are fixed. The whole bench took 180 to 240 CPU s in our runs, about half of it in the DR5 case. The statistical eye of the DR15 case uses 7 near bits, a 100 uV grid and an 8 ps phase step, because at the model's defaults one phase costs 0.3 CPU s on a line fit.
 
-| Case | What is checked | Result (synthetic record, +-100 ppm as given) |
+| Case | What is checked | Result (synthetic record, +-100 ppm as given, run of the logic as it stands) |
 |---|---|---|
 | registers | all 64 addresses read their reset values with run cleared, two patterns written to every writable register read back, ID is read-only | pass |
 | trim | offsets of +31, -46, +12, -21 and +40 mV and a 4 mV pedestal: every trim within 1 code of the code that nulls its whole path, status 2 after trim, cal high with thr 0, the pre and post seeds and pi held during trim (R3) | pass, codes 17, 49, 25, 39, 13 against 18, 50, 25, 39, 14 |
 | trim_fails | +100 mV on d1, beyond the trim range: status 9, failed-trim mask 0b00010, every code held and cal low for 1,000 words | pass |
-| lock_plus_100ppm | lock within acquire's time-out, track reached, FREQUENCY averaged over 512 reads within 10 % of 0.064 step a word, PRBS7 error-free over 2,048 words of track, and the track phase within 2 steps of the centre that the sweep chose, through re-adapt and the offset load (R4) | pass, lock after 1,470 words, +0.0624 step a word, 0 errors, +0.81 steps from the centre |
-| lock_minus_100ppm | the same at -100 ppm | pass, lock after 1,540 words, -0.0650 step a word, 0 errors, +0.72 steps from the centre |
-| taps | pre and post in track within 4 codes of the point where the sign-sign votes of pre and post balance on the model at the settled phase | pass, pre 0 and post -9 against -1 and -9 |
-| idle_resume | 100 us of idle at +100 ppm: status 6 and every code but pi held, then back in track and PRBS7 error-free over 2,000 words from 2 us after release | miss, 444 errors in 1,766 words; the phase moved 320 ps in idle |
-| dr4_acquire | lock within acquire's time-out from thr seeds 0 and 63 and codes 0, 32, 64 and 96, at +100 and -100 ppm (16 runs) | pass, lock after 1,281 to 1,613 words of acquire |
-| dr5_adapt | 20 seeds at +100 and 20 at -100 ppm: the lock phase (mean of 64 words) moves under 2 steps from the start to the end of adapt, and no tap ends at a rail | miss, 28 of 40 runs: 21 moved earlier by 2.2 to 13.9 steps, and 7 at -100 ppm never locked (status A) |
-| dr15_centre | hmargin at the phase the logic settles on within 0.02 UI of the best-phase figure, with the logic's codes and the locked-phase histogram of 2,048 words, skin-only and half-skin fits | miss, skin only 0.205 UI against 0.264 UI at the best phase; half skin never locked (status A) |
-| r1_idle_pair | K28.5 D16.2 as data at the four alignments (codes 0, 32, 64, 96), +100 ppm: lock, frequency within 10 %, mean phase within 0.25 UI of the held pulse peak | pass, -28 to +2 ps from the peak |
-| dr2_word_map | deserialisers 1 and 2 swapped: the checker counts errors or never syncs, no lock is declared and acquire ends in status A | miss on the last check: trim ends in status 9 with d1 and d2 failed, before acquire; 2,688 checker errors, no lock declared |
+| lock_plus_100ppm | lock within acquire's time-out, track reached, FREQUENCY averaged over 512 reads within 10 % of 0.064 step a word, PRBS7 error-free over 2,048 words of track, and the track phase within 2 steps of the centre that the sweep chose, through re-adapt and the offset load (R4) | pass, lock after 1,830 words, +0.0633 step a word, 0 errors, -0.51 steps from the centre |
+| lock_minus_100ppm | the same at -100 ppm | pass, lock after 1,817 words, -0.0637 step a word, 0 errors, -0.59 steps from the centre |
+| taps | pre and post in track within 4 codes of the point where the sign-sign votes of pre and post balance on the model at the settled phase | pass, pre 0 and post -14 against -1 and -16 |
+| idle_resume | 100 us of idle at +100 ppm: status 6 and every code but pi held, then back in track and PRBS7 error-free over 2,000 words from 2 us after release | pass, 0 errors in 2,005 words; the phase moved 70 ps in idle |
+| dr4_acquire | lock within acquire's time-out from thr seeds 0 and 63 and codes 0, 32, 64 and 96, at +100 and -100 ppm (16 runs) | pass, lock after 1,563 to 1,937 words of acquire |
+| dr5_adapt | 20 seeds at +100 and 20 at -100 ppm: the lock phase (mean of 64 words) moves under 2 steps from the start to the end of adapt, and no tap ends at a rail | pass, largest move 1.59 steps over 40 runs |
+| dr15_centre | hmargin at the phase the logic settles on within 0.02 UI of the best-phase figure, with the logic's codes and the locked-phase histogram of 2,048 words, skin-only and half-skin fits | skin only passes (0.266 UI against 0.280 UI, phase -98 ps from the held pulse peak, pre -9, post -21); half skin misses (0.232 UI against 0.297 UI, phase -81 ps, pre -72, post -17) |
+| r1_idle_pair | K28.5 D16.2 as data at the four alignments (codes 0, 32, 64, 96), +100 ppm: lock, frequency within 10 %, mean phase within 0.25 UI of the held pulse peak | pass, -4 to +11 ps from the peak |
+| dr2_word_map | deserialisers 1 and 2 swapped: the checker counts errors or never syncs, no lock is declared and acquire ends in status A | miss on the last check: trim ends in status 9 with d1 and d2 failed, before acquire; 2,688 checker errors, no lock declared (see below) |
 
 The bench's own measurements have unit tests (`tests/test_logic_bench.py`): Gray decoding of all 128 codes, the deserialiser swap, the phase mean across the wrap, the best-phase margin with unequal values in both orders and mirrored, the sign-sign balance point on a pulse with a known 30 mV post-cursor (post at -38 for main at 127) and on its mirror with a pre-cursor, the line loss at 625 MHz, and garbled, empty or missing results, which must count as failures or stop the bench.
 
-In the dr2_word_map case the two swapped slicers' searches read each other's decisions, so they pull apart to codes 0 and 63 and the logic reports a failed trim. That is the logic flagging the permuted map, but the check as written asks for status A, so the case stays a miss until the check is reviewed.
+### Permuted word map (DR2)
 
-The logic fault `faults/logic_mm_sign.patch` takes d(k+1) for d(k-1) in the phase vote, which negates it. On a copy with the patch the bench counted 55 failures against 33 on the clean tree. Lock was still declared at +-100 ppm, while the loop slipped cycles (PRBS7 errors in track, learned frequency -0.008 step a word at +100 ppm).
+With deserialisers 1 and 2 swapped, word bits 4j+1 and 4j+2 trade places. Trim then counts slicer 2's decisions while it searches trim_d1, and slicer 1's while it searches trim_d2. The two searches run at once, so each one steers the code that the other reads. With zero offsets the first majority at code 32 is decided by noise for both. When the two first decisions agree, the searches settle together at 31 or 32 and trim passes. When they disagree, one search is pushed to 0 and the other to 63. The bits that the logic takes for slicer 1 are then high at code 0, and those for slicer 2 low at code 63, which is exactly what a slicer with an offset beyond the trim range shows, and the range check must report both (status 9, mask 0b00110).
+
+We ran trim alone with the swap on ten plant seeds (a private run on the synthetic record, not a project figure). Seven passed with codes 31 or 32, and three failed with d1 at 0 and d2 at 63. The case's seed is of the failing kind. A trim that searched one slicer at a time would fail at every seed, because the searched slicer's bits would never follow its code.
+
+When trim does pass, acquire cannot lock. The detector pairs each error sample with d(k+2) in place of d(k+1), its mean has no zero near the eye, and the integral path runs to its clamp. In a private run with the swap applied only from acquire on, the logic ended in status A after 16,385 words with no lock declared and the frequency at one step a word.
+
+The check asks for acquire to end in status A. For that, trim must pass, and at this seed it can pass only if it ignores a slicer whose decisions do not follow its own code. The architecture requires trim to fail in that case (Logic section: trim fails when a slicer's output does not change sign across the trim range). No correct logic can therefore meet the check as written at this seed. It is met only when the noise of the first trial happens to let the two searches agree. The logic does fail on the permuted map, with status 9 and a mask naming d1 and d2, which is what the design review's DR2 test asks for ("a logic case with the map permuted must fail"). The check is left as it is and stays a counted miss until it is reviewed.
+
+The logic fault `faults/logic_mm_sign.patch` takes d(k+1) for d(k-1) in the phase vote, which negates it. It still applies to the logic as it stands. On a copy with the patch the bench counted 12 failures against 2 on the clean tree. Lock was still declared at +-100 ppm, while the loop slipped cycles in track (211 and 203 checker errors), the taps ran away (pre -39, post -30), one DR4 run and both DR15 fits failed in acquire or centre, and one R1 alignment learned -0.93 step a word.
 
 ## Problems met
 
@@ -178,16 +192,20 @@ The logic fault `faults/logic_mm_sign.patch` takes d(k+1) for d(k-1) in the phas
 - **Drift while held.** Holding the integral register froze its momentary value, which wanders with every vote. At -100 ppm the phase drifted 280 ps while pre re-adapted, and pre ran to -111. A held loop now turns at the average frequency.
 - **Phase and post walked in track.** With post adapting in track, one -100 ppm run on the synthetic record moved the phase by 675 ps in 1,000 words while post grew from -13 at the start of track to -75, and the checker counted 433 errors in idle. This is the walk of DR5 with post in place of pre, since a single-pole pulse gives the detector little pre-cursor to anchor on. Post is now frozen in track and resume.
 - **thr at a rail.** With the main tap at 127 on the synthetic record, thr sat at 63 and never turned back, so lock was never tested. thr also counts as settled after 256 words without a move.
-- **Lock walks in adapt (DR5, open).** On the synthetic record the lock phase moved earlier by 2.2 to 13.9 steps over adapt in 21 of 40 runs, as post took out the post-cursor that anchors the detector on a single-pole pulse. The logic bench's dr5_adapt case shows it. No fix is in the logic yet.
-- **Integral runaway in acquire (open).** In 7 of 20 seeds at -100 ppm the integral register ran to its clamp of one step a word early in acquire, and the code then turned at that rate for the rest of the 16,384 words without lock. The lock test never passed, so acquire ended in status A.
-- **Resume leaves the frequency wrong (open).** In resume the integral path keeps integrating the full-step votes. In the idle_resume case the phase had walked to 337 ps after the held pulse peak in track (post at -69), idle moved it a further 480 ps, and resume then stepped the code down for all 64 words, so track slipped cycles at about 0.2 step a word and the checker counted 444 errors. Holding the integral path in resume, and the walk in track, are for the logic's next revision.
+- **Lock walked in adapt (DR5).** On the synthetic record the lock phase moved earlier by 2.2 to 13.9 steps over adapt in 21 of 40 runs. Post adapted while the loop was free, so it nulled the detector's post term and the loop followed until the pre term was zero too, which on a single-pole pulse is far before the lock point. The pre bursts then found nothing to correct. Pre and post now adapt together in 32-word bursts with the loop held, and the CDR runs alone in the 32 words between. The largest move over the 40 runs is now 1.59 steps.
+- **Integral runaway in acquire.** In 7 of 20 seeds at -100 ppm the integral register ran to its clamp of one step a word early in acquire and never came back, so acquire ended in status A. The trace showed the frequency first going to +0.04 step a word in the first 128 words, while thr was still far from its level and the votes carried no phase information (DR4). From there the slipping loop pushed it on outwards. The integral path is now held at zero until thr has settled, and the loop pulls in from there. All 40 DR5 runs and all 16 DR4 runs lock, after 1,563 to 1,937 words of acquire in the DR4 case.
+- **Resume left the frequency wrong.** In resume the integral path kept integrating the full-step votes, which are far larger than track's, and after 64 words the frequency was about 0.2 step a word, so track slipped cycles and the checker counted 444 errors. The integral path is now held at the average in resume. The phase had also walked to 337 ps after the peak in track before idle, with post at -69 out of adapt. With the changes above the idle_resume case counts no error, and idle moved the phase by 70 ps.
+- **Centring missed the eye's middle (DR15, partly open).** On the DR15 lines the old sweep settled 0.06 UI short of the best phase on the skin-only fit, and the half-skin fit never locked in acquire. Four causes were found in private traces. The sweep of +-8 codes did not reach the far edge of the eye, which lay about 20 codes from the lock point on the skin-only line (lock about +100 ps, edge about -400 ps from the held pulse peak). In the model's statistical eye with the logic's codes, the middle of the hit count at half the adapted level lay 10 to 40 ps from the middle of the 1e-12 eye at the data threshold, while at 5/16 it lies within about 10 ps on both lines and on the synthetic record. A held loop drifted 1 to 2 steps over the 1,200 words of the sweep and the 1,024 of re-adapt, as its average frequency was 0.6 to 2 % off and the interpolator's INL passed by. The re-adapted taps moved the eye's middle by about 60 ps on the half-skin line. The sweep now bisects each edge with a half range of 20 codes at 5/16 of the level, re-adapt takes 512 words, and a second sweep after re-adapt moves the code to the new middle. Skin only now passes (0.266 UI against 0.280 UI). Half skin settles 0.065 UI short (0.232 UI against 0.297 UI). In its trace the code sat about 25 ps before the eye's middle after the second sweep, drifted a further 12 ps during the offset count, and then walked about 35 ps earlier in track. The offset there is 1.2 votes a word, close to the largest mean the detector can give (about 1.25), so the detector is saturated at that phase and holds it only weakly.
+- **Sweep anchored on the loop.** We tried a sweep that returned to the loop's lock point after every probe and ran the loop there for 16 words, which removes the held drift. It raises thr to the adapted level between probes, and the logic bench finds the start of re-adapt as the first rise of thr in centre (R4 case), so that case then measured a move of 7 steps from the lock point, not from the centre. We kept the held sweep.
+- **Second re-adapt.** Adding a re-adapt of 512 words after the second sweep gave the half-skin fit pre -87 and post +5 and moved the eye's middle again, so its shortfall grew to 0.10 UI. It is not in the logic.
 - **Lock declared with the detector inverted.** With the phase vote negated (the logic fault) the lock windows still passed at +-100 ppm, because a loop that slips cycles also nets near zero votes over 256 words. The bench catches it through the learned frequency and the checker, not through the lock bit.
 - **Icarus.** A non-blocking write to one bit of a packed array element with a variable index does not elaborate in Icarus 13, so the trim keeps its trials in an unpacked array. `checker` is a keyword and may not name an instance.
 
 ## Open points
 
 - The plant takes pi_code as a binary code, while the logic puts out Gray code for pi (R2). The logic bench converts before it calls the plant.
-- On the synthetic record the track phase wandered by up to 150 ps over 3,000 words after release, because the detector's mean hardly changes over a few steps there and the offset cannot pin the centre. Whether this holds on the corners' records is for the logic bench.
+- On the synthetic record the track phase wandered by up to 150 ps over 3,000 words after release, because the detector's mean hardly changes over a few steps there and the offset cannot pin the centre. On the half-skin line the same happens because the detector is near saturation at the centre. Holding the phase there needs either taps that null the detector at the centre without moving the eye, which the second re-adapt did not give, or a detector whose zero can be placed at the centre.
+- The dr15_centre case misses on the half-skin fit by 0.045 UI beyond its limit, and the dr2_word_map case misses on a check that the logic cannot meet at its seed (see above). Both are counted in the bench's failures.
 - After reset the main tap is 127. On the synthetic record that puts the adapted threshold at its rail, so the logic bench sets MAIN from the model's figures.
 - The logic bench's plant runs on the synthetic record until a bench builds the tt block record from its own block simulations.
 - On the plant, whose phase table rises with the code, the logic locks with CTRL bit 1 clear and learns a positive frequency at +100 ppm, so the reset sense is right for any record the model accepts.

@@ -1,6 +1,6 @@
 # Model notes
 
-The model is NumPy under `model/`. It takes the block figures of one corner as a record (`model/blocks.py`), builds a statistical eye from them (`model/stateye.py`), replays a lane window without noise (`model/replay.py`) and runs a bit-level plant for the logic bench (`model/plant.py`). It is not yet fed by the lane bench's block simulations, so today every record comes from a JSON file or from code. The only record in the repository is the single-pole known-answer record of `blocks.synthetic()`, which holds no corner's figures.
+The model is NumPy under `model/`. It takes the block figures of one corner as a record (`model/blocks.py`), builds a statistical eye from them (`model/stateye.py`), replays a lane window without noise (`model/replay.py`) and runs a bit-level plant for the logic bench (`model/plant.py`). The `model` and `lane` benches build the record of their corner from block simulations that they run themselves, and the logic trains on the plant built from it. The logic bench still runs on the single-pole known-answer record of `blocks.synthetic()`, which holds no corner's figures.
 
 ## Signal path
 
@@ -37,6 +37,32 @@ Slice k samples at pi_phase[code] + clock_delay[k] + m·3.2 ns. Summer n reads s
 | clock_delay | s | P0 rise to the sampling instant of slices 0 to 3 | within 100 ps of 1 UI spacing |
 
 A missing or garbled figure raises `BlockError`. The ranges are wide enough for every corner and narrow enough that a figure given in mV, ps or dB fails.
+
+## Record from the benches
+
+`benches/lane_bench.py` builds the record of its corner before it trains the logic (`lane/record.py` holds the arithmetic, with known-answer tests in `tests/test_record.py`). Every figure comes from a simulation in the run folder, through the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+| Field | Source |
+|---|---|
+| channel, fext | the ladder's victim and FEXT S-parameters fitted with scikit-rf, delay put back, on a 2 ps axis as long as the front-end pulse (79 ns) |
+| front_end, front_end_fext | a step on the victim, and one on the aggressor, through the channel, rx_term and ctle to the CTLE output, slice 0 held in track, as half the step less itself a UI later |
+| th_bandwidth | the single pole that best maps that victim pulse at the CTLE output onto the same pulse on slice 0's hold capacitor (least squares, free gain, which must lie within 0.8 to 1.2) |
+| kick_offset, kick_gain | the clocked step run less the held one at the opening slice's sampling edge, per volt of step, placed one UI before the sampling instant |
+| th_gain | held output over a 50 mV input, median over the eight codes of the sampling-instant deck |
+| th_droop, th_feedthrough, th_pedestal | `th_quad_tran`: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`) |
+| th_noise | `th_quad_noise`: held output noise with the summers as load |
+| taps | the lane bench's tap transfer, -300 to +300 mV at ten codes; the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
+| slicer_offset, trim_step | `slicer_dc`: the data slicer's offset at code 32 for d0 to d3, the error slicer's for e, the mean trim step |
+| threshold_codes, threshold_volts | `slicer_eslicer`: threshold against code for the positive sign, less its value at code 0 |
+| slicer_noise | `slicer_noise`: decision statistics |
+| ctle_noise, summer_noise | `ctle_noise` (pad-referred, 1 MHz to 2 GHz) and `summer_tap` (output noise) |
+| pi_phase, clock_delay | the sampling-instant deck: the four slices' instants and P0's rise at eight codes 16 apart, each code held eight periods, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it |
+
+The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails. The interpolator table takes every 16th code only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record. The lane's own sampling instants, not the table, are what the replay uses.
+
+The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
+
+The logic then runs in cocotb on Verilator (`lane/training.py`) around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm with seed 11, and records the plant's locked phase for 2,048 words of track. `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 averaged over that run's locked-phase histogram (1 ps bins). The bench uses seven near bits, a 50 uV grid for the rest and a 4 ps phase step, which read 0.2901 UI against 0.2890 UI at the model's defaults for slicer 0 on the tt record, in 11 CPU s against 368 CPU s. It also prints the eye height at the 0 ppm run's mean locked phase with the trained taps and with pre and post at zero (L12), and the receiver noise referred to the pads (DR13).
 
 ## Noise
 
@@ -86,7 +112,7 @@ The plant keeps exact cursor tables of the held and input pulses at 512 phases p
 
 ## What was run
 
-No ngspice run was made for the model, and no corner's record exists yet. The unit tests (`tests/test_blocks.py`, `tests/test_stateye.py`, `tests/test_plant.py`, 131 tests) ran and passed. They hold:
+The unit tests (`tests/test_blocks.py`, `tests/test_stateye.py`, `tests/test_plant.py`, 131 tests) ran and passed. They hold:
 
 - every missing field, and figures made NaN, cut short, reordered or scaled by 1e3, 1e12 or a dB value, must fail
 - the single-pole pulse gives p_k = A (1 − e^(−T/τ)) e^(−kT/τ) when sampled at the end of its bit, to 1e-6 V, and through the T/H pole the known two-pole response, to 1e-6 V
@@ -105,6 +131,23 @@ No ngspice run was made for the model, and no corner's record exists yet. The un
 | `python -m model.blocks` on the known-answer record | 920 uV rms at the pads from the receiver, 1.36 mV with the specification's 1 mV |
 | `stateye.hmargin` on the known-answer record, main at 127, post at −40, pre at 0, locked at the held pulse's peak | 0.167 UI (right side, the single-pole pulse peaks at the end of its bit), 10 CPU s for four slicers |
 
+The model bench ran at every corner on the schematic (`signoff sim signoff/rx.toml model --corner slow` and `--corner fast`; at tt the bench's own functions on the block runs of a `signoff sim ... model --corner tt` run whose slicer decks had stopped on an ngspice stop message, which the bench now accepts). The logic reached track at 0 and ±100 ppm at every corner with no checker error in 2,053 words of track.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `hmargin_ui` (worst of ±100 ppm) | 0.274 | 0.254 | 0.279 |
+| margin at +100 and −100 ppm | 0.282, 0.274 | 0.254, 0.267 | 0.279, 0.284 |
+| eye at the locked phase, trained and with pre and post at zero | 168, 135 mV | 123, 96 mV | 160, 123 mV |
+| locked phase from the held pulse's peak (0 ppm) | −34 ps | −26 ps | −56 ps |
+| trained codes (pre, main, post) at 0 ppm | −2, 103, −7 | −3, 66, −5 | −1, 127, −11 |
+| receiver noise at the pads, and with 1 mV input noise | 537, 1135 uV | 647, 1191 uV | 576, 1154 uV |
+| T/H tracking bandwidth from the held pulses | 13.8 GHz | 7.0 GHz | 23.7 GHz |
+
+All figures are model estimates on schematic block runs, with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. The summer's output noise is the largest part of the receiver's own noise at every corner. The main tap is set where the summer's output at the held main cursor meets the threshold DAC's mid-range, which at fast is full scale.
+
+A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). That figure is the follower's output pole under the summers' load, which the summer never sees because it reads a sample one to three UI old, and it cut the held pulse's peak, so the bandwidth is now fitted from the pulse on the hold capacitor itself.
+
+
 ## Problems met
 
 - The first plant evaluated every sample by interpolating the pulse at each cursor and ran at 2.3e4 bits/s. Numpy's call overhead dominated at 20 samples a word, so the cursors are now tabulated per phase level and per slot, and the samples of a word come from one batched product.
@@ -114,5 +157,6 @@ No ngspice run was made for the model, and no corner's record exists yet. The un
 
 ## Not done
 
-- The lane and model benches do not build records from their block simulations yet, so no corner figure, hmargin or agreement row comes from the model.
+- The logic bench still runs on the known-answer record, not on a tt record from its own block simulations.
+- The model bench does not yet run idle and resume (`resume_ns`).
 - DR14's per-slicer eyes over 127 and 508 bits are not printed.

@@ -4,7 +4,7 @@
 
 ## pi
 
-Each input clock first passes two RC sections (res_high_po and cap_mim_m3_1, poles near 300 MHz). The bench's trapezoids then reach the interpolator close to sine waves, so the output phase is set by the current weights and hardly by the input edge shape.
+Each input clock first passes two RC sections (res_high_po and cap_mim_m3_1, poles near 300 MHz). The bench's trapezoids then reach the interpolator closer to sine waves, although what is left of their shape still moves the phase curve from corner to corner (see the corner dependence below).
 
 Each interpolator has four NMOS pairs (I+, Q+, I−, Q−) into a shared resistive load with a differential MIM capacitor, which sets the mixing pole near 300 MHz. Two buses feed the pairs:
 
@@ -14,9 +14,11 @@ Each interpolator has four NMOS pairs (I+, Q+, I−, Q−) into a shared resisti
 
 In odd quadrants the cells move back from Y to X, so at a quadrant boundary exactly one cell moves and the polarity switch that changes carries no current. The Q interpolator uses the complement of each cell select with the X and Y polarities taken from the other bit, which is the I code plus 32. Because a cell moves forward in one quadrant and backward in the next, the cell sizes must be symmetric (cell k equals cell 31 − k).
 
-The cell sizes are not linear. They come from the phase of the full interpolator, measured with a continuous X/Y split (ideal sinks in a scratch deck, not in the block), inverted for 32 equal steps of 25 ps and made symmetric. The sizes run from 2.7 % of the interpolator current at the quadrant ends to 3.6 % in the middle. Each interpolator takes 0.45 mA and each CML output buffer 0.3 mA, all mirrored from the 20 µA at `iref`.
+The cell sizes are not linear. They are written by `tables/pi_cells.py` from three `pi_phase` runs, one at each corner. The script folds each run's 128 oi and 128 oq crossings into one phase curve against the fraction of the current on the Y bus, averages the three curves, inverts the mean for 32 equal steps of 25 ps and makes the result symmetric. The total width stays as it is, so the current does not move. The present sizes come from the three sweeps with the first-cut cells (the before columns under the results) and run from 2.9 % of the interpolator current at the quadrant ends to 3.3 % in the middle. The curve itself changes with the corner, so no single set of sizes is linear at every corner.
 
-The output buffers drive 1.67 kΩ loads to vdd, so a side swings about 460 mV with its common mode about 290 mV below vdd.
+Each pair's source also has a bleed of about 2 µA (nfet_01v8, 0.42/1 µm on the cell bias), so a pair whose polarity switch is open does not float up between quadrants. The bleeds of the + and − pairs cancel at the output. Each interpolator takes 0.45 mA including its four bleeds, and each CML output buffer 0.3 mA, all mirrored from the 20 µA at `iref`.
+
+The output buffers drive 1.67 kΩ loads to vdd, so at tt a side swings about 410 mV with its common mode about 280 mV below vdd.
 
 ### Code path
 
@@ -27,7 +29,7 @@ The output buffers drive 1.67 kΩ loads to vdd, so a side swings about 460 mV wi
 | binary register | same edge | 8 flops: m4 to m0, odd, c5, c6 (held as f4 to f0, fodd, p5, p6) |
 | select decode | none | 4 rows by 8 columns into 32 selects and their complements |
 
-The register clock ck is taken from oq_p by an AC-coupled inverter with resistive feedback and three more inverters. The same converter sits on oi_p, oi_n and oq_n, so the four outputs see the same input network. The flops are C2MOS master-slave flops without keepers, which is safe because the clock never stops and a node floats for at most half a period. A Gray input moves one bit per step, so a Gray flop that samples a moving bit gives the old or the new code. A code change reaches the cells one to two periods later, about 0.5 ns after a rise of oq, and the output settles within a further 2 ns. The fall of oi (P2) follows the move by 0.2 to 0.3 ns, so the P2 edge of that period takes only part of the step.
+The register clock ck is taken from oq_p by an AC-coupled inverter with resistive feedback and three more inverters. The same converter, with the first of those inverters, sits on oi_p, oi_n and oq_n, so the four outputs see the same input network and the same load behind it. The flops are C2MOS master-slave flops without keepers, which is safe because the clock never stops and a node floats for at most half a period. A Gray input moves one bit per step, so a Gray flop that samples a moving bit gives the old or the new code. A code change reaches the cells one to two periods later, about 0.5 ns after a rise of oq, and the output settles within a further 2 ns. The fall of oi (P2) follows the move by 0.2 to 0.3 ns, so the P2 edge of that period takes only part of the step.
 
 The fraction m counts down in odd quadrants, which is what a Gray-to-binary conversion of the lower five Gray bits gives by itself. Cell k is on the Y bus when {m, odd} is at least 2k + 1, so an odd quadrant holds one more cell on Y. The rows are f4 f3 and the columns {f2 f1 f0 fodd}. Each select is a pass gate from its column line while its row is current, and otherwise a single pull-up or pull-down transistor holds it at the value of a full or empty row. Exactly one of these paths conducts in every settled state.
 
@@ -36,11 +38,11 @@ The decode is combinational after the binary register, so a row carry can put a 
 | Part | First cut | Now |
 |---|---|---|
 | current cells | 192 | 192 |
-| cores, output buffers, bias | 31 | 31 |
-| register clock | 28 | 16 |
+| cores, output buffers, bias | 31 | 39 |
+| register clock | 28 | 22 |
 | flops | 656 (41 of 16) | 138 (9 of 10, 6 of 8) |
 | conversion, decode, selects, polarity drivers | 608 | 310 |
-| total | 1515 | 687 |
+| total | 1515 | 701 |
 
 ## ckbuf
 
@@ -67,9 +69,11 @@ A code jump leaves a differential offset on the comparator inputs, because the p
 
 pi_phase and pi_step run with KLU and a 100 ps maximum step. At that step the CML crossings are interpolated to about 0.5 ps, while the CMOS edges scatter by 5 to 10 ps, so every phase figure of a sweep is taken on the CML crossings.
 
-`pi_phase` counts the code up one step every period plus 25 ps, so every change lands at the same place against the register clock. Each crossing is read 1.8 ns (oi) and 2.6 ns (oq) after the cells move. The sweep is read from code 2 to code 130, which is code 2 one period after the wrap, so the mean step is exactly one LSB and INL is taken about its own mean. A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at code 0.
+`pi_phase` counts the code up one step every period plus 25 ps, so every change lands at the same place against the register clock. Each crossing is read 1.8 ns (oi) and 2.6 ns (oq) after the cells move. The sweep is read from code 2 to code 130, which is code 2 one period after the wrap, so the mean step is exactly one LSB and INL is taken about its own mean. The two readings of code 2 must agree within 2.5 ps (a tenth of a step) on oi and on oq, or the run fails as not settled. The log lists every crossing (`toi`, `toq`), which is what `tables/pi_cells.py` reads.
 
-`pi_step` loads seven codes in turn (3, 7, 15, 31, 63, 95, 127) and moves each one step up and back down, which crosses the carries into bits 2 to 6 and the wrap in both directions. Bit k of the code lags by k × 50 ps and the step instants move by a seventh of a period from case to case. Rising edges of p0 to p3 are counted at 25, 50 and 75 % of vdd. The edge displacement is the largest change of an oi or oq period.
+A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at code 0. It reads two periods in a row, from 26.6 ns and from 29.8 ns after start, and fails unless each of its four figures moved less than 0.5 ps between them.
+
+`pi_step` loads seven codes in turn (3, 7, 15, 31, 63, 95, 127) and moves each one step up and back down, which crosses the carries into bits 2 to 6 and the wrap in both directions. Bit k of the code lags by k × 50 ps. The cases are 38 ns plus a seventh of a period apart, less one whole period in each of the first four gaps. Since 38 ns is not a whole number of periods, the up steps move by 57 ps (not a seventh of a period) against the bench clocks from case to case, and the register clock moves with the code. Each next code is loaded 0.5 to 3 ns after the window of a case closes, at least one period before the registers can pass it on. Rising edges of p0 to p3 are counted at 25, 50 and 75 % of vdd. The edge displacement is the largest change of an oi or oq period.
 
 | Figure | Meaning |
 |---|---|
@@ -84,59 +88,100 @@ pi_phase and pi_step run with KLU and a 100 ps maximum step. At that step the CM
 
 `thskew` runs pi, ckbuf and th_quad from the bench clocks at codes 5, 42, 79 and 116, one in each quadrant, with the bias block feeding pi and th_quad. div5 loads p0, and stand-ins of the slicer and deserialiser clock inputs load the slicer clocks. Each code is held for 17.6 ns and read in the period that starts 14.4 ns after it is applied. Slice k samples on the fall of trk k, read at half the supply, where the lvt switch with its input near 0.45 V stops conducting. The deviation of slices 1 to 3 from 90 degree spacing is taken against slice 0, and `skew_ps` is the spread of the four deviations (slice 0 counting as zero), worst of the four codes. It runs with a 10 ps maximum step.
 
-`track_guard` runs pi, ckbuf, th_quad, the three tap DACs, the four summers, the four data slicers and the error slicer as they stand, with div5 on p0 and deserialiser clock stand-ins on the slicer clocks. The input is a square wave at half the clock rate, so every slice reopens onto the opposite sign. Slicer n reads the post sample of slice n − 1, which reopens on the phase that clocks slicer n. `guard_ps` runs from the slicer clock edge at half the supply to the first 1 mV move of that held pair (at the summer's post input) from its value at the clock edge, worst of the four data slicers and the error slicer. `track_open_ps` is the time from the same edge to the rise of that slice's track pulse through half the supply. The architecture's bound of 100 ps applies at fast, where the switch opens soonest after its phase, so the row runs at fast only. The step is 5 ps.
+`track_guard` runs pi, ckbuf, th_quad, the three tap DACs, the four summers, the four data slicers and the error slicer as they stand, with div5 on p0 and deserialiser clock stand-ins on the slicer clocks. The input is a square wave at half the clock rate, so every slice reopens onto the opposite sign. Slicer n reads the post sample of slice n − 1, which reopens on the phase that clocks slicer n. `guard_ps` runs from the slicer clock edge at half the supply to the first 1 mV move of that held pair (at the summer's post input) from its value at the clock edge, worst of the four data slicers and the error slicer. `track_open_ps` is the time from the same edge to the rise of that slice's track pulse through half the supply. The architecture's bound of 100 ps applies at fast, where the switch opens soonest after its phase, so the row runs at fast only. The step is 5 ps, and the run stops at 24 ns, after the last edge it reads.
 
 Every deck of these four benches takes an operating point before its transient and writes it to `op_check.raw`. The post script `benches/op_check.py`, which every block bench shares, reads it and fails the run when any node lies more than 0.3 V outside the rails or vcm is more than 10 mV off its divider value. It prints `op_nodes_checked`. None of these decks sets `gminsteps=0`.
 
 ## Results
 
-All figures are from the schematic (pi and ckbuf, with the bench loads). The tt column is the slim pi. The first-cut column is from the notes of the first cut at tt, where a figure was taken at all.
+All figures are from the schematic (pi and ckbuf with the bench loads, and in thskew and track_guard the other blocks as they stood). The runs named here are `signoff sim signoff/rx.toml BENCH --corner CORNER --out /tmp/keiro/clock/RUN`, except the slow and fast sweeps before the change, which ran the same `pi_phase` deck (first-cut cells, code 0 part left out) directly in ngspice with the corner's models, supply and temperature.
 
-| Figure | tt | slow | fast | First cut, tt | Budget |
-|---|---|---|---|---|---|
-| dnl_worst_lsb | 0.10 | 0.53 | 0.26 | 0.12 | 0.5 |
-| inl_worst_lsb | 0.42 | 0.80 | 1.24 | 0.41 | 0.5 |
-| iq_spacing_error_ps | 5.0 | 7.9 | 1.7 | 3.6 | 3 |
-| phase_spacing_error_ps | 5.8 | 11.9 | 3.9 | 6 | |
-| phase_code0_ps | 1587 | 1921 | 1269 | | |
-| duty_error_pct | 0.58 | 1.06 | 0.71 | 0.7 | |
-| sck_offset_ps | 15.1 | not kept | 12.6 | | |
-| out_swing_mv (one side) | 452 | 306 | 470 | 463 | at least 250 |
-| out_cm_below_vdd_mv | 294 | 332 | 256 | 295 | 200 to 450 |
-| pi_supply_ma | 1.73 | 1.63 | 1.83 | 1.80 | 2.0 |
-| ckbuf_supply_ma | 0.42 | 0.36 | 0.52 | | 1.5 |
-| extra_edges, missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| max_edge_displacement_ps | 29.2 | 34.5 | 29.8 | 28.4 | |
-| edges_checked | 204 | 203 | 204 | 204 | |
+Before the change the cells were the first cut's, fitted at tt only, and the register clock inverter loaded the oq_p converter alone. After the change the cells come from the mean of the three corners, the other three converters drive an inverter each, and every pair has its bleed.
 
-The table above is from the ckbuf before the changes below (55 kΩ coupling, slicer clocks after the second inverter), except the pi_step rows, which were run again with the present ckbuf and gave the figures below. pi_phase was not run again. pi is unchanged, and its sweep figures are read on the CML crossings, which the ckbuf change touches only through the coupling resistors.
+| pi_phase figure | tt before | tt after | slow before | slow after | fast before | fast after | Budget |
+|---|---|---|---|---|---|---|---|
+| dnl_worst_lsb | 0.172 | 0.180 | 0.552 | 0.456 | 0.276 | 0.232 | 0.5 |
+| inl_worst_lsb | 0.426 | 0.480 | 0.744 | 0.918 | 1.354 | 0.918 | 0.5 |
+| iq_spacing_error_ps | 5.01 | 2.5 | 9.6 | 6.8 | 2.11 | 1.0 | 3 |
+| mean of oq − oi − 800 ps over the sweep | −3.4 | −1.4 | −5.0 | −1.9 | −0.6 | −0.2 | |
+| code 2 read again as code 130, oi and oq (ps) | 0.6, 1.9 | 0.1, 0.0 | 0.1, 0.8 | 0.2, 0.3 | 1.4, 2.1 | 0.0, 0.1 | 2.5 |
+| phase_spacing_error_ps | 5.89 | 2.87 | not run | 3.29 | not run | 2.55 | |
+| phase_code0_ps | 1542.0 | 1545.3 | not run | 1965.0 | not run | 1194.3 | |
+| duty_error_pct | 0.70 | 0.69 | not run | 0.63 | not run | 0.83 | |
+| sck_offset_ps | 35.4 | 35.0 | not run | 52.7 | not run | 26.5 | |
+| out_swing_mv (one side) | 419 | 410 | 285 | 275 | 437 | 434 | at least 250 |
+| out_cm_below_vdd_mv | 282 | 282 | 320 | 321 | 243 | 243 | 200 to 450 |
+| pi_supply_ma | 1.657 | 1.668 | 1.574 | 1.582 | 1.755 | 1.772 | 2.0 |
+| ckbuf_supply_ma | 0.477 | 0.477 | 0.414 | 0.414 | 0.587 | 0.588 | 1.5 |
 
-| Figure (present ckbuf) | tt | slow | fast | Bound |
-|---|---|---|---|---|
-| thskew skew_ps | 5.28 | 8.33 | 2.76 | 8 (extracted) |
-| track_guard guard_ps | not run | not run | 204.5 | at least 100, fast |
-| track_guard track_open_ps | not run | not run | 201.3 | |
-| pi_step extra_edges, missing_edges | 0, 0 | 0, 0 | 0, 0 | 0 |
-| pi_step max_edge_displacement_ps | 28.9 | 33.9 | 30.4 | |
-| pi_step edges_checked | 203 | 202 | 204 | |
-| op_nodes_outside_rails (every run above) | 0 | 0 | 0 | 0 |
+The runs are `base_phase_tt` and `final_phase_tt`, `final_phase_slow` and `final_phase_fast`. The slow and fast sweeps before the change reproduce the clean-clone figures (0.55, 0.74 LSB and 9.6 ps at slow, 0.28, 1.35 LSB and 2.1 ps at fast).
 
-The guard at fast is 209.2, 204.5, 204.8 and 208.6 ps for data slicers 1, 2, 3 and 0 and 208.7 ps for the error slicer. The track pulse of the feeding slice crosses half the supply 201 to 205 ps after the slicer clock, and the held pair moves 1 mV 3 to 6 ps later. These are with th_quad, the summers and the slicers as they stood at the time of the run. The review of the first lane in the design review found the slice feeding a slicer reopening 30 to 45 ps after its clock at fast with the old ckbuf. That figure was not taken with this bench, which was never run on the old ckbuf.
+DNL now meets its budget at every corner and the I to Q spacing at tt and fast. INL meets it at tt only, and at slow and fast it stays at 0.92 LSB, which is the limit of one symmetric set of sizes on the present core (see the corner dependence below). The mean fit predicted 0.43, 0.85 and 0.92 LSB from the runs before the change. The worst I to Q reading at slow (6.8 ps) is code 32, the first code of a quadrant, where oi reads 7 ps late 1.8 ns after the move and the next step is 5 ps short. Away from the quadrant starts the spacing at slow is within 4.3 ps. The supply of pi rose by 8 to 17 µA, from the three added inverters and from the bleeds, which take a little more than the cells gave up.
 
-The skew at slow is set by code 5, where p0 comes 8.3 ps late against p1 (the interpolator's I to Q error at slow), while the other three codes stay within 5.0 ps. At tt the worst is also code 5 (5.3 ps) and the others stay within 4.3 ps.
+| Other bench | tt before | tt after | slow before | slow after | fast before | fast after | Bound |
+|---|---|---|---|---|---|---|---|
+| thskew skew_ps | 5.28 | 1.99 | 8.33 | 3.19 | 2.76 | 1.63 | 8 (extracted) |
+| pi_step extra_edges, missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| pi_step max_edge_displacement_ps | 28.9 | 31.3 | 33.9 | 38.5 | 30.4 | 29.1 | |
+| pi_step edges_checked | 203 | 204 | 202 | 203 | 204 | 203 | |
+| track_guard guard_ps | | | | | 204.5 | 203.6 | at least 100, fast |
+| track_guard track_open_ps | | | | | 201.3 | 200.8 | |
 
-At slow the sweep misses the DNL and INL budgets (0.53 and 0.80 LSB) and the I to Q budget, and at fast the INL budget (1.24 LSB). The cores and cells are those of the first cut, whose sizes were fitted at tt only, and the first cut was never run at slow or fast. The bench may add to the error there, because the mixing pole moves with the corner and a crossing 1.8 ns after the move may not be settled. Runs at two periods a code would separate the two. The slicer clock offset at slow was printed but lost, because a later run of the same bench clears the folder and the summary line leaves it out.
+The before columns of this table are the earlier runs recorded in these notes (same ckbuf, first-cut pi). The after runs are `final_thskew_tt`, `final_thskew_slow`, `final_thskew_fast`, `final_step_tt`, `final_step_slow`, `final_step_fast` and `final_guard_fast`.
 
-oq lags oi by 3.3 ps less than 800 ps on average at tt. The worst value (5.0 ps) is at code 2, the first code read, and code 130, which is the same code later in the sweep, reads 3.4 ps.
+The sampling skew from the bench clocks now meets the 8 ps bound at every corner on the schematic. Before the change code 5 set it at tt and slow, where p0 came late against p1 by the interpolator's I to Q error. Code 5 at slow is still the worst (slices 1 to 3 at 2.2, 2.1 and 3.2 ps against slice 0), and slice 3 comes 0.9 to 3.2 ps late at every code and corner. The row judges the extracted track-and-hold quad, which these runs do not have.
 
-The run times below are wall-clock times of `signoff sim` on the shared machine.
+The largest change of one oi or oq period in `pi_step` rose from 28.9 to 31.3 ps at tt and from 33.9 to 38.5 ps at slow. We take it to come from the first code of a quadrant, which the step cases cross at codes 31 to 32, 63 to 64, 95 to 96 and 127 to 0, and where oi now reads late in the first period (see the problems below).
 
-| Bench | tt | slow | fast | First cut, tt |
-|---|---|---|---|---|
-| pi_phase | 6.7 min | 5.1 min | 7.4 min | about 20 min |
-| pi_step | 3.4 min | 3.0 min | 4.8 min | 8 min |
-| thskew (present ckbuf) | 4.0 min | 4.5 min | 4.5 min | |
-| track_guard (present ckbuf) | | | 6.9 min | |
+### Phases seen by the lane
+
+The lane instantiates pi and ckbuf with the same ports. At code 0 at tt, with the `pi_phase` loads and the read period starting 29.8 ns after start-up (scratch deck, schematic), the edges moved as follows against the first-cut cells.
+
+| Edge (rise, at half the supply) | Before (ps after a ci_p rise) | After | Moved |
+|---|---|---|---|
+| oi crossing | 1339.6 | 1340.4 | +0.7 |
+| oq crossing | 2137.1 | 2140.9 | +3.8 |
+| p0 | 1542.0 | 1545.3 | +3.3 |
+| p1 | 2336.1 | 2342.7 | +6.6 |
+| p2 | 3139.0 | 3142.5 | +3.5 |
+| p3 | 736.8 | 742.7 | +5.8 |
+| sck0 | 701.4 | 707.7 | +6.3 |
+| sck1 | 1507.6 | 1511.4 | +3.8 |
+| sck2 | 2304.7 | 2311.7 | +6.9 |
+| sck3 | 3107.6 | 3111.4 | +3.8 |
+| esck | 701.4 | 707.7 | +6.3 |
+
+Every edge comes 3 to 7 ps later. The oq phases move about 3 ps more than the oi phases, which is the I to Q correction, so p1 now follows p0 by 797.4 ps instead of 794.1 ps. We take the rest (about 3 ps on all four, while the oi crossing itself moved 0.7 ps) to come from the slower CML edges under the added converter load. The drive of every output is unchanged, since ckbuf did not change. The lane bench measures its sampling instants at eight codes before it picks a code, so we expect a shift of this size to move its choice by one step at most.
+
+## Corner dependence of the phase curve
+
+With symmetric cells, code 16 of a quadrant always sits at exactly half the current on each bus, so its phase error cannot be fitted away, and with it the bow of the quadrant. In a scratch deck with ideal sinks on the X and Y buses (first-cut core, filter and buffer, 33 splits side by side), the phase at half split came 20 ps early at tt, 36 ps early at slow and 19 ps late at fast, against the middle of the quadrant. The three curves lie up to 78 ps apart at the same split. This deck does not reproduce the block's own curve (it predicts an INL of 0.84 LSB at tt for the first-cut cells, where the block gives 0.43 LSB), so we used it only to compare corners and variants.
+
+The curve is shaped by two effects of opposite sign. The input filter turns the bench's trapezoids into waveforms that are not symmetric in time, which puts the half-split crossing early. The pairs, driven hard enough to limit, turn those waveforms back into near-square currents, and the mixing pole then makes them asymmetric the other way, which puts the crossing late. Driven by pure sine waves of 0.3 V differential amplitude, with no filter, the same core crossed 29 ps late at tt and 78 ps late at fast. We take it that the second effect grows at fast, where the filter passes more swing, the pairs switch with less overdrive and the mixing pole is faster, so the fast curve is the odd one out.
+
+| Scratch variant (ideal sinks) | Largest spread of the three curves | Swing at slow (one side) |
+|---|---|---|
+| first-cut core | 78 ps | 340 mV |
+| half the input swing | 37 ps | 180 to 192 mV |
+| pairs at L 0.5 µm (W 10 µm) | 44 ps | 209 to 228 mV |
+| mixing capacitor doubled | 41 ps between tt and fast (55 ps for the first-cut core) | not run |
+
+Less limiting (half the swing, or longer pairs) halves the spread but takes the output below its 250 mV budget at slow, so neither was taken into the block. A mend needs pairs that stay linear at every corner and a gain stage to restore the swing, and it was not attempted here. The mean fit with the present core leaves 0.92 LSB at slow and fast.
+
+## Simulation cost
+
+The four benches took 23.9 (pi_phase), 13.5 (pi_step), 15.6 (thskew) and 5.1 (track_guard) CPU minutes over their corners in the clean-clone run, 58.1 in all. The changes below cut only time that no measure reads.
+
+| Bench | Simulated time before | After | Time points after (tt, slow, fast) |
+|---|---|---|---|
+| pi_phase | 465 ns at 100 ps, then 36 ns at 10 ps | 464 ns, then 35 ns | 11872 + 3749, 11811 + 3749, 13493 + 3749 |
+| pi_step | 306 ns at 100 ps | 276 ns | 6519, 6512, 7357 |
+| thskew | 78 ns at 10 ps | 78 ns (unchanged) | 8391, 8391, 8392 |
+| track_guard | 26 ns at 5 ps | 24 ns | fast only, 5018 |
+
+The sweep of `pi_phase` reads a crossing in every period, so only its last nanosecond was spare. Its first reading of code 2 already agrees with the reading 128 periods later within 0.3 ps now, so the 36 ns start could be shorter, but no run has tried a shorter one. The code 0 run keeps its read period at 29.8 ns, with the check period before it, because the phases at slow still move by 0.5 ps a period before that (see the problems below). pi_step lost 30 ns of gaps between its cases and after the last one. In thskew the cells take a code 5.8 ns after it is applied and the comparator coupling needs two more periods, so the read period cannot move earlier. track_guard stops once its last edge is read.
+
+The time points are set by the CMOS edges (about 80 a period in `pi_phase`, against 32 from the 100 ps step), so the CPU time scales with the simulated time, and we expect about 55 CPU minutes for the four benches on the CI machine against the 25 we aimed at. On this machine, shared with other runs, the after runs took 73.7 CPU minutes (31.3 for pi_phase, 19.4 for pi_step, 16.2 for thskew and 6.8 for track_guard), and the tt run of `pi_phase`, with about the same number of time points, took 9.1 minutes against 6.6 before, so the CPU times here are not comparable with the clean-clone run. Bringing the four benches to 25 minutes needs fewer simulated periods, which means fewer codes read, fewer thskew codes or fewer pi_step cases, and so a change of what the figures mean.
 
 ## Problems met
 
@@ -150,7 +195,7 @@ The run times below are wall-clock times of `signoff sim` on the shared machine.
 
 **Bench scaled for two periods a code.** The first `pi_phase` run on the slim pi printed a DNL of 129 LSB, because the crossings were still referred to two periods per code. The 129 crossings in its log were all found and gave DNL of 0.10 LSB and INL of 0.41 LSB (codes 2 to 128).
 
-**First step after a long stay at code 0.** In that run the step from code 0 to code 1 read 18 ps and the next one 34 ps, on both oi and oq, while every other step was within 0.1 LSB. We first read the sweep from code 1 to code 129, but code 1 still read 10 ps short on oi (1.8 ns after the move) and 20 ps short on oq (2.6 ns after), while code 129, which is code 1 after a single period of code 0, was in line. A bus that is empty for one period (codes 32, 64 and 96) shows nothing similar. We take it that the Y bus of the I interpolator and the X bus of the Q interpolator, left without current for 40 ns, drift up with their pair sources and need most of a period to come back once the first cell returns. The sweep is now read from code 2 to code 130. In use the code moves at most once a word, 16 periods apart, so after a long stay at a quadrant end the first step arrives up to one period late. This has not been simulated on its own.
+**First step after a long stay at code 0.** In that run the step from code 0 to code 1 read 18 ps and the next one 34 ps, on both oi and oq, while every other step was within 0.1 LSB. We first read the sweep from code 1 to code 129, but code 1 still read 10 ps short on oi (1.8 ns after the move) and 20 ps short on oq (2.6 ns after), while code 129, which is code 1 after a single period of code 0, was in line. The sweep is now read from code 2 to code 130. The cause was the floating pair source described under the quadrant boundary below, and with the bleeds the two readings of code 2 now agree within 0.3 ps at every corner.
 
 **CMOS edges at a coarse step.** With a 50 or 100 ps maximum step, the p0 to p3 crossings moved by ±5 to 10 ps from code to code while the CML crossings stayed within 0.5 ps. A 10 ps step removed the scatter. The CMOS phases are therefore measured in a separate short run, and the step bench takes its displacement from the CML crossings.
 
@@ -172,24 +217,42 @@ The run times below are wall-clock times of `signoff sim` on the shared machine.
 
 **Start-up inside the first step case.** The first `pi_step` window opened at 9.6 ns, while the registers were still loading the first code. It showed a 1178 ps period change and two extra edges, all in that window. The cases now start after 16 ns.
 
-**I to Q spacing.** oq lags oi by about 3 ps less than 800 ps at every code, in the first cut and in the slim pi alike. In thskew at tt the oq crossing came 1.3 to 2.6 ps early after settling. It has not been traced. A constant offset points at a difference between the two paths rather than at the weights. One candidate is the register clock converter, which is loaded by the clock inverter on oq_p only, while its copies on the other outputs drive nothing.
+**I to Q spacing.** oq lagged oi by 3.4 ps less than 800 ps on average at tt and by 5.0 ps at slow, at nearly every code, in the first cut and in the slim pi alike. With the code held at 16 (scratch deck, pi and ckbuf, 30 to 40 ns at a 10 ps step) oq came 1.8 ps early at tt. The cause was the register clock converter. All four outputs carry the same AC-coupled inverter, but only the one on oq_p drove a load (the first clock inverter), and the converter's input capacitance follows its output load through the Miller capacitance of its inverter. With an inverter added behind each of the other three converters, the held code read oq 0.5 ps late at tt (scratch deck as above), a move of 2.3 ps, and the mean over the tt sweep moved from −3.4 to −1.3 ps. The three inverters are now in the block.
+
+**First step after a quadrant boundary.** The I to Q worst at slow (9.6 ps) sat at codes 33, 65, 97 and 129, the second code of each quadrant, as did the DNL worst at slow (0.55 LSB, an oi step of 11.7 ps followed by 38.8 ps). At a quadrant boundary the polarity switch that changes connects the bus to a pair that has had no current for half a turn. We take it that the source of that pair had floated up, and that the first cell to come back (the smallest) spent most of a period pulling it down, so oi, read 1.8 ns after the move, read short. Each pair source now has a bleed of about 2 µA, and the cells gave up 1.9 % of their width to hold the current. At slow the steps into and out of the first code of a quadrant became 35 and 20 ps (from 30 and 12 ps), and the I to Q worst moved to that first code (6.8 ps at code 32), where oi now reads 7 ps late. We have not traced this one further. It lasts about one period after the move, and in the lane the code moves at most once a word.
+
+**Code 0 phases read too early.** To shorten the 10 ps run of `pi_phase` we first read the code 0 phases from 23.4 ns on. At slow the last two periods differed by 0.51 ps and the settling check failed the run (`bleed_slow`). The read period now starts at 29.8 ns, with the check against the period before, and the run ends at 35 ns instead of 36 ns.
+
+**pi_step stopped too soon.** We first stopped `pi_step` at 272 ns, 4 ns after its last window closed. The period loop of a window stops at the first crossing after the window's last one, which came after 272 ns, so one measure failed and the tt run gave no figures. The run now stops at 276 ns.
+
+**Curve model from ideal sinks.** Our scratch deck with ideal sinks on the buses, built like the one that gave the first-cut sizes, does not reproduce the block's own curve. With the first-cut cells it predicts an INL of 0.84 LSB at tt, where the block gives 0.43 LSB. The refit therefore takes the curves from the block's own sweeps, and the ideal-sink deck serves only to compare corners and variants.
 
 ## What was run
 
-- `signoff sim signoff/rx.toml pi_phase --corner tt` on the slim pi three times: with the crossings still referred to two periods a code (figures wrong, crossings recovered from the log), reading codes 1 to 129, and with the deck as it stands (figures above). The deck as it stands was also run at slow and fast. A slow run of the deck that read codes 1 to 129 was stopped at its start.
-- `signoff sim signoff/rx.toml pi_step --corner tt`, `--corner slow` and `--corner fast` on the slim pi. The step deck is unchanged from the first cut.
+Earlier work:
+
+- `signoff sim signoff/rx.toml pi_phase --corner tt` on the slim pi three times: with the crossings still referred to two periods a code (figures wrong, crossings recovered from the log), reading codes 1 to 129, and with the deck of that time. That deck was also run at slow and fast. A slow run of the deck that read codes 1 to 129 was stopped at its start.
+- `pi_step` at tt, slow and fast on the slim pi, first with the old and then with the present ckbuf, `thskew` at tt, slow and fast and `track_guard` at fast with the present ckbuf.
 - A scratch sweep of 38 codes at tt, one period a code, for the PMOS switch and for the two-NMOS cell.
-- Transistor counts by flattening the netlists (pi 687, ckbuf 64 before the changes below).
-- With the present ckbuf: `signoff sim signoff/rx.toml thskew` at tt, slow and fast, `pi_step` at tt, slow and fast, and `track_guard` at fast (ckbuf 90 transistors).
-- Scratch runs of the thskew deck at tt that wrote the phases and track pulses for 65 ns, for the coupling time constant and the diode-biased vb.
-- An operating point of the thskew deck at fast with `gminsteps=0`, with the old and the present ckbuf. With the old ckbuf source stepping failed and the point still landed at vb = 0.945 V, so this deck does not reproduce the −185 V point, which came from the lane's sampling-instant deck. With the present ckbuf source stepping completed, vb = 0.945 V and all 3553 nodes were within the rails.
+- Scratch runs of the thskew deck at tt that wrote the phases and track pulses for 65 ns, for the coupling time constant and the diode-biased vb, and an operating point of the thskew deck at fast with `gminsteps=0` with the old and the present ckbuf (vb = 0.945 V both times, all 3553 nodes within the rails with the present one).
+
+For the refit, the I to Q offset and the simulation cost (all schematic, runs under /tmp/keiro/clock/):
+
+- `pi_phase` at tt before any change (`base_phase_tt`), and the same deck directly in ngspice at slow and fast without its code 0 part (the before columns).
+- `pi_phase` at tt and fast with the refit and the converter inverters but no bleeds (`phase_tt`: 0.148, 0.489 LSB, 3.3 ps; `phase_fast`: 0.240, 0.966 LSB, 1.64 ps). The worst I to Q reading at tt was then code 65 (3.3 ps), which led to the bleeds.
+- `pi_phase` at slow with the bleeds (`bleed_slow`), which failed its code 0 settling check, and a tt run of that deck, stopped when the code 0 window was moved.
+- The final runs `final_phase_*`, `final_step_*`, `final_thskew_*` at tt, slow and fast and `final_guard_fast`.
+- Scratch decks: held codes 0 to 32 in steps of 4 at tt and code 16 at tt and slow with and without the added inverters; the ideal-sink split sweep at every corner for the first-cut core, half the input swing, L 0.5 µm pairs and a doubled mixing capacitor (tt and fast only for the last), and sine drive at tt and fast; the code 0 part of `pi_phase` for 36 ns at tt and slow, printing every period; a 100 ns part of the sweep at tt with `rusage` for the time-point count; and the code 0 edges at tt before and after for the lane.
+
+The tt final run had cells 8 and 23 at 1.359 µm, as `tables/pi_cells.py` writes them, and the slow and fast final runs 1.360 µm, from a scaling step by hand just before. The difference is 0.07 % of one cell.
 
 ## What was not run
 
-- No mismatch run. The cell sizes assume matched cells and were fitted at tt only.
-- The first step after a long stay at code 0 or 64 (and, for Q, 32 or 96) was not simulated on its own.
-- The I to Q offset was not traced.
-- pi_phase was not run with the present ckbuf, and the cell weights were not refitted over the corners. The DNL, INL and I to Q figures above are from the earlier runs.
+- No mismatch run. The cell sizes assume matched cells.
+- The refit was not repeated on the final runs, which have the bleeds and would move the sizes a little. We expect the INL at slow and fast to stay near 0.9 LSB, because it is set by the corner spread and not by the fit.
+- No change of the core against the corner dependence was simulated in the block, only the ideal-sink variants above.
+- The first step after a long stay at a quadrant end was not simulated on its own with the bleeds, beyond the two readings of code 2.
 - The edge-sharing inverters in ckbuf were not compared against a ckbuf without them on the same bench.
-- track_guard was run at fast only, and never on the ckbuf before the change.
+- track_guard was run at fast only.
+- The lane was not run. The phases it sees were taken at one code at tt only (above).
 - pi_phase and pi_step load the outputs with inverter stand-ins and route capacitance. thskew runs the real bias block, th_quad and div5, and track_guard also the tap DACs, summers and slicers.

@@ -42,7 +42,7 @@ The dummies carry almost none of the common-mode charge. Capacitors to the clock
 
 ## Noise
 
-The input noise is found from decision statistics in `slicer_noise`. A replica of the input pair and tail, with the tail switch on and the integration nodes held near 1.2 V by kit resistors, gives the input-referred density in a .noise run (mean of 1 to 20 GHz). ngspice adds no device noise in transient, so a seeded trrandom source in series with in_p, stepping every 10 ps with sigma sqrt(S / (2 x 10 ps)), carries that density to the gate behind a 50 ohm source. The data slicer then decides 50 times at each of four levels near its expected sigma, and a straight line through the probits of the levels that are neither all zeros nor all ones gives sigma (its inverse slope) and the offset. With 200 decisions the figure is good to about 15 %.
+The input noise is found from decision statistics in `slicer_noise`. A replica of the input pair and tail, with the tail switch on and the integration nodes held near 1.2 V by kit resistors, gives the input-referred density in a .noise run (mean of 1 to 20 GHz). ngspice adds no device noise in transient, so a PWL source in series with in_p carries that density to the gate behind a 50 ohm source. Its values are seeded Gaussian samples 10 ps apart with sigma sqrt(S / (2 x 10 ps)), joined by straight lines, from 96 ps before each clock edge to 904 ps after it, and zero in between. Every latch must have split by 1.2 V at the end of its window, or the run fails. The data slicer then decides 50 times at each of four levels near its expected sigma, and a straight line through the probits of the levels that are neither all zeros nor all ones gives sigma (its inverse slope) and the offset. With 200 decisions the figure is good to about 15 %.
 
 The source stands in for the input pair's thermal noise only. The replica's load resistors add about a quarter to the density, and kT/C of the precharged nodes and the latch's own noise are not in it.
 
@@ -64,7 +64,7 @@ Schematic, from `signoff sim` on the benches named. Delay is from clk to out_p o
 | slicer_eslicer figure | tt | slow | fast |
 |---|---|---|---|
 | thr_top_pos_mv (code 63, ds low) | 242.1 | 199.0 | 286.0 |
-| thr_top_neg_mv (code 63, ds high, magnitude) | 219.2 | 179.2 | 260.1 |
+| thr_top_neg_mv (code 63, ds high, magnitude) | 219.4 | 179.2 | 260.1 |
 | threshold at code 32, ds low | 144.9 | 117.3 | 173.8 |
 | thr_step_mv (mean) | 3.69 | 3.02 | 4.37 |
 
@@ -78,18 +78,82 @@ Schematic, from `signoff sim` on the benches named. Delay is from clk to out_p o
 | slicer_noise figure | tt | slow | fast |
 |---|---|---|---|
 | input_stage_density_nv (nV/rtHz) | 5.75 | 7.56 | 5.19 |
-| noise_mv | 0.37 | 0.34 | 0.43 |
-| noise_offset_mv | 0.12 | 0.01 | 0.15 |
+| noise_mv | 0.32 | 0.35 | 0.35 |
+| noise_offset_mv | 0.05 | 0.03 | 0.12 |
 
-One corner costs about 4 to 6 CPU minutes of `slicer_dc`, 4 of `slicer_eslicer`, 1 to 2 of `slicer_kick` and 6 of `slicer_noise` on this machine.
-
-The `slicer` bench trims one data slicer and the error slicer (threshold code 0) by the sequencer's binary search at zero input, then finds the residual offset by bisection to 0.1 mV within +-12.8 mV. A residual beyond that window reads 12.75 mV, which already fails the 12 mV limit. It does this at 27 C, trims at -20 C and measures at 95 C, and trims at 95 C and measures at -20 C. The temperature is changed inside the deck with `option temp` after each `reset`. Each decision is one clock edge from the precharged operating point, read 1.2 ns after the edge, and a decision still open then fails the run.
+The `slicer` bench trims one data slicer and the error slicer (threshold code 0) by the sequencer's binary search at zero input, then finds the residual offset by bisection to 0.1 mV within +-12.8 mV. A residual beyond that window reads 12.75 mV, which already fails the 12 mV limit. It does this at 27 C, trims at -20 C and measures at 95 C, and trims at 95 C and measures at -20 C. The temperature is changed inside the deck with `option temp`. Each decision is one clock edge from the precharged operating point and is read once both slicers have decided. A decision still open 1.2 ns after the edge fails the run.
 
 | slicer bench, tt, 30 samples | Value |
 |---|---|
 | offset_trimmed_mv, worst sample | 4.15 (error slicer, trimmed at -20 C, measured at 95 C) |
 | offset_trimmed_mv, best sample | 1.05 |
-| CPU time of the run | 2,204 s (37 CPU minutes, 73 s a sample), against about 85 CPU minutes before the read time and the residual window were cut |
+
+## Bench run time
+
+The five slicer benches took 89 CPU minutes over all corners in the last clean-clone CI run (`slicer` 37.1, `slicer_noise` 17.4, `slicer_dc` 16.4, `slicer_eslicer` 12.0, `slicer_kick` 5.9). We cut the simulated time that no decision reads and the number of decisions, and kept every figure, its grid and the trim-cold-measure-hot order.
+
+- `slicer`, `slicer_dc` and `slicer_eslicer` no longer call `reset`. Sources are set with `alter` (a PWL as a vector) and the temperature with `option temp`, so a decision no longer re-reads the netlist, which cost 0.25 s each. The operating point does not depend on the run before it: at 27 C after a run at 95 C it gave the same SR-latch state as after a fresh load, and four residuals of `slicer` sample 1 fell in the same 0.1 mV steps with and without `reset` at 5 ps.
+- A transient stops once every slicer has decided. A B source in the testbench (`done`) rises above 1.2 V when xp and xn have split by more than 1.2 V and the SR latch output agrees with them by more than 1.2 V, and `stop when v(done) > 1.2` ends the run there. An open decision runs on to the old read time and fails the run as before.
+- In `slicer_dc` and `slicer_eslicer` the first edge is at 0.1 ns instead of 0.5 ns, and the input step and the searched edge moved with it. The searched edge still follows a decision at -50 mV or -300 mV, 3.2 ns earlier.
+- The searches stay on the grid of the old full-range bisection (0.098 mV in `slicer_dc`, 0.146 mV in `slicer_eslicer`, 0.1 mV in `slicer`) but start in a window of 32 to 1024 grid steps around the expected threshold, taken from the thresholds already found or, for a deck's first search, from the slicer's known offset. A result in an end step of its window repeats the search over the full range, so a poor guess costs time and never a figure. This takes `slicer_dc` from 60 searched decisions to 31, `slicer_eslicer` from 72 to 42 and `slicer` from 42 to 38 a sample.
+- `slicer_noise` applies its noise only from 96 ps before each clock edge to 904 ps after it, where the decisions read it. The trrandom source cannot be switched off between windows, and its breakpoint every 10 ps held the step near 2 ps for all 645 ns. A PWL of seeded Gaussian values replaces it (see Noise).
+- `slicer` and the 645 ns transient of `slicer_noise` run with a 10 ps maximum step instead of 5 ps, and the `slicer_dc` searches with 7.5 ps. At 7.5 ps every `slicer_dc` figure came out the same as at 5 ps at tt, slow and fast, while 10 ps moved `trim_range_high_mv` and `trim_range_low_mv` by one grid step. `slicer_eslicer` keeps 5 ps, because 7.5 ps moved `thr_1_32_mv` at slow by one grid step. The `slicer_dc` delays and `slicer_kick` keep 2 ps.
+
+`slicer_kick` was tried as one run of three edges (-10, +10, -10 mV at main) instead of two runs of two. The figures were the same to 4 uV, but the run cost as much as the two it replaced, because the time it dropped was the quiet, cheap part. The deck is unchanged.
+
+The 10 ps step was checked on `slicer` sample 1 with a 16-step bisection (0.4 uV) at code 40 for both slicers. The threshold moved by at most 40 uV against 5 ps, and 2.5 ps already moved one by 20 uV, so 40 uV is within the scatter of the time grid and below the 0.1 mV grid of the figure. In the 30-sample run, 15 of the 180 residuals moved by one 0.1 mV step (8 down, 7 up), all 180 trim codes stayed the same, and 3 of the 30 sample figures moved by 0.1 mV. In `slicer_noise` the 200 decisions came out the same at 5 ps and 10 ps (4, 10, 34 and 44 ones).
+
+| tt, 10 ps check on slicer sample 1 (threshold, uV) | data 27 C | error 27 C | data 95 C | error 95 C | data -20 C | error -20 C |
+|---|---|---|---|---|---|---|
+| 2.5 ps | 1770.1 | 610.0 | 1210.0 | 1690.0 | 2150.2 | -149.8 |
+| 5 ps | 1770.1 | 610.0 | 1210.0 | 1690.0 | 2129.9 | -149.8 |
+| 10 ps | 1770.1 | 590.0 | 1170.1 | 1690.0 | 2150.2 | -149.8 |
+
+CPU time depends on what else the machine runs (the load went from about 1 to about 10 during this work), so each bench was also run beside its old deck, one thread each, at the same time. The old deck is the `run.sp` that `signoff sim` wrote for the run before. All figures are schematic, from `signoff sim signoff/rx.toml BENCH --corner tt` in the runs named, at tt.
+
+| Bench | CPU before (s, before_BENCH_tt) | CPU after (s, run) | Old and new deck side by side (s) | Ratio |
+|---|---|---|---|---|
+| slicer, 30 samples | 1833 | 659 (after1_slicer_tt) | 70.7 and 27.2 (sample 1), 64.1 and 21.7 (sample 2) | 0.36 |
+| slicer_noise | 254 | 149 (final_slicer_noise_tt) | 295 and 149 | 0.50 |
+| slicer_dc | 213 | 142 (final2_slicer_dc_tt) | 331 and 142 | 0.43 |
+| slicer_eslicer | 188 | 105 (final_slicer_eslicer_tt) | 197 and 105 | 0.53 |
+| slicer_kick | 60 | unchanged | | 1 |
+
+Scaled by these ratios, the CI run's 89 minutes become about 42 (slicer 13.4, slicer_noise 8.7, slicer_dc 7.1, slicer_eslicer 6.4, slicer_kick 5.9), which is still above the 30-minute budget. What remains is mostly the active part of each decision, the edges and the regeneration, at the present steps. The time that was cut was largely quiet, and a quiet time point costs less than an active one, so the CPU fell by less than the number of time points. A tighter truncation tolerance with a 50 ps ceiling (`trtol=1`) halved `slicer_dc` but moved its trim ranges by two to three grid steps, so it is not used.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| slicer offset_trimmed_mv, 30 samples | 1.05 to 4.15 (sigma 0.852) | 1.05 to 4.15 (sigma 0.851) |
+| slicer_dc offset_mv, e_offset_mv | 0.0488, 9.6191 | 0.0488, 9.6191 |
+| slicer_dc trim_step_mv, e_trim_step_mv | 2.4306, 2.3035 | 2.4306, 2.3035 |
+| slicer_dc trim_step_mid_mv, e_trim_step_mid_mv | 2.3926, 2.2949 | 2.4414, 2.2949 |
+| slicer_dc trim_range_low_mv, trim_range_high_mv | -84.131, 68.994 | -84.131, 68.994 |
+| slicer_dc e_trim_range_low_mv, e_trim_range_high_mv | -69.678, 75.439 | -69.678, 75.439 |
+| slicer_dc delay_ps, e_delay_ps | 388.9, 536.9 | 388.9, 536.9 |
+| slicer_eslicer thr_0_0, thr_0_32, thr_0_63 (mV) | 9.7412, 144.95, 242.06 | 9.7412, 144.95, 242.06 |
+| slicer_eslicer thr_1_0, thr_1_32, thr_1_63 (mV) | 9.7412, -123.56, -219.21 | 9.7412, -123.56, -219.36 |
+| slicer_eslicer thr_step_mv | 3.6877 | 3.6877 |
+| slicer_noise input_stage_density_nv | 5.7483 | 5.7483 |
+| slicer_noise noise_mv, noise_offset_mv | 0.366, 0.117 | 0.318, 0.048 |
+
+At slow and fast every changed bench was run once with the new deck (runs final_BENCH_slow and final_BENCH_fast, and p75_slicer_dc_slow and p75_slicer_dc_fast for the 7.5 ps `slicer_dc`, whose figures equal those of the 5 ps runs). The old decks were not run there, so the comparison is with the Results table as it stood, from earlier runs of the old decks.
+
+| Figure | slow, old table | slow, new deck | fast, old table | fast, new deck |
+|---|---|---|---|---|
+| slicer_dc offset_mv, trim_step_mv | 0.05, 2.31 | 0.0488, 2.3112 | 0.05, 2.59 | 0.0488, 2.5887 |
+| slicer_dc trim_range_low_mv, trim_range_high_mv | -79.7, +65.9 | -79.736, 65.869 | -89.8, +73.3 | -89.795, 73.291 |
+| slicer_dc e_offset_mv, e_trim_step_mv | 8.74, 2.09 | 8.7402, 2.0926 | 10.40, 2.51 | 10.400, 2.5127 |
+| slicer_dc e_trim_range_low_mv, e_trim_range_high_mv | -63.2, +68.6 | -63.232, 68.603 | -76.2, +82.1 | -76.221, 82.080 |
+| slicer_dc delay_ps, e_delay_ps | 494, 699 | 493.7, 699.5 | 318, 426 | 318.3, 426.2 |
+| slicer_eslicer thr_top_pos_mv, thr_top_neg_mv | 199.0, 179.2 | 199.00, 179.22 | 286.0, 260.1 | 286.01, 260.08 |
+| slicer_eslicer threshold at code 32 (ds low), thr_step_mv | 117.3, 3.02 | 117.26, 3.0157 | 173.8, 4.37 | 173.80, 4.3713 |
+| slicer_noise input_stage_density_nv | 7.56 | 7.557 | 5.19 | 5.187 |
+| slicer_noise noise_mv, noise_offset_mv | 0.34, 0.01 | 0.349, 0.028 | 0.43, 0.15 | 0.347, 0.116 |
+| CPU of the new deck (s) | | dc 119, eslicer 107, noise 124 | | dc 127, eslicer 90, noise 138 |
+
+At slow only three of the four noise levels fell between all zeros and all ones, as the figure allows. No search needed its fallback at any corner.
+
+Two thresholds moved by one grid step at tt. `trim_step_mid_mv` (half of code 31 less code 33) moved by half a step and `thr_1_63_mv` by one step. In `slicer_eslicer` the old edge times and a search over the full +-300 mV gave the same -219.36 mV in the new deck, so the step comes from the new deck's numerics (the extra B source and the runs without `reset`), not from the windows or the earlier edge. The noise figures come from a new draw of noise, and 0.318 mV lies within the 15 % that 200 decisions resolve.
 
 ## Problems met
 
@@ -102,10 +166,12 @@ The `slicer` bench trims one data slicer and the error slicer (threshold code 0)
 - **Common-mode droop.** Without the 1.9 pF capacitor on vcm_in, the switched units pulled vcm_in down through their Cgs as the tail fell, and code 63 gave a smaller threshold (85 mV) than code 32 (90 mV).
 - **Error-slicer trim range.** With 1.3 um units the trim reached only +60.1 mV above mid-code at slow. Wider units (1.45 um) gave +61.7 mV, because the larger array also loads dp and the ratio compresses. Two extra fixed units on dp then moved the whole range up by about two steps.
 - **Kickback understated.** Behind 700 ohm per side and a 50 um route the differential kick read 1.9 mV, and the common-mode part was not measured at all. On the real summer the common mode moves 66 to 97 mV (see Kickback).
-- **Noise source and clock edge.** A trrandom source whose step instants fell on the clock's breakpoint stopped the transient with "timestep too small". A 4 ps delay on the noise source avoids it.
+- **Noise source and clock edge.** A trrandom source whose step instants fell on the clock's breakpoint stopped the transient with "timestep too small". A 4 ps delay on the noise source avoided it, and the PWL noise points keep the same 4 ps offset from the clock's breakpoints.
+- **Trim code lost before the residual search.** Once the `slicer` bench set its codes with `alter` instead of `alterparam`, the residual search ran at the code of the last trial decision rather than the trimmed one, and sample 1 read -0.85 mV instead of 1.75 mV. The deck now writes the trimmed codes before the residual search.
 
 ## Open points
 
 - Kickback is 13 to 19 times over its budget (slicer_kick, schematic) and needs the preamplifier above.
 - The error slicer decides in about 700 ps at slow for 10 mV, close to the 800 ps guide. Its deserialiser takes the decision on the falling clock edge, 1.6 ns after the rising edge.
+- The error slicer keeps a trace of its previous decision. At tt and code 32 its threshold is 9.59 mV after a decision at -50 mV and 9.75 mV from the precharged operating point (16-step bisection on the slicer_dc testbench outside signoff, 0.4 uV, schematic), while the data slicer's is 0.050 mV both ways. `slicer_dc` and `slicer_eslicer` search after a decision, but the `slicer` mismatch run decides from the operating point, so its error-slicer residuals leave out this 0.16 mV.
 - The trim step moves by about -5 % at slow and +7 % at fast against tt. Across temperature alone the `slicer` bench trims at one end of the range and measures at the other (DR11).
