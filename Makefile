@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all venv tables channel test lane lane508 model-bench check clean rtl-lint rtl-synth
+.PHONY: all venv tables channel test lane model lane508 model-bench check clean rtl-lint rtl-synth
 
 all: venv
 
@@ -26,6 +26,9 @@ test: venv
 
 lane: venv
 	$(SIGNOFF) sim signoff/rx.toml lane --corner tt
+
+model: venv
+	$(SIGNOFF) sim signoff/rx.toml model --corner tt
 
 lane508: venv
 	LANE_BITS_CHECKED=508 $(SIGNOFF) sim signoff/rx.toml lane --corner tt,slow,fast --out build/signoff/lane508

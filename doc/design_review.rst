@@ -59,7 +59,7 @@ First review
      - binding
      - Proportional gain of a quarter step per word or less through a fractional accumulator, carried remainders, sine-shaped interpolator weights.
      - ``pi_phase`` (INL and DNL) for the weights; the loop filter's unit cases and the logic bench's lock cases; hmargin from the plant's locked-phase histogram (model)
-     - covered in the model: the logic trains on each corner's record and hmargin from its locked-phase histograms at +-100 ppm is 0.274, 0.254 and 0.279 UI at tt, slow and fast (model bench, schematic records). Interpolator INL still misses at slow and fast (0.92 LSB each, listed)
+     - covered in the model: the logic trains on each corner's record and hmargin from its locked-phase histograms at +-100 ppm is 0.274, 0.259 and 0.279 UI at tt, slow and fast (model bench in the ``.ci/run`` of 1d712a9, schematic records). Interpolator INL still misses at slow and fast (0.92 LSB each, listed)
    * - DR8
      - Model and transistor eye heights were measured differently.
      - binding
@@ -195,7 +195,7 @@ Review of the first lane
      - binding
      - The distance is taken against the mean of the instants at which the slices sampled in the compared window, read from the lane's track pulses. A closed eye fails the bench.
      - row ``eye_centre_distance`` (at most 50 ps) from the lane bench
-     - open: with the logic's codes from the model, 84 ps at tt (private tt run); the first-cut search gave 113, 115 and 122 ps. The model centres its 1e-12 contour (margins 0.282 left and 0.274 right at tt), while the row takes the middle of the noiseless open eye at the T/H input through small-signal tap weights
+     - open: with the logic's codes from the model, 112, 91 and 97 ps at tt, slow and fast (``.ci/run`` of 1d712a9, schematic); the first-cut search gave 113, 115 and 122 ps. The model centres its 1e-12 contour (margins 0.282 left and 0.274 right at tt), while the row takes the middle of the noiseless open eye at the T/H input through small-signal tap weights
    * - L6
      - P0 to P3 spread 19 ps at slow from the clocks alone.
      - binding

@@ -20,18 +20,21 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 14bb5c2 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners). The transistor lane adds no noise, so its bit count proves no low error rate. Missed figures are in bold, and each stands in `signoff/pending` with its reason.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 1d712a9 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| PRBS7 bit errors, pad to word, aggressor on, after 133 settling bits | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| Eye height, worst of the four summer outputs at their slicer clock edges | 239 mV | 256 mV | 194 mV | `lane` |
-| Eye width, equalised eye at the T/H input against sampling phase | 0.71 UI | 0.68 UI | 0.67 UI | `lane` |
-| Eye centre against the mean sampling instant (at most 50 ps) | **113 ps** | **115 ps** | **122 ps** | `lane` |
-| Summer output common-mode drift across the window (at most 3 mV) | 0.87 mV | 0.89 mV | 0.59 mV | `lane` |
-| Energy of the analog lane with interpolator and clock buffers | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
-| Codes of the first-cut search (pi, pre, post; main at 127) | 20, -3, -8 | 5, -4, -11 | 97, -2, -7 | `lane` |
-| Lane simulation cost | 5.1 CPU s a bit, 48 CPU min | 4.9 CPU s a bit, 48 CPU min | 5.5 CPU s a bit, 51 CPU min | `lane` |
+| PRBS7 bit errors, pad to word, aggressor on, after 133 settling bits, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 213 mV | 178 mV | 189 mV | `lane` |
+| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 216 mV, 1.4 % | 171 mV, 3.8 % | 209 mV, 11.0 % | `lane` (model and transistors) |
+| Eye width, equalised eye at the T/H input against sampling phase | 0.71 UI | 0.70 UI | 0.63 UI | `lane` |
+| Eye centre against the mean sampling instant (at most 50 ps) | **112 ps** | **91 ps** | **97 ps** | `lane` |
+| Summer output common-mode drift across the window (at most 3 mV) | 0.58 mV | 0.61 mV | 0.70 mV | `lane` |
+| Energy of the analog lane with interpolator and clock buffers | 19.5 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
+| Codes the logic found on the model (pi, pre, main, post, thr) | 116, -2, 103, -7, +31 | 4, -3, 66, -5, -31 | 127, -1, 127, -11, +24 | `lane` |
+| Lane simulation cost | 5.5 CPU s a bit, 69 CPU min | 5.3 CPU s a bit, 69 CPU min | 5.8 CPU s a bit, 72 CPU min | `lane` |
+| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.274 UI | 0.259 UI | 0.279 UI | `model` (model) |
+| Model eye at the locked phase, trained and with pre and post at zero | 171, 136 mV | 123, 96 mV | 160, 123 mV | `model` (model) |
 | Channel SDD21 and FEXT at 625 MHz | -15.98 dB, -30.03 dB | same | same | `channel_ac` |
 | Termination, differential | 100.1 ohm | 116.6 ohm | 84.9 ohm | `rx_term_dc` |
 | CTLE peaking and peak frequency | 9.0 dB at 631 MHz | 9.0 dB at 506 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
@@ -40,24 +43,24 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | T/H first held sample after a full step (at most 1 %) | 0.50 % | **1.83 %** | 0.16 % | `th_quad_tran` |
 | T/H output noise with the real summers as load | 0.29 mV | 0.32 mV | 0.28 mV | `th_quad_noise` |
 | Gap between adjacent track windows | 142 ps | 196 ps | 114 ps | `th_quad_gap` |
-| Sampling skew of the four slices, bench clocks (at most 8 ps) | 5.3 ps | **8.3 ps** | 2.8 ps | `thskew` |
+| Sampling skew of the four slices, bench clocks (at most 8 ps; the row judges the extracted quad) | 2.0 ps | 3.2 ps | 1.6 ps | `thskew` |
 | Summer main-tap gain at full scale | 1.60 | 1.58 | 1.52 | `summer_tap` |
 | Summer settling to 1 % (at most 400 ps) | 267 ps | 395 ps | **441 ps** | `summer_tap` |
 | Summer output noise (at most 0.7 mV) | **0.89 mV** | **0.93 mV** | **0.85 mV** | `summer_tap` |
 | Tap DAC settling after the tails leave triode (at most 60 ns) | 49 ns | 57 ns | 44 ns | `tapdac_settle` |
 | Tap DAC worst DNL, 30 mismatch samples at tt | 0.53 LSB, monotonic | | | `tapdac` |
 | Slicer offset after trim, 30 mismatch samples at tt, trimmed cold and measured hot and the reverse | 4.15 mV | | | `slicer` |
-| Slicer input noise | 0.37 mV | 0.34 mV | 0.43 mV | `slicer_noise` |
+| Slicer input noise | 0.32 mV | 0.35 mV | 0.35 mV | `slicer_noise` |
 | Slicer kickback on the real summer output (at most 5 mV) | **96 mV** | **72 mV** | **120 mV** | `slicer_kick` |
-| Slicer clock to the next track opening (at least 100 ps) | | | 205 ps | `track_guard` |
-| Interpolator DNL, INL (each at most 0.5 LSB) | 0.17, 0.43 LSB | **0.55**, **0.74 LSB** | 0.28, **1.35 LSB** | `pi_phase` |
-| Interpolator I to Q spacing error (at most 3 ps) | **5.0 ps** | **9.6 ps** | 2.1 ps | `pi_phase` |
+| Slicer clock to the next track opening (at least 100 ps) | | | 204 ps | `track_guard` |
+| Interpolator DNL, INL (each at most 0.5 LSB) | 0.18, 0.48 LSB | 0.46, **0.92 LSB** | 0.23, **0.92 LSB** | `pi_phase` |
+| Interpolator I to Q spacing error (at most 3 ps) | 2.5 ps | **6.8 ps** | 0.9 ps | `pi_phase` |
 | Word map, serial bit i at word bit i | 0 wrong bits | 0 wrong bits | 0 wrong bits | `wordmap` |
-| Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` |
-| Logic bench around the plant (synthetic record) | **33 failed checks** in 12 cases | | | `logic` |
+| Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` (run of 14bb5c2) |
+| Logic bench around the plant (synthetic record) | **2 failed checks** in 12 cases | | | `logic` |
 | Output bits unknown after reset, Icarus | 0 | | | `reset` |
 
-The logic bench's plant still runs on a synthetic single-pole record rather than on figures from block simulations, and its 33 misses are listed cases of the training loops (DR5, DR15, resume and the permuted word map), kept in as they fail. The notes in `doc/notes/` give the figures of every bench and what was not run, and `doc/design_review.rst` the status of every review finding.
+The logic bench's plant still runs on a synthetic single-pole record rather than on figures from block simulations. Its two misses are listed cases of the training loops: the half-skin channel of DR15, and the permuted word map, where the logic fails in trim before the acquire failure that the case asks for. The notes in `doc/notes/` give the figures of every bench and what was not run, and `doc/design_review.rst` the status of every review finding.
 
 ![Summer outputs at the slicer clocks, transistor lane at tt](doc/lane_eye.png)
 
@@ -65,22 +68,22 @@ The plot shows each summer's differential output around its slicer's clock edges
 
 ## CI time
 
-That `.ci/run` took 57 minutes of wall time on 8 cores and 336 CPU minutes in all, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread). In that run:
+In the `.ci/run` of 1d712a9 the bench runs took 510 minutes of one-thread time in all and 81 minutes of wall time on 8 cores before the fault runs began, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread), and the machine ran at a load of about 8 to 10 throughout, so these minutes are inflated by contention. In that run:
 
 | Bench | Minutes, all corners | Bench | Minutes, all corners |
 |---|---|---|---|
-| lane | 148.8 | summer_tap | 6.4 |
-| slicer (30 samples) | 37.1 | slicer_kick | 5.9 |
-| pi_phase | 23.9 | tapdac_settle | 5.6 |
-| slicer_noise | 17.4 | track_guard | 5.1 |
-| slicer_dc | 16.4 | ctle_tran | 5.1 |
-| thskew | 15.6 | th_quad_tran | 3.7 |
-| pi_step | 13.5 | logic | 3.6 |
-| slicer_eslicer | 12.0 | th_quad_gap | 3.6 |
-| wordmap | 9.2 | div5_start | 2.4 |
-| tapdac (30 samples) | 1.8 | the rest | under 1 |
+| lane | 219.4 | summer_tap | 7.1 |
+| model | 112.7 | slicer_kick | 7.1 |
+| pi_phase | 33.0 | track_guard | 6.1 |
+| thskew | 21.5 | tapdac_settle | 5.9 |
+| slicer (30 samples) | 20.9 | ctle_tran | 5.8 |
+| pi_step | 17.6 | slicer_eslicer | 5.8 |
+| wordmap | 11.5 | th_quad_gap | 5.6 |
+| slicer_noise | 7.4 | div5_start | 5.2 |
+| slicer_dc | 7.1 | logic | 4.1 |
+| th_quad_tran | 4.0 | the rest | under 2 |
 
-The two faults took another 3 minutes, and the unit tests about 2.
+The lane and model benches each build their corner's block record (about 35 CPU minutes a corner with the block benches they rerun), because benches share no results. The hmargin fault reruns the model bench at three corners after every other run, which in that run would have ended near the 120-minute limit, so it is not yet listed as a fault (see `signoff/pending`).
 
 ## Use
 
@@ -95,6 +98,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
+| `make model` | the model bench at tt: block record, training on the plant, hmargin |
 | `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), which also prints the eye over the first and last 127 of them (DR12) |
 | `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` |
 | `make model-bench` | the plant's speed in bits per second on one core |

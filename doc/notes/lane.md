@@ -116,6 +116,27 @@ The tt block figures come from private runs of the bench's functions on the tt h
 
 ## Lane results
 
+### On the logic's codes
+
+Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record. The tt and slow runs are the bench's own functions run on the block runs of `signoff sim` runs of the bench (the slow one after its slicer decks had stopped on an ngspice stop message that the bench now accepts, so those were run again); the fast run is `signoff sim signoff/rx.toml lane --corner fast`. The blocks are those of the working tree at the start of each run, before the last interpolator refit. The `.ci/run` figures are in the README.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bit errors in the 127 compared bits | 0 | 0 | 0 |
+| eye height, worst slicer | 225.6 mV (slicer 1) | 178.0 mV (slicer 1) | 188.6 mV (slicer 0) |
+| eye height, slicers 0 to 3 | 228.1, 225.6, 228.0, 238.0 mV | 178.9, 178.0, 187.1, 186.4 mV | 188.6, 205.4, 201.4, 203.5 mV |
+| model replay of the window, worst slicer, and its error | 220.4 mV, 2.3 % | 171.2 mV, 3.8 % | 209.4 mV, 11.0 % |
+| eye width at the T/H input | 0.670 UI | 0.704 UI | 0.628 UI |
+| eye centre against the mean sampling instant | 84 ps | 91 ps | 97 ps |
+| codes (pi, pre, main, post, thr) | 114, -2, 103, -7, +32 | 4, -3, 66, -5, -31 | 127, -1, 127, -11, +24 |
+| summer common-mode drift across the window | 0.69 mV | 0.61 mV | 0.70 mV |
+| energy | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit |
+| lane transient, CPU s per simulated bit (340 bits, machine at a load of 9 to 11 on 8 cores) | 5.2 | 6.8 | 7.6 |
+
+In the `.ci/run` of 1d712a9, after the last interpolator refit, the tt lane took pi code 116 and sampled 42 ps after the held pulse's peak, with an eye of 213.4 mV, a replay error of 1.4 % and the eye centre 112 ps away; slow and fast gave the figures above. The logic's codes bring the sampling instant to within 4 to 43 ps of the held pulse's peak, and the model's replay of the window agrees with the transistors within 11 %. The middle of the noiseless open eye at the T/H input still lies 84 to 97 ps from where the lane samples, so `eye_centre_distance` misses. The model's smaller margin from the locked phase is 0.25 to 0.28 UI at every corner, so on the model the lock point lies well inside its 1e-12 contour, while the row's eye, formed through the taps' small-signal weights with no noise or jitter, puts its middle later. Which of the two the lock point should follow has not been traced yet.
+
+### First-cut codes
+
 Schematic, first-cut codes, no noise added, from the `.ci/run` of commit 14bb5c2 on a clean clone.
 
 | Figure | tt | slow | fast |

@@ -143,7 +143,7 @@ The model bench ran at every corner on the schematic (`signoff sim signoff/rx.to
 | receiver noise at the pads, and with 1 mV input noise | 537, 1135 uV | 647, 1191 uV | 576, 1154 uV |
 | T/H tracking bandwidth from the held pulses | 13.8 GHz | 7.0 GHz | 23.7 GHz |
 
-All figures are model estimates on schematic block runs, with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. The summer's output noise is the largest part of the receiver's own noise at every corner. The main tap is set where the summer's output at the held main cursor meets the threshold DAC's mid-range, which at fast is full scale.
+The `.ci/run` of 1d712a9 gave 0.274, 0.259 and 0.279 UI after the last interpolator refit. All figures are model estimates on schematic block runs, with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. The summer's output noise is the largest part of the receiver's own noise at every corner. The main tap is set where the summer's output at the held main cursor meets the threshold DAC's mid-range, which at fast is full scale.
 
 A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). That figure is the follower's output pole under the summers' load, which the summer never sees because it reads a sample one to three UI old, and it cut the held pulse's peak, so the bandwidth is now fitted from the pulse on the hold capacitor itself.
 
