@@ -2,7 +2,6 @@ import math
 import re
 
 import numpy as np
-from scipy.signal import lfilter, lfilter_zi
 
 from model import blocks as block_figures
 from model import sources
@@ -130,14 +129,8 @@ def kick_terms(grid, kick):
 
 
 def first_order(time, wave, tau):
-    """wave through a single pole of time constant tau, exact for a wave linear between samples."""
-    step = float(time[1] - time[0])
-    a = math.exp(-step / tau)
-    b1 = tau / step * (1 - a) - a
-    b0 = 1 - tau / step * (1 - a)
-    numerator, denominator = [b0, b1], [1.0, -a]
-    out, _ = lfilter(numerator, denominator, wave, zi=lfilter_zi(numerator, denominator) * wave[0])
-    return out
+    """wave through a single pole of time constant tau, as the model's T/H tracks."""
+    return block_figures.first_order(float(time[1] - time[0]), wave, tau)
 
 
 def track_bandwidth(time, pulse_in, pulse_hold):

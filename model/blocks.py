@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.signal import fftconvolve, lfilter
+from scipy.signal import fftconvolve, lfilter, lfilter_zi
 
 from model import sources
 
@@ -114,6 +114,17 @@ class Transfer:
 
     def slope(self, byte, x, step=1e-3):
         return (self(byte, np.asarray(x) + step) - self(byte, np.asarray(x) - step)) / (2 * step)
+
+
+def first_order(step, wave, tau):
+    """wave on a uniform step through a single pole of time constant tau, starting settled at its first value,
+    exact for a wave linear between samples."""
+    a = math.exp(-step / tau)
+    b1 = tau / step * (1 - a) - a
+    b0 = 1 - tau / step * (1 - a)
+    wave = np.asarray(wave, dtype=float)
+    out, _ = lfilter([b0, b1], [1.0, -a], wave, zi=lfilter_zi([b0, b1], [1.0, -a]) * wave[0])
+    return out
 
 
 # RECORD
@@ -277,11 +288,7 @@ class Blocks:
 
     def tracked(self, pulse):
         """First-order tracking of the T/H, exact for a pulse linear between samples."""
-        tau = 1 / (2 * math.pi * self.th_bandwidth)
-        a = math.exp(-self.step / tau)
-        b1 = tau / self.step * (1 - a) - a
-        b0 = 1 - tau / self.step * (1 - a)
-        return lfilter([b0, b1], [1, -a], pulse)
+        return first_order(self.step, pulse, 1 / (2 * math.pi * self.th_bandwidth))
 
     @functools.cached_property
     def held_pulses(self):
