@@ -91,7 +91,9 @@ Cld3_7 ld3_7 0 24f
 .ic v(xdiv7.q1)=1.7 v(xdiv7.xq1.m)=0
 .ic v(xdiv7.q2)=1.7 v(xdiv7.xq2.m)=0
 
-.tran 20p 60n
+* Every figure is read after 10 ns. wclk repeats every 16 ns, so its second rise after
+* 10 ns comes by 42 ns whatever the start state, and nothing is read later.
+.tran 20p 44n
 
 .control
 run

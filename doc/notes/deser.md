@@ -101,6 +101,25 @@ The slim cells without keepers gave a droop of 5.0, 8.7 and 18.2 mV at the three
 
 The margins are the worst of the four data deserialisers at their ports, clock to clock. The load register's clock-to-output delay was not measured on its own and still comes off the word setup figure, which leaves several ns either way. The word register's own dynamic nodes are covered only by the word check, not by the droop figure.
 
+## Bench run time
+
+In the CI run of 1d712a9 (wall minutes of one-thread runs on a loaded machine, three corners) `wordmap` took 11.5 and `div5_start` 5.2 minutes.
+
+| Bench | CPU s at tt before | After | What changed |
+|---|---|---|---|
+| div5_start | 52.3 (3191 points) | 45.4 (2341 points) | run ends at 44 ns instead of 60 ns |
+| wordmap | 149.6 for its two runs (27 and 95 C) | unchanged | |
+
+| div5_start figure | tt before | tt after | slow after | fast after |
+|---|---|---|---|---|
+| div5_start_failures (of 8) | 0 | 0 | 0 | 0 |
+| div5_ck_to_wclk_ps | 454.64 | 454.64 | 610.31 | 356.06 |
+| op_nets_checked | 331 | 331 | 331 | 331 |
+
+Every start state printed the same word period and lags to the last digit at tt before and after. Every measure of `div5_start` starts at 10 ns, and wclk repeats every 16 ns, so the second wclk rise after 10 ns, the latest instant it reads, comes by 42 ns whatever the ring's phase (39.9 ns at tt, 40.1 ns at slow). A ring that reached the word cycle only after 26 ns would now fail where the old run could still have passed it, so the check is at most stricter. The slow and fast columns match the results table above. Runs (schematic): `signoff sim signoff/rx.toml div5_start --corner C --out /tmp/kb/RUN` as `before_div5_start_tt`, `after_div5_start_tt`, `after_div5_start_slow` and `after_div5_start_fast`; `wordmap` as `before_wordmap_tt`.
+
+`wordmap` reads its second word 59.3 ns into the run at tt. Ending it at 60.8 ns would save 5 %, but the 64 ns end is what leaves two whole words for any power-up phase of the ring (see Benches), so it was tried and dropped before any after run finished.
+
 ## Problems met
 
 - The first timing plan took all four load enables from the ring state on the rising edge of p0. Working out the table showed that ld1 would then change on the sck1 edge it loads on. ld1 and ld2 now come from the falling-edge retime flop.
