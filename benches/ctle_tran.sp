@@ -42,13 +42,24 @@ let offset = (v(out_p) - v(out_n)) * 1e3
 set normal_offset = $&offset
 
 * SMALL AND LARGE TONES, CAL LOW
-* Each pass keeps only its last 50 ns, after the source has run for 60 ns. The large
-* tone is scaled from the small one, so that the pads see +-250 mV at every corner.
+* A 20 MHz pass reads one period (50 ns) from 10 ns on, a 625 MHz pass four periods
+* (6.4 ns) from 40 ns on. Read in 50 ns from 60 ns on (tt, schematic), the small-tone
+* gains came out the same to six digits from 0 ns on at 20 MHz and from 10 ns on at
+* 625 MHz, where the large tone's gain still fell by 6e-5 from 10 to 60 ns and by less
+* than 1e-5 after 30 ns. The large tone is scaled from the small one, so that the pads
+* see +-250 mV at every corner.
 foreach tone 20e6 625e6
   set amplitude = 0.01
+  if $tone < 100e6
+    set run_to = 60n
+    set read_from = 10n
+  else
+    set run_to = 46.4n
+    set read_from = 40n
+  end
   alter @Vsp[sin] = [ 0 $amplitude $tone ]
   alter @Vsn[sin] = [ 0 -$amplitude $tone ]
-  tran 10p 110n 60n
+  tran 10p $run_to $read_from
   let pad_pp = vecmax(v(pad_p) - v(pad_n)) - vecmin(v(pad_p) - v(pad_n))
   let gain = (vecmax(v(out_p) - v(out_n)) - vecmin(v(out_p) - v(out_n))) / pad_pp
   let large = 0.25 * 0.02 / pad_pp
@@ -57,7 +68,7 @@ foreach tone 20e6 625e6
 
   alter @Vsp[sin] = [ 0 $amplitude $tone ]
   alter @Vsn[sin] = [ 0 -$amplitude $tone ]
-  tran 10p 110n 60n
+  tran 10p $run_to $read_from
   let pad_pp = vecmax(v(pad_p) - v(pad_n)) - vecmin(v(pad_p) - v(pad_n))
   let out_pp = vecmax(v(out_p) - v(out_n)) - vecmin(v(out_p) - v(out_n))
   let compression = db($gain_small / (out_pp / pad_pp))
@@ -92,12 +103,16 @@ set cal_isolation = -1000
 foreach tone 20e6 625e6
   if $tone < 100e6
     set amplitude = $amplitude_20m
+    set run_to = 60n
+    set read_from = 10n
   else
     set amplitude = $amplitude_625m
+    set run_to = 46.4n
+    set read_from = 40n
   end
   alter @Vsp[sin] = [ 0 $amplitude $tone ]
   alter @Vsn[sin] = [ 0 -$amplitude $tone ]
-  tran 10p 110n 60n
+  tran 10p $run_to $read_from
   let diff_uv = (vecmax(v(xctle.gate_p) - v(xctle.gate_n)) - vecmin(v(xctle.gate_p) - v(xctle.gate_n))) * 1e6
   let side_uv = (vecmax(v(xctle.gate_p)) - vecmin(v(xctle.gate_p))) * 1e6
   let out_mv = (vecmax(v(out_p) - v(out_n)) - vecmin(v(out_p) - v(out_n))) * 1e3

@@ -67,11 +67,30 @@ All figures are schematic, from `signoff sim signoff/rx.toml BENCH --corner C`, 
 | bias_dc.ib_compliance_min_ua to max_ua | | 21.17 to 21.86 | 20.87 to 21.58 | 21.53 to 22.23 |
 | bias_dc.bias_supply_ua | under 200 | 152 | 150 | 154 |
 
-CPU time per corner: rx_term_dc 2 s, ctle_ac 3 to 4 s, ctle_noise 3 s, ctle_tran 105 to 112 s, channel_ac 4 to 5 s (operating-point check only). The fault `ctle_degeneration_cap`, applied to a copy, gave 1276 MHz and 2.8 dB of peaking at tt in ctle_ac, so ctle_peak_freq and ctle_peaking both miss.
+CPU time per corner: rx_term_dc 2 s, ctle_ac 3 to 4 s, ctle_noise 3 s, ctle_tran 105 to 112 s (before the cut under Bench run time), channel_ac 4 to 5 s (operating-point check only). The fault `ctle_degeneration_cap`, applied to a copy, gave 1276 MHz and 2.8 dB of peaking at tt in ctle_ac, so ctle_peak_freq and ctle_peaking both miss.
 
 The off-switch capacitances of the kit's models are in the aF range, which is why the cal feedthrough is only microvolts.
 
 With mismatch (`--samples 20` at tt) the ctle output offset is 3.2 mV rms (a 1 % mismatch between the tails or between the loads alone gives 4.5 mV), and the peak moves by 3.7 MHz rms. A 5-sample run of `ctle_tran` shows that cal changes the output offset by less than 7 uV, so the trim sees the ctle offset unchanged.
+
+## Bench run time
+
+In the CI run of 1d712a9 (wall minutes of one-thread runs on a loaded machine, three corners) `ctle_tran` took 5.8 minutes. Its six transients each ran 110 ns at a 10 ps step and read the last 50 ns. They now read one period of the 20 MHz tone (50 ns) from 10 ns on and four periods of the 625 MHz tone (6.4 ns) from 40 ns on, at the same 10 ps step: 319 ns simulated instead of 660 ns.
+
+The cut comes from a study run at tt (the tt deck with both tones at two amplitudes, full 110 ns, gain read in windows starting every 5 to 10 ns, `/tmp/kb/study_ctle`). At 20 MHz the gain read over one period was the same to six digits from any start between 0 and 60 ns. At 625 MHz the small tone's gain over four periods was the same to six digits from 10 ns on, and the large tone's fell by 6e-5 from 10 to 60 ns, by under 1e-5 after 30 ns and not at all (six digits) after 40 ns, each against the old 50 ns window from 60 ns. A 50 ps step at 20 MHz moved the gains by 1e-6 of their value, but it was not taken.
+
+| ctle_tran | tt before | tt after | slow after | fast after | Limit |
+|---|---|---|---|---|---|
+| CPU s | 82.6 | 45.0 | 48.7 | 43.9 | |
+| compression_20m_db | 0.0305313 | 0.0305325 | 0.0501037 | 0.0317983 | under 1 |
+| compression_625m_db | 0.457849 | 0.457847 | 0.661203 | 0.402488 | under 1 |
+| out_pp_20m_mv, out_pp_625m_mv | 389.293, 1022.33 | 389.293, 1022.34 | 398.419, 992.955 | 377.142, 969.99 | |
+| cal_gate_diff_uv | 1.05178 | 1.05178 | 3.04922 | 0.689175 | |
+| cal_feedthrough_uv | 0.705796 | 0.739993 | 3.26924 | 0.348478 | |
+| cal_isolation_db | -112.969 | -112.969 | -103.904 | -116.941 | |
+| cal_gate_cm_v | 0.514286 | 0.514286 | 0.488571 | 0.54 | |
+
+The slow and fast columns agree with the results table above (0.05 and 0.66 dB, 3.0 uV, 3.2 uV and -104 dB at slow; 0.03 and 0.40 dB, 0.7 uV, 0.3 uV and -117 dB at fast), which came from the old deck. Only `cal_feedthrough_uv` moved by more than the last digit at tt, by 34 nV: it is the swing of one gate under cal, a few parts in 1e6 of the tone, and it now spans a shorter window. The offsets print the same. Runs (schematic): `signoff sim signoff/rx.toml ctle_tran --corner C --out /tmp/kb/RUN` as `before_ctle_tran_tt`, `after_ctle_tran_tt`, `after_ctle_tran_slow` and `after_ctle_tran_fast`. The fault `ctle_degeneration_cap` is judged by `ctle_ac`, which did not change.
 
 ## Problems met
 
