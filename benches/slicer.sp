@@ -77,6 +77,9 @@ set trim_temps = ( 27 -20 95 )
 * Every vector is made before the first analysis. One made later belongs to that
 * analysis's plot and is lost with destroy all.
 let worst = 0
+let pruned = 0
+let boundd = 0
+let bounde = 0
 let undecided = 0
 let vcm = 0
 let rail = 0
@@ -210,6 +213,7 @@ foreach ttrim $trim_temps
   end
   let full = 0
   let again = 1
+  let pruned = 0
   while again > 0
     if full > 0
       let lod = -0.0128
@@ -261,6 +265,15 @@ foreach ttrim $trim_temps
       end
       let k = k + 1
       destroy all
+* A search stops once both brackets have a tested decision at each end and lie closer
+* to zero than the worst residual of the temperatures before, which the rest of the
+* bisection could then no longer change.
+      let boundd = (abs(lod) + abs(hid) + abs(abs(lod) - abs(hid))) / 2 * 1000
+      let bounde = (abs(loe) + abs(hie) + abs(abs(loe) - abs(hie))) / 2 * 1000
+      if lod - window_lo > 0.00005 and window_hi - hid > 0.00005 and loe - window_lo > 0.00005 and window_hi - hie > 0.00005 and boundd < worst and bounde < worst
+        let pruned = 1
+        let k = steps
+      end
     end
     let again = 0
     if full = 0
@@ -273,7 +286,11 @@ foreach ttrim $trim_temps
   end
   let resd = (lod + hid) / 2 * 1000
   let rese = (loe + hie) / 2 * 1000
-  echo "trim $ttrim C, measure $&tmeas C: data code $&cd, $&resd mV, error code $&ce, $&rese mV"
+  if pruned > 0
+    echo "trim $ttrim C, measure $&tmeas C: data code $&cd, within $&boundd mV, error code $&ce, within $&bounde mV, below the worst residual $&worst mV"
+  else
+    echo "trim $ttrim C, measure $&tmeas C: data code $&cd, $&resd mV, error code $&ce, $&rese mV"
+  end
   if abs(resd) > worst
     let worst = abs(resd)
   end

@@ -81,7 +81,7 @@ Schematic, from `signoff sim` on the benches named. Delay is from clk to out_p o
 | noise_mv | 0.32 | 0.35 | 0.35 |
 | noise_offset_mv | 0.05 | 0.03 | 0.12 |
 
-The `slicer` bench trims one data slicer and the error slicer (threshold code 0) by the sequencer's binary search at zero input, then finds the residual offset by bisection to 0.1 mV within +-12.8 mV. A residual beyond that window reads 12.75 mV, which already fails the 12 mV limit. It does this at 27 C, trims at -20 C and measures at 95 C, and trims at 95 C and measures at -20 C. The temperature is changed inside the deck with `option temp`. Each decision is one clock edge from the precharged operating point and is read once both slicers have decided. A decision still open 1.2 ns after the edge fails the run.
+The `slicer` bench trims one data slicer and the error slicer (threshold code 0) by the sequencer's binary search at zero input, then finds the residual offset by bisection to 0.1 mV within +-12.8 mV. A residual beyond that window reads 12.75 mV, which already fails the 12 mV limit. It does this at 27 C, trims at -20 C and measures at 95 C, and trims at 95 C and measures at -20 C. The temperature is changed inside the deck with `option temp`. Each decision is one clock edge from the precharged operating point and is read once both slicers have decided. A decision still open 1.2 ns after the edge fails the run. A residual search that can no longer change the sample's worst residual stops early (see Bench run time).
 
 | slicer bench, tt, 30 samples | Value |
 |---|---|
@@ -154,6 +154,21 @@ At slow and fast every changed bench was run once with the new deck (runs final_
 At slow only three of the four noise levels fell between all zeros and all ones, as the figure allows. No search needed its fallback at any corner.
 
 Two thresholds moved by one grid step at tt. `trim_step_mid_mv` (half of code 31 less code 33) moved by half a step and `thr_1_63_mv` by one step. In `slicer_eslicer` the old edge times and a search over the full +-300 mV gave the same -219.36 mV in the new deck, so the step comes from the new deck's numerics (the extra B source and the runs without `reset`), not from the windows or the earlier edge. The noise figures come from a new draw of noise, and 0.318 mV lies within the 15 % that 200 decisions resolve.
+
+### Second pass
+
+In the CI run of 1d712a9 (wall minutes on a loaded machine) the 30-sample `slicer` run took 20.9 minutes. Each decision is already one clock edge from the precharged operating point and stops once both slicers have decided, and 86 % of a sample's CPU is the transient of its 38 decisions (`rusage` on sample 1: 24.2 s of analysis, 21.0 s of it transient, 3285 time points, 1440 equations with the mismatch models). So the one cut is in the number of decisions.
+
+A residual search now stops once neither slicer's result can change the sample's figure: when each bracket has a tested decision at both ends (so the result lies inside the window and no fallback search would follow) and both brackets lie closer to zero than the worst residual of the temperatures already searched. The figure is the worst residual of the sample, so it comes out exactly as before. The log then prints the bracket (`within 3.2 mV ... below the worst residual 4.15 mV`) in place of that temperature's residuals. The first temperature always runs to the end, and the trim searches are unchanged.
+
+| slicer, tt, 30 samples | Before | After |
+|---|---|---|
+| decisions (all samples) | 1140 | 1055 |
+| CPU s, `signoff sim` | 643 | 634 (under a heavier load) |
+| CPU s, sample 1 old and new side by side | 19.2 (38 decisions) | 16.4 (33 decisions) |
+| offset_trimmed_mv | 1.05 to 4.15 (sigma 0.851) | 1.05 to 4.15 (sigma 0.851), each of the 30 samples the same |
+
+The 30 figures were compared sample by sample. The bench runs at tt only (the row has samples), so there is no slow or fast run. Runs (schematic): `signoff sim signoff/rx.toml slicer --corner tt --out /tmp/kb/RUN` as `before_slicer_tt` and `after_slicer_tt`, and the side-by-side pair in plain ngspice on their `tt_sample_1/run.sp`. The other slicer benches were not changed in this pass.
 
 ## Problems met
 
