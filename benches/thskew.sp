@@ -27,15 +27,16 @@ rcq_p sq_p cq_p 50
 rcq_n sq_n cq_n 50
 
 * CODE
-* Codes 5, 42, 79 and 116 (one in each quadrant) in Gray code, applied at 0, 22.4, 40 and
-* 57.6 ns.
-vg0 sg0 0 pwl(0 {vdd} 40n {vdd} {40n+tcode} 0)
-vg1 sg1 0 pwl(0 {vdd} 40n {vdd} {40n+tcode} 0 57.6n 0 {57.6n+tcode} {vdd})
-vg2 sg2 0 pwl(0 {vdd} 40n {vdd} {40n+tcode} 0 57.6n 0 {57.6n+tcode} {vdd})
-vg3 sg3 0 pwl(0 0 22.4n 0 {22.4n+tcode} {vdd})
-vg4 sg4 0 pwl(0 0 22.4n 0 {22.4n+tcode} {vdd} 40n {vdd} {40n+tcode} 0)
-vg5 sg5 0 pwl(0 0 22.4n 0 {22.4n+tcode} {vdd} 57.6n {vdd} {57.6n+tcode} 0)
-vg6 sg6 0 pwl(0 0 40n 0 {40n+tcode} {vdd})
+* Codes 5, 42, 79 and 116 (one in each quadrant) in Gray code, applied at 0, 19.2, 33.6 and
+* 48 ns. Each next code is applied as the read window of the one before opens, since it
+* reaches the cells about 5.8 ns later, after that window's last edge (see the check below).
+vg0 sg0 0 pwl(0 {vdd} 33.6n {vdd} {33.6n+tcode} 0)
+vg1 sg1 0 pwl(0 {vdd} 33.6n {vdd} {33.6n+tcode} 0 48n 0 {48n+tcode} {vdd})
+vg2 sg2 0 pwl(0 {vdd} 33.6n {vdd} {33.6n+tcode} 0 48n 0 {48n+tcode} {vdd})
+vg3 sg3 0 pwl(0 0 19.2n 0 {19.2n+tcode} {vdd})
+vg4 sg4 0 pwl(0 0 19.2n 0 {19.2n+tcode} {vdd} 33.6n {vdd} {33.6n+tcode} 0)
+vg5 sg5 0 pwl(0 0 19.2n 0 {19.2n+tcode} {vdd} 48n {vdd} {48n+tcode} 0)
+vg6 sg6 0 pwl(0 0 33.6n 0 {33.6n+tcode} {vdd})
 rg0 sg0 c0 1k
 rg1 sg1 c1 1k
 rg2 sg2 c2 1k
@@ -117,7 +118,7 @@ Cw_h_n h_n vss 30f $ 200 um
 set filetype=binary
 op
 write op_check.raw
-tran 10p 78n
+tran 10p 68.4n
 
 * SAMPLING INSTANTS
 * Slice k samples on the fall of trk k, read where the track switch turns off. With the
@@ -132,10 +133,13 @@ let start = vector(4)
 * The cells take a code about 5.8 ns after it is applied at tt, later at slow, and the
 * comparator coupling in ckbuf needs two periods to recover from the jump. Each window
 * opens 14.4 ns after its code is applied and closes before the next code reaches the cells.
+* From the second code on, each code is applied as the window of the code before opens.
+* The run ends 6 ns after the last window opens, which leaves room for an f0 up to a
+* period after the window's start.
 let start[0] = 19.2n
-let start[1] = 36.8n
-let start[2] = 54.4n
-let start[3] = 72n
+let start[1] = 33.6n
+let start[2] = 48n
+let start[3] = 62.4n
 let k = 0
 while k < 4
   let ta = start[k]
@@ -147,7 +151,17 @@ while k < 4
   meas tran f1 when v(xth.trk1)=$&vsw fall=1 from=$&f0
   meas tran f2 when v(xth.trk2)=$&vsw fall=1 from=$&f0
   meas tran f3 when v(xth.trk3)=$&vsw fall=1 from=$&f0
-  let bad = bad + (f0 lt 0) + (f1 lt 0) + (f2 lt 0) + (f3 lt 0)
+* The trk0 fall after the window's last edge must come one period after f0. The next
+* code, applied as the window opened, moves it by hundreds of ps if it reached the cells
+* before that fall, so a window that it overlapped fails the run.
+  let g0 = -1
+  meas tran g0 when v(xth.trk0)=$&vsw fall=1 from=$&f3
+  let bad = bad + (f0 lt 0) + (f1 lt 0) + (f2 lt 0) + (f3 lt 0) + (g0 lt 0)
+  let early = abs(g0 - f0 - tper) / 1p
+  if early gt 5
+    echo "error: code window $&k: the trk0 fall after the window came $&early ps off its period"
+    let bad = bad + 1
+  end
   let d = 0 * vector(4)
   let d[1] = f1 - f0 - tui
   let d[2] = f2 - f0 - 2 * tui

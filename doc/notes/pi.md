@@ -86,7 +86,7 @@ A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at
 | extra_edges, missing_edges | on p0 to p3, runts included |
 | max_edge_displacement_ps | largest change of one oi or oq period |
 
-`thskew` runs pi, ckbuf and th_quad from the bench clocks at codes 5, 42, 79 and 116, one in each quadrant, with the bias block feeding pi and th_quad. div5 loads p0, and stand-ins of the slicer and deserialiser clock inputs load the slicer clocks. Each code is held for 17.6 ns and read in the period that starts 14.4 ns after it is applied. Slice k samples on the fall of trk k, read at half the supply, where the lvt switch with its input near 0.45 V stops conducting. The deviation of slices 1 to 3 from 90 degree spacing is taken against slice 0, and `skew_ps` is the spread of the four deviations (slice 0 counting as zero), worst of the four codes. It runs with a 10 ps maximum step.
+`thskew` runs pi, ckbuf and th_quad from the bench clocks at codes 5, 42, 79 and 116, one in each quadrant, with the bias block feeding pi and th_quad. div5 loads p0, and stand-ins of the slicer and deserialiser clock inputs load the slicer clocks. Each code is read in the period that starts 14.4 ns after it is applied, and the next code is applied as that period starts (19.2 ns after start-up for the first). The cells take it about 6 ns later, after the period's last edge, and the deck fails a window whose trk0 fall after the last edge is more than 5 ps off its period. Slice k samples on the fall of trk k, read at half the supply, where the lvt switch with its input near 0.45 V stops conducting. The deviation of slices 1 to 3 from 90 degree spacing is taken against slice 0, and `skew_ps` is the spread of the four deviations (slice 0 counting as zero), worst of the four codes. It runs with a 10 ps maximum step.
 
 `track_guard` runs pi, ckbuf, th_quad, the three tap DACs, the four summers, the four data slicers and the error slicer as they stand, with div5 on p0 and deserialiser clock stand-ins on the slicer clocks. The input is a square wave at half the clock rate, so every slice reopens onto the opposite sign. Slicer n reads the post sample of slice n − 1, which reopens on the phase that clocks slicer n. `guard_ps` runs from the slicer clock edge at half the supply to the first 1 mV move of that held pair (at the summer's post input) from its value at the clock edge, worst of the four data slicers and the error slicer. `track_open_ps` is the time from the same edge to the rise of that slice's track pulse through half the supply. The architecture's bound of 100 ps applies at fast, where the switch opens soonest after its phase, so the row runs at fast only. The step is 5 ps, and the run stops at 24 ns, after the last edge it reads.
 
@@ -182,6 +182,35 @@ The four benches took 23.9 (pi_phase), 13.5 (pi_step), 15.6 (thskew) and 5.1 (tr
 The sweep of `pi_phase` reads a crossing in every period, so only its last nanosecond was spare. Its first reading of code 2 already agrees with the reading 128 periods later within 0.3 ps now, so the 36 ns start could be shorter, but no run has tried a shorter one. The code 0 run keeps its read period at 29.8 ns, with the check period before it, because the phases at slow still move by 0.5 ps a period before that (see the problems below). pi_step lost 30 ns of gaps between its cases and after the last one. In thskew the cells take a code 5.8 ns after it is applied and the comparator coupling needs two more periods, so the read period cannot move earlier. track_guard stops once its last edge is read.
 
 The time points are set by the CMOS edges (about 80 a period in `pi_phase`, against 32 from the 100 ps step), so the CPU time scales with the simulated time, and we expect about 55 CPU minutes for the four benches on the CI machine against the 25 we aimed at. On this machine, shared with other runs, the after runs took 73.7 CPU minutes (31.3 for pi_phase, 19.4 for pi_step, 16.2 for thskew and 6.8 for track_guard), and the tt run of `pi_phase`, with about the same number of time points, took 9.1 minutes against 6.6 before, so the CPU times here are not comparable with the clean-clone run. Bringing the four benches to 25 minutes needs fewer simulated periods, which means fewer codes read, fewer thskew codes or fewer pi_step cases, and so a change of what the figures mean.
+
+## Bench run time
+
+In the CI run of 1d712a9 (wall minutes of one-thread runs on a loaded machine, three corners) `pi_phase` took 33.0, `thskew` 21.5 and `pi_step` 17.6 minutes. Only `thskew` changed.
+
+| Bench | CPU s at tt before | After | What changed |
+|---|---|---|---|
+| thskew | 214 (8391 points); 282 beside the new deck | 228 (7359 points) under a heavier load; 245 beside the old deck | codes 42, 79 and 116 applied one period earlier, as the window of the code before opens; run ends at 68.4 ns instead of 78 ns; check that the next code reached the cells only after the window |
+| pi_phase | 363 (11872 + 3749 points) | unchanged | |
+| pi_step | 194 (6519 points) | unchanged | |
+
+| thskew figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| skew_ps | 1.99 | 2.09 | 3.19 | 3.20 | 1.63 | 1.52 |
+| window 0, slices 1 to 3 (ps) | -0.05 0.02 1.92 | -0.16 0.02 1.93 | 2.23 2.11 3.19 | 2.31 2.11 3.20 | -0.23 -0.31 1.11 | -0.23 -0.15 1.12 |
+| window 1 | -0.34 -0.31 1.65 | -0.33 -0.15 1.66 | -1.08 -1.06 1.34 | -1.07 -1.05 1.35 | -0.20 -0.06 1.43 | -0.20 -0.07 1.27 |
+| window 2 | -0.33 -0.18 1.55 | -0.33 -0.17 1.53 | -1.11 -1.25 1.13 | -1.11 -1.22 1.13 | -0.20 -0.08 1.32 | -0.18 -0.06 1.34 |
+| window 3 | -0.43 -0.25 1.49 | -0.42 -0.24 1.49 | -1.01 -1.37 0.87 | -1.01 -1.36 0.87 | -0.21 -0.09 1.25 | -0.21 -0.09 1.26 |
+
+The side-by-side pair ran the `run.sp` of `before_thskew_tt` and of `after_thskew_tt` in plain ngspice at the same time, one thread each, and printed the same 1.99 and 2.09 ps; it is the fair comparison, 13 % less CPU. Runs (schematic, `signoff sim signoff/rx.toml thskew --corner C --out /tmp/kb/RUN`): `before_thskew_tt` and `before_thskew_fast` with the old deck, `study_thskew_tt` and `study_thskew_slow` (the old deck printing every period, whose windows give the slow before column), and `after_thskew_tt`, `after_thskew_slow`, `after_thskew_fast`.
+
+Every code still moves by whole periods, so each window reads the same period against the clocks and the code. In the study runs the last trk edge that a new code leaves in place comes 5.8 ns (tt) and 6.2 ns (slow) after the code is applied and the first one it moves 6.6 and 7.0 ns after, and in the new deck the trk0 fall one period after each window stays within 5 ps of its period at every corner. The change still moves single slices by up to 0.16 ps and the figure by +0.10 ps at tt and -0.11 ps at fast, under 2 % of its 6 ps distance to the 8 ps bound. We take this to come from the code registers, which now take the next code during the read period. In the old deck the next code was applied 3.2 ns after each window opened, so windows 0 and 1 already overlapped it. The readings are therefore uncertain by about 0.1 ps in either deck.
+
+Two other results of the study runs, neither changed here:
+
+- At slow the window of code 5 is not settled. Its slices read 2.23, 2.11 and 3.19 ps, and one period later 0.19, 0.37 and 2.41 ps, as the CML crossings still move 1.2 ps and 0.3 ps a period at 24 and 27 ns. The slow figure of 3.19 ps (the pending row `th_quad_layout` quotes it) is this start-up and not the skew of code 5. Reading code 5 later would lower it to about 2.4 ps, which changes what the figure says, so it is left as it is.
+- The windows cannot open earlier. The period before each window reads 0.3 ps (tt) and up to 6 ps (slow) more spread than the window.
+
+`pi_phase` reads a crossing in every period of its sweep. Its first code 2 reading agrees with code 130 within 0.08 ps at tt, so the 36 ns start is longer than the CML crossings need, but a start shorter by two periods saves 1.4 % of the sweep while INL at tt stands at 0.480 LSB against 0.5, and the crossings are only interpolated to 0.5 ps, so it was not tried. The code 0 run ends 0.6 ns after its last edge. In `pi_step` the first case could start two periods earlier (2.3 % of the run); the gaps between cases hold the load of the next code, its 5.1 ns register delay and the two periods of coupling recovery, and the window before each step holds three periods that `edges_checked` counts, so nothing was cut there either. KLU gave no gain on a deck of this size (`th_quad_gap` with `.option klu` took 69 s against 50 s at tt, same figures), so it was not added to the decks that lack it.
 
 ## Problems met
 
