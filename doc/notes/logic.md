@@ -166,7 +166,7 @@ The bench prints one line per check, `failures` (failed checks, a case that left
 | idle_resume | 100 us of idle at +100 ppm: status 6 and every code but pi held, then back in track and PRBS7 error-free over 2,000 words from 2 us after release | pass, 0 errors in 2,005 words; the phase moved 70 ps in idle |
 | dr4_acquire | lock within acquire's time-out from thr seeds 0 and 63 and codes 0, 32, 64 and 96, at +100 and -100 ppm (16 runs) | pass, lock after 1,563 to 1,937 words of acquire |
 | dr5_adapt | 20 seeds at +100 and 20 at -100 ppm: the lock phase (mean of 64 words) moves under 2 steps from the start to the end of adapt, and no tap ends at a rail | pass, largest move 1.59 steps over 40 runs |
-| dr15_centre | hmargin at the phase the logic settles on within 0.02 UI of the best-phase figure, with the logic's codes and the locked-phase histogram of 2,048 words, skin-only and half-skin fits | skin only passes (0.266 UI against 0.280 UI, phase -98 ps from the held pulse peak, pre -9, post -21); half skin misses (0.232 UI against 0.297 UI, phase -81 ps, pre -72, post -17) |
+| dr15_centre | hmargin at the phase the logic settles on within 0.02 UI of the best-phase figure, with the logic's codes and the locked-phase histogram of 2,048 words, skin-only and half-skin fits | skin only passes (0.266 UI against 0.280 UI, phase -98 ps from the held pulse peak, pre -9, post -21); half skin misses (0.232 UI against 0.297 UI, phase -81 ps, pre -72, post -17), because track settles at the edge of the range where the detector is saturated |
 | r1_idle_pair | K28.5 D16.2 as data at the four alignments (codes 0, 32, 64, 96), +100 ppm: lock, frequency within 10 %, mean phase within 0.25 UI of the held pulse peak | pass, -4 to +11 ps from the peak |
 | dr2_word_map | deserialisers 1 and 2 swapped: the checker counts errors or never syncs, no lock is declared and acquire ends in status A | miss on the last check: trim ends in status 9 with d1 and d2 failed, before acquire; 2,688 checker errors, no lock declared (see below) |
 
@@ -195,7 +195,25 @@ The logic fault `faults/logic_mm_sign.patch` takes d(k+1) for d(k-1) in the phas
 - **Lock walked in adapt (DR5).** On the synthetic record the lock phase moved earlier by 2.2 to 13.9 steps over adapt in 21 of 40 runs. Post adapted while the loop was free, so it nulled the detector's post term and the loop followed until the pre term was zero too, which on a single-pole pulse is far before the lock point. The pre bursts then found nothing to correct. Pre and post now adapt together in 32-word bursts with the loop held, and the CDR runs alone in the 32 words between. The largest move over the 40 runs is now 1.59 steps.
 - **Integral runaway in acquire.** In 7 of 20 seeds at -100 ppm the integral register ran to its clamp of one step a word early in acquire and never came back, so acquire ended in status A. The trace showed the frequency first going to +0.04 step a word in the first 128 words, while thr was still far from its level and the votes carried no phase information (DR4). From there the slipping loop pushed it on outwards. The integral path is now held at zero until thr has settled, and the loop pulls in from there. All 40 DR5 runs and all 16 DR4 runs lock, after 1,563 to 1,937 words of acquire in the DR4 case.
 - **Resume left the frequency wrong.** In resume the integral path kept integrating the full-step votes, which are far larger than track's, and after 64 words the frequency was about 0.2 step a word, so track slipped cycles and the checker counted 444 errors. The integral path is now held at the average in resume. The phase had also walked to 337 ps after the peak in track before idle, with post at -69 out of adapt. With the changes above the idle_resume case counts no error, and idle moved the phase by 70 ps.
-- **Centring missed the eye's middle (DR15, partly open).** On the DR15 lines the old sweep settled 0.06 UI short of the best phase on the skin-only fit, and the half-skin fit never locked in acquire. Four causes were found in private traces. The sweep of +-8 codes did not reach the far edge of the eye, which lay about 20 codes from the lock point on the skin-only line (lock about +100 ps, edge about -400 ps from the held pulse peak). In the model's statistical eye with the logic's codes, the middle of the hit count at half the adapted level lay 10 to 40 ps from the middle of the 1e-12 eye at the data threshold, while at 5/16 it lies within about 10 ps on both lines and on the synthetic record. A held loop drifted 1 to 2 steps over the 1,200 words of the sweep and the 1,024 of re-adapt, as its average frequency was 0.6 to 2 % off and the interpolator's INL passed by. The re-adapted taps moved the eye's middle by about 60 ps on the half-skin line. The sweep now bisects each edge with a half range of 20 codes at 5/16 of the level, re-adapt takes 512 words, and a second sweep after re-adapt moves the code to the new middle. Skin only now passes (0.266 UI against 0.280 UI). Half skin settles 0.065 UI short (0.232 UI against 0.297 UI). In its trace the code sat about 25 ps before the eye's middle after the second sweep, drifted a further 12 ps during the offset count, and then walked about 35 ps earlier in track. The offset there is 1.2 votes a word, close to the largest mean the detector can give (about 1.25), so the detector is saturated at that phase and holds it only weakly.
+- **Centring missed the eye's middle (DR15, open).** On the DR15 lines the old sweep settled 0.06 UI short of the best phase on the skin-only fit, and the half-skin fit never locked in acquire. Four causes were found in private traces. The sweep of +-8 codes did not reach the far edge of the eye, which lay about 20 codes from the lock point on the skin-only line (lock about +100 ps, edge about -400 ps from the held pulse peak). In the model's statistical eye with the logic's codes, the middle of the hit count at half the adapted level lay 10 to 40 ps from the middle of the 1e-12 eye at the data threshold. A held loop drifted 1 to 2 steps over the 1,200 words of the sweep and the 1,024 of re-adapt, as its average frequency was 0.6 to 2 % off and the interpolator's INL passed by. The re-adapted taps moved the eye's middle by about 60 ps on the half-skin line. The sweep now bisects each edge with a half range of 20 codes at 5/16 of the level, re-adapt takes 512 words, and a second sweep after re-adapt moves the code to the new middle. Skin only now passes (0.266 UI against 0.280 UI). Half skin settles 0.065 UI short (0.232 UI against 0.297 UI).
+
+  We traced the half-skin run again and measured the plant open loop at fixed codes (main 106, pre -72, post -17, thr adapting at each code, 0 ppm). Two causes remain, and they add up.
+
+  - The hit count at 5/16 of the level passes from about -260 to +165 ps, so its middle lies near -50 ps, while the 1e-12 eye of the same codes is widest at -25 ps. The second sweep put the code at -57 ps. At 3/16 and 2/16 the hit count's middle moves to about -35 ps.
+  - The taps were re-adapted at the first sweep's middle (-150 ps), so the detector's zero lies there. The detector's mean leaves its linear range about 50 ps either side of that zero and stays within 3 % of its largest value (1.28 votes a word) from -75 ps to +300 ps. The offset count at -60 ps read -1.21, and track then settled where the mean is -1.21 at the early end of that plateau (-81 ps). No offset can hold a phase inside the plateau.
+
+  The miss therefore needs taps whose detector zero lies near the final centre, or a detector that keeps its gain there. We tried the following in copies of the logic. None is in the logic, because each either misses DR15 or makes the taps case miss.
+
+  | Attempt | Half skin (settled, best) | Skin only (settled, best) | Whole bench |
+  |---|---|---|---|
+  | thr dithered over thr +- thr/2 in five levels, one a word, from the offset count on, offset over 512 words | 0.203, 0.263 UI | 0.165, 0.219 UI | not run |
+  | centring fraction 3/16 | 0.261, 0.300 UI | 0.260, 0.274 UI | 3 failures, taps misses (pre -47, post -7 against -81, -8 at +80 ps) |
+  | 3/16 and thr dithered over thr +- thr/4 | 0.257, 0.281 UI | 0.234, 0.258 UI | not run |
+  | three sweeps with two re-adapts of 384 words and 36-word counts, at 5/16 | 0.279, 0.324 UI | not run | not run |
+  | the same at 3/16 | 0.324, 0.326 UI (+0 ps, pre -80, post 6) | 0.270, 0.282 UI | 2 failures, taps misses (pre -62, post -8 against -91, -10 at +84 ps) |
+  | the same with re-adapts of 512 words | as above | as above | 2 failures, taps misses (pre -68, post -8 against -109, -10 at +97 ps) |
+
+  The dither makes the detector's mean linear from -200 to +77 ps on the half-skin line, but it makes every vote random where the undithered detector was near certain, so track wandered 24 ps rms against 13 ps and both best-phase figures fell. Three sweeps at 3/16 hold the half-skin centre (the offset count reads 0.98 votes a word, inside the linear range), because each re-adapt moves the detector's zero towards the eye's middle. On the synthetic record the same steps move the track phase to +84 ps from the held pulse peak. The pre-cursor there wants pre near -91, and the sign-sign re-adapt does not slew that far, so pre ends 23 to 41 codes short of its balance point. A re-adapt after the last move, and re-adapts long enough to converge, would serve both cases, but they do not fit in the lock cases' 3,000 words for centring.
 - **Sweep anchored on the loop.** We tried a sweep that returned to the loop's lock point after every probe and ran the loop there for 16 words, which removes the held drift. It raises thr to the adapted level between probes, and the logic bench finds the start of re-adapt as the first rise of thr in centre (R4 case), so that case then measured a move of 7 steps from the lock point, not from the centre. We kept the held sweep.
 - **Second re-adapt.** Adding a re-adapt of 512 words after the second sweep gave the half-skin fit pre -87 and post +5 and moved the eye's middle again, so its shortfall grew to 0.10 UI. It is not in the logic.
 - **Lock declared with the detector inverted.** With the phase vote negated (the logic fault) the lock windows still passed at +-100 ppm, because a loop that slips cycles also nets near zero votes over 256 words. The bench catches it through the learned frequency and the checker, not through the lock bit.
@@ -205,7 +223,7 @@ The logic fault `faults/logic_mm_sign.patch` takes d(k+1) for d(k-1) in the phas
 
 - The plant takes pi_code as a binary code, while the logic puts out Gray code for pi (R2). The logic bench converts before it calls the plant.
 - On the synthetic record the track phase wandered by up to 150 ps over 3,000 words after release, because the detector's mean hardly changes over a few steps there and the offset cannot pin the centre. On the half-skin line the same happens because the detector is near saturation at the centre. Holding the phase there needs either taps that null the detector at the centre without moving the eye, which the second re-adapt did not give, or a detector whose zero can be placed at the centre.
-- The dr15_centre case misses on the half-skin fit by 0.045 UI beyond its limit, and the dr2_word_map case misses on a check that the logic cannot meet at its seed (see above). Both are counted in the bench's failures.
+- The dr15_centre case misses on the half-skin fit by 0.045 UI beyond its limit (see Problems met for the cause and the attempts), and the dr2_word_map case misses on a check that the logic cannot meet at its seed (see above). Both are counted in the bench's failures.
 - After reset the main tap is 127. On the synthetic record that puts the adapted threshold at its rail, so the logic bench sets MAIN from the model's figures.
 - The logic bench's plant runs on the synthetic record until a bench builds the tt block record from its own block simulations.
 - On the plant, whose phase table rises with the code, the logic locks with CTRL bit 1 clear and learns a positive frequency at +100 ppm, so the reset sense is right for any record the model accepts.
