@@ -26,14 +26,15 @@ TAP_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 HELD_CM = 1.1
 HELD_LEVELS = (-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2, 0.3)  # V differential, the held-sample range
 TAP_SMALL = 0.05
-PHASE_CODES = tuple(range(0, 128, 16))
+PHASE_CODES = (0, 32, 64, 96)  # quadrant corners; sixteen apart moved no instant by more than 1.2 ps from the line
 PHASE_WAIT = 7  # periods before the first code, while the clock buffers' coupling settles
 PHASE_HOLD = 8  # periods at each code; pi applies a new code about three periods after its pins change
 PHASE_TOLERANCE = 2e-12
+LANE_STEP = 25e-12
+PHASE_STEP = LANE_STEP  # the instants as the lane's own time step gives them
 STEP_QUIET, STEP_HIGH = 40, 100
 STATE_PERIODS = 8
 MAIN_CODE = 127
-LANE_STEP = 25e-12
 LANE_NETLIST = ROOT / "blocks" / "rx_lane.sp"
 CLOCK_NETS = ({"oi_p", "oi_n", "oq_p", "oq_n", "esck", "ctle_p", "ctle_n"} | {f"p{k}" for k in range(4)}
               | {f"sck{k}" for k in range(4)} | {f"h{k}_{side}" for k in range(4) for side in ("p", "n")})
@@ -80,16 +81,21 @@ def deck_start(corner, title, lane=False):
     return lines
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, stop):
+    """The bench's quadrature clocks to stop, as behavioural sources of the same corners as a pulse train."""
     low, high = vdd - 0.6, vdd - 0.2
     rise = 40e-12 / 0.6
-    width = PERIOD / 2 - rise
     lines = ["", "* QUADRATURE CLOCKS"]
     for name, lag in (("ci", 0.0), ("cq", UI)):
         start = lag + START_DELAY - rise / 2
         for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            lines.append(f"V{name}_{side} {name}_{side}_src 0 pulse({first:.4f} {second:.4f} {start:.4g} "
-                         f"{rise:.4g} {rise:.4g} {width:.4g} {PERIOD:.4g})")
+            times, volts = [0.0], [first]
+            edge = start
+            while edge < stop + PERIOD:
+                times += [edge, edge + rise, edge + PERIOD / 2, edge + PERIOD / 2 + rise]
+                volts += [first, second, second, first]
+                edge += PERIOD
+            lines += sources.pwl_lines(f"{name}_{side}", f"{name}_{side}_src", times, volts, behavioural=True)
             lines.append(f"R{name}_{side} {name}_{side}_src {name}_{side} 50")
     return lines
 
@@ -106,9 +112,9 @@ def code_sources(names_and_values, vdd):
     return lines
 
 
-def data_pair(folder, stem, bits, common_mode=0.0, delay=0.0):
+def data_pair(folder, stem, bits, common_mode=0.0, delay=0.0, behavioural=False):
     path = folder / f"{stem}.sp"
-    offset = sources.write_pair(path, stem, bits, common_mode, delay=delay)
+    offset = sources.write_pair(path, stem, bits, common_mode, delay=delay, behavioural=behavioural)
     return path, offset
 
 
@@ -215,14 +221,14 @@ def sampling_phases(corner):
     lines += clock_blocks(corner)
     lines += ["Vin_p in_p_src 0 0.475", "Rin_p in_p_src ctle_p 400", "Vin_n in_n_src 0 0.425",
               "Rin_n in_n_src ctle_n 400"]
-    lines += clock_sources(corner.vdd)
+    stop = (PHASE_WAIT + len(PHASE_CODES) * PHASE_HOLD + 1) * PERIOD
+    lines += clock_sources(corner.vdd, stop)
     lines += stepped_codes(PHASE_CODES, PHASE_HOLD * PERIOD, PHASE_WAIT * PERIOD, corner.vdd)
     operating_raw, raw = folder / "phases_op.raw", folder / "phases.raw"
     probes = ["p0", "sck0", "sck1", "sck2", "sck3", "oi_p", "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"]
     probes += [f"xth.trk{k}" for k in range(4)]
     saved = " ".join(f"v({node})" for node in probes)
-    stop = (PHASE_WAIT + len(PHASE_CODES) * PHASE_HOLD + 1) * PERIOD
-    control = [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.4g}",
+    control = [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran {PHASE_STEP:.4g} {stop:.4g}",
                f"write {raw} {saved}", ".endc", ".end"]
     run(folder, "phases", lines + control)
     operating.check_rails(spice.read_raw(operating_raw), corner.vdd, "phases operating point")
@@ -419,6 +425,7 @@ def block_figures(corner):
     found, cpu = {}, 0.0
     for name in BLOCK_DECKS:
         found[name], spent = block_deck(corner, name)
+        print(f"# {name}: {spent:.0f} CPU s", flush=True)
         cpu += spent
     try:
         (th_noise_mv,) = record.pick(found["th_quad_noise"], "th_quad_noise", "output_noise_mv")
@@ -444,15 +451,27 @@ def block_figures(corner):
 
 
 def channel_fits(corner):
-    """The ladder's victim and FEXT fits, and the bits after which the victim pulse's tail sums to under 1 mV."""
+    """The ladder's victim and FEXT fits, and the first bit from which the pads carry the periodic PRBS7 within
+    1 mV of a lane that had always run.
+
+    The victim's missing history is summed exactly over the pattern, and the aggressor's, which is not
+    periodic in the window, is bounded by the sum of its pulse's tail.
+    """
     touchstone = channel.sparameters(corner.folder / "channel", corner.header, corner.netlist)
     network = channel.load(touchstone)
     victim = channel.fit(network.f, channel.sdd21(network))
     fext = channel.fit(network.f, channel.fext(network))
     t, pulse = channel.pulse_response(victim, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
+    _, crosstalk = channel.pulse_response(fext, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
     peak = t[int(np.argmax(pulse))]
-    k, samples = codes.cursors(t, pulse, peak, UI, before=0, after=int((t[-1] - peak) / UI) - 1)
-    return victim, fext, codes.settling_bits(samples[1:], TAIL_LIMIT) + 1
+    _, fext_samples = codes.cursors(t, crosstalk, peak, UI, before=0, after=int((t[-1] - peak) / UI) - 1)
+    try:
+        fext_tail = codes.settling_bits(fext_samples, TAIL_LIMIT / 4)
+        settle = codes.history_settling_bits(t, pulse, peak, UI, sources.prbs7(PRBS_PERIOD), TAIL_LIMIT,
+                                             bound=TAIL_LIMIT / 4)
+    except codes.CodeSearchError as error:
+        raise spice.SimulationError(f"channel settling: {error}")
+    return victim, fext, max(settle, fext_tail)
 
 
 # LANE START
@@ -472,11 +491,11 @@ def clock_state(corner, settings):
               "Cw_ctle_p ctle_p 0 15f", "Cw_ctle_n ctle_n 0 15f"]
     lines += clock_blocks(corner)
     lines += [f"Cload_h{k}_{side} h{k}_{side} 0 60f" for k in range(4) for side in ("p", "n")]
-    lines += clock_sources(corner.vdd)
+    stop = STATE_PERIODS * PERIOD
+    lines += clock_sources(corner.vdd, stop)
     clock_codes = [(port, bit) for port, bit in ports.lane_codes(settings) if port.startswith("pi_c") or port == "cal"]
     lines += code_sources(clock_codes, corner.vdd)
     raw = folder / "clock_state.raw"
-    stop = STATE_PERIODS * PERIOD
     lines += [".control", "set filetype=binary", f"tran 10p {stop:.4g}", f"write {raw}", ".endc", ".end"]
     run(folder, "clock_state", lines)
     data = spice.read_raw(raw)
@@ -542,15 +561,19 @@ def lane_deck(corner, settings, count, start=None):
     if tuple(port.lower() for port in subckt[:-2]) != ports.LANE_PORTS[:-2]:
         raise SystemExit("lane bench: the rx_lane ports are not those that the bench drives")
     sent = sources.prbs7(count)
-    victim, offset = data_pair(folder, "victim_source", sent, delay=START_DELAY)
-    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY)
+    # Behavioural sources set no breakpoint at every data edge, which cost the lane a quarter of its
+    # time points; the single step of the front-end runs is faster with its breakpoint.
+    victim, offset = data_pair(folder, "victim_source", sent, delay=START_DELAY, behavioural=True)
+    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY,
+                             behavioural=True)
     lines = deck_start(corner, "receiver lane", lane=True)
     lines += [f".include {victim}", f".include {aggressor}", "", "* DATA",
               "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
               "Xaggressor asrc_p asrc_n aggressor_source", "Raggressor_p asrc_p atx_p 50",
               "Raggressor_n asrc_n atx_n 50",
               "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd_lane 0 channel_module"]
-    lines += clock_sources(corner.vdd)
+    stop = offset + count * UI
+    lines += clock_sources(corner.vdd, stop)
     lines += code_sources(ports.lane_codes(settings), corner.vdd)
     lines += ["", "* LANE", "Xlane " + " ".join(ports.LANE_PORTS) + " rx_lane"]
     if start is None:
@@ -566,8 +589,9 @@ def lane_deck(corner, settings, count, start=None):
                    f"xlane.xth.trk{n}"]
     saved = " ".join(f"v({name})" for name in probes) + " i(vdd)"
     raw = folder / "lane.raw"
-    stop = offset + count * UI
-    lines += ["", f".save {saved}", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.4g} uic",
+    # A 1 mV node tolerance moved the slicer-edge eyes by 0.2 mV in a 40-bit trial and cut the iterations.
+    lines += ["", ".option vntol=1e-3", f".save {saved}", ".control", "set filetype=binary",
+              f"tran {LANE_STEP:.4g} {stop:.4g} uic",
               f"write {raw} {saved}", ".endc", ".end"]
     return lines, sent, offset, raw
 
@@ -593,13 +617,27 @@ def summer_drift(data, offset, settle):
 # BLOCK RECORD
 
 
+def cpu_seconds():
+    spent = os.times()
+    return spent.user + spent.system + spent.children_user + spent.children_system
+
+
+def timed(label, work, *args):
+    """work(*args), with the CPU seconds it took printed as a comment line."""
+    before = cpu_seconds()
+    result = work(*args)
+    print(f"# {label}: {cpu_seconds() - before:.0f} CPU s", flush=True)
+    return result
+
+
 def block_record(corner):
     """The corner's block record for the model, from the lane's own block runs and the block benches."""
-    transfer, tap_curves = tap_transfer(corner)
-    phase_codes, instants, p0_rises, th_gain = sampling_phases(corner)
-    victim_fit, fext_fit, settle = channel_fits(corner)
-    t_pulse, (pulse, pulse_fext), hold_pulse, input_cm, (t_kick, kick, kick_peak) = front_end_pulse(corner)
-    th, slicers, thresholds, noise, deck_cpu = block_figures(corner)
+    transfer, tap_curves = timed("tap transfer", tap_transfer, corner)
+    phase_codes, instants, p0_rises, th_gain = timed("sampling instants", sampling_phases, corner)
+    victim_fit, fext_fit, settle = timed("channel fits", channel_fits, corner)
+    t_pulse, (pulse, pulse_fext), hold_pulse, input_cm, (t_kick, kick, kick_peak) = timed(
+        "front-end pulse", front_end_pulse, corner)
+    th, slicers, thresholds, noise, deck_cpu = timed("block decks", block_figures, corner)
     try:
         th["th_bandwidth"] = record.track_bandwidth(t_pulse, pulse, hold_pulse)
         clock_delay = record.clock_delays(p0_rises, instants)
@@ -626,8 +664,8 @@ def block_figures_axis(victim_fit, fext_fit):
 # TRAINING
 
 
-def train(corner, path):
-    """rx_logic on the plant of this record at 0 and +-100 ppm, in cocotb on Verilator."""
+def train(corner, path, offsets=(0, 100, -100)):
+    """rx_logic on the plant of this record at each offset in ppm, in cocotb on Verilator."""
     from cocotb_tools.runner import get_runner
 
     if shutil.which("verilator") is None:
@@ -643,10 +681,14 @@ def train(corner, path):
                  timescale=("1ns", "1ps"), build_args=["-Wno-fatal"], log_file=folder / "build.log")
     runner.test(hdl_toplevel="rx_logic", test_module="training", build_dir=build, test_dir=ROOT / "lane",
                 results_xml=str(folder / "results.xml"),
-                extra_env={"TRAIN_RECORD": str(path), "TRAIN_RESULTS": str(results)}, log_file=folder / "test.log")
+                extra_env={"TRAIN_RECORD": str(path), "TRAIN_RESULTS": str(results),
+                           "TRAIN_OFFSETS": ",".join(str(ppm) for ppm in offsets)},
+                log_file=folder / "test.log")
     if not results.exists():
         raise SystemExit(f"lane bench: training left no results, see {folder / 'test.log'}")
     trained = json.loads(results.read_text())
+    if sorted(trained) != sorted(str(ppm) for ppm in offsets):
+        raise SystemExit(f"lane bench: training ran at {sorted(trained)} ppm, not at {list(offsets)}")
     for ppm, entry in trained.items():
         print(f"# logic at {int(ppm):+d} ppm: status {entry['status']:X} after {entry['words']} words, codes "
               f"{entry['codes']}")
@@ -708,18 +750,18 @@ def main():
         print(line)
 
     # TRAINING AND MODEL
-    trained = train(corner, record_path)
+    # The lane needs the codes at 0 ppm alone, and the model's figures only the model bench.
+    offsets = (0, 100, -100) if model_only else (0,)
+    trained = timed("training", train, corner, record_path, offsets)
     if trained["0"]["status"] != TRACK_STATUS:
         raise SystemExit(f"{name}: the logic ended in status {trained['0']['status']:X} at 0 ppm, not in track")
-    try:
-        model, notes = model_figures(blocks, trained)
-    except ModelError as error:
-        if model_only:
-            raise SystemExit(f"{name}: {error}")
-        model, notes = {}, [f"# no model figures: {error}"]
-    for line in notes:
-        print(line)
     if model_only:
+        try:
+            model, notes = timed("model figures", model_figures, blocks, trained)
+        except ModelError as error:
+            raise SystemExit(f"{name}: {error}")
+        for line in notes:
+            print(line)
         spent = os.times()
         model.update({"plant_checker_errors": sum(entry["errors"] for entry in trained.values()),
                       "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
@@ -832,7 +874,6 @@ def main():
         "tap_main_code": settings["main"] * (-1) ** settings["sm"],
         "tap_post_code": settings["post"] * (-1) ** settings["so"],
         "thr_code": settings["thr"] * (-1) ** settings["thr_sign"],
-        **{f"model_{key}": value for key, value in model.items()},
         "ctle_input_cm_v": float(np.mean(pad_cm[window])),
         "step_input_cm_v": extras["input_cm"],
         "vcm_v": float(np.mean(data["v(xlane.vcm)"][window])),

@@ -27,16 +27,16 @@ rcq_p sq_p cq_p 50
 rcq_n sq_n cq_n 50
 
 * CODE
-* Codes 5, 42, 79 and 116 (one in each quadrant) in Gray code, applied at 0, 19.2, 33.6 and
-* 48 ns. Each next code is applied as the read window of the one before opens, since it
+* Codes 5, 42, 79 and 116 (one in each quadrant) in Gray code, applied at 0, 28.8, 43.2 and
+* 57.6 ns. Each next code is applied as the read window of the one before opens, since it
 * reaches the cells about 5.8 ns later, after that window's last edge (see the check below).
-vg0 sg0 0 pwl(0 {vdd} 33.6n {vdd} {33.6n+tcode} 0)
-vg1 sg1 0 pwl(0 {vdd} 33.6n {vdd} {33.6n+tcode} 0 48n 0 {48n+tcode} {vdd})
-vg2 sg2 0 pwl(0 {vdd} 33.6n {vdd} {33.6n+tcode} 0 48n 0 {48n+tcode} {vdd})
-vg3 sg3 0 pwl(0 0 19.2n 0 {19.2n+tcode} {vdd})
-vg4 sg4 0 pwl(0 0 19.2n 0 {19.2n+tcode} {vdd} 33.6n {vdd} {33.6n+tcode} 0)
-vg5 sg5 0 pwl(0 0 19.2n 0 {19.2n+tcode} {vdd} 48n {vdd} {48n+tcode} 0)
-vg6 sg6 0 pwl(0 0 33.6n 0 {33.6n+tcode} {vdd})
+vg0 sg0 0 pwl(0 {vdd} 43.2n {vdd} {43.2n+tcode} 0)
+vg1 sg1 0 pwl(0 {vdd} 43.2n {vdd} {43.2n+tcode} 0 57.6n 0 {57.6n+tcode} {vdd})
+vg2 sg2 0 pwl(0 {vdd} 43.2n {vdd} {43.2n+tcode} 0 57.6n 0 {57.6n+tcode} {vdd})
+vg3 sg3 0 pwl(0 0 28.8n 0 {28.8n+tcode} {vdd})
+vg4 sg4 0 pwl(0 0 28.8n 0 {28.8n+tcode} {vdd} 43.2n {vdd} {43.2n+tcode} 0)
+vg5 sg5 0 pwl(0 0 28.8n 0 {28.8n+tcode} {vdd} 57.6n {vdd} {57.6n+tcode} 0)
+vg6 sg6 0 pwl(0 0 43.2n 0 {43.2n+tcode} {vdd})
 rg0 sg0 c0 1k
 rg1 sg1 c1 1k
 rg2 sg2 c2 1k
@@ -118,7 +118,7 @@ Cw_h_n h_n vss 30f $ 200 um
 set filetype=binary
 op
 write op_check.raw
-tran 10p 68.4n
+tran 10p 78n
 
 * SAMPLING INSTANTS
 * Slice k samples on the fall of trk k, read where the track switch turns off. With the
@@ -134,12 +134,14 @@ let start = vector(4)
 * comparator coupling in ckbuf needs two periods to recover from the jump. Each window
 * opens 14.4 ns after its code is applied and closes before the next code reaches the cells.
 * From the second code on, each code is applied as the window of the code before opens.
+* The first window waits for the start-up from the operating point, which at slow still
+* moved the crossings 1.2 ps a period at 24 ns and 0.3 ps a period at 27 ns.
 * The run ends 6 ns after the last window opens, which leaves room for an f0 up to a
 * period after the window's start.
-let start[0] = 19.2n
-let start[1] = 33.6n
-let start[2] = 48n
-let start[3] = 62.4n
+let start[0] = 28.8n
+let start[1] = 43.2n
+let start[2] = 57.6n
+let start[3] = 72n
 let k = 0
 while k < 4
   let ta = start[k]

@@ -107,7 +107,7 @@ First review
      - binding
      - A centring step sweeps the detector's offset after adapt.
      - logic bench case ``dr15_centre`` with skin-only and half-skin fits
-     - open: skin-only settles at 0.266 UI against 0.280 UI best (met), half skin at 0.232 UI against 0.297 UI (synthetic CTLE response). The sweep finds each edge by bisection at 5/16 of the adapted threshold with the loop held, lands on the middle with a half step, re-adapts and sweeps again before the offset is loaded
+     - open: skin-only settles at 0.266 UI against 0.280 UI best (met), half skin at 0.232 UI against 0.297 UI (synthetic CTLE response). The sweep finds each edge by bisection at 5/16 of the adapted threshold with the loop held, lands on the middle with a half step, re-adapts and sweeps again before the offset is loaded. On the half-skin line the detector is saturated from -75 to +300 ps around the taps' zero, so track settles at the early end of that range. Six variants (threshold dither, a 3/16 fraction, three sweeps) are in the logic notes. Three sweeps at 3/16 met both fits but made the taps case miss. The sweep's half range is 20 codes against the plan's 8, because 8 did not reach the far edge of the eye
 
 Second review
 -------------
@@ -187,7 +187,7 @@ Review of the first lane
    * - L4
      - The sampling-instant table was read while pi settled, code 0 off by 98 ps.
      - binding
-     - The deck waits 7 periods, holds each code 8 periods and reads the last two edges, and fails when they differ by more than 2 ps.
+     - The deck waits 7 periods, holds each of the codes 0, 32, 64 and 96 for 8 periods at the lane's 25 ps step, reads the last two edges, and fails when they differ by more than 2 ps.
      - lane bench, sampling-instant deck
      - covered: the last two edges agree within 1 ps at tt, slow and fast. A 5-period hold failed the check at every corner
    * - L5
@@ -243,7 +243,7 @@ Review of the first lane
      - binding
      - The tap DAC's gate line is held by a 16-times reference (300-unit diode at 320 uA). The lane starts from the clock path's running state with one slice tracking.
      - ``tapdac_settle`` (row, at most 60 ns), row ``summer_cm_drift`` (at most 3 mV) from the lane bench
-     - covered: 0 errors in 127 bits at tt, slow and fast, each bit of the window read once (schematic)3
+     - covered: 0 errors in 127 bits at tt, slow and fast, each bit of the window read once (schematic)
    * - L14
      - Slicer kickback moved the summer output 40 to 68 mV common mode and 12 to 17 mV differential.
      - binding

@@ -17,7 +17,7 @@ FAILED = (0x9, 0xA, 0xC)
 BRING_UP_WORDS = 24000  # reset, trim, acquire, adapt and centre, each within its own time-out
 TRACK_WORDS = 2048
 SEED = 11
-OFFSETS = (0, 100, -100)  # ppm of the reference against the transmitter
+OFFSETS = (0, 100, -100)  # ppm of the reference against the transmitter, unless TRAIN_OFFSETS lists others
 
 
 @cocotb.test()
@@ -26,7 +26,8 @@ async def train(dut):
     start_clock(dut)
     figures = blocks.load(os.environ["TRAIN_RECORD"])
     results = {}
-    for ppm in OFFSETS:
+    offsets = [int(ppm) for ppm in os.environ["TRAIN_OFFSETS"].split(",")] if "TRAIN_OFFSETS" in os.environ else OFFSETS
+    for ppm in offsets:
         loop = Loop(dut)
         plant = Plant(figures, SEED, ppm)
         await loop.reset(plant, 0, None, (("MAIN", main_code(figures)),))

@@ -77,15 +77,25 @@ def waveform(bits, ui=UI, swing=SWING, edge=EDGE, delay=0.0):
     return points
 
 
-def _pwl_lines(name, node, times, volts):
-    lines = [f"V{name} {node} 0 pwl("]
-    for t, v in zip(times, volts):
-        lines.append(f"+ {t * 1e12:.3f}p {v:.6f}")
-    lines.append("+ )")
+HOLD_UNTIL = 1.0  # s, far past any run
+
+
+def pwl_lines(name, node, times, volts, behavioural=False):
+    if not behavioural:
+        lines = [f"V{name} {node} 0 pwl("]
+        for t, v in zip(times, volts):
+            lines.append(f"+ {t * 1e12:.3f}p {v:.6f}")
+        return lines + ["+ )"]
+    # pwl() in a B source sets no breakpoints, so the time step follows the circuit rather than every
+    # data edge. It runs on along its last segment, so a last point far past the run holds the level.
+    points = list(zip(times, volts)) + [(HOLD_UNTIL, volts[-1])]
+    lines = [f"B{name} {node} 0 V = pwl(time,"]
+    for index, (t, v) in enumerate(points):
+        lines.append(f"+ {t:.6e}, {v:.6f}" + ("," if index < len(points) - 1 else ")"))
     return lines
 
 
-def write_pair(path, name, bits, common_mode, ui=UI, swing=SWING, edge=EDGE, delay=0.0):
+def write_pair(path, name, bits, common_mode, ui=UI, swing=SWING, edge=EDGE, delay=0.0, behavioural=False):
     """Write subcircuit NAME with ports p and n, two PWL sources around common_mode. Returns bit 0's edge time."""
     if not math.isfinite(common_mode):
         raise ValueError("common_mode must be finite")
@@ -95,8 +105,8 @@ def write_pair(path, name, bits, common_mode, ui=UI, swing=SWING, edge=EDGE, del
     times = [t for t, _ in points]
     differential = np.array([v for _, v in points])
     lines = [f".subckt {name} p n"]
-    lines += _pwl_lines("p", "p", times, common_mode + differential / 2)
-    lines += _pwl_lines("n", "n", times, common_mode - differential / 2)
+    lines += pwl_lines("p", "p", times, common_mode + differential / 2, behavioural)
+    lines += pwl_lines("n", "n", times, common_mode - differential / 2, behavioural)
     lines.append(".ends")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -117,14 +127,15 @@ def aggressor(path, count, common_mode, name="aggressor_source"):
 
 
 def read_pair(path):
-    """The (times, volts) of the p and n sources in a file written by write_pair."""
+    """The (times, volts) of the p and n sources in a file written by write_pair, either form."""
     sides, current = {}, None
     for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("vp", "vn"):
+        words = line.replace(",", " ").replace(")", " ").split()
+        if words and words[0].lower() in ("vp", "vn", "bp", "bn"):
             current = sides.setdefault(words[0][1].lower(), [])
         elif current is not None and len(words) == 3 and words[0] == "+":
-            current.append((float(words[1].rstrip("p")) * 1e-12, float(words[2])))
+            time = float(words[1][:-1]) * 1e-12 if words[1].endswith("p") else float(words[1])
+            current.append((time, float(words[2])))
     if set(sides) != {"p", "n"}:
         raise ValueError(f"{path} does not hold both sides of a pair")
     return {side: tuple(np.array(column) for column in zip(*values)) for side, values in sides.items()}

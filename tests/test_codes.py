@@ -19,6 +19,51 @@ def test_settling_bits():
         codes.settling_bits([0.5, 0.01, 0.004], 0.001)
 
 
+def single_pole_pulse(ui, tau, amplitude, bits=400, per=40):
+    time = np.arange(bits * per) * (ui / per)
+
+    def rise(t):
+        return np.where(t > 0, 1 - np.exp(-np.clip(t, 0, None) / tau), 0.0)
+
+    return time, amplitude * (rise(time) - rise(time - ui))
+
+
+def test_history_settling_bits_single_pole_known_answer():
+    # All ones before bit 0: the sum telescopes to h(t) = A exp(-t / tau), t from the pulse's start,
+    # with the peak at one UI. Under 1e-3 from bit n when A exp(-(n + 1/2) ui / tau) < 1e-3,
+    # n > tau / ui ln(1000) - 1/2: 13.3 for tau = 2 ui.
+    ui = 800e-12
+    time, pulse = single_pole_pulse(ui, 2 * ui, 1.0)
+    peak = ui
+    assert codes.history_settling_bits(time, pulse, peak, ui, [1], 1e-3) == 14
+    # A factor of 2 in the time constant: 4 * 6.9078 - 0.5 = 27.1.
+    time, pulse = single_pole_pulse(ui, 4 * ui, 1.0)
+    assert codes.history_settling_bits(time, pulse, peak, ui, [1], 1e-3) == 28
+    # Alternating bits cancel most of the history, so the lane settles sooner.
+    assert codes.history_settling_bits(time, pulse, peak, ui, [1, 0], 1e-3) < 28
+    # A bound of half the limit: 4 * ln(2000) - 0.5 = 29.9.
+    assert codes.history_settling_bits(time, pulse, peak, ui, [1], 1e-3, bound=5e-4) == 30
+
+
+def test_history_settling_bits_rejects_garbled_inputs():
+    ui = 800e-12
+    time, pulse = single_pole_pulse(ui, 2 * ui, 1.0)
+    with pytest.raises(CodeSearchError):
+        codes.history_settling_bits(time, pulse, ui, ui, [1, 2], 1e-3)
+    with pytest.raises(CodeSearchError):
+        codes.history_settling_bits(time, pulse, ui, ui, [], 1e-3)
+    garbled = pulse.copy()
+    garbled[100] = np.nan
+    with pytest.raises(CodeSearchError):
+        codes.history_settling_bits(time, garbled, ui, ui, [1], 1e-3)
+    # A record that ends before the tail dies away.
+    time, pulse = single_pole_pulse(ui, 60 * ui, 1.0, bits=100)
+    with pytest.raises(CodeSearchError):
+        codes.history_settling_bits(time, pulse, ui, ui, [1], 1e-3)
+    with pytest.raises(CodeSearchError):
+        codes.history_settling_bits(time[::3], pulse[::3], ui, ui, [1], 1e-3)
+
+
 def test_gray_code_steps_change_one_bit():
     for value in range(127):
         assert bin(codes.gray(value) ^ codes.gray(value + 1)).count("1") == 1

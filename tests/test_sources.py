@@ -134,6 +134,28 @@ def test_ngspice_reads_the_pair(tmp_path):
     assert values["low"] == pytest.approx(VCM - 0.2, abs=1e-4)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_reads_the_behavioural_pair_and_holds_its_last_level(tmp_path):
+    bits = [0] * 6 + [1, 0, 1, 1]
+    path = tmp_path / "data.sp"
+    offset = sources.write_pair(path, "data", bits, VCM, behavioural=True)
+    plain = sources.read_pair(path)
+    assert plain["p"][0][-1] == pytest.approx(sources.HOLD_UNTIL)
+    middle, late = offset + 6.5 * sources.UI, offset + 40 * sources.UI
+    deck = tmp_path / "read.sp"
+    deck.write_text("\n".join([
+        "behavioural source read back", f'.include "{path}"', "X1 p n data", "R1 p 0 1k", "R2 n 0 1k",
+        ".control", f"tran 5p {late + sources.UI}", f"meas tran high find v(p) at={middle}",
+        f"meas tran low find v(n) at={middle}", f"meas tran late find v(p) at={late}", ".endc", ".end", ""]))
+    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120).stdout
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(high|low|late)\s*=\s*(\S+)", log)}
+    assert values["high"] == pytest.approx(VCM + 0.2, abs=1e-4)
+    assert values["low"] == pytest.approx(VCM - 0.2, abs=1e-4)
+    # Bit 9 is a one, and the source holds it past its last edge.
+    assert values["late"] == pytest.approx(VCM + 0.2, abs=1e-4)
+
+
 def test_delay_moves_every_edge(tmp_path):
     bits = [0, 1, 1, 0, 1]
     plain = sources.waveform(bits)

@@ -111,19 +111,19 @@ The project needs `signoff`, the sign-off command of this workplace, beside ngsp
 `benches/lane_bench.py` runs as two command benches. As `model` it measures the blocks at its corner, builds the model's block record from those runs, trains the logic on the model's plant and prints the model's figures. As `lane` it does the same and then runs the whole transistor lane on the logic's codes.
 
 1. Tap transfer: summer output against the held differential input from -300 to +300 mV at ten codes of each tap, from operating points.
-2. Sampling instants: the four slices' sampling edges and P0's rise at eight interpolator codes, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks. The bench fails when the last two edges at a code differ by more than 2 ps.
-3. Channel: the ladder's victim and FEXT S-parameters are fitted with scikit-rf (delay out, then back in). The settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
+2. Sampling instants: the four slices' sampling edges and P0's rise at interpolator codes 0, 32, 64 and 96, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks and the lane's 25 ps maximum step. The bench fails when the last two edges at a code differ by more than 2 ps.
+3. Channel: the ladder's victim and FEXT S-parameters are fitted with scikit-rf (delay out, then back in). The settling window ends at the first bit from which the missing history before bit 0 moves the pads by under 1 mV, summed exactly over the periodic PRBS7 from the fitted pulse, with the aggressor's FEXT tail as a bound (94 bits at tt).
 4. Front end: a step on the victim and one on the aggressor through the channel, rx_term and ctle with slice 0 held in track, read at the CTLE output and on slice 0's hold capacitor, and the track-and-hold's kick from a clocked run.
 5. Block benches: `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer` and `slicer_noise` run again in the run folder through the corner's models and cells, for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold.
 6. Record: the figures above make the corner's block record (`blocks.json` in the run folder), which the model checks.
-7. Training: `rx_logic` runs in cocotb on Verilator around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm, and the plant's locked phase is kept over 2,048 words of track.
-8. Model: `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, and the receiver's noise referred to the pads.
-9. The lane (bench `lane` only): the 0 ppm run's codes (interpolator, taps, trims, threshold and its sign) drive the lane. PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, run for the settling window, 127 compared bits, 60 bits of latency and one spare word. The lane starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point.
+7. Training: `rx_logic` runs in cocotb on Verilator around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm (at 0 ppm alone in the `lane` bench, which needs only those codes), and the plant's locked phase is kept over 2,048 words of track.
+8. Model (bench `model` only): `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, and the receiver's noise referred to the pads.
+9. The lane (bench `lane` only): the 0 ppm run's codes (interpolator, taps, trims, threshold and its sign) drive the lane. PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, run for the settling window, 127 compared bits, 60 bits of latency and one spare word. The lane starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point. Its data and clock sources are behavioural PWL sources, which set no breakpoint at every edge, and the transient runs with a 25 ps maximum step and a 1 mV node tolerance.
 10. Agreement: the model replays the compared window at the instants where the lane's slices really sampled, and the lane's own eye-height code measures both (`eye_height_model_error_pct`).
 
 Every deck uses ngspice's default gmin stepping, and the bench fails when a saved node lies more than 0.3 V beyond a rail or vcm is more than 10 mV off its divider value.
 
-Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, taking the held pulse's peak in the corner's record as the due time. Each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_width_ui` (the open equalised eye at the T/H input, through the taps' small-signal weights, against sampling phase), `eye_centre_offset_ps` (its middle against the mean instant at which the slices sampled), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the model's figures, the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
+Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, taking the held pulse's peak in the corner's record as the due time. Each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_width_ui` (the open equalised eye at the T/H input, through the taps' small-signal weights, against sampling phase), `eye_centre_offset_ps` (its middle against the mean instant at which the slices sampled), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the model's replay, the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
 
 ## Layout of the repository
 

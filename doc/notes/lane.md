@@ -7,14 +7,14 @@ The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, buil
 | Deck | What it gives |
 |---|---|
 | `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from operating points |
-| `phases` | the four slices' sampling instants and P0's rise at eight interpolator codes, and the track-and-hold gain |
+| `phases` | the four slices' sampling instants and P0's rise at the four quadrant corners of the interpolator code, and the track-and-hold gain |
 | `step`, `step_aggressor` | the pulse at the CTLE output and on slice 0's hold capacitor with slice 0 held in track, for a step on the victim and on the aggressor |
 | `step_clocked` | the T/H kick, as the clocked run less the held one |
 | `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer`, `slicer_noise` | the project's block benches, run again in their own folders for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold |
-| `training` | rx_logic in cocotb on Verilator around the plant of the record, at 0 and +-100 ppm |
+| `training` | rx_logic in cocotb on Verilator around the plant of the record, at 0 ppm for the lane and at 0 and +-100 ppm for the model bench |
 | `clock_state` | the state of the front end and the clock path after eight periods, from which the lane starts |
 
-The sampling-instant deck waits seven periods (22.4 ns) for the clock buffers' coupling capacitors, holds each code for eight periods and reads the last two falling edges of slice 0's track pulse. It fails when they differ by more than 2 ps from one period, which catches a reading taken while pi settles. A six-period hold failed this check at slow at code 64, where the first step after a quadrant boundary still moved 5.3 ps.
+The sampling-instant deck waits seven periods (22.4 ns) for the clock buffers' coupling capacitors, holds each code for eight periods and reads the last two falling edges of slice 0's track pulse. It fails when they differ by more than 2 ps from one period, which catches a reading taken while pi settles. A six-period hold failed this check at slow at code 64, where the first step after a quadrant boundary still moved 5.3 ps, and at tt at code 96 with the 25 ps step (2.8 ps). The deck reads codes 0, 32, 64 and 96 with the lane's 25 ps maximum step. At tt, eight codes 16 apart at a 10 ps step took 480 CPU s and put every 16-code step within 1.2 ps of 400 ps. The four codes at 25 ps took 169 CPU s, and their instants lay 1.9 to 2.9 ps later than at 10 ps, with P0's rise 2.6 ps later, so the clock delays moved by under 1 ps (private runs of the deck's function on the tt header).
 
 The lane takes the 0 ppm run's codes as the logic holds them at the end of 2,048 words of track: the binary interpolator code, the three tap bytes as sign and magnitude, the five trims and the threshold with its sign.
 
@@ -28,6 +28,7 @@ Every compared bit and every eye sample takes its place in the serial stream fro
 - Slicer k fires about 2 UI after its slice sampled. Each rising edge of `sckk` takes the one labelled instant of slice k that lies 1.5 to 2.5 UI before it, and the summer output at that edge is the eye sample of that bit. Inside the window the labels must follow the word map (slicer k takes the bits n with n - k in one class mod 4) and cover every bit once, or the bench fails.
 - Word bit 19 is slicer 3's decision, and the word register captures it 11.2 ns after the rise of sck3 that decided it, plus the divider's own delay (the timing table in the deserialiser notes). The bench takes, for each wclk rise, the labelled sck3 edge 11.7 ns before it within half a period, so word j's bit i is serial bit `n19 - 19 + i`. Every bit of the compared window must be read exactly once, or the bench fails.
 - The record runs 60 bits of latency and one spare word past the window.
+- The window starts once the pads carry the periodic PRBS7 within 1 mV of a lane that had always run. The source holds its mean before bit 0, so the difference is the missing history, which `model.codes.history_settling_bits` sums exactly over the pattern from the victim's pulse at the pads. The aggressor's history is bounded by its FEXT pulse's tail, 0.25 mV from bit 17 on at tt. At tt this gives 94 bits where the old bound (the victim's tail summed in magnitude to under 1 mV) gave 133.
 
 The compare and the eye code live in `lane/measure.py`. Their tests build a synthetic lane (track pulses, slicer clocks, summer outputs, word clock and words) and check that 32 errors inside the window are counted with a clean earlier period in the record, that errors outside it are not, that a record one word short fails, that a word clock one period late is counted as errors, and that a 40 mV eye inside the window and 260 mV outside reads 40 mV at every slicer. The next slicer's clock, swapped slicers and the opening edge of the track pulse all fail.
 
@@ -74,20 +75,26 @@ The 1 Mohm resistor beside the bench's 20 uA reference moved every bias by about
 - The lane deck's operating point with default gmin stepping took 74 CPU s at tt (dynamic gmin stepping failed, true gmin stepping converged). Forcing the clock path's 500 nodes with `.ic` during that operating point instead made it far slower (over 13 CPU minutes in gmin stepping, and 5 minutes of source stepping), so the forced state is applied with `uic` after it.
 - The channel's S-parameter deck and its log stay in the run folder.
 
-### Speed trials, not yet in the bench
+### Speed trials
 
 We tried to bring the lane transient under 3 CPU s a simulated bit at tt, on a private clone at the committed tree before the model bench went in, with 40-bit lanes compared at the slicer edges against a lane at the committed settings, and one 324-bit lane compared with a full bench run (`signoff sim ... lane --corner tt`, 5.03 CPU s a bit, 340 bits). All of it is schematic, on a machine at a load of 9 to 14 on 8 cores, so CPU seconds varied by up to a factor of two between runs and the counts of time points and Newton iterations are the firmer figures.
 
 | Change | Time points a bit | Effect at the slicer edges | Kept |
 |---|---|---|---|
-| data and clock sources as behavioural `pwl()` of the same corners, which set no breakpoints | 44.5 to 32.8 | eyes +1.08, -0.84, +0.86, -1.64 mV on slicers 0 to 3, single samples up to 3.9 mV, the same words | promising |
-| `.option vntol=1e-3` in the lane transient | unchanged, 10 % fewer iterations | 0.21 mV | promising |
-| record length from the compare's timing (64 bits past the window for 60 + 20) | 340 to 324 bits | the compare still reads the window at 319 bits and fails at 318 | promising |
+| data and clock sources as behavioural `pwl()` of the same corners, which set no breakpoints | 44.5 to 32.8 | eyes +1.08, -0.84, +0.86, -1.64 mV on slicers 0 to 3, single samples up to 3.9 mV, the same words | yes, in the lane deck |
+| `.option vntol=1e-3` in the lane transient | unchanged, 10 % fewer iterations | 0.21 mV | yes |
+| record length from the compare's timing (64 bits past the window for 60 + 20) | 340 to 324 bits | the compare still reads the window at 319 bits and fails at 318 | no, the 60 + 20 bits stay as slack |
 | `bypass=1` | unchanged | 23.7 mV, one word changed | no |
 | `method=gear` | more | 3.6 mV | no |
 | `abstol=1e-9`, `vntol=3e-3`, `reltol=2e-3` | little or none | up to 3.4 mV | no |
 
-Together the three kept changes gave about 4.0 CPU s a bit in the 324-bit lane. The full bench run with them failed its rail check, because `pwl()` carries on along its last segment past its last point, which was an edge, and the source ran to 5.3 V after 258 ns. Holding the last level to the end cured it in a 40-bit lane, but the change has not been confirmed by a whole bench run at any corner, so it is not in the bench. Outside the sources, the word path (916 of 2,779 transistors) cost about a quarter of the CPU in a 40-bit trial with it removed, the error path about a tenth of the iterations, and 133 of the 324 bits only settle the channel, which a channel-only pre-run with its inductor currents carried over could save.
+The first full bench run with the behavioural sources failed its rail check, because `pwl()` carries on along its last segment past its last point, which was an edge, and the source ran to 5.3 V after 258 ns. Every behavioural source now ends with a point at 1 s at its last level, and a unit test reads one back in ngspice past its last edge. The clocks of the lane, the clock-path start and the sampling-instant deck are behavioural too. The front-end step runs keep the plain PWL source, because the behavioural one took 213 CPU s against 143 s for the three runs at tt.
+
+With the behavioural sources, vntol and the settling window from the pattern's history, `signoff sim signoff/rx.toml lane --corner tt` ran 301 bits at 3.66 CPU s a bit (operating point and transient together, on a machine at a load of about 4), against 5.3 to 5.8 in the `.ci/run` of 1d712a9. It gave 0 errors in 127 bits, an eye of 193.3 mV (slicer 3), 200.4 mV from the model's replay (3.6 %), a summer common-mode drift of 1.42 mV and 19.45 pJ/bit. The eye is not comparable with the 213 mV of that run, because the window now starts at bit 94 instead of 133, so every slicer sees other bits of the pattern, and the codes differ by one step (pi 117, post -9, main 102). The model's replay moved with it (200.4 mV against about 216 mV). The words and eyes of this run were not compared with a run at the old settings over the same window, so the 2 mV bound on the change is shown by the 40-bit trial only.
+
+Outside the sources, the word path (916 of 2,779 transistors) cost about a quarter of the CPU in a 40-bit trial with it removed, and the error path about a tenth of the iterations. A channel-only pre-run with its inductor currents carried over could save most of the 94 settling bits, but ngspice sets an inductor's initial current only on its own instance line, so the ladder would need a written copy per run.
+
+A DC sweep of each tap's held input (13 points a code) in place of an operating point per level gave the same tap table within 9 uV and no saving (157 CPU s against 107 to 128 s at tt), so the tap deck keeps the operating points.
 
 ## What was run
 

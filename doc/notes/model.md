@@ -48,7 +48,7 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | front_end, front_end_fext | a step on the victim, and one on the aggressor, through the channel, rx_term and ctle to the CTLE output, slice 0 held in track, as half the step less itself a UI later |
 | th_bandwidth | the single pole that best maps that victim pulse at the CTLE output onto the same pulse on slice 0's hold capacitor (least squares, free gain, which must lie within 0.8 to 1.2) |
 | kick_offset, kick_gain | the clocked step run less the held one at the opening slice's sampling edge, per volt of step, placed one UI before the sampling instant |
-| th_gain | held output over a 50 mV input, median over the eight codes of the sampling-instant deck |
+| th_gain | held output over a 50 mV input, median over the four codes of the sampling-instant deck |
 | th_droop, th_feedthrough, th_pedestal | `th_quad_tran`: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`) |
 | th_noise | `th_quad_noise`: held output noise with the summers as load |
 | taps | the lane bench's tap transfer, -300 to +300 mV at ten codes; the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
@@ -56,13 +56,13 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | threshold_codes, threshold_volts | `slicer_eslicer`: threshold against code for the positive sign, less its value at code 0 |
 | slicer_noise | `slicer_noise`: decision statistics |
 | ctle_noise, summer_noise | `ctle_noise` (pad-referred, 1 MHz to 2 GHz) and `summer_tap` (output noise) |
-| pi_phase, clock_delay | the sampling-instant deck: the four slices' instants and P0's rise at eight codes 16 apart, each code held eight periods, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it |
+| pi_phase, clock_delay | the sampling-instant deck: the four slices' instants and P0's rise at codes 0, 32, 64 and 96, each code held eight periods, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it |
 
-The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails. The interpolator table takes every 16th code only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record. The lane's own sampling instants, not the table, are what the replay uses.
+The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
 
 The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
 
-The logic then runs in cocotb on Verilator (`lane/training.py`) around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm with seed 11, and records the plant's locked phase for 2,048 words of track. `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 averaged over that run's locked-phase histogram (1 ps bins). The bench uses seven near bits, a 50 uV grid for the rest and a 4 ps phase step, which read 0.2901 UI against 0.2890 UI at the model's defaults for slicer 0 on the tt record, in 11 CPU s against 368 CPU s. It also prints the eye height at the 0 ppm run's mean locked phase with the trained taps and with pre and post at zero (L12), and the receiver noise referred to the pads (DR13).
+The logic then runs in cocotb on Verilator (`lane/training.py`) around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm with seed 11 (the lane bench runs 0 ppm alone, as it needs only those codes), and records the plant's locked phase for 2,048 words of track. `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 averaged over that run's locked-phase histogram (1 ps bins). The bench uses seven near bits, a 50 uV grid for the rest and a 4 ps phase step, which read 0.2901 UI against 0.2890 UI at the model's defaults for slicer 0 on the tt record, in 11 CPU s against 368 CPU s. It also prints the eye height at the 0 ppm run's mean locked phase with the trained taps and with pre and post at zero (L12), and the receiver noise referred to the pads (DR13).
 
 ## Noise
 

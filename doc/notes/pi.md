@@ -86,7 +86,7 @@ A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at
 | extra_edges, missing_edges | on p0 to p3, runts included |
 | max_edge_displacement_ps | largest change of one oi or oq period |
 
-`thskew` runs pi, ckbuf and th_quad from the bench clocks at codes 5, 42, 79 and 116, one in each quadrant, with the bias block feeding pi and th_quad. div5 loads p0, and stand-ins of the slicer and deserialiser clock inputs load the slicer clocks. Each code is read in the period that starts 14.4 ns after it is applied, and the next code is applied as that period starts (19.2 ns after start-up for the first). The cells take it about 6 ns later, after the period's last edge, and the deck fails a window whose trk0 fall after the last edge is more than 5 ps off its period. Slice k samples on the fall of trk k, read at half the supply, where the lvt switch with its input near 0.45 V stops conducting. The deviation of slices 1 to 3 from 90 degree spacing is taken against slice 0, and `skew_ps` is the spread of the four deviations (slice 0 counting as zero), worst of the four codes. It runs with a 10 ps maximum step.
+`thskew` runs pi, ckbuf and th_quad from the bench clocks at codes 5, 42, 79 and 116, one in each quadrant, with the bias block feeding pi and th_quad. div5 loads p0, and stand-ins of the slicer and deserialiser clock inputs load the slicer clocks. Code 5 is applied from the operating point and read in the period that starts at 28.8 ns, after the start-up has settled. Each later code is read in the period that starts 14.4 ns after it is applied, and the next code is applied as that period starts. The cells take it about 6 ns later, after the period's last edge, and the deck fails a window whose trk0 fall after the last edge is more than 5 ps off its period. Slice k samples on the fall of trk k, read at half the supply, where the lvt switch with its input near 0.45 V stops conducting. The deviation of slices 1 to 3 from 90 degree spacing is taken against slice 0, and `skew_ps` is the spread of the four deviations (slice 0 counting as zero), worst of the four codes. It runs with a 10 ps maximum step.
 
 `track_guard` runs pi, ckbuf, th_quad, the three tap DACs, the four summers, the four data slicers and the error slicer as they stand, with div5 on p0 and deserialiser clock stand-ins on the slicer clocks. The input is a square wave at half the clock rate, so every slice reopens onto the opposite sign. Slicer n reads the post sample of slice n − 1, which reopens on the phase that clocks slicer n. `guard_ps` runs from the slicer clock edge at half the supply to the first 1 mV move of that held pair (at the summer's post input) from its value at the clock edge, worst of the four data slicers and the error slicer. `track_open_ps` is the time from the same edge to the rise of that slice's track pulse through half the supply. The architecture's bound of 100 ps applies at fast, where the switch opens soonest after its phase, so the row runs at fast only. The step is 5 ps, and the run stops at 24 ns, after the last edge it reads.
 
@@ -191,7 +191,7 @@ In the CI run of 1d712a9 (wall minutes of one-thread runs on a loaded machine, t
 
 | Bench | CPU s at tt before | After | What changed |
 |---|---|---|---|
-| thskew | 214 (8391 points); 282 beside the new deck | 228 (7359 points) under a heavier load; 245 beside the old deck | codes 42, 79 and 116 applied one period earlier, as the window of the code before opens; run ends at 68.4 ns instead of 78 ns; check that the next code reached the cells only after the window |
+| thskew | 214 (8391 points); 282 beside the new deck | 228 (7359 points) under a heavier load; 245 beside the old deck | codes 42, 79 and 116 applied as the window of the code before opens, and a check that the next code reached the cells only after the window (the run first ended at 68.4 ns, and ends at 78 ns again since the first window moved to 28.8 ns) |
 | pi_phase | 363 (11872 + 3749 points) | unchanged | |
 | pi_step | 194 (6519 points) | unchanged | |
 
@@ -209,7 +209,7 @@ Every code still moves by whole periods, so each window reads the same period ag
 
 Two other results of the study runs, neither changed here:
 
-- At slow the window of code 5 is not settled. Its slices read 2.23, 2.11 and 3.19 ps, and one period later 0.19, 0.37 and 2.41 ps, as the CML crossings still move 1.2 ps and 0.3 ps a period at 24 and 27 ns. The slow figure of 3.19 ps (the pending row `th_quad_layout` quotes it) is this start-up and not the skew of code 5. Reading code 5 later would lower it to about 2.4 ps, which changes what the figure says, so it is left as it is.
+- At slow the window of code 5 at 19.2 ns was not settled. Its slices read 2.23, 2.11 and 3.19 ps, and one period later 0.19, 0.37 and 2.41 ps, as the CML crossings still moved 1.2 ps and 0.3 ps a period at 24 and 27 ns. The slow figure of 3.19 ps was this start-up and not the skew of code 5. The first window now opens at 28.8 ns and the schedule follows it, so the run ends at 78 ns again. With that deck `signoff sim signoff/rx.toml thskew` gave 2.14 ps at tt, 2.51 ps at slow and 1.53 ps at fast (schematic).
 - The windows cannot open earlier. The period before each window reads 0.3 ps (tt) and up to 6 ps (slow) more spread than the window.
 
 `pi_phase` reads a crossing in every period of its sweep. Its first code 2 reading agrees with code 130 within 0.08 ps at tt, so the 36 ns start is longer than the CML crossings need, but a start shorter by two periods saves 1.4 % of the sweep while INL at tt stands at 0.480 LSB against 0.5, and the crossings are only interpolated to 0.5 ps, so it was not tried. The code 0 run ends 0.6 ns after its last edge. In `pi_step` the first case could start two periods earlier (2.3 % of the run); the gaps between cases hold the load of the next code, its 5.1 ns register delay and the two periods of coupling recovery, and the window before each step holds three periods that `edges_checked` counts, so nothing was cut there either. KLU gave no gain on a deck of this size (`th_quad_gap` with `.option klu` took 69 s against 50 s at tt, same figures), so it was not added to the decks that lack it.
