@@ -700,32 +700,43 @@ def train(corner, path, offsets=(0, 100, -100)):
 
 def model_figures(blocks, trained):
     """hmargin from the locked-phase histograms at +-100 ppm, and the statistical eye with and without the FIR."""
-    figures, notes = {}, [f"# {stateye.assumptions()}"] + blocks.noise_report(trained["0"]["codes"]["tap_main"])
-    for ppm, entry in trained.items():
-        if entry["status"] != TRACK_STATUS:
-            raise ModelError(f"the logic ended in status {entry['status']:X} at {int(ppm):+d} ppm, not in track")
-    margins = {}
+    figures, notes = {}, [f"# {stateye.assumptions()}"]
+    measured = {}
     for ppm in ("100", "-100"):
         entry = trained[ppm]
+        if entry["status"] != TRACK_STATUS:
+            notes.append(f"# {int(ppm):+d} ppm: the logic ended in status {entry['status']:X}, not in track, so the "
+                         "lane has no margin there")
+            continue
         try:
             histogram = record.phase_histogram(entry["phases"])
         except record.RecordError as error:
             raise ModelError(str(error))
         margin, slicer, side, found = stateye.hmargin(blocks, entry["codes"], histogram, **EYE_OPTIONS)
-        margins[ppm] = margin
-        figures[f"hmargin_{'plus' if ppm == '100' else 'minus'}_100ppm_ui"] = margin
+        measured[ppm] = margin
         notes.append(f"# {int(ppm):+d} ppm: worst margin {margin:.3f} UI on slicer {slicer}, {side} side; "
                      f"{entry['errors']} checker errors in {entry['compared']} words of track")
-    figures["hmargin_ui"], _ = record.worst_margin(margins)
-    codes = trained["0"]["codes"]
-    phase = float(np.mean(trained["0"]["phases"]))
+    try:
+        margins = record.locked_margins({ppm: trained[ppm]["status"] for ppm in ("100", "-100")}, measured,
+                                        TRACK_STATUS)
+        figures["hmargin_ui"], _ = record.worst_margin(margins)
+    except record.RecordError as error:
+        raise ModelError(str(error))
+    figures["hmargin_plus_100ppm_ui"], figures["hmargin_minus_100ppm_ui"] = margins["100"], margins["-100"]
+    entry = trained["0"]
+    if entry["status"] != TRACK_STATUS:
+        notes.append(f"# 0 ppm: the logic ended in status {entry['status']:X}, so no eye at the locked phase")
+        return figures, notes
+    notes += blocks.noise_report(entry["codes"]["tap_main"])
+    codes = entry["codes"]
+    phase = float(np.mean(entry["phases"]))
     flat = dict(codes, tap_pre=0, tap_post=0)
     options = {key: value for key, value in EYE_OPTIONS.items() if key != "step"}
     trained_eyes = [stateye.heights(blocks, codes, [phase], slicer, **options)[0] for slicer in range(4)]
     flat_eyes = [stateye.heights(blocks, flat, [phase], slicer, **options)[0] for slicer in range(4)]
     figures["model_eye_height_mv"] = min(trained_eyes) * 1e3
     figures["model_eye_height_fir_off_mv"] = min(flat_eyes) * 1e3
-    figures["locked_phase_from_peak_ps"] = (phase - trained["0"]["peak"]) * 1e12
+    figures["locked_phase_from_peak_ps"] = (phase - entry["peak"]) * 1e12
     return figures, notes
 
 
@@ -753,8 +764,6 @@ def main():
     # The lane needs the codes at 0 ppm alone, and the model's figures only the model bench.
     offsets = (0, 100, -100) if model_only else (0,)
     trained = timed("training", train, corner, record_path, offsets)
-    if trained["0"]["status"] != TRACK_STATUS:
-        raise SystemExit(f"{name}: the logic ended in status {trained['0']['status']:X} at 0 ppm, not in track")
     if model_only:
         try:
             model, notes = timed("model figures", model_figures, blocks, trained)
@@ -763,13 +772,16 @@ def main():
         for line in notes:
             print(line)
         spent = os.times()
-        model.update({"plant_checker_errors": sum(entry["errors"] for entry in trained.values()),
+        model.update({"plant_checker_errors": sum(entry.get("errors", 0) for entry in trained.values()
+                                                  if entry["status"] == TRACK_STATUS),
                       "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
                       "block_deck_cpu_s": extras["deck_cpu"],
                       "bench_cpu_s": spent.user + spent.system + spent.children_user + spent.children_system})
         for key, value in model.items():
             print(f"{key} = {value:.6g}")
         return
+    if trained["0"]["status"] != TRACK_STATUS:
+        raise SystemExit(f"{name}: the logic ended in status {trained['0']['status']:X} at 0 ppm, not in track")
     codes_trained = trained["0"]["codes"]
     settings = ports.settings_from_codes(codes_trained)
     held, outputs = tap_curves["main"][1], tap_curves["main"][2][list(TAP_CODES).index(MAIN_CODE)]

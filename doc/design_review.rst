@@ -59,7 +59,7 @@ First review
      - binding
      - Proportional gain of a quarter step per word or less through a fractional accumulator, carried remainders, sine-shaped interpolator weights.
      - ``pi_phase`` (INL and DNL) for the weights; the loop filter's unit cases and the logic bench's lock cases; hmargin from the plant's locked-phase histogram (model)
-     - covered in the model: the logic trains on each corner's record and hmargin from its locked-phase histograms at +-100 ppm is 0.274, 0.259 and 0.279 UI at tt, slow and fast (model bench in the ``.ci/run`` of 1d712a9, schematic records). Interpolator INL still misses at slow and fast (0.92 LSB each, listed)
+     - covered in the model: the logic trains on each corner's record and hmargin from its locked-phase histograms at +-100 ppm is 0.281, 0.274 and 0.254 UI at tt, slow and fast (model bench in the ``.ci/run`` of 8f3e8a8, schematic records). Interpolator INL still misses at slow and fast (0.92 LSB each, listed)
    * - DR8
      - Model and transistor eye heights were measured differently.
      - binding
@@ -195,7 +195,7 @@ Review of the first lane
      - binding
      - The distance is taken against the mean of the instants at which the slices sampled in the compared window, read from the lane's track pulses. A closed eye fails the bench.
      - row ``eye_centre_distance`` (at most 50 ps) from the lane bench
-     - open: with the logic's codes from the model, 112, 91 and 97 ps at tt, slow and fast (``.ci/run`` of 1d712a9, schematic); the first-cut search gave 113, 115 and 122 ps. The model centres its 1e-12 contour (margins 0.282 left and 0.274 right at tt), while the row takes the middle of the noiseless open eye at the T/H input through small-signal tap weights
+     - open: with the logic's codes from the model, 116, 115 and 97 ps at tt, slow and fast (``.ci/run`` of 8f3e8a8, schematic); the ``.ci/run`` of 1d712a9 gave 112, 91 and 97 ps and the first-cut search 113, 115 and 122 ps. The model centres its 1e-12 contour (margins 0.282 left and 0.274 right at tt), while the row takes the middle of the noiseless open eye at the T/H input through small-signal tap weights
    * - L6
      - P0 to P3 spread 19 ps at slow from the clocks alone.
      - binding
@@ -237,7 +237,7 @@ Review of the first lane
      - margin
      - 100 Mohm in every deck, the channel's deck and log kept in the run folder. The eye with pre and post at zero beside the trained one is for the model bench.
      - every bench; ``tests/test_channel.py``
-     - covered: the model bench prints the eye at the locked phase with pre and post at zero beside the trained one, 135 against 168 mV at tt, 96 against 123 mV at slow and 123 against 160 mV at fast (model, schematic records)
+     - covered: the model bench prints the eye at the locked phase with pre and post at zero beside the trained one, 136 against 175 mV at tt, 96 against 128 mV at slow and 122 against 152 mV at fast (model, schematic records, ``.ci/run`` of 8f3e8a8)
    * - L13
      - The summer common mode recovered from clock start-up with 155 ns, so the eye fell 281, 259, 253 mV over identical periods.
      - binding

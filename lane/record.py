@@ -215,6 +215,21 @@ def phase_histogram(phases, bin_width=1e-12):
     return 0.5 * (edges[:-1] + edges[1:])[keep], counts[keep]
 
 
+def locked_margins(statuses, margins, track):
+    """Margin per frequency offset, 0 where the logic never reached track: such a lane carries no data."""
+    if not statuses:
+        raise RecordError("no training results")
+    result = {}
+    for key, status in statuses.items():
+        if status != track:
+            result[key] = 0.0
+        elif key not in margins or not math.isfinite(margins[key]):
+            raise RecordError(f"the logic tracked at {key} but its margin is missing or not finite")
+        else:
+            result[key] = float(margins[key])
+    return result
+
+
 def worst_margin(margins):
     """The smallest of the margins given per frequency offset: (value, offset)."""
     if not margins:

@@ -228,3 +228,23 @@ def test_first_order_keeps_a_constant_and_reaches_a_step_with_its_time_constant(
     step = np.where(time >= 0.5e-9, 1.0, 0.0)
     out = record.first_order(time, step, 50e-12)
     assert np.interp(0.55e-9, time, out) == pytest.approx(1 - np.exp(-1), abs=0.02)
+
+
+def test_locked_margins_zero_where_the_logic_never_tracked():
+    statuses = {"100": 5, "-100": 12}
+    margins = record.locked_margins(statuses, {"100": 0.28}, 5)
+    assert margins == {"100": 0.28, "-100": 0.0}
+    assert record.worst_margin(margins) == (0.0, "-100")
+    swapped = record.locked_margins({"100": 12, "-100": 5}, {"-100": 0.27}, 5)
+    assert record.worst_margin(swapped) == (0.0, "100")
+    assert record.worst_margin(record.locked_margins({"100": 5, "-100": 5}, {"100": 0.28, "-100": 0.25}, 5)) \
+        == (0.25, "-100")
+
+
+def test_locked_margins_reject_missing_and_garbled_inputs():
+    with pytest.raises(record.RecordError):
+        record.locked_margins({}, {}, 5)
+    with pytest.raises(record.RecordError):
+        record.locked_margins({"100": 5}, {}, 5)
+    with pytest.raises(record.RecordError):
+        record.locked_margins({"100": 5}, {"100": float("nan")}, 5)

@@ -20,21 +20,21 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 1d712a9 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 8f3e8a8 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| PRBS7 bit errors, pad to word, aggressor on, after 133 settling bits, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| Eye height, worst of the four summer outputs at their slicer clock edges | 213 mV | 178 mV | 189 mV | `lane` |
-| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 216 mV, 1.4 % | 171 mV, 3.8 % | 209 mV, 11.0 % | `lane` (model and transistors) |
-| Eye width, equalised eye at the T/H input against sampling phase | 0.71 UI | 0.70 UI | 0.63 UI | `lane` |
-| Eye centre against the mean sampling instant (at most 50 ps) | **112 ps** | **91 ps** | **97 ps** | `lane` |
-| Summer output common-mode drift across the window (at most 3 mV) | 0.58 mV | 0.61 mV | 0.70 mV | `lane` |
-| Energy of the analog lane with interpolator and clock buffers | 19.5 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
-| Codes the logic found on the model (pi, pre, main, post, thr) | 116, -2, 103, -7, +31 | 4, -3, 66, -5, -31 | 127, -1, 127, -11, +24 | `lane` |
-| Lane simulation cost | 5.5 CPU s a bit, 69 CPU min | 5.3 CPU s a bit, 69 CPU min | 5.8 CPU s a bit, 72 CPU min | `lane` |
-| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.274 UI | 0.259 UI | 0.279 UI | `model` (model) |
-| Model eye at the locked phase, trained and with pre and post at zero | 171, 136 mV | 123, 96 mV | 160, 123 mV | `model` (model) |
+| PRBS7 bit errors, pad to word, aggressor on, after 94 settling bits, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 208 mV | 167 mV | 199 mV | `lane` |
+| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 216 mV, 3.9 % | 161 mV, 3.2 % | 210 mV, 5.6 % | `lane` (model and transistors) |
+| Eye width, equalised eye at the T/H input against sampling phase | 0.71 UI | 0.69 UI | 0.63 UI | `lane` |
+| Eye centre against the mean sampling instant (at most 50 ps) | **116 ps** | **115 ps** | **97 ps** | `lane` |
+| Summer output common-mode drift across the window (at most 3 mV) | 1.50 mV | 1.28 mV | 1.36 mV | `lane` |
+| Energy of the analog lane with interpolator and clock buffers | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
+| Codes the logic found on the model (pi, pre, main, post, thr) | 116, -2, 102, -8, +32 | 5, -3, 66, -5, +32 | 127, -2, 127, -10, +24 | `lane` |
+| Lane simulation cost | 4.0 CPU s a bit, 42 CPU min | 3.9 CPU s a bit, 42 CPU min | 4.4 CPU s a bit, 44 CPU min | `lane` |
+| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.281 UI | 0.274 UI | 0.254 UI | `model` (model) |
+| Model eye at the locked phase, trained and with pre and post at zero | 175, 136 mV | 128, 96 mV | 152, 122 mV | `model` (model) |
 | Channel SDD21 and FEXT at 625 MHz | -15.98 dB, -30.03 dB | same | same | `channel_ac` |
 | Termination, differential | 100.1 ohm | 116.6 ohm | 84.9 ohm | `rx_term_dc` |
 | CTLE peaking and peak frequency | 9.0 dB at 631 MHz | 9.0 dB at 506 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
@@ -43,7 +43,7 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | T/H first held sample after a full step (at most 1 %) | 0.50 % | **1.83 %** | 0.16 % | `th_quad_tran` |
 | T/H output noise with the real summers as load | 0.29 mV | 0.32 mV | 0.28 mV | `th_quad_noise` |
 | Gap between adjacent track windows | 142 ps | 196 ps | 114 ps | `th_quad_gap` |
-| Sampling skew of the four slices, bench clocks (at most 8 ps; the row judges the extracted quad) | 2.0 ps | 3.2 ps | 1.6 ps | `thskew` |
+| Sampling skew of the four slices, bench clocks (at most 8 ps; the row judges the extracted quad) | 2.1 ps | 2.5 ps | 1.5 ps | `thskew` |
 | Summer main-tap gain at full scale | 1.60 | 1.58 | 1.52 | `summer_tap` |
 | Summer settling to 1 % (at most 400 ps) | 267 ps | 395 ps | **441 ps** | `summer_tap` |
 | Summer output noise (at most 0.7 mV) | **0.89 mV** | **0.93 mV** | **0.85 mV** | `summer_tap` |
@@ -68,22 +68,23 @@ The plot shows each summer's differential output around its slicer's clock edges
 
 ## CI time
 
-In the `.ci/run` of 1d712a9 the bench runs took 510 minutes of one-thread time in all and 81 minutes of wall time on 8 cores before the fault runs began, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread), and the machine ran at a load of about 8 to 10 throughout, so these minutes are inflated by contention. In that run:
+In the `.ci/run` of 8f3e8a8 the bench runs took 351 minutes of one-thread time and 46 minutes of wall time on 8 cores, the sign-off runs with the fault runs 389 CPU minutes, and the whole run 82 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). The `.ci/run` of 1d712a9 took 510 minutes for the bench runs alone. `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread), and the machine ran at a load of about 8 throughout, so these minutes are inflated by contention. In that run:
 
 | Bench | Minutes, all corners | Bench | Minutes, all corners |
 |---|---|---|---|
-| lane | 219.4 | summer_tap | 7.1 |
-| model | 112.7 | slicer_kick | 7.1 |
-| pi_phase | 33.0 | track_guard | 6.1 |
-| thskew | 21.5 | tapdac_settle | 5.9 |
-| slicer (30 samples) | 20.9 | ctle_tran | 5.8 |
-| pi_step | 17.6 | slicer_eslicer | 5.8 |
-| wordmap | 11.5 | th_quad_gap | 5.6 |
-| slicer_noise | 7.4 | div5_start | 5.2 |
-| slicer_dc | 7.1 | logic | 4.1 |
-| th_quad_tran | 4.0 | the rest | under 2 |
+| lane | 134.6 | slicer_dc | 5.4 |
+| model | 70.2 | slicer_kick | 5.3 |
+| pi_phase | 28.4 | tapdac_settle | 5.0 |
+| thskew | 17.5 | logic | 4.6 |
+| slicer (30 samples) | 15.4 | th_quad_gap | 3.4 |
+| pi_step | 14.9 | th_quad_tran | 2.9 |
+| wordmap | 10.5 | tapdac (30 samples) | 2.6 |
+| slicer_noise | 7.8 | div5_start | 2.4 |
+| slicer_eslicer | 5.9 | ctle_tran | 2.4 |
+| summer_tap | 5.6 | the rest | under 1 |
+| track_guard | 5.5 | | |
 
-The lane and model benches each build their corner's block record (about 35 CPU minutes a corner with the block benches they rerun), because benches share no results. The hmargin fault reruns the model bench at three corners after every other run, which in that run would have ended near the 120-minute limit, so it is not yet listed as a fault (see `signoff/pending`).
+The lane and model benches each build their corner's block record (about 17 CPU minutes a corner, 8 of them in the block benches they rerun), because benches share no results. The hmargin fault reruns the model bench at three corners, two at a time, after every other run, which took 35 of the 82 minutes. In that run the fault was not counted as caught, because the model bench exited when the logic failed to reach track at -100 ppm instead of printing a margin. The bench now prints a margin of 0 UI for an offset at which the logic never reaches track, since such a lane carries no data.
 
 ## Use
 

@@ -75,6 +75,23 @@ The 1 Mohm resistor beside the bench's 20 uA reference moved every bias by about
 - The lane deck's operating point with default gmin stepping took 74 CPU s at tt (dynamic gmin stepping failed, true gmin stepping converged). Forcing the clock path's 500 nodes with `.ic` during that operating point instead made it far slower (over 13 CPU minutes in gmin stepping, and 5 minutes of source stepping), so the forced state is applied with `uic` after it.
 - The channel's S-parameter deck and its log stay in the run folder.
 
+### Where the time goes
+
+Each stage of the record prints its CPU seconds. From the `signoff sim` runs of the lane and model benches on commit 8f3e8a8's tree (schematic, a machine at a load of about 3 to 6):
+
+| Stage | tt (model) | tt (lane) | slow (lane) | fast (lane) |
+|---|---|---|---|---|
+| tap transfer, 241 operating points | 134 | 128 | 214 | 156 |
+| sampling instants, four codes | 163 | 164 | 146 | 160 |
+| channel fits | 39 | 42 | 40 | 36 |
+| front-end pulse, three runs | 213 | 213 | 161 | 151 |
+| block decks (`slicer_noise`, `slicer_dc`, `summer_tap` and `slicer_eslicer` take 83 to 146 s each) | 454 | 451 | 490 | 481 |
+| training | 54 (three offsets) | 44 (0 ppm) | 54 | 58 |
+| model figures | 72 | | | |
+| whole bench | 1,133 | 2,217 | 2,411 | 2,537 |
+
+The tt and model columns ran the front-end steps with behavioural sources (213 s against 143 s with plain PWL in an earlier model run), which the bench no longer uses there. The lane transient of 301 bits took the rest, 3.66, 4.08 and 4.70 CPU s a bit at tt, slow and fast with its operating point. The record costs about 17 CPU minutes a corner and both benches build it, because benches share no results, so the block decks alone come to about 45 CPU minutes over the three corners and two benches.
+
 ### Speed trials
 
 We tried to bring the lane transient under 3 CPU s a simulated bit at tt, on a private clone at the committed tree before the model bench went in, with 40-bit lanes compared at the slicer edges against a lane at the committed settings, and one 324-bit lane compared with a full bench run (`signoff sim ... lane --corner tt`, 5.03 CPU s a bit, 340 bits). All of it is schematic, on a machine at a load of 9 to 14 on 8 cores, so CPU seconds varied by up to a factor of two between runs and the counts of time points and Newton iterations are the firmer figures.
@@ -125,22 +142,22 @@ The tt block figures come from private runs of the bench's functions on the tt h
 
 ### On the logic's codes
 
-Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record. The tt and slow runs are the bench's own functions run on the block runs of `signoff sim` runs of the bench (the slow one after its slicer decks had stopped on an ngspice stop message that the bench now accepts, so those were run again); the fast run is `signoff sim signoff/rx.toml lane --corner fast`. The blocks are those of the working tree at the start of each run, before the last interpolator refit. The `.ci/run` figures are in the README.
+Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record, from the `.ci/run` of 8f3e8a8 on a clean clone (the three corners side by side with the other benches on 8 cores). The window starts after 94 settling bits.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | bit errors in the 127 compared bits | 0 | 0 | 0 |
-| eye height, worst slicer | 225.6 mV (slicer 1) | 178.0 mV (slicer 1) | 188.6 mV (slicer 0) |
-| eye height, slicers 0 to 3 | 228.1, 225.6, 228.0, 238.0 mV | 178.9, 178.0, 187.1, 186.4 mV | 188.6, 205.4, 201.4, 203.5 mV |
-| model replay of the window, worst slicer, and its error | 220.4 mV, 2.3 % | 171.2 mV, 3.8 % | 209.4 mV, 11.0 % |
-| eye width at the T/H input | 0.670 UI | 0.704 UI | 0.628 UI |
-| eye centre against the mean sampling instant | 84 ps | 91 ps | 97 ps |
-| codes (pi, pre, main, post, thr) | 114, -2, 103, -7, +32 | 4, -3, 66, -5, -31 | 127, -1, 127, -11, +24 |
-| summer common-mode drift across the window | 0.69 mV | 0.61 mV | 0.70 mV |
+| eye height, worst slicer | 207.7 mV | 166.6 mV (slicer 1) | 199.2 mV (slicer 1) |
+| model replay of the window, worst slicer, and its error | 215.8 mV, 3.9 % | 161.3 mV, 3.2 % | 210.5 mV, 5.6 % |
+| eye width at the T/H input | 0.705 UI | 0.694 UI | 0.627 UI |
+| eye centre against the mean sampling instant | 116 ps | 115 ps | 97 ps |
+| codes (pi, pre, main, post, thr) | 116, -2, 102, -8, +32 | 5, -3, 66, -5, +32 | 127, -2, 127, -10, +24 |
+| summer common-mode drift across the window | 1.50 mV | 1.28 mV | 1.36 mV |
 | energy | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit |
-| lane transient, CPU s per simulated bit (340 bits, machine at a load of 9 to 11 on 8 cores) | 5.2 | 6.8 | 7.6 |
+| lane, CPU s per simulated bit (301 bits, operating point and transient) | 4.02 | 3.86 | 4.39 |
+| whole bench, CPU s | 2,495 | 2,524 | 2,655 |
 
-In the `.ci/run` of 1d712a9, after the last interpolator refit, the tt lane took pi code 116 and sampled 42 ps after the held pulse's peak, with an eye of 213.4 mV, a replay error of 1.4 % and the eye centre 112 ps away; slow and fast gave the figures above. The logic's codes bring the sampling instant to within 4 to 43 ps of the held pulse's peak, and the model's replay of the window agrees with the transistors within 11 %. The middle of the noiseless open eye at the T/H input still lies 84 to 97 ps from where the lane samples, so `eye_centre_distance` misses. The model's smaller margin from the locked phase is 0.25 to 0.28 UI at every corner, so on the model the lock point lies well inside its 1e-12 contour, while the row's eye, formed through the taps' small-signal weights with no noise or jitter, puts its middle later. Which of the two the lock point should follow has not been traced yet.
+The `.ci/run` of 1d712a9 started the window after 133 bits and gave eyes of 213, 178 and 189 mV with the same errors. The window now starts on another bit of the pattern, so each slicer sees other bits, and the model's replay moved with the lane. The summers' common-mode drift across the window rose from about 0.6 to 1.3 to 1.5 mV, as the window starts 31 ns earlier, and stays under its 3 mV row. The middle of the noiseless open eye at the T/H input still lies 97 to 116 ps from where the lane samples, so `eye_centre_distance` misses. The model's smaller margin from the locked phase is 0.25 to 0.28 UI at every corner, so on the model the lock point lies well inside its 1e-12 contour, while the row's eye, formed through the taps' small-signal weights with no noise or jitter, puts its middle later. Which of the two the lock point should follow has not been traced yet.
 
 ### First-cut codes
 
