@@ -771,12 +771,11 @@ def main():
             raise SystemExit(f"{name}: {error}")
         for line in notes:
             print(line)
-        spent = os.times()
         model.update({"plant_checker_errors": sum(entry.get("errors", 0) for entry in trained.values()
                                                   if entry["status"] == TRACK_STATUS),
                       "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
                       "block_deck_cpu_s": extras["deck_cpu"],
-                      "bench_cpu_s": spent.user + spent.system + spent.children_user + spent.children_system})
+                      "bench_cpu_s": cpu_seconds()})
         for key, value in model.items():
             print(f"{key} = {value:.6g}")
         return
@@ -865,8 +864,7 @@ def main():
     pad_cm = 0.5 * (data["v(pad_p)"] + data["v(pad_n)"])
     bench_current = (data["v(vsrc_p)"] - data["v(vtx_p)"] + data["v(vsrc_n)"] - data["v(vtx_n)"]) / 50
 
-    spent = os.times()
-    total_cpu = spent.user + spent.system + spent.children_user + spent.children_system
+    total_cpu = cpu_seconds()
     figures = {
         "bit_errors": errors,
         "bits_checked": checked,

@@ -118,18 +118,23 @@ def test_write_pair_rejects_bad_arguments(tmp_path, change):
         sources.write_pair(tmp_path / "bad.sp", **arguments)
 
 
+def _read_back(folder, include, name, stop, probes):
+    """ngspice's reading of the pair at the given (side, time) probes, by name."""
+    deck = folder / "read.sp"
+    measures = [f"meas tran {label} find v({side}) at={t}" for label, (side, t) in probes.items()]
+    deck.write_text("\n".join(["source read back", f'.include "{include}"', f"X1 p n {name}", "R1 p 0 1k",
+                               "R2 n 0 1k", ".control", f"tran 5p {stop}", *measures, ".endc", ".end", ""]))
+    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                         timeout=120).stdout
+    return {label: float(value) for label, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log) if label in probes}
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_reads_the_pair(tmp_path):
     _, offset = sources.victim(tmp_path / "victim.sp", 20, VCM)
     middle = offset + 6.5 * sources.UI  # bit 6 is the first one of PRBS7
-    deck = tmp_path / "read.sp"
-    deck.write_text("\n".join([
-        "victim source read back", f'.include "{tmp_path / "victim.sp"}"', "X1 p n victim_source",
-        "R1 p 0 1k", "R2 n 0 1k", ".control", f"tran 5p {offset + 20 * sources.UI}",
-        f"meas tran high find v(p) at={middle}", f"meas tran low find v(n) at={middle}", ".endc", ".end", ""]))
-    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120).stdout
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(high|low)\s*=\s*(\S+)", log)}
+    values = _read_back(tmp_path, tmp_path / "victim.sp", "victim_source", offset + 20 * sources.UI,
+                        {"high": ("p", middle), "low": ("n", middle)})
     assert values["high"] == pytest.approx(VCM + 0.2, abs=1e-4)
     assert values["low"] == pytest.approx(VCM - 0.2, abs=1e-4)
 
@@ -142,14 +147,8 @@ def test_ngspice_reads_the_behavioural_pair_and_holds_its_last_level(tmp_path):
     plain = sources.read_pair(path)
     assert plain["p"][0][-1] == pytest.approx(sources.HOLD_UNTIL)
     middle, late = offset + 6.5 * sources.UI, offset + 40 * sources.UI
-    deck = tmp_path / "read.sp"
-    deck.write_text("\n".join([
-        "behavioural source read back", f'.include "{path}"', "X1 p n data", "R1 p 0 1k", "R2 n 0 1k",
-        ".control", f"tran 5p {late + sources.UI}", f"meas tran high find v(p) at={middle}",
-        f"meas tran low find v(n) at={middle}", f"meas tran late find v(p) at={late}", ".endc", ".end", ""]))
-    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120).stdout
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(high|low|late)\s*=\s*(\S+)", log)}
+    values = _read_back(tmp_path, path, "data", late + sources.UI,
+                        {"high": ("p", middle), "low": ("n", middle), "late": ("p", late)})
     assert values["high"] == pytest.approx(VCM + 0.2, abs=1e-4)
     assert values["low"] == pytest.approx(VCM - 0.2, abs=1e-4)
     # Bit 9 is a one, and the source holds it past its last edge.
