@@ -27,8 +27,8 @@ HELD_CM = 1.1
 HELD_LEVELS = (-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2, 0.3)  # V differential, the held-sample range
 TAP_SMALL = 0.05
 PHASE_CODES = (0, 32, 64, 96)  # quadrant corners; sixteen apart moved no instant by more than 1.2 ps from the line
-PHASE_WAIT = 7  # periods before the first code, while the clock buffers' coupling settles
-PHASE_HOLD = 8  # periods at each code; pi applies a new code about three periods after its pins change
+PHASE_FIRST = 7  # periods of the first code from the operating point, while the clock buffers' coupling settles
+PHASE_HOLD = 8  # periods at each later code; pi applies a new code about three periods after its pins change
 PHASE_TOLERANCE = 2e-12
 LANE_STEP = 25e-12
 PHASE_STEP = LANE_STEP  # the instants as the lane's own time step gives them
@@ -66,7 +66,7 @@ class Corner:
 # DECK PIECES
 
 
-def deck_start(corner, title, lane=False):
+def deck_start(corner, title, lane=False, reference=True):
     lines = [f"{title} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'channel' / 'channel.sp'}"]
     supply = "vdd"
@@ -76,8 +76,9 @@ def deck_start(corner, title, lane=False):
         supply = "vdd_lane"
     # Default gmin stepping. Source stepping alone once settled a bias node on xhigh_po
     # resistors at -185 V, which the body resistance's voltage term makes self-consistent.
-    lines += [".option klu", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}",
-              "", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 100meg"]
+    lines += [".option klu", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}"]
+    if reference:
+        lines += ["", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 100meg"]
     return lines
 
 
@@ -202,28 +203,50 @@ def instance(corner, name, cell, nets):
                                  for port in names) + f" {cell}"
 
 
-def clock_blocks(corner):
-    """pi, ckbuf and th_quad with the instance names and net names of rx_lane."""
+def lane_wires(nets):
+    """rx_lane's wire capacitors on these nets. A net without one fails, so a renamed net cannot leave a deck
+    unloaded."""
+    found = {}
+    for line in LANE_NETLIST.read_text().splitlines():
+        parts = line.split()
+        if len(parts) >= 4 and parts[0].lower().startswith("cw_") and parts[1].lower() in nets:
+            found[parts[1].lower()] = f"{parts[0]} {parts[1].lower()} 0 {parts[3]}"
+    missing = sorted(set(nets) - set(found))
+    if missing:
+        raise SystemExit(f"lane bench: rx_lane has no wire capacitor on {', '.join(missing)}")
+    return [found[net] for net in sorted(found)]
+
+
+def clock_blocks(corner, divider=False):
+    """pi, ckbuf and th_quad with the instance names and net names of rx_lane, and the lane's wires on the
+    clock nets. With divider, div5 loads p0 as in the lane."""
+    clock_nets = {"oi_p", "oi_n", "oq_p", "oq_n", "esck"} | {f"p{k}" for k in range(4)} | {f"sck{k}" for k in range(4)}
     lines = [instance(corner, "Xpi", "pi", {**{f"c{k}": f"pi_c{k}" for k in range(7)}, "iref": "ib_pi"}),
              instance(corner, "Xckbuf", "ckbuf", {}),
              instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
-    return lines + [f"Cload_{clock} {clock} 0 20f" for clock in ("sck0", "sck1", "sck2", "sck3", "esck")]
+    lines += [f"Cload_{clock} {clock} 0 20f" for clock in ("sck0", "sck1", "sck2", "sck3", "esck")]
+    if divider:
+        lines.append(instance(corner, "Xdiv", "div5", {"ck": "p0"}))
+        clock_nets |= {"wclk", "ld0", "ld1", "ld2", "ld3"}
+    return lines + lane_wires(clock_nets)
 
 
 def sampling_phases(corner):
     """Sampling instants of the four slices against the interpolator code, P0's rise before them, and the
-    track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks."""
+    track-and-hold gain, with pi, ckbuf, th_quad and div5 on the bench clocks and the lane's wires."""
     folder = corner.folder
     lines = deck_start(corner, "sampling instants")
-    lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
+    # The pi decoder and registers sit still between code changes, and bypass skips their evaluation. It
+    # moved no instant by more than 0.9 ps at tt and cut the deck's time by a fifth.
+    lines += [".option bypass=1", "", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_ctle ib_ctle 0 30k", "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k",
               "Rload_post ib_post 0 30k"]
-    lines += clock_blocks(corner)
+    lines += clock_blocks(corner, divider=True)
     lines += ["Vin_p in_p_src 0 0.475", "Rin_p in_p_src ctle_p 400", "Vin_n in_n_src 0 0.425",
               "Rin_n in_n_src ctle_n 400"]
-    stop = (PHASE_WAIT + len(PHASE_CODES) * PHASE_HOLD + 1) * PERIOD
+    stop = phase_ends()[-1]
     lines += clock_sources(corner.vdd, stop)
-    lines += stepped_codes(PHASE_CODES, PHASE_HOLD * PERIOD, PHASE_WAIT * PERIOD, corner.vdd)
+    lines += stepped_codes(PHASE_CODES, phase_ends(), corner.vdd)
     operating_raw, raw = folder / "phases_op.raw", folder / "phases.raw"
     probes = ["p0", "sck0", "sck1", "sck2", "sck3", "oi_p", "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"]
     probes += [f"xth.trk{k}" for k in range(4)]
@@ -237,8 +260,14 @@ def sampling_phases(corner):
     return phase_table(data, corner.vdd)
 
 
+def phase_ends():
+    """End of each code's window; the first code runs from the operating point, each later one from its pins'
+    change half a period before the window before it ends."""
+    return [(PHASE_FIRST + index * PHASE_HOLD) * PERIOD for index in range(len(PHASE_CODES))]
+
+
 def phase_table(data, vdd):
-    """The instants read from the last edges of each code, after the settling check."""
+    """The instants read from the last two periods of each code, after the settling check."""
     t = data["time"]
     level = vdd / 2
     try:
@@ -248,9 +277,8 @@ def phase_table(data, vdd):
         raise spice.SimulationError(f"sampling instants: {error}")
     held = data["v(h0_p)"] - data["v(h0_n)"]
     instants, p0, gains = [], [], []
-    for index, code in enumerate(PHASE_CODES):
-        # The next code's pins change at end, and pi applies it about three periods later.
-        end = (PHASE_WAIT + (index + 1) * PHASE_HOLD) * PERIOD - PERIOD / 2
+    for code, end in zip(PHASE_CODES, phase_ends()):
+        end -= PERIOD / 2
         last = falls[0][(falls[0] >= end - 2 * PERIOD) & (falls[0] < end)]
         if last.size != 2:
             raise spice.SimulationError(f"slice 0 sampled {last.size} times in the last two periods of code {code}")
@@ -273,15 +301,16 @@ def phase_table(data, vdd):
     return np.array(PHASE_CODES), np.array(instants), np.array(p0), float(np.median(gains))
 
 
-def stepped_codes(values, hold, start, vdd):
-    """Gray-coded interpolator code stepping through values, one every hold seconds."""
+def stepped_codes(values, ends, vdd):
+    """Gray-coded interpolator code stepping through values, each next code set half a period before the end
+    of the window before it."""
     lines = ["", "* INTERPOLATOR CODE"]
     for k in range(7):
         points = [(0.0, (codes.gray(values[0]) >> k) & 1)]
-        for index, value in enumerate(values[1:], start=1):
+        for value, end in zip(values[1:], ends[:-1]):
             bit = (codes.gray(value) >> k) & 1
             if bit != points[-1][1]:
-                edge = start + index * hold - PERIOD / 2
+                edge = end - PERIOD / 2
                 points += [(edge, points[-1][1]), (edge + 100e-12, bit)]
         pwl = " ".join(f"{t:.4g} {vdd * b:.4f}" for t, b in points)
         lines += [f"Vcode_pi_c{k} code_pi_c{k} 0 pwl({pwl})", f"Rcode_pi_c{k} code_pi_c{k} pi_c{k} 1k"]
@@ -487,8 +516,8 @@ def clock_state(corner, settings):
     lines = deck_start(corner, "clock path start")
     lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k", "Rload_post ib_post 0 30k",
-              "Xterm pad_p pad_n vcm vdd 0 rx_term", "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle",
-              "Cw_ctle_p ctle_p 0 15f", "Cw_ctle_n ctle_n 0 15f"]
+              "Xterm pad_p pad_n vcm vdd 0 rx_term", "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle"]
+    lines += lane_wires({"ctle_p", "ctle_n"})
     lines += clock_blocks(corner)
     lines += [f"Cload_h{k}_{side} h{k}_{side} 0 60f" for k in range(4) for side in ("p", "n")]
     stop = STATE_PERIODS * PERIOD

@@ -308,7 +308,21 @@ def eye_centre(time, wave, ui, bits, weights, delays):
         x = np.interp(instants[first:last + 1], time, wave)
         y = equalised(x, weights)
         heights.append(eye_height(y, bits[first + 1:last]))
-    heights = np.array(heights)
+    left, right = open_range(delays, heights)
+    return float(0.5 * (left + right)), float(np.max(heights)), float(right - left)
+
+
+def open_range(delays, heights):
+    """Edges of the open range around the highest eye, interpolated to where the height crosses zero.
+
+    A range that runs to either end of the sweep, or an eye that never opens, fails.
+    """
+    delays = np.asarray(delays, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    if delays.ndim != 1 or delays.shape != heights.shape or len(delays) < 3 or np.any(np.diff(delays) <= 0):
+        raise MeasurementError("delays must rise, one height each")
+    if np.isnan(heights).any():
+        raise MeasurementError("an eye height is not a number")
     best = int(np.argmax(heights))
     if not heights[best] > 0:
         raise MeasurementError("the equalised eye never opens")
@@ -322,7 +336,7 @@ def eye_centre(time, wave, ui, bits, weights, delays):
         raise MeasurementError("the open eye runs to the end of the delay sweep")
     left = delays[lo - 1] + (delays[lo] - delays[lo - 1]) * -heights[lo - 1] / (heights[lo] - heights[lo - 1])
     right = delays[hi] + (delays[hi + 1] - delays[hi]) * heights[hi] / (heights[hi] - heights[hi + 1])
-    return float(0.5 * (left + right)), float(heights[best]), float(right - left)
+    return float(left), float(right)
 
 
 def mean_delay(instants, labels, origin, ui):
@@ -332,3 +346,116 @@ def mean_delay(instants, labels, origin, ui):
     if instants.size == 0 or instants.shape != labels.shape:
         raise MeasurementError("no labelled sampling instants")
     return float(np.mean(instants - origin - labels * ui))
+
+
+# HELD-SAMPLE EYE
+
+
+def aperture_fit(time, wave, instants, held, span=200e-12, step=1e-12):
+    """Gain, delay and offset that map the T/H input onto the held samples, held = gain wave(t - delay) + offset.
+
+    The delay is searched over +-span and refined by a parabola through the best three points; a best
+    delay at the end of the search fails. Returns (gain, delay, offset, rms residual).
+    """
+    time, wave = _checked(time, wave)
+    instants, held = _checked(instants, held)
+    if instants.ndim != 1 or instants.size < 8:
+        raise MeasurementError("an aperture fit needs at least eight held samples")
+    if instants.min() - span < time[0] or instants.max() + span > time[-1]:
+        raise MeasurementError("a held sample lies too near the end of the record")
+    delays = np.arange(-span, span + step / 2, step)
+    errors = []
+    for delay in delays:
+        x = np.interp(instants - delay, time, wave)
+        design = np.stack([x, np.ones_like(x)], axis=1)
+        coefficients, *_ = np.linalg.lstsq(design, held, rcond=None)
+        errors.append(float(np.sum((design @ coefficients - held) ** 2)))
+    errors = np.array(errors)
+    best = int(np.argmin(errors))
+    if best in (0, len(delays) - 1):
+        raise MeasurementError("the held samples follow the input from beyond the delay search")
+    e0, e1, e2 = errors[best - 1:best + 2]
+    curvature = e0 - 2 * e1 + e2
+    delay = delays[best] + (0.5 * step * (e0 - e2) / curvature if curvature > 0 else 0.0)
+    x = np.interp(instants - delay, time, wave)
+    design = np.stack([x, np.ones_like(x)], axis=1)
+    (gain, offset), *_ = np.linalg.lstsq(design, held, rcond=None)
+    if not gain > 0:
+        raise MeasurementError("the held samples do not follow the input with a positive gain")
+    residual = float(np.sqrt(np.mean((design @ (gain, offset) - held) ** 2)))
+    return float(gain), float(delay), float(offset), residual
+
+
+def held_eye(time, wave, instants, labels, fit, summer, sent, first, count, shifts):
+    """Eye height at the summer output against a shift of every sampling instant, from the held samples.
+
+    Bit n, sampled at the instant labelled n, is held as gain wave(t + shift - delay) + offset from the
+    aperture fit, and summer(pre, main, post) gives its output from the held bits n + 1, n and n - 1.
+    Returns the height at each shift.
+    """
+    time, wave = _checked(time, wave)
+    instants = np.asarray(instants, dtype=float)
+    labels = np.asarray(labels)
+    sent = np.asarray(sent)
+    if instants.shape != labels.shape or instants.ndim != 1:
+        raise MeasurementError("instants and labels differ in shape")
+    if first < 1 or count <= 0 or first + count + 1 > len(sent):
+        raise MeasurementError("the window and its neighbours lie outside the sent bits")
+    gain, delay, offset = fit[:3]
+    wanted = np.arange(first - 1, first + count + 1)
+    order = np.full(wanted.size, -1)
+    for index, label in enumerate(labels):
+        if first - 1 <= label < first + count + 1:
+            if order[label - first + 1] >= 0:
+                raise MeasurementError(f"bit {label} is sampled twice")
+            order[label - first + 1] = index
+    if np.any(order < 0):
+        raise MeasurementError(f"{int(np.count_nonzero(order < 0))} bits of the window are not sampled")
+    sampled = instants[order]
+    bits = sent[first:first + count]
+    heights = []
+    for shift in np.asarray(shifts, dtype=float):
+        points = sampled + shift - delay
+        if points[0] < time[0] or points[-1] > time[-1]:
+            raise MeasurementError("a shifted instant lies outside the record")
+        x = gain * np.interp(points, time, wave) + offset
+        y = np.asarray(summer(x[2:], x[1:-1], x[:-2]), dtype=float)
+        heights.append(eye_height(y, bits))
+    return np.array(heights)
+
+
+def edge_errors(model_edges, lane_edges):
+    """Signed distance of the model's left and right eye edges from the lane's, and the larger magnitude."""
+    model_edges = np.asarray(model_edges, dtype=float)
+    lane_edges = np.asarray(lane_edges, dtype=float)
+    if model_edges.shape != (2,) or lane_edges.shape != (2,) or not np.all(np.isfinite(model_edges)) \
+            or not np.all(np.isfinite(lane_edges)):
+        raise MeasurementError("eye edges are a finite left and right")
+    if model_edges[0] >= model_edges[1] or lane_edges[0] >= lane_edges[1]:
+        raise MeasurementError("a left eye edge does not lie before its right edge")
+    errors = model_edges - lane_edges
+    return float(errors[0]), float(errors[1]), float(np.max(np.abs(errors)))
+
+
+def instant_errors(measured, predicted, period):
+    """Mean signed distance of each slice's predicted sampling instants from its measured ones.
+
+    Each measured instant is paired with the predicted one nearest it, which must lie within a quarter
+    of the period. Returns (per-slice means, index of the slice with the largest magnitude).
+    """
+    if len(measured) == 0 or len(measured) != len(predicted):
+        raise MeasurementError("measured and predicted instants differ in slices")
+    means = []
+    for k, (seen, expected) in enumerate(zip(measured, predicted)):
+        (seen,) = _checked(seen)
+        (expected,) = _checked(expected)
+        if np.any(np.diff(expected) <= 0):
+            raise MeasurementError(f"predicted instants of slice {k} do not rise")
+        index = np.clip(np.searchsorted(expected, seen), 1, len(expected) - 1)
+        nearer = np.where(np.abs(expected[index - 1] - seen) <= np.abs(expected[index] - seen), index - 1, index)
+        difference = expected[nearer] - seen
+        if np.any(np.abs(difference) > period / 4):
+            raise MeasurementError(f"slice {k} sampled more than a quarter period from every predicted instant")
+        means.append(float(np.mean(difference)))
+    worst = int(np.argmax(np.abs(means)))
+    return means, worst

@@ -36,7 +36,7 @@ def _nearest(instants, target, tolerance=0.25 * UI):
 
 
 def summer_outputs(blocks, codes, victim, aggressor, instants, first=0, count=None, noise=False, seed=0,
-                   input_noise=INPUT_NOISE, labels=False):
+                   input_noise=INPUT_NOISE, labels=False, shift=0.0):
     """Each data slicer's summer output at its decisions, and the victim bit decided there (its index with labels).
 
     instants[k] holds slice k's sampling instants from the bench origin. Bit j of each source sends s_j
@@ -54,6 +54,8 @@ def summer_outputs(blocks, codes, victim, aggressor, instants, first=0, count=No
     for k, t in enumerate(instants):
         if t.ndim != 1 or t.size < 3 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
             raise ReplayError(f"slice {k} instants are garbled or not rising")
+    if not math.isfinite(shift) or abs(shift) > UI:
+        raise ReplayError("the shift of the instants is not finite or exceeds a UI")
     for name in ("tap_pre", "tap_main", "tap_post"):
         if name not in codes:
             raise ReplayError(f"codes lack {name}")
@@ -68,11 +70,12 @@ def summer_outputs(blocks, codes, victim, aggressor, instants, first=0, count=No
     input_pulses = blocks.front_end_pulses
     held, fresh = [], []
     for t in instants:
-        held.append(exact_sum(blocks.time, held_pulses[0], t, victim) + exact_sum(blocks.time, held_pulses[1], t,
-                                                                                   aggressor)
+        moved = t + shift
+        held.append(exact_sum(blocks.time, held_pulses[0], moved, victim)
+                    + exact_sum(blocks.time, held_pulses[1], moved, aggressor)
                     + blocks.th_pedestal + held_noise * rng.standard_normal(t.size))
-        fresh.append(exact_sum(blocks.time, input_pulses[0], t, victim)
-                     + exact_sum(blocks.time, input_pulses[1], t, aggressor))
+        fresh.append(exact_sum(blocks.time, input_pulses[0], moved, victim)
+                     + exact_sum(blocks.time, input_pulses[1], moved, aggressor))
 
     # SUMMERS
     peak = blocks.time[int(np.argmax(held_pulses[0]))]

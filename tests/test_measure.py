@@ -337,3 +337,126 @@ def test_eye_centre_of_a_closed_eye_fails():
     wave = nrz(1 - bits, ui, 400e-12, 0.0, time)
     with pytest.raises(MeasurementError):
         measure.eye_centre(time, wave, ui, bits, (0, 1, 0), np.arange(0, ui, 20e-12))
+
+
+# HELD-SAMPLE EYE
+def held_lane(delay=0.0, gain=1.0, offset=0.0, lag=0):
+    """T/H input, sampling instants at each bit's middle, and held samples through a known aperture."""
+    ui = 800e-12
+    bits = prbs7(127)
+    time = np.arange(-2 * ui, 131 * ui, 5e-12)
+    wave = nrz(np.concatenate([bits[:1]] * lag + [bits]), ui, 400e-12, 0.0, time)
+    instants = np.arange(127) * ui + 400e-12
+    held = gain * np.interp(instants - delay, time, wave) + offset
+    return time, wave, bits, instants, held
+
+
+@pytest.mark.parametrize("delay", [17e-12, -23e-12])
+def test_aperture_fit_finds_gain_delay_and_offset(delay):
+    time, wave, _, instants, _ = held_lane()
+    # samples on the edges, where the delay shows
+    instants = instants + 380e-12
+    held = 0.88 * np.interp(instants - delay, time, wave) + 0.012
+    gain, found, offset, residual = measure.aperture_fit(time, wave, instants[:-2], held[:-2])
+    assert gain == pytest.approx(0.88, rel=1e-3)
+    assert found == pytest.approx(delay, abs=0.3e-12)
+    assert offset == pytest.approx(0.012, abs=1e-4)
+    assert residual < 1e-3
+
+
+def test_aperture_fit_rejects_garbled_input():
+    time, wave, _, instants, held = held_lane()
+    with pytest.raises(MeasurementError):
+        measure.aperture_fit(time, wave, instants[:5], held[:5])
+    with pytest.raises(MeasurementError):
+        measure.aperture_fit(time, wave, instants[2:-2], held[2:-1])
+    with pytest.raises(MeasurementError):
+        measure.aperture_fit(time, wave, instants[2:-2], np.full(123, np.nan))
+    with pytest.raises(MeasurementError):
+        measure.aperture_fit(time, wave, instants[2:-2] + 380e-12, held[2:-2] * 0 - wave.max(), span=5e-12)
+
+
+def test_aperture_fit_fails_beyond_its_search():
+    time, wave, _, instants, _ = held_lane()
+    instants = instants[:-2] + 380e-12
+    held = np.interp(instants - 60e-12, time, wave)
+    with pytest.raises(MeasurementError):
+        measure.aperture_fit(time, wave, instants, held, span=30e-12)
+
+
+def main_only(pre, main, post):
+    return main
+
+
+def test_held_eye_edges_follow_the_aperture_delay():
+    time, wave, bits, instants, _ = held_lane()
+    labels = np.arange(127)
+    shifts = np.arange(-600e-12, 800e-12, 5e-12)
+    heights = measure.held_eye(time, wave, instants, labels, (1.0, 0.0, 0.0), main_only, bits, 2, 120, shifts)
+    left, right = measure.open_range(shifts, heights)
+    assert left == pytest.approx(-400e-12, abs=3e-12)
+    assert right == pytest.approx(400e-12, abs=3e-12)
+    assert heights.max() == pytest.approx(2.0, abs=1e-6)
+    heights = measure.held_eye(time, wave, instants, labels, (0.5, 100e-12, 0.0), main_only, bits, 2, 120, shifts)
+    left, right = measure.open_range(shifts, heights)
+    assert (left, right) == pytest.approx((-300e-12, 500e-12), abs=3e-12)
+    assert heights.max() == pytest.approx(1.0, abs=1e-6)
+
+
+def test_held_eye_gives_the_summer_pre_main_post_in_order():
+    time, wave, bits, instants, _ = held_lane(lag=1)
+    labels = np.arange(127)
+    shifts = np.arange(-300e-12, 300e-12, 20e-12)
+    # the wave carries bit n one UI late, so the pre sample holds bit n
+    opened = measure.held_eye(time, wave, instants, labels, (1, 0, 0), lambda pre, main, post: pre, bits, 2, 120,
+                              shifts)
+    assert opened.max() == pytest.approx(2.0, abs=1e-6)
+    for summer in (main_only, lambda pre, main, post: post):
+        closed = measure.held_eye(time, wave, instants, labels, (1, 0, 0), summer, bits, 2, 120, shifts)
+        assert closed.max() < 0
+
+
+def test_held_eye_needs_every_bit_of_the_window_once():
+    time, wave, bits, instants, _ = held_lane()
+    labels = np.arange(127)
+    shifts = np.arange(-100e-12, 100e-12, 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.held_eye(time, wave, instants[:100], labels[:100], (1, 0, 0), main_only, bits, 2, 120, shifts)
+    twice = labels.copy()
+    twice[50] = 49
+    with pytest.raises(MeasurementError):
+        measure.held_eye(time, wave, instants, twice, (1, 0, 0), main_only, bits, 2, 120, shifts)
+    with pytest.raises(MeasurementError):
+        measure.held_eye(time, wave, instants, labels, (1, 0, 0), main_only, bits, 0, 120, shifts)
+
+
+def test_open_range_rejects_an_eye_open_at_the_sweep_end():
+    with pytest.raises(MeasurementError):
+        measure.open_range([0, 1, 2, 3], [1.0, 2.0, 1.0, -1.0])
+    with pytest.raises(MeasurementError):
+        measure.open_range([0, 1, 2, 3], [-1.0, -2.0, -1.0, -1.0])
+    assert measure.open_range([0, 1, 2, 3, 4], [-1.0, 1.0, 2.0, 1.0, -1.0]) == pytest.approx((0.5, 3.5))
+
+
+def test_edge_errors_worst_in_both_orders():
+    assert measure.edge_errors((-300e-12, 250e-12), (-310e-12, 200e-12)) == pytest.approx((10e-12, 50e-12, 50e-12))
+    assert measure.edge_errors((-340e-12, 205e-12), (-310e-12, 200e-12)) == pytest.approx((-30e-12, 5e-12, 30e-12))
+    with pytest.raises(MeasurementError):
+        measure.edge_errors((250e-12, -300e-12), (-310e-12, 200e-12))
+    with pytest.raises(MeasurementError):
+        measure.edge_errors((np.nan, 1e-12), (-310e-12, 200e-12))
+
+
+def test_instant_errors_per_slice_and_worst_in_both_orders():
+    period = 3.2e-9
+    measured = [np.arange(10) * period + k * 800e-12 for k in range(4)]
+    predicted = [m + shift for m, shift in zip(measured, (5e-12, -30e-12, 12e-12, 0.0))]
+    means, worst = measure.instant_errors(measured, predicted, period)
+    assert means == pytest.approx([5e-12, -30e-12, 12e-12, 0.0])
+    assert worst == 1
+    predicted = [m + shift for m, shift in zip(measured, (-5e-12, 3e-12, 40e-12, 0.0))]
+    assert measure.instant_errors(measured, predicted, period)[1] == 2
+    with pytest.raises(MeasurementError):
+        measure.instant_errors(measured, [m + 900e-12 for m in measured], period)
+    with pytest.raises(MeasurementError):
+        measure.instant_errors(measured[:3], predicted, period)

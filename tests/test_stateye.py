@@ -331,3 +331,25 @@ def test_height_is_taken_at_the_data_threshold():
     assert eye(outside, trims).height(CENTRE) == 0.0
     assert eye(outside, trims).ber(CENTRE) == pytest.approx(0.5, abs=1e-6)
     assert eye(outside).height(CENTRE) == pytest.approx(0.1, abs=3e-5)
+
+
+def test_replay_shift_moves_the_samples_and_keeps_the_labels(window):
+    figures, codes, victim, aggressor, instants = window
+    small = replay.summer_outputs(figures, codes, victim, aggressor, instants, first=40, count=127, labels=True,
+                                  shift=30e-12)
+    moved = replay.summer_outputs(figures, codes, victim, aggressor, [t + 30e-12 for t in instants], first=40,
+                                  count=127, labels=True)
+    plain = replay.summer_outputs(figures, codes, victim, aggressor, instants, first=40, count=127, labels=True)
+    for (values, labels), (moved_values, moved_labels) in zip(small, moved):
+        assert np.array_equal(labels, moved_labels)
+        assert np.allclose(values, moved_values, atol=1e-12)
+    late = replay.summer_outputs(figures, codes, victim, aggressor, instants, first=40, count=127, labels=True,
+                                 shift=0.6 * UI)
+    relabelled = replay.summer_outputs(figures, codes, victim, aggressor, [t + 0.6 * UI for t in instants], first=40,
+                                       count=127, labels=True)
+    for (values, labels), (_, plain_labels), (_, other_labels) in zip(late, plain, relabelled):
+        assert np.array_equal(labels, plain_labels)
+        assert not np.array_equal(labels, other_labels)
+    assert not np.allclose(late[0][0], plain[0][0])
+    with pytest.raises(replay.ReplayError):
+        replay.summer_outputs(figures, codes, victim, aggressor, instants, first=40, count=127, shift=1.2 * UI)
