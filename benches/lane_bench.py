@@ -32,7 +32,10 @@ PHASE_HOLD = 8  # periods at each code; pi applies a new code about three period
 PHASE_TOLERANCE = 2e-12
 LANE_STEP = 25e-12
 PHASE_STEP = LANE_STEP  # the instants as the lane's own time step gives them
-STEP_QUIET, STEP_HIGH = 40, 100
+STEP_HIGH = 100  # UI, the front-end pulse ends two short of it
+FRONT_END_SWEEPS = ("dec 10 100 5meg", "lin 200 10meg 2g", "lin 200 2.02g 6g")
+FRONT_END_PERIOD = 40e-6  # s, four time constants of the coupling capacitors into the terminations
+KICK_QUIET, KICK_SPAN = 8, 10  # UI before the step, and after it to the last kick read
 STATE_PERIODS = 8
 MAIN_CODE = 127
 LANE_NETLIST = ROOT / "blocks" / "rx_lane.sp"
@@ -306,65 +309,113 @@ def phase_sources(vdd, held=False):
     return lines
 
 
-def step_run(corner, name, held, aggressor=False):
-    """A step through the channel to the CTLE output, loaded by the track-and-hold, sent on the victim or on
-    the aggressor with the other pair at rest."""
+def front_end_fixture(corner, held):
+    """Channel module, rx_term, ctle and th_quad on the bias, as in the lane, with the phases of
+    phase_sources. The deck drives vtx and atx through 50 ohm per side."""
+    lines = ["Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd 0 channel_module",
+             "", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
+             "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k", "Rload_post ib_post 0 30k",
+             "Xterm pad_p pad_n vcm vdd 0 rx_term",
+             "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle",
+             "Rload_pi ib_pi 0 30k",
+             instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
+    lines += phase_sources(corner.vdd, held)
+    return lines + code_sources([("cal", 0)], corner.vdd)
+
+
+def step_run(corner, name, held):
+    """A step on the victim through the channel to the CTLE output, loaded by the track-and-hold, with the
+    aggressor at rest. The source starts at its mean, falls to its low level in the first UI and steps up
+    KICK_QUIET UIs later. Returns the run and the time of the step's edge."""
     folder = corner.folder
-    bits = [0] * STEP_QUIET + [1] * STEP_HIGH
+    bits = [0] * KICK_QUIET + [1] * (KICK_SPAN + 1)
     victim, offset = data_pair(folder, "step_source", bits)
     lines = deck_start(corner, "front-end step")
-    driven, quiet = ("atx", "vtx") if aggressor else ("vtx", "atx")
     lines += [f".include {victim}", "", "* DATA", "Xsrc src_p src_n step_source",
-              f"Rsrc_p src_p {driven}_p 50", f"Rsrc_n src_n {driven}_n 50",
-              f"Rquiet_p {quiet}_p 0 50", f"Rquiet_n {quiet}_n 0 50",
-              "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd 0 channel_module",
-              "", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
-              "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k", "Rload_post ib_post 0 30k",
-              "Xterm pad_p pad_n vcm vdd 0 rx_term",
-              "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle",
-              "Rload_pi ib_pi 0 30k",
-              instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
-    lines += phase_sources(corner.vdd, held)
-    lines += code_sources([("cal", 0)], corner.vdd)
+              "Rsrc_p src_p vtx_p 50", "Rsrc_n src_n vtx_n 50", "Rquiet_p atx_p 0 50", "Rquiet_n atx_n 0 50"]
+    lines += front_end_fixture(corner, held)
     operating_raw, raw = folder / f"{name}_op.raw", folder / f"{name}.raw"
-    stop = offset + len(bits) * UI
+    stop = offset + (KICK_QUIET + KICK_SPAN) * UI + 50e-12
     saved = ("v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm) v(h0_p) v(h0_n) v(h1_p) v(h1_n) v(h2_p) v(h2_n) v(h3_p) "
              "v(h3_n) v(xth.xs0.hold_p) v(xth.xs0.hold_n)")
-    lines += [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.4g}",
+    lines += [".control", "set filetype=binary", "op", f"write {operating_raw}", f"tran 10p {stop:.6g}",
               f"write {raw} {saved}", ".endc", ".end"]
     run(folder, name, lines)
     operating.check_rails(spice.read_raw(operating_raw), corner.vdd, f"{name} operating point")
     data = spice.read_raw(raw)
     operating.check_rails(data, corner.vdd, name)
     operating.check_vcm(data["v(vcm)"][0], corner.vdd, name)
-    return data, offset + STEP_QUIET * UI
+    if data["time"][-1] < stop - 1e-12:
+        raise spice.SimulationError(f"{name} stopped at {data['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return data, offset + KICK_QUIET * UI
+
+
+def front_end_transfers(corner):
+    """Transfers from the victim's and the aggressor's source EMF to the CTLE output and slice 0's hold
+    capacitor, from one .ac of the step run's circuit with slice 0 held in track, and its operating point."""
+    folder = corner.folder
+    lines = deck_start(corner, "front-end transfer")
+    lines += ["", "* DATA"]
+    for pair, source in (("vtx", "victim"), ("atx", "aggressor")):
+        lines += [f"V{source}_p {source}_p 0 dc 0 ac 0", f"V{source}_n {source}_n 0 dc 0 ac 0 180",
+                  f"R{source}_p {source}_p {pair}_p 50", f"R{source}_n {source}_n {pair}_n 50"]
+    lines += front_end_fixture(corner, held=True)
+    operating_raw = folder / "front_end_op.raw"
+    saved = "v(ctle_p) v(ctle_n) v(xth.xs0.hold_p) v(xth.xs0.hold_n)"
+    # Saving four nodes instead of every node halves the time of each frequency point.
+    control = [".control", "set filetype=binary", "op", f"write {operating_raw}", f"save {saved}"]
+    raws = {}
+    for source, other in (("victim", "aggressor"), ("aggressor", "victim")):
+        control += [f"alter @v{source}_p[acmag] = 0.5", f"alter @v{source}_n[acmag] = 0.5",
+                    f"alter @v{other}_p[acmag] = 0", f"alter @v{other}_n[acmag] = 0"]
+        for index, sweep in enumerate(FRONT_END_SWEEPS):
+            raws[source, index] = folder / f"front_end_{source}_{index}.raw"
+            control += [f"ac {sweep}", f"write {raws[source, index]} {saved}"]
+    run(folder, "front_end", lines + control + [".endc", ".end"])
+    point = spice.read_raw(operating_raw)
+    operating.check_rails(point, corner.vdd, "front-end operating point")
+    operating.check_vcm(point["v(vcm)"], corner.vdd, "front-end operating point")
+    transfers = {}
+    for source in ("victim", "aggressor"):
+        sweeps = [spice.read_raw(raws[source, index]) for index in range(len(FRONT_END_SWEEPS))]
+        frequency = np.concatenate([sweep["frequency"] for sweep in sweeps])
+        frequency, first = np.unique(frequency, return_index=True)
+        for node in ("ctle", "xth.xs0.hold"):
+            values = np.concatenate([sweep[f"v({node}_p)"] - sweep[f"v({node}_n)"] for sweep in sweeps])
+            transfers[source, node] = values[first]
+        transfers[source, "frequency"] = frequency
+    return transfers, point
 
 
 def front_end_pulse(corner):
     """Victim and aggressor pulses at the CTLE output with slice 0 held in track, and the clocked
     track-and-hold's kick.
 
-    Returns the pulses on a 5 ps grid from the step's edge, the victim pulse on slice 0's hold capacitor,
+    Returns the pulses on a 5 ps grid from the symbol's edge, the victim pulse on slice 0's hold capacitor,
     the pad common mode, and the kick.
     """
     grid = np.arange(0, (STEP_HIGH - 2) * UI, 5e-12)
-    pulses = []
-    for name, aggressor in (("step", False), ("step_aggressor", True)):
-        held, edge = step_run(corner, name, held=True, aggressor=aggressor)
-        t = held["time"]
-        ctle = held["v(ctle_p)"] - held["v(ctle_n)"]
-        step_response = np.interp(edge + grid, t, ctle)
-        delayed = np.interp(edge + grid - UI, t, ctle)
-        pulses.append(0.5 * (step_response - delayed))
-        if not aggressor:
-            victim_time, victim_ctle = t, ctle
-            hold = held["v(xth.xs0.hold_p)"] - held["v(xth.xs0.hold_n)"]
-            hold_pulse = 0.5 * (np.interp(edge + grid, t, hold) - np.interp(edge + grid - UI, t, hold))
-            common_mode = float(np.mean(0.5 * (held["v(pad_p)"] + held["v(pad_n)"])[t > edge]))
-    clocked, _ = step_run(corner, "step_clocked", held=False)
-    kick = front_end_kick(victim_time, victim_ctle, clocked["time"], clocked["v(ctle_p)"] - clocked["v(ctle_n)"],
-                          edge)
-    return grid, pulses, hold_pulse, common_mode, kick
+    transfers, point = front_end_transfers(corner)
+    pulses = {}
+    try:
+        for source, node in (("victim", "ctle"), ("aggressor", "ctle"), ("victim", "xth.xs0.hold")):
+            pulses[source, node] = record.transfer_pulse(transfers[source, "frequency"], transfers[source, node],
+                                                         grid, FRONT_END_PERIOD)
+    except record.RecordError as error:
+        raise spice.SimulationError(f"front-end pulse: {error}")
+    if np.max(np.abs(pulses["victim", "ctle"])) < 1e-3:
+        raise spice.SimulationError("the victim's pulse did not reach the CTLE output")
+    common_mode = float(0.5 * (point["v(pad_p)"][0] + point["v(pad_n)"][0]))
+
+    # KICK
+    # The held reference is a transient too, because the .ac response misses the CTLE's 0.2 % compression
+    # at this step, which is as large as the kick left at the sampling edge.
+    clocked, edge = step_run(corner, "step_clocked", held=False)
+    held, _ = step_run(corner, "step_held", held=True)
+    kick = front_end_kick(held["time"], held["v(ctle_p)"] - held["v(ctle_n)"], clocked["time"],
+                          clocked["v(ctle_p)"] - clocked["v(ctle_n)"], edge)
+    return grid, [pulses["victim", "ctle"], pulses["aggressor", "ctle"]], pulses["victim", "xth.xs0.hold"], \
+        common_mode, kick
 
 
 def front_end_kick(held_time, held, clocked_time, clocked, edge):
@@ -376,13 +427,15 @@ def front_end_kick(held_time, held, clocked_time, clocked, edge):
     edge, the largest kick per volt of step, and its peak in V.
     """
     grid = np.arange(-UI, 3 * UI, 5e-12)
+    if min(held_time[-1], clocked_time[-1]) < edge + KICK_SPAN * UI:
+        raise spice.SimulationError("the step runs end before the last kick is read")
     difference = np.interp(clocked_time, held_time, held)
     difference = clocked - difference
     openings = [PERIOD + k * UI + n * PERIOD for n in range(200) for k in range(4)]
     openings = [t for t in openings if edge + UI < t < edge + 6 * UI]
     if not openings:
         raise spice.SimulationError("no slice opened after the step")
-    level = float(np.interp(edge + 10 * UI, held_time, held) - np.interp(edge - UI, held_time, held))
+    level = float(np.interp(edge + KICK_SPAN * UI, held_time, held) - np.interp(edge - UI, held_time, held))
     if abs(level) < 1e-3:
         raise spice.SimulationError("the step did not reach the CTLE output")
     traces = []
@@ -390,7 +443,11 @@ def front_end_kick(held_time, held, clocked_time, clocked, edge):
         sampling = opening + UI
         traces.append(np.interp(sampling + grid, clocked_time, difference))
     traces = np.array(traces)
-    worst = int(np.argmax(np.max(np.abs(traces), axis=1)))
+
+    # Traces overlap by three UI, so the same kick can be the largest in several of them. The earliest
+    # of those is taken rather than whichever float rounding favours.
+    largest = np.max(np.abs(traces), axis=1)
+    worst = int(np.nonzero(largest >= largest.max() * (1 - 1e-6))[0][0])
     return grid, traces[worst] / level, float(np.max(np.abs(traces)))
 
 
@@ -457,10 +514,13 @@ def channel_fits(corner):
     The victim's missing history is summed exactly over the pattern, and the aggressor's, which is not
     periodic in the window, is bounded by the sum of its pulse's tail.
     """
-    touchstone = channel.sparameters(corner.folder / "channel", corner.header, corner.netlist)
-    network = channel.load(touchstone)
-    victim = channel.fit(network.f, channel.sdd21(network))
-    fext = channel.fit(network.f, channel.fext(network))
+    try:
+        frequency, thru, coupled = channel.differential_sparameters(corner.folder / "channel", corner.header,
+                                                                    corner.netlist)
+    except channel.ChannelDataError as error:
+        raise spice.SimulationError(f"channel: {error}")
+    victim = channel.fit(frequency, thru)
+    fext = channel.fit(frequency, coupled)
     t, pulse = channel.pulse_response(victim, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
     _, crosstalk = channel.pulse_response(fext, ui=UI, amplitude=sources.SWING / 4, span=400e-9)
     peak = t[int(np.argmax(pulse))]

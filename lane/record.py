@@ -2,9 +2,11 @@ import math
 import re
 
 import numpy as np
+from scipy.fft import next_fast_len
+from scipy.interpolate import CubicSpline
 
 from model import blocks as block_figures
-from model import sources
+from model import channel, sources
 from model.blocks import PERIOD, STEPS, UI
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -116,6 +118,48 @@ def clock_delays(p0_rises, slice_instants):
 def on_record_axis(time, grid, pulse):
     """A pulse measured from its bit's edge centre, placed on the record's bench-origin axis."""
     return np.interp(np.asarray(time) - sources.offset(), grid, pulse, left=0.0, right=0.0)
+
+
+def transfer_pulse(frequency, response, grid, period, amplitude=sources.SWING / 2, ui=UI, edge=None):
+    """Pulse for one +1 symbol of the bench source from a transfer sampled at rising frequencies (an .ac
+    sweep), on grid (uniform, from the symbol's edge centre).
+
+    The transfer is laid on a uniform grid of 1 / period from zero frequency, as a cubic spline between the
+    swept points, a straight line from the lowest one to zero and nothing above the highest. The FFT then
+    gives the response repeated every period, so period must outlast the slowest tail.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    grid = np.asarray(grid, dtype=float)
+    edge = sources.ramp() if edge is None else edge
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 8:
+        raise RecordError("a transfer needs at least eight frequencies, each with its response")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise RecordError("the transfer holds values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RecordError("the transfer's frequencies must be positive and rising")
+    if grid.ndim != 1 or grid.size < 2 or grid[0] != 0:
+        raise RecordError("the pulse grid must start at zero")
+    step = float(grid[1])
+    if step <= 0 or not np.allclose(np.diff(grid), step, rtol=1e-6, atol=0):
+        raise RecordError("the pulse grid must be uniform")
+    if frequency[-1] >= 0.5 / step:
+        raise RecordError(f"a {step * 1e12:.3g} ps grid cannot carry the transfer up to {frequency[-1] * 1e-9:.3g} GHz")
+    # A length with a large prime factor slows the FFT tenfold.
+    count = 2 * next_fast_len(math.ceil(period / step / 2 - 1e-6))
+    if count * step < 2 * grid[-1]:
+        raise RecordError("the period must be at least twice the pulse grid")
+
+    # uniform spectrum from zero
+    fine = np.arange(int(frequency[-1] * count * step) + 1) / (count * step)
+    values = np.zeros(fine.size, complex)
+    below = fine < frequency[0]
+    slope = (response[1] - response[0]) / (frequency[1] - frequency[0])
+    values[below] = response[0] + slope * (fine[below] - frequency[0])
+    values[~below] = (CubicSpline(frequency, response.real)(fine[~below])
+                      + 1j * CubicSpline(frequency, response.imag)(fine[~below]))
+    _, pulse = channel.fft_pulse(fine, values, ui, edge, amplitude, count)
+    return pulse[:grid.size]
 
 
 def kick_terms(grid, kick):

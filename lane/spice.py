@@ -52,7 +52,8 @@ def run(deck_path, log_path=None, timeout_s=3600):
 
 
 def read_raw(path):
-    """Read an ngspice binary raw file of real vectors into a dict of arrays."""
+    """Read an ngspice binary raw file into a dict of arrays. An .ac file gives complex vectors and a real
+    frequency."""
     if not os.path.exists(path):
         raise SimulationError(f"no raw file {path}")
     with open(path, "rb") as handle:
@@ -76,8 +77,10 @@ def read_raw(path):
             continue
         key, _, value = line.partition(":")
         fields[key.strip()] = value.strip()
-    if "complex" in fields.get("Flags", ""):
-        raise SimulationError(f"{path} holds complex data, expected a transient")
+    flags = fields.get("Flags", "").split()
+    if flags not in (["real"], ["complex"]):
+        raise SimulationError(f"{path} has flags '{fields.get('Flags')}', neither real nor complex")
+    width = 2 if flags == ["complex"] else 1
     try:
         count = int(fields["No. Variables"])
         points = int(fields["No. Points"])
@@ -86,7 +89,13 @@ def read_raw(path):
     if count != len(names):
         raise SimulationError(f"{path} lists {len(names)} of {count} variables")
     body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size < count * points:
-        raise SimulationError(f"{path} is cut short: {body.size} of {count * points} values")
-    body = body[: count * points].reshape(points, count)
-    return {name.lower(): body[:, index].copy() for index, name in enumerate(names)}
+    if body.size < count * points * width:
+        raise SimulationError(f"{path} is cut short: {body.size} of {count * points * width} values")
+    body = body[: count * points * width].reshape(points, count, width)
+    if width == 1:
+        return {name.lower(): body[:, index, 0].copy() for index, name in enumerate(names)}
+    vectors = {name.lower(): body[:, index, 0] + 1j * body[:, index, 1] for index, name in enumerate(names)}
+    if names[0].lower() != "frequency" or np.any(vectors["frequency"].imag != 0):
+        raise SimulationError(f"{path} holds complex data without a real frequency scale")
+    vectors["frequency"] = vectors["frequency"].real.copy()
+    return vectors

@@ -240,6 +240,49 @@ def sparameters(output, header=None, netlist=None, ladder=LADDER, step=5e6, stop
     return stem.with_suffix(".s8p")
 
 
+def differential_sparameters(folder, header=None, netlist=None, ladder=LADDER, step=5e6, stop=8e9):
+    """SDD21 and FEXT of the ladder on the grid of sparameters, from one .ac with the victim pair and the
+    aggressor pair each driven differentially in its own copy. Returns (frequency, sdd21, fext)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = int(round(stop / step))
+    lines = ["* channel differential transfers", *_includes(header, netlist, ladder)]
+    probes = []
+    for copy, driven in (("victim", "vtx"), ("aggressor", "atx")):
+        nodes = [f"{copy}_{port}" for port in PORTS]
+        lines.append(f"X{copy} {' '.join(nodes)} channel")
+        for port, node in zip(PORTS, nodes):
+            if port.startswith(driven):
+                phase = " 180" if port.endswith("_n") else ""
+                lines += [f"V{node} e_{node} 0 dc 0 ac 1{phase}", f"R{node} e_{node} {node} {PORT_RESISTANCE}"]
+            else:
+                lines.append(f"R{node} {node} 0 {PORT_RESISTANCE}")
+        probes += [f"v({copy}_vrx_p)", f"v({copy}_vrx_n)"]
+    table = folder / "transfers.txt"
+    table.unlink(missing_ok=True)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", f"ac lin {count} {step} {count * step}",
+              f"wrdata {table} {' '.join(probes)}", ".endc", ".end"]
+    deck = folder / "transfers.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    _ngspice(deck, folder)
+    try:
+        data = np.loadtxt(table, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ChannelDataError(f"{table} is missing or garbled: {error}") from error
+    if data.shape != (count, 1 + 2 * len(probes)) or not np.all(np.isfinite(data)):
+        raise ChannelDataError(f"{table} holds {data.shape} values, not {count} rows of {1 + 2 * len(probes)}")
+    frequency = data[:, 0]
+    volts = data[:, 1::2] + 1j * data[:, 2::2]
+
+    # +-1 V behind 50 ohm sends a unit differential wave, so the matched pair's voltage is the transfer
+    sdd21, fext = volts[:, 0] - volts[:, 1], volts[:, 2] - volts[:, 3]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] > 20e6 or frequency[-1] < 4e9:
+        raise ChannelDataError(f"{table} does not cover 20 MHz to 4 GHz on a rising grid")
+    if max(np.abs(sdd21).max(), np.abs(fext).max()) > 1.01:
+        raise ChannelDataError(f"{table} is not passive")
+    return frequency, sdd21, fext
+
+
 def load(path):
     """An 8-port channel as a scikit-rf Network, with its data checked."""
     path = Path(path)
@@ -376,16 +419,23 @@ def pulse_response(model, ui=800e-12, step=5e-12, span=100e-9, edge=0.0, amplitu
     return time, amplitude * model.pulse(time, ui, edge)
 
 
-def fft_pulse(frequency, response, ui=800e-12, edge=0.0, amplitude=1.0):
-    """Pulse response by an inverse FFT of the sampled transfer function (uniform grid from near DC)."""
+def fft_pulse(frequency, response, ui=800e-12, edge=0.0, amplitude=1.0, count=None):
+    """Pulse response by an inverse FFT of the sampled transfer function (uniform grid from zero or from one
+    step, where the first point's real part stands in at zero). A count of samples a period above twice the
+    grid's length pads the transfer with zeros above its last point."""
     frequency = np.asarray(frequency, dtype=float)
     step = frequency[1] - frequency[0]
     if not np.allclose(np.diff(frequency), step, rtol=1e-6) or frequency[0] > 1.01 * step:
-        raise ValueError("the FFT needs a uniform grid that starts at one step")
-    h = np.concatenate([[response[0].real], response])
-    grid = np.concatenate([[0.0], frequency])
+        raise ValueError("the FFT needs a uniform grid that starts at zero or at one step")
+    if frequency[0] == 0:
+        h, grid = np.asarray(response), frequency
+    else:
+        h = np.concatenate([[response[0].real], response])
+        grid = np.concatenate([[0.0], frequency])
+    if count is not None and count < 2 * (len(grid) - 1):
+        raise ValueError("count is too small for the transfer's grid")
     spectrum = amplitude * ui * np.sinc(grid * ui) * np.sinc(grid * edge) * np.exp(-1j * np.pi * grid * ui)
-    values = np.fft.irfft(h * spectrum)
+    values = np.fft.irfft(h * spectrum, count)
     dt = 1 / (step * len(values))
     return np.arange(len(values)) * dt, values / dt
 

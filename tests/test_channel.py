@@ -115,6 +115,32 @@ def test_delay_is_put_back(network, thru_fit):
     assert 2e-9 < thru_fit.delay < 3.5e-9
 
 
+@needs_ngspice
+def test_differential_drive_gives_the_mixed_mode_transfers(tmp_path, network):
+    frequency, thru, crosstalk = channel.differential_sparameters(tmp_path, step=20e6)
+    same = np.isin(np.round(network.f), np.round(frequency))
+    assert np.array_equal(np.round(network.f[same]), np.round(frequency))
+    assert np.max(np.abs(thru - channel.sdd21(network)[same])) < 1e-6
+    assert np.max(np.abs(crosstalk - channel.fext(network)[same])) < 1e-6
+    assert np.max(np.abs(crosstalk + channel.fext(network)[same])) > 0.01
+
+
+def test_differential_drive_fails_on_a_short_table(tmp_path, monkeypatch):
+    def short(deck, folder):
+        (folder / "transfers.txt").write_text("2e7 0.1 0 0.1 0 0 0 0 0\n4e7 0.1 0 0.1 0 0 0 0 0\n")
+
+    monkeypatch.setattr(channel, "_ngspice", short)
+    with pytest.raises(channel.ChannelDataError):
+        channel.differential_sparameters(tmp_path, step=20e6)
+
+    def garbled(deck, folder):
+        (folder / "transfers.txt").write_text("frequency v(victim_vrx_p)\n")
+
+    monkeypatch.setattr(channel, "_ngspice", garbled)
+    with pytest.raises(channel.ChannelDataError):
+        channel.differential_sparameters(tmp_path, step=20e6)
+
+
 def test_pulse_response_rejects_bad_arguments(thru_fit):
     with pytest.raises(ValueError):
         channel.pulse_response(thru_fit, step=0)

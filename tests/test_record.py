@@ -117,6 +117,86 @@ def test_on_record_axis_moves_the_pulse_to_the_bench_origin():
     assert placed[0] == 0.0
 
 
+def sweep(top=100e9, step=20e6, corner=5e6):
+    """An .ac-like grid: ten points a decade to corner, then linear."""
+    decades = np.log10(corner / 100)
+    return np.concatenate([np.geomspace(100, corner, int(10 * decades), endpoint=False),
+                           np.arange(corner, top + 1, step)])
+
+
+def away_from_corners(time, start, width=30e-12):
+    """Samples more than width from the pulse's start and end, where a transfer cut at its top rings."""
+    return np.minimum(np.abs(time - start), np.abs(time - start - UI)) > width
+
+
+def test_transfer_pulse_of_a_single_pole_is_its_known_pulse():
+    amplitude, tau, delay = 0.5, 300e-12, 3e-9
+    frequency = sweep()
+    transfer = amplitude * np.exp(-2j * np.pi * frequency * delay) / (1 + 2j * np.pi * frequency * tau)
+    grid = np.arange(0, 30 * UI, 2.5e-12)
+    known = blocks.single_pole(grid, delay, tau, amplitude)
+    pulse = record.transfer_pulse(frequency, transfer, grid, 2e-6, amplitude=1.0, edge=0.0)
+    clear = away_from_corners(grid, delay)
+    assert np.max(np.abs(pulse - known)[clear]) < 2e-4 * amplitude
+    assert np.max(np.abs(pulse - known)[grid > delay + 3 * UI]) < 2e-6 * amplitude
+
+    # a doubled transfer and a swapped sign of the phase
+    doubled = record.transfer_pulse(frequency, 2 * transfer, grid, 2e-6, amplitude=1.0, edge=0.0)
+    assert np.max(np.abs(doubled - known)) > 0.4 * amplitude
+    mirrored = record.transfer_pulse(frequency, np.conj(transfer), grid, 2e-6, amplitude=1.0, edge=0.0)
+    assert np.max(np.abs(mirrored - known)) > 0.4 * amplitude
+
+
+def test_transfer_pulse_keeps_the_droop_of_a_coupling_capacitor():
+    # A high pass of tau_high ahead of the pole gives A tau_high / (tau_high - tau) times the pole's pulse less
+    # the high pass's own, so the tail sits at about -A UI / tau_high.
+    amplitude, tau, tau_high = 0.5, 300e-12, 1e-6
+    frequency = sweep(corner=50e6)
+    s = 2j * np.pi * frequency
+    transfer = amplitude * s * tau_high / ((1 + s * tau_high) * (1 + s * tau))
+    grid = np.arange(0, 30 * UI, 2.5e-12)
+    scale = amplitude * tau_high / (tau_high - tau)
+    known = scale * (blocks.single_pole(grid, 0.0, tau, 1.0) - blocks.single_pole(grid, 0.0, tau_high, 1.0))
+    droop = amplitude * UI / tau_high
+    tail = grid > 8 * UI
+    assert np.max(np.abs(known[tail] + droop)) < 0.1 * droop
+
+    # four time constants leave 2 % of the droop in the next period, one leaves 58 %
+    pulse = record.transfer_pulse(frequency, transfer, grid, 4 * tau_high, amplitude=1.0, edge=0.0)
+    assert np.max(np.abs(pulse - known)[tail]) < 0.03 * droop
+    assert np.max(np.abs(pulse - known)[away_from_corners(grid, 0.0)]) < 2e-4 * amplitude
+    short = record.transfer_pulse(frequency, transfer, grid, tau_high, amplitude=1.0, edge=0.0)
+    assert np.max(np.abs(short - known)[tail]) > 0.3 * droop
+
+
+def test_transfer_pulse_of_the_bench_symbol_has_its_area():
+    # The area of a pulse is the transfer at zero frequency times the symbol's 0.4 V for one UI.
+    frequency = sweep(top=8e9, step=10e6)
+    transfer = 0.3 / (1 + 2j * np.pi * frequency * 100e-12)
+    grid = np.arange(0, 20 * UI, 5e-12)
+    pulse = record.transfer_pulse(frequency, transfer, grid, 2e-6)
+    assert np.sum(pulse) * 5e-12 == pytest.approx(0.3 * sources.SWING / 2 * UI, rel=1e-3)
+    assert np.interp(UI / 2, grid, pulse) == pytest.approx(0.3 * sources.SWING / 2 * (1 - np.exp(-4)), rel=1e-3)
+
+
+def test_transfer_pulse_fails_on_a_garbled_or_short_transfer():
+    frequency = sweep(top=8e9, step=10e6)
+    transfer = 1 / (1 + 2j * np.pi * frequency * 100e-12)
+    grid = np.arange(0, 20 * UI, 5e-12)
+    broken = transfer.copy()
+    broken[40] = np.nan
+    for args in ((frequency, broken), (frequency[::-1], transfer), (frequency[:-1], transfer),
+                 (frequency[:5], transfer[:5]), (frequency - frequency[0], transfer)):
+        with pytest.raises(record.RecordError):
+            record.transfer_pulse(*args, grid, 2e-6)
+    with pytest.raises(record.RecordError, match="cannot carry"):
+        record.transfer_pulse(frequency, transfer, np.arange(0, 20 * UI, 100e-12), 2e-6)
+    with pytest.raises(record.RecordError, match="period"):
+        record.transfer_pulse(frequency, transfer, grid, 20 * UI)
+    with pytest.raises(record.RecordError, match="uniform"):
+        record.transfer_pulse(frequency, transfer, grid ** 1.01, 2e-6)
+
+
 def test_kick_terms_read_the_trace_at_the_sampling_edge():
     grid = np.arange(-UI, 3 * UI, 5e-12)
     kick = 0.02 * (grid + UI) / UI

@@ -37,6 +37,32 @@ def test_raw_reader_rejects_garbled_files(tmp_path):
         spice.read_raw(garbled)
 
 
+def test_raw_reader_reads_an_rc_transfer(tmp_path):
+    raw = tmp_path / "rc_ac.raw"
+    deck = tmp_path / "rc_ac.sp"
+    deck.write_text(RC_DECK.replace("pwl(0 0 1p 1)", "dc 0 ac 1").replace("tran 5p 5n", "ac dec 10 1e6 1e10")
+                    .format(raw=raw))
+    spice.run(deck)
+    data = spice.read_raw(raw)
+    frequency = data["frequency"]
+    assert frequency.dtype == float and frequency[0] == pytest.approx(1e6) and frequency[-1] == pytest.approx(1e10)
+    expected = 1 / (1 + 2j * np.pi * frequency * 1e-9)
+    assert np.max(np.abs(data["v(out)"] - expected)) < 1e-9
+    assert np.all(data["v(in)"] == 1)
+
+    # a swapped sign of the phase, a cut file, unknown flags
+    assert np.max(np.abs(np.conj(data["v(out)"]) - expected)) > 0.4
+    header, _, body = raw.read_bytes().partition(b"Binary:\n")
+    short = tmp_path / "short.raw"
+    short.write_bytes(header + b"Binary:\n" + body[:-8])
+    with pytest.raises(spice.SimulationError, match="cut short"):
+        spice.read_raw(short)
+    unknown = tmp_path / "unknown.raw"
+    unknown.write_bytes(header.replace(b"Flags: complex", b"Flags: compressed") + b"Binary:\n" + body)
+    with pytest.raises(spice.SimulationError, match="flags"):
+        spice.read_raw(unknown)
+
+
 def test_failed_simulation_raises(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad deck\nR1 a 0 1k\nX1 a nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")

@@ -8,8 +8,8 @@ The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, buil
 |---|---|
 | `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from operating points |
 | `phases` | the four slices' sampling instants and P0's rise at the four quadrant corners of the interpolator code, and the track-and-hold gain |
-| `step`, `step_aggressor` | the pulse at the CTLE output and on slice 0's hold capacitor with slice 0 held in track, for a step on the victim and on the aggressor |
-| `step_clocked` | the T/H kick, as the clocked run less the held one |
+| `front_end` | the pulse at the CTLE output and on slice 0's hold capacitor with slice 0 held in track, from an `.ac` driven from the victim and from the aggressor |
+| `step_clocked`, `step_held` | the T/H kick, as the clocked step run less the held one |
 | `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer`, `slicer_noise` | the project's block benches, run again in their own folders for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold |
 | `training` | rx_logic in cocotb on Verilator around the plant of the record, at 0 ppm for the lane and at 0 and +-100 ppm for the model bench |
 | `clock_state` | the state of the front end and the clock path after eight periods, from which the lane starts |

@@ -44,10 +44,10 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 
 | Field | Source |
 |---|---|
-| channel, fext | the ladder's victim and FEXT S-parameters fitted with scikit-rf, delay put back, on a 2 ps axis as long as the front-end pulse (79 ns) |
-| front_end, front_end_fext | a step on the victim, and one on the aggressor, through the channel, rx_term and ctle to the CTLE output, slice 0 held in track, as half the step less itself a UI later |
-| th_bandwidth | the single pole that best maps that victim pulse at the CTLE output onto the same pulse on slice 0's hold capacitor (least squares, free gain, which must lie within 0.8 to 1.2) |
-| kick_offset, kick_gain | the clocked step run less the held one at the opening slice's sampling edge, per volt of step, placed one UI before the sampling instant |
+| channel, fext | the ladder's SDD21 and FEXT, from one `.ac` with each pair driven differentially, fitted with scikit-rf, delay put back, on a 2 ps axis as long as the front-end pulse (79 ns) |
+| front_end, front_end_fext | the transfer from the victim's and from the aggressor's source to the CTLE output in one `.ac` of the channel, rx_term, ctle and th_quad with slice 0 held in track, made into the pulse of one +1 symbol (see Front end below) |
+| th_bandwidth | the single pole that best maps that victim pulse at the CTLE output onto the pulse on slice 0's hold capacitor from the same `.ac` (least squares, free gain, which must lie within 0.8 to 1.2) |
+| kick_offset, kick_gain | a clocked step run less a held one of the same length at the opening slice's sampling edge, per volt of step, placed one UI before the sampling instant |
 | th_gain | held output over a 50 mV input, median over the four codes of the sampling-instant deck |
 | th_droop, th_feedthrough, th_pedestal | `th_quad_tran`: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`) |
 | th_noise | `th_quad_noise`: held output noise with the summers as load |
@@ -63,6 +63,60 @@ The block benches run as the project's own decks with the corner's header and ce
 The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
 
 The logic then runs in cocotb on Verilator (`lane/training.py`) around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm with seed 11 (the lane bench runs 0 ppm alone, as it needs only those codes), and records the plant's locked phase for 2,048 words of track. `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 averaged over that run's locked-phase histogram (1 ps bins). The bench uses seven near bits, a 50 uV grid for the rest and a 4 ps phase step, which read 0.2901 UI against 0.2890 UI at the model's defaults for slicer 0 on the tt record, in 11 CPU s against 368 CPU s. It also prints the eye height at the 0 ppm run's mean locked phase with the trained taps and with pre and post at zero (L12), and the receiver noise referred to the pads (DR13).
+
+### Front end
+
+The pulses at the T/H input come from one `.ac` of the circuit that the kick runs use: the channel module, rx_term, ctle, bias and th_quad with slice 0 held in track, and 50 ohm per side at both sources. The deck sweeps from the victim's source and then from the aggressor's, at ten points a decade from 100 Hz to 5 MHz, every 10 MHz to 2 GHz and every 20 MHz to 6 GHz, and saves only the CTLE output and slice 0's hold capacitor. `record.transfer_pulse` lays each transfer on a uniform grid from zero frequency (a cubic spline between the swept points, a straight line below 100 Hz and nothing above 6 GHz, where the path is about 90 dB down). It multiplies the transfer by the spectrum of one +1 symbol of the bench source (0.4 V EMF for one UI with 35 ps 20-80 % edges) and takes the inverse FFT on the record's 5 ps grid. The FFT period is 40 us, four time constants of the coupling capacitors, so the next period adds 2 % of their droop, about 0.2 uV of the 10.6 uV at the CTLE output. The input common mode is the pads' at the deck's operating point.
+
+The kick keeps its own transient runs. The source falls from its mean to its low level in the first UI and steps up 8 UI later. The clocked run and a held run of the same length stop 10 UI after the step, which is the last instant that `front_end_kick` reads. Where the same kick is the largest in several of the overlapping traces, the earliest of those traces is read.
+
+The channel fits take SDD21 and FEXT from one `.ac` of two copies of the ladder, each with one pair driven differentially, on the 5 MHz grid of the eight-port S-parameters that they replace. At tt the fits, the channel pulses and the 94 settling bits came out the same as from the S-parameters to 2e-13 V.
+
+| Stage at tt | Before (645c071) | Now |
+|---|---|---|
+| front-end pulse, bandwidth, input common mode and kick | 267 CPU s | 27 to 35 CPU s (last run: `.ac` 2.4, clocked run 13.4, held run 8.4, Python 2.9) |
+| channel fits | 47 CPU s | 8 CPU s (`.ac` 6.4) |
+
+We compared the new figures with the `model` bench of 645c071 at tt and with private runs of the stage functions and of short transients of the same deck on the tt header and cells. All are schematic.
+
+| Pulse at the CTLE output, tt | Peak | Peak time | Cursors at -2, -1, 0, +1, +2 UI | Tracking bandwidth |
+|---|---|---|---|---|
+| step runs of 645c071, +-200 mV at the pads | 111.64 mV | 3645 ps | -0.16, 4.56, 111.64, 13.60, -7.24 mV | 13.85 GHz |
+| `.ac` as recorded | 111.48 mV | 3645 ps | 0.00, 4.78, 111.48, 14.40, -7.22 mV | 13.98 GHz |
+| `.ac` every 0.25 MHz to 8 GHz | 111.49 mV | 3645 ps | 0.00, 4.78, 111.49, 14.40, -7.21 mV | 13.98 GHz |
+| one symbol of 0.4 V EMF, 13 UI transient | 111.52 mV | 3645 ps | 0.00, 4.81, 111.52, 14.42, -7.18 mV | 13.85 GHz |
+| one symbol of 50 mV EMF scaled by 8, 13 UI transient | 111.50 mV | 3645 ps | 0.00, 4.81, 111.50, 14.38, -7.22 mV | 13.97 GHz |
+
+Times run from the symbol's edge centre, and the held pulse peaks 10 ps later in every row. The FEXT pulse's largest value is -9.88 mV at 3935 ps in the step runs and -10.00 mV at 3930 ps from the `.ac`.
+
+- The recorded `.ac` lies within 5.2 uV of the fine sweep over the 78 UI record, and within 0.2 uV for FEXT.
+- The small symbol agrees with the `.ac` within 90 uV over 13 UI, and within 4 uV beyond 8 UI in a 59 UI run, which checks the arithmetic and its timing.
+- The full symbol differs from the small one by up to 0.64 mV and fits a 0.9 % lower bandwidth. This is the large-signal part. The step runs differ from the `.ac` by up to 0.97 mV and from the full symbol by up to 1.2 mV, so two large-signal readings of the same pulse scatter by more than the `.ac` moves the main cursors (0.8 mV at +1 UI). The 0.13 GHz in bandwidth exceeds the fit's own resolution (0.01 GHz between the two sweeps) and comes from the T/H at full swing.
+- The step runs' pulse carries -0.17 mV before the pulse arrives, falling to -2 uV at 97 UI. This is the first edge, 40 UI before the step, still settling, and it leaves their tail 0.03 to 0.12 mV low at every cursor from 5 UI on. Over cursors 3 to 54 the step runs sum to 25.1 mV of |p|, the `.ac` to 28.4 mV and the small symbol to 28.3 mV. On the 645c071 record with only the front-end fields replaced, at that run's trained codes and mean locked phase, the model's eye falls from 175.3 to 168.6 mV trained and from 136.3 to 129.3 mV with pre and post at zero, almost all of it from the victim pulse's tail. The logic was not retrained and hmargin was not rerun.
+
+For the channel alone, the pad pulse from `fft_pulse` of the ladder's SDD21 peaks at 69.33 mV at 3562 ps and the record's channel pulse from the fit at 69.50 mV at 3585 ps. At the same instants they differ by at most 0.33 mV over the record, and the FEXT pulses by 0.16 mV.
+
+| Kick at tt | kick_offset | kick_gain | front_end_kick_mv |
+|---|---|---|---|
+| 645c071, 40 UI before the step, held reference from the 141 UI run | -800 ps | 0.00093 | 86.51 mV |
+| now, 8 UI before the step, both runs 10 UI after it | -800 ps | 0.00073 | 86.52 mV |
+
+With 40, 20, 10, 8, 6 and 5 UI before the step, kick_gain read 0.00093, 0.00090, 0.00083, 0.00073, 0.00086 and 0.0029, and the peak 86.51, 86.38, 86.25, 86.52, 86.93 and 87.92 mV. At 5 UI the first edge has not settled, and the step at the CTLE output is 26 % short. kick_gain is the first opening's trace at its sampling edge (0.17 to 0.22 mV), which is the size of the clocking disturbance at every sampling edge before the step (0.18 to 0.22 mV), so it is resolved to about 0.0002. The kick that makes that trace the largest is the one three openings later, and it shows in four traces at once. The earlier plain `argmax` took whichever of them float rounding favoured, and read -0.0041 with 20 UI and -0.00045 with 10 UI before the step.
+
+A held reference computed from the `.ac` read kick_gain 0.0022 and a peak of 86.92 mV with 40 UI before the step. The CTLE compresses by 0.2 % at this step (0.29 mV at -135 mV), which is as large as the reading at the sampling edge, so the held run stays.
+
+| New stages | tt | slow | fast |
+|---|---|---|---|
+| front end, CPU s | 27.1 to 33.3 | 33.6 | 28.7 |
+| channel fits, CPU s | 7.8 to 8.0 | 8.7 | 8.7 |
+| front-end pulse peak | 111.48 mV | 126.24 mV | 93.32 mV |
+| th_bandwidth | 13.98 GHz | 7.18 GHz | 23.77 GHz |
+| kick_gain | 0.00073 | 0.00089 | 0.00059 |
+| front_end_kick_mv | 86.52 mV | 93.81 mV | 72.50 mV |
+| input common mode | 0.514 V | 0.489 V | 0.540 V |
+| settling bits | 94 | 94 | 94 |
+
+These are private runs of `channel_fits` and `front_end_pulse` on the headers and cells of each corner (schematic), on a machine at a load of 6 to 8, where a repeated run varied by a fifth. At slow and fast the step runs in the lane notes read 126.4 and 93.3 mV for the pulse peak and 93.8 and 72.4 mV for the kick, and the earlier model runs under What was run 7.0 and 23.7 GHz for the bandwidth. The whole `model` and `lane` benches were not run with the new stages.
 
 ## Noise
 
