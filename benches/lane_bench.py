@@ -26,6 +26,7 @@ TAP_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 HELD_CM = 1.1
 HELD_LEVELS = (-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2, 0.3)  # V differential, the held-sample range
 TAP_SMALL = 0.05
+TAP_HOLD = 1e6  # s of pseudo-time at each held level
 PHASE_CODES = (0, 32, 64, 96)  # quadrant corners; sixteen apart moved no instant by more than 1.2 ps from the line
 PHASE_WAIT = 7  # periods before the first code, while the clock buffers' coupling settles
 PHASE_HOLD = 8  # periods at each code; pi applies a new code about three periods after its pins change
@@ -128,7 +129,7 @@ def run(folder, name, lines):
 
 
 def tap_transfer(corner):
-    """Summer output against the held differential input of each tap at each DAC code, from operating points.
+    """Summer output against the held differential input of each tap at each DAC code.
 
     Returns the small-signal gains that the code search uses and the transfer over the held range.
     """
@@ -145,43 +146,62 @@ def tap_transfer(corner):
     for k in (1, 2, 3):
         for tap in ports.TAPS:
             lines += [f"Rdump_io_{tap}{k} io_{tap}{k} vdd 1k", f"Rdump_ic_{tap}{k} ic_{tap}{k} vdd 1k"]
-    lines += ["", "* HELD SAMPLES"]
+
+    # The held level steps through HELD_LEVELS about HELD_CM, one TAP_HOLD each, on a short ramp. pwl()
+    # sets no breakpoints and runs on along its last segment, so the last level is held far past the run.
+    steps = [(0.0, HELD_LEVELS[0])]
+    for k in range(1, len(HELD_LEVELS)):
+        steps += [(k * TAP_HOLD, HELD_LEVELS[k - 1]), ((k + 1e-6) * TAP_HOLD, HELD_LEVELS[k])]
+    steps.append((1e3 * TAP_HOLD, HELD_LEVELS[-1]))
+    lines += ["", "* HELD SAMPLES", "Bheld held 0 V = pwl(time, "
+              + ", ".join(f"{t:.6e}, {HELD_CM + level:.4f}" for t, level in steps) + ")"]
     for tap in ports.TAPS:
-        for side in ("p", "n"):
-            lines += [f"V{tap}_{side} {tap}_{side}_src 0 {HELD_CM}",
-                      f"R{tap}_{side} {tap}_{side}_src {tap}_{side} 100"]
+        lines.append(f"Vselect_{tap} select_{tap} 0 0")
+        for side, sign in (("p", "+"), ("n", "-")):
+            lines += [f"B{tap}_{side} {tap}_{side}_src 0 V = {HELD_CM} {sign} v(select_{tap}) * (v(held) - {HELD_CM})"
+                      " / 2", f"R{tap}_{side} {tap}_{side}_src {tap}_{side} 100"]
     codes_and_signs = [(f"{tap}_b{k}", 0) for tap in ports.TAPS for k in range(7)]
     codes_and_signs += [("sp", 0), ("sm", 0), ("so", 0)]
     lines += code_sources(codes_and_signs, corner.vdd)
-    table = folder / "taps.txt"
-    operating_raw = folder / "taps_op.raw"
-    control = [".control", "set filetype=binary", "op", f"write {operating_raw}",
-               f"echo tap code held out_p out_n > {table}"]
+
+    # ngspice 45 starts every point of a DC sweep afresh with gmin stepping, so each code runs as a
+    # transient over pseudo-time instead. At steps of half a TAP_HOLD the charge terms vanish, and every
+    # point is the operating point at its inputs, reached by Newton from the point before. A row is read from
+    # the second point at a level, because the first Newton solution after a step lay up to 0.3 mV off at
+    # tt. A code change inside a run failed to converge, so every code starts from an operating point of its
+    # own.
+    lines += ["", ".option method=gear maxord=1 trtol=1e30 noopiter"]
+    control = [".control", "set filetype=binary"]
+    runs = []
     for tap in ports.TAPS:
+        control.append(f"alter vselect_{tap} dc = 1")
         for code in TAP_CODES:
             for k, bit in enumerate(ports.bits_of(code, 7)):
                 control.append(f"alter vcode_{tap}_b{k} dc = {corner.vdd * bit:.4f}")
-            for level in HELD_LEVELS:
-                control += [f"alter v{tap}_p dc = {HELD_CM + level / 2:.4f}",
-                            f"alter v{tap}_n dc = {HELD_CM - level / 2:.4f}", "op",
-                            f"echo {tap} {code} {level * 1e3:.0f} $&v(out_p) $&v(out_n) >> {table}"]
-            for k in range(7):
-                control.append(f"alter vcode_{tap}_b{k} dc = 0")
-        control += [f"alter v{tap}_p dc = {HELD_CM}", f"alter v{tap}_n dc = {HELD_CM}"]
+            runs.append((tap, code, folder / f"taps_{tap}_{code}.raw"))
+            control += [f"tran {TAP_HOLD:.0e} {len(HELD_LEVELS) * TAP_HOLD:.0e} 0 {TAP_HOLD / 2:.0e}",
+                        f"write {runs[-1][2]}"]
+        for k in range(7):
+            control.append(f"alter vcode_{tap}_b{k} dc = 0")
+        control.append(f"alter vselect_{tap} dc = 0")
     control += [".endc", ".end"]
     run(folder, "taps", lines + control)
-    operating.check_rails(spice.read_raw(operating_raw), corner.vdd, "taps")
-    rows, outputs = {}, []
-    for line in table.read_text().splitlines()[1:]:
-        try:
-            tap, code, level, out_p, out_n = line.split()
-            rows[(tap, int(code), int(level) * 1e-3)] = float(out_p) - float(out_n)
-            outputs += [float(out_p), float(out_n)]
-        except ValueError:
-            raise spice.SimulationError(f"tap transfer line '{line}' is garbled")
-    operating.check_rails({"v(out)": np.array(outputs)}, corner.vdd, "taps")
+
+    rows = {}
     levels = tuple(round(level, 3) for level in HELD_LEVELS)
-    rows = {(tap, code, round(level, 3)): value for (tap, code, level), value in rows.items()}
+    for tap, code, raw in runs:
+        data = spice.read_raw(raw)
+        operating.check_rails(data, corner.vdd, "taps")
+        try:
+            found = ports.tap_rows(data, corner.vdd, TAP_CODES, levels)
+        except ports.PortError as error:
+            raise spice.SimulationError(f"{raw.name}: {error}")
+        if set(found) != {(tap, code, level) for level in levels}:
+            raise spice.SimulationError(f"{raw.name} holds {sorted(found)}, not {tap} at code {code}")
+        rows.update(found)
+    table = ["tap code held_mv out_v"] + [f"{tap} {code} {level * 1e3:.0f} {value:.9f}"
+                                          for (tap, code, level), value in sorted(rows.items())]
+    (folder / "taps.txt").write_text("\n".join(table) + "\n")
     try:
         return ports.tap_tables(rows, TAP_CODES, levels, TAP_SMALL)
     except ports.PortError as error:

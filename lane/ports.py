@@ -145,6 +145,60 @@ def subckt_ports(text, name):
 # TAP TABLES
 
 
+def tap_rows(data, vdd, codes, held, tolerance=1e-6):
+    """Table rows from a sweep's saved nodes, each point named by the code bits and held inputs it ran at.
+
+    data maps v(out_p), v(out_n), v(TAP_p), v(TAP_n) and v(TAP_bK) to equal-length arrays. A point is at
+    a row when exactly one tap holds a level of held (within tolerance) and the other taps sit at code 0
+    with no input. A row is taken from a point whose predecessor was at the same row, so that it is a
+    second solution at unchanged inputs, and the last such point counts. Points between levels are passed
+    over. Returns {(tap, code, level): out_p - out_n}.
+    """
+    names = ["v(out_p)", "v(out_n)"] + [f"v({tap}_{side})" for tap in TAPS for side in ("p", "n")]
+    names += [f"v({tap}_b{k})" for tap in TAPS for k in range(7)]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise PortError(f"the sweep lacks {', '.join(missing[:3])}")
+    waves = {name: np.asarray(data[name], dtype=float) for name in names}
+    count = len(waves["v(out_p)"])
+    if count == 0 or any(wave.shape != (count,) for wave in waves.values()):
+        raise PortError("the sweep's vectors are empty or of unequal length")
+    if not all(np.all(np.isfinite(wave)) for wave in waves.values()):
+        raise PortError("the sweep is not finite")
+
+    # codes of every point
+    tap_codes = {}
+    for tap in TAPS:
+        bits = np.array([waves[f"v({tap}_b{k})"] for k in range(7)])
+        if np.any(np.minimum(np.abs(bits), np.abs(bits - vdd)) > 0.1 * vdd):
+            raise PortError(f"a code bit of {tap} lies between the rails")
+        tap_codes[tap] = ((bits > vdd / 2).astype(int) << np.arange(7)[:, None]).sum(axis=0)
+
+    # one row per point at a held level
+    levels = np.array(held, dtype=float)
+    inputs = {tap: waves[f"v({tap}_p)"] - waves[f"v({tap}_n)"] for tap in TAPS}
+    outputs = waves["v(out_p)"] - waves["v(out_n)"]
+    rows, previous = {}, None
+    for point in range(count):
+        row = None
+        active = [tap for tap in TAPS if abs(inputs[tap][point]) > tolerance]
+        if len(active) > 1:
+            raise PortError(f"taps {' and '.join(active)} are both driven at point {point}")
+        if active:
+            tap = active[0]
+            if any(tap_codes[other][point] for other in TAPS if other != tap):
+                raise PortError(f"another tap than {tap} carries a code at point {point}")
+            nearest = int(np.argmin(np.abs(levels - inputs[tap][point])))
+            if abs(levels[nearest] - inputs[tap][point]) <= tolerance:
+                row = (tap, int(tap_codes[tap][point]), held[nearest])
+                if row[1] not in codes:
+                    raise PortError(f"{tap} ran at code {row[1]}, which is not in the table")
+        if row is not None and row == previous:
+            rows[row] = float(outputs[point])
+        previous = row
+    return rows
+
+
 def tap_tables(rows, codes, held, small):
     """Per tap: small-signal gain at each code, and the summer output over the held-sample range.
 

@@ -6,7 +6,7 @@ The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, buil
 
 | Deck | What it gives |
 |---|---|
-| `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from operating points |
+| `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from a pseudo-time transient at each code |
 | `phases` | the four slices' sampling instants and P0's rise at the four quadrant corners of the interpolator code, and the track-and-hold gain |
 | `step`, `step_aggressor` | the pulse at the CTLE output and on slice 0's hold capacitor with slice 0 held in track, for a step on the victim and on the aggressor |
 | `step_clocked` | the T/H kick, as the clocked run less the held one |
@@ -111,7 +111,7 @@ With the behavioural sources, vntol and the settling window from the pattern's h
 
 Outside the sources, the word path (916 of 2,779 transistors) cost about a quarter of the CPU in a 40-bit trial with it removed, and the error path about a tenth of the iterations. A channel-only pre-run with its inductor currents carried over could save most of the 94 settling bits, but ngspice sets an inductor's initial current only on its own instance line, so the ladder would need a written copy per run.
 
-A DC sweep of each tap's held input (13 points a code) in place of an operating point per level gave the same tap table within 9 uV and no saving (157 CPU s against 107 to 128 s at tt), so the tap deck keeps the operating points.
+The tap table comes from transients over pseudo-time, one run for each tap and code, because ngspice 45 starts every point of a `dc` afresh with gmin stepping (one sweep over all 240 points cost 139 CPU s at tt, as the operating points did). Each held level lasts 1e6 s, so the charge terms vanish and every point is the operating point at its inputs, reached by Newton from the one before. The row is read from the second point at a level, as the first after a step lay up to 0.3 mV off, and each run starts from an operating point of its own (`noopiter`), as a code change inside a run failed to converge. In private runs of the stage's function on the corner headers (schematic) it took 20.3, 26.8 and 20.3 CPU s at tt, slow and fast, against 140 s for the 241 operating points of the model bench at tt on commit 645c071. At tt it agreed with those within 9.2 uV for every tap (the old table prints each output to 10 uV), and within 2.0 uV with 48 operating points taken afresh at six codes and printed in full.
 
 ## What was run
 
