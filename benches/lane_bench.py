@@ -43,7 +43,7 @@ TRACK_STATUS = 0x5
 # Seven near bits, a 50 uV grid for the rest and a 4 ps phase step keep a slicer's margin near 20 CPU s.
 EYE_OPTIONS = {"near_bits": 7, "resolution": 50e-6, "step": 4e-12}
 RECORD_STEP = 2e-12
-BLOCK_DECKS = ("th_quad_tran", "th_quad_noise", "ctle_noise", "summer_tap", "slicer_dc", "slicer_eslicer",
+BLOCK_DECKS = ("th_quad_hold", "th_quad_noise", "ctle_noise", "summer_noise", "slicer_dc", "slicer_eslicer",
                "slicer_noise")
 
 
@@ -401,7 +401,8 @@ def block_deck(corner, name):
     """One of the project's block benches at this corner, its figures as printed.
 
     The deck runs in its own folder with the corner's header and cells in front of it, as signoff
-    would run it, and an operating point it writes must lie within the rails.
+    would run it. An operating point it writes must lie within the rails, with the termination's centre
+    tap on its divider value, as the benches' own operating-point check asks.
     """
     folder = corner.folder / name
     folder.mkdir(exist_ok=True)
@@ -412,7 +413,10 @@ def block_deck(corner, name):
     cpu = spice.run(deck)
     point = folder / "op_check.raw"
     if point.exists():
-        operating.check_rails(spice.read_raw(point), corner.vdd, f"{name} operating point")
+        values = spice.read_raw(point)
+        operating.check_rails(values, corner.vdd, f"{name} operating point")
+        if "v(vcm)" in values:
+            operating.check_vcm(values["v(vcm)"], corner.vdd, f"{name} operating point")
     try:
         return record.figures((folder / f"{name}.log").read_text(), name), cpu
     except record.RecordError as error:
@@ -420,19 +424,21 @@ def block_deck(corner, name):
 
 
 def block_figures(corner):
-    """T/H, CTLE, summer and slicer figures of the record, from the block benches. The T/H's tracking
-    bandwidth comes from the front-end pulse instead, where the hold capacitor follows the CTLE output."""
+    """T/H, CTLE, summer and slicer figures of the record, from the block benches, and the noise figures that
+    the model bench prints for the project rows. The T/H's tracking bandwidth comes from the front-end pulse
+    instead, where the hold capacitor follows the CTLE output."""
     found, cpu = {}, 0.0
     for name in BLOCK_DECKS:
         found[name], spent = block_deck(corner, name)
         print(f"# {name}: {spent:.0f} CPU s", flush=True)
         cpu += spent
     try:
-        (th_noise_mv,) = record.pick(found["th_quad_noise"], "th_quad_noise", "output_noise_mv")
-        droop_uv, feedthrough_db, pedestal_mv = record.pick(found["th_quad_tran"], "th_quad_tran", "droop_uv",
+        th_sampled_mv, th_noise_mv = record.pick(found["th_quad_noise"], "th_quad_noise", "sampled_noise_mv",
+                                                 "output_noise_mv")
+        droop_uv, feedthrough_db, pedestal_mv = record.pick(found["th_quad_hold"], "th_quad_hold", "droop_uv",
                                                             "feedthrough_db", "pedestal_mv")
         (ctle_noise_uv,) = record.pick(found["ctle_noise"], "ctle_noise", "input_noise_uv")
-        (summer_noise_mv,) = record.pick(found["summer_tap"], "summer_tap", "out_noise_mv")
+        (summer_noise_mv,) = record.pick(found["summer_noise"], "summer_noise", "out_noise_mv")
         offset_mv, e_offset_mv, trim_step_mv = record.pick(found["slicer_dc"], "slicer_dc", "offset_mv",
                                                            "e_offset_mv", "trim_step_mv")
         (slicer_noise_mv,) = record.pick(found["slicer_noise"], "slicer_noise", "noise_mv")
@@ -444,7 +450,9 @@ def block_figures(corner):
     slicers = {"slicer_offset": [offset_mv * 1e-3] * 4 + [e_offset_mv * 1e-3], "trim_step": trim_step_mv * 1e-3,
                "slicer_noise": slicer_noise_mv * 1e-3}
     noise = {"ctle_noise": ctle_noise_uv * 1e-6, "summer_noise": summer_noise_mv * 1e-3}
-    return th, slicers, thresholds, noise, cpu
+    reported = {"th_sampled_noise_mv": th_sampled_mv, "th_output_noise_mv": th_noise_mv,
+                "ctle_input_noise_uv": ctle_noise_uv}
+    return th, slicers, thresholds, noise, reported, cpu
 
 
 # CHANNEL SETTLING
@@ -637,7 +645,7 @@ def block_record(corner):
     victim_fit, fext_fit, settle = timed("channel fits", channel_fits, corner)
     t_pulse, (pulse, pulse_fext), hold_pulse, input_cm, (t_kick, kick, kick_peak) = timed(
         "front-end pulse", front_end_pulse, corner)
-    th, slicers, thresholds, noise, deck_cpu = timed("block decks", block_figures, corner)
+    th, slicers, thresholds, noise, reported, deck_cpu = timed("block decks", block_figures, corner)
     try:
         th["th_bandwidth"] = record.track_bandwidth(t_pulse, pulse, hold_pulse)
         clock_delay = record.clock_delays(p0_rises, instants)
@@ -651,7 +659,8 @@ def block_record(corner):
     except record.RecordError as error:
         raise spice.SimulationError(str(error))
     extras = {"transfer": transfer, "tap_curves": tap_curves, "settle": settle, "input_cm": input_cm,
-              "kick_peak": kick_peak, "t_pulse": t_pulse, "pulse": pulse, "deck_cpu": deck_cpu}
+              "kick_peak": kick_peak, "t_pulse": t_pulse, "pulse": pulse, "deck_cpu": deck_cpu,
+              "reported": reported}
     return blocks, extras
 
 
@@ -776,6 +785,7 @@ def main():
                       "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
                       "block_deck_cpu_s": extras["deck_cpu"],
                       "bench_cpu_s": cpu_seconds()})
+        model.update(extras["reported"])
         for key, value in model.items():
             print(f"{key} = {value:.6g}")
         return

@@ -49,16 +49,16 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | th_bandwidth | the single pole that best maps that victim pulse at the CTLE output onto the same pulse on slice 0's hold capacitor (least squares, free gain, which must lie within 0.8 to 1.2) |
 | kick_offset, kick_gain | the clocked step run less the held one at the opening slice's sampling edge, per volt of step, placed one UI before the sampling instant |
 | th_gain | held output over a 50 mV input, median over the four codes of the sampling-instant deck |
-| th_droop, th_feedthrough, th_pedestal | `th_quad_tran`: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`) |
-| th_noise | `th_quad_noise`: held output noise with the summers as load |
+| th_droop, th_feedthrough, th_pedestal | `th_quad_hold`, which runs the circuit, stimulus and measures of `th_quad_tran` with slice 0 first opening at 0.2 ns instead of 2 ns and prints only what the record reads: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`). All three equal those of `th_quad_tran` in every printed digit at tt, slow and fast (317.13 uV, -36.3497 dB and -0.0597 mV at tt, schematic, runs in the track-and-hold notes under Record deck) |
+| th_noise | `th_quad_noise` unchanged: held output noise with the summers as load. The model bench also prints its `th_sampled_noise_mv` and `th_output_noise_mv` for the project rows |
 | taps | the lane bench's tap transfer, -300 to +300 mV at ten codes; the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
 | slicer_offset, trim_step | `slicer_dc`: the data slicer's offset at code 32 for d0 to d3, the error slicer's for e, the mean trim step |
 | threshold_codes, threshold_volts | `slicer_eslicer`: threshold against code for the positive sign, less its value at code 0 |
 | slicer_noise | `slicer_noise`: decision statistics |
-| ctle_noise, summer_noise | `ctle_noise` (pad-referred, 1 MHz to 2 GHz) and `summer_tap` (output noise) |
+| ctle_noise, summer_noise | `ctle_noise` unchanged (pad-referred, 1 MHz to 2 GHz), whose figure the model bench also prints as `ctle_input_noise_uv` for the project row, and `summer_noise`, the `.noise` analysis of `summer_tap` alone (output noise with main at code 127 and pre and post at 0, at the held common mode read from the real th_quad). It equals `summer_tap` in every printed digit at tt, slow and fast (0.892254 mV at tt, schematic, runs in the summer notes under Benches) in 6 CPU s against 124 s at tt |
 | pi_phase, clock_delay | the sampling-instant deck: the four slices' instants and P0's rise at codes 0, 32, 64 and 96, each code held eight periods, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it |
 
-The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
+The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails or puts vcm more than 10 mV off its divider value. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
 
 The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
 

@@ -39,6 +39,10 @@ The tap DAC steers seven binary-weighted NMOS current sources to `io` or `ic`. E
 | settle_ps | ±200 mV step on main, from its input crossing to the last time the output is outside 1 % of its step |
 | settle_from_source_ps | the same, timed from the bench source |
 
+The circuit of `summer_tap` (supply, front end and th_quad at rest, codes, tap DACs, held samples, summer and slicers) lives in `benches/summer_fixture.sp`, which `summer_noise` includes as well. The model and lane benches take the summer's noise for the block record from `summer_noise`. It reads the held common mode from the real th_quad, writes one operating point with main at code 127 and pre and post at 0 for the operating-point check, and runs the `.noise` analysis of `summer_tap` in that state.
+
+At tt `summer_noise` printed 0.892254 mV, equal in every digit to `summer_tap` in the model bench's record run of commit 645c071. At slow and fast it printed 0.933362 and 0.851149 mV, equal to `summer_tap` run beside it (schematic, run folders `thdecks/tt`, `thdecks/slow` and `thdecks/fast`). It took 6, 7 and 6 CPU s, against 124 s for `summer_tap` in the record run at tt and 133 and 106 s at slow and fast. The full `summer_tap` printed a byte-identical log at tt before and after its circuit moved into the include (`signoff sim signoff/rx.toml summer_tap --corner tt`, run folders `thdecks/old_summer` and `thdecks/new_summer`).
+
 `tapdac` sweeps the code from 0 to 127 in one DC sweep with every output held at 0.8 V. DNL is taken from each output's own end-point LSB, and the worst over the four outputs is printed.
 
 ## Results (schematic)

@@ -52,7 +52,26 @@ The block has its own supply source, so supply_ma counts th_quad alone, with its
 | th_quad_noise | output_noise_mv | output noise density at h0 weighted by the summer's response from h0 to its output, normalised to its gain at 10 MHz, 1 MHz to 20 GHz |
 | th_quad_noise | output_noise_20g_mv | the output noise at h0 with no weighting |
 
-The project rows in `signoff/rx.toml` hold these figures at tt, slow and fast: gain (0.7 to 0.95), settle_error_pct and held_error_pct (1 %), droop_uv (1000 uV, run at 95 C at every corner), feedthrough_db (-30 dB), sampled and output noise (0.4 mV) and gap_ps (20 ps).
+The project rows in `signoff/rx.toml` hold these figures at tt, slow and fast: gain (0.7 to 0.95), settle_error_pct and held_error_pct (1 %), droop_uv (1000 uV, run at 95 C at every corner), feedthrough_db (-30 dB), sampled and output noise (0.4 mV) and gap_ps (20 ps). The two noise rows read `th_sampled_noise_mv` and `th_output_noise_mv` from the model bench, which runs `th_quad_noise` unchanged for its block record, so the deck runs once a corner in each of the model and lane benches and not in a bench of its own.
+
+### Record deck
+
+The model and lane benches take droop_uv, feedthrough_db and pedestal_mv for the block record from `th_quad_hold`, not from `th_quad_tran`. Both decks include `benches/th_quad_tran_fixture.sp`, which holds the supplies, front end, clocks, input and load, and each sets only t0, the first opening of slice 0. `th_quad_hold` opens slice 0 at 0.2 ns instead of 2 ns, because its operating point is a steady state with every slice in hold, and it stops at 19.6 ns, just after the feedthrough window. It keeps every measure that the three figures need (the low and high held levels for gain and pedestal, the droop hold and the feedthrough hold) and drops the settling, held error, output drift and supply current. The lane bench checks its operating point against the rails and vcm as `benches/op_check.py` does.
+
+Nothing else can go. Period 0 takes the slices from their operating point (about 0 V differential on the hold capacitors) to the low level, and period 2 does the same for the high level, where the first sample after a step is off by the held error. The 5 ps step stays too, because at 10 ps droop_uv moved by 2.4 uV at tt. The cut is therefore 8 % of the time points (4090 against 4450).
+
+`th_quad_hold` printed gain, droop_uv, feedthrough_db and pedestal_mv equal to those of `th_quad_tran` in every printed digit at all three corners (schematic). At tt the reference is the model bench's record run of commit 645c071, and at slow and fast both decks ran through the lane bench's `block_deck` on the reference corner files (run folders `thdecks/slow` and `thdecks/fast`).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| gain | 0.877224 | 0.869585 | 0.871021 |
+| droop_uv | 317.13 | 644.225 | 713.944 |
+| feedthrough_db | -36.3497 | -30.9861 | -37.2533 |
+| pedestal_mv | -0.0597087 | -0.144586 | -0.033206 |
+
+The saving is smaller than the CPU spread of the loaded machine (load 4 to 7 on 8 cores). `th_quad_hold` took 21 CPU s at tt in `thdecks/tt` against 40 s for `th_quad_tran` in the record run, 35 against 33 s at slow and 25 against 21 s at fast. Four back-to-back pairs at tt took 33, 37, 23 and 21 s against 34, 36, 24 and 28 s, 7 % less on average. The full `th_quad_tran` printed a byte-identical log at tt and at tt with 95 C before and after its fixture moved into the include (`signoff sim signoff/rx.toml th_quad_tran --corner tt`, run folders `thdecks/old_th_quad_tran` and `thdecks/new_th_quad_tran`).
+
+We also tried a deck that starts at zero input, reads the pedestal from the first sample and needs one period less. It moved droop_uv by 3.7 uV (1.2 %) at tt, where the input had stepped by 0.2 V instead of 0.4 V two periods before the droop hold, and its pedestal read exactly 0 in the symmetric schematic against -0.060 mV. It was not kept.
 
 ## Results (schematic)
 
