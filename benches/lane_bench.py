@@ -28,9 +28,10 @@ HELD_LEVELS = (-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2, 0.3)  # V differential, 
 TAP_SMALL = 0.05
 TAP_HOLD = 1e6  # s of pseudo-time at each held level
 PHASE_CODES = (0, 32, 64, 96)  # quadrant corners; sixteen apart moved no instant by more than 1.2 ps from the line
-PHASE_FIRST = 7  # periods of the first code from the operating point, while the clock buffers' coupling settles
+PHASE_FIRST = 9  # periods of the first code from the operating point, while the clock buffers' coupling settles
 PHASE_HOLD = 8  # periods at each later code; pi applies a new code about three periods after its pins change
-PHASE_TOLERANCE = 2e-12
+PHASE_READ = 3  # periods read at the end of each code; the 25 ps step alone moves an instant by up to 4 ps
+PHASE_TOLERANCE = 2e-12  # drift a period over the periods read
 LANE_STEP = 25e-12
 PHASE_STEP = LANE_STEP  # the instants as the lane's own time step gives them
 STEP_HIGH = 100  # UI, the front-end pulse ends two short of it
@@ -47,6 +48,8 @@ TRACK_STATUS = 0x5
 # Seven near bits, a 50 uV grid for the rest and a 4 ps phase step keep a slicer's margin near 20 CPU s.
 EYE_OPTIONS = {"near_bits": 7, "resolution": 50e-6, "step": 4e-12}
 RECORD_STEP = 2e-12
+EYE_SHIFT_STEP = 5e-12
+BATHTUB_STEP = 8e-12
 BLOCK_DECKS = ("th_quad_hold", "th_quad_noise", "ctle_noise", "summer_noise", "slicer_dc", "slicer_eslicer",
                "slicer_noise")
 
@@ -86,19 +89,23 @@ def deck_start(corner, title, lane=False, reference=True):
     return lines
 
 
-def clock_sources(vdd, stop):
-    """The bench's quadrature clocks to stop, as behavioural sources of the same corners as a pulse train."""
+def clock_sources(vdd, stop, settled=False):
+    """The bench's quadrature clocks to stop, as behavioural sources of the same corners as a pulse train.
+
+    Settled, each pair rests at its crossing level until its first edge, so the operating point leaves the
+    AC-coupled clock buffers at their running average rather than a full swing off it.
+    """
     low, high = vdd - 0.6, vdd - 0.2
     rise = 40e-12 / 0.6
     lines = ["", "* QUADRATURE CLOCKS"]
     for name, lag in (("ci", 0.0), ("cq", UI)):
         start = lag + START_DELAY - rise / 2
         for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            times, volts = [0.0], [first]
+            times, volts = [0.0], [0.5 * (low + high) if settled else first]
             edge = start
             while edge < stop + PERIOD:
                 times += [edge, edge + rise, edge + PERIOD / 2, edge + PERIOD / 2 + rise]
-                volts += [first, second, second, first]
+                volts += [volts[-1] if edge == start else first, second, second, first]
                 edge += PERIOD
             lines += sources.pwl_lines(f"{name}_{side}", f"{name}_{side}_src", times, volts, behavioural=True)
             lines.append(f"R{name}_{side} {name}_{side}_src {name}_{side} 50")
@@ -240,23 +247,20 @@ def lane_wires(nets):
     return [found[net] for net in sorted(found)]
 
 
-def clock_blocks(corner, divider=False):
+def clock_blocks(corner):
     """pi, ckbuf and th_quad with the instance names and net names of rx_lane, and the lane's wires on the
-    clock nets. With divider, div5 loads p0 as in the lane."""
+    clock nets."""
     clock_nets = {"oi_p", "oi_n", "oq_p", "oq_n", "esck"} | {f"p{k}" for k in range(4)} | {f"sck{k}" for k in range(4)}
     lines = [instance(corner, "Xpi", "pi", {**{f"c{k}": f"pi_c{k}" for k in range(7)}, "iref": "ib_pi"}),
              instance(corner, "Xckbuf", "ckbuf", {}),
              instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
     lines += [f"Cload_{clock} {clock} 0 20f" for clock in ("sck0", "sck1", "sck2", "sck3", "esck")]
-    if divider:
-        lines.append(instance(corner, "Xdiv", "div5", {"ck": "p0"}))
-        clock_nets |= {"wclk", "ld0", "ld1", "ld2", "ld3"}
     return lines + lane_wires(clock_nets)
 
 
 def sampling_phases(corner):
     """Sampling instants of the four slices against the interpolator code, P0's rise before them, and the
-    track-and-hold gain, with pi, ckbuf, th_quad and div5 on the bench clocks and the lane's wires."""
+    track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks and the lane's wires."""
     folder = corner.folder
     lines = deck_start(corner, "sampling instants")
     # The pi decoder and registers sit still between code changes, and bypass skips their evaluation. It
@@ -264,11 +268,11 @@ def sampling_phases(corner):
     lines += [".option bypass=1", "", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_ctle ib_ctle 0 30k", "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k",
               "Rload_post ib_post 0 30k"]
-    lines += clock_blocks(corner, divider=True)
+    lines += clock_blocks(corner)
     lines += ["Vin_p in_p_src 0 0.475", "Rin_p in_p_src ctle_p 400", "Vin_n in_n_src 0 0.425",
               "Rin_n in_n_src ctle_n 400"]
     stop = phase_ends()[-1]
-    lines += clock_sources(corner.vdd, stop)
+    lines += clock_sources(corner.vdd, stop, settled=True)
     lines += stepped_codes(PHASE_CODES, phase_ends(), corner.vdd)
     operating_raw, raw = folder / "phases_op.raw", folder / "phases.raw"
     probes = ["p0", "sck0", "sck1", "sck2", "sck3", "oi_p", "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"]
@@ -290,7 +294,8 @@ def phase_ends():
 
 
 def phase_table(data, vdd):
-    """The instants read from the last two periods of each code, after the settling check."""
+    """The instants of each code, each the mean over its last three periods referred to the last, after the
+    settling check on their drift."""
     t = data["time"]
     level = vdd / 2
     try:
@@ -302,25 +307,33 @@ def phase_table(data, vdd):
     instants, p0, gains = [], [], []
     for code, end in zip(PHASE_CODES, phase_ends()):
         end -= PERIOD / 2
-        last = falls[0][(falls[0] >= end - 2 * PERIOD) & (falls[0] < end)]
-        if last.size != 2:
-            raise spice.SimulationError(f"slice 0 sampled {last.size} times in the last two periods of code {code}")
-        moving = abs(last[1] - last[0] - PERIOD)
-        if moving > PHASE_TOLERANCE:
-            raise spice.SimulationError(f"pi has not settled at code {code}: the last two instants differ by "
-                                        f"{moving * 1e12:.1f} ps")
-        row = [last[1]]
+        last = falls[0][(falls[0] >= end - PHASE_READ * PERIOD) & (falls[0] < end)]
+        if last.size != PHASE_READ:
+            raise spice.SimulationError(f"slice 0 sampled {last.size} times in the last {PHASE_READ} periods of "
+                                        f"code {code}")
+        drift = abs((last[-1] - last[0]) / (PHASE_READ - 1) - PERIOD)
+        if drift > PHASE_TOLERANCE:
+            raise spice.SimulationError(f"pi has not settled at code {code}: its instants drift "
+                                        f"{drift * 1e12:.1f} ps a period")
+        referred = (PHASE_READ - 1 - np.arange(PHASE_READ)) * PERIOD
+        row = [float(np.mean(last + referred))]
         for k in (1, 2, 3):
-            later = falls[k][(falls[k] > last[1]) & (falls[k] < last[1] + PERIOD)]
-            if later.size == 0:
-                raise spice.SimulationError(f"slice {k} did not sample after slice 0 at code {code}")
-            row.append(later[0])
-        before = rises[rises < last[1]]
-        if before.size == 0:
-            raise spice.SimulationError(f"no P0 rise before slice 0's instant at code {code}")
+            later = []
+            for fall in last:
+                found = falls[k][(falls[k] > fall) & (falls[k] < fall + PERIOD)]
+                if found.size == 0:
+                    raise spice.SimulationError(f"slice {k} did not sample after slice 0 at code {code}")
+                later.append(found[0])
+            row.append(float(np.mean(np.array(later) + referred)))
+        before = []
+        for fall in last:
+            found = rises[rises < fall]
+            if found.size == 0:
+                raise spice.SimulationError(f"no P0 rise before slice 0's instant at code {code}")
+            before.append(found[-1])
         instants.append(row)
-        p0.append(before[-1])
-        gains.append(float(np.interp(last[1] + 1e-9, t, held)) / 0.05)
+        p0.append(float(np.mean(np.array(before) + referred)))
+        gains.append(float(np.interp(last[-1] + 1e-9, t, held)) / 0.05)
     return np.array(PHASE_CODES), np.array(instants), np.array(p0), float(np.median(gains))
 
 
@@ -703,6 +716,7 @@ def lane_deck(corner, settings, count, start=None):
     probes += [f"xlane.{name}" for name in ("ctle_p", "ctle_n", "vcm", "xckbuf.vb", "ib_main")]
     for n in range(4):
         probes += [f"xlane.sum{n}_p", f"xlane.sum{n}_n", f"xlane.sck{n}", f"xlane.dec{n}_p", f"xlane.p{n}",
+                   f"xlane.h{n}_p", f"xlane.h{n}_n",
                    f"xlane.xth.trk{n}"]
     saved = " ".join(f"v({name})" for name in probes) + " i(vdd)"
     raw = folder / "lane.raw"
@@ -816,7 +830,7 @@ def train(corner, path, offsets=(0, 100, -100)):
 # MODEL
 
 
-def model_figures(blocks, trained):
+def model_figures(blocks, trained, folder):
     """hmargin from the locked-phase histograms at +-100 ppm, and the statistical eye with and without the FIR."""
     figures, notes = {}, [f"# {stateye.assumptions()}"]
     measured = {}
@@ -855,6 +869,24 @@ def model_figures(blocks, trained):
     figures["model_eye_height_mv"] = min(trained_eyes) * 1e3
     figures["model_eye_height_fir_off_mv"] = min(flat_eyes) * 1e3
     figures["locked_phase_from_peak_ps"] = (phase - entry["peak"]) * 1e12
+
+    # BATHTUB
+    # Slice 0's phase from the held pulse's peak, with the locked phases and the instant that the phase
+    # table and clock delay give at the trained code, which is where the lane samples.
+    peak = entry["peak"]
+    sweep = np.arange(-0.75 * UI, 0.75 * UI + 1e-13, BATHTUB_STEP)
+    curves, worst = stateye.bathtub(blocks, codes, peak + sweep, **options)
+    instant = blocks.pi_phase[codes["pi_code"]] + blocks.clock_delay[0]
+    figures["predicted_instant_from_peak_ps"] = ((instant - peak + UI / 2) % UI - UI / 2) * 1e12
+    marks = [f"# locked_{ppm}ppm_ps {(np.mean(trained[ppm]['phases']) - peak) * 1e12:.1f}" for ppm in trained
+             if trained[ppm]["status"] == TRACK_STATUS]
+    marks.append(f"# predicted_instant_ps {figures['predicted_instant_from_peak_ps']:.1f}")
+    rows = [f"{x * 1e12:.1f} " + " ".join(f"{value:.4e}" for value in (*column, high))
+            for x, column, high in zip(sweep, curves.T, worst)]
+    (folder / "bathtub.txt").write_text("\n".join(
+        [f"# {blocks.corner}: BER at the data threshold against slice 0's phase from the held pulse's peak, "
+         f"0 ppm codes, {stateye.assumptions()}", *marks, "phase_ps slicer0 slicer1 slicer2 slicer3 worst", *rows])
+        + "\n")
     return figures, notes
 
 
@@ -869,14 +901,21 @@ def main():
 
     # BLOCKS
     try:
+        record_cpu = cpu_seconds()
         blocks, extras = block_record(corner)
+        record_cpu = cpu_seconds() - record_cpu
     except (spice.SimulationError, operating.OperatingPointError) as error:
         raise SystemExit(f"{name}: {error}")
+    print(f"record_cpu_s = {record_cpu:.6g}", flush=True)
     record_path = corner.folder / "blocks.json"
     model_blocks.save(blocks, record_path)
     transfer, tap_curves, settle = extras["transfer"], extras["tap_curves"], extras["settle"]
     for line in blocks.noise_report():
         print(line)
+    # The noise rows read these from the model bench, so they are printed before training can fail.
+    if model_only:
+        for key, value in extras["reported"].items():
+            print(f"{key} = {value:.6g}", flush=True)
 
     # TRAINING AND MODEL
     # The lane needs the codes at 0 ppm alone, and the model's figures only the model bench.
@@ -884,7 +923,7 @@ def main():
     trained = timed("training", train, corner, record_path, offsets)
     if model_only:
         try:
-            model, notes = timed("model figures", model_figures, blocks, trained)
+            model, notes = timed("model figures", model_figures, blocks, trained, corner.folder)
         except ModelError as error:
             raise SystemExit(f"{name}: {error}")
         for line in notes:
@@ -894,7 +933,6 @@ def main():
                       "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
                       "block_deck_cpu_s": extras["deck_cpu"],
                       "bench_cpu_s": cpu_seconds()})
-        model.update(extras["reported"])
         for key, value in model.items():
             print(f"{key} = {value:.6g}")
         return
@@ -952,31 +990,60 @@ def main():
         supply = -data["i(vdd)"] if "i(vdd)" in data else -data["vdd#branch"]
         energy = measure.energy_pj_per_bit(t, supply, vdd, window_start, window_stop, BITS_CHECKED)
 
-        # EYE CENTRE AGAINST THE SAMPLING INSTANTS
-        # The centre is read from the T/H input with the lane's own tap weights, and set
-        # against the mean of the instants at which the slices really sampled.
+        # SAMPLING INSTANTS AGAINST THE MODEL'S
+        # The model's frame has no start delay, so its instants move forward by it.
         slices = [measure.sampling_instants(t, track[n], level, offset, delay, UI) for n in range(4)]
         instants = np.concatenate([falls for falls, _ in slices])
         labels = np.concatenate([labels for _, labels in slices])
         inside = (labels >= settle) & (labels < settle + BITS_CHECKED)
         sampled = measure.mean_delay(instants[inside], labels[inside], offset, UI)
+        predicted = replay.instants_for(blocks, settings["pi"], count)
+        windowed = [falls[(found >= settle) & (found < settle + BITS_CHECKED)] for falls, found in slices]
+        instant_errors, instant_worst = measure.instant_errors(windowed, [p + START_DELAY for p in predicted], PERIOD)
+        instant_shift = float(np.mean(instant_errors))
+
+        # EYE ON THE HELD SAMPLES
+        # Each held sample is read on its follower when the summer reads it as main, two UI after
+        # sampling, and mapped back onto the T/H input by the aperture fit, so that the eye can be
+        # swept against the instant through the taps' measured transfer.
         ctle = data["v(xlane.ctle_p)"] - data["v(xlane.ctle_n)"]
-        weights = tuple((-1) ** settings[sign] * float(np.interp(settings[tap], *transfer[tap]))
-                        for tap, sign in (("pre", "sp"), ("main", "sm"), ("post", "so")))
-        around = offset + sampled + np.arange(-UI, UI, 5e-12)
-        centre, _, width = measure.eye_centre(t - settle * UI, ctle, UI, sent[settle:settle + BITS_CHECKED],
-                                              weights, around)
+        held_samples = np.concatenate([np.interp(falls + 2 * UI, t, data[f"v(xlane.h{n}_p)"] - data[f"v(xlane.h{n}_n)"])
+                               for n, (falls, _) in enumerate(slices)])
+        groups = np.concatenate([np.full(falls.size, n) for n, (falls, _) in enumerate(slices)])
+        aperture = measure.aperture_fit(t, ctle, instants[inside], held_samples[inside])
+
+        def summer(pre, main, post):
+            return blocks.summer(codes_trained, pre, main, post)
+
+        shifts = np.arange(-UI, UI + 1e-13, EYE_SHIFT_STEP)
+        lane_heights = measure.held_eye(t, ctle, instants, labels, aperture, summer, sent, settle, BITS_CHECKED,
+                                        shifts, groups)
+        lane_edges = measure.open_range(shifts, lane_heights)
+        held_height = float(np.interp(0.0, shifts, lane_heights))
+
+        # MODEL EYE AT ITS OWN INSTANTS
+        # No noise or jitter, the lane's codes and bits, every instant shifted together.
+        victim_bits, aggressor_bits = sources.prbs7(count), sources.prbs15(count)
+        model_heights = []
+        for shift in shifts:
+            shifted = replay.summer_outputs(blocks, codes_trained, victim_bits, aggressor_bits, predicted, first=settle,
+                                            count=BITS_CHECKED, labels=True, shift=float(shift))
+            model_heights.append(measure.lane_eye(shifted, sent, settle, BITS_CHECKED)[0])
+        model_edges = np.array(measure.open_range(shifts, model_heights)) + instant_shift
+        left_error, right_error, edge_error = measure.edge_errors(model_edges, lane_edges)
 
         # MODEL REPLAY OF THE WINDOW
-        # The model's frame has no start delay, so the lane's instants move back by it.
+        # At the instants where the lane's slices really sampled.
         falls = [np.asarray(falls) - START_DELAY for falls, _ in slices]
-        victim_bits, aggressor_bits = sources.prbs7(count), sources.prbs15(count)
         replayed = replay.summer_outputs(blocks, codes_trained, victim_bits, aggressor_bits, falls, first=settle,
                                          count=BITS_CHECKED, labels=True)
-        model_eye, _, model_heights = measure.lane_eye(replayed, sent, settle, BITS_CHECKED)
+        model_eye, _, model_slicer_heights = measure.lane_eye(replayed, sent, settle, BITS_CHECKED)
         agreement = replay.agreement_pct(model_eye, eye)
     except (measure.MeasurementError, replay.ReplayError) as error:
         raise SystemExit(f"lane bench: {error}")
+    (corner.folder / "lane_eye_sweep.txt").write_text(
+        "shift_ps lane_mv model_mv\n" + "".join(f"{shift * 1e12:.1f} {lane * 1e3:.3f} {model * 1e3:.3f}\n"
+                                                for shift, lane, model in zip(shifts, lane_heights, model_heights)))
 
     # OPERATING POINT
     window = (t >= window_start) & (t <= window_stop)
@@ -990,13 +1057,29 @@ def main():
         "eye_height_mv": eye * 1e3,
         "eye_height_worst_slicer": worst,
         **{f"eye_height_slicer{n}_mv": height * 1e3 for n, height in enumerate(heights)},
-        "eye_width_ui": width / UI,
-        "eye_centre_offset_ps": abs(centre - (offset + sampled)) * 1e12,
+        "eye_width_ui": (lane_edges[1] - lane_edges[0]) / UI,
+        "eye_left_ps": lane_edges[0] * 1e12,
+        "eye_right_ps": lane_edges[1] * 1e12,
+        "sampling_offset_ps": -0.5 * (lane_edges[0] + lane_edges[1]) * 1e12,
+        "eye_centre_offset_ps": abs(0.5 * (lane_edges[0] + lane_edges[1])) * 1e12,
+        "held_eye_height_mv": held_height * 1e3,
+        "aperture_delay_ps": aperture[1] * 1e12,
+        "aperture_gain": aperture[0],
+        "aperture_residual_mv": aperture[3] * 1e3,
+        "instant_measured_ps": (sampled - delay) * 1e12,
+        "instant_predicted_ps": (sampled - delay + instant_shift) * 1e12,
+        **{f"instant_error_slice{n}_ps": error * 1e12 for n, error in enumerate(instant_errors)},
+        "model_instant_error_ps": abs(instant_errors[instant_worst]) * 1e12,
+        "model_eye_left_ps": model_edges[0] * 1e12,
+        "model_eye_right_ps": model_edges[1] * 1e12,
+        "model_eye_left_error_ui": left_error / UI,
+        "model_eye_right_error_ui": right_error / UI,
+        "model_eye_edge_error_ui": edge_error / UI,
         "sampling_delay_ps": sampled * 1e12,
         "label_delay_ps": delay * 1e12,
         "energy_pj_per_bit": energy,
         "eye_height_model_mv": model_eye * 1e3,
-        **{f"eye_height_model_slicer{n}_mv": height * 1e3 for n, height in enumerate(model_heights)},
+        **{f"eye_height_model_slicer{n}_mv": height * 1e3 for n, height in enumerate(model_slicer_heights)},
         "eye_height_model_error_pct": agreement,
         "pi_code": settings["pi"],
         "tap_pre_code": settings["pre"] * (-1) ** settings["sp"],

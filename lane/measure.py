@@ -386,12 +386,13 @@ def aperture_fit(time, wave, instants, held, span=200e-12, step=1e-12):
     return float(gain), float(delay), float(offset), residual
 
 
-def held_eye(time, wave, instants, labels, fit, summer, sent, first, count, shifts):
+def held_eye(time, wave, instants, labels, fit, summer, sent, first, count, shifts, groups=None):
     """Eye height at the summer output against a shift of every sampling instant, from the held samples.
 
     Bit n, sampled at the instant labelled n, is held as gain wave(t + shift - delay) + offset from the
     aperture fit, and summer(pre, main, post) gives its output from the held bits n + 1, n and n - 1.
-    Returns the height at each shift.
+    With groups (one per instant, the slicer that decides it) the height is the worst group's. Returns the
+    height at each shift.
     """
     time, wave = _checked(time, wave)
     instants = np.asarray(instants, dtype=float)
@@ -413,6 +414,14 @@ def held_eye(time, wave, instants, labels, fit, summer, sent, first, count, shif
         raise MeasurementError(f"{int(np.count_nonzero(order < 0))} bits of the window are not sampled")
     sampled = instants[order]
     bits = sent[first:first + count]
+    if groups is None:
+        members = [np.arange(count)]
+    else:
+        groups = np.asarray(groups)
+        if groups.shape != labels.shape:
+            raise MeasurementError("groups and labels differ in shape")
+        decided = groups[order][1:-1]
+        members = [np.nonzero(decided == group)[0] for group in np.unique(decided)]
     heights = []
     for shift in np.asarray(shifts, dtype=float):
         points = sampled + shift - delay
@@ -420,7 +429,7 @@ def held_eye(time, wave, instants, labels, fit, summer, sent, first, count, shif
             raise MeasurementError("a shifted instant lies outside the record")
         x = gain * np.interp(points, time, wave) + offset
         y = np.asarray(summer(x[2:], x[1:-1], x[:-2]), dtype=float)
-        heights.append(eye_height(y, bits))
+        heights.append(min(eye_height(y[member], bits[member]) for member in members))
     return np.array(heights)
 
 

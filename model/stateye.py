@@ -253,3 +253,21 @@ def assumptions(input_noise=INPUT_NOISE, jitter=JITTER, ppm=None):
     text = f"model assumes {input_noise * 1e3:g} mV rms input noise, {jitter * 1e12:g} ps rms random jitter"
     return text + (f", {ppm:+g} ppm" if ppm is not None else ", +-100 ppm")
 
+
+
+# BATHTUB
+
+
+def bathtub(blocks, codes, phases, slicers=range(4), **options):
+    """BER at the data threshold against slice 0's phase for each data slicer, and the worst of them."""
+    curves = np.array([ber_curve(StatEye(blocks, codes, slicer, **options), phases) for slicer in slicers])
+    return curves, worst_ber(curves)
+
+
+def worst_ber(curves):
+    """The highest BER over slicers at each phase."""
+    curves = np.asarray(curves, dtype=float)
+    if curves.ndim != 2 or curves.shape[0] == 0 or not np.all(np.isfinite(curves)) or np.any(curves < 0) \
+            or np.any(curves > 1):
+        raise EyeError("BER curves are garbled")
+    return curves.max(axis=0)

@@ -460,3 +460,26 @@ def test_instant_errors_per_slice_and_worst_in_both_orders():
         measure.instant_errors(measured, [m + 900e-12 for m in measured], period)
     with pytest.raises(MeasurementError):
         measure.instant_errors(measured[:3], predicted, period)
+
+
+def test_held_eye_takes_the_worst_slicer():
+    time, wave, bits, instants, _ = held_lane()
+    labels = np.arange(127)
+    groups = labels % 4
+
+    def summer(pre, main, post):
+        # the slicer of bits 2, 6, 10 ... sits 1.5 above the others
+        return main + 1.5 * (np.arange(main.size) % 4 == 0)
+
+    shifts = np.array([0.0])
+    assert measure.held_eye(time, wave, instants, labels, (1, 0, 0), summer, bits, 2, 120, shifts, groups) \
+        == pytest.approx([2.0])
+    assert measure.held_eye(time, wave, instants, labels, (1, 0, 0), summer, bits, 2, 120, shifts) \
+        == pytest.approx([0.5])
+    for late, later in ((1, 3), (3, 1)):
+        skew = np.select([groups == late, groups == later], [250e-12, 300e-12], 0.0)
+        heights = measure.held_eye(time, wave, instants + skew, labels, (1, 0, 0), summer, bits, 2, 120, shifts,
+                                   groups)
+        assert heights == pytest.approx([1.0])
+    with pytest.raises(MeasurementError):
+        measure.held_eye(time, wave, instants, labels, (1, 0, 0), summer, bits, 2, 120, shifts, groups[:-1])

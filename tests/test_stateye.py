@@ -353,3 +353,22 @@ def test_replay_shift_moves_the_samples_and_keeps_the_labels(window):
     assert not np.allclose(late[0][0], plain[0][0])
     with pytest.raises(replay.ReplayError):
         replay.summer_outputs(figures, codes, victim, aggressor, instants, first=40, count=127, shift=1.2 * UI)
+
+
+def test_bathtub_worst_in_both_orders():
+    low, high = np.array([1e-15, 1e-9, 0.2]), np.array([1e-12, 1e-14, 0.3])
+    assert stateye.worst_ber([low, high]) == pytest.approx([1e-12, 1e-9, 0.3])
+    assert stateye.worst_ber([high, low]) == pytest.approx([1e-12, 1e-9, 0.3])
+    for garbled in ([], [[np.nan, 0.1]], [[0.1, 1.5]], [0.1, 0.2]):
+        with pytest.raises(stateye.EyeError):
+            stateye.worst_ber(garbled)
+
+
+def test_bathtub_of_a_triangle_pulse():
+    figures = record(lambda t: triangle(t, CENTRE, 0.05, UI / 2, UI / 2))
+    phases = CENTRE + np.array([-380e-12, 0.0, 380e-12])
+    curves, worst = stateye.bathtub(figures, CODES, phases, slicers=(0, 1))
+    assert curves.shape == (2, 3)
+    assert worst[1] < 1e-30
+    assert worst[0] > 1e-12 and worst[2] > 1e-12
+    assert worst == pytest.approx(curves.max(axis=0))
