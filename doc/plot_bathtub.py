@@ -50,10 +50,11 @@ def main(arguments=None):
         axis.semilogy(phase, np.maximum(table[:, 1 + slicer], 1e-40), linewidth=0.7, alpha=0.5,
                       label=f"slicer {slicer}")
     axis.semilogy(phase, np.maximum(table[:, 5], 1e-40), color="black", linewidth=1.4, label="worst slicer")
-    for name, value in marks.items():
-        if name.startswith("locked_"):
-            axis.axvline(value, color="tab:green", linestyle="--", linewidth=0.8)
-            axis.text(value, 1e-36, name[len("locked_"):-len("_ps")], rotation=90, fontsize=7, color="tab:green")
+    locked = {name[len("locked_"):-len("ppm_ps")]: value for name, value in marks.items() if name.startswith("locked_")}
+    for offset, value in locked.items():
+        axis.axvline(value, color="tab:green", linestyle="--", linewidth=0.8,
+                     label=f"locked phase, {', '.join(f'{int(k):+d}' for k in locked)} ppm" if offset == next(iter(locked))
+                     else None)
     axis.axvline(marks["predicted_instant_ps"], color="tab:blue", linestyle=":", label="model's instant at the code")
     if options.lane:
         axis.axvline(lane_instant(options.lane), color="tab:red", linestyle="-.", label="lane's measured instant")

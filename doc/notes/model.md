@@ -56,7 +56,7 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | threshold_codes, threshold_volts | `slicer_eslicer`: threshold against code for the positive sign, less its value at code 0 |
 | slicer_noise | `slicer_noise`: decision statistics |
 | ctle_noise, summer_noise | `ctle_noise` unchanged (pad-referred, 1 MHz to 2 GHz), whose figure the model bench also prints as `ctle_input_noise_uv` for the project row, and `summer_noise`, the `.noise` analysis of `summer_tap` alone (output noise with main at code 127 and pre and post at 0, at the held common mode read from the real th_quad). It equals `summer_tap` in every printed digit at tt, slow and fast (0.892254 mV at tt, schematic, runs in the summer notes under Benches) in 6 CPU s against 124 s at tt |
-| pi_phase, clock_delay | the sampling-instant deck: the four slices' instants and P0's rise at codes 0, 32, 64 and 96, each code held eight periods, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it |
+| pi_phase, clock_delay | the sampling-instant deck: pi, ckbuf and th_quad with rx_lane's own wire capacitors on the clock nets, the four slices' instants and P0's rise at codes 0, 32, 64 and 96 (the first from the operating point for nine periods, each later one for eight), each the mean over the last three periods of its code, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it (see The model on the lane's clock) |
 
 The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails or puts vcm more than 10 mV off its divider value. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
 
