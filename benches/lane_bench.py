@@ -43,8 +43,8 @@ TRACK_STATUS = 0x5
 # Seven near bits, a 50 uV grid for the rest and a 4 ps phase step keep a slicer's margin near 20 CPU s.
 EYE_OPTIONS = {"near_bits": 7, "resolution": 50e-6, "step": 4e-12}
 RECORD_STEP = 2e-12
-BLOCK_DECKS = ("th_quad_tran", "th_quad_noise", "ctle_noise", "summer_tap", "slicer_dc", "slicer_eslicer",
-               "slicer_noise")
+BLOCK_DECKS = ("th_quad_tran", "th_quad_noise", "ctle_noise", "summer_tap", "slicer_dc_record",
+               "slicer_eslicer_record", "slicer_noise_record")
 
 
 class Corner:
@@ -433,10 +433,10 @@ def block_figures(corner):
                                                             "feedthrough_db", "pedestal_mv")
         (ctle_noise_uv,) = record.pick(found["ctle_noise"], "ctle_noise", "input_noise_uv")
         (summer_noise_mv,) = record.pick(found["summer_tap"], "summer_tap", "out_noise_mv")
-        offset_mv, e_offset_mv, trim_step_mv = record.pick(found["slicer_dc"], "slicer_dc", "offset_mv",
-                                                           "e_offset_mv", "trim_step_mv")
-        (slicer_noise_mv,) = record.pick(found["slicer_noise"], "slicer_noise", "noise_mv")
-        thresholds = record.threshold_table(found["slicer_eslicer"])
+        offset_mv, e_offset_mv, trim_step_mv = record.pick(found["slicer_dc_record"], "slicer_dc_record",
+                                                           "offset_mv", "e_offset_mv", "trim_step_mv")
+        (slicer_noise_mv,) = record.pick(found["slicer_noise_record"], "slicer_noise_record", "noise_mv")
+        thresholds = record.threshold_table(found["slicer_eslicer_record"], "slicer_eslicer_record")
     except record.RecordError as error:
         raise spice.SimulationError(str(error))
     th = {"th_noise": th_noise_mv * 1e-3, "th_droop": droop_uv * 1e-6,

@@ -1,63 +1,7 @@
 slicer_dc: offset, trim step and range, and decision delay of the data and error slicers
 
 .include $ROOT/benches/slicer_fixture.sp
-
-.param vcm=1.25
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* CLOCK
-* One driver serves both slicers, as sck0 does in the lane.
-Vck ck_src vss pulse(0 {vdd} 0.1n 50p 50p 1.55n 3.2n)
-Rck ck_src ck 100
-Xck ck clk vdd vss slicer_clock_driver
-
-* SUMMER STAND-INS
-* The first edge decides the previous input, so the searched edge always follows
-* the opposite decision. The levels are set from the control section.
-Vd_p srcd_p vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
-Vd_n srcd_n vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
-Rd_p srcd_p ind_p 700
-Rd_n srcd_n ind_n 700
-Cw_ind_p ind_p vss 7.5f $ 50 um
-Cw_ind_n ind_n vss 7.5f $ 50 um
-Ve_p srce_p vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
-Ve_n srce_n vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
-Re_p srce_p ine_p 700
-Re_n srce_n ine_n 700
-Cw_ine_p ine_p vss 7.5f $ 50 um
-Cw_ine_n ine_n vss 7.5f $ 50 um
-
-* TRIM CODE
-Vt0 t0_src vss 0
-Vt1 t1_src vss 0
-Vt2 t2_src vss 0
-Vt3 t3_src vss 0
-Vt4 t4_src vss 0
-Vt5 t5_src vss {vdd}
-Rt0 t0_src t0 1k
-Rt1 t1_src t1 1k
-Rt2 t2_src t2 1k
-Rt3 t3_src t3 1k
-Rt4 t4_src t4 1k
-Rt5 t5_src t5 1k
-
-* THRESHOLD AT ZERO
-Vlow low_src vss 0
-Rlow low_src low 1k
-
-* DEVICES UNDER TEST
-Xdata ind_p ind_n clk outd_p outd_n t0 t1 t2 t3 t4 t5 vdd vss slicer
-Xerror ine_p ine_n clk oute_p oute_n t0 t1 t2 t3 t4 t5 low low low low low low low vdd vss eslicer
-Xloadd outd_p vdd vss slicer_load
-Xloade oute_p vdd vss slicer_load
-
-* DECISION TAKEN
-* Above 1.2 V once both latches have split by more than 1.2 V and each SR latch
-* output agrees with its latch by more than 1.2 V.
-Bdone done vss v = min(min((v(outd_p)-v(outd_n))*sgn(v(xdata.xn)-v(xdata.xp)), abs(v(xdata.xn)-v(xdata.xp))),
-+ min((v(oute_p)-v(oute_n))*sgn(v(xerror.xn)-v(xerror.xp)), abs(v(xerror.xn)-v(xerror.xp))))
+.include $ROOT/benches/slicer_dc_parts.sp
 
 .control
 * Every vector is made before the first analysis. One made later belongs to that
@@ -122,12 +66,6 @@ stop when v(done) > 1.2 when time > 3.2n
 * 5 ps step at tt, slow and fast, where 10 ps moved the trim ranges by a grid step.
 foreach c $order
   let code = $c
-  let n = 0
-  foreach source vt0 vt1 vt2 vt3 vt4 vt5
-    let level = rail * (floor(code / 2^n) - 2 * floor(code / 2^(n + 1)))
-    alter $source dc = $&level
-    let n = n + 1
-  end
   if code = 32
     let centre_d = 0
     let centre_e = 0.01
@@ -180,29 +118,7 @@ foreach c $order
     while k < steps
       let vid_d = (lod + hid) / 2
       let vid_e = (loe + hie) / 2
-      let a = vcm + vprev / 2
-      let b = vcm + vid_d / 2
-      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-      alter @vd_p[pwl] = wave
-      let a = 2 * vcm - a
-      let b = 2 * vcm - b
-      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-      alter @vd_n[pwl] = wave
-      let a = vcm + vprev / 2
-      let b = vcm + vid_e / 2
-      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-      alter @ve_p[pwl] = wave
-      let a = 2 * vcm - a
-      let b = 2 * vcm - b
-      compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-      alter @ve_n[pwl] = wave
-      tran 7.5p 4.8n
-      let last = length(v(outd_p)) - 1
-      let swingd = v(outd_p)[last] - v(outd_n)[last]
-      let swinge = v(oute_p)[last] - v(oute_n)[last]
-      if abs(swingd) < 1 or abs(swinge) < 1
-        let undecided = undecided + 1
-      end
+      .include $ROOT/benches/slicer_dc_decide.sp
       if swingd > 0
         let hid = vid_d
       else
@@ -257,51 +173,15 @@ echo "e_trim_range_neg_mv = $&e_trim_range_neg_mv"
 * DELAY AT 10 MV
 * The overdrive is taken from each slicer's own threshold at code 32.
 let code = 32
-let n = 0
-foreach source vt0 vt1 vt2 vt3 vt4 vt5
-  let level = rail * (floor(code / 2^n) - 2 * floor(code / 2^(n + 1)))
-  alter $source dc = $&level
-  let n = n + 1
-end
 let half = rail / 2
 foreach polarity 1 -1
   let vprev = -0.05 * $polarity
   let vid_d = thrd_32 + 0.01 * $polarity
   let vid_e = thre_32 + 0.01 * $polarity
-  let a = vcm + vprev / 2
-  let b = vcm + vid_d / 2
-  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-  alter @vd_p[pwl] = wave
-  let a = vcm - vprev / 2
-  let b = vcm - vid_d / 2
-  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-  alter @vd_n[pwl] = wave
-  let a = vcm + vprev / 2
-  let b = vcm + vid_e / 2
-  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-  alter @ve_p[pwl] = wave
-  let a = vcm - vprev / 2
-  let b = vcm - vid_e / 2
-  compose wave values 0 $&a 1.6e-9 $&a 1.7e-9 $&b
-  alter @ve_n[pwl] = wave
+  .include $ROOT/benches/slicer_dc_drive.sp
   tran 2p 4.8n
 
-* OPERATING POINT
-  let outside = 0
-  foreach net ind_p ind_n ine_p ine_n clk outd_p outd_n oute_p oute_n xdata.dp xdata.dn xdata.cs xdata.xp xdata.xn xerror.dp xerror.dn xerror.cs xerror.xp xerror.xn xerror.vcm_in
-    if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
-      let outside = outside + 1
-    end
-  end
-  let vcm_error = v(xerror.vcm_in)[0] - (v(ine_p)[0] + v(ine_n)[0]) / 2
-  if outside > 0
-    echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
-    quit 1
-  end
-  if abs(vcm_error) > 0.01
-    echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value"
-    quit 1
-  end
+  .include $ROOT/benches/slicer_dc_op.sp
 
   if $polarity > 0
     meas tran clk_rise when v(clk)=half rise=2

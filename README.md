@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command of this workplace, beside ngsp
 2. Sampling instants: the four slices' sampling edges and P0's rise at interpolator codes 0, 32, 64 and 96, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks and the lane's 25 ps maximum step. The bench fails when the last two edges at a code differ by more than 2 ps.
 3. Channel: the ladder's victim and FEXT S-parameters are fitted with scikit-rf (delay out, then back in). The settling window ends at the first bit from which the missing history before bit 0 moves the pads by under 1 mV, summed exactly over the periodic PRBS7 from the fitted pulse, with the aggressor's FEXT tail as a bound (94 bits at tt).
 4. Front end: a step on the victim and one on the aggressor through the channel, rx_term and ctle with slice 0 held in track, read at the CTLE output and on slice 0's hold capacitor, and the track-and-hold's kick from a clocked run.
-5. Block benches: `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer` and `slicer_noise` run again in the run folder through the corner's models and cells, for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold.
+5. Block benches: `th_quad_tran`, `th_quad_noise`, `ctle_noise` and `summer_tap` run again in the run folder through the corner's models and cells, for droop, feedthrough, pedestal and noise, and so do `slicer_dc_record`, `slicer_eslicer_record` and `slicer_noise_record`, the slicer decks cut to the offsets, trim step, threshold and noise that the record reads.
 6. Record: the figures above make the corner's block record (`blocks.json` in the run folder), which the model checks.
 7. Training: `rx_logic` runs in cocotb on Verilator around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm (at 0 ppm alone in the `lane` bench, which needs only those codes), and the plant's locked phase is kept over 2,048 words of track.
 8. Model (bench `model` only): `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, and the receiver's noise referred to the pads.

@@ -52,13 +52,13 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | th_droop, th_feedthrough, th_pedestal | `th_quad_tran`: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`) |
 | th_noise | `th_quad_noise`: held output noise with the summers as load |
 | taps | the lane bench's tap transfer, -300 to +300 mV at ten codes; the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
-| slicer_offset, trim_step | `slicer_dc`: the data slicer's offset at code 32 for d0 to d3, the error slicer's for e, the mean trim step |
-| threshold_codes, threshold_volts | `slicer_eslicer`: threshold against code for the positive sign, less its value at code 0 |
-| slicer_noise | `slicer_noise`: decision statistics |
+| slicer_offset, trim_step | `slicer_dc_record` on the fixture and grid of `slicer_dc`: the data slicer's offset at code 32 for d0 to d3, the error slicer's for e, and the mean trim step from codes 0 and 63 (at tt the same figures as `slicer_dc`, runs in Slicers, Record decks) |
+| threshold_codes, threshold_volts | `slicer_eslicer_record` on the fixture and grid of `slicer_eslicer`: threshold at codes 0, 16, 32, 48 and 63 for the positive sign, less its value at code 0 (codes 0, 32 and 63 as `slicer_eslicer` at tt, and the model within 0.73 of a code step at the codes measured between) |
+| slicer_noise | `slicer_noise_record`: the decision statistics of `slicer_noise` with a 200 ps step ceiling between noise windows (at tt the same counts and figure) |
 | ctle_noise, summer_noise | `ctle_noise` (pad-referred, 1 MHz to 2 GHz) and `summer_tap` (output noise) |
 | pi_phase, clock_delay | the sampling-instant deck: the four slices' instants and P0's rise at codes 0, 32, 64 and 96, each code held eight periods, interpolated between codes; clock_delay is the median over codes of each slice's instant less the P0 rise before it |
 
-The block benches run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
+The block benches, and the slicer decks cut to what the record reads (Slicers, Record decks), run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
 
 The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
 

@@ -170,6 +170,51 @@ A residual search now stops once neither slicer's result can change the sample's
 
 The 30 figures were compared sample by sample. The bench runs at tt only (the row has samples), so there is no slow or fast run. Runs (schematic): `signoff sim signoff/rx.toml slicer --corner tt --out /tmp/kb/RUN` as `before_slicer_tt` and `after_slicer_tt`, and the side-by-side pair in plain ngspice on their `tt_sample_1/run.sp`. The other slicer benches were not changed in this pass.
 
+## Record decks
+
+The `model` and `lane` benches take the slicer figures of the block record from three decks cut to what the record reads, so that no slicer deck runs more than twice a corner. `slicer_dc_record`, `slicer_eslicer_record` and `slicer_noise_record` include the fixture of their full deck (`slicer_dc_parts.sp`, `slicer_eslicer_parts.sp`, `slicer_noise_parts.sp`) and the control steps that set its drive, take a decision and check the operating point, so the circuit, loads, drive, common modes, clocking and time step are those of the full deck. The full decks use the same includes and still run in their own benches for the project rows. Each printed exactly the same figures at tt before and after the move into the includes (`signoff sim signoff/rx.toml BENCH --corner tt`, runs `before_BENCH` and `after_BENCH`).
+
+- `slicer_dc_record` searches both slicers at trim code 32 and the data slicer at codes 0 and 63. The mean trim step comes from codes 0 and 63, as in `slicer_dc`. Codes 31 and 33, the error slicer's trim range and the delays are left out.
+- `slicer_eslicer_record` searches the positive sign at threshold codes 0, 16, 32, 48 and 63.
+- A search (`slicer_search_step.sp`) first decides at the lower end of the grid step where the threshold lay at that corner, then 1, 2, 4 ... grid steps away until the decision turns, and bisects the last move. It ends on the same two neighbouring grid points as the full search, so a wrong start costs decisions and never the figure. A threshold beyond the search range prints an error, and so do an incomplete decision, an operating point outside the rails and a failed `meas`, which we checked by breaking each in a copy of the deck (runs in `faults`). With the start right, a threshold takes two decisions.
+- `slicer_noise_record` is `slicer_noise` with a 200 ps ceiling on the time step instead of 10 ps. The noise points still set the step inside each noise window, and at tt the ones at the four levels came out the same (4, 10, 34 and 44).
+
+The record used to hold the threshold at codes 0, 32 and 63 only. We measured codes 8 to 56 at tt with the same search (run `exp/tt/es_between`), and the model's straight lines between 0, 32 and 63 lay up to 7 mV (1.7 steps of the threshold DAC) below them. Codes 16 and 48 bring every code measured between the table's codes within 0.73 of a step.
+
+| Threshold less code 0, tt (mV) | 8 | 16 | 24 | 40 | 48 | 56 |
+|---|---|---|---|---|---|---|
+| measured | 39.55 | 74.56 | 107.67 | 163.33 | 188.53 | 212.40 |
+| model, codes 0, 32, 63 | 33.80 | 67.60 | 101.40 | 160.27 | 185.33 | 210.39 |
+| model, codes 0, 16, 32, 48, 63 | 37.28 | | 104.88 | 161.87 | | 211.88 |
+
+With the five-code table in place of the three-code one in the tt record of run `base_model_tt`, the logic trained at 0 ppm to thr 31 instead of 32, post −9 instead of −8 and pi code 115 instead of 116 (run `train_tt`).
+
+Every figure the record reads came out the same as from the full deck at tt. At slow and fast the full decks were not run again, so the comparison is with their figures in Results and Bench run time. Runs are schematic, in `/work/runs/slicerdecks`: the full decks in the tt record of `base_model_tt` (commit 645c071) and the record decks through the bench's `block_deck` in `new_tt`, `new_slow` and `new_fast`.
+
+| Figure (resolution) | tt, full deck | tt, record deck | slow, full deck | slow, record deck | fast, full deck | fast, record deck |
+|---|---|---|---|---|---|---|
+| offset_mv (0.098 mV) | 0.0488 | 0.0488 | 0.0488 | 0.0488 | 0.0488 | 0.0488 |
+| e_offset_mv (0.098 mV) | 9.6191 | 9.6191 | 8.7402 | 8.7402 | 10.400 | 10.400 |
+| trim_step_mv (0.0016 mV) | 2.4306 | 2.4306 | 2.3112 | 2.3112 | 2.5887 | 2.5887 |
+| thr_0_0_mv (0.146 mV) | 9.7412 | 9.7412 | | 9.0088 | | 10.620 |
+| thr_0_32_mv (0.146 mV) | 144.946 | 144.946 | 117.26 | 117.261 | 173.80 | 173.804 |
+| thr_0_63_mv (0.146 mV) | 242.065 | 242.065 | 199.00 | 198.999 | 286.01 | 286.011 |
+| thr_step_mv from codes 0 and 63 | 3.6877 | 3.6877 | 3.0157 | 3.0157 | 4.3713 | 4.3713 |
+| noise_mv (about 13 %) | 0.3176 | 0.3176 | 0.349 | 0.3494 | 0.347 | 0.3469 |
+| noise_offset_mv | 0.048 | 0.048 | 0.028 | 0.028 | 0.116 | 0.116 |
+
+The resolution of noise_mv is statistical. In 20,000 simulated fits of 50 decisions at each of the four levels at tt, 68 % fell within 0.87 to 1.11 of the true sigma. Halving the decisions would widen that to 0.86 to 1.20, with 2 to 4 % of fits more than 1.5 times too large. On the tt record, a slicer noise 30 % higher or lower moved the model's eye at the locked phase by 0.1 mV and hmargin by at most 0.0002 UI, so the model hardly reads it, but the decisions were not cut.
+
+| CPU s (load) | slicer_dc or record deck | slicer_eslicer or record deck | slicer_noise or record deck | All three |
+|---|---|---|---|---|
+| full decks, tt (about 6), `base_model_tt` | 158 | 139 | 145 | 442 |
+| full decks, tt (2 to 5), `exp/tt/dc_old_instr` and `exp/tt/noise_old_instr` | 157 | | 168 | |
+| record decks, tt (3), `new_tt` and `new_tt2` | 16.4, 16.9 | 23.6, 18.3 | 74.7, 71.8 | 114.7, 107.0 |
+| record decks, slow (3), `new_slow` | 14.7 | 36.3 | 76.6 | 127.6 |
+| record decks, fast (3), `new_fast` | 16.2 | 30.5 | 82.9 | 129.6 |
+
+The two threshold record decks run 6 and 10 transients where the full decks run 33 and 42. At slow and fast `slicer_eslicer_record` started from guessed thresholds at codes 16 and 48 and took 16 decisions. With the starts since set from those runs it took 10 (22.7 and 22.0 CPU s, `new2_slow` and `new2_fast`). The 50 CPU s aimed at is not reached, because of the noise deck. Its 200 decisions cost about 0.35 CPU s each, nearly all in the noise windows, where every 10 ps noise point is a breakpoint that ngspice follows with four or five time points.
+
 ## Problems met
 
 - **Trim by current steering.** The first trim used binary devices from dp and dn to the tail with their gates on the code bits. With a gate at vdd even a long 0.42 um unit carries about as much current as the input device, so the range came out at +-200 mV. Long units (L 3 um) put hundreds of fF on the tail node and the integration nodes did not precharge. The trim was moved to capacitors on the integration nodes.
