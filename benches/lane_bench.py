@@ -27,10 +27,9 @@ HELD_CM = 1.1
 HELD_LEVELS = (-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2, 0.3)  # V differential, the held-sample range
 TAP_SMALL = 0.05
 TAP_HOLD = 1e6  # s of pseudo-time at each held level
-PHASE_CODES = (0, 32, 64, 96)  # quadrant corners; sixteen apart moved no instant by more than 1.2 ps from the line
-PHASE_FIRST = 9  # periods of the first code from the operating point, while the clock buffers' coupling settles
-PHASE_HOLD = 8  # periods at each later code; pi applies a new code about three periods after its pins change
-PHASE_READ = 3  # periods read at the end of each code; the 25 ps step alone moves an instant by up to 4 ps
+PHASE_CODE = 0
+PHASE_PERIODS = 9  # from the operating point; the clock buffers' coupling settles within 1 ps in eight at slow
+PHASE_READ = 3  # periods read at the end; the 25 ps step alone moves an instant by up to 4 ps
 PHASE_TOLERANCE = 2e-12  # drift a period over the periods read
 LANE_STEP = 25e-12
 PHASE_STEP = LANE_STEP  # the instants as the lane's own time step gives them
@@ -259,21 +258,23 @@ def clock_blocks(corner):
 
 
 def sampling_phases(corner):
-    """Sampling instants of the four slices against the interpolator code, P0's rise before them, and the
-    track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks and the lane's wires."""
+    """Sampling instants of the four slices at interpolator code 0, P0's rise before them, and the
+    track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks and the lane's wires.
+
+    The interpolator table is the line of 25 ps a code through code 0. In runs of this deck at tt, slow and
+    fast, codes 32, 64 and 96 lay within 0.6 ps of that line, far inside the table's ripple within a quadrant.
+    """
     folder = corner.folder
     lines = deck_start(corner, "sampling instants")
-    # The pi decoder and registers sit still between code changes, and bypass skips their evaluation. It
-    # moved no instant by more than 0.9 ps at tt and cut the deck's time by a fifth.
-    lines += [".option bypass=1", "", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
+    lines += ["", "* BLOCKS", "Xbias iref ib_ctle ib_th ib_pre ib_main ib_post ib_pi vdd 0 bias",
               "Rload_ctle ib_ctle 0 30k", "Rload_pre ib_pre 0 30k", "Rload_main ib_main 0 30k",
               "Rload_post ib_post 0 30k"]
     lines += clock_blocks(corner)
     lines += ["Vin_p in_p_src 0 0.475", "Rin_p in_p_src ctle_p 400", "Vin_n in_n_src 0 0.425",
               "Rin_n in_n_src ctle_n 400"]
-    stop = phase_ends()[-1]
+    stop = PHASE_PERIODS * PERIOD
     lines += clock_sources(corner.vdd, stop, settled=True)
-    lines += stepped_codes(PHASE_CODES, phase_ends(), corner.vdd)
+    lines += code_sources([(f"pi_c{k}", (codes.gray(PHASE_CODE) >> k) & 1) for k in range(7)], corner.vdd)
     operating_raw, raw = folder / "phases_op.raw", folder / "phases.raw"
     probes = ["p0", "sck0", "sck1", "sck2", "sck3", "oi_p", "oi_n", "oq_p", "oq_n", "h0_p", "h0_n", "xckbuf.vb"]
     probes += [f"xth.trk{k}" for k in range(4)]
@@ -287,15 +288,9 @@ def sampling_phases(corner):
     return phase_table(data, corner.vdd)
 
 
-def phase_ends():
-    """End of each code's window; the first code runs from the operating point, each later one from its pins'
-    change half a period before the window before it ends."""
-    return [(PHASE_FIRST + index * PHASE_HOLD) * PERIOD for index in range(len(PHASE_CODES))]
-
-
 def phase_table(data, vdd):
-    """The instants of each code, each the mean over its last three periods referred to the last, after the
-    settling check on their drift."""
+    """The instants at the code, each the mean over the last PHASE_READ periods referred to the last, after
+    the settling check on their drift."""
     t = data["time"]
     level = vdd / 2
     try:
@@ -304,53 +299,33 @@ def phase_table(data, vdd):
     except (KeyError, measure.MeasurementError) as error:
         raise spice.SimulationError(f"sampling instants: {error}")
     held = data["v(h0_p)"] - data["v(h0_n)"]
-    instants, p0, gains = [], [], []
-    for code, end in zip(PHASE_CODES, phase_ends()):
-        end -= PERIOD / 2
-        last = falls[0][(falls[0] >= end - PHASE_READ * PERIOD) & (falls[0] < end)]
-        if last.size != PHASE_READ:
-            raise spice.SimulationError(f"slice 0 sampled {last.size} times in the last {PHASE_READ} periods of "
-                                        f"code {code}")
-        drift = abs((last[-1] - last[0]) / (PHASE_READ - 1) - PERIOD)
-        if drift > PHASE_TOLERANCE:
-            raise spice.SimulationError(f"pi has not settled at code {code}: its instants drift "
-                                        f"{drift * 1e12:.1f} ps a period")
-        referred = (PHASE_READ - 1 - np.arange(PHASE_READ)) * PERIOD
-        row = [float(np.mean(last + referred))]
-        for k in (1, 2, 3):
-            later = []
-            for fall in last:
-                found = falls[k][(falls[k] > fall) & (falls[k] < fall + PERIOD)]
-                if found.size == 0:
-                    raise spice.SimulationError(f"slice {k} did not sample after slice 0 at code {code}")
-                later.append(found[0])
-            row.append(float(np.mean(np.array(later) + referred)))
-        before = []
+    end = t[-1] - PERIOD / 2
+    last = falls[0][(falls[0] >= end - PHASE_READ * PERIOD) & (falls[0] < end)]
+    if last.size != PHASE_READ:
+        raise spice.SimulationError(f"slice 0 sampled {last.size} times in the last {PHASE_READ} periods")
+    drift = abs((last[-1] - last[0]) / (PHASE_READ - 1) - PERIOD)
+    if drift > PHASE_TOLERANCE:
+        raise spice.SimulationError(f"the clock path has not settled: its instants drift {drift * 1e12:.1f} ps a "
+                                    "period")
+    referred = (PHASE_READ - 1 - np.arange(PHASE_READ)) * PERIOD
+    row = [float(np.mean(last + referred))]
+    for k in (1, 2, 3):
+        later = []
         for fall in last:
-            found = rises[rises < fall]
+            found = falls[k][(falls[k] > fall) & (falls[k] < fall + PERIOD)]
             if found.size == 0:
-                raise spice.SimulationError(f"no P0 rise before slice 0's instant at code {code}")
-            before.append(found[-1])
-        instants.append(row)
-        p0.append(float(np.mean(np.array(before) + referred)))
-        gains.append(float(np.interp(last[-1] + 1e-9, t, held)) / 0.05)
-    return np.array(PHASE_CODES), np.array(instants), np.array(p0), float(np.median(gains))
-
-
-def stepped_codes(values, ends, vdd):
-    """Gray-coded interpolator code stepping through values, each next code set half a period before the end
-    of the window before it."""
-    lines = ["", "* INTERPOLATOR CODE"]
-    for k in range(7):
-        points = [(0.0, (codes.gray(values[0]) >> k) & 1)]
-        for value, end in zip(values[1:], ends[:-1]):
-            bit = (codes.gray(value) >> k) & 1
-            if bit != points[-1][1]:
-                edge = end - PERIOD / 2
-                points += [(edge, points[-1][1]), (edge + 100e-12, bit)]
-        pwl = " ".join(f"{t:.4g} {vdd * b:.4f}" for t, b in points)
-        lines += [f"Vcode_pi_c{k} code_pi_c{k} 0 pwl({pwl})", f"Rcode_pi_c{k} code_pi_c{k} pi_c{k} 1k"]
-    return lines
+                raise spice.SimulationError(f"slice {k} did not sample after slice 0")
+            later.append(found[0])
+        row.append(float(np.mean(np.array(later) + referred)))
+    before = []
+    for fall in last:
+        found = rises[rises < fall]
+        if found.size == 0:
+            raise spice.SimulationError("no P0 rise before slice 0's instant")
+        before.append(found[-1])
+    p0 = float(np.mean(np.array(before) + referred))
+    gain = float(np.interp(last[-1] + 1e-9, t, held)) / 0.05
+    return np.array([PHASE_CODE]), np.array([row]), np.array([p0]), gain
 
 
 # FRONT-END PULSE

@@ -4,6 +4,7 @@ slicer_noise: input-referred noise of the data slicer from decision statistics
 .include $ROOT/benches/slicer_noise_parts.sp
 
 .control
+set per_level = 50
 .include $ROOT/benches/slicer_noise_source.sp
 
 * DECISIONS

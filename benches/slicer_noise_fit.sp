@@ -11,8 +11,8 @@ while k < 4
   let ones[k] = 0
   let levels[k] = (k - 1.5) * $guess
   let n = 0
-  while n < 50
-    let tsample = 0.5n + (k * 50 + n) * 3.2n + 1.5n
+  while n < $per_level
+    let tsample = 0.5n + (k * $per_level + n) * 3.2n + 1.5n
     let swing = 100
     meas tran swing find decision at=$&tsample
     if abs(swing) < half
@@ -60,7 +60,7 @@ let sxy = 0
 let used = 0
 let k = 0
 while k < 4
-  let p = ones[k] / 50
+  let p = ones[k] / $per_level
   if p > 0 and p < 1
     let q = p
     if p > 0.5

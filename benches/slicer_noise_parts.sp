@@ -23,7 +23,7 @@ Rck ck_src ck 100
 Xck ck clk vdd vss slicer_clock_driver
 
 * INPUT LEVELS
-* Four levels of 50 decisions each, in units near the expected sigma, changed mid-cycle.
+* Four levels of the same number of decisions (cycles), in units near the expected sigma, changed mid-cycle.
 .param t1={0.5n + period*cycles - period/2} t2={t1 + period*cycles} t3={t2 + period*cycles}
 Vin_p src_p vss pwl(0 {vcm-0.75*unit} {t1} {vcm-0.75*unit} {t1+0.1n} {vcm-0.25*unit} {t2} {vcm-0.25*unit}
 + {t2+0.1n} {vcm+0.25*unit} {t3} {vcm+0.25*unit} {t3+0.1n} {vcm+0.75*unit})

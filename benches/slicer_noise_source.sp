@@ -32,6 +32,7 @@ let step_sigma = sqrt(density / (2 * 10e-12))
 let guess = sqrt(density / (2 * 200e-12))
 set step_sigma = "$&step_sigma"
 set guess = "$&guess"
+alterparam cycles = $per_level
 alterparam unit = $guess
 reset
 
@@ -39,7 +40,7 @@ reset
 * Only the decisions read the noise, so it runs from 96 ps before each clock edge to
 * 904 ps after it and is zero elsewhere. Every latch must have split by the end of
 * its window. The 4 ps offset keeps the noise points off the clock's breakpoints.
-let index = vector(2 * 200 * 101)
+let index = vector(2 * 4 * $per_level * 101)
 let point = floor(index / 2)
 let odd = index - 2 * point
 let cycle = floor(point / 101)

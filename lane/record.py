@@ -80,19 +80,20 @@ def tap_entries(curves):
 def pi_table(codes, instants, steps=STEPS, period=PERIOD):
     """Slice 0's sampling instant at every code, interpolated between measured codes across the wrap.
 
-    instants are taken modulo the period; the table rises with the code and wraps after the last.
+    instants are taken modulo the period; the table rises with the code and wraps after the last. From a
+    single code it is the line of one period over the steps through that code.
     """
     codes = np.asarray(codes, dtype=float)
     instants = np.asarray(instants, dtype=float)
-    if codes.ndim != 1 or codes.shape != instants.shape or codes.size < 4 or not np.all(np.isfinite(instants)):
-        raise RecordError("interpolator table needs at least four codes with their instants")
-    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= steps:
-        raise RecordError("interpolator codes must rise within one period")
+    if codes.ndim != 1 or codes.shape != instants.shape or codes.size < 1 or not np.all(np.isfinite(instants)):
+        raise RecordError("interpolator table needs codes with their instants")
+    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= steps or np.any(codes != np.round(codes)):
+        raise RecordError("interpolator codes must be whole and rise within one period")
     unwrapped = np.unwrap(instants % period * 2 * math.pi / period) * period / (2 * math.pi)
 
-    # the first measured code one period later closes the table
-    x = np.append(codes, codes[0] + steps)
-    y = np.append(unwrapped, unwrapped[0] + period)
+    # each end of the table meets the measured code on the other side of the wrap
+    x = np.concatenate([[codes[-1] - steps], codes, [codes[0] + steps]])
+    y = np.concatenate([[unwrapped[-1] - period], unwrapped, [unwrapped[0] + period]])
     step = np.diff(y) / np.diff(x)
     if np.any(step < 0.2 * period / steps) or np.any(step > 2.4 * period / steps):
         raise RecordError(f"interpolator steps of {step.min() * 1e12:.1f} to {step.max() * 1e12:.1f} ps between "

@@ -15,9 +15,9 @@ PRINTED = {
     "th_quad_noise": {"sampled_noise_mv": 0.24, "output_noise_mv": 0.29, "output_noise_20g_mv": 0.35},
     "ctle_noise": {"input_noise_uv": 178.0, "output_noise_mv": 0.30},
     "summer_noise": {"held_cm_v": 1.08, "out_noise_mv": 0.89},
-    "slicer_dc": {"offset_mv": 1.5, "e_offset_mv": -2.0, "trim_step_mv": 2.5},
-    "slicer_eslicer": {"thr_0_0_mv": 3.0, "thr_0_16_mv": 43.0, "thr_0_32_mv": 83.0},
-    "slicer_noise": {"noise_mv": 0.32},
+    "slicer_dc_record": {"offset_mv": 1.5, "e_offset_mv": -2.0, "trim_step_mv": 2.5},
+    "slicer_eslicer_record": {"thr_0_0_mv": 3.0, "thr_0_16_mv": 43.0, "thr_0_32_mv": 83.0},
+    "slicer_noise_record": {"noise_mv": 0.32},
 }
 
 

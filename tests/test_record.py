@@ -85,6 +85,26 @@ def test_pi_table_keeps_a_bend_between_measured_codes():
     assert table[60] == pytest.approx(60 * step + 5e-12)
 
 
+@pytest.mark.parametrize("code", [0, 96])
+def test_pi_table_from_one_code_is_the_mean_step_through_it(code):
+    step = PERIOD / STEPS
+    table = record.pi_table([code], [3.1e-9])
+    assert table[code] == pytest.approx(3.1e-9, abs=1e-16)
+    assert np.diff(table) == pytest.approx(np.full(STEPS - 1, step), abs=1e-16)
+    assert table[0] == pytest.approx(3.1e-9 - code * step, abs=1e-16)
+
+
+def test_pi_table_rejects_a_garbled_code():
+    with pytest.raises(record.RecordError):
+        record.pi_table([], [])
+    with pytest.raises(record.RecordError):
+        record.pi_table([130], [1e-9])
+    with pytest.raises(record.RecordError):
+        record.pi_table([2.5], [1e-9])
+    with pytest.raises(record.RecordError):
+        record.pi_table([0], [np.nan])
+
+
 @pytest.mark.parametrize("scale", [2.0, -1.0])
 def test_pi_table_fails_on_a_doubled_or_reversed_table(scale):
     codes = np.arange(0, STEPS, 8)
