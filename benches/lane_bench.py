@@ -356,6 +356,7 @@ def front_end_fixture(corner, held):
              "Xctle pad_p pad_n cal ctle_p ctle_n ib_ctle vdd 0 ctle",
              "Rload_pi ib_pi 0 30k",
              instance(corner, "Xth", "th_quad", {"in_p": "ctle_p", "in_n": "ctle_n", "ib": "ib_th"})]
+    lines += lane_wires({"ctle_p", "ctle_n"})
     lines += phase_sources(corner.vdd, held)
     return lines + code_sources([("cal", 0)], corner.vdd)
 
@@ -702,6 +703,36 @@ def lane_deck(corner, settings, count, start=None):
     return lines, sent, offset, raw
 
 
+def front_end_trace(corner, count):
+    """The T/H input under the lane's own data with slice 0 held in track, so that no slice opens on it.
+
+    In the lane each slice's opening kicks the CTLE output a gap after the slice before it sampled, and in
+    a clock shifted later that kick would move with it. The eye against the sampling phase is therefore
+    swept on this trace. Returns its time axis and the differential CTLE output.
+    """
+    folder = corner.folder
+    victim, offset = data_pair(folder, "victim_source", sources.prbs7(count), delay=START_DELAY, behavioural=True)
+    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY, behavioural=True)
+    lines = deck_start(corner, "front end in track under the lane's data")
+    lines += [f".include {victim}", f".include {aggressor}", "", "* DATA",
+              "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
+              "Xaggressor asrc_p asrc_n aggressor_source", "Raggressor_p asrc_p atx_p 50",
+              "Raggressor_n asrc_n atx_n 50"]
+    lines += front_end_fixture(corner, held=True)
+    stop = offset + count * UI
+    raw = folder / "front_end_trace.raw"
+    saved = "v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm)"
+    lines += ["", ".option vntol=1e-3", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.6g}",
+              f"write {raw} {saved}", ".endc", ".end"]
+    run(folder, "front_end_trace", lines)
+    data = spice.read_raw(raw)
+    operating.check_rails(data, corner.vdd, "front-end trace")
+    operating.check_vcm(data["v(vcm)"][0], corner.vdd, "front-end trace")
+    if data["time"][-1] < stop - 1e-12:
+        raise spice.SimulationError("the front-end trace stopped early")
+    return data["time"], data["v(ctle_p)"] - data["v(ctle_n)"]
+
+
 def check_lane(data, corner, offset, settle):
     """Rails over the whole record, and the centre tap and pad common mode at t = 0 and in the window."""
     operating.check_rails(data, corner.vdd, "lane")
@@ -936,6 +967,7 @@ def main():
         data = spice.read_raw(raw)
         check_lane(data, corner, offset, settle)
         drift, drift_summer = summer_drift(data, offset, settle)
+        trace_time, trace = timed("front-end trace", front_end_trace, corner, count)
     except (spice.SimulationError, operating.OperatingPointError) as error:
         raise SystemExit(f"lane bench: {error}")
     t = data["time"]
@@ -979,20 +1011,19 @@ def main():
 
         # EYE ON THE HELD SAMPLES
         # Each held sample is read on its follower when the summer reads it as main, two UI after
-        # sampling, and mapped back onto the T/H input by the aperture fit, so that the eye can be
+        # sampling, and mapped onto the T/H input in track by the aperture fit, so that the eye can be
         # swept against the instant through the taps' measured transfer.
-        ctle = data["v(xlane.ctle_p)"] - data["v(xlane.ctle_n)"]
         held_samples = np.concatenate([np.interp(falls + 2 * UI, t, data[f"v(xlane.h{n}_p)"] - data[f"v(xlane.h{n}_n)"])
                                for n, (falls, _) in enumerate(slices)])
         groups = np.concatenate([np.full(falls.size, n) for n, (falls, _) in enumerate(slices)])
-        aperture = measure.aperture_fit(t, ctle, instants[inside], held_samples[inside])
+        aperture = measure.aperture_fit(trace_time, trace, instants[inside], held_samples[inside])
 
         def summer(pre, main, post):
             return blocks.summer(codes_trained, pre, main, post)
 
         shifts = np.arange(-UI, UI + 1e-13, EYE_SHIFT_STEP)
-        lane_heights = measure.held_eye(t, ctle, instants, labels, aperture, summer, sent, settle, BITS_CHECKED,
-                                        shifts, groups)
+        lane_heights = measure.held_eye(trace_time, trace, instants, labels, aperture, summer, sent, settle,
+                                        BITS_CHECKED, shifts, groups)
         lane_edges = measure.open_range(shifts, lane_heights)
         held_height = float(np.interp(0.0, shifts, lane_heights))
 
