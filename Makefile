@@ -24,11 +24,19 @@ channel: venv
 test: venv
 	$(PY) -m pytest -q tests
 
+RUNS := build/signoff/rx/spec
+
 lane: venv
-	$(SIGNOFF) sim signoff/rx.toml lane --corner tt
+	@$(SIGNOFF) sim signoff/rx.toml lane --corner tt; status=$$?; \
+	echo "== the lane's sampling instant against its eye and the model (tt)"; \
+	grep -E '^(instant_measured_ps|instant_predicted_ps|eye_left_ps|eye_right_ps|sampling_offset_ps) = ' \
+	  $(RUNS)/lane/tt/command.log || status=1; \
+	exit $$status
 
 model: venv
-	$(SIGNOFF) sim signoff/rx.toml model --corner tt
+	@$(SIGNOFF) sim signoff/rx.toml model --corner tt; status=$$?; \
+	echo "== bathtub (tt)"; cat $(RUNS)/model/tt/bathtub.txt || status=1; \
+	exit $$status
 
 lane508: venv
 	LANE_BITS_CHECKED=508 $(SIGNOFF) sim signoff/rx.toml lane --corner tt,slow,fast --out build/signoff/lane508

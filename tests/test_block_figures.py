@@ -1,5 +1,4 @@
 import os
-import struct
 import sys
 from types import SimpleNamespace
 
@@ -8,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import lane_bench  # noqa: E402
+from raw_files import write_point  # noqa: E402
 from lane import operating, spice  # noqa: E402
 
 PRINTED = {
@@ -31,16 +31,6 @@ def printed(monkeypatch, changes=None):
     for name, values in (changes or {}).items():
         figures[name] = values
     monkeypatch.setattr(lane_bench, "block_deck", lambda corner, name: (figures[name], 2.0))
-
-
-def write_point(path, values):
-    names = list(values)
-    lines = ["Title: op", "Plotname: Operating Point", "Flags: real",
-             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
-        handle.write(struct.pack(f"<{len(names)}d", *values.values()))
 
 
 def fake_run(log, point):

@@ -1,5 +1,4 @@
 import os
-import struct
 import sys
 
 import pytest
@@ -7,17 +6,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import op_check  # noqa: E402
+from raw_files import write_point  # noqa: E402
 from lane.spice import SimulationError  # noqa: E402
-
-
-def write_point(path, values):
-    names = list(values)
-    lines = ["Title: op", "Plotname: Operating Point", "Flags: real",
-             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
-        handle.write(struct.pack(f"<{len(names)}d", *values.values()))
 
 
 def test_nodes_inside_the_margin_pass():

@@ -7,14 +7,16 @@ The lane bench (`benches/lane_bench.py`) measures the blocks at the corner, buil
 | Deck | What it gives |
 |---|---|
 | `taps` | summer output against the held differential input (-300 to +300 mV) at ten codes of each tap, from a pseudo-time transient at each code |
-| `phases` | the four slices' sampling instants and P0's rise at the four quadrant corners of the interpolator code, and the track-and-hold gain |
+| `phases` | the four slices' sampling instants and P0's rise at interpolator code 0, with rx_lane's wire capacitors on the clock nets, and the track-and-hold gain |
 | `front_end` | the pulse at the CTLE output and on slice 0's hold capacitor with slice 0 held in track, from an `.ac` driven from the victim and from the aggressor |
 | `step_clocked`, `step_held` | the T/H kick, as the clocked step run less the held one |
-| `th_quad_tran`, `th_quad_noise`, `ctle_noise`, `summer_tap`, `slicer_dc`, `slicer_eslicer`, `slicer_noise` | the project's block benches, run again in their own folders for droop, feedthrough, pedestal, noise, slicer offsets, trim step and threshold |
+| `th_quad_hold`, `summer_noise`, `slicer_dc_record`, `slicer_eslicer_record`, `slicer_noise_record` | the block benches cut to what the record reads (droop, feedthrough, pedestal, summer noise, slicer offsets, trim step, threshold and noise), each in its own folder |
+| `th_quad_noise`, `ctle_noise` | the block benches whole, whose figures the model bench prints for their rows |
 | `training` | rx_logic in cocotb on Verilator around the plant of the record, at 0 ppm for the lane and at 0 and +-100 ppm for the model bench |
 | `clock_state` | the state of the front end and the clock path after eight periods, from which the lane starts |
+| `front_end_trace` | the T/H input under the lane's own data with slice 0 held in track (lane bench only), on which the eye is swept against the sampling phase |
 
-The sampling-instant deck waits seven periods (22.4 ns) for the clock buffers' coupling capacitors, holds each code for eight periods and reads the last two falling edges of slice 0's track pulse. It fails when they differ by more than 2 ps from one period, which catches a reading taken while pi settles. A six-period hold failed this check at slow at code 64, where the first step after a quadrant boundary still moved 5.3 ps, and at tt at code 96 with the 25 ps step (2.8 ps). The deck reads codes 0, 32, 64 and 96 with the lane's 25 ps maximum step. At tt, eight codes 16 apart at a 10 ps step took 480 CPU s and put every 16-code step within 1.2 ps of 400 ps. The four codes at 25 ps took 169 CPU s, and their instants lay 1.9 to 2.9 ps later than at 10 ps, with P0's rise 2.6 ps later, so the clock delays moved by under 1 ps (private runs of the deck's function on the tt header).
+The sampling-instant deck runs pi, ckbuf and th_quad with the lane's instance and net names and rx_lane's own wire capacitors on oi, oq, p0 to p3 and the slicer clocks, taken from `blocks/rx_lane.sp` so that the two cannot part. It runs code 0 from the operating point for nine periods with the lane's 25 ps maximum step and bench clocks that rest at their crossing level until their first edge. It reads the last three falls of each track pulse and P0's rises before them, each referred to the last period and averaged, because the 25 ps step alone moves a single instant by up to 4 ps at fast. It fails when those falls drift by more than 2 ps a period, which catches a clock path that has not settled (at slow the first periods from the operating point settle by a factor of about 0.35 a period). The model's table is the line of one period over 128 codes through code 0. In runs of this deck with codes 0, 32, 64 and 96 at tt, slow and fast, the three other codes lay within 0.6 ps of that line, so the one code gives the same table within 1.3 ps at code 116 for 34 CPU s against 98 to 104 CPU s (private runs on the corners' headers, schematic). Neither table holds the interpolator's ripple inside a quadrant (up to 7.5 ps at tt, 0.92 LSB at slow and fast in `pi_phase`). div5 on p0 moved slice 3's instant 2 ps later in a clock-path run at tt and is left out of the deck.
 
 The lane takes the 0 ppm run's codes as the logic holds them at the end of 2,048 words of track: the binary interpolator code, the three tap bytes as sign and magnitude, the five trims and the threshold with its sign.
 
@@ -32,7 +34,21 @@ Every compared bit and every eye sample takes its place in the serial stream fro
 
 The compare and the eye code live in `lane/measure.py`. Their tests build a synthetic lane (track pulses, slicer clocks, summer outputs, word clock and words) and check that 32 errors inside the window are counted with a clean earlier period in the record, that errors outside it are not, that a record one word short fails, that a word clock one period late is counted as errors, and that a 40 mV eye inside the window and 260 mV outside reads 40 mV at every slicer. The next slicer's clock, swapped slicers and the opening edge of the track pulse all fail.
 
-The DR1 distance (`eye_centre_offset_ps`, row `eye_centre_distance`) compares the middle of the open equalised eye at the T/H input (the CTLE output through the lane's own tap weights, swept over sampling delay) with the mean of the instants at which the slices sampled in the window. The same sweep gives `eye_width_ui`, the width of the open equalised eye against sampling phase. It is formed from the transistor waveform at the T/H input and the taps' small-signal weights, not at the slicer input itself. A closed eye, or one open to the end of the sweep, fails the bench.
+The lane's eye against the sampling phase is taken on its held samples. Each held sample is read on its follower output two UI after its track pulse fell, when the summer reads it as main. `measure.aperture_fit` finds the gain, delay and offset that map the T/H input onto those samples, and `measure.held_eye` then shifts every sampling instant together and forms each summer's output through the taps' measured transfer at the lane's codes, from the held bits n + 1, n and n - 1. The eye height at each shift is the worst slicer's, and `measure.open_range` gives the edges where it crosses zero. The T/H input for this sweep comes from the `front_end_trace` deck, the lane's channel, rx_term, ctle and th_quad under the lane's own data with slice 0 held in track. The lane's own CTLE output carries a dent each time a slice opens, a track-window gap (142 ps at tt) after the slice before it sampled, and a clock shifted later would carry that dent along. Swept on the lane's own CTLE output the eye closed at +190 ps at tt, where the next opening lies, and on the held trace at +300 ps. The same dent had set the right edge (+165 ps) of the eye at the T/H input that put the middle 115 ps early in the run of 645c071.
+
+The lane prints:
+
+| Figure | Meaning |
+|---|---|
+| `eye_left_ps`, `eye_right_ps` | the open eye's edges against a shift of every instant |
+| `sampling_offset_ps` | the mean instant less the eye's middle, positive when the lane samples late; `eye_centre_offset_ps` is its magnitude (row `eye_centre_distance`) and `eye_width_ui` the eye's width |
+| `aperture_delay_ps`, `aperture_gain`, `aperture_residual_mv` | the aperture fit; a positive delay means the held sample follows the input as it was before the fall |
+| `instant_measured_ps`, `instant_predicted_ps` | the mean instant over the window, and the one that the record's phase table and clock delay give at the lane's code, both from the held pulse's peak |
+| `instant_error_sliceN_ps`, `model_instant_error_ps` | predicted less measured per slice, and the largest magnitude (row `model_instant`) |
+| `model_eye_left_ps`, `model_eye_right_ps` | the model's eye at its own predicted instants with no noise or jitter, the lane's codes and bits, every instant shifted together, placed against the lane's mean instant |
+| `model_eye_left_error_ui`, `model_eye_right_error_ui`, `model_eye_edge_error_ui` | the model's edges less the lane's, and the larger magnitude (row `model_eye_edges`) |
+
+`lane_eye_sweep.txt` in the run folder holds both eyes against the shift. A closed eye, or one open to the end of the ±1 UI sweep, fails the bench. The tests in `tests/test_measure.py` recover a known aperture delay of either sign, put a known NRZ eye's edges at ±400 ps and move both by the aperture delay, check that pre, main and post reach the summer in order and that the worst slicer is taken in both orders, and fail on missing, doubled or garbled input.
 
 ## Operating points
 

@@ -118,6 +118,22 @@ A held reference computed from the `.ac` read kick_gain 0.0022 and a peak of 86.
 
 These are private runs of `channel_fits` and `front_end_pulse` on the headers and cells of each corner (schematic), on a machine at a load of 6 to 8, where a repeated run varied by a fifth. At slow and fast the step runs in the lane notes read 126.4 and 93.3 mV for the pulse peak and 93.8 and 72.4 mV for the kick, and the earlier model runs under What was run 7.0 and 23.7 GHz for the bandwidth. The whole `model` and `lane` benches were not run with the new stages.
 
+## The model on the lane's clock
+
+In the run of 645c071 at tt the lane sampled 42 ps after the held pulse's peak while the model's lock sat 12 ps before it, on the same record and codes (pi 116). The record's phase table and clock delay put the lane's track-pulse falls at code 116 43.5 to 46.4 ps early on the four slices (predicted less measured, over the compared window of that run's lane record). We looked at each place where the two clocks could part:
+
+- The due time of each bit is the held pulse's peak in both, and both read an instant as the fall of the track pulse through half supply, so neither moved anything.
+- The sampling-instant deck loaded pi, ckbuf and th_quad with none of rx_lane's wire capacitors (30 fF on each of p0 to p3, 7.5 fF on each pi output). A clock-path run at code 116 with those wires put the falls 49.8 ps later and P0's rise 44.0 ps later. This was the cause.
+- div5 on p0 moved slice 3 by 2 ps more and the other slices by nothing.
+- The switch's real opening against the half-supply crossing of its gate shows in the lane's aperture fit: the held samples follow the T/H input as it was 2.5 ps before the fall on the lane's own CTLE output, and 4.8 ps after it on the input held in track (tt), within the 11 to 25 ps of the track RC that the record's tracking pole already carries.
+- The plant's lock point: with the corrected table the logic chose code 114 at 0 ppm at tt, two steps (50 ps) earlier, and its lock sat 4 ps before the peak with the lane's code predicted 0.6 ps after it.
+
+The deck now takes rx_lane's wires from `blocks/rx_lane.sp`. With them the record's table predicted the lane record of 645c071 at code 116 4.2 to 6.5 ps late, and the lane of a private run at code 114 0.7 to 3.0 ps late (`model_instant_error_ps` 3.0 ps, against the row's 25 ps, one interpolator step).
+
+The second half of the gap lay in the measurement of the lane's eye. Read on the lane's own CTLE output, the eye closes where the next slice opens, which a shifted clock would carry along (lane notes, Bit compare and eye labels). On the held samples against the T/H input held in track, with the taps' measured transfer, the lane's eye at tt ran from -361 to +300 ps about its mean instant, and the model's eye with no noise or jitter at its own predicted instants from -353 to +305 ps (private run of the lane bench and its record, schematic). The lane then samples 30 ps after its eye's middle.
+
+`hmargin` is computed on this timing: the plant's instants come from the corrected table, and its lock histogram sets the phase of the statistical eye. The model bench also writes `bathtub.txt` in its run folder: the BER at the data threshold against slice 0's phase from the held pulse's peak for each data slicer and the worst of them, with the 0 ppm codes, the locked phases at 0 and ±100 ppm and the instant that the table gives at the 0 ppm code. `doc/plot_bathtub.py` draws it, with the lane's measured instant from a lane run folder of the same corner, as `doc/bathtub.png`.
+
 ## Noise
 
 The receiver's own noise is referred to the pads through the measured gains (DR13): the pad-to-summer gain is the main tap's slope at zero input times g_th times the CTLE gain (front-end pulse peak over channel pulse peak). `python -m model.blocks RECORD` prints the total and each part, and the specification's 1 mV rms input noise on top. The statistical eye adds, at the summer output,
