@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below was shown with a failing case. The first table holds the findings of the first review (DR1 to DR15), the second those of a second reading of the plan (R1 to R5), and the third those of a reading of the first transistor lane's netlists, waveforms and measurement code (L1 to L16). Severity is *binding* where the case fails a row of the specification, *margin* where it costs margin that no row sees, and *plan* where it changes a block's interface.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below was shown with a failing case. The first table holds the findings of the first review (DR1 to DR15), the second those of a second reading of the plan (R1 to R5), the third those of a reading of the first transistor lane's netlists, waveforms and measurement code (L1 to L16), and the fourth those of a reading of the trained lane (T1 to T10). Severity is *binding* where the case fails a row of the specification, *margin* where it costs margin that no row sees, and *plan* where it changes a block's interface.
 
 A finding is *covered* once the named test or run exists and passes, *open* where the test exists and misses, and *not built* where the part it needs does not exist yet. The status column says which.
 
@@ -22,8 +22,8 @@ First review
      - The channel fit drops the line delay, so codes found on the model sample the transistor lane at (delay mod 800 ps) from the lock point.
      - binding
      - The fit puts the delay back. Lane and model share one timing origin (bit 0's edge centre and the rise of ci_p at a multiple of 3.2 ns). Codes come from a 0 ppm search.
-     - lane bench, row ``eye_centre_distance`` (eye centre at the T/H input against the mean instant at which the slices sampled), at most 50 ps
-     - open: 113 ps at tt, 115 ps at slow, 122 ps at fast against 50 ps, now row ``eye_centre_distance`` measured against the lane's real sampling instants (L5)
+     - lane bench, row ``eye_centre_distance`` (middle of the lane's eye on its held samples against the mean instant at which the slices sampled), at most 50 ps; rows ``model_instant`` and ``model_eye_edges`` (T2)
+     - see the results table for the three rows at tt, slow and fast
    * - DR2
      - Loads derived from wclk put word bits in swapped pairs.
      - binding
@@ -89,7 +89,7 @@ First review
      - binding
      - Sources start at their mean, and the settling window is the bit after which the fitted pulse's tail sums to under 1 mV.
      - lane bench, ``settling_bits``; ``make lane508`` (eye over the first and last 127 of 508 compared bits)
-     - settling window 133 bits at tt. ``make lane508`` prints the eye over the first and last 127 compared bits, but has not been run
+     - the settling window is in the results table (94 bits at tt). ``make lane508`` prints the eye over the first and last 127 compared bits, but has not been run
    * - DR13
      - The noise budget counted only the 1 mV at the input.
      - margin
@@ -201,7 +201,7 @@ Review of the first lane
      - binding
      - Weak cross-coupled inverters tie the P0/P2 and P1/P3 chains in ckbuf, and its coupling resistors settle in 0.9 ns. The interpolator weights are not refitted over corners yet.
      - ``thskew`` (pi, ckbuf and th_quad on bench clocks, four codes), the figure of ``sampling_skew``
-     - open: 5.3 ps at tt, 8.3 ps at slow, 2.8 ps at fast on the schematic. Slow misses by 0.3 ps, from the interpolator's I to Q error
+     - covered on the schematic, figures in the results table; the row judges the extracted quad, which is not drawn yet
    * - L7
      - The slicer-to-track guard was 30 to 45 ps at fast, and sck0 lagged under its double load.
      - binding
@@ -213,19 +213,19 @@ Review of the first lane
      - binding
      - Every front-end bench takes its common modes from the real upstream blocks at the corner and loads each block with its real next stage.
      - ``summer_tap``, row ``summer_settling``
-     - open: 264 ps at tt, 388 ps at slow, 441 ps at fast. At fast the held common mode of 1.00 V leaves the summer tail near the tap DAC's compliance
+     - open at fast, figures in the results table (T4)
    * - L9
      - The block budgets had no rows, so CI never ran their benches. The slicer's noise had never been simulated.
      - margin
      - Every budget of the block table is a project row at three corners. The slicer's noise comes from a decision-statistics run with a seeded source sized by ``.noise``.
      - rows for termination, CTLE, T/H, summer, bias, tap DAC settling, slicer noise, kickback, trim and threshold range, interpolator DNL, INL, I to Q spacing and steps
-     - covered as rows. Misses listed in ``signoff/pending``: T/H held error at slow, summer settling at fast, summer linearity and noise, interpolator DNL, INL and I to Q spacing, slicer kickback. Slicer noise 0.37, 0.34 and 0.43 mV at tt, slow and fast
+     - covered as rows, figures in the results table. Each miss stands in ``signoff/pending``
    * - L10
      - deser5's load register drooped 235 mV in a word at ff 95 C.
      - margin
      - A weak keeper on the load register's slave. ``wordmap`` places its stand-in slicers one real slicer delay after their clocks.
      - ``wordmap``, row ``load_register_droop`` at 95 C, and the crossed corners
-     - covered: 4.1, 9.8 and 10.6 mV at tt, slow and fast at 95 C, 10.6 mV at ff 1.89 V 95 C
+     - covered, figures in the results table; 10.6 mV at ff 1.89 V 95 C at the crossed corners (corner notes)
    * - L11
      - The tap transfer was a +-50 mV slope while the summer compresses 30 % at +-300 mV.
      - margin
@@ -262,3 +262,79 @@ Review of the first lane
      - The pulse is taken with the slice held in track, and the kick is its own term at its place against the opening slice's sampling edge. The model takes the kick as its own term.
      - lane bench (``front_end_kick_mv``), model unit tests
      - covered: the largest kick after the step is 86.5, 93.8 and 72.4 mV at tt, slow and fast
+
+Review of the trained lane
+--------------------------
+
+The trained lane (the ``.ci/run`` of 8f3e8a8 and a fresh clone of 645c071) was run at tt again, its words compared with PRBS7 by an independent reading, its netlists and block waveforms read at the three corners, the logic and model read and run, and the cost of sign-off profiled. Figures named in the status column are those of the results table in the README, which names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - Sign-off took 389 CPU minutes against the 200 that a 2-core machine allows in 120 minutes. The block record cost 1,400 CPU s a corner and was built twice a corner, seven block decks ran three times a corner, the hmargin fault reran the whole model bench at three corners, and the lane cost 4 CPU s a simulated bit.
+     - binding
+     - The record from cheap sound runs: tap transfer from pseudo-time transients, the front-end pulse from one ``.ac``, the kick from a short clocked run, the sampling instants at one code with the lane's wires, and block decks cut to what the record reads, each shown once at tt against the old deck (model notes, Record from the benches). Each block deck runs at most twice a corner. The lane speed and the rest of the CI budget are not done yet.
+     - ``record_cpu_s`` printed by the model and lane benches; ``make check`` prints the CPU minutes of the sign-off runs
+     - open: the record costs at most 4 CPU minutes a corner (results table). The CI total and the lane speed stand in ``signoff/pending`` (``ci_cpu_budget``, ``lane_speed``)
+   * - T2
+     - The lane sampled 115 ps after the middle of its open eye at tt while the model gave 0.281 UI of margin at 1e-12, so the margin stood on the model's timing, not the lane's. The model's lock sat 2 ps before the held pulse's peak and the lane's instant 42 ps after it.
+     - binding
+     - The sampling-instant deck had none of rx_lane's clock wires, so the phase table put the instants 44 to 46 ps early. It now takes them from ``blocks/rx_lane.sp``. The lane's eye is taken on its held samples, through the taps' measured transfer, against the T/H input held in track, because on its own CTLE output the next slice's opening closed the eye early (model notes, The model on the lane's clock). The lane prints its instants beside the model's and its signed offset.
+     - rows ``model_instant`` (at most 25 ps) and ``model_eye_edges`` (at most 0.05 UI) of the lane bench at tt, slow and fast; ``hmargin`` on the corrected timing; ``tests/test_measure.py`` (aperture, held eye, edges, instants), ``tests/test_stateye.py`` (replay with a shifted clock, bathtub)
+     - see the results table for both rows, ``hmargin`` and ``eye_centre_distance`` at the three corners
+   * - T3
+     - The first held sample after a full step was 1.83 % off at slow, because the follower's gate-source capacitance writes its late movement back onto the 71 fF hold capacitor.
+     - binding
+     - A faster follower and the follower's n-well capacitance in the schematic, before the quad is drawn.
+     - ``th_quad_tran``, row ``th_held_error``
+     - not built: row ``th_held_error`` stands in ``signoff/pending``
+   * - T4
+     - The summer settled in 441 ps at fast: the ±200 mV step nearly switches the main pair and the shared tail node recovers through the DAC's drain capacitance.
+     - binding
+     - A larger main tail with more degeneration at the same gain.
+     - ``summer_tap``, row ``summer_settling``
+     - not built: row ``summer_settling`` stands in ``signoff/pending``
+   * - T5
+     - The summer's output noise was 0.85 to 0.93 mV against 0.7 mV, 43 % of its power from the pre and post dummy pairs.
+     - binding
+     - Pre and post full scale cut to a quarter, since the trained codes use at most 10 of 127.
+     - ``summer_tap``, row ``summer_noise``
+     - not built: row ``summer_noise`` stands in ``signoff/pending``
+   * - T6
+     - The error slicer's threshold was found on a 700 ohm stand-in with one slicer, while sum0 carries two slicers and dips 94 mV at the clock edge.
+     - margin
+     - Threshold characterised on the real summer with both slicers.
+     - ``slicer_eslicer`` on the real summer
+     - not built: ``review_t6`` in ``signoff/pending``
+   * - T7
+     - ``dr2_word_map`` asked acquire to end in status A, but at its seed the cross-coupled trim searches fail first with status 9.
+     - plan
+     - Two deterministic checks: the swap from reset ends in status 9 naming d1 and d2 or in status A and never locks, and the swap after a clean trim ends in status A with checker errors.
+     - logic bench, row ``logic_failures``
+     - not built: row ``logic_failures`` stands in ``signoff/pending``
+   * - T8
+     - The half-skin fit of DR15 settled at 0.232 UI against 0.297 UI at the best phase, because the detector's zero stays where the taps were last re-adapted.
+     - binding
+     - A re-adapt at the final centre as the last step of centring, repeated until the code moves under a step, with a coarser step during re-adapt.
+     - logic bench case ``dr15_centre``, row ``eye_centre_distance``
+     - not built: ``review_dr15`` and row ``logic_failures`` stand in ``signoff/pending``
+   * - T9
+     - Resume from idle was not measured, and ``rst_n`` and ``idle_req`` reached the flops unsynchronised.
+     - binding
+     - ``resume_ns`` over ±100 ppm, idle times of 1 us to 1 ms and phases across a UI; reset released synchronously and ``idle_req`` through two flops.
+     - model bench, row ``resume``; reset bench
+     - not built: row ``resume``, ``review_r5`` and ``review_t9`` stand in ``signoff/pending``
+   * - T10
+     - Figures in this table were older than the README's, the README marked some misses in bold and not others, the skew arithmetic of ``thskew`` and the agreement test had no known-answer test that catches a factor of 2, the README had no set-up section, and ``make lane`` exited with an error while a row it prints was missed.
+     - margin
+     - Figures in one place naming their run; known-answer tests; a set-up section that says what each target costs and what its exit means.
+     - this table, the README
+     - open: the older rows of this table point to the results table. The rest stands as ``review_t10`` in ``signoff/pending``

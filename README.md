@@ -20,28 +20,36 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 8f3e8a8 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 2204490 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | PRBS7 bit errors, pad to word, aggressor on, after 94 settling bits, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| Eye height, worst of the four summer outputs at their slicer clock edges | 208 mV | 167 mV | 199 mV | `lane` |
-| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 216 mV, 3.9 % | 161 mV, 3.2 % | 210 mV, 5.6 % | `lane` (model and transistors) |
-| Eye width, equalised eye at the T/H input against sampling phase | 0.71 UI | 0.69 UI | 0.63 UI | `lane` |
-| Eye centre against the mean sampling instant (at most 50 ps) | **116 ps** | **115 ps** | **97 ps** | `lane` |
-| Summer output common-mode drift across the window (at most 3 mV) | 1.50 mV | 1.28 mV | 1.36 mV | `lane` |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 223 mV | 168 mV | 193 mV | `lane` |
+| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 211 mV, 5.1 % | 164 mV, 2.5 % | 207 mV, 7.5 % | `lane` (model and transistors) |
+| Lane's mean sampling instant from the held pulse's peak, measured and as the model's phase table and clock delay give it | -31.5, -29.5 ps | -10.4, -18.6 ps | -33.4, -39.3 ps | `lane` (schematic and model) |
+| Model's instant against the lane's, worst slice (at most 25 ps) | 2.7 ps | 9.8 ps | 7.0 ps | `lane` (model and schematic) |
+| Lane's eye on its held samples against a shift of every instant, left and right edge | -346, +314 ps | -328, +324 ps | -370, +277 ps | `lane` |
+| Model's eye with no noise or jitter at its own instants, same edges against the lane's mean instant | -327, +330 ps | -325, +327 ps | -342, +307 ps | `lane` (model) |
+| Model's eye edges against the lane's, larger distance (at most 0.05 UI) | 0.024 UI | 0.005 UI | 0.037 UI | `lane` (model and schematic) |
+| Lane's instant less its eye's middle, signed (late is positive) | +16.0 ps | +2.1 ps | +46.1 ps | `lane` |
+| Eye centre against the mean sampling instant (at most 50 ps) | 16.0 ps | 2.1 ps | 46.1 ps | `lane` |
+| Eye width on the held samples | 0.83 UI | 0.82 UI | 0.81 UI | `lane` |
+| Summer output common-mode drift across the window (at most 3 mV) | 1.83 mV | 1.68 mV | 1.61 mV | `lane` |
 | Energy of the analog lane with interpolator and clock buffers | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
-| Codes the logic found on the model (pi, pre, main, post, thr) | 116, -2, 102, -8, +32 | 5, -3, 66, -5, +32 | 127, -2, 127, -10, +24 | `lane` |
-| Lane simulation cost | 4.0 CPU s a bit, 42 CPU min | 3.9 CPU s a bit, 42 CPU min | 4.4 CPU s a bit, 44 CPU min | `lane` |
-| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.281 UI | 0.274 UI | 0.254 UI | `model` (model) |
-| Model eye at the locked phase, trained and with pre and post at zero | 175, 136 mV | 128, 96 mV | 152, 122 mV | `model` (model) |
+| Codes the logic found on the model (pi, pre, main, post, thr) | 113, -2, 105, -8, -31 | 2, -3, 66, -6, +31 | 126, -1, 127, -12, -22 | `lane` |
+| Block record cost, lane bench and model bench | 199, 265 CPU s | 217, 282 CPU s | 198, 271 CPU s | `lane`, `model` |
+| Lane simulation cost | 3.7 CPU s a bit, 25 CPU min | 3.5 CPU s a bit, 24 CPU min | 4.1 CPU s a bit, 27 CPU min | `lane` |
+| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.287 UI | 0.251 UI | 0.258 UI | `model` (model) |
+| Locked phase at 0 ppm from the held pulse's peak | -22.9 ps | -26.2 ps | -25.1 ps | `model` (model) |
+| Model eye at the locked phase, trained and with pre and post at zero | 165, 127 mV | 120, 88 mV | 147, 116 mV | `model` (model) |
 | Channel SDD21 and FEXT at 625 MHz | -15.98 dB, -30.03 dB | same | same | `channel_ac` |
 | Termination, differential | 100.1 ohm | 116.6 ohm | 84.9 ohm | `rx_term_dc` |
 | CTLE peaking and peak frequency | 9.0 dB at 631 MHz | 9.0 dB at 506 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
-| CTLE input-referred noise, 1 MHz to 2 GHz | 178 uV | 217 uV | 152 uV | `ctle_noise` |
+| CTLE input-referred noise, 1 MHz to 2 GHz | 178 uV | 217 uV | 152 uV | `model` (`ctle_noise` deck) |
 | T/H gain, track settling error at 0.6 UI | 0.877, 0.96 % | 0.870, 0.44 % | 0.871, 0.63 % | `th_quad_tran` |
 | T/H first held sample after a full step (at most 1 %) | 0.50 % | **1.83 %** | 0.16 % | `th_quad_tran` |
-| T/H output noise with the real summers as load | 0.29 mV | 0.32 mV | 0.28 mV | `th_quad_noise` |
+| T/H output noise with the real summers as load | 0.29 mV | 0.32 mV | 0.28 mV | `model` (`th_quad_noise` deck) |
 | Gap between adjacent track windows | 142 ps | 196 ps | 114 ps | `th_quad_gap` |
 | Sampling skew of the four slices, bench clocks (at most 8 ps; the row judges the extracted quad) | 2.1 ps | 2.5 ps | 1.5 ps | `thskew` |
 | Summer main-tap gain at full scale | 1.60 | 1.58 | 1.52 | `summer_tap` |
@@ -56,9 +64,11 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | Interpolator DNL, INL (each at most 0.5 LSB) | 0.18, 0.48 LSB | 0.46, **0.92 LSB** | 0.23, **0.92 LSB** | `pi_phase` |
 | Interpolator I to Q spacing error (at most 3 ps) | 2.5 ps | **6.8 ps** | 0.9 ps | `pi_phase` |
 | Word map, serial bit i at word bit i | 0 wrong bits | 0 wrong bits | 0 wrong bits | `wordmap` |
-| Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` (run of 14bb5c2) |
+| Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` |
 | Logic bench around the plant (synthetic record) | **2 failed checks** in 12 cases | | | `logic` |
 | Output bits unknown after reset, Icarus | 0 | | | `reset` |
+
+The model bench's block records in that run were built beside three extra lane runs of the same tree on the machine, which raised their CPU seconds. In a `signoff sim` of the model and lane benches alone at the three corners (6 benches on 8 cores) each record cost 160 to 177 CPU s (model notes, Record from the benches).
 
 The logic bench's plant still runs on a synthetic single-pole record rather than on figures from block simulations. Its two misses are listed cases of the training loops: the half-skin channel of DR15, and the permuted word map, where the logic fails in trim before the acquire failure that the case asks for. The notes in `doc/notes/` give the figures of every bench and what was not run, and `doc/design_review.rst` the status of every review finding.
 
@@ -66,25 +76,28 @@ The logic bench's plant still runs on a synthetic single-pole record rather than
 
 The plot shows each summer's differential output around its slicer's clock edges for the bits of the compared window, labelled from the lane's sampling instants, in the same `.ci/run` at tt (schematic). It is drawn by `doc/plot_lane_eye.py` from that run's waveforms.
 
+![Bathtub of the model at tt](doc/bathtub.png)
+
+The bathtub is the model's estimate at tt in the same `.ci/run`, on the record that the model bench built from its own schematic runs: the BER at the data threshold of each data slicer against slice 0's sampling phase, with the 0 ppm codes, 5 ps rms random jitter and 1 mV rms input noise. The locked phases at 0 and ±100 ppm, the instant that the phase table gives at the 0 ppm code, and the lane's measured mean instant are marked. It is drawn by `doc/plot_bathtub.py` from the model bench's `bathtub.txt` and the lane bench's output.
+
 ## CI time
 
-In the `.ci/run` of 8f3e8a8 the bench runs took 351 minutes of one-thread time and 46 minutes of wall time on 8 cores, the sign-off runs with the fault runs 389 CPU minutes, and the whole run 82 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). The `.ci/run` of 1d712a9 took 510 minutes for the bench runs alone. `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread), and the machine ran at a load of about 8 throughout, so these minutes are inflated by contention. In that run:
+In the `.ci/run` of 2204490 the sign-off runs with the fault runs took 232 CPU minutes and the whole run 46 minutes of wall time on 8 cores, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). The `.ci/run` of 8f3e8a8 took 389 CPU minutes and 82 minutes. `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread). Three extra lane runs of the same tree shared the machine for its first 30 minutes, so these minutes are inflated by contention. In that run:
 
 | Bench | Minutes, all corners | Bench | Minutes, all corners |
 |---|---|---|---|
-| lane | 134.6 | slicer_dc | 5.4 |
-| model | 70.2 | slicer_kick | 5.3 |
-| pi_phase | 28.4 | tapdac_settle | 5.0 |
-| thskew | 17.5 | logic | 4.6 |
-| slicer (30 samples) | 15.4 | th_quad_gap | 3.4 |
-| pi_step | 14.9 | th_quad_tran | 2.9 |
-| wordmap | 10.5 | tapdac (30 samples) | 2.6 |
-| slicer_noise | 7.8 | div5_start | 2.4 |
-| slicer_eslicer | 5.9 | ctle_tran | 2.4 |
-| summer_tap | 5.6 | the rest | under 1 |
-| track_guard | 5.5 | | |
+| lane | 92.6 | slicer_kick | 5.1 |
+| model | 27.8 | logic | 5.0 |
+| pi_phase | 25.4 | summer_tap | 5.0 |
+| thskew | 16.6 | track_guard | 4.8 |
+| slicer (30 samples) | 14.8 | tapdac_settle | 4.7 |
+| pi_step | 13.4 | th_quad_gap | 3.9 |
+| wordmap | 11.1 | div5_start | 3.7 |
+| slicer_noise | 6.8 | th_quad_tran | 2.6 |
+| slicer_dc | 5.9 | tapdac (30 samples) | 2.1 |
+| slicer_eslicer | 5.9 | the rest | under 2.1 |
 
-The lane and model benches each build their corner's block record (about 17 CPU minutes a corner, 8 of them in the block benches they rerun), because benches share no results. The hmargin fault reruns the model bench at three corners, two at a time, after every other run, which took 35 of the 82 minutes. In that run the fault was not counted as caught, because the model bench exited when the logic failed to reach track at -100 ppm instead of printing a margin. The bench now prints a margin of 0 UI for an offset at which the logic never reaches track, since such a lane carries no data.
+The lane and model benches each build their corner's block record, because benches share no results, and each prints its cost as `record_cpu_s` (about 3 CPU minutes a corner when they run alone, model notes). The hmargin fault reruns the model bench at three corners, which took 9 of the 46 minutes.
 
 ## Use
 
@@ -92,14 +105,14 @@ Two commands, from a fresh clone (they create the Python venv in `.venv` from `r
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the lane bench at tt and prints its figures |
+| `make lane` | runs the lane bench at tt and prints its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, the CPU minutes of the sign-off runs and the minutes of each bench |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make model` | the model bench at tt: block record, training on the plant, hmargin |
+| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table |
 | `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), which also prints the eye over the first and last 127 of them (DR12) |
 | `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` |
 | `make model-bench` | the plant's speed in bits per second on one core |
@@ -111,20 +124,21 @@ The project needs `signoff`, the sign-off command of this workplace, beside ngsp
 
 `benches/lane_bench.py` runs as two command benches. As `model` it measures the blocks at its corner, builds the model's block record from those runs, trains the logic on the model's plant and prints the model's figures. As `lane` it does the same and then runs the whole transistor lane on the logic's codes.
 
-1. Tap transfer: summer output against the held differential input from -300 to +300 mV at ten codes of each tap, from operating points.
-2. Sampling instants: the four slices' sampling edges and P0's rise at interpolator codes 0, 32, 64 and 96, each held eight periods after a 22 ns wait, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks and the lane's 25 ps maximum step. The bench fails when the last two edges at a code differ by more than 2 ps.
-3. Channel: the ladder's victim and FEXT S-parameters are fitted with scikit-rf (delay out, then back in). The settling window ends at the first bit from which the missing history before bit 0 moves the pads by under 1 mV, summed exactly over the periodic PRBS7 from the fitted pulse, with the aggressor's FEXT tail as a bound (94 bits at tt).
+1. Tap transfer: summer output against the held differential input from -300 to +300 mV at ten codes of each tap, each code one transient over pseudo-time whose points are the operating points at each level.
+2. Sampling instants: the four slices' sampling edges and P0's rise at interpolator code 0, and the track-and-hold gain, with pi, ckbuf and th_quad on the bench clocks, rx_lane's own wires on the clock nets and the lane's 25 ps maximum step, read over the last three of nine periods. The bench fails when those edges drift by more than 2 ps a period. The model's phase table is the line of 25 ps a code through code 0.
+3. Channel: the ladder's SDD21 and FEXT from one `.ac` are fitted with scikit-rf (delay out, then back in). The settling window ends at the first bit from which the missing history before bit 0 moves the pads by under 1 mV, summed exactly over the periodic PRBS7 from the fitted pulse, with the aggressor's FEXT tail as a bound (94 bits at tt).
 4. Front end: the victim's and the aggressor's pulses through the channel, rx_term and ctle with slice 0 held in track, from one `.ac` read at the CTLE output and on slice 0's hold capacitor, and the track-and-hold's kick from a short clocked step run less a held one.
 5. Block decks cut to what the record reads: `th_quad_hold` (droop, feedthrough, pedestal), `summer_noise`, `slicer_dc_record` (offsets and trim step), `slicer_eslicer_record` (threshold) and `slicer_noise_record`, and `th_quad_noise` and `ctle_noise` whole, through the corner's models and cells.
 6. Record: the figures above make the corner's block record (`blocks.json` in the run folder), which the model checks.
 7. Training: `rx_logic` runs in cocotb on Verilator around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm (at 0 ppm alone in the `lane` bench, which needs only those codes), and the plant's locked phase is kept over 2,048 words of track.
-8. Model (bench `model` only): `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, and the receiver's noise referred to the pads.
+8. Model (bench `model` only): `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, the receiver's noise referred to the pads, and the instant that the phase table gives at the 0 ppm code, and writes the bathtub (`bathtub.txt`: BER at the data threshold against slice 0's phase, each slicer and the worst, with the locked phases marked). `doc/plot_bathtub.py` draws it.
 9. The lane (bench `lane` only): the 0 ppm run's codes (interpolator, taps, trims, threshold and its sign) drive the lane. PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, run for the settling window, 127 compared bits, 60 bits of latency and one spare word. The lane starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point. Its data and clock sources are behavioural PWL sources, which set no breakpoint at every edge, and the transient runs with a 25 ps maximum step and a 1 mV node tolerance.
-10. Agreement: the model replays the compared window at the instants where the lane's slices really sampled, and the lane's own eye-height code measures both (`eye_height_model_error_pct`).
+10. Agreement: the model replays the compared window at the instants where the lane's slices really sampled, and the lane's own eye-height code measures both (`eye_height_model_error_pct`). The lane also prints the instants that the record's phase table and clock delay give at its code beside those it measured (`model_instant_error_ps`), and the edges of the model's eye with no noise or jitter at its own instants against the lane's (`model_eye_edge_error_ui`).
+11. The lane's eye against the sampling phase: each held sample, read on its follower when the summer reads it, is mapped onto the T/H input by a fitted gain, delay and offset, on a trace of the lane's front end under the lane's own data with slice 0 held in track (`front_end_trace`), and every instant is shifted together through the taps' measured transfer. On the lane's own CTLE output the next slice's opening kick would close the eye where a shifted clock would carry the kick along.
 
 Every deck uses ngspice's default gmin stepping, and the bench fails when a saved node lies more than 0.3 V beyond a rail or vcm is more than 10 mV off its divider value.
 
-Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, taking the held pulse's peak in the corner's record as the due time. Each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_width_ui` (the open equalised eye at the T/H input, through the taps' small-signal weights, against sampling phase), `eye_centre_offset_ps` (its middle against the mean instant at which the slices sampled), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the model's replay, the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
+Each sampling instant is read at the fall of its slice's track pulse and labelled with the bit due there, taking the held pulse's peak in the corner's record as the due time. Each slicer clock edge takes the label of its slice's sample 2 UI before it, and each word takes its place from the sck3 edge that decided its bit 19. The compare and the eye therefore take their alignment from timing, and the bench fails unless every bit of the window is read exactly once. It prints `bit_errors`, `bits_checked`, `eye_height_mv` (worst of the four summer outputs at their slicer clock edges, lowest one minus highest zero, and each slicer's), `eye_left_ps` and `eye_right_ps` (the edges of the lane's eye of item 11), `eye_width_ui`, `sampling_offset_ps` (the mean instant at which the slices sampled less the eye's middle, positive when late) and `eye_centre_offset_ps` (its magnitude), `summer_cm_drift_mv` (the summers' output common mode, first against last period of the window), `energy_pj_per_bit` (lane supply over the compared window), the model's replay, the operating point and its own CPU time. The transistor lane adds no noise, so it proves no low error rate.
 
 ## Layout of the repository
 

@@ -158,22 +158,28 @@ The tt block figures come from private runs of the bench's functions on the tt h
 
 ### On the logic's codes
 
-Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record, from the `.ci/run` of 8f3e8a8 on a clean clone (the three corners side by side with the other benches on 8 cores). The window starts after 94 settling bits.
+Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record, from the `.ci/run` of 2204490 on a clean clone (the three corners side by side with the other benches on 8 cores). The window starts after 94 settling bits.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | bit errors in the 127 compared bits | 0 | 0 | 0 |
-| eye height, worst slicer | 207.7 mV | 166.6 mV (slicer 1) | 199.2 mV (slicer 1) |
-| model replay of the window, worst slicer, and its error | 215.8 mV, 3.9 % | 161.3 mV, 3.2 % | 210.5 mV, 5.6 % |
-| eye width at the T/H input | 0.705 UI | 0.694 UI | 0.627 UI |
-| eye centre against the mean sampling instant | 116 ps | 115 ps | 97 ps |
-| codes (pi, pre, main, post, thr) | 116, -2, 102, -8, +32 | 5, -3, 66, -5, +32 | 127, -2, 127, -10, +24 |
-| summer common-mode drift across the window | 1.50 mV | 1.28 mV | 1.36 mV |
+| eye height, worst slicer | 222.6 mV | 168.2 mV | 193.0 mV |
+| model replay of the window, worst slicer, and its error | 211.3 mV, 5.1 % | 163.9 mV, 2.5 % | 207.4 mV, 7.5 % |
+| mean instant from the held pulse's peak, measured and predicted | -31.5, -29.5 ps | -10.4, -18.6 ps | -33.4, -39.3 ps |
+| predicted less measured, worst slice | 2.7 ps | 9.8 ps | 7.0 ps |
+| eye on the held samples, edges about the mean instant | -346, +314 ps | -328, +324 ps | -370, +277 ps |
+| model's eye at its own instants, same frame | -327, +330 ps | -325, +327 ps | -342, +307 ps |
+| instant less the eye's middle | +16.0 ps | +2.1 ps | +46.1 ps |
+| aperture delay, and the fit's rms residual | -9.4 ps, 2.2 mV | +16.8 ps, 2.4 mV | -26.5 ps, 2.0 mV |
+| codes (pi, pre, main, post, thr) | 113, -2, 105, -8, -31 | 2, -3, 66, -6, +31 | 126, -1, 127, -12, -22 |
+| summer common-mode drift across the window | 1.83 mV | 1.68 mV | 1.61 mV |
 | energy | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit |
-| lane, CPU s per simulated bit (301 bits, operating point and transient) | 4.02 | 3.86 | 4.39 |
-| whole bench, CPU s | 2,495 | 2,524 | 2,655 |
+| lane, CPU s per simulated bit (301 bits, operating point and transient) | 3.67 | 3.51 | 4.08 |
+| whole bench, CPU s | 1,478 | 1,457 | 1,605 |
 
-The `.ci/run` of 1d712a9 started the window after 133 bits and gave eyes of 213, 178 and 189 mV with the same errors. The window now starts on another bit of the pattern, so each slicer sees other bits, and the model's replay moved with the lane. The summers' common-mode drift across the window rose from about 0.6 to 1.3 to 1.5 mV, as the window starts 31 ns earlier, and stays under its 3 mV row. The middle of the noiseless open eye at the T/H input still lies 97 to 116 ps from where the lane samples, so `eye_centre_distance` misses. The model's smaller margin from the locked phase is 0.25 to 0.28 UI at every corner, so on the model the lock point lies well inside its 1e-12 contour, while the row's eye, formed through the taps' small-signal weights with no noise or jitter, puts its middle later. Which of the two the lock point should follow has not been traced yet.
+The `.ci/run` of 8f3e8a8 gave eyes of 208, 167 and 199 mV with the same errors on the old timing, where the lane sampled 97 to 116 ps from the middle of an eye read on its own CTLE output with small-signal weights. With the phase table's instants corrected the logic picks a code two steps earlier at tt, and the lane samples within 2 to 46 ps of the middle of its eye on the held samples. The eye's right edge stands 277 ps after the instant at fast against 314 to 324 ps at tt and slow, which is where the fast lane's 46 ps comes from; the model puts it 307 ps out.
+
+The aperture delay runs from -26.5 ps at fast to +16.8 ps at slow, against a tracking pole of 7 to 23 ps. At fast it moves the lane's eye 28 ps earlier than the model's, which is most of the 0.037 UI between their edges and of the 46 ps offset. Whether it comes from the switch opening away from its gate's half-supply crossing, from the residue of the slice's own opening kick, which is correlated with the data, or from the followers has not been traced.
 
 ### First-cut codes
 

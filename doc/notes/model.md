@@ -51,7 +51,7 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | th_gain | held output over a 50 mV input, median over the four codes of the sampling-instant deck |
 | th_droop, th_feedthrough, th_pedestal | `th_quad_hold`, which runs the circuit, stimulus and measures of `th_quad_tran` with slice 0 first opening at 0.2 ns instead of 2 ns and prints only what the record reads: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`). All three equal those of `th_quad_tran` in every printed digit at tt, slow and fast (317.13 uV, -36.3497 dB and -0.0597 mV at tt, schematic, runs in the track-and-hold notes under Record deck) |
 | th_noise | `th_quad_noise` unchanged: held output noise with the summers as load. The model bench also prints its `th_sampled_noise_mv` and `th_output_noise_mv` for the project rows |
-| taps | the lane bench's tap transfer, -300 to +300 mV at ten codes; the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
+| taps | the lane bench's tap transfer, -300 to +300 mV at ten codes, each code one transient over pseudo-time whose points are the operating points at each level (at tt within 9.2 uV of the 241 separate operating points it replaces, lane notes, Run time); the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
 | slicer_offset, trim_step | `slicer_dc_record` on the fixture and grid of `slicer_dc`: the data slicer's offset at code 32 for d0 to d3, the error slicer's for e, and the mean trim step from codes 0 and 63 (at tt the same figures as `slicer_dc`, runs in Slicers, Record decks) |
 | threshold_codes, threshold_volts | `slicer_eslicer_record` on the fixture and grid of `slicer_eslicer`: threshold at codes 0, 16, 32, 48 and 63 for the positive sign, less its value at code 0 (codes 0, 32 and 63 as `slicer_eslicer` at tt, and the model within 0.73 of a code step at the codes measured between) |
 | slicer_noise | `slicer_noise_record`: the decision statistics of `slicer_noise` with a 200 ps step ceiling between noise windows (at tt the same counts and figure) |
@@ -61,6 +61,19 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 The block decks run as the project's own decks with the corner's header and cells put in front and `$ROOT` filled in, each in its own folder of the run folder, and the bench fails when one prints an error or lacks a figure, or when its operating point lies beyond the rails or puts vcm more than 10 mV off its divider value. The interpolator table takes the quadrant corners only, so the ripple inside a quadrant (up to 7.5 ps at tt, from a private run with every 8th code) is not in the record, and neither is the 1.2 ps that the mid-quadrant codes lay off the line in a run with every 16th code. The lane's own sampling instants, not the table, are what the replay uses.
 
 The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
+
+The record costs 164 to 176 CPU s a corner, against about 1,400 CPU s before (private `signoff sim` of the model and lane benches at tt, slow and fast side by side on 8 cores, schematic; each bench prints `record_cpu_s` and each stage's CPU seconds):
+
+| Stage, CPU s | tt | slow | fast | before, tt |
+|---|---|---|---|---|
+| tap transfer | 12 | 18 | 13 | 204 |
+| sampling instants | 30 | 30 | 30 | 214 |
+| channel fits | 5 | 5 | 5 | 47 |
+| front-end pulse and kick | 19 | 20 | 18 | 310 |
+| block decks | 100 | 103 | 98 | 630 |
+| whole record | 167 | 176 | 164 | about 1,400 |
+
+The block decks are those of step 5 in the README. `th_quad_noise` and `ctle_noise` run whole in the model and lane benches and their rows read the model bench's figures, and every other record deck is cut from a full deck that runs once a corner in its own bench, so no block deck runs more than twice a corner (the hmargin fault's model benches aside).
 
 The logic then runs in cocotb on Verilator (`lane/training.py`) around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm with seed 11 (the lane bench runs 0 ppm alone, as it needs only those codes), and records the plant's locked phase for 2,048 words of track. `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 averaged over that run's locked-phase histogram (1 ps bins). The bench uses seven near bits, a 50 uV grid for the rest and a 4 ps phase step, which read 0.2901 UI against 0.2890 UI at the model's defaults for slicer 0 on the tt record, in 11 CPU s against 368 CPU s. It also prints the eye height at the 0 ppm run's mean locked phase with the trained taps and with pre and post at zero (L12), and the receiver noise referred to the pads (DR13).
 
@@ -201,19 +214,18 @@ The unit tests (`tests/test_blocks.py`, `tests/test_stateye.py`, `tests/test_pla
 | `python -m model.blocks` on the known-answer record | 920 uV rms at the pads from the receiver, 1.36 mV with the specification's 1 mV |
 | `stateye.hmargin` on the known-answer record, main at 127, post at −40, pre at 0, locked at the held pulse's peak | 0.167 UI (right side, the single-pole pulse peaks at the end of its bit), 10 CPU s for four slicers |
 
-The model bench ran at every corner on the schematic (`signoff sim signoff/rx.toml model --corner slow` and `--corner fast`; at tt the bench's own functions on the block runs of a `signoff sim ... model --corner tt` run whose slicer decks had stopped on an ngspice stop message, which the bench now accepts). The logic reached track at 0 and ±100 ppm at every corner with no checker error in 2,053 words of track.
+In the `.ci/run` of 2204490 (clean clone, schematic records of each corner, the model bench's own runs) the logic reached track at 0 and ±100 ppm at every corner with no checker error in 2,053 words of track.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| `hmargin_ui` (worst of ±100 ppm) | 0.274 | 0.254 | 0.279 |
-| margin at +100 and −100 ppm | 0.282, 0.274 | 0.254, 0.267 | 0.279, 0.284 |
-| eye at the locked phase, trained and with pre and post at zero | 168, 135 mV | 123, 96 mV | 160, 123 mV |
-| locked phase from the held pulse's peak (0 ppm) | −34 ps | −26 ps | −56 ps |
-| trained codes (pre, main, post) at 0 ppm | −2, 103, −7 | −3, 66, −5 | −1, 127, −11 |
-| receiver noise at the pads, and with 1 mV input noise | 537, 1135 uV | 647, 1191 uV | 576, 1154 uV |
-| T/H tracking bandwidth from the held pulses | 13.8 GHz | 7.0 GHz | 23.7 GHz |
+| `hmargin_ui` (worst of ±100 ppm) | 0.287 | 0.251 | 0.258 |
+| margin at +100 and −100 ppm | 0.287, 0.288 | 0.264, 0.251 | 0.258, 0.274 |
+| eye at the locked phase, trained and with pre and post at zero | 165, 127 mV | 120, 88 mV | 147, 116 mV |
+| locked phase from the held pulse's peak (0 ppm) | −22.9 ps | −26.2 ps | −25.1 ps |
+| instant that the table gives at the 0 ppm code, from the same peak | −29.3 ps | −17.7 ps | −38.9 ps |
+| lane's measured mean instant at that code (lane bench) | −31.5 ps | −10.4 ps | −33.4 ps |
 
-The `.ci/run` of 1d712a9 gave 0.274, 0.259 and 0.279 UI after the last interpolator refit. All figures are model estimates on schematic block runs, with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. The summer's output noise is the largest part of the receiver's own noise at every corner. The main tap is set where the summer's output at the held main cursor meets the threshold DAC's mid-range, which at fast is full scale.
+The `.ci/run` of 8f3e8a8 gave 0.281, 0.274 and 0.254 UI on the old timing. All figures are model estimates on schematic block runs, with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. The summer's output noise is the largest part of the receiver's own noise at every corner. The main tap is set where the summer's output at the held main cursor meets the threshold DAC's mid-range, which at fast is full scale.
 
 A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). That figure is the follower's output pole under the summers' load, which the summer never sees because it reads a sample one to three UI old, and it cut the held pulse's peak, so the bandwidth is now fitted from the pulse on the hold capacitor itself.
 
@@ -230,3 +242,4 @@ A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). Tha
 - The logic bench still runs on the known-answer record, not on a tt record from its own block simulations.
 - The model bench does not yet run idle and resume (`resume_ns`).
 - DR14's per-slicer eyes over 127 and 508 bits are not printed.
+- The phase table holds no ripple inside a quadrant, which reaches 0.92 LSB at slow and fast in `pi_phase`. The model's instant at the lane's code came within 9.8 ps of the lane's at every corner in the `.ci/run` of 2204490, so the ripple at those codes was small, but at other codes it is not in the model.
