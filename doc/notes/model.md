@@ -73,7 +73,7 @@ The record costs 164 to 176 CPU s a corner, against about 1,400 CPU s before (pr
 | block decks | 100 | 103 | 98 | 630 |
 | whole record | 167 | 176 | 164 | about 1,400 |
 
-The block decks are those of step 5 in the README. `th_quad_noise` and `ctle_noise` run whole in the model and lane benches and their rows read the model bench's figures, and every other record deck is cut from a full deck that runs once a corner in its own bench, so no block deck runs more than twice a corner (the hmargin fault's model benches aside).
+The block decks are those of step 5 in the README. For each deck we chose by the total over three corners and the hmargin fault's three model benches: a full deck F in its own bench with a cut deck C in both benches costs 3F + 9C, and the full deck in the model bench with its rows reading it there and a cut deck in the lane bench costs 6F + 3C. The first is cheaper wherever F is more than twice C, which holds for every slicer deck, `summer_tap` and `th_quad_tran`. `th_quad_noise` (5 CPU s) and `ctle_noise` (1 CPU s) are their own cut decks, so they run whole in the model and lane benches and their rows read the model bench's figures. No block deck runs more than twice a corner (the hmargin fault's model benches aside).
 
 The logic then runs in cocotb on Verilator (`lane/training.py`) around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm with seed 11 (the lane bench runs 0 ppm alone, as it needs only those codes), and records the plant's locked phase for 2,048 words of track. `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 averaged over that run's locked-phase histogram (1 ps bins). The bench uses seven near bits, a 50 uV grid for the rest and a 4 ps phase step, which read 0.2901 UI against 0.2890 UI at the model's defaults for slicer 0 on the tt record, in 11 CPU s against 368 CPU s. It also prints the eye height at the 0 ppm run's mean locked phase with the trained taps and with pre and post at zero (L12), and the receiver noise referred to the pads (DR13).
 
