@@ -20,7 +20,7 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit 2204490 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit cdc6091 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -38,8 +38,8 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | Summer output common-mode drift across the window (at most 3 mV) | 1.83 mV | 1.68 mV | 1.61 mV | `lane` |
 | Energy of the analog lane with interpolator and clock buffers | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
 | Codes the logic found on the model (pi, pre, main, post, thr) | 113, -2, 105, -8, -31 | 2, -3, 66, -6, +31 | 126, -1, 127, -12, -22 | `lane` |
-| Block record cost, lane bench and model bench | 199, 265 CPU s | 217, 282 CPU s | 198, 271 CPU s | `lane`, `model` |
-| Lane simulation cost | 3.7 CPU s a bit, 25 CPU min | 3.5 CPU s a bit, 24 CPU min | 4.1 CPU s a bit, 27 CPU min | `lane` |
+| Block record cost, lane bench and model bench | 218, 202 CPU s | 217, 208 CPU s | 207, 195 CPU s | `lane`, `model` |
+| Lane simulation cost | 3.5 CPU s a bit, 24 CPU min | 3.3 CPU s a bit, 23 CPU min | 3.8 CPU s a bit, 25 CPU min | `lane` |
 | Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.287 UI | 0.251 UI | 0.258 UI | `model` (model) |
 | Locked phase at 0 ppm from the held pulse's peak | -22.9 ps | -26.2 ps | -25.1 ps | `model` (model) |
 | Model eye at the locked phase, trained and with pre and post at zero | 165, 127 mV | 120, 88 mV | 147, 116 mV | `model` (model) |
@@ -68,8 +68,6 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | Logic bench around the plant (synthetic record) | **2 failed checks** in 12 cases | | | `logic` |
 | Output bits unknown after reset, Icarus | 0 | | | `reset` |
 
-The model bench's block records in that run were built beside three extra lane runs of the same tree on the machine, which raised their CPU seconds. In a `signoff sim` of the model and lane benches alone at the three corners (6 benches on 8 cores) each record cost 160 to 177 CPU s (model notes, Record from the benches).
-
 The logic bench's plant still runs on a synthetic single-pole record rather than on figures from block simulations. Its two misses are listed cases of the training loops: the half-skin channel of DR15, and the permuted word map, where the logic fails in trim before the acquire failure that the case asks for. The notes in `doc/notes/` give the figures of every bench and what was not run, and `doc/design_review.rst` the status of every review finding.
 
 ![Summer outputs at the slicer clocks, transistor lane at tt](doc/lane_eye.png)
@@ -82,22 +80,22 @@ The bathtub is the model's estimate at tt in the same `.ci/run`, on the record t
 
 ## CI time
 
-In the `.ci/run` of 2204490 the sign-off runs with the fault runs took 232 CPU minutes and the whole run 46 minutes of wall time on 8 cores, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). The `.ci/run` of 8f3e8a8 took 389 CPU minutes and 82 minutes. `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread). Three extra lane runs of the same tree shared the machine for its first 30 minutes, so these minutes are inflated by contention. In that run:
+In the `.ci/run` of cdc6091 the sign-off runs with the fault runs took 213 CPU minutes and the whole run 37 minutes of wall time on 8 cores, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). The `.ci/run` of 8f3e8a8 took 389 CPU minutes and 82 minutes. `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread), and the machine ran at a load of about 8 for most of the run, so these minutes are inflated by contention. In that run:
 
 | Bench | Minutes, all corners | Bench | Minutes, all corners |
 |---|---|---|---|
-| lane | 92.6 | slicer_kick | 5.1 |
-| model | 27.8 | logic | 5.0 |
-| pi_phase | 25.4 | summer_tap | 5.0 |
-| thskew | 16.6 | track_guard | 4.8 |
-| slicer (30 samples) | 14.8 | tapdac_settle | 4.7 |
-| pi_step | 13.4 | th_quad_gap | 3.9 |
-| wordmap | 11.1 | div5_start | 3.7 |
-| slicer_noise | 6.8 | th_quad_tran | 2.6 |
-| slicer_dc | 5.9 | tapdac (30 samples) | 2.1 |
-| slicer_eslicer | 5.9 | the rest | under 2.1 |
+| lane | 71.4 | summer_tap | 4.8 |
+| pi_phase | 22.5 | slicer_kick | 4.4 |
+| model | 15.8 | track_guard | 4.3 |
+| thskew | 12.5 | tapdac_settle | 3.8 |
+| pi_step | 11.8 | th_quad_tran | 2.5 |
+| slicer (30 samples) | 10.1 | logic | 2.5 |
+| wordmap | 8.2 | th_quad_gap | 2.4 |
+| slicer_noise | 5.8 | ctle_tran | 1.9 |
+| slicer_dc | 5.5 | tapdac (30 samples) | 1.4 |
+| slicer_eslicer | 4.9 | the rest | under 0.2 |
 
-The lane and model benches each build their corner's block record, because benches share no results, and each prints its cost as `record_cpu_s` (about 3 CPU minutes a corner when they run alone, model notes). The hmargin fault reruns the model bench at three corners, which took 9 of the 46 minutes.
+The lane and model benches each build their corner's block record, because benches share no results, and each prints its cost as `record_cpu_s` (about 3 CPU minutes a corner when they run alone, model notes). The hmargin fault reruns the model bench at three corners, which took 8 of the 37 minutes.
 
 ## Use
 

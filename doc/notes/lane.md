@@ -158,7 +158,7 @@ The tt block figures come from private runs of the bench's functions on the tt h
 
 ### On the logic's codes
 
-Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record, from the `.ci/run` of 2204490 on a clean clone (the three corners side by side with the other benches on 8 cores). The window starts after 94 settling bits.
+Schematic, no noise added, codes from the logic trained on the model's plant of each corner's record, from the `.ci/run` of cdc6091 on a clean clone (the three corners side by side with the other benches on 8 cores). The window starts after 94 settling bits.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -174,8 +174,8 @@ Schematic, no noise added, codes from the logic trained on the model's plant of 
 | codes (pi, pre, main, post, thr) | 113, -2, 105, -8, -31 | 2, -3, 66, -6, +31 | 126, -1, 127, -12, -22 |
 | summer common-mode drift across the window | 1.83 mV | 1.68 mV | 1.61 mV |
 | energy | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit |
-| lane, CPU s per simulated bit (301 bits, operating point and transient) | 3.67 | 3.51 | 4.08 |
-| whole bench, CPU s | 1,478 | 1,457 | 1,605 |
+| lane, CPU s per simulated bit (301 bits, operating point and transient) | 3.49 | 3.26 | 3.80 |
+| whole bench, CPU s | 1,421 | 1,355 | 1,507 |
 
 The `.ci/run` of 8f3e8a8 gave eyes of 208, 167 and 199 mV with the same errors on the old timing, where the lane sampled 97 to 116 ps from the middle of an eye read on its own CTLE output with small-signal weights. With the phase table's instants corrected the logic picks a code two steps earlier at tt, and the lane samples within 2 to 46 ps of the middle of its eye on the held samples. The eye's right edge stands 277 ps after the instant at fast against 314 to 324 ps at tt and slow, which is where the fast lane's 46 ps comes from; the model puts it 307 ps out.
 

@@ -62,7 +62,7 @@ The block decks run as the project's own decks with the corner's header and cell
 
 The front-end pulse ends 78 UI after its bit, so the channel's tail beyond that is not in the record.
 
-The record costs 164 to 176 CPU s a corner, against about 1,400 CPU s before (private `signoff sim` of the model and lane benches at tt, slow and fast side by side on 8 cores, schematic; each bench prints `record_cpu_s` and each stage's CPU seconds):
+The record costs 164 to 176 CPU s a corner, against about 1,400 CPU s before (private `signoff sim` of the model and lane benches at tt, slow and fast side by side on 8 cores, schematic; each bench prints `record_cpu_s` and each stage's CPU seconds). In the `.ci/run` of cdc6091, beside the other benches, it cost 195 to 218 CPU s.
 
 | Stage, CPU s | tt | slow | fast | before, tt |
 |---|---|---|---|---|
@@ -214,7 +214,7 @@ The unit tests (`tests/test_blocks.py`, `tests/test_stateye.py`, `tests/test_pla
 | `python -m model.blocks` on the known-answer record | 920 uV rms at the pads from the receiver, 1.36 mV with the specification's 1 mV |
 | `stateye.hmargin` on the known-answer record, main at 127, post at −40, pre at 0, locked at the held pulse's peak | 0.167 UI (right side, the single-pole pulse peaks at the end of its bit), 10 CPU s for four slicers |
 
-In the `.ci/run` of 2204490 (clean clone, schematic records of each corner, the model bench's own runs) the logic reached track at 0 and ±100 ppm at every corner with no checker error in 2,053 words of track.
+In the `.ci/run` of cdc6091 (clean clone, schematic records of each corner, the model bench's own runs) the logic reached track at 0 and ±100 ppm at every corner with no checker error in 2,053 words of track.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -242,4 +242,4 @@ A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). Tha
 - The logic bench still runs on the known-answer record, not on a tt record from its own block simulations.
 - The model bench does not yet run idle and resume (`resume_ns`).
 - DR14's per-slicer eyes over 127 and 508 bits are not printed.
-- The phase table holds no ripple inside a quadrant, which reaches 0.92 LSB at slow and fast in `pi_phase`. The model's instant at the lane's code came within 9.8 ps of the lane's at every corner in the `.ci/run` of 2204490, so the ripple at those codes was small, but at other codes it is not in the model.
+- The phase table holds no ripple inside a quadrant, which reaches 0.92 LSB at slow and fast in `pi_phase`. The model's instant at the lane's code came within 9.8 ps of the lane's at every corner in the `.ci/run` of cdc6091, so the ripple at those codes was small, but at other codes it is not in the model.
