@@ -24,18 +24,16 @@ channel: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-RUNS := build/signoff/rx/spec
-
 lane: venv
-	@$(SIGNOFF) sim signoff/rx.toml lane --corner tt; status=$$?; \
+	@$(SIGNOFF) sim signoff/rx.toml lane --corner tt --out build/signoff/lane; status=$$?; \
 	echo "== the lane's sampling instant against its eye and the model (tt)"; \
 	grep -E '^(instant_measured_ps|instant_predicted_ps|eye_left_ps|eye_right_ps|sampling_offset_ps) = ' \
-	  $(RUNS)/lane/tt/command.log || status=1; \
+	  build/signoff/lane/spec/lane/tt/command.log || status=1; \
 	exit $$status
 
 model: venv
-	@$(SIGNOFF) sim signoff/rx.toml model --corner tt; status=$$?; \
-	echo "== bathtub (tt)"; cat $(RUNS)/model/tt/bathtub.txt || status=1; \
+	@$(SIGNOFF) sim signoff/rx.toml model --corner tt --out build/signoff/model; status=$$?; \
+	echo "== bathtub (tt)"; cat build/signoff/model/spec/model/tt/bathtub.txt || status=1; \
 	exit $$status
 
 lane508: venv

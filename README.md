@@ -110,7 +110,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table |
+| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table; it exits 1 while the `resume` row it prints is not measured |
 | `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), which also prints the eye over the first and last 127 of them (DR12) |
 | `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` |
 | `make model-bench` | the plant's speed in bits per second on one core |
