@@ -72,7 +72,7 @@ class Corner:
 # DECK PIECES
 
 
-def deck_start(corner, title, lane=False, reference=True):
+def deck_start(corner, title, lane=False):
     lines = [f"{title} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'channel' / 'channel.sp'}"]
     supply = "vdd"
@@ -82,9 +82,8 @@ def deck_start(corner, title, lane=False, reference=True):
         supply = "vdd_lane"
     # Default gmin stepping. Source stepping alone once settled a bias node on xhigh_po
     # resistors at -185 V, which the body resistance's voltage term makes self-consistent.
-    lines += [".option klu", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}"]
-    if reference:
-        lines += ["", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 100meg"]
+    lines += [".option klu", "", "* SUPPLIES", f"Vdd {supply} 0 {{vdd}}", "Vbench bench 0 {vdd}",
+              "", "* REFERENCE", "Iref bench iref 20u", "Rref bench iref 100meg"]
     return lines
 
 
@@ -127,6 +126,22 @@ def data_pair(folder, stem, bits, common_mode=0.0, delay=0.0, behavioural=False)
     path = folder / f"{stem}.sp"
     offset = sources.write_pair(path, stem, bits, common_mode, delay=delay, behavioural=behavioural)
     return path, offset
+
+
+def lane_data(folder, count):
+    """PRBS7 on the victim and PRBS15 on the aggressor through 50 ohm per side to vtx and atx, as the lane
+    runs them. Returns the deck lines, the victim's bits and bit 0's edge centre."""
+    sent = sources.prbs7(count)
+    # Behavioural sources set no breakpoint at every data edge, which cost the lane a quarter of its
+    # time points; the single step of the front-end runs is faster with its breakpoint.
+    victim, offset = data_pair(folder, "victim_source", sent, delay=START_DELAY, behavioural=True)
+    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY,
+                             behavioural=True)
+    lines = [f".include {victim}", f".include {aggressor}", "", "* DATA",
+             "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
+             "Xaggressor asrc_p asrc_n aggressor_source", "Raggressor_p asrc_p atx_p 50",
+             "Raggressor_n asrc_n atx_n 50"]
+    return lines, sent, offset
 
 
 def run(folder, name, lines):
@@ -666,18 +681,9 @@ def lane_deck(corner, settings, count, start=None):
     subckt = ports.subckt_ports(LANE_NETLIST.read_text(), "rx_lane")
     if tuple(port.lower() for port in subckt[:-2]) != ports.LANE_PORTS[:-2]:
         raise SystemExit("lane bench: the rx_lane ports are not those that the bench drives")
-    sent = sources.prbs7(count)
-    # Behavioural sources set no breakpoint at every data edge, which cost the lane a quarter of its
-    # time points; the single step of the front-end runs is faster with its breakpoint.
-    victim, offset = data_pair(folder, "victim_source", sent, delay=START_DELAY, behavioural=True)
-    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY,
-                             behavioural=True)
-    lines = deck_start(corner, "receiver lane", lane=True)
-    lines += [f".include {victim}", f".include {aggressor}", "", "* DATA",
-              "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
-              "Xaggressor asrc_p asrc_n aggressor_source", "Raggressor_p asrc_p atx_p 50",
-              "Raggressor_n asrc_n atx_n 50",
-              "Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd_lane 0 channel_module"]
+    data, sent, offset = lane_data(folder, count)
+    lines = deck_start(corner, "receiver lane", lane=True) + data
+    lines.append("Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd_lane 0 channel_module")
     stop = offset + count * UI
     lines += clock_sources(corner.vdd, stop)
     lines += code_sources(ports.lane_codes(settings), corner.vdd)
@@ -711,13 +717,8 @@ def front_end_trace(corner, count):
     swept on this trace. Returns its time axis and the differential CTLE output.
     """
     folder = corner.folder
-    victim, offset = data_pair(folder, "victim_source", sources.prbs7(count), delay=START_DELAY, behavioural=True)
-    aggressor, _ = data_pair(folder, "aggressor_source", sources.prbs15(count), delay=START_DELAY, behavioural=True)
-    lines = deck_start(corner, "front end in track under the lane's data")
-    lines += [f".include {victim}", f".include {aggressor}", "", "* DATA",
-              "Xvictim vsrc_p vsrc_n victim_source", "Rvictim_p vsrc_p vtx_p 50", "Rvictim_n vsrc_n vtx_n 50",
-              "Xaggressor asrc_p asrc_n aggressor_source", "Raggressor_p asrc_p atx_p 50",
-              "Raggressor_n asrc_n atx_n 50"]
+    data, _, offset = lane_data(folder, count)
+    lines = deck_start(corner, "front end in track under the lane's data") + data
     lines += front_end_fixture(corner, held=True)
     stop = offset + count * UI
     raw = folder / "front_end_trace.raw"

@@ -273,45 +273,6 @@ def energy_pj_per_bit(time, current, vdd, start, stop, bits):
     return charge * vdd / bits * 1e12
 
 
-def equalised(samples, weights):
-    """FIR on held samples: y[n] = pre x[n+1] + main x[n] + post x[n-1]."""
-    pre, main, post = weights
-    samples = np.asarray(samples, dtype=float)
-    out = main * samples
-    out[:-1] += pre * samples[1:]
-    out[1:] += post * samples[:-1]
-    return out[1:-1]
-
-
-def eye_centre(time, wave, ui, bits, weights, delays):
-    """Middle and width of the open equalised eye against sampling delay.
-
-    Bit n is sampled at n * ui + delay. The edges of the open range are
-    interpolated to where the eye height crosses zero, and a range that runs
-    to either end of the sweep fails. Returns (centre, height at the best
-    delay, width), in the units of delays and wave.
-    """
-    time, wave = _checked(time, wave)
-    bits = np.asarray(bits)
-    delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1 or len(delays) < 3 or np.any(np.diff(delays) <= 0):
-        raise MeasurementError("delays must rise")
-    n = np.arange(len(bits))
-    heights = []
-    for delay in delays:
-        instants = n * ui + delay
-        keep = (instants >= time[0]) & (instants <= time[-1])
-        if keep.sum() < 8 or not keep[1:-1].any():
-            heights.append(-np.inf)
-            continue
-        first, last = np.nonzero(keep)[0][[0, -1]]
-        x = np.interp(instants[first:last + 1], time, wave)
-        y = equalised(x, weights)
-        heights.append(eye_height(y, bits[first + 1:last]))
-    left, right = open_range(delays, heights)
-    return float(0.5 * (left + right)), float(np.max(heights)), float(right - left)
-
-
 def open_range(delays, heights):
     """Edges of the open range around the highest eye, interpolated to where the height crosses zero.
 

@@ -254,7 +254,6 @@ def assumptions(input_noise=INPUT_NOISE, jitter=JITTER, ppm=None):
     return text + (f", {ppm:+g} ppm" if ppm is not None else ", +-100 ppm")
 
 
-
 # BATHTUB
 
 

@@ -288,12 +288,7 @@ def test_energy_rejects_sign_and_window():
         measure.energy_pj_per_bit(time, np.full_like(time, 1e-3), 1.8, 0, 300e-9, 125)
 
 
-# EQUALISER AND EYE CENTRE
-def test_equalised_taps_in_order():
-    y = measure.equalised([0, 0, 1, 0, 0], (-0.1, 1.0, -0.2))
-    assert y == pytest.approx([-0.1, 1.0, -0.2])
-
-
+# NRZ WAVE
 def nrz(bits, ui, edge, shift, time):
     levels = 2.0 * np.asarray(bits) - 1.0
     index = np.floor((time - shift) / ui).astype(int)
@@ -313,30 +308,6 @@ def nrz(bits, ui, edge, shift, time):
         else:
             wave[k] = current
     return wave
-
-
-def test_eye_centre_follows_the_waveform():
-    ui = 800e-12
-    bits = prbs7(127)
-    time = np.arange(0, 127 * ui, 5e-12)
-    delays = np.arange(0, 1.5 * ui, 10e-12)
-    wave = nrz(bits, ui, 400e-12, 0.0, time)
-    centre, height, width = measure.eye_centre(time, wave, ui, bits, (0, 1, 0), delays)
-    assert centre == pytest.approx(400e-12, abs=10e-12)
-    assert height == pytest.approx(2.0, abs=0.05)
-    assert width == pytest.approx(ui, abs=20e-12)
-    late = nrz(bits, ui, 400e-12, 100e-12, time)
-    centre, _, _ = measure.eye_centre(time, late, ui, bits, (0, 1, 0), delays)
-    assert centre == pytest.approx(500e-12, abs=10e-12)
-
-
-def test_eye_centre_of_a_closed_eye_fails():
-    ui = 800e-12
-    bits = prbs7(127)
-    time = np.arange(0, 127 * ui, 5e-12)
-    wave = nrz(1 - bits, ui, 400e-12, 0.0, time)
-    with pytest.raises(MeasurementError):
-        measure.eye_centre(time, wave, ui, bits, (0, 1, 0), np.arange(0, ui, 20e-12))
 
 
 # HELD-SAMPLE EYE
