@@ -91,9 +91,10 @@ In the `.ci/run` of cdc6091 the sign-off runs with the fault runs took 213 CPU m
 | pi_step | 11.8 | th_quad_tran | 2.5 |
 | slicer (30 samples) | 10.1 | logic | 2.5 |
 | wordmap | 8.2 | th_quad_gap | 2.4 |
-| slicer_noise | 5.8 | ctle_tran | 1.9 |
-| slicer_dc | 5.5 | tapdac (30 samples) | 1.4 |
-| slicer_eslicer | 4.9 | the rest | under 0.2 |
+| slicer_noise | 5.8 | div5_start | 2.0 |
+| slicer_dc | 5.5 | ctle_tran | 1.9 |
+| slicer_eslicer | 4.9 | tapdac (30 samples) | 1.4 |
+| | | the rest | under 0.2 |
 
 The lane and model benches each build their corner's block record, because benches share no results, and each prints its cost as `record_cpu_s` (about 3 CPU minutes a corner when they run alone, model notes). The hmargin fault reruns the model bench at three corners, which took 8 of the 37 minutes.
 

@@ -72,6 +72,23 @@ The clocks and the data both start half a UI later than before, so t = 0 lies be
 
 With five periods at each code, the settling check failed at every corner (tt code 96 by 15 ps, slow code 64 by 37 ps, fast code 112 by 11 ps). pi applies a new code about three periods after its pins change (one register on its own P1 clock, then the binary register), so the first of the two read periods was the first one at the new code, still settling. One period later the phase edges were steady within 1 ps. Each code is now held for eight periods.
 
+## Sampling-instant deck trials
+
+Private runs of the deck's function on the corners' headers (schematic), while the deck was cut from four codes to one:
+
+| Trial | What happened | Kept |
+|---|---|---|
+| four codes in four copies of the clock path, each from the operating point | 309 CPU s at tt against 136 s for the same periods in one copy, because every time point iterates until all copies converge, and the shared time grid left ±2.5 ps of jitter on every instant | no |
+| 50 ps maximum step | 25 % cheaper, but the instants moved 8.5 ps and jittered by ±5 to 10 ps a period | no |
+| six periods a code after the first | the instants still moved 2 to 10 ps a period after the code took effect | no |
+| `.option bypass=1` with div5 on p0 | 19 % cheaper without div5, but with it the instants at tt drifted 3 to 4 ps a period and never settled; without bypass they settled | no |
+| bench clocks resting at their crossing level until their first edge | the first instants after the operating point lay about 90 ps off instead of 550 ps | yes |
+| one code, the table as the line through it | codes 32, 64 and 96 lay within 0.6 ps of the line at all three corners; 34 CPU s | yes |
+
+A first front-end trace deck wrote its stop time with four digits, 242.0 ns for 242.03 ns, and its own check that the run reached its stop time failed it. Stop times of the trace and the kick runs are written with six digits.
+
+`make lane` and `make model` first read their figures from `build/signoff/rx`, but `signoff sim` writes to `build/signoff/rx.sim.BENCH` by default, so on a fresh clone both found no file after their runs. Each target now names its own folder with `--out`.
+
 ## A top-level net named vdd became the node {vdd}
 
 The first lane run decided nothing: every node inside the lane sat near 0.67 V and the supply delivered no current. The header that signoff supplies defines `.param vdd`, and a net of the same name passed through the `rx_lane` subcircuit was replaced by the parameter's text on the way down. The lane deck names its supply net `vdd_lane`, and `rx_lane` keeps `vdd` as its port name.

@@ -145,7 +145,7 @@ The deck now takes rx_lane's wires from `blocks/rx_lane.sp`. With them the recor
 
 The second half of the gap lay in the measurement of the lane's eye. Read on the lane's own CTLE output, the eye closes where the next slice opens, which a shifted clock would carry along (lane notes, Bit compare and eye labels). On the held samples against the T/H input held in track, with the taps' measured transfer, the lane's eye at tt ran from -361 to +300 ps about its mean instant, and the model's eye with no noise or jitter at its own predicted instants from -353 to +305 ps (private run of the lane bench and its record, schematic). The lane then samples 30 ps after its eye's middle.
 
-`hmargin` is computed on this timing: the plant's instants come from the corrected table, and its lock histogram sets the phase of the statistical eye. The model bench also writes `bathtub.txt` in its run folder: the BER at the data threshold against slice 0's phase from the held pulse's peak for each data slicer and the worst of them, with the 0 ppm codes, the locked phases at 0 and ±100 ppm and the instant that the table gives at the 0 ppm code. `doc/plot_bathtub.py` draws it, with the lane's measured instant from a lane run folder of the same corner, as `doc/bathtub.png`.
+`hmargin` is computed on this timing: the plant's instants come from the corrected table, and its lock histogram sets the phase of the statistical eye. The lane runs on the code that the logic holds at the end of training, whose instant lies up to 8.5 ps from the lock histogram's mean (slow), and samples up to 8.2 ps from that instant, so its mean instant lay 8.6, 15.8 and 8.3 ps from the model's mean locked phase at tt, slow and fast in the `.ci/run` of cdc6091. Read at the lane's measured instant, the 1e-12 contour of the model bench's 0 ppm bathtub leaves 0.304 and 0.319 UI to the left and right at tt, 0.292 and 0.304 UI at slow, and 0.314 and 0.285 UI at fast (model estimate, without the ±100 ppm wander that `hmargin` adds), so the margin holds on the lane's own instants too. The model bench also writes `bathtub.txt` in its run folder: the BER at the data threshold against slice 0's phase from the held pulse's peak for each data slicer and the worst of them, with the 0 ppm codes, the locked phases at 0 and ±100 ppm and the instant that the table gives at the 0 ppm code. `doc/plot_bathtub.py` draws it, with the lane's measured instant from a lane run folder of the same corner, as `doc/bathtub.png`.
 
 ## Noise
 
