@@ -50,9 +50,9 @@ check: venv test
 	echo "== signoff/pending"; cat signoff/pending; \
 	mkdir -p build; times > build/check_times.txt; \
 	cpu=$$(tail -n 1 build/check_times.txt | awk '{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
-	  printf "%.1f", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }'); \
-	echo "== CPU minutes of the sign-off runs: $$cpu"; \
-	echo "== minutes of each bench's runs"; $(PY) benches/run_times.py build/signoff/rx/spec || status=1; \
+	  printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'); \
+	echo "== CPU minutes of the sign-off runs, item by item of the CI budget"; \
+	$(PY) benches/run_times.py build/signoff/rx $$cpu || status=1; \
 	exit $$status
 
 RTL := $(sort $(wildcard rtl/*.sv))

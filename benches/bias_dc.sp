@@ -79,5 +79,6 @@ let ib_compliance_min_ua = vecmin(ib_sweep)
 let ib_compliance_max_ua = vecmax(ib_sweep)
 echo "ib_compliance_min_ua = $&ib_compliance_min_ua"
 echo "ib_compliance_max_ua = $&ib_compliance_max_ua"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

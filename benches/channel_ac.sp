@@ -54,4 +54,5 @@ if delay <= 0
   echo Error: the channel delay is not positive
 end
 echo delay_ps = $&delay
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -85,5 +85,6 @@ echo "peak_gain_db = $&peak_gain_db"
 echo "peaking_db = $&peaking_db"
 echo "peak_freq_mhz = $&peak_freq_mhz"
 echo "switch_bw_mhz = $&switch_bw_mhz"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

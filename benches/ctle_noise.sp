@@ -58,5 +58,6 @@ let input_noise_uv = sqrt(power) * 1e6
 
 echo "input_noise_uv = $&input_noise_uv"
 echo "output_noise_mv = $output_noise"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

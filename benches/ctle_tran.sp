@@ -144,5 +144,6 @@ echo "cal_gate_cm_v = $cal_gate_cm"
 echo "out_offset_mv = $normal_offset"
 echo "cal_out_offset_mv = $cal_offset"
 echo "cal_offset_change_mv = $cal_offset_change"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

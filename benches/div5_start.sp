@@ -218,6 +218,7 @@ echo "op_nets_checked = $&nets"
 echo "div5_start_states = 8"
 echo "div5_start_failures = $&failures"
 echo "div5_ck_to_wclk_ps = $&lead"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

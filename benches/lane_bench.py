@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import measure, operating, ports, record, spice  # noqa: E402
+from lane import cost, measure, operating, ports, record, spice  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
 from model import channel, codes, replay, sources, stateye  # noqa: E402
 
@@ -19,8 +19,11 @@ PERIOD = 4 * UI
 # CI compares one PRBS7 period; make lane508 sets four, so that every slicer sees every pattern.
 BITS_CHECKED = int(os.environ.get("LANE_BITS_CHECKED", "127"))
 PRBS_PERIOD = 127
-LATENCY_BITS = 60
-SPARE_BITS = 20  # one word, so the last compared word lies inside the record
+# The lane starts this many bits before the window, from the pads of the front-end trace, whose
+# channel carries the pattern's history from bit 0.
+CIRCUIT_SETTLE_BITS = 16
+WORD_BITS = 20
+TRAIL_MARGIN_BITS = 2
 TAIL_LIMIT = 1e-3
 TAP_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 HELD_CM = 1.1
@@ -629,8 +632,8 @@ def clock_state(corner, settings):
 
 
 def lane_start(corner, operating_point, snapshot):
-    """.ic lines for every node of the lane deck, from its operating point, with the clock path, the
-    track-and-hold and the pads taken from the clock path's state and every slicer latch decided.
+    """.ic lines for every node of the lane deck, from its operating point, with the clock path and the
+    track-and-hold taken from the clock path's state and every slicer latch decided.
 
     The lane then runs with uic. Its own operating point has the clock buffers' coupled inputs at
     their bias, all four phases high and every slicer balanced at its metastable point, from which
@@ -645,7 +648,6 @@ def lane_start(corner, operating_point, snapshot):
         if "#" not in node and node != "time" and not node.startswith("i("):
             values[node] = float(wave[0])
     carried = operating.initial_conditions(snapshot, "xlane.", keep)
-    carried += operating.initial_conditions(snapshot, "", {"pad_p", "pad_n"})
     for line in carried:
         node, value = line[len(".ic v("):].split(")=")
         if node not in values:
@@ -675,26 +677,24 @@ def lane_start(corner, operating_point, snapshot):
 # LANE
 
 
-def lane_deck(corner, settings, count, start=None):
-    """The lane deck, its operating point alone when start is None, else a transient from start."""
+def lane_deck(corner, settings, count, first, pads, start=None):
+    """The lane deck from bit first of the pattern to bit count, in its own time from zero, on the pads
+    of pad_sources. Its operating point alone when start is None, else a transient from start."""
     folder = corner.folder
     subckt = ports.subckt_ports(LANE_NETLIST.read_text(), "rx_lane")
     if tuple(port.lower() for port in subckt[:-2]) != ports.LANE_PORTS[:-2]:
         raise SystemExit("lane bench: the rx_lane ports are not those that the bench drives")
-    data, sent, offset = lane_data(folder, count)
-    lines = deck_start(corner, "receiver lane", lane=True) + data
-    lines.append("Xmodule vtx_p vtx_n pad_p pad_n atx_p atx_n vdd_lane 0 channel_module")
-    stop = offset + count * UI
+    lines = deck_start(corner, "receiver lane", lane=True) + list(pads)
+    stop = sources.offset(delay=START_DELAY) + (count - first) * UI
     lines += clock_sources(corner.vdd, stop)
     lines += code_sources(ports.lane_codes(settings), corner.vdd)
     lines += ["", "* LANE", "Xlane " + " ".join(ports.LANE_PORTS) + " rx_lane"]
     if start is None:
         raw = folder / "lane_op.raw"
         lines += [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
-        return lines, sent, offset, raw
+        return lines, raw
     lines += list(start)
-    probes = [f"word{k}" for k in range(20)] + [f"err{k}" for k in range(5)] + ["wclk", "pad_p", "pad_n",
-                                                                              "vsrc_p", "vsrc_n", "vtx_p", "vtx_n"]
+    probes = [f"word{k}" for k in range(20)] + [f"err{k}" for k in range(5)] + ["wclk", "pad_p", "pad_n"]
     probes += [f"xlane.{name}" for name in ("ctle_p", "ctle_n", "vcm", "xckbuf.vb", "ib_main")]
     for n in range(4):
         probes += [f"xlane.sum{n}_p", f"xlane.sum{n}_n", f"xlane.sck{n}", f"xlane.dec{n}_p", f"xlane.p{n}",
@@ -706,15 +706,16 @@ def lane_deck(corner, settings, count, start=None):
     lines += ["", ".option vntol=1e-3", f".save {saved}", ".control", "set filetype=binary",
               f"tran {LANE_STEP:.4g} {stop:.4g} uic",
               f"write {raw} {saved}", ".endc", ".end"]
-    return lines, sent, offset, raw
+    return lines, raw
 
 
 def front_end_trace(corner, count):
-    """The T/H input under the lane's own data with slice 0 held in track, so that no slice opens on it.
+    """The channel and the front end under the lane's own data with slice 0 held in track, so that no slice
+    opens on the T/H input.
 
     In the lane each slice's opening kicks the CTLE output a gap after the slice before it sampled, and in
     a clock shifted later that kick would move with it. The eye against the sampling phase is therefore
-    swept on this trace. Returns its time axis and the differential CTLE output.
+    swept on this trace, and its pads drive the lane, which starts late in the pattern. Returns the run.
     """
     folder = corner.folder
     data, _, offset = lane_data(folder, count)
@@ -722,7 +723,7 @@ def front_end_trace(corner, count):
     lines += front_end_fixture(corner, held=True)
     stop = offset + count * UI
     raw = folder / "front_end_trace.raw"
-    saved = "v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm)"
+    saved = "v(ctle_p) v(ctle_n) v(pad_p) v(pad_n) v(vcm) v(vsrc_p) v(vsrc_n) v(vtx_p) v(vtx_n)"
     lines += ["", ".option vntol=1e-3", ".control", "set filetype=binary", f"tran {LANE_STEP:.4g} {stop:.6g}",
               f"write {raw} {saved}", ".endc", ".end"]
     run(folder, "front_end_trace", lines)
@@ -731,7 +732,35 @@ def front_end_trace(corner, count):
     operating.check_vcm(data["v(vcm)"][0], corner.vdd, "front-end trace")
     if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError("the front-end trace stopped early")
-    return data["time"], data["v(ctle_p)"] - data["v(ctle_n)"]
+    return data
+
+
+def pad_sources(trace, first):
+    """The trace's pad voltages from bit first on, as sources on the lane's pads in the lane's own time."""
+    shift = first * UI
+    start = int(np.searchsorted(trace["time"], shift, side="right")) - 1
+    if first < 0 or start < 0:
+        raise spice.SimulationError(f"the front-end trace does not reach bit {first}")
+    times = np.concatenate(([0.0], trace["time"][start + 1:] - shift))
+    lines = ["", "* PADS FROM THE FRONT-END TRACE"]
+    for side in ("p", "n"):
+        wave = trace[f"v(pad_{side})"]
+        volts = np.concatenate(([np.interp(shift, trace["time"], wave)], wave[start + 1:]))
+        lines += sources.pwl_lines(f"pad_{side}", f"pad_{side}", times, volts, behavioural=True)
+    return lines
+
+
+def first_lane_bit(settle):
+    """First bit of the lane's own run, CIRCUIT_SETTLE_BITS or up to three more before the window, on a
+    multiple of four so that every slice takes the bits it takes from bit 0."""
+    return max(0, (settle - CIRCUIT_SETTLE_BITS) // 4 * 4)
+
+
+def trailing_bits(delay):
+    """Bits after the window that the compare reads: the rest of the word that holds the window's last bit,
+    then its last decision, the word latency with its tolerance, and half a word to where it is read."""
+    span = delay + 2.5 * UI + measure.WORD_LATENCY + measure.WORD_TOLERANCE + 0.5 * WORD_BITS * UI
+    return WORD_BITS - 1 + int(np.ceil(span / UI)) + TRAIL_MARGIN_BITS
 
 
 def check_lane(data, corner, offset, settle):
@@ -756,8 +785,7 @@ def summer_drift(data, offset, settle):
 
 
 def cpu_seconds():
-    spent = os.times()
-    return spent.user + spent.system + spent.children_user + spent.children_system
+    return cost.process_cpu_seconds()
 
 
 def timed(label, work, *args):
@@ -902,6 +930,7 @@ class ModelError(RuntimeError):
 
 
 def main():
+    cost.print_at_exit()
     model_only = "--model" in sys.argv[1:]
     name = "model bench" if model_only else "lane bench"
     corner = Corner()
@@ -954,23 +983,32 @@ def main():
     print(f"# lane codes {settings}")
 
     # LANE
-    count = settle + BITS_CHECKED + LATENCY_BITS + SPARE_BITS
+    count = settle + BITS_CHECKED + trailing_bits(delay)
+    first = first_lane_bit(settle)
+    sent, offset = sources.prbs7(count), sources.offset(delay=START_DELAY)
     try:
+        trace_cpu = cpu_seconds()
+        front_end = front_end_trace(corner, count)
+        trace_cpu = cpu_seconds() - trace_cpu
+        trace_time, trace = front_end["time"], front_end["v(ctle_p)"] - front_end["v(ctle_n)"]
+        pads = pad_sources(front_end, first)
         state = clock_state(corner, settings)
-        lines, _, _, operating_raw = lane_deck(corner, settings, count)
+        lines, operating_raw = lane_deck(corner, settings, count, first, pads)
         lane_cpu = run(corner.folder, "lane_op", lines)
         operating_point = spice.read_raw(operating_raw)
         operating.check_rails(operating_point, corner.vdd, "lane operating point")
         operating.check_vcm(operating_point["v(xlane.vcm)"], corner.vdd, "lane operating point")
         start = lane_start(corner, operating_point, state)
-        lines, sent, offset, raw = lane_deck(corner, settings, count, start)
+        lines, raw = lane_deck(corner, settings, count, first, pads, start)
         lane_cpu += run(corner.folder, "lane", lines)
         data = spice.read_raw(raw)
+        # The lane's own time starts at bit first of the pattern.
+        data["time"] = data["time"] + first * UI
         check_lane(data, corner, offset, settle)
         drift, drift_summer = summer_drift(data, offset, settle)
-        trace_time, trace = timed("front-end trace", front_end_trace, corner, count)
     except (spice.SimulationError, operating.OperatingPointError) as error:
         raise SystemExit(f"lane bench: {error}")
+    print(f"# front-end trace: {trace_cpu:.0f} CPU s", flush=True)
     t = data["time"]
     vdd = corner.vdd
 
@@ -1055,7 +1093,9 @@ def main():
     # OPERATING POINT
     window = (t >= window_start) & (t <= window_stop)
     pad_cm = 0.5 * (data["v(pad_p)"] + data["v(pad_n)"])
-    bench_current = (data["v(vsrc_p)"] - data["v(vtx_p)"] + data["v(vsrc_n)"] - data["v(vtx_n)"]) / 50
+    trace_window = (trace_time >= window_start) & (trace_time <= window_stop)
+    bench_current = (front_end["v(vsrc_p)"] - front_end["v(vtx_p)"] + front_end["v(vsrc_n)"]
+                     - front_end["v(vtx_n)"]) / 50
 
     total_cpu = cpu_seconds()
     figures = {
@@ -1102,10 +1142,14 @@ def main():
         "summer_cm_drift_worst_summer": drift_summer,
         "main_compression_pct": main_compression * 100,
         "front_end_kick_mv": extras["kick_peak"] * 1e3,
-        "bench_dc_current_ua": float(np.mean(bench_current[window])) * 1e6,
+        "bench_dc_current_ua": float(np.mean(bench_current[trace_window])) * 1e6,
         "settling_bits": settle,
-        "bits_simulated": count,
-        "lane_cpu_s_per_bit": lane_cpu / count,
+        "pattern_bits": count,
+        "lane_first_bit": first,
+        "bits_simulated": count - first,
+        "lane_cpu_s": lane_cpu,
+        "lane_cpu_s_per_bit": lane_cpu / (count - first),
+        "front_end_trace_cpu_s": trace_cpu,
         "bench_cpu_s": total_cpu,
     }
     if BITS_CHECKED >= 2 * PRBS_PERIOD:

@@ -6,6 +6,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lane import cost  # noqa: E402
+
 CASES = ("registers", "trim", "trim_fails", "lock_plus_100ppm", "lock_minus_100ppm", "taps", "idle_resume",
          "dr4_acquire", "dr5_adapt", "dr15_centre", "r1_idle_pair", "dr2_word_map")
 
@@ -74,6 +78,7 @@ def simulate(folder, results):
 
 
 def main():
+    cost.print_at_exit()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "logic_results.jsonl"

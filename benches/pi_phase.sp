@@ -279,5 +279,6 @@ else
   echo "duty_error_pct = $&duty_error_pct"
   echo "sck_offset_ps = $&sck_offset_ps"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -232,5 +232,6 @@ else
   echo "max_edge_displacement_ps = $&max_edge_displacement_ps"
   echo "edges_checked = $&edges_checked"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

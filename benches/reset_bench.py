@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lane import cost  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
 RESET_SAMPLES = 5  # one before the first clock edge, then four edges
 RUN_SAMPLES = 128
@@ -78,6 +82,7 @@ def run_bench(folder, sources):
 
 
 def main():
+    cost.print_at_exit()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "reset")
     try:
         unknown = run_bench(folder, sorted((ROOT / "rtl").glob("*.sv")))

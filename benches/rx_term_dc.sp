@@ -42,5 +42,6 @@ op
 let minus = v(pad_p) - v(pad_n)
 let diff_res_ohm = ($diff_plus - minus) / 2m
 echo "diff_res_ohm = $&diff_res_ohm"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -304,5 +304,6 @@ if undecided > 0
   quit 1
 end
 echo "offset_trimmed_mv = $&worst"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -207,5 +207,6 @@ let delay_ps = delay_d * 1e12
 let e_delay_ps = delay_e * 1e12
 echo "delay_ps = $&delay_ps"
 echo "e_delay_ps = $&e_delay_ps"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

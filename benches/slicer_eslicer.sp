@@ -140,5 +140,6 @@ let thr_top_neg_mv = -thr_1_63
 echo "thr_step_mv = $&thr_step_mv"
 echo "thr_top_pos_mv = $&thr_top_pos_mv"
 echo "thr_top_neg_mv = $&thr_top_neg_mv"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

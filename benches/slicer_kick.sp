@@ -163,5 +163,6 @@ echo "kick_diff_mv = $&diff_kick_mv"
 echo "kick_sum0_cm_mv = $&cm0_kick_mv"
 echo "kick_sum0_diff_mv = $&diff0_kick_mv"
 echo "kickback_mv = $&kickback_mv"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -13,5 +13,6 @@ set per_level = 50
 save out_p out_n clk vdd split
 tran 10p 0.6455u
 .include $ROOT/benches/slicer_noise_fit.sp
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -129,5 +129,6 @@ if vinit_p < -100 | vinit_n < -100 | tin < 0
 end
 echo "settle_ps = $&settle"
 echo "settle_from_source_ps = $&settle_source"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

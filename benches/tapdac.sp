@@ -117,5 +117,6 @@ dc vio0 0.2 0.8 0.05
 let io = -i(vio0)
 let droop = (io[12] - io[2]) / io[12] * 100
 echo "compliance_loss_300mv_pct = $&droop"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -212,5 +212,6 @@ echo "gate_tau_ns = $&gate_tau_ns"
 echo "cm_residual_60ns_mv = $&cm_residual_60ns_mv"
 echo "tail_start_mv = $&tail_start_mv"
 echo "tail_final_mv = $&tail_final_mv"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

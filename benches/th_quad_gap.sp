@@ -166,5 +166,6 @@ else
   echo "edge_spread_ps = $&edge_spread_ps"
   echo "opening_delay_ps = $&opening_delay_ps"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -100,5 +100,6 @@ else
   echo "output_noise_20g_mv = $&output_noise_20g_mv"
   echo "summer_gain_lf = $summer_lf_v"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

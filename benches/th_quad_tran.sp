@@ -120,5 +120,6 @@ else
   echo "supply_ma = $&supply_ma"
   echo "pedestal_mv = $&pedestal_mv"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

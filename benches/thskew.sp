@@ -182,5 +182,6 @@ else
   let skew_ps = vecmax(spread)
   echo "skew_ps = $&skew_ps"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -245,5 +245,6 @@ else
   echo "guard_ps = $&guard_ps"
   echo "track_open_ps = $&track_open_ps"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -355,6 +355,7 @@ echo "wordmap_word_setup_ps = $&word_setup_ps"
 echo "wordmap_word_hold_ps = $&word_hold_ps"
 echo "wordmap_load_hold_droop_mv = $&droop_mv"
 echo "wordmap_load_hold_overshoot_mv = $&overshoot_mv"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

@@ -39,20 +39,24 @@ def falling_edges(time, wave, level):
 def words(time, bit_waves, word_clock, level):
     """Word register contents and the word-clock edge that captured each.
 
-    Each word is read halfway to the next rising edge of the word clock.
+    Each word is read halfway to the next rising edge of the word clock, and the last one half the
+    median word period after its edge, if the record reaches that far.
     Returns (capture edges, rows) with word bit i in column i of each row.
     """
     edges = rising_edges(time, word_clock, level)
     if len(edges) < 2:
         raise MeasurementError("fewer than two word clock edges")
     middles = 0.5 * (edges[:-1] + edges[1:])
+    last = edges[-1] + 0.5 * float(np.median(np.diff(edges)))
+    if last <= time[-1]:
+        middles = np.append(middles, last)
     rows = []
     for wave in bit_waves:
         (wave,) = _checked(wave)
         if wave.shape != np.shape(time):
             raise MeasurementError("a bit waveform does not match the time axis")
         rows.append(np.interp(middles, time, wave) > level)
-    return edges[:-1], np.array(rows, dtype=int).T
+    return edges[:len(middles)], np.array(rows, dtype=int).T
 
 
 # TIMING LABELS
@@ -170,9 +174,10 @@ def lane_eye(per_slicer, sent, first, count):
 # From the rise of sck3 that decides word bit 19 to the wclk rise that captures the
 # word: 11.2 ns of deserialiser timing plus the divider's own delay (0.36 to 0.61 ns).
 WORD_LATENCY = 11.7e-9
+WORD_TOLERANCE = 1.6e-9  # half a period, so at most one deciding edge
 
 
-def word_labels(captures, last_edges, last_labels, latency=WORD_LATENCY, tolerance=1.6e-9):
+def word_labels(captures, last_edges, last_labels, latency=WORD_LATENCY, tolerance=WORD_TOLERANCE):
     """Serial index of bit 0 of each captured word, or -1 where no decision matches.
 
     The decision of word bit 19 is the labelled sck3 edge that lies latency

@@ -47,6 +47,18 @@ def test_words_read_between_clock_edges():
     assert rows[1:4].tolist() == [first, second, third]
 
 
+def test_the_last_word_is_read_half_a_period_after_its_edge():
+    # Edges at 8, 24, 40 and 56 ns; the word captured at 56 ns is read at 64 ns.
+    clock_period, values = 16e-9, [0, 1, 0, 1, 1]
+    for stop, read in ((64.5e-9, 4), (63.5e-9, 3)):
+        time = np.arange(0, stop, 10e-12)
+        clock = 1.8 * ((time % clock_period) >= 8e-9)
+        captures, rows = measure.words(time, [square_bits(time, values, clock_period, 8.5e-9)], clock, 0.9)
+        assert len(rows) == read
+        assert captures[-1] == pytest.approx(8e-9 + (read - 1) * clock_period, abs=20e-12)
+        assert rows[:, 0].tolist() == values[:read]
+
+
 def test_words_need_a_clock():
     time = np.arange(0, 10e-9, 10e-12)
     with pytest.raises(MeasurementError):
