@@ -677,9 +677,10 @@ def lane_start(corner, operating_point, snapshot):
 # LANE
 
 
-def lane_deck(corner, settings, count, first, pads, start=None):
+def lane_deck(corner, settings, count, first, pads, start=None, held=()):
     """The lane deck from bit first of the pattern to bit count, in its own time from zero, on the pads
-    of pad_sources. Its operating point alone when start is None, else a transient from start."""
+    of pad_sources. Its operating point alone, with the nodes of held fixed, when start is None, else a
+    transient from start."""
     folder = corner.folder
     subckt = ports.subckt_ports(LANE_NETLIST.read_text(), "rx_lane")
     if tuple(port.lower() for port in subckt[:-2]) != ports.LANE_PORTS[:-2]:
@@ -691,7 +692,7 @@ def lane_deck(corner, settings, count, first, pads, start=None):
     lines += ["", "* LANE", "Xlane " + " ".join(ports.LANE_PORTS) + " rx_lane"]
     if start is None:
         raw = folder / "lane_op.raw"
-        lines += [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
+        lines += list(held) + [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
         return lines, raw
     lines += list(start)
     probes = [f"word{k}" for k in range(20)] + [f"err{k}" for k in range(5)] + ["wclk", "pad_p", "pad_n"]
@@ -993,7 +994,11 @@ def main():
         trace_time, trace = front_end["time"], front_end["v(ctle_p)"] - front_end["v(ctle_n)"]
         pads = pad_sources(front_end, first)
         state = clock_state(corner, settings)
-        lines, operating_raw = lane_deck(corner, settings, count, first, pads)
+        # The followers held at their running state during the operating point, so that the summers and
+        # tap DACs start where the held common mode puts them. From the lane's own operating point, with
+        # every slice tracking, the summers' common mode took about 40 ns to settle.
+        held = operating.initial_conditions(state, "xlane.", {f"h{k}_{side}" for k in range(4) for side in "pn"})
+        lines, operating_raw = lane_deck(corner, settings, count, first, pads, held=held)
         lane_cpu = run(corner.folder, "lane_op", lines)
         operating_point = spice.read_raw(operating_raw)
         operating.check_rails(operating_point, corner.vdd, "lane operating point")

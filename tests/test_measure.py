@@ -276,6 +276,19 @@ def test_energy_known_answer():
     assert energy == pytest.approx(14.4)
 
 
+def test_energy_catches_a_window_shifted_by_one_word():
+    # 10 mA for the 125 bits of the window and 20 mA outside it: a window one 20-bit word early or late
+    # takes 20 bits at 20 mA and reads 16 % high.
+    time = np.linspace(0, 200e-9, 20001)
+    start, stop = 50e-9, 150e-9
+    current = np.where((time >= start) & (time <= stop), 10e-3, 20e-3)
+    word = 20 * 0.8e-9
+    assert measure.energy_pj_per_bit(time, current, 1.8, start, stop, 125) == pytest.approx(14.4, rel=1e-3)
+    for shift in (-word, word):
+        shifted = measure.energy_pj_per_bit(time, current, 1.8, start + shift, stop + shift, 125)
+        assert shifted == pytest.approx(14.4 * (105 + 2 * 20) / 125, rel=1e-3)
+
+
 def test_window_times_span_the_whole_window():
     start, stop = measure.window_times(ORIGIN, FIRST, COUNT, UI)
     assert start == pytest.approx(ORIGIN + FIRST * UI)

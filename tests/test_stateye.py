@@ -322,6 +322,14 @@ def test_replay_refuses_garbled_windows(window):
         replay.agreement_pct(0.1, 0.0)
 
 
+def test_agreement_is_exact_and_catches_a_factor_of_two():
+    assert replay.agreement_pct(0.21, 0.20) == pytest.approx(5.0)
+    assert replay.agreement_pct(0.19, 0.20) == pytest.approx(5.0)
+    assert replay.agreement_pct(0.40, 0.20) == pytest.approx(100.0)
+    assert replay.agreement_pct(0.10, 0.20) == pytest.approx(50.0)
+    assert replay.agreement_pct(0.20, 0.40) == pytest.approx(50.0)
+
+
 def test_height_is_taken_at_the_data_threshold():
     trims = {**CODES, "trim_d0": 32, "trim_d1": 32, "trim_d2": 32, "trim_d3": 32, "trim_e": 32}
     inside = record(lambda t: triangle(t, CENTRE, 0.05, UI / 2, UI / 2), slicer_offset=[0.03, 0, 0, 0, 0])
