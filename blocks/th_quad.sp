@@ -33,21 +33,29 @@ xdm_p hold_p trkb hold_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1
 xdm_n hold_n trkb hold_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xsw_n
 
 * hold capacitors
-xch_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ 71 fF at tt, kT/C 0.35 mV rms differential at slow, a larger one misses 1 % settling at slow
+xch_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ 71 fF at tt, kT/C 0.35 mV rms differential at slow, 6.5 um leaves 0.99 % settling at slow
 xch_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ as xch_p
 
 * followers, each in its own n-well
-xsf_p vss hold_p h_p h_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ gm/ID 5.0 at L 0.35, 9.9 uA/um, VSG 0.65 V (pfet_01v8_lvt, tt), 0.45 V in gives 1.09 V out
+xsf_p vss hold_p h_p h_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ gm/ID 3.7 at L 0.35, 20 uA/um, VSG 0.82 V, fT 5.4 GHz against 3.8 at 10 uA/um (pfet_01v8_lvt, tt)
 xsf_n vss hold_n h_n h_n sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as xsf_p
-xcs_p h_p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 200 uA, gm/ID 5.8 at L 0.5, 5.3 uA/um (pfet_01v8_lvt, tt), 5x the bias diode
-xcs_n h_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ as xcs_p
+xcs_p h_p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 400 uA, gm/ID 5.8 at L 0.5, 5.3 uA/um (pfet_01v8_lvt, tt), 5x the bias diode
+xcs_n h_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ as xcs_p
+
+* follower wells
+* The combined library has no n-well to substrate junction and a block's own models are dropped,
+* so each well is a fixed capacitor. The kit's ngspice ps2nw diode gives 14 to 16 fF over the
+* corners for the 2.95 x 12.19 um well that its magic generator draws around xsf_p, and the ss end
+* is used because slow sets the held error.
+Cnw_p h_p vss 16f $ 36.0 um2 and 30.3 um of perimeter
+Cnw_n h_n vss 16f
 .ends th_quad_slice
 
 .subckt th_quad in_p in_n p0 p1 p2 p3 h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib vdd vss
 * BIAS
 xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, gm/ID 6.7 at L 1, 9.7 uA/um (nfet_01v8, tt)
-xnm pbias ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, 2x xnd
-xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, same 5 uA/um as the follower loads
+xnm pbias ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, 4x xnd
+xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 80 uA, same 5 uA/um as the follower loads
 xcb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds pbias against the eight load drains
 
 * TRACK PULSES

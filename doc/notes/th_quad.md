@@ -1,6 +1,6 @@
 # Track-and-hold quad notes
 
-th_quad holds four slices. Each slice has an NMOS lvt track switch per side (W 8 um) with a half-size dummy driven by the inverted track pulse, a 5.8 x 5.8 um cap_mim_m3_1 hold capacitor (71 fF at tt) and a PMOS lvt source follower (W 20, L 0.35) in its own n-well with its body on its source. A PMOS lvt load of 200 uA sits between each output and vdd. The 20 uA at `ib` ends in an NMOS diode, is doubled into a PMOS diode and copied five times into each load, so the block draws about 1.6 mA in the followers and the rest in the clock gates.
+th_quad holds four slices. Each slice has an NMOS lvt track switch per side (W 8 um) with a half-size dummy driven by the inverted track pulse, a 5.8 x 5.8 um cap_mim_m3_1 hold capacitor (71 fF at tt) and a PMOS lvt source follower (W 20, L 0.35) in its own n-well with its body on its source. A PMOS lvt load of 400 uA sits between each output and vdd. The 20 uA at `ib` ends in an NMOS diode, is scaled by four into a PMOS diode and copied five times into each load, so the block draws about 3.3 mA in the followers and their bias and the rest in the clock gates. Each follower's n-well loads its output with 16 fF to the substrate.
 
 ## Track pulses
 
@@ -11,7 +11,7 @@ Each slice has its own track gate, a NOR of the inverted, delayed opening phase 
 
 Every p input drives the opening path of one slice and the closing input of the slice before it, so all four p inputs carry the same load and the four sampling edges see the same path. In layout p0 must reach slice 3 over a route as long as the other closing lines. Each p input presents about 25 fF at tt, of which 9 fF is the estimated route.
 
-The opening delay (P_k at vdd/2 to trk_k at 0.6 V) is 151 ps at fast and 278 ps at slow. We kept it near 150 ps at fast because the slicer that fires on the same phase must finish its aperture before the next slice starts to track, with about 100 ps in hand at fast. That guard depends on ckbuf and the slicer and has not been simulated here.
+The opening delay (P_k at vdd/2 to trk_k at 0.6 V) is 151 ps at fast and 278 ps at slow. We kept it near 150 ps at fast because the slicer that fires on the same phase must finish its aperture before the next slice starts to track, with about 100 ps in hand at fast. `track_guard`, which runs the real ckbuf and slicers, gave 205.1 ps at fast with the present block.
 
 ## Ports and loads
 
@@ -19,7 +19,7 @@ The opening delay (P_k at vdd/2 to trk_k at 0.6 V) is 151 ps at fast and 278 ps 
 |---|---|---|
 | in_p, in_n | in | CTLE output, 0.35 to 0.55 V common mode. About 34 fF per side while all slices hold and 130 fF while one tracks (tt) |
 | p0 to p3 | in | CMOS 50 % phases, P_k+1 rising 800 ps after P_k |
-| h0_p to h3_n | out | held outputs, 0.99 V (fast), 1.08 V (tt) and 1.15 V (slow) common mode at the ctle's own output level |
+| h0_p to h3_n | out | held outputs, 1.13 V (fast), 1.22 V (tt) and 1.30 V (slow) common mode at the ctle's own output level |
 | ib | in | 20 uA from bias, into an NMOS diode |
 
 ## Benches
@@ -75,39 +75,107 @@ We also tried a deck that starts at zero input, reads the pedestal from the firs
 
 ## Results (schematic)
 
-From `signoff sim signoff/rx.toml BENCH --corner C`, schematic, real summers as load.
+From `signoff sim signoff/rx.toml BENCH --corner C`, schematic, real summers as load, with the block as it stands (400 uA followers and wells, working tree over c9f5fa2).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | input_cm_v | 0.430 | 0.498 | 0.372 |
 | gap_ps | 141.5 | 196.4 | 113.7 |
-| sample_error_mv | 4.56 | 4.28 | 2.85 |
-| edge_spread_ps | 0 | 0 | 0 |
+| sample_error_mv | 2.50 | 1.74 | 1.34 |
+| edge_spread_ps | 0.01 | 0 | 0 |
 | opening_delay_ps | 203.0 | 277.9 | 150.8 |
-| gain | 0.877 | 0.870 | 0.871 |
-| output_cm_v | 1.075 | 1.145 | 0.993 |
-| settle_error_pct | 0.96 | 0.44 | 0.63 |
-| held_error_pct | 0.50 | 1.83 | 0.16 |
-| droop_uv | 317 | 644 | 714 |
-| output_drift_mv | 1.20 | 2.65 | 2.42 |
-| feedthrough_db | -36.4 | -31.0 | -37.3 |
-| supply_ma | 1.92 | 1.85 | 2.03 |
-| track_bw_ghz | 1.05 | 0.86 | 1.24 |
+| gain | 0.850 | 0.796 | 0.850 |
+| output_cm_v | 1.218 | 1.297 | 1.128 |
+| settle_error_pct | 0.73 | 0.03 | 0.42 |
+| held_error_pct | 0.22 | 0.99 | 0.16 |
+| droop_uv | 492 | 95 | 537 |
+| output_drift_mv | 1.78 | 0.43 | 1.76 |
+| feedthrough_db | -38.1 | -44.4 | -40.6 |
+| supply_ma | 3.68 | 3.48 | 3.87 |
+| track_bw_ghz | 1.21 | 0.98 | 1.45 |
 | sampled_noise_mv | 0.24 | 0.27 | 0.22 |
-| output_noise_mv | 0.29 | 0.32 | 0.28 |
-| output_noise_20g_mv | 0.35 | 0.39 | 0.32 |
+| output_noise_mv | 0.28 | 0.28 | 0.27 |
+| output_noise_20g_mv | 0.35 | 0.37 | 0.32 |
 
-CPU time per corner: th_quad_tran 28 to 32 s, th_quad_gap 60 to 72 s, th_quad_noise 8 to 10 s.
+droop_uv here is at the corner's own temperature. At 95 C, where its row is judged, it is 306 uV at tt and 394 uV at fast.
 
-The held error at slow (1.83 %) misses its 1 % and stands in the pending list. It comes from the follower. At the sampling edge the held output still lags the hold node, because each output drives three summer pairs of 24 um, and as the output catches up the charge on the follower's gate-source capacitance moves onto the hold capacitor. The 0.6 UI settling of the hold capacitors themselves meets 1 % at every corner.
+CPU time per corner, for one deck at a load of 12 to 25 on 8 cores: th_quad_tran 30 to 39 s, th_quad_gap 71 to 88 s, th_quad_noise 6 to 10 s. `signoff sim` runs th_quad_tran twice at each corner, the second time at 95 C for the droop row, which at slow repeats the same deck.
 
-With the summers attached, the held output is no longer quiet in hold. The summer quads work near triode, so each summer output swing reaches its input pairs' drains and couples through their gate-drain capacitance back onto the held outputs of the neighbouring slices. That is most of droop_uv and output_drift_mv, and of the sample_error_mv of 2.9 to 4.6 mV, which was 0.002 mV with the 4 um stand-in pairs. Leakage alone is a few microvolts. The lane's eye sees this coupling, so the model should take the th_quad pulse with the summers attached.
+Every th_quad row meets its limit at all three corners, th_held_error at slow by only 0.006 points (see Follower speed and n-well capacitance below). The 0.6 UI settling of the hold capacitors themselves meets 1 % at every corner.
+
+With the summers attached, the held output is no longer quiet in hold. The summer quads work near triode, so each summer output swing reaches its input pairs' drains and couples through their gate-drain capacitance back onto the held outputs of the neighbouring slices. That is most of droop_uv and output_drift_mv, and of the sample_error_mv of 1.3 to 2.5 mV (2.9 to 4.6 mV with the 200 uA follower), which was 0.002 mV with the 4 um stand-in pairs. Leakage alone is a few microvolts. The lane's eye sees this coupling, so the model should take the th_quad pulse with the summers attached.
 
 The noise figures meet 0.4 mV. The summer pairs load the follower enough that even the unweighted output noise to 20 GHz is under 0.4 mV.
 
+## Follower speed and n-well capacitance
+
+The held error at slow came from the follower. At the sampling edge the held output still lags the hold node, because each output drives three summer pairs of 24 um. As the output catches up after the switch opens, the charge on the follower's gate-source capacitance (about 40 fF against the 71 fF hold capacitor) moves onto the hold capacitor. With the 200 uA follower at slow, the hold capacitor held 210.8 mV in the period after the step against 200.4 mV settled, 2.6 % of the step, although it had settled to 0.44 % at 0.6 UI. We added the follower wells to the schematic first and then doubled the follower current at the same width.
+
+### Wells
+
+Each follower sits in its own n-well tied to its source, so the well's junction to the substrate loads h_p and h_n. The combined library that the benches load has no n-well to substrate model, and signoff drops the models and includes that a block brings along. Each well is therefore a fixed capacitor (Cnw_p, Cnw_n), sized from the kit's ngspice parasitic diode `sky130_fd_pr__model__parasitic__diode_ps2nw` with the junction multipliers of the kit's ngspice corner files. The kit's Magic generator draws the follower (pfet_01v8_lvt, two 10 um fingers, L 0.35, default tap ring) in a well of 2.95 x 12.19 um, which is 36.0 um2 with 30.3 um of perimeter. Most of the capacitance is the sidewall.
+
+| Corner | Held level | Capacitance |
+|---|---|---|
+| tt, 27 C | 1.08 V / 1.2 V | 15.3 fF / 15.0 fF |
+| ss, 95 C | 1.15 V / 1.3 V | 16.2 fF / 15.8 fF |
+| ff, -20 C | 1.0 V / 1.15 V | 14.3 fF / 13.9 fF |
+
+The two levels are the held common mode before and after the follower change. We use 16 fF at every corner, the ss value, because slow sets the held error. The wells alone raised the held error at slow to 2.36 % and made th_track_settling miss at tt and th_feedthrough at slow (table below).
+
+### Faster follower
+
+The loads went from 40 to 80 um (200 to 400 uA), and the bias mirror from 4 to 8 um (xnm) and from 8 to 16 um (xpd), so the PMOS diode takes 80 uA and the loads stay at 5 uA/um and five times the diode. The follower stays at W 20, L 0.35. At 20 uA/um the gm/ID tables give gm/ID 3.7, VSG 0.82 V and fT 5.4 GHz against 5.0, 0.65 V and 3.8 GHz at 10 uA/um (pfet_01v8_lvt, L 0.35, tt), so gm rises by about half while the gate capacitance stays.
+
+Private runs at slow, all with the wells, show why we kept the width:
+
+| Follower W | Load current | PMOS diode | held_error_pct | output_cm_v | gain |
+|---|---|---|---|---|---|
+| 20 um | 200 uA | 40 uA | 2.36 | 1.145 | 0.869 |
+| 20 um | 320 uA | 40 uA | 1.54 | 1.237 | 0.837 |
+| 20 um | 400 uA | 40 uA | 1.16 | 1.284 | 0.808 |
+| 20 um | 400 uA | 80 uA | 0.99 | 1.297 | 0.796 |
+| 16 um | 320 uA | 80 uA | 1.07 | 1.298 | 0.794 |
+| 16 um | 400 uA | 40 uA | 0.86 | 1.335 | 0.762 |
+| 30 um | 400 uA | 40 uA | 1.69 | 1.199 | 0.855 |
+| 40 um | 400 uA | 40 uA | 2.00 | 1.144 | 0.873 |
+| 20 um | 600 uA | 40 uA | 0.47 | 1.375 | 0.711 |
+
+The 30 and 40 um followers have three and four fingers of 10 um, and each well was resized from the same diode (14.2 fF at 16 um, which is 0.5 fF above the diode at 1.3 V, 17.3 fF at 30 um and 18.4 fF at 40 um). At a given current a wider follower does worse, because its gate capacitance grows as fast as its gm. The held error falls only as the current density rises, and with it VSG and the held level, so every variant under 1 % puts the held level near 1.3 V at slow. The same 400 uA loads fed from the old 40 uA diode drew 0.2 mA less at slow and gave 1.16 %. We expect that pbias, held by half the diode's gm, moves more with the eight load drains, but did not trace it, and scaled the diode with the loads.
+
+### Results
+
+From `signoff sim signoff/rx.toml BENCH --corner C`, schematic, real summers as load. Each cell gives tt / slow / fast, and th_droop is at 95 C.
+
+| Row | Limit | 200 uA, no wells | 200 uA, wells | 400 uA, wells |
+|---|---|---|---|---|
+| th_held_error | at most 1 % | 0.50 / 1.83 / 0.16 | 0.83 / 2.36 / 0.01 | 0.22 / 0.99 / 0.16 |
+| th_track_settling | at most 1 % | 0.96 / 0.44 / 0.63 | 1.10 / 0.54 / 0.75 | 0.73 / 0.03 / 0.42 |
+| th_gain | 0.7 to 0.95 | 0.877 / 0.870 / 0.871 | 0.877 / 0.869 / 0.871 | 0.850 / 0.796 / 0.850 |
+| th_droop | at most 1000 uV | 88 / 644 / 280 | 212 / 727 / 157 | 306 / 95 / 394 |
+| th_feedthrough | at most -30 dB | -36.3 / -31.0 / -37.3 | -36.8 / -28.2 / -37.7 | -38.1 / -44.4 / -40.6 |
+| track_gap | at least 20 ps | 141.5 / 196.4 / 113.7 | not run | 141.5 / 196.4 / 113.7 |
+| th_sampled_noise | at most 0.4 mV | 0.24 / 0.27 / 0.22 | not run | 0.24 / 0.27 / 0.22 |
+| th_output_noise | at most 0.4 mV | 0.29 / 0.32 / 0.28 | not run | 0.28 / 0.28 / 0.27 |
+| output_cm_v | | 1.075 / 1.145 / 0.993 | 1.075 / 1.145 / 0.992 | 1.218 / 1.297 / 1.128 |
+| supply_ma | | 1.92 / 1.85 / 2.03 | 1.92 / 1.85 / 2.03 | 3.68 / 3.48 / 3.87 |
+
+The first column is commit c9f5fa2 (th_quad_tran rerun for this table, track_gap and noise from the results above it). The other two are the working tree over that commit. The two noise rows are judged on the model bench, which runs th_quad_noise unchanged, and the figures here are from th_quad_noise itself. The follower change adds 1.76 mA at tt (1.63 mA at slow, 1.84 mA at fast), about 2.5 pJ/bit at 1.8 V and 1.25 Gb/s.
+
+th_held_error now meets 1 % at all three corners, but at slow only by 0.006 points (0.994 %). The hold capacitor itself now holds 205.8 mV against 200.8 mV settled at slow, 1.2 % of the step. In private runs at slow a 20 fF well gave 1.07 % and no well 0.70 %, so about 0.3 fF more on each output takes the margin away, and the drawn quad's own wiring on h_p and h_n is likely to add more than that.
+
+What moved, and what is left:
+
+- The held level rose by 135 to 152 mV. `summer_tap`, which reads its held level from the real th_quad, settled in 270, 441 and 365 ps at tt, slow and fast (held_cm_v 1.224, 1.304 and 1.134 V), against 267, 395 and 441 ps before (summer notes). The summer's miss moves from fast to slow, where its quads come close to triode.
+- Gain at slow is 0.80, because the load has only 0.41 V across it at a held level of 1.30 V, close to its 0.32 V saturation voltage.
+- A larger hold capacitor would buy margin without more current. In private runs at slow, a 6.5 x 6.5 um capacitor with this follower gave 0.47 % held error and 0.99 % settling, and the same capacitor with a 30 um follower at 400 uA gave 1.01 % at a held level of 1.21 V. Neither went through the benches.
+- `track_guard` gave 205.1 ps at fast (at least 100 ps), so the faster follower does not move the held pair early.
+
+The private runs reran the th_quad_tran deck that signoff wrote for slow, with only the follower, load, bias, well and hold capacitor lines changed. The copy with the block's own values printed the bench's figures in every digit. th_quad_tran took 30 to 39 CPU s for one deck at a load of 12 to 25 on 8 cores, th_quad_gap 71 to 88 s, th_quad_noise 6 to 10 s, summer_tap 103 to 118 s and track_guard 373 s.
+
 ## Problems met
 
-**Held error with the real summer load.** The first benches loaded each held output with three 4 um input devices, a sixth of the summer schematic's 72 um of gate. Private runs with 24 um pairs (tails of about 200 uA) gave a held error of 1.35 % at slow, and the benches with the real summers now give 1.83 %. More follower current helps only slowly. At slow, 300 uA per follower with a 24 um follower (2.6 mA in all) gave 0.90 %, and 400 uA with a 32 um follower (3.4 mA) gave 0.73 %, both beyond the 2.4 mA budget. A 12 um follower at the same 200 uA halves its gate capacitance and gave 1.26 % at slow (gain 0.83), but it raises the held common mode by 104 mV, which costs the summer 26 ps of settling at slow (see the summer notes), so it was not kept. Either the summer's input devices come down, or th_quad needs more current and a new hold capacitor and follower. That choice belongs to the lane as a whole and is still open.
+**Held error with the real summer load.** The first benches loaded each held output with three 4 um input devices, a sixth of the summer schematic's 72 um of gate. Private runs with 24 um pairs (tails of about 200 uA) gave a held error of 1.35 % at slow, and the benches with the real summers now give 1.83 %. More follower current helps only slowly. At slow, 300 uA per follower with a 24 um follower (2.6 mA in all) gave 0.90 %, and 400 uA with a 32 um follower (3.4 mA) gave 0.73 %, both beyond the 2.4 mA budget. A 12 um follower at the same 200 uA halves its gate capacitance and gave 1.26 % at slow (gain 0.83), but it raises the held common mode by 104 mV, which costs the summer 26 ps of settling at slow (see the summer notes), so it was not kept. Either the summer's input devices come down, or th_quad needs more current and a new hold capacitor and follower. The follower now runs at 400 uA at its old width (Follower speed and n-well capacitance), which is over that budget.
 
 **Slow opening edge.** The first cut made the opening delay with a weak NOR pull-up (2 um series PMOS) after one inverter. The switch gate then crawled through its threshold, and at slow the step had settled only to 5.3 % after 0.6 UI. We moved the delay into three inverters and widened the pull-up to 14 um, so trk now rises from 0.2 to 1.5 V in 84 ps at slow.
 
@@ -129,14 +197,17 @@ To confirm that th_quad_gap sees the review's overlap (DR6), a copy of the block
 
 ## What was run
 
-- `signoff sim signoff/rx.toml th_quad_gap`, `th_quad_tran` and `th_quad_noise`, each at tt, fast and slow, schematic, with the real summers as load and the ctle's common mode.
-- Private ngspice runs of th_quad_tran at slow with the CTLE common mode at 0.35 and 0.55 V (settle_error_pct 0.47 and 0.82 with the final sizes) and with a 470 ohm source, and at all three corners with the summer schematic's input devices as load.
+- `signoff sim signoff/rx.toml th_quad_gap`, `th_quad_tran` and `th_quad_noise`, each at tt, fast and slow, schematic, with the real summers as load and the ctle's common mode, for the 200 uA block and again for the present one. th_quad_tran also ran at the three corners with the wells alone and at c9f5fa2.
+- `summer_tap` at tt, slow and fast and `track_guard` at fast on the present block.
+- The private runs of the follower change listed in Follower speed and n-well capacitance, and ngspice runs of the kit's ps2nw diode for the well capacitance.
+- Private ngspice runs of th_quad_tran at slow with the CTLE common mode at 0.35 and 0.55 V (settle_error_pct 0.47 and 0.82 with the 200 uA follower) and with a 470 ohm source, and at all three corners with the summer schematic's input devices as load.
 - Private runs of the input and p-pin capacitance at tt, and of the overlap copy described above.
-- `signoff sim signoff/rx.toml th_quad_tran --at temp=95` at tt and fast for the droop row: droop_uv 88 and 280, held_error_pct 0.99 and 0.32, feedthrough_db -36.2 and -37.5.
+- th_quad_tran at 95 C at tt and fast for the droop row. With the present block it gave droop_uv 306 and 394, held_error_pct 0.47 and 0.03 and feedthrough_db -40.0 and -40.0, against 88 and 280, 0.99 and 0.32, and -36.2 and -37.5 with the 200 uA block.
 - th_quad_tran at slow and summer_tap at slow and fast on a private copy with 12 um followers.
 
 ## What was not run
 
 - No mismatch run and no run of the thskew bench. edge_spread_ps here is zero only because the schematic is symmetric.
-- No layout, so the n-well capacitance of the followers (about 10 fF per output) and the drain-to-source fringe of the switches are not in these figures. Feedthrough will rise once the fringe is extracted.
-- No run with the real ckbuf, and no check of the slicer-to-track guard. The ctle sets the input level but is stood in by its load device, and the tap DACs by one mirror per tail.
+- No layout, so the follower wells are an estimate from the kit's diode model at the generator's well size, and the drain-to-source fringe of the switches and the wiring inside the quad are not in these figures. Feedthrough will rise once the fringe is extracted.
+- No run of the crossed corners, the lane or the model bench with the present block.
+- No run with the real ckbuf in these benches (track_guard has it). The ctle sets the input level but is stood in by its load device, and the tap DACs by one mirror per tail.
