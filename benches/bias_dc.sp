@@ -57,9 +57,16 @@ let ib_pi_ua = i(Vl_pi) * 1e6
 let bias_supply_ua = (-i(Vdd) * 1e6) - 20
 let ib_sum_ua = ib_ctle_ua + ib_th_ua + ib_pre_ua + ib_main_ua + ib_post_ua + ib_pi_ua
 let bias_own_ua = -i(Vdd) * 1e6 - ib_sum_ua
+* The main tap output is 1.5 times the reference and every other output equals it.
+let ratio_ctle = 1
+let ratio_th = 1
+let ratio_pre = 1
+let ratio_main = 1.5
+let ratio_post = 1
+let ratio_pi = 1
 let ib_error_worst_pct = 0
 foreach out ctle th pre main post pi
-  let ib_error_worst_pct = max(ib_error_worst_pct, abs(ib_{$out}_ua / iref_ua - 1) * 100)
+  let ib_error_worst_pct = max(ib_error_worst_pct, abs(ib_{$out}_ua / (iref_ua * ratio_{$out}) - 1) * 100)
 end
 echo "iref_ua = $&iref_ua"
 echo "ib_ctle_ua = $&ib_ctle_ua"

@@ -69,32 +69,52 @@ if rail_excess > 0.3
 end
 
 * CODE SWEEP
-let ok = 0
-dc vcode 0 127 1
-let dnl_worst = 0
-let nonmono = 0
-let lsb_sum = 0
-let fs_min = 1
-let fs_max = 0
-let sum_min = 1
-let sum_max = 0
-let ok = length(v(code)) eq 128
-foreach k 0 1 2 3
-  let io = -i(vio$k)
-  let ic = -i(vic$k)
-  let steps = io[1,127] - io[0,126]
-  let lsb = (io[127] - io[0]) / 127
-  let dnl = vecmax(abs(steps / lsb - 1))
-  let dnl_worst = max(dnl_worst, dnl)
-  let nonmono = nonmono + mean(steps le 0) * 127
-  let lsb_sum = lsb_sum + lsb
-  let fs_min = min(fs_min, io[127])
-  let fs_max = max(fs_max, io[127])
-  let sum_min = min(sum_min, vecmin(io + ic))
-  let sum_max = max(sum_max, vecmax(io + ic))
+* The main tap DAC runs from 30 uA and pre and post from 20 uA, so the code is swept at both
+* references. The 20 uA sweep runs last, and the LSB and full-scale figures are its own.
+set dnl_both = 0
+set nonmono_both = 0
+set sweeps_ok = 1
+foreach ref 30e-6 20e-6
+  alter iref dc = $ref
+  dc vcode 0 127 1
+  let dnl_worst = 0
+  let nonmono = 0
+  let lsb_sum = 0
+  let fs_min = 1
+  let fs_max = 0
+  let sum_min = 1
+  let sum_max = 0
+  if length(v(code)) ne 128
+    set sweeps_ok = 0
+  end
+  foreach k 0 1 2 3
+    let io = -i(vio$k)
+    let ic = -i(vic$k)
+    let steps = io[1,127] - io[0,126]
+    let lsb = (io[127] - io[0]) / 127
+    let dnl = vecmax(abs(steps / lsb - 1))
+    let dnl_worst = max(dnl_worst, dnl)
+    let nonmono = nonmono + mean(steps le 0) * 127
+    let lsb_sum = lsb_sum + lsb
+    let fs_min = min(fs_min, io[127])
+    let fs_max = max(fs_max, io[127])
+    let sum_min = min(sum_min, vecmin(io + ic))
+    let sum_max = max(sum_max, vecmax(io + ic))
+  end
+  if $ref > 25e-6
+    echo "dnl_main_ref_lsb = $&dnl_worst"
+    let fs_main = fs_min * 1e6
+    echo "full_scale_main_ref_min_ua = $&fs_main"
+  end
+  let both = max(dnl_worst, $dnl_both)
+  set dnl_both = "$&both"
+  let both = nonmono + $nonmono_both
+  set nonmono_both = "$&both"
 end
+let dnl_worst = $dnl_both
+let nonmono = $nonmono_both
 let lsb_ua = lsb_sum / 4 * 1e6
-if ok = 0
+if $sweeps_ok = 0
   echo "tapdac: the code sweep did not complete"
   let dnl_worst = 99
   let nonmono = 127
@@ -117,5 +137,10 @@ dc vio0 0.2 0.8 0.05
 let io = -i(vio0)
 let droop = (io[12] - io[2]) / io[12] * 100
 echo "compliance_loss_300mv_pct = $&droop"
+alter iref dc = 30e-6
+dc vio0 0.2 0.8 0.05
+let io = -i(vio0)
+let droop = (io[12] - io[2]) / io[12] * 100
+echo "compliance_main_ref_loss_300mv_pct = $&droop"
 .endc
 .end

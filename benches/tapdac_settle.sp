@@ -32,10 +32,11 @@ Rh3n hsrc h3_n 500 $ follower output resistance
 Cw_h3_n h3_n vss 30f $ 200 um
 
 * REFERENCES
+* The bias gives the main tap DAC 30 uA and the pre and post DACs 20 uA.
 Iref_pre vdd ib_pre 20u
 Rref_pre vdd ib_pre 100Meg
 Cw_ib_pre ib_pre vss 30f $ 200 um
-Iref_main vdd ib_main 20u
+Iref_main vdd ib_main 30u
 Rref_main vdd ib_main 100Meg
 Cw_ib_main ib_main vss 30f $ 200 um
 Iref_post vdd ib_post 20u

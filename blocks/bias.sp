@@ -9,7 +9,7 @@ XMP0 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8
 XMP1 ib_ctle pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMP0, L 2 for output resistance
 XMP2 ib_th pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMP0
 XMP3 ib_pre pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMP0
-XMP4 ib_main pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMP0
+XMP4 ib_main pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1.5 times XMP0 in the same fingers, 30 uA for the main tap DAC
 XMP5 ib_post pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMP0
 XMP6 ib_pi pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMP0
 
