@@ -118,7 +118,12 @@ Cw_h_n h_n vss 30f $ 200 um
 set filetype=binary
 op
 write op_check.raw
-tran 10p 78n
+
+* RUN
+* The run ends 0.64 ns after the last instant read at slow, the trk0 fall one period after
+* the last window's first one. A pause to end it sooner sets a breakpoint that moves the
+* time points of every later edge. A later fall fails its measure.
+tran 10p 76.8n
 
 * SAMPLING INSTANTS
 * Slice k samples on the fall of trk k, read where the track switch turns off. With the
@@ -135,9 +140,7 @@ let start = vector(4)
 * opens 14.4 ns after its code is applied and closes before the next code reaches the cells.
 * From the second code on, each code is applied as the window of the code before opens.
 * The first window waits for the start-up from the operating point, which at slow still
-* moved the crossings 1.2 ps a period at 24 ns and 0.3 ps a period at 27 ns.
-* The run ends 6 ns after the last window opens, which leaves room for an f0 up to a
-* period after the window's start.
+* moves slice 1 by 0.14 ps over the period before that window (see the check below).
 let start[0] = 28.8n
 let start[1] = 43.2n
 let start[2] = 57.6n
@@ -168,11 +171,43 @@ while k < 4
   let d[1] = f1 - f0 - tui
   let d[2] = f2 - f0 - 2 * tui
   let d[3] = f3 - f0 - 3 * tui
+* Slices more than a quarter UI from their place are out of order, not skewed.
+  let worst = vecmax(abs(d)) / 1p
+  if worst gt 200
+    echo "error: code window $&k: a slice fell $&worst ps from its place"
+    let bad = bad + 1
+  end
   let spread[k] = (vecmax(d) - vecmin(d)) / 1p
   let d1 = d[1] / 1p
   let d2 = d[2] / 1p
   let d3 = d[3] / 1p
   echo "code window $&k: slices 1 to 3 at $&d1 $&d2 $&d3 ps from 90 degree spacing"
+
+* START-UP CHECK
+* The period before the first window must read every slice within 0.25 ps of the window,
+* or the start-up has not settled.
+  if k eq 0
+    let tb = ta - tper
+    let e0 = -1
+    let e1 = -1
+    let e2 = -1
+    let e3 = -1
+    meas tran e0 when v(xth.trk0)=$&vsw fall=1 from=$&tb
+    meas tran e1 when v(xth.trk1)=$&vsw fall=1 from=$&e0
+    meas tran e2 when v(xth.trk2)=$&vsw fall=1 from=$&e0
+    meas tran e3 when v(xth.trk3)=$&vsw fall=1 from=$&e0
+    let bad = bad + (e0 lt 0) + (e1 lt 0) + (e2 lt 0) + (e3 lt 0)
+    let e = 0 * vector(4)
+    let e[1] = e1 - e0 - tui
+    let e[2] = e2 - e0 - 2 * tui
+    let e[3] = e3 - e0 - 3 * tui
+    let drift = vecmax(abs(d - e)) / 1p
+    echo "start-up: slices moved at most $&drift ps over the period before the first window"
+    if drift gt 0.25
+      echo "error: start-up not settled, slices moved $&drift ps in the period before the first window"
+      let bad = bad + 1
+    end
+  end
   let k = k + 1
 end
 

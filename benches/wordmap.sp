@@ -146,8 +146,35 @@ foreach k 0 1 2 3
   alterparam lag$k = $&lag
 end
 reset
+
+* RUN
+* The run pauses at 20 ns, by when wclk has risen once, and goes on to 0.4 ns past the
+* read of the second word checked. If the first word checked is taken before 33.2 ns,
+* the second load after 20 ns, which the margins read, comes later than that, and the
+* run ends at 64 ns, which leaves two whole words for any power-up phase of the ring.
+stop when time > 20n
 run
 let vh = v(vdd)[0] / 2
+
+* WORD ALIGNMENT
+* Bit n is decided on the sck rise whose source edge is at 3.4 ns + n x 0.8 ns.
+* The word that starts at bit n0 (a multiple of 4) is taken on the wclk rise
+* 26.4 ns after bit n0's edge plus the divider's own delay (about 0.5 ns), so
+* rounding to the nearest 3.2 ns step gives n0 with 1.6 ns of slack either way.
+let t_bit0 = 3.4e-9
+let t_word = 26.9e-9
+let t_stop = 64e-9
+let t_w = -1
+meas tran t_w when v(wclk)=$&vh rise=1
+if t_w gt 0
+  let t_first = t_w + 16e-9 * (floor((t_bit0 + t_word - 1.6e-9 - t_w) / 16e-9) + 1)
+  if t_first ge 33.2e-9
+    let t_stop = t_first + 19.6e-9
+  end
+end
+delete all
+stop when time > $&t_stop
+resume
 
 * OPERATING POINT
 * Every net of the word path at the first time point, which is the DC
@@ -206,15 +233,6 @@ end
 compose serial values 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0
 compose error_bits values 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0
 let nbits = length(serial)
-
-* WORD ALIGNMENT
-* Bit n is decided on the sck rise whose source edge is at 3.4 ns + n x 0.8 ns.
-* The word that starts at bit n0 (a multiple of 4) is taken on the wclk rise
-* 26.4 ns after bit n0's edge plus the divider's own delay (about 0.5 ns), so
-* rounding to the nearest 3.2 ns step gives n0 with 1.6 ns of slack either way.
-let t_bit0 = 3.4e-9
-let t_word = 26.9e-9
-let t_stop = 64e-9
 
 * READ WORDS
 let words = 0

@@ -71,7 +71,7 @@ Which of the five slicer-0 decisions starts a word depends on the state the ring
 | slicer_delay (data slicers) | 389 ps | 494 ps | 318 ps |
 | eslicer_delay (error slicer) | 537 ps | 699 ps | 426 ps |
 
-The deck picks the column by supply, which tells the three corners apart. Any other corner must set both parameters (`--at slicer_delay=...`). The sck drivers' own delay depends on the corner, so a short run without an operating point measures it first, and the deck then places the stand-in edges with it. The delays as placed are read back from the waveforms and printed (`wordmap_slicer_delay_ps`, `wordmap_eslicer_delay_ps`), and a readback outside 0 to 1.5 ns counts as an error. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. The run ends at 64 ns, which leaves two whole words after the first full load for any power-up state of the ring, and fewer than two checked words counts as an error. At every corner the checked words start at bits 12 and 32. In each of them, every swapped pair of adjacent deserialisers gives at least 2 wrong data bits, every shift of one or four bits at least 6, and a one-bit shift of the error bits at least 3. Any first bit from 4 to 36 still gives at least 2 wrong bits for each of these faults. The deck uses KLU and a 100 ps maximum step.
+The deck picks the column by supply, which tells the three corners apart. Any other corner must set both parameters (`--at slicer_delay=...`). The sck drivers' own delay depends on the corner, so a short run without an operating point measures it first, and the deck then places the stand-in edges with it. The delays as placed are read back from the waveforms and printed (`wordmap_slicer_delay_ps`, `wordmap_eslicer_delay_ps`), and a readback outside 0 to 1.5 ns counts as an error. For each wclk rise it computes the expected first bit from the timing above and compares all 25 outputs 3.2 ns later. Words that would hold bits from before the pattern start are skipped. The run pauses at 20 ns, takes the ring's phase from the first wclk rise and ends 0.4 ns after the read of the second word that holds no bit from before the pattern (59.6 ns at tt). If the first such word is taken before 33.2 ns, the second load after 20 ns, which the margins below read, comes after that read, and the run then goes on to 64 ns. Either way two whole words after the first full load are read for any power-up state of the ring, and fewer than two checked words counts as an error. At every corner the checked words start at bits 12 and 32. In each of them, every swapped pair of adjacent deserialisers gives at least 2 wrong data bits, every shift of one or four bits at least 6, and a one-bit shift of the error bits at least 3. Any first bit from 4 to 36 still gives at least 2 wrong bits for each of these faults. The deck uses KLU and a 100 ps maximum step.
 
 The bench also reads the kept slave nodes `k` of the four data deserialisers' load registers between two loads. The droop figure is the worst loss of level toward the other rail, and the overshoot figure is the worst excursion past the rail, which comes from clock and data coupling. The row `load_register_droop` holds the droop under 100 mV at each corner at 95 C, where leakage is worst. Within 100 mV of its rail the node leaves the output inverter's off device in deep subthreshold (under 1 nA/um at 0.2 V in the gm/ID tables at slow).
 
@@ -108,7 +108,7 @@ In the CI run of 1d712a9 (wall minutes of one-thread runs on a loaded machine, t
 | Bench | CPU s at tt before | After | What changed |
 |---|---|---|---|
 | div5_start | 52.3 (3191 points) | 45.4 (2341 points) | run ends at 44 ns instead of 60 ns |
-| wordmap | 149.6 for its two runs (27 and 95 C) | unchanged | |
+| wordmap | 149.6 for its two runs (27 and 95 C), 185.6 later under a load of 14 to 20 | 204.6 under a load of 13 to 14 | run ends 0.4 ns after the second checked word is read, 59.6 ns at tt instead of 64 ns |
 
 | div5_start figure | tt before | tt after | slow after | fast after |
 |---|---|---|---|---|
@@ -118,7 +118,24 @@ In the CI run of 1d712a9 (wall minutes of one-thread runs on a loaded machine, t
 
 Every start state printed the same word period and lags to the last digit at tt before and after. Every measure of `div5_start` starts at 10 ns, and wclk repeats every 16 ns, so the second wclk rise after 10 ns, the latest instant it reads, comes by 42 ns whatever the ring's phase (39.9 ns at tt, 40.1 ns at slow). A ring that reached the word cycle only after 26 ns would now fail where the old run could still have passed it, so the check is at most stricter. The slow and fast columns match the results table above. Runs (schematic): `signoff sim signoff/rx.toml div5_start --corner C --out /tmp/kb/RUN` as `before_div5_start_tt`, `after_div5_start_tt`, `after_div5_start_slow` and `after_div5_start_fast`; `wordmap` as `before_wordmap_tt`.
 
-`wordmap` reads its second word 59.3 ns into the run at tt. Ending it at 60.8 ns would save 5 %, but the 64 ns end is what leaves two whole words for any power-up phase of the ring (see Benches), so it was tried and dropped before any after run finished.
+`wordmap` reads its second word 59.3 ns into the run at tt. A fixed end at 60.8 ns was tried and dropped, because the 64 ns end is what leaves two whole words for any power-up phase of the ring. The deck now pauses at 20 ns, finds the ring's phase from the first wclk rise and sets its end from it (see Benches), so the run ends at 59.5 to 59.8 ns at every corner and at 95 C, and still runs to 64 ns for a phase that needs it. The first part of the corner's cost stays: the clock-lag run without an operating point (7 CPU s at tt), the operating point of the main run (10 s) and the parsing of the deck twice (about 5 s). The lag run ends at 4.4 ns and reads up to 3.6 ns, and ending it sooner would change its own step, so it was left.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| words_checked | 2 | 2 | 2 | 2 | 2 | 2 |
+| wordmap_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| wordmap_slicer_delay_ps | 390.477 | 390.477 | 495.51 | 495.51 | 319.503 | 319.503 |
+| wordmap_eslicer_delay_ps | 538.691 | 538.691 | 700.6 | 700.6 | 427.242 | 427.242 |
+| wordmap_load_setup_ps | 1140.45 | 1140.45 | 991.74 | 991.74 | 1243.33 | 1243.33 |
+| wordmap_load_hold_ps | 1159.4 | 1159.4 | 1300.4 | 1300.4 | 1075.32 | 1075.32 |
+| wordmap_word_setup_ps | 8519.33 | 8519.33 | 8685.7 | 8685.7 | 8406.82 | 8406.82 |
+| wordmap_word_hold_ps | 5153.19 | 5153.19 | 4999.1 | 4999.1 | 5259.34 | 5259.34 |
+| wordmap_load_hold_droop_mv | 3.77318 | 3.77318 | 9.7962 | 9.7962 | 3.23106 | 3.23106 |
+| wordmap_load_hold_overshoot_mv | 65.708 | 65.708 | 66.899 | 66.899 | 69.91 | 69.91 |
+| wordmap_load_hold_droop_mv at 95 C | 4.32212 | 4.32212 | 9.7962 | 9.7962 | 10.5869 | 10.5869 |
+| CPU s for the two runs | 185.6 | 204.6 | 190.3 | 168.1 | 190.9 | 182.4 |
+
+Every figure printed the same digits before and after. The pause at 20 ns sets a breakpoint, and some inner readings moved in their sixth digit (the lowest level on the kept slave nodes of one deserialiser by 0.1 uV at tt), below the printed figures. The CPU times are user plus system time of `signoff sim` (two runs a corner, 27 and 95 C, the two alike at slow), or of the two ngspice runs for the before runs at slow and fast, which ran the control section of c9f5fa2's deck in the run files that signoff wrote for the new deck beside it (at tt the two runs came at different times). The machine was at a load of 7 to 20 on 8 cores, and the CPU time of one deck moved by 10 % from run to run, more than the 7 % of simulated time saved. The ceiling of 2 CPU minutes a corner is not met: the two runs a corner take 168 to 205 s under this load. Runs (schematic): `signoff sim signoff/rx.toml wordmap --corner C --out /work/runs/skew/RUN` as `ref_wordmap_tt` (commit c9f5fa2), `new_wordmap_tt`, `new_wordmap_slow` and `new_wordmap_fast` (the deck committed with this note), and the plain ngspice runs `old_wordmap_slow` and `old_wordmap_fast`.
 
 ## Problems met
 
@@ -128,7 +145,7 @@ Every start state printed the same word period and lags to the last digit at tt 
 - `wordmap` took 11.5 min at tt with a 20 ps time step and 7 to 10 min a corner with a 50 ps step, on 180 bits. The slim cells, KLU, a 100 ps step and two checked words bring it to about one CPU minute a corner.
 - The first `wordmap` loop read one wclk rise past the last word it checks. At fast that rise fell after the end of the run, and the failed measure counted as an error although every word was right. The loop now stops at the last rise that leaves a whole word and its read point inside the run.
 - The first slim clock gate was a NOR of the buffered clock `ckb` and the latched enable. At the end of each load pulse the next shifted bit reached the load master while the load slave was still closing, and held highs on the load register rose 0.33 V above vdd at slow and 0.42 V at fast (2.31 V on a 1.89 V supply). Wider gate devices only brought fast to 0.32 V. The gate is now a NAND of the port clock and the enable, so the slave shuts before the shift clocks move, and the overshoot is 0.12 to 0.14 V. It costs two transistors (the enable inverter), hence 152 rather than 150.
-- Cutting the run to 56 ns left only one checked word at tt, because the ring powered up at a later phase than in the first cut. The run now ends at 64 ns, which covers every power-up phase.
+- Cutting the run to 56 ns left only one checked word at tt, because the ring powered up at a later phase than in the first cut. The run now ends where the ring's own phase puts the second checked word (see Benches).
 - A loop index written as `xdes$k.l$j` in a `meas` vector name was read as a variable `k.l`. It must be written `xdes{$k}.l$j`.
 - The load register's dynamic slave lost 235 mV in a word at ff, 1.89 V and 95 C (18 mV at fast, which is cold), from subthreshold and junction leakage over the 16 ns hold. A weak keeper on the slave node now holds it to 10.6 mV there. The keeper costs four transistors a bit, and dropping the input inverter gives two back, so a deserialiser has 170 transistors instead of 152. In `wordmap` the kept cells cost about 5 % more CPU time than the slim ones (78 s against 74 s at fast under the same load).
 - The stand-in slicers first changed 200 ps after the source edge of their sck, which put their midpoint only about 80 ps after the sck crossing, since the bench's sck drivers take 110 to 175 ps. They now sit at the measured slicer delays from the sck crossing.

@@ -140,3 +140,59 @@ To confirm that th_quad_gap sees the review's overlap (DR6), a copy of the block
 - No mismatch run and no run of the thskew bench. edge_spread_ps here is zero only because the schematic is symmetric.
 - No layout, so the n-well capacitance of the followers (about 10 fF per output) and the drain-to-source fringe of the switches are not in these figures. Feedthrough will rise once the fringe is extracted.
 - No run with the real ckbuf, and no check of the slicer-to-track guard. The ctle sets the input level but is stood in by its load device, and the tap DACs by one mirror per tail.
+
+## Sampling-skew bench cost and arithmetic
+
+`thskew` reads one period of trk falls for each of the codes 5, 42, 79 and 116, and everything it simulates around those periods is start-up or recovery. It runs 76.8 ns at a 10 ps maximum step, and the step alone sets the time points (8261 at tt, none rejected), so its CPU time follows the simulated time.
+
+| Stretch at tt | What it holds | Cut |
+|---|---|---|
+| 0 to 3.17 ns | the operating point, clocks at their first level | no, about 2 % of the iterations, and every instant of the deck would move |
+| 3.17 to 31.37 ns | start-up of code 5 up to the first trk0 fall of window 0 | no, see below |
+| 31.37 to 34.57 ns | window 0, and code 42 applied at 28.8 ns reaching the cells | no, read |
+| 34.57 to 45.09 ns | the period in which code 42 moves the edges, and two periods of recovery | no, see below |
+| 45.09 to 72.53 ns | window 1, codes 79 and 116 as for code 42, window 2 | no |
+| 72.53 to 75.73 ns | window 3, up to the trk0 fall one period after its first one | no, read |
+| 75.73 to 78 ns | nothing | ends at 76.8 ns, 0.64 ns after that fall at slow (76.16 ns) |
+
+We read every trk fall of the deck's netlist, as signoff wrote it for tt, in plain ngspice, and of the same netlist with the slow models, res and cap high, 1.71 V and 95 C (run folders `exp/study/tt` and `exp/study/slow` under `/work/runs/skew`, deck of c9f5fa2). Slices 1 to 3 against 90 degree spacing (ps, linear interpolation of the saved waveforms) in the periods up to windows 0 and 1:
+
+| Period from | tt | slow |
+|---|---|---|
+| 22 ns | -0.17 0.02 1.92 | 2.31 2.11 3.20 |
+| 25 ns | -0.26 -0.06 1.88 | 0.20 0.37 2.41 |
+| 28 ns | -0.17 -0.08 1.86 | -0.27 -0.03 2.18 |
+| window 0 | -0.28 -0.08 1.86 | -0.40 -0.13 2.10 |
+| first after code 42 moved the edges | -22.9 -22.3 -15.5 | -54.2 -70.8 -49.4 |
+| second | -1.48 -1.45 0.81 | -6.84 -8.48 -4.23 |
+| window 1 | -0.34 -0.16 1.66 | -1.09 -1.07 1.34 |
+
+At slow the start-up still moves slice 1 by 0.14 ps over the period before window 0, and a code jump decays by a factor of about 0.12 a period, so by extrapolation of the three periods window 1 still carries about 0.8 ps common to slices 1 to 3. That offset leaves the spread within 0.02 ps, because slices 1 and 3 set both ends of it. Neither wait can lose a period. The deck now checks the start-up: the period before window 0 must read every slice within 0.25 ps of the window (0.11 ps at tt, 0.14 ps at slow, 0.15 ps at fast), or the run prints an error and no figure.
+
+Figures (schematic, `signoff sim signoff/rx.toml thskew --corner C --out /work/runs/skew/RUN`). Before is the deck of c9f5fa2 (`ref_thskew_tt`, and at slow and fast the same deck's control section in the run file that signoff wrote for the new deck, run in plain ngspice beside it as `old_thskew_slow` and `old_thskew_fast`). After is the deck committed with this note (`final_thskew_tt`, `final_thskew_slow`, `final_thskew_fast`).
+
+| | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| skew_ps | 2.14 | 2.14 | 2.51 | 2.51 | 1.53 | 1.53 |
+| window 0 | -0.28 -0.09 1.86 | -0.28 -0.09 1.86 | -0.41 -0.13 2.10 | -0.41 -0.13 2.10 | -0.22 -0.12 1.21 | -0.22 -0.12 1.21 |
+| window 1 | -0.34 -0.17 1.65 | -0.34 -0.17 1.65 | -1.09 -1.07 1.33 | -1.09 -1.07 1.33 | -0.20 -0.06 1.27 | -0.20 -0.06 1.27 |
+| window 2 | -0.33 -0.16 1.54 | -0.33 -0.16 1.54 | -1.11 -1.22 1.13 | -1.11 -1.22 1.13 | -0.18 -0.06 1.35 | -0.18 -0.06 1.35 |
+| window 3 | -0.43 -0.25 1.49 | -0.43 -0.25 1.49 | -1.01 -1.37 0.87 | -1.01 -1.37 0.87 | -0.22 -0.09 1.26 | -0.22 -0.09 1.26 |
+| time points | 8391 | 8261 | 8391 | 8261 | 8392 | 8262 |
+| CPU s | 268 | 298 | 291 | 292 | 283 | 282 |
+
+The CPU times are user plus system time of `signoff sim` (or of ngspice for the before runs at slow and fast) at a load of 7 to 24 on 8 cores. Only the slow and fast pairs ran side by side. The CPU time moves by 10 % from run to run, more than the 1.5 % of time points saved, so it does not show the cut. The bench stays at 280 to 300 CPU s a corner under load, against 180 s allowed.
+
+We tried three other ways and kept none of them:
+
+- Ending the run by a pause once window 3's first trk0 fall was known (75.93 ns at tt). The pause sets a breakpoint, which shifts the 10 ps grid of every later time point, and at slow slice 3 of window 3 moved from 0.87 to 0.84 ps.
+- A 20 ps maximum step took 182 CPU s against 268 s at tt (`exp/step20`), and skew_ps rose from 2.14 to 2.81 ps (window 3 from -0.43 -0.25 1.49 to 0.49 1.13 2.81).
+- An operating point with both clock pairs at their common mode until their first crossing (`exp/balanced/tt` and `exp/balanced/slow`, run to 40 ns), so that the coupling capacitors in ckbuf start without the static differential. vb and nb then start at their running values, but the slices still settled no sooner: at slow the period before window 0 moved by 0.23 ps, and window 0 read 2.25 ps (-0.44 -0.23 1.81, by the same interpolation) instead of 2.51 ps. At tt it read 2.07 ps. So the slow figure depends on the start-up by about 0.25 ps.
+
+The bench comes under its ceiling only if it reads less (fewer codes, or code 5 in a window other than the first after the start-up) or at a coarser step, and each of these changes skew_ps.
+
+### Skew arithmetic
+
+For each window the deck takes the first trk0 fall after the window opens (f0) and the next fall of trk1, trk2 and trk3 after it, each at half the supply. Slice k deviates by fk − f0 − k × 800 ps, slice 0 by zero, and the window's skew is the largest deviation less the smallest. skew_ps is the worst of the four windows. A window fails the run when a measure finds no edge, when the trk0 fall after the window is more than 5 ps off its period, or when a slice lies more than 200 ps (a quarter UI) from its place, which means the edges are out of order.
+
+`tests/test_thskew.py` runs the deck's own control section in ngspice on four track pulses from PWL sources with known fall instants. It checks the four windows' deviations and skew_ps against known values, with each window's extremes on different slices, slice 0 among them, and the worst window first and last. A factor of 2, a sign error in one slice, a swapped slice, a rise read for a fall and a spread that leaves out slice 0 each fail it. A trk that stops falling, slices 1 and 3 swapped, a trk0 period 20 ps off after a window and a start-up that still moves by 0.4 ps each make the deck print an error and no figure.
