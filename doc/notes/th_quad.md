@@ -143,11 +143,11 @@ To confirm that th_quad_gap sees the review's overlap (DR6), a copy of the block
 
 ## Sampling-skew bench cost and arithmetic
 
-`thskew` reads one period of trk falls for each of the codes 5, 42, 79 and 116, and everything it simulates around those periods is start-up or recovery. It runs 76.8 ns at a 10 ps maximum step, and the step alone sets the time points (8261 at tt, none rejected), so its CPU time follows the simulated time.
+`thskew` reads one period of trk falls for each of the codes 5, 42, 79 and 116, and everything it simulates around those periods is start-up or recovery. It runs 76.8 ns at a 10 ps maximum step, and the step alone sets the time points (8261 at tt, and none rejected in the study run below), so its CPU time follows the simulated time.
 
 | Stretch at tt | What it holds | Cut |
 |---|---|---|
-| 0 to 3.17 ns | the operating point, clocks at their first level | no, about 2 % of the iterations, and every instant of the deck would move |
+| 0 to 3.17 ns | the operating point, clocks at their first level | no, by estimate 2 % of the iterations, and every instant of the deck would move |
 | 3.17 to 31.37 ns | start-up of code 5 up to the first trk0 fall of window 0 | no, see below |
 | 31.37 to 34.57 ns | window 0, and code 42 applied at 28.8 ns reaching the cells | no, read |
 | 34.57 to 45.09 ns | the period in which code 42 moves the edges, and two periods of recovery | no, see below |
