@@ -19,9 +19,10 @@ PERIOD = 4 * UI
 # CI compares one PRBS7 period; make lane508 sets four, so that every slicer sees every pattern.
 BITS_CHECKED = int(os.environ.get("LANE_BITS_CHECKED", "127"))
 PRBS_PERIOD = 127
-# The lane starts this many bits before the window, from the pads of the front-end trace, whose
-# channel carries the pattern's history from bit 0.
-CIRCUIT_SETTLE_BITS = 16
+# The lane starts late in the pattern, on the pads of the front-end trace, whose channel carries the
+# pattern's history from bit 0, and this long before the window's first sampling instant. From its start
+# the summers' common mode rose 22 mV and settled within 0.5 mV in about 40 ns at tt.
+CIRCUIT_SETTLE = 40e-9
 WORD_BITS = 20
 TRAIL_MARGIN_BITS = 2
 TAIL_LIMIT = 1e-3
@@ -677,10 +678,9 @@ def lane_start(corner, operating_point, snapshot):
 # LANE
 
 
-def lane_deck(corner, settings, count, first, pads, start=None, held=()):
+def lane_deck(corner, settings, count, first, pads, start=None):
     """The lane deck from bit first of the pattern to bit count, in its own time from zero, on the pads
-    of pad_sources. Its operating point alone, with the nodes of held fixed, when start is None, else a
-    transient from start."""
+    of pad_sources. Its operating point alone when start is None, else a transient from start."""
     folder = corner.folder
     subckt = ports.subckt_ports(LANE_NETLIST.read_text(), "rx_lane")
     if tuple(port.lower() for port in subckt[:-2]) != ports.LANE_PORTS[:-2]:
@@ -692,7 +692,7 @@ def lane_deck(corner, settings, count, first, pads, start=None, held=()):
     lines += ["", "* LANE", "Xlane " + " ".join(ports.LANE_PORTS) + " rx_lane"]
     if start is None:
         raw = folder / "lane_op.raw"
-        lines += list(held) + [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
+        lines += [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
         return lines, raw
     lines += list(start)
     probes = [f"word{k}" for k in range(20)] + [f"err{k}" for k in range(5)] + ["wclk", "pad_p", "pad_n"]
@@ -751,10 +751,10 @@ def pad_sources(trace, first):
     return lines
 
 
-def first_lane_bit(settle):
-    """First bit of the lane's own run, CIRCUIT_SETTLE_BITS or up to three more before the window, on a
-    multiple of four so that every slice takes the bits it takes from bit 0."""
-    return max(0, (settle - CIRCUIT_SETTLE_BITS) // 4 * 4)
+def first_lane_bit(settle, delay):
+    """First bit of the lane's own run, at least CIRCUIT_SETTLE before the window's first sampling instant,
+    on a multiple of four so that every slice takes the bits it takes from bit 0."""
+    return max(0, int(np.floor((settle + (delay - CIRCUIT_SETTLE) / UI) / 4)) * 4)
 
 
 def trailing_bits(delay):
@@ -985,7 +985,7 @@ def main():
 
     # LANE
     count = settle + BITS_CHECKED + trailing_bits(delay)
-    first = first_lane_bit(settle)
+    first = first_lane_bit(settle, delay)
     sent, offset = sources.prbs7(count), sources.offset(delay=START_DELAY)
     try:
         trace_cpu = cpu_seconds()
@@ -994,11 +994,7 @@ def main():
         trace_time, trace = front_end["time"], front_end["v(ctle_p)"] - front_end["v(ctle_n)"]
         pads = pad_sources(front_end, first)
         state = clock_state(corner, settings)
-        # The followers held at their running state during the operating point, so that the summers and
-        # tap DACs start where the held common mode puts them. From the lane's own operating point, with
-        # every slice tracking, the summers' common mode took about 40 ns to settle.
-        held = operating.initial_conditions(state, "xlane.", {f"h{k}_{side}" for k in range(4) for side in "pn"})
-        lines, operating_raw = lane_deck(corner, settings, count, first, pads, held=held)
+        lines, operating_raw = lane_deck(corner, settings, count, first, pads)
         lane_cpu = run(corner.folder, "lane_op", lines)
         operating_point = spice.read_raw(operating_raw)
         operating.check_rails(operating_point, corner.vdd, "lane operating point")

@@ -43,7 +43,7 @@ xctle src_p src_n in_p in_n 0 th_quad_ctle_output
 
 * DUT AND LOAD
 xdut in_p in_n p0 p1 p2 p3 h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib vdd 0 th_quad
-xload h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_main sum0_p sum0_n vddb 0 th_quad_summers
+xload h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_main ib_pre sum0_p sum0_n vddb 0 th_quad_summers
 
 .control
 * INPUT COMMON MODE

@@ -47,22 +47,24 @@ cw_out_n out_n vss 15f $ 100 um
 * SUMMERS
 * The four summers that the held outputs drive, wired as in the lane with every sign bit at 0.
 * Each tail is one mirror of tap DAC units at full scale, so each held pair carries three
-* pairs at their largest tail. The three real DACs and four slicers in reset made th_quad_tran
+* pairs at their largest tail. The main tails mirror the main DAC's reference and the pre
+* and post tails the reference of theirs, as in the lane. The three real DACs and four slicers in reset made th_quad_tran
 * nine times slower (5 CPU minutes at slow), for no change the held side can see.
-.subckt th_quad_summers h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_tail sum0_p sum0_n vdd vss
+.subckt th_quad_summers h0_p h0_n h1_p h1_n h2_p h2_n h3_p h3_n ib_tail ib_side sum0_p sum0_n vdd vss
 xref ib_tail ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=19 mult=19 $ the tap DAC reference diode, 19 units
-xt_pre0 io_pre0 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ 127 LSB of 3 units, as tapdac at code 127
-xt_pre1 io_pre1 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
-xt_pre2 io_pre2 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
-xt_pre3 io_pre3 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xref_side ib_side ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=19 mult=19 $ as xref, for pre and post
+xt_pre0 io_pre0 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ 127 LSB of 3 units, as tapdac at code 127
+xt_pre1 io_pre1 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xt_pre2 io_pre2 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xt_pre3 io_pre3 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
 xt_main0 io_main0 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
 xt_main1 io_main1 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
 xt_main2 io_main2 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
 xt_main3 io_main3 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
-xt_post0 io_post0 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
-xt_post1 io_post1 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
-xt_post2 io_post2 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
-xt_post3 io_post3 ib_tail vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xt_post0 io_post0 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xt_post1 io_post1 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xt_post2 io_post2 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
+xt_post3 io_post3 ib_side vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=381 mult=381 $ as xt_pre0
 
 * At code 127 the complement outputs carry no current, so the dummy tails are left open.
 xsum0 h1_p h1_n h0_p h0_n h3_p h3_n io_pre0 io_main0 io_post0 ic0 ic0 ic0 vss vss vss sum0_p sum0_n vdd vss summer
