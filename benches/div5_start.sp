@@ -91,9 +91,12 @@ Cld3_7 ld3_7 0 24f
 .ic v(xdiv7.q1)=1.7 v(xdiv7.xq1.m)=0
 .ic v(xdiv7.q2)=1.7 v(xdiv7.xq2.m)=0
 
-* Every figure is read after 10 ns. wclk repeats every 16 ns, so its second rise after
-* 10 ns comes by 42 ns whatever the start state, and nothing is read later.
-.tran 20p 44n
+* Every figure is read after 7.2 ns, between the outputs of the second and the third p0
+* rise. wclk rises a divider delay after a p0 rise and repeats every 16 ns, so its second
+* rise after 7.2 ns follows the twelfth p0 rise (36.3 ns) whatever the start state, and
+* nothing is read later.
+.option klu
+.tran 20p 38n
 
 .control
 run
@@ -133,8 +136,9 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * CHECK EACH START STATE
-* Timing is read from the third P0 cycle on, once every ring has left the
-* unused states.
+* Two p0 rises clear every unused state, so a ring still in one when timing is read
+* counts as a failure.
+let t_read = 7.2n
 foreach k 0 1 2 3 4 5 6 7
   let t_w1 = -1
   let t_w2 = -1
@@ -142,12 +146,12 @@ foreach k 0 1 2 3 4 5 6 7
   let t_l0f = -1
   let t_l1 = -1
   let t_l3 = -1
-  meas tran t_l0 when v(ld0_$k)=$&vh rise=1 td=10n
-  meas tran t_l0f when v(ld0_$k)=$&vh fall=1 td=10n
-  meas tran t_w1 when v(wclk$k)=$&vh rise=1 td=10n
-  meas tran t_w2 when v(wclk$k)=$&vh rise=2 td=10n
-  meas tran t_l1 when v(ld1_$k)=$&vh rise=1 td=10n
-  meas tran t_l3 when v(ld3_$k)=$&vh rise=1 td=10n
+  meas tran t_l0 when v(ld0_$k)=$&vh rise=1 td=$&t_read
+  meas tran t_l0f when v(ld0_$k)=$&vh fall=1 td=$&t_read
+  meas tran t_w1 when v(wclk$k)=$&vh rise=1 td=$&t_read
+  meas tran t_w2 when v(wclk$k)=$&vh rise=2 td=$&t_read
+  meas tran t_l1 when v(ld1_$k)=$&vh rise=1 td=$&t_read
+  meas tran t_l3 when v(ld3_$k)=$&vh rise=1 td=$&t_read
   let word = t_w2 - t_w1
   let width = t_l0f - t_l0
   if t_l0f < t_l0
@@ -166,6 +170,20 @@ foreach k 0 1 2 3 4 5 6 7
     let lagw = lagw + 16e-9
   end
   let bad = 0
+
+  foreach i 0 1 2
+    let q_read = -1
+    meas tran q_read find v(xdiv{$k}.q$i) at=$&t_read
+    if q_read lt -0.5
+      let bad = 1
+    end
+    let read$i = q_read gt vh
+  end
+  let unused = read1 * (1 - read0) * (1 - read2) + read0 * read2
+  if unused gt 0
+    let bad = 1
+    echo "start state $k: ring in an unused state when timing is read"
+  end
 
   let state = $k
   let want0 = floor(state / 4)
@@ -205,7 +223,7 @@ end
 let t_p0 = -1
 let t_wclk = -1
 meas tran t_p0 when v(p0)=$&vh rise=5
-meas tran t_wclk when v(wclk0)=$&vh rise=1 td=10n
+meas tran t_wclk when v(wclk0)=$&vh rise=1 td=$&t_read
 let lead = 0
 if t_p0 < 0 | t_wclk < 0
   let failures = failures + 1

@@ -1,5 +1,5 @@
 slicer clock to the reopening of the slice that feeds the summer post input
-.param tper=3.2n tedge=66.7p
+.param tper=3.2n tedge=66.7p tfirst=100p
 
 * SUPPLIES
 vdd_dut vdd 0 {vdd}
@@ -17,10 +17,12 @@ Cw_ib_post ib_post 0 30f $ 200 um
 Cw_ib_pi ib_pi 0 45f $ 300 um
 
 * QUADRATURE CLOCKS
-vci_p si_p 0 pulse({vdd-0.6} {vdd-0.2} {tper-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
-vci_n si_n 0 pulse({vdd-0.2} {vdd-0.6} {tper-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
-vcq_p sq_p 0 pulse({vdd-0.6} {vdd-0.2} {1.25*tper-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
-vcq_n sq_n 0 pulse({vdd-0.2} {vdd-0.6} {1.25*tper-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
+* The operating point is already the steady state of the static clocks, so the first edge
+* comes at tfirst with no wait before it.
+vci_p si_p 0 pulse({vdd-0.6} {vdd-0.2} {tfirst-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
+vci_n si_n 0 pulse({vdd-0.2} {vdd-0.6} {tfirst-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
+vcq_p sq_p 0 pulse({vdd-0.6} {vdd-0.2} {tfirst+0.25*tper-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
+vcq_n sq_n 0 pulse({vdd-0.2} {vdd-0.6} {tfirst+0.25*tper-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
 rci_p si_p ci_p 50
 rci_n si_n ci_n 50
 rcq_p sq_p cq_p 50
@@ -36,8 +38,8 @@ rhi hi_src hi 1k
 * INPUT
 * A square wave at half the clock rate, so every slice takes the opposite sign from its
 * previous sample and each reopening moves its held output by the full swing.
-vin_p sin_p 0 pulse(0.4 0.5 {1.6n-25p} 50p 50p {tper-50p} {2*tper})
-vin_n sin_n 0 pulse(0.5 0.4 {1.6n-25p} 50p 50p {tper-50p} {2*tper})
+vin_p sin_p 0 pulse(0.5 0.4 {tfirst+tper/2-25p} 50p 50p {tper-50p} {2*tper})
+vin_n sin_n 0 pulse(0.4 0.5 {tfirst+tper/2-25p} 50p 50p {tper-50p} {2*tper})
 rin_p sin_p in_p 470
 rin_n sin_n in_n 470
 Cw_in_p in_p 0 15f $ 100 um
@@ -122,20 +124,30 @@ Cw_y y vss 9f $ 60 um
 
 .control
 set filetype=binary
-op
+tran 5p 20.4n
+
+* OPERATING POINT
+* The first row of the transient is its operating point, so the deck takes no op of its
+* own (about 20 CPU s at fast).
+set tran_plot = $curplot
+let cut-tstart = -1
+let cut-tstop = 1f
+cutout
 write op_check.raw
-tran 5p 24n
+setplot $tran_plot
 
 * GUARD
 * Slicer n reads the post sample of slice n-1, which reopens on the same phase that clocks
 * the slicer. The guard runs from the slicer clock at half the supply to the moment the held
 * pair of slice n-1 has moved 1 mV from its value at that clock edge. The time to the rise
-* of that slice's track pulse through half the supply is printed beside it.
+* of that slice's track pulse through half the supply is printed beside it. The edges are
+* read five clock periods after the first, and each held pair must be within 1 % of its level
+* one input period earlier.
 let vhalf = mean(v(vddb)) / 2
 let bad = 0
 let guard = vector(5)
 let opening = vector(5)
-let ta = 19.2n
+let ta = 16.1n
 
 let ts = -1
 let tg = -1
@@ -145,6 +157,10 @@ meas tran hold find v(h0_p) at=$&ts
 let hd = v(h0_p) - v(h0_n)
 let h_at = hd[0]
 meas tran h_at find hd at=$&ts
+let t_before = ts - 2 * 3.2n
+let h_before = 0
+meas tran h_before find hd at=$&t_before
+let bad = bad + (abs(h_at - h_before) gt 0.01 * abs(h_at))
 let moved = abs(hd - h_at)
 meas tran tg when moved=1m rise=1 from=$&ts
 let bad = bad + (ts lt 0) + (tg lt 0) + (hold eq 0)
@@ -165,6 +181,10 @@ meas tran hold find v(h1_p) at=$&ts
 let hd = v(h1_p) - v(h1_n)
 let h_at = hd[0]
 meas tran h_at find hd at=$&ts
+let t_before = ts - 2 * 3.2n
+let h_before = 0
+meas tran h_before find hd at=$&t_before
+let bad = bad + (abs(h_at - h_before) gt 0.01 * abs(h_at))
 let moved = abs(hd - h_at)
 meas tran tg when moved=1m rise=1 from=$&ts
 let bad = bad + (ts lt 0) + (tg lt 0) + (hold eq 0)
@@ -185,6 +205,10 @@ meas tran hold find v(h2_p) at=$&ts
 let hd = v(h2_p) - v(h2_n)
 let h_at = hd[0]
 meas tran h_at find hd at=$&ts
+let t_before = ts - 2 * 3.2n
+let h_before = 0
+meas tran h_before find hd at=$&t_before
+let bad = bad + (abs(h_at - h_before) gt 0.01 * abs(h_at))
 let moved = abs(hd - h_at)
 meas tran tg when moved=1m rise=1 from=$&ts
 let bad = bad + (ts lt 0) + (tg lt 0) + (hold eq 0)
@@ -205,6 +229,10 @@ meas tran hold find v(h3_p) at=$&ts
 let hd = v(h3_p) - v(h3_n)
 let h_at = hd[0]
 meas tran h_at find hd at=$&ts
+let t_before = ts - 2 * 3.2n
+let h_before = 0
+meas tran h_before find hd at=$&t_before
+let bad = bad + (abs(h_at - h_before) gt 0.01 * abs(h_at))
 let moved = abs(hd - h_at)
 meas tran tg when moved=1m rise=1 from=$&ts
 let bad = bad + (ts lt 0) + (tg lt 0) + (hold eq 0)
@@ -225,6 +253,10 @@ meas tran hold find v(h3_p) at=$&ts
 let hd = v(h3_p) - v(h3_n)
 let h_at = hd[0]
 meas tran h_at find hd at=$&ts
+let t_before = ts - 2 * 3.2n
+let h_before = 0
+meas tran h_before find hd at=$&t_before
+let bad = bad + (abs(h_at - h_before) gt 0.01 * abs(h_at))
 let moved = abs(hd - h_at)
 meas tran tg when moved=1m rise=1 from=$&ts
 let bad = bad + (ts lt 0) + (tg lt 0) + (hold eq 0)

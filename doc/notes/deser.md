@@ -134,3 +134,20 @@ Every start state printed the same word period and lags to the last digit at tt 
 - The stand-in slicers first changed 200 ps after the source edge of their sck, which put their midpoint only about 80 ps after the sck crossing, since the bench's sck drivers take 110 to 175 ps. They now sit at the measured slicer delays from the sck crossing.
 
 We did not run the whole lane with the slim cells, and no mismatch run was made on the word path.
+
+## Cost of div5_start
+
+The run described under Bench run time read from 10 ns and ended at 44 ns. Two p0 rises (about 4.3 ns) take every ring out of its unused states, so the read now starts at 7.2 ns. That lies after the p0 fall at 5.9 ns, which retimes ld1 and ld2 from the state of the second rise, and before the first output of the third rise (7.77 ns at fast, the earliest edge read). The second wclk rise after 7.2 ns then follows the twelfth p0 rise at the latest, at 36.90 ns at slow, and the run ends at 38 ns. A ring still in an unused state at 7.2 ns counts as a start failure. With the read moved to 2 ns as a test, state 5 (in 010 there) failed and the failure count read 1. The deck also uses KLU now. At tt KLU alone printed every figure and start-state line unchanged and cut the analysis time from 41 to 34 s.
+
+The transient points at tt fell from 2341 to 2026 (8024 to 6943 Newton iterations). Back to back at tt (load 11 on 8 cores), the old deck took 45.4 CPU s and the new one 31.2 s.
+
+| Figure | tt before | tt after | slow after | fast after |
+|---|---|---|---|---|
+| div5_start_failures (of 8) | 0 | 0 | 0 | 0 |
+| div5_ck_to_wclk_ps | 454.64 | 454.64 | 610.31 | 356.06 |
+| op_nets_checked | 331 | 331 | 331 | 331 |
+| CPU s (user + system) | 46.6 (load 14) | 29.0 (load 7) | 31.4 (load 7) | 34.7 (load 7) |
+
+The slow and fast figures match the table under Bench run time, which came from the old deck. The start-state lines now read some rings one word earlier. The word period of states 5 to 7 reads 15.9996 or 15.9997 ns instead of 16.0004 ns, and the lags of states 1 to 3 and 5 to 7 moved by at most 0.4 ps, against tolerances of 100 to 400 ps. Runs (schematic): `signoff sim signoff/rx.toml div5_start --corner C`, before on commit c9f5fa2 (run `ref_div5_start`) and after on the working tree committed with this section (runs `new_div5_start_C`).
+
+The aim of 25 CPU s a corner is not reached on this machine. The word check needs two wclk rises 16 ns apart after the rings have cleared, so about 31 ns of the 38 ns are read.

@@ -117,3 +117,45 @@ The slow and fast columns agree with the results table above (0.05 and 0.66 dB, 
 
 - The ctle has not been run with a clocked th_quad as its load. Its benches hold slice 0 in track.
 - Noise and compression were not run with mismatch, and nothing was run on an extracted layout.
+
+## Cost of ctle_tran
+
+After the cut described under Bench run time, `ctle_tran` still simulated 319 ns in six transients at 10 ps. Three of its waits guarded settling that the figures do not need, and we cut them.
+
+| Pass | Read before | Read after | What the wait guarded |
+|---|---|---|---|
+| 20 MHz, small tone | 10 to 60 ns | 0 to 50 ns | nothing visible at six digits in the study of the earlier cut |
+| 20 MHz, large tone | 10 to 60 ns | 0 to 50 ns | as above |
+| 625 MHz, small tone | 40 to 46.4 ns | 10 to 16.4 ns | the start of the tone, settled to six digits by 10 ns |
+| 625 MHz, large tone | 40 to 46.4 ns | unchanged | the slow fall of the large-signal gain |
+| 20 MHz, cal high | 10 to 60 ns | unchanged | an output transient in the first 3 ns, which would raise that pass's output swing from 44 to 55 nV |
+| 625 MHz, cal high | 40 to 46.4 ns | unchanged | see below |
+
+Each cut pass checks its own window. A 20 MHz pass fails if the output peak or trough lies within 5 ns of either end of the period, and the small 625 MHz tone fails if its output swing over the last two periods differs from the first two by more than 1e-5 (it read 0 at every corner). A failed check prints an error and no figure. With the small tone read from 2 ns the check gave 1.1e-3 and failed, as it should.
+
+The simulated time fell from 319 to 269 ns, and the transient points at tt from 31,968 to 26,968 (78,375 to 65,798 Newton iterations). The operating points cost 0.2 s each here, so they were left alone.
+
+We also read the cal-high 625 MHz pass from 15 ns. It moved `cal_feedthrough_uv` at fast from 0.348478 to 0.354544 uV, because there the 625 MHz swing of one gate sets that figure and still drifts slowly (at tt it fell from 0.644 to 0.595 uV between windows starting at 10 and 40 ns). That pass keeps its 40 ns wait.
+
+Every printed figure came out the same as before at all three corners. The runs are `signoff sim signoff/rx.toml ctle_tran --corner C`, schematic, before on commit c9f5fa2 (runs `ref_ctle_tran`, `ref_ctle_tran_slow`, `ref_ctle_tran_fast`) and after on the working tree committed with this section (runs `new3_ctle_tran_C` and, for tt after the last edit of the check, `final_ctle_tran_tt`).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| compression_20m_db | 0.0305325 | 0.0501037 | 0.0317983 |
+| compression_625m_db | 0.457847 | 0.661203 | 0.402488 |
+| pad_pp_20m_mv, pad_pp_625m_mv | 500, 499.872 | 499.999, 499.811 | 499.999, 499.784 |
+| out_pp_20m_mv, out_pp_625m_mv | 389.293, 1022.34 | 398.419, 992.955 | 377.142, 969.99 |
+| cal_gate_diff_uv | 1.05178 | 3.04922 | 0.689175 |
+| cal_feedthrough_uv | 0.739993 | 3.26924 | 0.348478 |
+| cal_isolation_db | -112.969 | -103.904 | -116.941 |
+| cal_gate_cm_v | 0.514286 | 0.488571 | 0.54 |
+
+The offsets printed the same numerical zeros (1e-10 mV) before and after.
+
+| CPU s (user + system) | tt | slow | fast |
+|---|---|---|---|
+| before | 50.1 (load 13) | 40.9 (load 9.5) | 44.5 (load 10) |
+| after | 36.1 and 40.9 (load 9 to 10) | 36.1 (load 10) | 33.5 (load 10) |
+| before and after back to back, tt | 40.9 | 33.9 (load 11) | |
+
+The spread between runs of the same deck is as large as the saving, so the point count is the firmer figure, a sixth less. The aim of 25 CPU s a corner is not reached. Only the large 625 MHz pass (40 ns wait) and the cal-high passes remain long, and cutting those moves printed figures.

@@ -140,3 +140,36 @@ To confirm that th_quad_gap sees the review's overlap (DR6), a copy of the block
 - No mismatch run and no run of the thskew bench. edge_spread_ps here is zero only because the schematic is symmetric.
 - No layout, so the n-well capacitance of the followers (about 10 fF per output) and the drain-to-source fringe of the switches are not in these figures. Feedthrough will rise once the fringe is extracted.
 - No run with the real ckbuf, and no check of the slicer-to-track guard. The ctle sets the input level but is stood in by its load device, and the tap DACs by one mirror per tail.
+
+## Cost of track_guard
+
+`track_guard` (described in the clock notes) runs the lane's clock path, th_quad, the tap DACs, the summers and the five slicers at 5 ps, and its row reads it at fast only. It was the dearest block bench outside the record's decks. We cut two stretches that no measure reads and left the read itself where it was.
+
+- **The op before the transient.** The deck took an `op` for `benches/op_check.py` and the transient then took the same operating point again. Each one needs dynamic gmin stepping, because at DC every slicer clock sits high and the hold capacitors float (about 1,600 Newton iterations and 20 to 25 CPU s at fast). The deck now writes `op_check.raw` from the first row of the transient (`cutout` of row 0), which is that operating point.
+- **The wait before the first clock edge.** The clock sources held their start level for 3.17 ns, and the operating point already is the steady state of static clocks, so that wait guarded nothing. The first edge now comes at 100 ps (`tfirst`), every source moved 3.1 ns earlier, and the input square wave is written from its high level so that it keeps its phase to the clocks. The read starts five clock periods after the first edge (16.1 ns instead of 19.2 ns), and the run ends at 20.4 ns instead of 24 ns. At fast the last measure lands at 19.09 ns. The slow edges come about 0.8 ns later (clock notes), which 20.4 ns should still cover, but the deck was not run at slow.
+- **The check.** Each held pair must read within 1 % of its level one input period (6.4 ns) earlier. Otherwise the deck prints an error and no figure. The check passed in the after run and was not forced to fail.
+
+The read could not move earlier. We ran the unchanged deck at fast with the five guards read in every clock period (run `study_tg`). Besides the first periods, where the held pairs are not yet at full swing, the guards still move by tenths of a picosecond from period to period, and div5 on p0 repeats only every 16 ns.
+
+| Read from (original timing) | sck1 | sck2 | sck3 | sck0 | esck |
+|---|---|---|---|---|---|
+| 9.6 ns | 208.50 | 203.05 | 204.32 | 207.70 | 207.83 |
+| 12.8 ns | 208.70 | 203.92 | 204.82 | 207.75 | 207.88 |
+| 16.0 ns | 208.67 | 203.81 | 205.08 | 208.20 | 208.33 |
+| 19.2 ns (the row's read) | 208.65 | 203.64 | 204.92 | 208.44 | 208.56 |
+
+Guards are in ps. A read after 9.6 ns would have moved guard_ps by up to 0.6 ps, so it was not taken. The bound is 100 ps.
+
+Both runs are `signoff sim signoff/rx.toml track_guard --corner fast`, schematic, before on commit c9f5fa2 (run `ref_track_guard`) and after on the working tree committed with this section (run `new_track_guard`). Every printed figure came out the same.
+
+| Figure (fast) | Before | After |
+|---|---|---|
+| guard_ps | 203.64 | 203.64 |
+| track_open_ps | 200.84 | 200.84 |
+| guards sck1, sck2, sck3, sck0, esck (ps) | 208.65, 203.64, 204.92, 208.44, 208.56 | the same |
+| openings (ps) | 202.45, 200.86, 200.84, 204.14, 204.27 | the same |
+| op_nodes_checked | 6878 | 6878 |
+| simulated time, operating points | 24 ns, 2 | 20.4 ns, 1 |
+| CPU s (user + system) | 357 (load 11 to 16 on 8 cores) | 291 (load 7 to 9) |
+
+The CPU time fell by about a fifth. The aim of 90 CPU s at fast is out of reach this way. The transient costs about 13 CPU s for every nanosecond once all blocks switch, and the read needs its five edges after five settled clock periods. Only a shorter read or a lighter deck would get there, and either changes what guard_ps means.
