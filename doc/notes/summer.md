@@ -152,6 +152,22 @@ The trained lane's codes were set on the old scale, where a tap's weight per cod
 
 The logic can therefore still set every weight that the trained lane used, but post at fast needs 85 % of the new range, so a quarter leaves little room. A channel with more post-cursor than the project's own, or an offset in the tap, would run post into its rail at fast. A split of 1:2 (a third of the old full scale) would give a third more room for a third more dummy noise power, and was not tried. The lane and model benches were not rerun, so the codes that the logic now finds are not measured.
 
+## With the faster followers
+
+The runs above held the summer at the old follower's held common mode. The followers now run at 400 uA (th_quad notes), which raises the held level to 1.224, 1.304 and 1.134 V at tt, slow and fast. On the merge of both changes `summer_tap` gave (schematic, `signoff sim signoff/rx.toml summer_tap --corner C`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| settle_ps (at most 400) | 272 | 323 | 236 |
+| gain_main (at least 1.5) | 1.617 | 1.505 | 1.546 |
+| out_noise_mv (at most 0.7) | **0.773** | **0.796** | **0.745** |
+| lin_err_worst_pct (pre and post) | **36.5** | **30.4** | **42.0** |
+| lin_err_main_pct | 20.8 | 24.0 | 25.2 |
+| tail_main_mv | 421 | 457 | 390 |
+| out_cm_mv | 1289 | 1168 | 1410 |
+
+Settling now meets 400 ps at every corner, and the higher held level lifts the main tail node 90 to 125 mV further above the DAC's compliance. The main gain at slow keeps only 0.005 above its limit, because the quads have less headroom under the higher input.
+
 ## Open points
 
 - Linearity over ±300 mV cannot be met together with a main-tap gain of 1.5. Main now swings at most 602 uA x 720 ohm, about ±430 mV, against the ±450 mV that a gain of 1.5 at ±300 mV asks, and it stays within 5 % up to about ±160 mV. Pre and post keep the old pair at a quarter of the output and stay within 5 % only to about ±110 mV, so they set the worst figure. The model must take each tap's measured transfer, not a gain.

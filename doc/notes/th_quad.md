@@ -101,7 +101,7 @@ droop_uv here is at the corner's own temperature. At 95 C, where its row is judg
 
 CPU time per corner, for one deck at a load of 12 to 25 on 8 cores: th_quad_tran 30 to 39 s, th_quad_gap 71 to 88 s, th_quad_noise 6 to 10 s. `signoff sim` runs th_quad_tran twice at each corner, the second time at 95 C for the droop row, which at slow repeats the same deck.
 
-Every th_quad row meets its limit at all three corners, th_held_error at slow by only 0.006 points (see Follower speed and n-well capacitance below). The 0.6 UI settling of the hold capacitors themselves meets 1 % at every corner.
+With the present block and the summer's larger main tail, th_held_error misses at slow (1.15 %, see With the repaired summers below). Every other th_quad row meets its limit at all three corners, and the 0.6 UI settling of the hold capacitors themselves meets 1 % at every corner.
 
 With the summers attached, the held output is no longer quiet in hold. The summer quads work near triode, so each summer output swing reaches its input pairs' drains and couples through their gate-drain capacitance back onto the held outputs of the neighbouring slices. That is most of droop_uv and output_drift_mv, and of the sample_error_mv of 1.3 to 2.5 mV (2.9 to 4.6 mV with the 200 uA follower), which was 0.002 mV with the 4 um stand-in pairs. Leakage alone is a few microvolts. The lane's eye sees this coupling, so the model should take the th_quad pulse with the summers attached.
 
@@ -172,6 +172,21 @@ What moved, and what is left:
 - `track_guard` gave 205.1 ps at fast (at least 100 ps), so the faster follower does not move the held pair early.
 
 The private runs reran the th_quad_tran deck that signoff wrote for slow, with only the follower, load, bias, well and hold capacitor lines changed. The copy with the block's own values printed the bench's figures in every digit. th_quad_tran took 30 to 39 CPU s for one deck at a load of 12 to 25 on 8 cores, th_quad_gap 71 to 88 s, th_quad_noise 6 to 10 s, summer_tap 103 to 118 s and track_guard 373 s.
+
+### With the repaired summers
+
+The table above ran with the summer of c9f5fa2 and with every tail of the benches' summer load mirrored from the main DAC's reference, which the summer repair raised to 30 uA. The load now mirrors the main tails from the main reference and the pre and post tails from theirs (20 uA), as in the lane, and the summers carry their larger main tail and their quarter-scale pre and post (summer notes). On that load th_quad_tran gave, tt / slow / fast:
+
+| Row | Limit | 400 uA, wells, repaired summers |
+|---|---|---|
+| th_held_error | at most 1 % | 0.37 / **1.15** / 0.02 |
+| th_track_settling | at most 1 % | 0.70 / 0.01 / 0.39 |
+| th_gain | 0.7 to 0.95 | 0.850 / 0.796 / 0.850 |
+| th_droop | at most 1000 uV | 90 / 130 / 69 |
+| th_feedthrough | at most -30 dB | -41.4 / -44.4 / -45.1 |
+| output_cm_v | | 1.218 / 1.297 / 1.128 |
+
+(`signoff sim signoff/rx.toml th_quad_tran --corner C` on the merge of the follower and summer changes with the corrected load, schematic.) The held error at slow is 1.15 % against 1.83 % before the follower change, so the attempt improves the row but does not meet it, and th_held_error stays in `signoff/pending`. The margin of 0.006 points in the table above lay within what the load's own tail currents move. What is left is a larger hold capacitor, which the private runs above suggest, or less input capacitance in the summer.
 
 ## Problems met
 
