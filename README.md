@@ -98,26 +98,28 @@ In the `.ci/run` of cdc6091 the sign-off runs with the fault runs took 213 CPU m
 
 The lane and model benches each build their corner's block record, because benches share no results, and each prints its cost as `record_cpu_s` (about 3 CPU minutes a corner when they run alone, model notes). The hmargin fault reruns the model bench at three corners, which took 8 of the 37 minutes.
 
-## Use
+## Set-up and use
 
-Two commands, from a fresh clone (they create the Python venv in `.venv` from `requirements.txt`):
+The project needs `signoff`, the sign-off command of this workplace, beside ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT` (`$PDK` is `sky130A`). Python packages go in the project's own venv:
 
-| Command | What it does |
-|---|---|
-| `make lane` | runs the lane bench at tt and prints its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle |
-| `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, the CPU minutes of the sign-off runs and the minutes of each bench |
+```
+export PDK_ROOT=/opt/pdk PDK=sky130A
+make venv        # .venv from requirements.txt, once
+make test        # the unit tests, about 3 CPU minutes
+```
 
-Other targets:
+`signoff`'s last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The locked limits in `signoff/rx.limits.toml` and `signoff/th_quad.limits.toml` are the specification's and are never edited.
 
-| Command | What it does |
-|---|---|
-| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table; it exits 1 while the `resume` row it prints is not measured |
-| `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), which also prints the eye over the first and last 127 of them (DR12) |
-| `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` |
-| `make model-bench` | the plant's speed in bits per second on one core |
-| `make tables`, `make channel` | regenerate the sizing tables and the channel ladder |
-
-The project needs `signoff`, the sign-off command of this workplace, beside ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT`. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The locked limits in `signoff/rx.limits.toml` and `signoff/th_quad.limits.toml` are the specification's and are never edited.
+| Command | What it does | CPU minutes | Exit status |
+|---|---|---|---|
+| `make test` | the unit tests | about 3 | non-zero when a test fails |
+| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/`, `signoff/pending`, and the CPU minutes of every item of the CI budget | COST_CHECK | non-zero when `signoff run` ends in `SIGNOFF FAIL` or `ERROR`, or when a run's CPU cannot be counted; an item over its ceiling is marked and does not fail it |
+| `make lane` | the lane bench at tt: its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle | COST_LANE | non-zero when a row that the lane prints is missed, as `signoff sim` does |
+| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table | COST_MODEL | non-zero while the `resume` row it prints is not measured |
+| `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), with the eye over the first and last 127 of them (DR12) | about COST_508 | as `make lane` |
+| `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` | under 1 | non-zero on a warning or a failed synthesis |
+| `make model-bench` | the plant's speed in bits per second on one core | under 1 | |
+| `make tables`, `make channel` | regenerate the sizing tables and the channel ladder | a few | |
 
 ## The model and lane benches
 
