@@ -1,6 +1,6 @@
 pi and ckbuf phase against code over all 128 codes
 .param tper=3.2n tedge=66.7p tcode=100p
-.param tstep={tper+25p} tstart=36n
+.param tstep={tper+25p} tstart=23.2n
 
 * SUPPLIES
 vdd_pi vdd_pi 0 {vdd}
@@ -95,7 +95,7 @@ write op_check.raw
 run
 let tper = 3.2n
 let tstep = tper + 25p
-let tstart = 36n
+let tstart = 23.2n
 let lsb = tper / 128
 let vhalf = mean(v(vddb)) / 2
 let ncode = 129
@@ -126,6 +126,30 @@ while c < ncode
 end
 
 * SETTLING
+* Code 0 holds from the start until the cells take code 1 near tstart + 8.2 ns. Its last two
+* periods are read in the windows at tstart + 2.8 ns and tstart + 6 ns, and must agree within
+* 0.5 ps on oi and on oq, or the sweep began before the start-up had settled.
+let hold_i = 0
+let hold_q = 0
+let c = 0
+while c < 2
+  let tw = tstart + 2.8n + c * tper
+  let thold_i = -1
+  let thold_q = -1
+  meas tran thold_i when v(oi_p)=v(oi_n) rise=1 from=$&tw
+  meas tran thold_q when v(oq_p)=v(oq_n) rise=1 from=$&tw
+  let bad = bad + (thold_i lt 0) + (thold_q lt 0)
+  let hold_i = thold_i - hold_i
+  let hold_q = thold_q - hold_q
+  let c = c + 1
+end
+let start_i = abs(hold_i - tper) / 1p
+let start_q = abs(hold_q - tper) / 1p
+if (start_i gt 0.5) + (start_q gt 0.5) gt 0
+  echo "error: the last two periods of code 0 differ by $&start_i ps (oi) and $&start_q ps (oq)"
+  let bad = bad + 1
+end
+
 * Code 130 is code 2 read again 128 periods later. The two readings must agree within a
 * tenth of a step, or the sweep started before the block had settled.
 let drift_i = abs(uoi[128] - uoi[0] - tper) / 1p
@@ -201,9 +225,12 @@ else
 end
 
 * CMOS PHASES AT CODE 0
-* Code 0 holds until the first step moves the cells near tstart + tstep + 5 ns. The new run
-* opens a new plot, so the constants are set again. The phases are read in two periods in a
-* row, and the last one counts only if every figure moved less than 0.5 ps from the one before.
+* The sweep would move the cells to code 1 near 31.5 ns, inside the read periods, so this run
+* moves the sweep start past its end and holds code 0 throughout. The new run opens a new
+* plot, so the constants are set again. The phases are read in two periods in a row, and the
+* last one counts only if every figure moved less than 0.5 ps from the one before.
+alterparam tstart=1u
+reset
 tran 10p 35n
 let tper = 3.2n
 let vhalf = mean(v(vddb)) / 2

@@ -22,18 +22,19 @@ rcq_p sq_p cq_p 50
 rcq_n sq_n cq_n 50
 
 * CODE
-* Seven cases after 16 ns of start-up. Each loads a code, steps it up one at "up" and back
-* down at "down". Bit k lags by k * 50 ps. The cases are 38 ns plus a seventh of a period
-* apart, less one whole period in each of the first four gaps, so the step instants keep
-* their place against the clocks. The next code is loaded 0.5 to 3 ns after a window
-* closes, at least a period before the registers can pass it on.
+* Seven cases. Each loads a code, steps it up one at "up" and back down at "down". Bit k
+* lags by k * 50 ps. The cases are 38 ns plus a seventh of a period apart, less two whole
+* periods in each of the first four gaps and one in the last two, so the step instants
+* keep their place against the clocks. Every code reaches the cells one to two periods
+* after it is applied. The next code is loaded near the close of a window and moves the
+* cells two periods after the window's last crossing.
 vg0 sg0 0 pwl(0.000n {0})
-vg1 sg1 0 pwl(0.000n {vdd} 50.850n {vdd} 50.950n {0})
-vg2 sg2 0 pwl(0.000n {0} 30.500n {0} 30.600n {vdd} 38.500n {vdd} 38.600n {0} 50.900n {0} 51.000n {vdd} 85.700n {vdd} 85.800n {0})
-vg3 sg3 0 pwl(0.000n {0} 65.807n {0} 65.907n {vdd} 74.097n {vdd} 74.197n {0} 85.750n {0} 85.850n {vdd} 120.550n {vdd} 120.650n {0})
-vg4 sg4 0 pwl(0.000n {0} 101.114n {0} 101.214n {vdd} 109.694n {vdd} 109.794n {0} 120.600n {0} 120.700n {vdd} 155.400n {vdd} 155.500n {0} 193.400n {0} 193.500n {vdd} 231.400n {vdd} 231.500n {0})
-vg5 sg5 0 pwl(0.000n {0} 136.421n {0} 136.521n {vdd} 145.291n {vdd} 145.391n {0} 155.450n {0} 155.550n {vdd} 210.136n {vdd} 210.236n {0} 219.586n {0} 219.686n {vdd} 231.450n {vdd} 231.550n {0})
-vg6 sg6 0 pwl(0.000n {0} 171.729n {0} 171.829n {vdd} 180.889n {vdd} 180.989n {0} 193.500n {0} 193.600n {vdd} 248.643n {vdd} 248.743n {0} 258.383n {0} 258.483n {vdd})
+vg1 sg1 0 pwl(0.000n {vdd} 41.250n {vdd} 41.350n {0})
+vg2 sg2 0 pwl(0.000n {0} 24.100n {0} 24.200n {vdd} 32.100n {vdd} 32.200n {0} 41.300n {0} 41.400n {vdd} 76.100n {vdd} 76.200n {0})
+vg3 sg3 0 pwl(0.000n {0} 56.207n {0} 56.307n {vdd} 64.497n {vdd} 64.597n {0} 76.150n {0} 76.250n {vdd} 107.750n {vdd} 107.850n {0})
+vg4 sg4 0 pwl(0.000n {0} 88.314n {0} 88.414n {vdd} 96.894n {vdd} 96.994n {0} 107.800n {0} 107.900n {vdd} 139.400n {vdd} 139.500n {0} 171.000n {0} 171.100n {vdd} 209.000n {vdd} 209.100n {0})
+vg5 sg5 0 pwl(0.000n {0} 120.421n {0} 120.521n {vdd} 129.291n {vdd} 129.391n {0} 139.450n {0} 139.550n {vdd} 187.736n {vdd} 187.836n {0} 197.186n {0} 197.286n {vdd} 209.050n {vdd} 209.150n {0})
+vg6 sg6 0 pwl(0.000n {0} 152.529n {0} 152.629n {vdd} 161.689n {vdd} 161.789n {0} 171.100n {0} 171.200n {vdd} 223.043n {vdd} 223.143n {0} 232.783n {0} 232.883n {vdd})
 rg0 sg0 c0 1k
 rg1 sg1 c1 1k
 rg2 sg2 c2 1k
@@ -87,7 +88,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10
 
 * KLU roughly halves the run time of this deck.
 .option klu
-.tran 100p 276n
+.tran 100p 250.4n
 
 .control
 set filetype=binary
@@ -102,17 +103,25 @@ let extra = 0
 let missing = 0
 let shift = 0
 let edges = 0
+let unsettled = 0
 
 * EDGE CHECK
-* Each case window opens 4.8 ns before the up step and closes 9.6 ns after the down step,
-* both moved to the middle of a low half period of the phase under test. Rises are counted
-* at 25, 50 and 75 % of vdd, so a runt shows as a count that differs between levels. The
-* displacement is taken on the CML crossings of oi and oq, which the 100 ps step resolves
-* to about 0.5 ps, where the CMOS edges would be off by several ps.
+* Each case window opens 1.6 ns before the up step, two periods before the cells move, and
+* closes 9.6 ns after the down step, both moved to the middle of a low half period of the
+* phase under test. Rises are counted at 25, 50 and 75 % of vdd, so a runt shows as a count
+* that differs between levels. The displacement is taken on the CML crossings of oi and
+* oq, which the 100 ps step resolves to about 0.5 ps, where the CMOS edges would be off by
+* several ps. The oq window is the oi window a quarter period later, so that both read the
+* same moves. With one window for both, oq missed the down step of the last case at tt.
+
+* SETTLING
+* The first period of a window must be within 2 ps of tper, or the loaded code had not
+* settled. Settled periods scatter by up to 0.5 ps at the 100 ps step. The period after the
+* window must be within 10 ps, or the next code reached the cells inside the window.
 foreach case 0 1 2 3 4 5 6
-  let up = 30.4n + $case * 38n + $case * tper / 7 - tper * ($case - ($case gt 4) * ($case - 4))
+  let up = 24n + $case * 38n + $case * tper / 7 - tper * (2 * $case - ($case gt 4) * ($case - 4))
   let down = up + 8n + $case * 0.29n
-  let ta = up - 4.8n
+  let ta = up - 1.6n
   let tb = down + 9.6n
   let e1 = -1
   let e2 = -1
@@ -131,8 +140,11 @@ foreach case 0 1 2 3 4 5 6
     else
       if te gt e2
         let going = 0
+        let late = abs(te - prev - tper)
+        let unsettled = unsettled + (late gt 10p)
       else
         let moved = abs(te - prev - tper)
+        let unsettled = unsettled + (n eq 2) * (moved gt 2p)
         let shift = (shift + moved + abs(shift - moved)) / 2
         let prev = te
       end
@@ -141,23 +153,28 @@ foreach case 0 1 2 3 4 5 6
   end
   let e1 = -1
   let e2 = -1
-  meas tran e1 when v(oq_p)=v(oq_n) rise=1 from=$&ta
-  meas tran e2 when v(oq_p)=v(oq_n) rise=1 from=$&tb
+  let qa = ta + tper / 4
+  let qb = tb + tper / 4
+  meas tran e1 when v(oq_p)=v(oq_n) rise=1 from=$&qa
+  meas tran e2 when v(oq_p)=v(oq_n) rise=1 from=$&qb
   let bad = bad + (e1 lt 0) + (e2 lt 0)
   let prev = e1
   let n = 2
   let going = 1
   while going gt 0
     let te = -1
-    meas tran te when v(oq_p)=v(oq_n) rise=$&n from=$&ta
+    meas tran te when v(oq_p)=v(oq_n) rise=$&n from=$&qa
     if te lt 0
       let bad = bad + 1
       let going = 0
     else
       if te gt e2
         let going = 0
+        let late = abs(te - prev - tper)
+        let unsettled = unsettled + (late gt 10p)
       else
         let moved = abs(te - prev - tper)
+        let unsettled = unsettled + (n eq 2) * (moved gt 2p)
         let shift = (shift + moved + abs(shift - moved)) / 2
         let prev = te
       end
@@ -218,6 +235,11 @@ foreach case 0 1 2 3 4 5 6
     end
     let extra = extra + abs(count_low - count_mid) + abs(count_high - count_mid)
   end
+end
+
+if unsettled gt 0
+  echo "error: $&unsettled windows opened before the loaded code settled or closed after the next one arrived"
+  let bad = bad + 1
 end
 
 if bad gt 0

@@ -69,11 +69,11 @@ A code jump leaves a differential offset on the comparator inputs, because the p
 
 pi_phase and pi_step run with KLU and a 100 ps maximum step. At that step the CML crossings are interpolated to about 0.5 ps, while the CMOS edges scatter by 5 to 10 ps, so every phase figure of a sweep is taken on the CML crossings.
 
-`pi_phase` counts the code up one step every period plus 25 ps, so every change lands at the same place against the register clock. Each crossing is read 1.8 ns (oi) and 2.6 ns (oq) after the cells move. The sweep is read from code 2 to code 130, which is code 2 one period after the wrap, so the mean step is exactly one LSB and INL is taken about its own mean. The two readings of code 2 must agree within 2.5 ps (a tenth of a step) on oi and on oq, or the run fails as not settled. The log lists every crossing (`toi`, `toq`), which is what `tables/pi_cells.py` reads.
+`pi_phase` counts the code up one step every period plus 25 ps, so every change lands at the same place against the register clock. Each crossing is read 1.8 ns (oi) and 2.6 ns (oq) after the cells move. The sweep is read from code 2 to code 130, which is code 2 one period after the wrap, so the mean step is exactly one LSB and INL is taken about its own mean. Code 0 holds from the operating point until the cells take code 1, about 31.5 ns after start. The last two periods of code 0 must agree within 0.5 ps on oi and on oq, and the two readings of code 2 within 2.5 ps (a tenth of a step), or the run fails as not settled. The log lists every crossing (`toi`, `toq`), which is what `tables/pi_cells.py` reads.
 
-A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at code 0. It reads two periods in a row, from 26.6 ns and from 29.8 ns after start, and fails unless each of its four figures moved less than 0.5 ps between them.
+A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at code 0. It moves the start of the code sweep past its end (`alterparam`), so code 0 holds throughout. It reads two periods in a row, from 26.6 ns and from 29.8 ns after start, and fails unless each of its four figures moved less than 0.5 ps between them.
 
-`pi_step` loads seven codes in turn (3, 7, 15, 31, 63, 95, 127) and moves each one step up and back down, which crosses the carries into bits 2 to 6 and the wrap in both directions. Bit k of the code lags by k × 50 ps. The cases are 38 ns plus a seventh of a period apart, less one whole period in each of the first four gaps. Since 38 ns is not a whole number of periods, the up steps move by 57 ps (not a seventh of a period) against the bench clocks from case to case, and the register clock moves with the code. Each next code is loaded 0.5 to 3 ns after the window of a case closes, at least one period before the registers can pass it on. Rising edges of p0 to p3 are counted at 25, 50 and 75 % of vdd. The edge displacement is the largest change of an oi or oq period.
+`pi_step` loads seven codes in turn (3, 7, 15, 31, 63, 95, 127) and moves each one step up and back down, which crosses the carries into bits 2 to 6 and the wrap in both directions. Bit k of the code lags by k × 50 ps. The cases are 38 ns plus a seventh of a period apart, less two whole periods in each of the first four gaps and one in the last two. Since 38 ns is not a whole number of periods, the up steps move by 57 ps (not a seventh of a period) against the bench clocks from case to case, and the register clock moves with the code. A code reaches the cells one to two periods after it is applied. Each next code is loaded between 0.35 ns before and 2.5 ns after the window of a case closes, and its move shows in the oi crossing two periods after the window's last one. A window opens 1.6 ns before the up step, which leaves two oi periods between the window's first crossing and the move, and closes 9.6 ns after the down step. The oq window is the oi window a quarter period later. The run fails if the first period of a window is more than 2 ps off, or the period after it more than 10 ps off, since the loaded code had then not settled or the next one had arrived inside the window. Rising edges of p0 to p3 are counted at 25, 50 and 75 % of vdd. The edge displacement is the largest change of an oi or oq period.
 
 | Figure | Meaning |
 |---|---|
@@ -212,7 +212,80 @@ Two other results of the study runs, neither changed here:
 - At slow the window of code 5 at 19.2 ns was not settled. Its slices read 2.23, 2.11 and 3.19 ps, and one period later 0.19, 0.37 and 2.41 ps, as the CML crossings still moved 1.2 ps and 0.3 ps a period at 24 and 27 ns. The slow figure of 3.19 ps was this start-up and not the skew of code 5. The first window now opens at 28.8 ns and the schedule follows it, so the run ends at 78 ns again. With that deck `signoff sim signoff/rx.toml thskew` gave 2.14 ps at tt, 2.51 ps at slow and 1.53 ps at fast (schematic).
 - The windows cannot open earlier. The period before each window reads 0.3 ps (tt) and up to 6 ps (slow) more spread than the window.
 
-`pi_phase` reads a crossing in every period of its sweep. Its first code 2 reading agrees with code 130 within 0.08 ps at tt, so the 36 ns start is longer than the CML crossings need, but a start shorter by two periods saves 1.4 % of the sweep while INL at tt stands at 0.480 LSB against 0.5, and the crossings are only interpolated to 0.5 ps, so it was not tried. The code 0 run ends 0.6 ns after its last edge. In `pi_step` the first case could start two periods earlier (2.3 % of the run); the gaps between cases hold the load of the next code, its 5.1 ns register delay and the two periods of coupling recovery, and the window before each step holds three periods that `edges_checked` counts, so nothing was cut there either. KLU gave no gain on a deck of this size (`th_quad_gap` with `.option klu` took 69 s against 50 s at tt, same figures), so it was not added to the decks that lack it.
+`pi_phase` reads a crossing in every period of its sweep. Its first code 2 reading agrees with code 130 within 0.08 ps at tt, so the 36 ns start is longer than the CML crossings need, but a start shorter by two periods saves 1.4 % of the sweep while INL at tt stands at 0.480 LSB against 0.5, and the crossings are only interpolated to 0.5 ps, so it was not tried. The code 0 run ends 0.6 ns after its last edge. Both decks were cut later by whole periods (see the cost of pi_phase and pi_step below). KLU gave no gain on a deck of this size (`th_quad_gap` with `.option klu` took 69 s against 50 s at tt, same figures), so it was not added to the decks that lack it.
+
+## Cost of pi_phase and pi_step
+
+Continuous integration allows 5 CPU minutes a corner for `pi_phase` and 3 for `pi_step`. We went through every stretch of simulated time in both decks and kept only what is read or what guards a settling that the deck now checks. The cuts are whole periods, so every code move keeps its place against the bench clocks and the register clock. The simulated time falls by 2.8 % in the sweep of `pi_phase` and by 9.3 % in `pi_step`, and the CPU time, side by side at slow and fast, by 2 to 3 % and 4 to 6 %. Neither bench meets its allowance on this machine.
+
+### What each stretch guards
+
+`pi_phase`, sweep at a 100 ps step:
+
+| Stretch | Before | After | Guards |
+|---|---|---|---|
+| code 0 from the operating point | 0 to 44.3 ns | 0 to 31.5 ns | start-up of the clocks, registers, converters and ckbuf |
+| codes 1 and 2 | two periods | two periods | the first step out of code 0, which is not read |
+| codes 2 to 130 | 129 periods | 129 periods | read |
+| after the last crossing | 1.3 ns | 1.3 ns | the last oq crossing |
+
+`pi_phase`, code 0 run at a 10 ps step: 26.6 ns of start-up and two read periods to 35 ns, unchanged.
+
+`pi_step`, counted in oi periods at slow:
+
+| Stretch | Before | After | Guards |
+|---|---|---|---|
+| start-up to the first window crossing | 27.2 ns | 24.0 ns | start-up, the period ending at 27.2 ns is within 0.3 ps |
+| load move to the first window crossing | 1 or 2 periods | 2 | settling of the loaded code |
+| first window crossing to the up move | 3 (4 at code 95) | 2 (3 at code 95) | one settled period before the move on every phase |
+| up move to down move | 3 | 3 | settling of the up step |
+| down move to the window close | 1 | 1 | read |
+| window close to the next load move | 2 to 3 | 2 | the next code reaches the cells only after the window |
+| after the last window | 8.3 ns | 8.3 ns | the look-ahead crossings of the period loops |
+
+After a jump of 32 codes at slow the oi period is off by 62 ps in the period after the move, by 3.8 ps in the next and by 0.5 ps in the third. An up step leaves 8 ps and then 0.4 ps. A window therefore opens with the third period after its load, and the hold between the up and down steps stays at three periods. The new checks (the first window period within 2 ps, the period after the window within 10 ps, the last two periods of code 0 in `pi_phase` within 0.5 ps) passed at every corner.
+
+The sweep of `pi_phase` reads a crossing in each of its 129 periods, at about 80 time points a period, and that is its floor. Each `pi_step` case needs about ten periods for the steps it reads. Meeting the allowances needs a change of what the decks read, such as fewer codes in the sweep, fewer step cases, or a sweep without the ckbuf loads, and each of these changes a figure.
+
+### CPU
+
+The table gives user plus system CPU of one run with one thread, a `signoff sim` call or, for the before columns at slow and fast, the old deck in plain ngspice with the corner's models. Before and after ran side by side at slow and fast, and one after the other at tt. The load is the one-minute load average at the start and the end of the pair on the shared 8-core machine.
+
+| Bench | Corner | Before (CPU s) | After (CPU s) | Load |
+|---|---|---|---|---|
+| pi_phase | tt | 490 | 507 | 11 to 9 before, 9 to 14 after |
+| pi_phase | slow | 480 | 466 | 25 to 11 |
+| pi_phase | fast | 799 | 779 | 11 to 6 |
+| pi_step | tt | 243 | 249 | 11 to 21 before, 14 to 19 after |
+| pi_step | slow | 283 | 271 | 10 |
+| pi_step | fast | 454 | 425 | 8 to 10 |
+
+The tt runs did not see the same load, and there the saving is smaller than the spread that the load causes.
+
+### Figures
+
+All figures are from the schematic. The tt runs are `signoff sim signoff/rx.toml pi_phase --corner tt --out /work/runs/pi/ref_phase` on c9f5fa2 and the same call into `new1_phase` on the working tree, and `ref_step` and `new2_step` likewise for `pi_step`. The slow and fast runs are `new_phase_slow`, `new_phase_fast`, `new_step_slow` and `new_step_fast` on the working tree, and the before columns are the c9f5fa2 decks run beside them in plain ngspice.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| dnl_worst_lsb | 0.180 | 0.172 | 0.456 | 0.456 | 0.232 | 0.224 |
+| inl_worst_lsb | 0.480 | 0.479 | 0.918 | 0.904 | 0.917 | 0.917 |
+| iq_spacing_error_ps | 2.5 | 2.5 | 6.8 | 6.8 | 0.90 | 0.97 |
+| pi_supply_ma | 1.668 | 1.668 | 1.582 | 1.581 | 1.772 | 1.772 |
+| ckbuf_supply_ma | 0.477 | 0.477 | 0.414 | 0.414 | 0.588 | 0.588 |
+| out_swing_mv | 410.3 | 410.4 | 275.5 | 275.5 | 434.0 | 433.4 |
+| out_cm_below_vdd_mv | 281.8 | 281.8 | 320.7 | 320.7 | 242.6 | 242.3 |
+| phase_spacing_error_ps | 2.87 | 2.87 | 3.29 | 3.29 | 2.55 | 2.55 |
+| phase_code0_ps | 1545.33 | 1545.33 | 1965.03 | 1965.03 | 1194.25 | 1194.25 |
+| duty_error_pct | 0.692 | 0.692 | 0.635 | 0.635 | 0.829 | 0.829 |
+| sck_offset_ps | 35.01 | 35.01 | 52.67 | 52.67 | 26.47 | 26.47 |
+| extra_edges, missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| max_edge_displacement_ps | 31.3 | 31.1 | 38.5 | 38.4 | 29.1 | 28.5 |
+| edges_checked | 204 | 175 | 203 | 176 | 203 | 175 |
+
+Every figure of the code 0 run is unchanged, because that run is the same simulation as before. The sweep figures differ by up to 0.014 LSB. With the start four periods earlier, single crossings move by up to 0.7 ps at tt, 0.8 ps at slow and 0.6 ps at fast, with both signs and a mean within 0.03 ps. The codes read first are not the ones that moved most (codes 2 to 31 agree within 0.05 ps at tt, and codes 2 to 9 within 0.03 ps at fast). We take this to be the scatter of a crossing interpolated at the 100 ps step (about 0.5 ps, see the benches above), which follows the time-step sequence and not the settling. The old sweep with its start one period later instead (39.2 ns, `study/late_phase_slow` and `study/late_phase_fast`) moves single crossings by as much, up to 0.8 ps, and reads DNL, INL and I to Q of 0.456 LSB, 0.914 LSB and 6.8 ps at slow and 0.220 LSB, 0.930 LSB and 0.9 ps at fast, so a longer start scatters the figures as a shorter one does. Neither reading is the truer one, and the DNL and INL of a sweep carry about ±0.015 LSB of this scatter and its I to Q figure about ±0.1 ps. `max_edge_displacement_ps` moves by 0.1 to 0.6 ps for the same reason, since single oi and oq periods scatter by up to 0.7 ps at fast. `edges_checked` falls by 27 to 29 because every window now opens one period later.
+
+Against the results table and the pending list (DNL 0.18, 0.46 and 0.23 LSB, INL 0.48, 0.92 and 0.92 LSB, I to Q 2.5, 6.8 and 0.9 ps at tt, slow and fast), the new decks read DNL 0.17, 0.46 and 0.22 LSB, INL 0.48, 0.90 and 0.92 LSB and I to Q 2.5, 6.8 and 0.97 ps. Every row keeps its verdict.
 
 ## Problems met
 
@@ -246,7 +319,7 @@ Two other results of the study runs, neither changed here:
 
 **Figures lost to a second run.** In `pi_phase` the short 10 ps run at code 0 opens a new plot, and figures computed in the old plot are no longer visible. The sweep figures are printed before the second run, which sets its own constants.
 
-**Start-up inside the first step case.** The first `pi_step` window opened at 9.6 ns, while the registers were still loading the first code. It showed a 1178 ps period change and two extra edges, all in that window. The cases now start after 16 ns.
+**Start-up inside the first step case.** The first `pi_step` window opened at 9.6 ns, while the registers were still loading the first code. It showed a 1178 ps period change and two extra edges, all in that window. The first window now opens at 22.4 ns, and the deck fails if its first period is more than 2 ps off.
 
 **I to Q spacing.** oq lagged oi by 3.4 ps less than 800 ps on average at tt and by 5.0 ps at slow, at nearly every code, in the first cut and in the slim pi alike. With the code held at 16 (scratch deck, pi and ckbuf, 30 to 40 ns at a 10 ps step) oq came 1.8 ps early at tt. The cause was the register clock converter. All four outputs carry the same AC-coupled inverter, but only the one on oq_p drove a load (the first clock inverter), and the converter's input capacitance follows its output load through the Miller capacitance of its inverter. With an inverter added behind each of the other three converters, the held code read oq 0.5 ps late at tt (scratch deck as above), a move of 2.3 ps, and the mean over the tt sweep moved from −3.4 to −1.3 ps. The three inverters are now in the block.
 
@@ -254,9 +327,15 @@ Two other results of the study runs, neither changed here:
 
 **Code 0 phases read too early.** To shorten the 10 ps run of `pi_phase` we first read the code 0 phases from 23.4 ns on. At slow the last two periods differed by 0.51 ps and the settling check failed the run (`bleed_slow`). The read period now starts at 29.8 ns, with the check against the period before, and the run ends at 35 ns instead of 36 ns.
 
-**pi_step stopped too soon.** We first stopped `pi_step` at 272 ns, 4 ns after its last window closed. The period loop of a window stops at the first crossing after the window's last one, which came after 272 ns, so one measure failed and the tt run gave no figures. The run now stops at 276 ns.
+**pi_step stopped too soon.** We first stopped `pi_step` at 272 ns, 4 ns after its last window closed. The period loop of a window stops at the first crossing after the window's last one, which came after 272 ns, so one measure failed and the tt run gave no figures. The run now stops 8.3 ns after the last window closes (at 250.4 ns).
 
 **Curve model from ideal sinks.** Our scratch deck with ideal sinks on the buses, built like the one that gave the first-cut sizes, does not reproduce the block's own curve. With the first-cut cells it predicts an INL of 0.84 LSB at tt, where the block gives 0.43 LSB. The refit therefore takes the curves from the block's own sweeps, and the ideal-sink deck serves only to compare corners and variants.
+
+**oq window of the last step case.** `pi_step` used one window for oi and oq. In the last case at tt the first oq crossing after the window closed came 29 ps after the close, before the down step reached oq, so the oq down step (28.9 ps) was never read. The check on the period after a window, added with the cut, found it. The oq window is now the oi window a quarter period later, so both read the same moves. In the fifth case the oq window had opened one period earlier than the oi window, and its first periods read 0.8 and 0.6 ps at tt.
+
+**A step window opened too soon after its load.** In the deck before the cut the window of the case at code 95 opened one period after the jump from code 63 reached the cells, and at slow its first period was 3.8 ps off (0.8 ps in the case at code 7). Neither set the figure (38.5 ps, from an up step). Every window now opens two periods after its load move and must start within 2 ps.
+
+**Code 0 phases at slow still drift.** A scratch run of the code 0 part held at code 0 for 80 ns at slow (`study/code0_slow`, plain ngspice with the slow models) shows `phase_code0_ps` at 1965.0 ps in the read period, 1966.2 ps at 71 ns and still moving by 0.05 ps a period, and `sck_offset_ps` moving from 52.7 to 52.8 ps. vb in ckbuf falls from 858.2 to 856.3 mV over the same time with a time constant near 25 ns (the 110 kΩ of the divider with 215 fF). The check of two neighbouring periods cannot see a drift this slow. At tt the same run settles by 49 ns at 1545.2 ps, 0.1 ps from the figure. These figures have no row, and the run was not lengthened.
 
 ## What was run
 
@@ -275,6 +354,12 @@ For the refit, the I to Q offset and the simulation cost (all schematic, runs un
 - The final runs `final_phase_*`, `final_step_*`, `final_thskew_*` at tt, slow and fast and `final_guard_fast`.
 - Scratch decks: held codes 0 to 32 in steps of 4 at tt and code 16 at tt and slow with and without the added inverters; the ideal-sink split sweep at every corner for the first-cut core, half the input swing, L 0.5 µm pairs and a doubled mixing capacitor (tt and fast only for the last), and sine drive at tt and fast; the code 0 part of `pi_phase` for 36 ns at tt and slow, printing every period; a 100 ns part of the sweep at tt with `rusage` for the time-point count; and the code 0 edges at tt before and after for the lane.
 
+For the cost of `pi_phase` and `pi_step` (all schematic, runs under /work/runs/pi/):
+
+- `ref_phase` and `ref_step` at tt on c9f5fa2, and on the working tree `new1_phase`, `new1_step` (failed its new checks, which found the oq window of the last case), `new2_step`, and `new_phase_slow`, `new_phase_fast`, `new_step_slow`, `new_step_fast`.
+- The c9f5fa2 decks in plain ngspice at slow and fast beside the new ones (`study/old_phase_slow`, `study/old_phase_fast`, `study/old_step_slow`, `study/old_step_fast`).
+- Scratch runs in plain ngspice: the `pi_phase` circuit held at code 0 for 80 ns at a 10 ps step at tt and slow (`study/code0_tt`, `study/code0_slow`), the c9f5fa2 `pi_step` deck at slow writing its waveforms (`study/step_slow`), the old `pi_phase` sweep with its start four periods later (39.2 ns) at slow and fast (`study/late_phase_slow`, `study/late_phase_fast`), and 60 ns of `pi_step` at tt with all vectors saved and with nine, which took the same 7032 iterations and the same CPU within 5 %.
+
 The tt final run had cells 8 and 23 at 1.359 µm, as `tables/pi_cells.py` writes them, and the slow and fast final runs 1.360 µm, from a scaling step by hand just before. The difference is 0.07 % of one cell.
 
 ## What was not run
@@ -285,5 +370,7 @@ The tt final run had cells 8 and 23 at 1.359 µm, as `tables/pi_cells.py` writes
 - The first step after a long stay at a quadrant end was not simulated on its own with the bleeds, beyond the two readings of code 2.
 - The edge-sharing inverters in ckbuf were not compared against a ckbuf without them on the same bench.
 - track_guard was run at fast only.
+- The tt before and after runs of `pi_phase` and `pi_step` did not run side by side.
+- The code 0 run of `pi_phase` was not lengthened to let vb settle at slow.
 - The lane was not run. The phases it sees were taken at one code at tt only (above).
 - pi_phase and pi_step load the outputs with inverter stand-ins and route capacitance. thskew runs the real bias block, th_quad and div5, and track_guard also the tap DACs, summers and slicers.
