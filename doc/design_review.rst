@@ -213,7 +213,7 @@ Review of the first lane
      - binding
      - Every front-end bench takes its common modes from the real upstream blocks at the corner and loads each block with its real next stage.
      - ``summer_tap``, row ``summer_settling``
-     - open at fast, figures in the results table (T4)
+     - covered (T4)
    * - L9
      - The block budgets had no rows, so CI never ran their benches. The slicer's noise had never been simulated.
      - margin
@@ -282,8 +282,8 @@ The trained lane (the ``.ci/run`` of 8f3e8a8 and a fresh clone of 645c071) was r
      - Sign-off took 389 CPU minutes against the 200 that a 2-core machine allows in 120 minutes. The block record cost 1,400 CPU s a corner and was built twice a corner, seven block decks ran three times a corner, the hmargin fault reran the whole model bench at three corners, and the lane cost 4 CPU s a simulated bit.
      - binding
      - The record from cheap sound runs: tap transfer from pseudo-time transients, the front-end pulse from one ``.ac``, the kick from a short clocked run, the sampling instants at one code with the lane's wires, and block decks cut to what the record reads, each shown once at tt against the old deck (model notes, Record from the benches). Each block deck runs at most twice a corner. The lane speed and the rest of the CI budget are not done yet.
-     - ``record_cpu_s`` printed by the model and lane benches; ``make check`` prints the CPU minutes of the sign-off runs
-     - open: the record costs at most 4 CPU minutes a corner (results table). The CI total and the lane speed stand in ``signoff/pending`` (``ci_cpu_budget``, ``lane_speed``)
+     - ``record_cpu_s`` printed by the model and lane benches; every deck prints its ngspice process's CPU and every command bench its own, and ``make check`` prints each item of the CI budget against its ceiling (``benches/run_times.py``, ``tests/test_run_times.py``, ``tests/test_cost.py``); row ``lane_bits``
+     - open: the lane runs 228 bits from the pads of the front-end trace instead of 301. The items over their ceilings stand in ``signoff/pending`` (``ci_cpu_budget``, ``lane_speed``), figures in the README's CI time section
    * - T2
      - The lane sampled 115 ps after the middle of its open eye at tt while the model gave 0.281 UI of margin at 1e-12, so the margin stood on the model's timing, not the lane's. The model's lock sat 2 ps before the held pulse's peak and the lane's instant 42 ps after it.
      - binding
@@ -295,19 +295,19 @@ The trained lane (the ``.ci/run`` of 8f3e8a8 and a fresh clone of 645c071) was r
      - binding
      - A faster follower and the follower's n-well capacitance in the schematic, before the quad is drawn.
      - ``th_quad_tran``, row ``th_held_error``
-     - not built: row ``th_held_error`` stands in ``signoff/pending``
+     - open: the followers at 400 uA with 16 fF wells took slow from 1.83 to 1.15 % with the repaired summers as load (th_quad notes); row ``th_held_error`` stands in ``signoff/pending``
    * - T4
      - The summer settled in 441 ps at fast: the ±200 mV step nearly switches the main pair and the shared tail node recovers through the DAC's drain capacitance.
      - binding
      - A larger main tail with more degeneration at the same gain.
      - ``summer_tap``, row ``summer_settling``
-     - not built: row ``summer_settling`` stands in ``signoff/pending``
+     - covered: 272, 323 and 236 ps at tt, slow and fast with the 400 uA followers (summer notes, schematic)
    * - T5
      - The summer's output noise was 0.85 to 0.93 mV against 0.7 mV, 43 % of its power from the pre and post dummy pairs.
      - binding
      - Pre and post full scale cut to a quarter, since the trained codes use at most 10 of 127.
      - ``summer_tap``, row ``summer_noise``
-     - not built: row ``summer_noise`` stands in ``signoff/pending``
+     - open: pre and post at a quarter scale gave 0.77, 0.80 and 0.75 mV (summer notes); row ``summer_noise`` stands in ``signoff/pending``
    * - T6
      - The error slicer's threshold was found on a 700 ohm stand-in with one slicer, while sum0 carries two slicers and dips 94 mV at the clock edge.
      - margin
@@ -336,5 +336,5 @@ The trained lane (the ``.ci/run`` of 8f3e8a8 and a fresh clone of 645c071) was r
      - Figures in this table were older than the README's, the README marked some misses in bold and not others, the skew arithmetic of ``thskew`` and the agreement test had no known-answer test that catches a factor of 2, the README had no set-up section, and ``make lane`` exited with an error while a row it prints was missed.
      - margin
      - Figures in one place naming their run; known-answer tests; a set-up section that says what each target costs and what its exit means.
-     - this table, the README
-     - open: the older rows of this table point to the results table. The rest stands as ``review_t10`` in ``signoff/pending``
+     - this table, the README; ``tests/test_thskew.py`` (the deck's own control section on track pulses with known falls), ``tests/test_stateye.py`` (agreement), ``tests/test_measure.py`` (energy window one word off)
+     - covered: the older rows of this table point to the results table, the README marks every miss in bold and has a set-up section with each target's cost and exit
