@@ -64,9 +64,17 @@ The lane therefore starts in three steps:
 
 1. The `clock_state` deck runs bias, rx_term, ctle, th_quad, pi and ckbuf under the lane's instance names for eight periods, from its own operating point.
 2. The lane deck's operating point is found alone (`lane_op`).
-3. The transient runs with `uic` from that point, with every node of pi, ckbuf, th_quad and ctle, the phases, the hold outputs and the pads taken from the `clock_state` deck, and every slicer latch forced decided (the SR latch outputs of all five, and the regenerative nodes of those whose clock is high at t = 0).
+3. The transient runs with `uic` from that point, with every node of pi, ckbuf, th_quad and ctle, the phases and the hold outputs taken from the `clock_state` deck, and every slicer latch forced decided (the SR latch outputs of all five, and the regenerative nodes of those whose clock is high at t = 0).
 
 The clocks and the data both start half a UI later than before, so t = 0 lies between clock edges with both bench clocks low. Their relative timing, and so the interpolator code, is unchanged.
+
+## Lane on the trace's pads
+
+The lane deck holds no channel. The `front_end_trace` deck runs the channel, rx_term, ctle and th_quad (slice 0 held in track) under the lane's data from bit 0, and its pad voltages from bit `first` on drive the lane's pads as two behavioural sources, in the lane's own time from zero. The trace carries the pattern's history, so the lane itself only needs its own settling before the window. `first` lies on a multiple of four bits, so that every slice and slicer takes the same bits as in a lane run from bit 0, and the lane's time is shifted by `first` UI before any measurement, so that labels, windows and instants keep the pattern's frame. The bench current and the pad common mode of DR3 are read on the trace.
+
+The circuit needs about 40 ns from its start. In the lane at tt the summers' output common mode rose from 1263 to 1285 mV and settled within 0.5 mV about 40 ns after the start, in the lane from bit 0 as well as in one from bit 76. With its start 23 sampled bits (22 ns) before the window, the drift across the window was 11.1 mV against the row's 3 mV. Holding the followers at their running state during the lane's operating point gave the same 11.1 mV, so the summers' own start is the cause, and that change was not kept. The lane now starts at least 40 ns before the window's first sampling instant (`CIRCUIT_SETTLE`).
+
+The record ends where the compare's timing needs it: the rest of the word that holds the window's last bit (up to 19 bits), that word's last decision 2.5 UI after its sampling instant, the word latency of 11.7 ns with its 1.6 ns tolerance, and half a word period to where the word is read, with two bits to spare. The last word is read half the median word period after its capture, so the record no longer needs the next capture edge. At tt (label delay 3.66 ns) that is 55 bits after the window against 80 before, and the lane simulates 228 bits against 301 (row `lane_bits`, at most 230).
 
 ## Sampling instants read before pi had moved
 
@@ -143,6 +151,18 @@ The first full bench run with the behavioural sources failed its rail check, bec
 With the behavioural sources, vntol and the settling window from the pattern's history, `signoff sim signoff/rx.toml lane --corner tt` ran 301 bits at 3.66 CPU s a bit (operating point and transient together, on a machine at a load of about 4), against 5.3 to 5.8 in the `.ci/run` of 1d712a9. It gave 0 errors in 127 bits, an eye of 193.3 mV (slicer 3), 200.4 mV from the model's replay (3.6 %), a summer common-mode drift of 1.42 mV and 19.45 pJ/bit. The eye is not comparable with the 213 mV of that run, because the window now starts at bit 94 instead of 133, so every slicer sees other bits of the pattern, and the codes differ by one step (pi 117, post -9, main 102). The model's replay moved with it (200.4 mV against about 216 mV). The words and eyes of this run were not compared with a run at the old settings over the same window, so the 2 mV bound on the change is shown by the 40-bit trial only.
 
 Outside the sources, the word path (916 of 2,779 transistors) cost about a quarter of the CPU in a 40-bit trial with it removed, and the error path about a tenth of the iterations. A channel-only pre-run with its inductor currents carried over could save most of the 94 settling bits, but ngspice sets an inductor's initial current only on its own instance line, so the ladder would need a written copy per run.
+
+### The cost of a simulated bit
+
+Private runs of the lane deck of the tt bench (schematic, old blocks, plain ngspice with the bench's `.spiceinit`, a load of 10 to 20 on 8 cores) on 30 and 60 bits from the same start gave 106.8 CPU s for the 30 bits between them, 3.6 CPU s a bit. Those bits took 977 time points, 32.6 a bit, which the 25 ps maximum step sets, and 4.37 Newton iterations a point, 142 a bit. Matrix load, the device evaluation of the 2,793 transistors, took 76 % of the analysis time, factor and solve 17 %. The transistors are pi 701, the five deser5 850 and div5 66, the three tap DACs 351, the slicers 316 and the error slicer 166, ckbuf 90, th_quad 83, the summers 144 and the rest 26. Every device is evaluated at every iteration, whether its block moves or not.
+
+| Change | Counts | Kept |
+|---|---|---|
+| channel out of the lane deck, pads from the trace (1,796 of 3,868 nodes left), 20 bits | 2,928 iterations and 679 points against 2,888 and 685, analysis time 72 s against 78 s at the same load | yes, because it lets the lane start late in the pattern |
+| `abstol=1e-9` beside `vntol=1e-3`, 30 bits | 4,248 iterations against 4,365, the same 1,007 points | no, under 3 % |
+| the lane from bit 48 instead of 0, with the word read half a period after its capture | 228 bits against 301 | yes |
+
+Each ngspice run of the lane deck also spends about 20 CPU s reading and expanding the kit's models before its first point, and the lane takes two (its operating point and its transient). The cost a bit is therefore about the same as before, and the lane's transient costs about 228 times 3.5 CPU s, not the 6 CPU minutes a corner of the CI budget.
 
 The tap table comes from transients over pseudo-time, one run for each tap and code, because ngspice 45 starts every point of a `dc` afresh with gmin stepping (one sweep over all 240 points cost 139 CPU s at tt, as the operating points did). Each held level lasts 1e6 s, so the charge terms vanish and every point is the operating point at its inputs, reached by Newton from the one before. The row is read from the second point at a level, as the first after a step lay up to 0.3 mV off, and each run starts from an operating point of its own (`noopiter`), as a code change inside a run failed to converge. In private runs of the stage's function on the corner headers (schematic) it took 20.3, 26.8 and 20.3 CPU s at tt, slow and fast, against 140 s for the 241 operating points of the model bench at tt on commit 645c071. At tt it agreed with those within 9.2 uV for every tap (the old table prints each output to 10 uV), and within 2.0 uV with 48 operating points taken afresh at six codes and printed in full.
 
