@@ -72,7 +72,9 @@ Bdone done vss v = min(min((v(outd_p)-v(outd_n))*sgn(v(xdata.xn)-v(xdata.xp)), a
 + min((v(oute_p)-v(oute_n))*sgn(v(xerror.xn)-v(xerror.xp)), abs(v(xerror.xn)-v(xerror.xp))))
 
 .control
-set trim_temps = ( 27 -20 95 )
+* The pairs that cross the temperature range come first, because their residuals are
+* usually the largest and a known worst residual lets the later pairs stop early.
+set trim_temps = ( -20 95 27 )
 
 * Every vector is made before the first analysis. One made later belongs to that
 * analysis's plot and is lost with destroy all.
@@ -109,6 +111,10 @@ let ce = 0
 let td = 0
 let te = 0
 let tmeas = 27
+let decisions = 0
+let bound = 0
+let inside = 0
+let search = 0
 
 op
 let rail = v(vdd)
@@ -149,6 +155,7 @@ foreach ttrim $trim_temps
       let n = n + 1
     end
     tran 10p 1.3n
+    let decisions = decisions + 1
     let last = length(v(outd_p)) - 1
     let swingd = v(outd_p)[last] - v(outd_n)[last]
     let swinge = v(oute_p)[last] - v(oute_n)[last]
@@ -211,8 +218,40 @@ foreach ttrim $trim_temps
     alter $source dc = $&level
     let n = n + 1
   end
+
+* BOUND
+* Once a worst residual is known, a pair whose residuals both lie inside it cannot
+* change the figure. Both slicers decide just inside +worst and just inside -worst on
+* the 0.1 mV grid, and the bisection runs only when one of them lies outside.
+  let search = 1
+  let inside = 0
+  if worst > 0.05
+    let bound = (worst - 0.05) / 1000
+    foreach side 1 -1
+      let level = vcm + $side * bound / 2
+      alter vd_p dc = $&level
+      alter ve_p dc = $&level
+      let level = vcm - $side * bound / 2
+      alter vd_n dc = $&level
+      alter ve_n dc = $&level
+      tran 10p 1.3n
+      let decisions = decisions + 1
+      let last = length(v(outd_p)) - 1
+      let swingd = v(outd_p)[last] - v(outd_n)[last]
+      let swinge = v(oute_p)[last] - v(oute_n)[last]
+      if abs(swingd) < 1 or abs(swinge) < 1
+        let undecided = undecided + 1
+      end
+      let inside = inside + (swingd * $side gt 0) + (swinge * $side gt 0)
+      destroy all
+    end
+    if inside = 4
+      let search = 0
+    end
+  end
+
   let full = 0
-  let again = 1
+  let again = search
   let pruned = 0
   while again > 0
     if full > 0
@@ -247,6 +286,7 @@ foreach ttrim $trim_temps
       let level = vcm - mide / 2
       alter ve_n dc = $&level
       tran 10p 1.3n
+      let decisions = decisions + 1
       let last = length(v(outd_p)) - 1
       let swingd = v(outd_p)[last] - v(outd_n)[last]
       let swinge = v(oute_p)[last] - v(oute_n)[last]
@@ -286,9 +326,16 @@ foreach ttrim $trim_temps
   end
   let resd = (lod + hid) / 2 * 1000
   let rese = (loe + hie) / 2 * 1000
+  if search = 0
+    let resd = 0
+    let rese = 0
+    let bound = bound * 1000
+    echo "trim $ttrim C, measure $&tmeas C: data code $&cd, error code $&ce, both within +-$&bound mV, below the worst residual $&worst mV"
+  end
   if pruned > 0
     echo "trim $ttrim C, measure $&tmeas C: data code $&cd, within $&boundd mV, error code $&ce, within $&bounde mV, below the worst residual $&worst mV"
-  else
+  end
+  if search > 0 and pruned = 0
     echo "trim $ttrim C, measure $&tmeas C: data code $&cd, $&resd mV, error code $&ce, $&rese mV"
   end
   if abs(resd) > worst
@@ -303,6 +350,7 @@ if undecided > 0
   echo "error: $&undecided decisions were not complete 1.2 ns after the clock edge"
   quit 1
 end
+echo "$&decisions decisions"
 echo "offset_trimmed_mv = $&worst"
 .endc
 .end

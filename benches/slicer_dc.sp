@@ -13,27 +13,21 @@ let vprev = -0.05
 let vid_d = 0
 let vid_e = 0
 let undecided = 0
+let decisions = 0
 let code = 32
-let centre_d = 0
-let centre_e = 0
-let bins = 256
-let steps = 8
+let corner = 0
+let top = 4096
+let below = vector(2)
+let above = vector(2)
+let trial = vector(2)
+let stride = vector(2)
+let beyond = vector(2)
+let outcome = vector(2)
+let open = 0
 let n = 0
 let level = 0
 let a = 0
 let b = 0
-let k = 0
-let full = 0
-let again = 0
-let first = 0
-let lod = 0
-let hid = 0
-let loe = 0
-let hie = 0
-let window_lod = 0
-let window_hid = 0
-let window_loe = 0
-let window_hie = 0
 let last = 0
 let swingd = 0
 let swinge = 0
@@ -42,15 +36,33 @@ let delay_d = 0
 let delay_e = 0
 let outside = 0
 let vcm_error = 0
+let thrd_mv = 0
+let thre_mv = 0
 let wave = vector(6)
 set order = ( 32 31 33 0 63 )
 foreach c $order
   let thrd_$c = 0
   let thre_$c = 0
 end
+
+* EXPECTED THRESHOLDS
+* Where each search starts at slow, tt and fast (mV, schematic, from this deck): code 32
+* itself, and the other codes less code 32, data slicer then error slicer
+compose expect_d_32 values 0.0488 0.0488 0.0488
+compose expect_e_32 values 8.7402 9.6191 10.400
+compose shift_d_31 values 2.2461 2.4414 2.5391
+compose shift_e_31 values 2.0508 2.2461 2.4414
+compose shift_d_33 values (-2.2461) (-2.4414) (-2.5391)
+compose shift_e_33 values (-2.1484) (-2.3438) (-2.4414)
+compose shift_d_0 values 65.8203 68.9453 73.2422
+compose shift_e_0 values 59.8633 65.8203 71.6797
+compose shift_d_63 values (-79.7852) (-84.1797) (-89.8438)
+compose shift_e_63 values (-71.9727) (-79.2969) (-86.6211)
+
 op
 let rail = v(vdd)
 let vcm = v(srcd_p)
+let corner = (rail gt 1.75) + (rail gt 1.85)
 destroy all
 
 * The transient stops once both slicers have decided on the second edge, and runs on
@@ -59,90 +71,55 @@ destroy all
 stop when v(done) > 1.2 when time > 3.2n
 
 * THRESHOLD SEARCH
-* Bisection on the 0.098 mV grid of a search over +-200 mV, within a window of 32 or
-* 128 grid steps around the expected threshold. A result in an end step of its window
-* repeats the search over the whole +-200 mV. The error slicer sits near +10 mV at
-* code 32, and a trim step is about 2.4 mV. A 7.5 ps step gave every figure of the
-* 5 ps step at tt, slow and fast, where 10 ps moved the trim ranges by a grid step.
+* On the 0.098 mV grid of a search over +-200 mV, both slicers at once. A search starts
+* at the expected threshold and ends on the two neighbouring grid points that decide
+* low and high, so a poor start costs decisions and never moves a figure. A 7.5 ps
+* step gave every figure of the 5 ps step at tt, slow and fast, where 10 ps moved the
+* trim ranges by a grid step.
 foreach c $order
   let code = $c
   if code = 32
-    let centre_d = 0
-    let centre_e = 0.01
-    let bins = 128
+    let trial[0] = floor((expect_d_32[corner] / 1000 + 0.2) / width)
+    let trial[1] = floor((expect_e_32[corner] / 1000 + 0.2) / width)
+  else
+    let trial[0] = floor((thrd_32 + shift_d_{$c}[corner] / 1000 + 0.2) / width)
+    let trial[1] = floor((thre_32 + shift_e_{$c}[corner] / 1000 + 0.2) / width)
   end
-  if code = 31
-    let centre_d = thrd_32 + 0.0024
-    let centre_e = thre_32 + 0.0024
-    let bins = 32
-  end
-  if code = 33
-    let centre_d = thrd_32 - 0.0024
-    let centre_e = thre_32 - 0.0024
-    let bins = 32
-  end
-  if code = 0
-    let centre_d = thrd_32 + 29 * (thrd_31 - thrd_33) / 2
-    let centre_e = thre_32 + 29 * (thre_31 - thre_33) / 2
-    let bins = 128
-  end
-  if code = 63
-    let centre_d = thrd_32 - 35 * (thrd_31 - thrd_33) / 2
-    let centre_e = thre_32 - 35 * (thre_31 - thre_33) / 2
-    let bins = 128
-  end
-
-  let full = 0
-  let again = 1
-  while again > 0
-    if full > 0
-      let lod = -0.2
-      let hid = 0.2
-      let loe = -0.2
-      let hie = 0.2
-      let steps = 12
-    else
-      let first = min(max(floor((centre_d + 0.2) / width + 0.5) - bins / 2, 0), 4096 - bins)
-      let lod = -0.2 + first * width
-      let hid = lod + bins * width
-      let first = min(max(floor((centre_e + 0.2) / width + 0.5) - bins / 2, 0), 4096 - bins)
-      let loe = -0.2 + first * width
-      let hie = loe + bins * width
-      let steps = floor(log(bins) / log(2) + 0.5)
-    end
-    let window_lod = lod
-    let window_hid = hid
-    let window_loe = loe
-    let window_hie = hie
-    let k = 0
-    while k < steps
-      let vid_d = (lod + hid) / 2
-      let vid_e = (loe + hie) / 2
-      .include $ROOT/benches/slicer_dc_decide.sp
-      if swingd > 0
-        let hid = vid_d
-      else
-        let lod = vid_d
-      end
-      if swinge > 0
-        let hie = vid_e
-      else
-        let loe = vid_e
-      end
-      let k = k + 1
-      destroy all
-    end
-    let again = 0
-    if full = 0
-      if lod - window_lod < width / 2 or window_hid - hid < width / 2 or loe - window_loe < width / 2 or window_hie - hie < width / 2
-        echo "code $&code: threshold at the edge of its window, searching +-200 mV"
-        let full = 1
-        let again = 1
+  let trial[0] = min(max(trial[0], 0), top)
+  let trial[1] = min(max(trial[1], 0), top)
+  let below[0] = -1
+  let below[1] = -1
+  let above[0] = top + 1
+  let above[1] = top + 1
+  let stride[0] = 1
+  let stride[1] = 1
+  let beyond[0] = 0
+  let beyond[1] = 0
+  let open = 1
+  while open > 0
+    let vid_d = -0.2 + trial[0] * width
+    let vid_e = -0.2 + trial[1] * width
+    .include $ROOT/benches/slicer_dc_decide.sp
+    let decisions = decisions + 1
+    let outcome[0] = swingd
+    let outcome[1] = swinge
+    foreach slicer 0 1
+      if above[$slicer] - below[$slicer] > 1 and beyond[$slicer] = 0
+        .include $ROOT/benches/slicer_search_step.sp
       end
     end
+    if beyond[0] > 0 or beyond[1] > 0
+      echo "error: code $&code: threshold beyond the +-200 mV search range"
+      quit 1
+    end
+    let open = (above[0] - below[0] gt 1) + (above[1] - below[1] gt 1)
+    destroy all
   end
-  let thrd_$c = (lod + hid) / 2
-  let thre_$c = (loe + hie) / 2
+  let thrd_$c = -0.2 + (below[0] + 0.5) * width
+  let thre_$c = -0.2 + (below[1] + 0.5) * width
+  let thrd_mv = thrd_$c * 1000
+  let thre_mv = thre_$c * 1000
+  echo "code $&code: data slicer $&thrd_mv mV, error slicer $&thre_mv mV, $&decisions decisions so far"
 end
 
 let offset_mv = thrd_32 * 1000

@@ -4,7 +4,7 @@ slicer_kick: kickback of the data and error slicers on the real summer output
 
 * Held-sample common mode of the track-and-hold followers at each corner, from the lane
 .param vhold={vdd < 1.75 ? 1.177 : (vdd < 1.85 ? 1.106 : 1.022)}
-.param vin=0.01 vprev=-0.01
+.param vin=0.01
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -45,10 +45,10 @@ Cw_ic_main0 ic_main0 vss 15f $ 100 um
 Cw_ic_post0 ic_post0 vss 15f $ 100 um
 
 * HELD SAMPLES
-* Follower outputs through 1 kohm and 30 fF of route. Main flips sign at 2 ns so that
-* the measured edge follows the opposite decision.
-Vh_mp hm_src_p vss pwl(0 {vhold+vprev/2} 2n {vhold+vprev/2} 2.1n {vhold+vin/2})
-Vh_mn hm_src_n vss pwl(0 {vhold-vprev/2} 2n {vhold-vprev/2} 2.1n {vhold-vin/2})
+* Follower outputs through 1 kohm and 30 fF of route. Main is -10, +10 and -10 mV at
+* the three clock edges, so that each measured edge follows the opposite decision.
+Vh_mp hm_src_p vss pwl(0 {vhold-vin/2} 1.6n {vhold-vin/2} 1.7n {vhold+vin/2} 4.8n {vhold+vin/2} 4.9n {vhold-vin/2})
+Vh_mn hm_src_n vss pwl(0 {vhold+vin/2} 1.6n {vhold+vin/2} 1.7n {vhold-vin/2} 4.8n {vhold-vin/2} 4.9n {vhold+vin/2})
 Vh_z hz_src vss {vhold}
 Rh_mp hm_src_p hm_p 1k
 Rh_mn hm_src_n hm_n 1k
@@ -65,7 +65,7 @@ Xsum0 hz_p hz_n hm_p hm_n hz_p hz_n it_pre0 it_main0 it_post0 ic_pre0 ic_main0 i
 
 * CLOCKS
 * The error slicer has its own driver on the same phase as the data slicer of sum0.
-Vck ck_src vss pulse(0 {vdd} 0.5n 50p 50p 1.55n 3.2n)
+Vck ck_src vss pulse(0 {vdd} 0.1n 50p 50p 1.55n 3.2n)
 Rck ck_src ck 100
 Xck1 ck clk1 vdd vss slicer_clock_driver
 Xck0 ck clk0 vdd vss slicer_clock_driver
@@ -80,63 +80,81 @@ Xload0 out0_p vdd vss slicer_load
 Xloade oute_p vdd vss slicer_load
 
 .control
+* Every vector is made before the first analysis. One made later belongs to that
+* analysis's plot and is lost with destroy all.
 let cm_kick_mv = 0
 let diff_kick_mv = 0
 let cm0_kick_mv = 0
 let diff0_kick_mv = 0
-set polarities = ( 1 -1 )
+let rail = 0
+let half = 0
+let outside = 0
+let vcm_error = 0
+let tedge = 0
+let t1 = 0
+let t0 = 0
+let te = 0
 
-foreach s $polarities
-  let vnew = 0.01 * $s
-  let vold = -0.01 * $s
-  alterparam vin = $&vnew
-  alterparam vprev = $&vold
-  reset
-  tran 2p 5.4n
+* One run of three edges. The second is read for a positive input after a negative
+* decision and the third for the reverse, as two runs of two edges would give them.
+* The transient stops once every slicer has decided on the third edge, and runs on
+* to 1.2 ns after it only when one is still open.
+stop when v(out1_n) > 1.2 when v(out0_n) > 1.2 when v(oute_n) > 1.2 when time > 6.5n
+tran 2p 7.7n
 
 * OPERATING POINT
-  let half = v(vdd)[0] / 2
-  let rail = v(vdd)[0]
-  let outside = 0
-  foreach net sum0_p sum0_n sum1_p sum1_n hm_p hm_n hz_p hz_n it_main0 it_main1 ic_main0 ic_pre0 ic_post0 it_pre0 it_post0 clk0 clk1 clke out0_p out0_n out1_p out1_n oute_p oute_n xdata0.dp xdata0.dn xdata0.cs xdata1.dp xdata1.dn xdata1.cs xerror.dp xerror.dn xerror.cs xerror.vcm_in
-    if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
-      let outside = outside + 1
-    end
+let rail = v(vdd)[0]
+let half = rail / 2
+let outside = 0
+foreach net sum0_p sum0_n sum1_p sum1_n hm_p hm_n hz_p hz_n it_main0 it_main1 ic_main0 ic_pre0 ic_post0 it_pre0 it_post0 clk0 clk1 clke out0_p out0_n out1_p out1_n oute_p oute_n xdata0.dp xdata0.dn xdata0.cs xdata1.dp xdata1.dn xdata1.cs xerror.dp xerror.dn xerror.cs xerror.vcm_in
+  if v($net)[0] > rail + 0.3 or v($net)[0] < -0.3
+    let outside = outside + 1
   end
-  let vcm_error = v(xerror.vcm_in)[0] - (v(sum0_p)[0] + v(sum0_n)[0]) / 2
-  if outside > 0
-    echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
-    quit 1
-  end
-  if abs(vcm_error) > 0.01
-    echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value"
-    quit 1
-  end
-  if v(it_main0)[0] < 0.1
-    echo "error: the main tap DAC output is out of compliance"
-    quit 1
-  end
+end
+let vcm_error = v(xerror.vcm_in)[0] - (v(sum0_p)[0] + v(sum0_n)[0]) / 2
+if outside > 0
+  echo "error: a node of the operating point lies outside the rails by more than 0.3 V"
+  quit 1
+end
+if abs(vcm_error) > 0.01
+  echo "error: the error slicer's vcm_in is $&vcm_error V from its divider value"
+  quit 1
+end
+if v(it_main0)[0] < 0.1
+  echo "error: the main tap DAC output is out of compliance"
+  quit 1
+end
 
-* KICK AT THE SECOND EDGE
-  let cm1 = (v(sum1_p) + v(sum1_n)) / 2
-  let d1 = v(sum1_p) - v(sum1_n)
-  let cm0 = (v(sum0_p) + v(sum0_n)) / 2
-  let d0 = v(sum0_p) - v(sum0_n)
-  meas tran tedge when v(clk1)=half rise=2
+* KICK AT THE SECOND AND THIRD EDGES
+let cm1 = (v(sum1_p) + v(sum1_n)) / 2
+let d1 = v(sum1_p) - v(sum1_n)
+let cm0 = (v(sum0_p) + v(sum0_n)) / 2
+let d0 = v(sum0_p) - v(sum0_n)
+foreach s 1 -1
+  let tedge = 0
+  let t1 = 0
+  let t0 = 0
+  let te = 0
+  if $s > 0
+    meas tran tedge when v(clk1)=half rise=2
+    meas tran t1 when v(out1_p)=half rise=1 from=3.3n
+    meas tran t0 when v(out0_p)=half rise=1 from=3.3n
+    meas tran te when v(oute_p)=half rise=1 from=3.3n
+  else
+    meas tran tedge when v(clk1)=half rise=3
+    meas tran t1 when v(out1_n)=half rise=1 from=6.5n
+    meas tran t0 when v(out0_n)=half rise=1 from=6.5n
+    meas tran te when v(oute_n)=half rise=1 from=6.5n
+  end
+  if tedge = 0 or t1 = 0 or t0 = 0 or te = 0
+    echo "error: a slicer had not decided 1.2 ns after the clock edge of polarity $s"
+    quit 1
+  end
   let tbefore = tedge - 10p
   meas tran cm1_ref find cm1 at=$&tbefore
   meas tran d1_ref find d1 at=$&tbefore
   meas tran cm0_ref find cm0 at=$&tbefore
   meas tran d0_ref find d0 at=$&tbefore
-  if $s > 0
-    meas tran t1 when v(out1_p)=half rise=1 from=3.7n
-    meas tran t0 when v(out0_p)=half rise=1 from=3.7n
-    meas tran te when v(oute_p)=half rise=1 from=3.7n
-  else
-    meas tran t1 when v(out1_n)=half rise=1 from=3.7n
-    meas tran t0 when v(out0_n)=half rise=1 from=3.7n
-    meas tran te when v(oute_n)=half rise=1 from=3.7n
-  end
   let tend0 = max(t0, te)
   let dev_cm1 = abs(cm1 - cm1_ref)
   let dev_d1 = abs(d1 - d1_ref)
@@ -154,7 +172,6 @@ foreach s $polarities
   let diff_kick_mv = max(diff_kick_mv, k_d1 * 1000)
   let cm0_kick_mv = max(cm0_kick_mv, k_cm0 * 1000)
   let diff0_kick_mv = max(diff0_kick_mv, k_d0 * 1000)
-  destroy all
 end
 
 let kickback_mv = max(max(cm_kick_mv, diff_kick_mv), max(cm0_kick_mv, diff0_kick_mv))

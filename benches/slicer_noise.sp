@@ -8,10 +8,11 @@ set per_level = 50
 .include $ROOT/benches/slicer_noise_source.sp
 
 * DECISIONS
-* The 10 ps step only coarsens the time between noise windows, where the noise
-* points do not already set the step. At 5 ps the 200 decisions were the same.
+* The noise points set the step inside each noise window, so a 200 ps ceiling only
+* lengthens the step in the quiet time between windows. The 200 decisions came out
+* the same as with a 10 ps ceiling. The run ends once the last decision is read.
 save out_p out_n clk vdd split
-tran 10p 0.6455u
+tran 10p 639n 0 200p
 .include $ROOT/benches/slicer_noise_fit.sp
 .endc
 .end

@@ -5,6 +5,7 @@ let levels = vector(4)
 let ones = vector(4)
 let undecided = 0
 let late = 0
+let latest = 0
 let failed = 0
 let k = 0
 while k < 4
@@ -18,9 +19,13 @@ while k < 4
     if abs(swing) < half
       let undecided = undecided + 1
     end
-    let tend = tsample - 1.5n + 904p
+    let tedge = tsample - 1.5n
+    let tend = tedge + $window_end * 1p
     let latch = 100
     meas tran latch find v(split) at=$&tend
+    let tsplit = 100
+    meas tran tsplit when v(split)=1.2 rise=1 from=$&tedge
+    let latest = max(latest, tsplit - tedge)
     if swing = 100 or latch = 100
       let failed = failed + 1
     end
@@ -48,7 +53,9 @@ if late > 0
   echo "error: $&late latches had not split by the end of their noise window"
   quit 1
 end
+let latest_ps = latest * 1e12
 echo "decisions of one at the four levels: $&ones"
+echo "latest latch split by 1.2 V: $&latest_ps ps after the clock edge"
 
 * GAUSSIAN FIT
 * Probit of each level by the rational approximation of Abramowitz and Stegun 26.2.23,

@@ -1,7 +1,6 @@
 * Summer output common mode at each corner (summer_tap, schematic)
 .param vcm={vdd < 1.75 ? 1.122 : (vdd < 1.85 ? 1.275 : 1.435)}
-.param unit=0.5m
-.param period=3.2n cycles=50
+.param period=3.2n
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -23,12 +22,9 @@ Rck ck_src ck 100
 Xck ck clk vdd vss slicer_clock_driver
 
 * INPUT LEVELS
-* Four levels of the same number of decisions (cycles), in units near the expected sigma, changed mid-cycle.
-.param t1={0.5n + period*cycles - period/2} t2={t1 + period*cycles} t3={t2 + period*cycles}
-Vin_p src_p vss pwl(0 {vcm-0.75*unit} {t1} {vcm-0.75*unit} {t1+0.1n} {vcm-0.25*unit} {t2} {vcm-0.25*unit}
-+ {t2+0.1n} {vcm+0.25*unit} {t3} {vcm+0.25*unit} {t3+0.1n} {vcm+0.75*unit})
-Vin_n src_n vss pwl(0 {vcm+0.75*unit} {t1} {vcm+0.75*unit} {t1+0.1n} {vcm+0.25*unit} {t2} {vcm+0.25*unit}
-+ {t2+0.1n} {vcm-0.25*unit} {t3} {vcm-0.25*unit} {t3+0.1n} {vcm-0.75*unit})
+* Four levels near the expected sigma, written from the control section.
+Vin_p src_p vss pwl(0 {vcm} 1n {vcm})
+Vin_n src_n vss pwl(0 {vcm} 1n {vcm})
 Rin_p src_p drv_p 50
 Rin_n src_n in_n 50
 

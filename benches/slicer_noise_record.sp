@@ -13,7 +13,7 @@ set per_level = 25
 * The noise points set the step inside each noise window, so a 200 ps ceiling only
 * lengthens the step in the quiet time between windows.
 save out_p out_n clk vdd split
-tran 10p 0.3255u 0 200p
+tran 10p 319n 0 200p
 .include $ROOT/benches/slicer_noise_fit.sp
 .endc
 .end

@@ -235,3 +235,71 @@ The two threshold record decks run 6 and 10 transients where the full decks run 
 - The error slicer decides in about 700 ps at slow for 10 mV, close to the 800 ps guide. Its deserialiser takes the decision on the falling clock edge, 1.6 ns after the rising edge.
 - The error slicer keeps a trace of its previous decision. At tt and code 32 its threshold is 9.59 mV after a decision at -50 mV and 9.75 mV from the precharged operating point (16-step bisection on the slicer_dc testbench outside signoff, 0.4 uV, schematic), while the data slicer's is 0.050 mV both ways. `slicer_dc` and `slicer_eslicer` search after a decision, but the `slicer` mismatch run decides from the operating point, so its error-slicer residuals leave out this 0.16 mV.
 - The trim step moves by about -5 % at slow and +7 % at fast against tt. Across temperature alone the `slicer` bench trims at one end of the range and measures at the other (DR11).
+
+## Bench cost
+
+Continuous integration must land on two cores, so each slicer bench is cut to what its rows and the block record read. We cut simulated time that no measurement reads and decisions that cannot change a figure, and kept every code, sample, corner, grid and tolerance, and the time step wherever a decision is taken. Only the ceiling between the noise windows of `slicer_noise` was raised, which moved no decision. Every decision still starts from the precharged operating point or follows the same previous decision as before, except the negative polarity of `slicer_kick`, and the clock keeps the lane's 3.2 ns period.
+
+### What each stretch guards
+
+| Bench | Stretch | What it guards | Change |
+|---|---|---|---|
+| `slicer_dc` | one transient a searched decision (about 4.3 ns at 7.5 ps) | the previous decision at -50 mV, which moves the error slicer's threshold by 0.16 mV, the precharge and the input step | kept, but 10 decisions instead of 31 |
+| `slicer_dc` | delay runs at 2 ps | the delay figures | kept |
+| `slicer_noise` | noise from 96 ps before each clock edge | nothing, because the tail is off and the integration nodes are held until about 100 ps after the edge | noise starts at the edge (4 ps after it, off the clock's breakpoint) |
+| `slicer_noise` | noise until 904 ps after the edge | the decision, which is taken once the latch has split | noise ends at 904, 704 and 604 ps at slow, tt and fast |
+| `slicer_noise` | 10 ps ceiling between the noise windows | the precharge, which the truncation error already follows | 200 ps ceiling, as in `slicer_noise_record` |
+| `slicer_noise` | 6.7 ns after the last decision is read | nothing | the run ends at 639 ns |
+| `slicer_noise` | `alterparam` and `reset` for the input levels | nothing but the new levels | the levels are written into the sources with `alter` |
+| `slicer_kick` | 0.4 ns before the first edge | nothing, the run starts from an operating point | first edge at 0.1 ns |
+| `slicer_kick` | 1.0 to 1.2 ns after the last decision of each run | nothing | the run stops once every slicer has decided |
+| `slicer_kick` | a second run with its own operating point and `reset` | the opposite polarity | one run of three edges (-10, +10 and -10 mV at main) |
+| `slicer` | residual bisections at every temperature pair | only the worst residual is read | pairs across the temperature range first, then a bound test |
+
+In `slicer_dc` a search now starts at the expected threshold, from a table per corner of code 32 and of the other codes less code 32, and steps away by 1, 2, 4 ... grid steps until the decision turns (`slicer_search_step.sp`, as in `slicer_dc_record`). It ends on the same two neighbouring grid points that the bisection found, so a wrong start costs decisions and never a figure, and a threshold beyond +-200 mV stops the run. With the table right each code takes two decisions for both slicers. Each code's thresholds are logged.
+
+In `slicer_noise` the same Gaussian values as before are drawn, on the same 10 ps points, and the points of each window are picked out of that draw, so every decision sees the noise it saw before up to the end of its window. ngspice has no gather, so the deck interpolates the draw at the kept indices, which returns each value unchanged (`tests/test_slicer_noise_window.py`). Every latch must still have split by 1.2 V at the end of its window, or the run fails. The latest split came 786, 544 and 407 ps after the edge at slow, tt and fast, which leaves 118 to 197 ps. The window at slow stays at 904 ps, because 804 ps left only 18 ps.
+
+In `slicer_kick` the third edge follows the second edge's +10 mV decision, as the second run's edge followed its first. Nodes that settle slowly, probably the tap DACs' gate line (about 11 ns), carry the earlier kicks forward, and they show at the microvolt level (see the figures below). The 2 ps step was kept over the whole run, because ngspice cannot change the ceiling within a transient.
+
+In `slicer` the pair trimmed at -20 C and measured at 95 C runs first, then 95 C and -20 C, then 27 C. Once a worst residual is known, both slicers decide at +(worst - 0.05 mV) and at -(worst - 0.05 mV), which are points of the 0.1 mV grid. If both slicers decide high at the first and low at the second, neither residual can exceed the worst and the pair ends after two decisions. Otherwise the pair is bisected as before. These two decisions are far from threshold and end early. The figure is the worst residual of the sample, so it comes out exactly as before. Reading each decision from the latch once it had split by 1.2 V, without waiting for the SR latch, saved nothing on sample 1 (14.4 against 14.3 CPU s), so the read is unchanged.
+
+### CPU and counts
+
+CPU seconds are user plus system of `/usr/bin/time -f "%U %S %e"` around `signoff sim signoff/rx.toml BENCH --corner C --out /work/runs/slcost/RUN`, one thread per ngspice run, with the load of the eight-core machine as `uptime` gave it. Before is commit c9f5fa2 (runs `ref_BENCH`), after is the working tree that this change commits (runs `f_`, `n2_` and `k1_`). The load moves the CPU of the same run by up to about 25 %, so the counts are the firmer figures.
+
+| Bench | Corner | CPU before (s, load) | CPU after (s, load) | Counts before | Counts after |
+|---|---|---|---|---|---|
+| `slicer_dc` | tt | 120.3 (10 to 14) | 55.5 (6 to 7) | 31 searched decisions, 2 delay runs | 10 searched decisions, 2 delay runs |
+| `slicer_dc` | slow | | 55.1 (6 to 7) | | 10 and 2 |
+| `slicer_dc` | fast | | 50.9 (6 to 7) | | 10 and 2 |
+| `slicer_noise` | tt | 160.9 (11 to 14) | 70.9 (9 to 11) | 645.5 ns, 100 noise steps a window | 639 ns, 70 noise steps a window |
+| `slicer_noise` | slow | | 100.3 (6 to 7) | | 90 noise steps a window |
+| `slicer_noise` | fast | | 73.9 (4 to 6) | | 60 noise steps a window |
+| `slicer_kick` | tt | 103.7 (12 to 13) | 97.6 (9 to 11) | 10.8 ns in two runs, about 5,500 time points and 13,600 iterations | 7.07 ns in one run, 3,586 time points and 9,271 iterations |
+| `slicer_kick` | slow | | 104.6 (8 to 12) | | |
+| `slicer_kick` | fast | | 92.4 (8 to 11) | | |
+| `slicer`, 30 samples | tt | 935.3 (13 to 22) | 690.3 (6 to 10) | 1,055 decisions | 959 decisions |
+
+The kick counts come from plain ngspice on the `run.sp` of each run, where the first of the two old runs took 2,735 time points and 6,813 iterations. Run one after the other in plain ngspice at a load of about 10, sample 1 of `slicer` took 22.7 CPU s with the old deck (33 decisions) and 14.3 CPU s with the new one (29 decisions). `slicer_noise_record` took 55.2 CPU s before and 43.3 CPU s after at tt in plain ngspice, with the same figures (3, 4, 16 and 23 ones at the four levels, noise_mv 0.316059).
+
+The budget is not met. `slicer` takes 23.0 CPU s a sample with its 30 samples side by side on eight cores, and 14.3 CPU s for sample 1 alone. `slicer_dc` is about 55 CPU s a corner, of which the two delay runs at 2 ps take about 18 s. At 3 ps they cost 11.5 s, but e_delay_ps moved from 536.884 to 536.889 ps, and at 4 ps delay_ps moved by 0.03 ps, so the step stays. `slicer_noise` is 70 to 100 CPU s a corner, almost all in the noise windows, where ngspice takes four to five time points for each 10 ps noise point because every point is a breakpoint. `slicer_kick` is 92 to 105 CPU s a corner. Its 7 ns at a 2 ps ceiling are set by the lane's 3.2 ns clock period and by two measured edges that each follow an opposite decision, on a circuit of 4,234 equations with three tap DACs.
+
+### Figures
+
+All figures are from the schematic. At tt the old decks ran in `ref_BENCH` and the new ones in `f_slicer_dc_tt`, `n2_slicer_noise`, `k1_slicer_kick` and `f_slicer`.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| `slicer_dc`, every printed figure | offset_mv 0.048828, trim_range_low_mv -84.131, trim_range_high_mv 68.994, e_trim_range_low_mv -69.678, e_trim_range_high_mv 75.439, delay_ps 388.92, e_delay_ps 536.88, ... | the same, each to its last printed digit |
+| `slicer_noise` input_stage_density_nv, noise_mv, noise_offset_mv | 5.7483, 0.31759, 0.047988 (ones 4, 10, 34, 44) | the same |
+| `slicer_kick` kick_cm_mv, kick_diff_mv | 65.368, 2.389 | the same |
+| `slicer_kick` kick_sum0_cm_mv, kickback_mv | 96.192 | 96.188 |
+| `slicer_kick` kick_sum0_diff_mv | 2.2522 | 2.2521 |
+| `slicer` offset_trimmed_mv, 30 samples | 1.05 to 4.15 (sigma 0.851) | the same, each of the 30 samples |
+
+In `slicer` all 90 trim codes came out the same, and so did the 35 residual pairs that both runs searched to the end.
+
+The positive polarity of `slicer_kick` gave the same figures and delays as the old first run to the last printed digit. The negative polarity now follows two edges instead of one, and its phase 0 common mode moved from 96.1918 to 96.1863 mV, its error-slicer delay from 452.37 to 452.76 ps and the summer's common mode before the edge by 42 uV. That phase 0 figure is no longer the larger of the two, so kick_sum0_cm_mv and kickback_mv moved by 4 uV. An edge that follows more than one decision is nearer the lane, where the slicers run without pause, so we take the new figure as at least as true.
+
+At slow and fast the old decks were not run again, so the new figures are compared with Results and Bench run time above. `slicer_dc` gave the same figures to the last digit printed there (for example trim_range_low_mv -79.736 and -89.795, e_delay_ps 699.49 and 426.23). `slicer_noise` gave noise_mv 0.349361 and 0.346882 and noise_offset_mv 0.028034 and 0.115841 against 0.349, 0.347, 0.028 and 0.116. `slicer_kick` gave kick_cm_mv 51.614 and 76.920, kick_diff_mv 1.5934 and 2.1982, kick_sum0_cm_mv 72.352 and 120.06 and kick_sum0_diff_mv 1.4952 and 2.412 against 51.6, 76.9, 1.6, 2.2, 72.3, 120.1, 1.5 and 2.4.
