@@ -14,7 +14,7 @@ Vpark park 0 0.8
 * REFERENCES
 Iref_pre vdd ib_pre 20u
 Rref_pre vdd ib_pre 100Meg
-Iref_main vdd ib_main 20u
+Iref_main vdd ib_main 30u $ as the bias block gives the main DAC
 Rref_main vdd ib_main 100Meg
 Iref_post vdd ib_post 20u
 Rref_post vdd ib_post 100Meg
