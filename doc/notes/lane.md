@@ -74,6 +74,8 @@ The lane deck holds no channel. The `front_end_trace` deck runs the channel, rx_
 
 The circuit needs about 40 ns from its start. In the lane at tt the summers' output common mode rose from 1263 to 1285 mV and settled within 0.5 mV about 40 ns after the start, in the lane from bit 0 as well as in one from bit 76. With its start 23 sampled bits (22 ns) before the window, the drift across the window was 11.1 mV against the row's 3 mV. Holding the followers at their running state during the lane's operating point gave the same 11.1 mV, so the summers' own start is the cause, and that change was not kept. The lane now starts at least 40 ns before the window's first sampling instant (`CIRCUIT_SETTLE`).
 
+We compared the lane from bit 48 with the lane from bit 0 at tt on the blocks and codes of c9f5fa2 (private run of the bench's lane deck from the same trace and clock-path state, against the lane bench run of that tree, schematic). Every slicer decision over the window was the same, the worst slicer's eye moved from 222.60 to 221.40 mV and the four eyes by +1.70, -1.20, -0.07 and -1.53 mV, and no sample at a slicer edge moved by more than 2.11 mV. The summers' common-mode drift across the window read 3.13 mV against 1.83 mV, so on those blocks 40 ns leaves about 1.3 mV of the summers' own start in the window. On the present blocks the lane bench at tt gave 1.74 mV.
+
 The record ends where the compare's timing needs it: the rest of the word that holds the window's last bit (up to 19 bits), that word's last decision 2.5 UI after its sampling instant, the word latency of 11.7 ns with its 1.6 ns tolerance, and half a word period to where the word is read, with two bits to spare. The last word is read half the median word period after its capture, so the record no longer needs the next capture edge. At tt (label delay 3.66 ns) that is 55 bits after the window against 80 before, and the lane simulates 228 bits against 301 (row `lane_bits`, at most 230).
 
 ## Sampling instants read before pi had moved
