@@ -1,24 +1,11 @@
-.param vcm=1.25
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* CLOCK
+* CLOCKS
+* Each slicer has its own driver on the same phase, as sck0 and esck leave one chain of ckbuf.
 Vck ck_src vss pulse(0 {vdd} 0.1n 50p 50p 1.55n 3.2n)
 Rck ck_src ck 100
-Xck ck clk vdd vss slicer_clock_driver
+Xck_data ck sck vdd vss slicer_clock_driver
+Xck_error ck esck vdd vss slicer_clock_driver
 
-* SUMMER STAND-IN
-* The first edge decides -300 mV, and the searched edge follows it. The levels are
-* set from the control section.
-Vin_p src_p vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
-Vin_n src_n vss pwl(0 {vcm} 1.6n {vcm} 1.7n {vcm})
-Rsum_p src_p in_p 700
-Rsum_n src_n in_n 700
-Cw_in_p in_p vss 7.5f $ 50 um
-Cw_in_n in_n vss 7.5f $ 50 um
-
-* TRIM AT MID-SCALE
+* TRIMS AT MID-SCALE
 Vtrim_hi trim_hi_src vss {vdd}
 Vtrim_lo trim_lo_src vss 0
 Rtrim_hi trim_hi_src trim_hi 1k
@@ -40,11 +27,15 @@ Rd4 d4_src d4 1k
 Rd5 d5_src d5 1k
 Rds ds_src ds 1k
 
-* DEVICE UNDER TEST
-Xdut in_p in_n clk out_p out_n trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi d0 d1 d2 d3 d4 d5 ds vdd vss eslicer
-Xload out_p vdd vss slicer_load
+* SLICERS OF PHASE 0
+* Both decide on the summer output, as Xsl0 and Xesl do on sum0 in the lane. The summer
+* fixture adds its own data and error slicer there, parked in reset.
+Xdata out_p out_n sck data_p data_n trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss slicer
+Xdut out_p out_n esck err_p err_n trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi d0 d1 d2 d3 d4 d5 ds vdd vss eslicer
+Xload_data data_p vdd vss slicer_load
+Xload err_p vdd vss slicer_load
 
 * DECISION TAKEN
 * Above 1.2 V once the latch has split by more than 1.2 V and the SR latch output
 * agrees with it by more than 1.2 V.
-Bdone done vss v = min((v(out_p)-v(out_n))*sgn(v(xdut.xn)-v(xdut.xp)), abs(v(xdut.xn)-v(xdut.xp)))
+Bdone done vss v = min((v(err_p)-v(err_n))*sgn(v(xdut.xn)-v(xdut.xp)), abs(v(xdut.xn)-v(xdut.xp)))

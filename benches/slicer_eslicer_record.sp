@@ -1,51 +1,78 @@
-slicer_eslicer_record: error-slicer threshold at codes 0, 16, 32, 48 and 63, positive sign, for the block record
+slicer_eslicer_record: error-slicer threshold at codes 0, 16, 32, 48 and 63, positive sign, on the summer of phase 0, for the block record
 
 .include $ROOT/benches/slicer_fixture.sp
+.include $ROOT/benches/th_quad_parts.sp
+.include $ROOT/benches/summer_fixture.sp
 .include $ROOT/benches/slicer_eslicer_parts.sp
 
 .control
 * Every vector is made before the first analysis. One made later belongs to that
 * analysis's plot and is lost with destroy all.
 let rail = 0
-let vcm = 0
-let width = 0.6 / 4096
-let vprev = -0.3
+let held = 0
+let corner = 0
+let width = 0.6 / 16384
+let top = 16384
+let vprev = 0
 let vid = 0
 let undecided = 0
 let code = 0
-let corner = 0
-let top = 4096
 let below = vector(2)
 let above = vector(2)
 let trial = vector(2)
 let stride = vector(2)
 let beyond = vector(2)
+let outcome = vector(2)
+let low_out = 0
+let high_out = 0
 let n = 0
 let level = 0
-let a = 0
-let b = 0
 let last = 0
 let swing = 0
-let outcome = vector(2)
+let summed = 0
+let edge_diff = 0
 let outside = 0
 let vcm_error = 0
+let target = 0
+let level_a = 0
+let level_b = 0
+let level_c = 0
+let output_a = 0
+let output_b = 0
+let secant_steps = 0
 let thr_mv = 0
-let wave = vector(6)
+let low_mv = 0
+let low_point = 0
+let high_mv = 0
+let wave = vector(7)
 
 * EXPECTED THRESHOLDS
-* Where each search starts, from slicer_eslicer and this deck at slow, tt and fast
-* (mV, schematic)
-compose expect_0 values 9.009 9.741 10.620
-compose expect_16 values 68.774 84.302 100.854
-compose expect_32 values 117.261 144.946 173.804
-compose expect_48 values 161.499 198.267 235.913
-compose expect_63 values 198.999 242.065 286.011
+* Where each search starts at slow, tt and fast (mV at the summer output, schematic).
+* Codes 0, 32 and 63 come from slicer_eslicer and codes 16 and 48 from this deck at tt.
+* At slow and fast codes 16 and 48 are scaled from the stand-in.
+compose expect_0 values 7.85 10.03 12.85
+compose expect_16 values 67.5 93.06 122.96
+compose expect_32 values 115.92 159.98 211.99
+compose expect_48 values 160.0 218.92 287.8
+compose expect_63 values 198.20 268.26 347.68
 
+* HELD COMMON MODE AND TAPS
+* The held level comes from the real th_quad at rest. Pre and main are at full scale and
+* post at zero, all signs adding.
+alter vcode_pre dc = 1.27
+alter vcode_main dc = 1.27
 op
 let rail = v(vdd)
-let vcm = v(src_p)
+let held = (v(r0_p) + v(r0_n)) / 2
 let corner = (rail gt 1.75) + (rail gt 1.85)
 destroy all
+alter vcm dc = $&held
+
+* PREVIOUS DECISION
+* Every searched edge follows a decision at -300 mV at the summer output.
+let target = -0.3
+.include $ROOT/benches/slicer_eslicer_start.sp
+let vprev = level_b
 
 * The transient stops once the second edge has been decided, and runs on to 1.5 ns
 * after it only when the decision is still open.
@@ -53,20 +80,27 @@ destroy all
 stop when v(done) > 1.2 when time > 3.2n
 
 * THRESHOLD SEARCH
-* On the grid of slicer_eslicer, 0.146 mV over +-300 mV.
+* On the grid of slicer_eslicer, 0.6 V / 16384 of held level from -300 mV.
 set slicer = 0
 alter vds dc = 0
 foreach c 0 16 32 48 63
   let code = $c
+  let target = expect_{$c}[corner] / 1000
+  .include $ROOT/benches/slicer_eslicer_start.sp
   let below[0] = -1
   let above[0] = top + 1
-  let trial[0] = min(max(floor((expect_{$c}[corner] / 1000 + 0.3) / width), 0), top)
+  let trial[0] = min(max(floor((level_b + 0.3) / width), 0), top)
   let stride[0] = 1
   let beyond[0] = 0
   while above[0] - below[0] > 1
     let vid = -0.3 + trial[0] * width
     .include $ROOT/benches/slicer_eslicer_decide.sp
     let outcome[0] = swing
+    if swing > 0
+      let high_out = summed
+    else
+      let low_out = summed
+    end
     .include $ROOT/benches/slicer_search_step.sp
     if beyond[0] > 0
       echo "error: code $&code: threshold beyond the +-300 mV search range"
@@ -74,7 +108,11 @@ foreach c 0 16 32 48 63
     end
     destroy all
   end
-  let thr_mv = (-0.3 + (below[0] + 0.5) * width) * 1000
+  let thr_mv = (low_out + high_out) / 2 * 1000
+  let low_point = below[0]
+  let low_mv = low_out * 1000
+  let high_mv = high_out * 1000
+  echo "code $&code: grid point $&low_point and the next, summer output $&low_mv and $&high_mv mV"
   echo "thr_0_{$c}_mv = $&thr_mv"
 end
 
