@@ -21,7 +21,7 @@ The error slicer (eslicer) has the same core and trim, with larger trim units (1
 
 A higher trim code moves the switching threshold negative, which has the effect of adding a positive voltage at the input. During the trim search a bit is kept when out_p stays low at zero input, and dropped when out_p goes high. Code 32 is the nominal zero of the data slicer. In the error slicer code c leaves 66 - c units on at dp against 32 at dn, so its nominal zero lies near code 36. The step is not uniform, because the trim is a ratio of capacitances (finer at low codes than at high ones). A ratio also reaches further below mid-code than above it, which is why the error slicer carries two extra fixed units on dp.
 
-The threshold DAC adds to the slicer's offset at its trim code, so at d = 0 `slicer_eslicer` (trim code 32) reads +9 to +11 mV. The threshold is compressive against the code, with steps of 3.5 to 5.5 mV at low codes and 2 to 3.5 mV near the top.
+The threshold DAC adds to the slicer's offset at its trim code, so at d = 0 `slicer_eslicer` (trim code 32) reads +7.8 to +12.8 mV on the summer. The threshold is compressive against the code, with steps of 3.5 to 5.5 mV at low codes and 2 to 3.5 mV near the top.
 
 ## Kickback
 
@@ -39,6 +39,41 @@ The 5 mV budget is not met. We tried three changes on the tt kick bench, one pol
 | input pair halved (W 3 um) | 43.4 mV | 60.1 mV | 440 ps |
 
 The dummies carry almost none of the common-mode charge. Capacitors to the clock overshoot, because the clock edge arrives before the tail node falls and the integration nodes fall over a further 100 to 300 ps. Halving the pair takes off only a third and costs 80 ps of delay. Sizing cannot reach a factor of 13, so the slicer needs isolation from the summer. The next step is a small resistively loaded preamplifier per slicer (about 150 uA a side, gain 3 to 5, output pole near 60 ps), whose Cgd of about 1 fF leaves well under 1 mV at the summer output. That moves the trim and the threshold behind the preamplifier's gain, so both DACs must then be rescaled, and it needs a bias, which the slicer has no port for yet.
+
+## Threshold on the summer
+
+`slicer_eslicer` used to drive the error slicer alone from a 700 ohm source per side with 50 um of route, and stepped the differential at that source on a grid of 0.146 mV over +-300 mV. In the lane, sum0 carries the data slicer Xsl0 and the error slicer Xesl, which fire together on sck0 and esck, and `slicer_kick` moves its common mode by 97 mV at tt at the clock edge. The threshold units are biased from vcm_in, which the 1.9 pF capacitor holds through the dip, so the stand-in could not show how the dip moves the threshold.
+
+The deck now includes the summer fixture of `summer_tap` (real summer, three tap DACs fed by the bias block, held common mode read from the real th_quad at rest) and places a data slicer and the error slicer on the summer output, each with its own clock driver on the same phase, as sck0 and esck leave one chain of ckbuf. Both trims are at code 32, and the data slicer's decision drives a deserialiser input, as does the error slicer's. The fixture keeps its own data and error slicer on the output, parked in reset, so the output carries two more slicer inputs than sum0 in the lane. Their effect on the threshold was not measured. Note that the fixture ties their clocks to vss, so removing them needs a change to the fixture.
+
+- Pre and main are at code 127, post at 0, and pre and main carry the same held level. Main alone reaches only 266 mV at fast (DC sweep, schematic), below the threshold at code 63.
+- The held level moves on a grid of 0.6 V / 16384 (36.6 uV) from -300 mV. Pre and main together have a gain of 3.2 at zero input, so a grid step is at most 0.12 mV at the summer output.
+- The threshold is the middle of the summer outputs, read 50 ps before the clock source starts its edge, at the two neighbouring grid points that decide low and high. It is therefore referred to the slicer input, where the stand-in's figure was the source voltage (the 100 kohm vcm_in divider against 1.4 kohm of source left the input 1.4 % below it).
+- Each searched edge follows a decision at -300 mV at the summer output, 3.2 ns earlier, as before.
+- A search starts from the held level at which the operating point gives the expected threshold (secant steps on `op`), then steps and bisects as the record deck does. The expected thresholds at codes 0 and 32 are listed per corner, and code 63 and the negative sign are predicted from the thresholds already found. With the right start a threshold takes two decisions, and a wrong start costs decisions, never the figure.
+
+`slicer_eslicer_record` uses the same includes and search, at codes 0, 16, 32, 48 and 63. In `signoff sim signoff/rx.toml model --corner tt` (run `model_tt`, schematic) it printed 10.03, 93.06, 159.98, 218.92 and 268.26 mV, the same as `slicer_eslicer` at codes 0, 32 and 63. The stand-in gave 84.30 mV at code 16 and 198.27 mV at code 48. On that record the logic trained to thr 32 at 0 ppm and the bench printed hmargin_ui 0.269.
+
+| Threshold (mV) | tt, stand-in | tt, summer | slow, stand-in | slow, summer | fast, stand-in | fast, summer |
+|---|---|---|---|---|---|---|
+| code 0, ds low | 9.74 | 10.03 | 9.01 | 7.85 | 10.62 | 12.85 |
+| code 32, ds low | 144.95 | 159.98 | 117.26 | 115.92 | 173.80 | 211.99 |
+| code 63, ds low (thr_top_pos_mv) | 242.06 | 268.26 | 199.00 | 198.20 | 286.01 | 347.68 |
+| code 0, ds high | 9.74 | 10.03 | 8.86 | 7.85 | 10.62 | 12.74 |
+| code 32, ds high | -123.56 | -137.81 | -98.22 | -98.87 | -149.78 | -184.12 |
+| code 63, ds high (thr_top_neg_mv, magnitude) | 219.36 | 244.41 | 179.22 | 179.84 | 260.08 | 318.09 |
+| thr_step_mv | 3.688 | 4.099 | 3.016 | 3.022 | 4.371 | 5.315 |
+
+On the summer the distance of the threshold from code 0 grows by 10 to 11 % at tt and by about 22 % at fast (62 mV at code 63, ds low), and moves by less than 1.4 mV at slow. The order follows the common-mode kick of phase 0 in `slicer_kick` (72, 97 and 120 mV at slow, tt and fast). At code 0 the sign now matters by 0.11 mV at fast. Both rows still hold at every corner, and the negative sign at slow stays the closest (179.8 mV against 160 mV), since slow hardly moved.
+
+All figures are schematic, from `signoff sim signoff/rx.toml slicer_eslicer --corner C`. The stand-in figures are runs `before_tt`, `before_slow` and `before_fast` at commit c9f5fa2. The summer figures are runs `p3_tt`, `p4_slow` and `p4_fast`, made by the present decks with other starting values (stand-in figures and earlier runs), and in `p3_tt` with a secant tolerance of 1 uV. That tolerance made the secant divide by zero at slow, so signoff voided an earlier slow run (`p3_slow`), which had printed the same figures as `p4_slow`. The search ends on the same two grid points from any start, and every threshold that two runs reached came out the same, so the starting values change the decisions taken and never the figure.
+
+| CPU s a corner (load) | tt | slow | fast |
+|---|---|---|---|
+| stand-in, 42 decisions, `before_C` | 106 (11 to 20) | 112 (11 to 20) | 113 (11 to 20) |
+| summer, decisions, run | 762, 20, `p3_tt` (4 to 10) | 698, 18, `p4_slow` (3 to 10) | 1552, 48, `p4_fast` (3 to 10) |
+
+The bench now costs 7 to 14 times as much, and with this fixture it cannot come back to the stand-in's cost, because a decision costs 32 to 39 CPU s against 2.5 s on the stand-in. The fixture holds about 1,000 transistors (three tap DACs of four outputs each, the th_quad and front end at rest, and the parked slicer pair) against 170 in the stand-in, and every one of them is evaluated at each of the 800 time points of a decision, although only the summer, the two clocked slicers and their clock drivers move. With the starting values now in the deck a corner should need close to the 12 decisions that the grid requires, about 450 CPU s, but that was not run. The record deck took 674 CPU s at tt (20 decisions, load 3 to 10), against 18 to 24 s on the stand-in, and it runs in both the model and the lane bench. The model bench's record_cpu_s in `model_tt` was 887 CPU s, against 164 to 176 CPU s before (model notes).
 
 ## Noise
 
@@ -61,12 +96,12 @@ Schematic, from `signoff sim` on the benches named. Delay is from clk to out_p o
 | e_trim_range_low_mv, e_trim_range_high_mv | -69.7, +75.4 | -63.2, +68.6 | -76.2, +82.1 |
 | e_delay_ps | 537 | 699 | 426 |
 
-| slicer_eslicer figure | tt | slow | fast |
+| slicer_eslicer figure, on the summer | tt | slow | fast |
 |---|---|---|---|
-| thr_top_pos_mv (code 63, ds low) | 242.1 | 199.0 | 286.0 |
-| thr_top_neg_mv (code 63, ds high, magnitude) | 219.4 | 179.2 | 260.1 |
-| threshold at code 32, ds low | 144.9 | 117.3 | 173.8 |
-| thr_step_mv (mean) | 3.69 | 3.02 | 4.37 |
+| thr_top_pos_mv (code 63, ds low) | 268.3 | 198.2 | 347.7 |
+| thr_top_neg_mv (code 63, ds high, magnitude) | 244.4 | 179.8 | 318.1 |
+| threshold at code 32, ds low | 160.0 | 115.9 | 212.0 |
+| thr_step_mv (mean) | 4.10 | 3.02 | 5.31 |
 
 | slicer_kick figure | tt | slow | fast |
 |---|---|---|---|
@@ -228,6 +263,8 @@ The two threshold record decks run 6 and 10 transients where the full decks run 
 - **Kickback understated.** Behind 700 ohm per side and a 50 um route the differential kick read 1.9 mV, and the common-mode part was not measured at all. On the real summer the common mode moves 66 to 97 mV (see Kickback).
 - **Noise source and clock edge.** A trrandom source whose step instants fell on the clock's breakpoint stopped the transient with "timestep too small". A 4 ps delay on the noise source avoided it, and the PWL noise points keep the same 4 ps offset from the clock's breakpoints.
 - **Trim code lost before the residual search.** Once the `slicer` bench set its codes with `alter` instead of `alterparam`, the residual search ran at the code of the last trial decision rather than the trimmed one, and sample 1 read -0.85 mV instead of 1.75 mV. The deck now writes the trimmed codes before the residual search.
+- **Threshold read on a stand-in.** `slicer_eslicer` drove the error slicer alone from 700 ohm, so the common-mode dip of two slicers firing on the summer did not reach its threshold. On the summer its distance from code 0 is 10 to 11 % larger at tt and about 22 % larger at fast (see Threshold on the summer). The bench now uses the summer fixture.
+- **Negative held levels lost in compose.** `compose wave values $&vprev $&vid ...` read a negative vid as a subtraction from vprev, so the held level went to zero after 0.1 ns and the first negative-sign search ran off its range. The deck now sets the elements of the source vector one by one.
 
 ## Open points
 
@@ -235,3 +272,4 @@ The two threshold record decks run 6 and 10 transients where the full decks run 
 - The error slicer decides in about 700 ps at slow for 10 mV, close to the 800 ps guide. Its deserialiser takes the decision on the falling clock edge, 1.6 ns after the rising edge.
 - The error slicer keeps a trace of its previous decision. At tt and code 32 its threshold is 9.59 mV after a decision at -50 mV and 9.75 mV from the precharged operating point (16-step bisection on the slicer_dc testbench outside signoff, 0.4 uV, schematic), while the data slicer's is 0.050 mV both ways. `slicer_dc` and `slicer_eslicer` search after a decision, but the `slicer` mismatch run decides from the operating point, so its error-slicer residuals leave out this 0.16 mV.
 - The trim step moves by about -5 % at slow and +7 % at fast against tt. Across temperature alone the `slicer` bench trims at one end of the range and measures at the other (DR11).
+- `slicer_eslicer` and `slicer_eslicer_record` run on the summer fixture, whose own data and error slicer stay on the output, parked in reset, and whose static blocks make a decision cost 32 to 39 CPU s. A fixture that brought out the clocks of its two slicers would let the bench clock those and drop its own pair, which removes two slicers from the output and about a quarter of the transistors.
