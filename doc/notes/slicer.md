@@ -40,6 +40,43 @@ The 5 mV budget is not met. We tried three changes on the tt kick bench, one pol
 
 The dummies carry almost none of the common-mode charge. Capacitors to the clock overshoot, because the clock edge arrives before the tail node falls and the integration nodes fall over a further 100 to 300 ps. Halving the pair takes off only a third and costs 80 ps of delay. Sizing cannot reach a factor of 13, so the slicer needs isolation from the summer. The next step is a small resistively loaded preamplifier per slicer (about 150 uA a side, gain 3 to 5, output pole near 60 ps), whose Cgd of about 1 fF leaves well under 1 mV at the summer output. That moves the trim and the threshold behind the preamplifier's gain, so both DACs must then be rescaled, and it needs a bias, which the slicer has no port for yet.
 
+## Threshold on the summer
+
+We characterised the error slicer's threshold once on the real summer of phase 0, with the data slicer and the error slicer clocked together on its output, in decks of commit 5909297 (`benches/slicer_eslicer*.sp` there). Sign-off still runs the stand-in decks described under Error slicer, because the summer decks cost 700 to 1,550 CPU s a corner against about 110 s, and the record deck, which both the model and the lane bench run, 674 CPU s at tt against about 25 s. That is about 90 CPU minutes more for each CI run, which its budget cannot carry (`review_t6` in `signoff/pending`). The summer used in these runs is that of c9f5fa2, before its larger main tail, and the followers ran at 200 uA.
+
+`slicer_eslicer` used to drive the error slicer alone from a 700 ohm source per side with 50 um of route, and stepped the differential at that source on a grid of 0.146 mV over +-300 mV. In the lane, sum0 carries the data slicer Xsl0 and the error slicer Xesl, which fire together on sck0 and esck, and `slicer_kick` moves its common mode by 97 mV at tt at the clock edge. The threshold units are biased from vcm_in, which the 1.9 pF capacitor holds through the dip, so the stand-in could not show how the dip moves the threshold.
+
+The summer deck includes the summer fixture of `summer_tap` (real summer, three tap DACs fed by the bias block, held common mode read from the real th_quad at rest) and places a data slicer and the error slicer on the summer output, each with its own clock driver on the same phase, as sck0 and esck leave one chain of ckbuf. Both trims are at code 32, and the data slicer's decision drives a deserialiser input, as does the error slicer's. The fixture keeps its own data and error slicer on the output, parked in reset, so the output carries two more slicer inputs than sum0 in the lane. Their effect on the threshold was not measured. Note that the fixture ties their clocks to vss, so removing them needs a change to the fixture.
+
+- Pre and main are at code 127, post at 0, and pre and main carry the same held level. Main alone reaches only 266 mV at fast (DC sweep, schematic), below the threshold at code 63.
+- The held level moves on a grid of 0.6 V / 16384 (36.6 uV) from -300 mV. Pre and main together have a gain of 3.2 at zero input, so a grid step is at most 0.12 mV at the summer output.
+- The threshold is the middle of the summer outputs, read 50 ps before the clock source starts its edge, at the two neighbouring grid points that decide low and high. It is therefore referred to the slicer input, where the stand-in's figure was the source voltage (the 100 kohm vcm_in divider against 1.4 kohm of source left the input 1.4 % below it).
+- Each searched edge follows a decision at -300 mV at the summer output, 3.2 ns earlier, as before.
+- A search starts from the held level at which the operating point gives the expected threshold (secant steps on `op`), then steps and bisects as the record deck does. The expected thresholds at codes 0 and 32 are listed per corner, and code 63 and the negative sign are predicted from the thresholds already found. With the right start a threshold takes two decisions, and a wrong start costs decisions, never the figure.
+
+Its record deck used the same includes and search, at codes 0, 16, 32, 48 and 63. In `signoff sim signoff/rx.toml model --corner tt` (run `model_tt`, schematic) it printed 10.03, 93.06, 159.98, 218.92 and 268.26 mV, the same as `slicer_eslicer` at codes 0, 32 and 63. The stand-in gave 84.30 mV at code 16 and 198.27 mV at code 48. On that record the logic trained to thr 32 at 0 ppm and the bench printed hmargin_ui 0.269.
+
+| Threshold (mV) | tt, stand-in | tt, summer | slow, stand-in | slow, summer | fast, stand-in | fast, summer |
+|---|---|---|---|---|---|---|
+| code 0, ds low | 9.74 | 10.03 | 9.01 | 7.85 | 10.62 | 12.85 |
+| code 32, ds low | 144.95 | 159.98 | 117.26 | 115.92 | 173.80 | 211.99 |
+| code 63, ds low (thr_top_pos_mv) | 242.06 | 268.26 | 199.00 | 198.20 | 286.01 | 347.68 |
+| code 0, ds high | 9.74 | 10.03 | 8.86 | 7.85 | 10.62 | 12.74 |
+| code 32, ds high | -123.56 | -137.81 | -98.22 | -98.87 | -149.78 | -184.12 |
+| code 63, ds high (thr_top_neg_mv, magnitude) | 219.36 | 244.41 | 179.22 | 179.84 | 260.08 | 318.09 |
+| thr_step_mv | 3.688 | 4.099 | 3.016 | 3.022 | 4.371 | 5.315 |
+
+On the summer the distance of the threshold from code 0 grows by 10 to 11 % at tt and by about 22 % at fast (62 mV at code 63, ds low), and moves by less than 1.4 mV at slow. The order follows the common-mode kick of phase 0 in `slicer_kick` (72, 97 and 120 mV at slow, tt and fast). At code 0 the sign now matters by 0.11 mV at fast. Both rows still hold at every corner, and the negative sign at slow stays the closest (179.8 mV against 160 mV), since slow hardly moved.
+
+All figures are schematic, from `signoff sim signoff/rx.toml slicer_eslicer --corner C`. The stand-in figures are runs `before_tt`, `before_slow` and `before_fast` at commit c9f5fa2. The summer figures are runs `p3_tt`, `p4_slow` and `p4_fast`, made by those decks with other starting values (stand-in figures and earlier runs), and in `p3_tt` with a secant tolerance of 1 uV. That tolerance made the secant divide by zero at slow, so signoff voided an earlier slow run (`p3_slow`), which had printed the same figures as `p4_slow`. The search ends on the same two grid points from any start, and every threshold that two runs reached came out the same, so the starting values change the decisions taken and never the figure.
+
+| CPU s a corner (load) | tt | slow | fast |
+|---|---|---|---|
+| stand-in, 42 decisions, `before_C` | 106 (11 to 20) | 112 (11 to 20) | 113 (11 to 20) |
+| summer, decisions, run | 762, 20, `p3_tt` (4 to 10) | 698, 18, `p4_slow` (3 to 10) | 1552, 48, `p4_fast` (3 to 10) |
+
+That bench costs 7 to 14 times as much, and with this fixture it cannot come back to the stand-in's cost, because a decision costs 32 to 39 CPU s against 2.5 s on the stand-in. The fixture holds about 1,000 transistors (three tap DACs of four outputs each, the th_quad and front end at rest, and the parked slicer pair) against 170 in the stand-in, and every one of them is evaluated at each of the 800 time points of a decision, although only the summer, the two clocked slicers and their clock drivers move. With the starting values in those decks a corner should need close to the 12 decisions that the grid requires, about 450 CPU s, but that was not run. The record deck took 674 CPU s at tt (20 decisions, load 3 to 10), against 18 to 24 s on the stand-in, and it runs in both the model and the lane bench. The model bench's record_cpu_s in `model_tt` was 887 CPU s, against 164 to 176 CPU s before (model notes).
+
 ## Noise
 
 The input noise is found from decision statistics in `slicer_noise`. A replica of the input pair and tail, with the tail switch on and the integration nodes held near 1.2 V by kit resistors, gives the input-referred density in a .noise run (mean of 1 to 20 GHz). ngspice adds no device noise in transient, so a PWL source in series with in_p carries that density to the gate behind a 50 ohm source. Its values are seeded Gaussian samples 10 ps apart with sigma sqrt(S / (2 x 10 ps)), joined by straight lines, from 96 ps before each clock edge to 904 ps after it, and zero in between. Every latch must have split by 1.2 V at the end of its window, or the run fails. The data slicer then decides 50 times at each of four levels near its expected sigma, and a straight line through the probits of the levels that are neither all zeros nor all ones gives sigma (its inverse slope) and the offset. With 200 decisions the figure is good to about 15 %.
@@ -235,6 +272,7 @@ The two threshold record decks run 6 and 10 transients where the full decks run 
 - The error slicer decides in about 700 ps at slow for 10 mV, close to the 800 ps guide. Its deserialiser takes the decision on the falling clock edge, 1.6 ns after the rising edge.
 - The error slicer keeps a trace of its previous decision. At tt and code 32 its threshold is 9.59 mV after a decision at -50 mV and 9.75 mV from the precharged operating point (16-step bisection on the slicer_dc testbench outside signoff, 0.4 uV, schematic), while the data slicer's is 0.050 mV both ways. `slicer_dc` and `slicer_eslicer` search after a decision, but the `slicer` mismatch run decides from the operating point, so its error-slicer residuals leave out this 0.16 mV.
 - The trim step moves by about -5 % at slow and +7 % at fast against tt. Across temperature alone the `slicer` bench trims at one end of the range and measures at the other (DR11).
+- The threshold decks that sign-off runs are still on the 700 ohm stand-in (see Threshold on the summer). A leaner fixture, the summer with its tails mirrored as in the th_quad benches and the fixture's own slicer pair brought out, would let them run on the summer at a cost sign-off can carry.
 
 ## Bench cost
 
