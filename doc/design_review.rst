@@ -313,7 +313,7 @@ The trained lane (the ``.ci/run`` of 8f3e8a8 and a fresh clone of 645c071) was r
      - margin
      - Threshold characterised on the real summer with both slicers.
      - ``slicer_eslicer`` on the real summer
-     - not built: ``review_t6`` in ``signoff/pending``
+     - open: characterised once on the summer of phase 0 with both slicers clocked (slicer notes); both threshold rows hold there, but those decks cost 700 to 1,550 CPU s a corner, so sign-off keeps the stand-in (``review_t6`` in ``signoff/pending``)
    * - T7
      - ``dr2_word_map`` asked acquire to end in status A, but at its seed the cross-coupled trim searches fail first with status 9.
      - plan
