@@ -692,7 +692,9 @@ def lane_deck(corner, settings, count, first, pads, start=None):
     lines += ["", "* LANE", "Xlane " + " ".join(ports.LANE_PORTS) + " rx_lane"]
     if start is None:
         raw = folder / "lane_op.raw"
-        lines += [".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
+        # The plain Newton start at fast ran a body resistor's voltage term out of range before gmin
+        # stepping, which converges alone, took over.
+        lines += [".option noopiter", ".control", "set filetype=binary", "op", f"write {raw}", ".endc", ".end"]
         return lines, raw
     lines += list(start)
     probes = [f"word{k}" for k in range(20)] + [f"err{k}" for k in range(5)] + ["wclk", "pad_p", "pad_n"]
