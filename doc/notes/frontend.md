@@ -12,7 +12,7 @@ We used MOS gate capacitance for the degeneration instead of MIM. The peak frequ
 
 **cal.** While cal is high, transmission gates in series with each gate (NMOS W 16, PMOS W 8) open, and two small NMOS switches tie both gates to a local 2/7 divider (10 uA). The outputs are never shorted, so the slicer trim sees the ctle's own offset. In normal operation the series switches cost no gain at 625 MHz. The gate-to-pad transfer is +0.2 dB there, because the pair's input has a slightly negative real part, and it falls 3 dB at 2.7 GHz at slow.
 
-**bias.** The 20 uA at `iref` ends in an NMOS diode (L 2), folds once through an NMOS copy into a PMOS lvt diode (W 20, L 2) and is copied to six PMOS outputs of the same size. The gate rail has 0.5 pF of MIM to vdd. The bias block draws 150 uA from vdd beside the reference.
+**bias.** The 20 uA at `iref` ends in an NMOS diode (L 2), folds once through an NMOS copy into a PMOS lvt diode (W 20, L 2) and is copied to six PMOS outputs, of which ib_main is 1.5 times the size (30 uA for the main tap DAC, summer notes) and the rest the same size. The gate rail has 0.5 pF of MIM to vdd. The bias block draws 150 uA from vdd beside the reference.
 
 ## Ports
 
@@ -25,7 +25,8 @@ We used MOS gate capacitance for the degeneration instead of MIM. The peak frequ
 | ctle | out_p, out_n | out | 0.45 V common mode into th_quad |
 | ctle | ib | in | 20 uA from bias into an NMOS diode |
 | bias | iref | in | 20 uA from the bench |
-| bias | ib_ctle, ib_th, ib_pre, ib_main, ib_post, ib_pi | out | 20 uA each from PMOS, into a diode at 0.5 to 1.2 V |
+| bias | ib_ctle, ib_th, ib_pre, ib_post, ib_pi | out | 20 uA each from PMOS, into a diode at 0.5 to 1.2 V |
+| bias | ib_main | out | 30 uA from PMOS, into the main tap DAC's diode |
 
 ## Benches
 

@@ -88,7 +88,7 @@ A second, short run with a 10 ps step measures p0 to p3 and the slicer clocks at
 
 `thskew` runs pi, ckbuf and th_quad from the bench clocks at codes 5, 42, 79 and 116, one in each quadrant, with the bias block feeding pi and th_quad. div5 loads p0, and stand-ins of the slicer and deserialiser clock inputs load the slicer clocks. Code 5 is applied from the operating point and read in the period that starts at 28.8 ns, after the start-up has settled. Each later code is read in the period that starts 14.4 ns after it is applied, and the next code is applied as that period starts. The cells take it about 6 ns later, after the period's last edge, and the deck fails a window whose trk0 fall after the last edge is more than 5 ps off its period. Slice k samples on the fall of trk k, read at half the supply, where the lvt switch with its input near 0.45 V stops conducting. The deviation of slices 1 to 3 from 90 degree spacing is taken against slice 0, and `skew_ps` is the spread of the four deviations (slice 0 counting as zero), worst of the four codes. It runs with a 10 ps maximum step.
 
-`track_guard` runs pi, ckbuf, th_quad, the three tap DACs, the four summers, the four data slicers and the error slicer as they stand, with div5 on p0 and deserialiser clock stand-ins on the slicer clocks. The input is a square wave at half the clock rate, so every slice reopens onto the opposite sign. Slicer n reads the post sample of slice n − 1, which reopens on the phase that clocks slicer n. `guard_ps` runs from the slicer clock edge at half the supply to the first 1 mV move of that held pair (at the summer's post input) from its value at the clock edge, worst of the four data slicers and the error slicer. `track_open_ps` is the time from the same edge to the rise of that slice's track pulse through half the supply. The architecture's bound of 100 ps applies at fast, where the switch opens soonest after its phase, so the row runs at fast only. The step is 5 ps, and the run stops at 24 ns, after the last edge it reads.
+`track_guard` runs pi, ckbuf, th_quad, the three tap DACs, the four summers, the four data slicers and the error slicer as they stand, with div5 on p0 and deserialiser clock stand-ins on the slicer clocks. The input is a square wave at half the clock rate, so every slice reopens onto the opposite sign. Slicer n reads the post sample of slice n − 1, which reopens on the phase that clocks slicer n. `guard_ps` runs from the slicer clock edge at half the supply to the first 1 mV move of that held pair (at the summer's post input) from its value at the clock edge, worst of the four data slicers and the error slicer. `track_open_ps` is the time from the same edge to the rise of that slice's track pulse through half the supply. The architecture's bound of 100 ps applies at fast, where the switch opens soonest after its phase, so the row runs at fast only. The step is 5 ps, and the run stops at 20.4 ns, after the last edge it reads (th_quad notes, Cost of track_guard).
 
 Every deck of these four benches takes an operating point before its transient and writes it to `op_check.raw`. The post script `benches/op_check.py`, which every block bench shares, reads it and fails the run when any node lies more than 0.3 V outside the rails or vcm is more than 10 mV off its divider value. It prints `op_nodes_checked`. None of these decks sets `gminsteps=0`.
 
@@ -179,7 +179,7 @@ The four benches took 23.9 (pi_phase), 13.5 (pi_step), 15.6 (thskew) and 5.1 (tr
 | pi_phase | 465 ns at 100 ps, then 36 ns at 10 ps | 464 ns, then 35 ns | 11872 + 3749, 11811 + 3749, 13493 + 3749 |
 | pi_step | 306 ns at 100 ps | 276 ns | 6519, 6512, 7357 |
 | thskew | 78 ns at 10 ps | 78 ns (unchanged) | 8391, 8391, 8392 |
-| track_guard | 26 ns at 5 ps | 24 ns | fast only, 5018 |
+| track_guard | 26 ns at 5 ps | 20.4 ns, from the sources started 3.1 ns earlier | fast only |
 
 The sweep of `pi_phase` reads a crossing in every period, so only its last nanosecond was spare. Its first reading of code 2 already agrees with the reading 128 periods later within 0.3 ps now, so the 36 ns start could be shorter, but no run has tried a shorter one. The code 0 run keeps its read period at 29.8 ns, with the check period before it, because the phases at slow still move by 0.5 ps a period before that (see the problems below). pi_step lost 30 ns of gaps between its cases and after the last one. In thskew the cells take a code 5.8 ns after it is applied and the comparator coupling needs two more periods, so the read period cannot move earlier. track_guard stops once its last edge is read.
 
