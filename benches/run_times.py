@@ -53,6 +53,8 @@ def run_seconds(build_folder):
             if start not in files:
                 continue
             folder = Path(folder)
+            if is_fault_call(folder.relative_to(build_folder).parts):
+                continue
             log = folder / start[:-len(".cmd")]
             found = pattern.findall(log.read_text(errors="replace")) if log.exists() else []
             if not found:
@@ -64,6 +66,11 @@ def run_seconds(build_folder):
     if not seconds:
         raise RunTimeError(f"no run under {build_folder}")
     return dict(seconds)
+
+
+def is_fault_call(parts):
+    """The folder of a fault's own signoff call, whose runs lie below it and whose CPU the total holds."""
+    return len(parts) == 2 and parts[0] == "faults"
 
 
 def run_name(parts):

@@ -23,6 +23,10 @@ def test_seconds_add_up_per_bench_and_fault(tmp_path):
     make_run(tmp_path / "spec" / "lane" / "tt", 1800, command=True)
     make_run(tmp_path / "faults" / "ctle_degeneration_res" / "run" / "spec" / "model" / "tt", 300, command=True)
     make_run(tmp_path / "faults" / "clean-spec" / "run" / "spec" / "ctle_ac" / "tt", 7)
+    # The fault's own signoff call logs no CPU line; its runs lie below it.
+    call = tmp_path / "faults" / "ctle_degeneration_res"
+    (call / "run.log.cmd").write_text("signoff run signoff/rx.toml --only =spec\n")
+    (call / "run.log").write_text("OPEN spec\n")
     assert run_times.run_seconds(tmp_path) == {
         "wordmap": pytest.approx(180.5), "slicer": 30, "lane": 1800, "fault ctle_degeneration_res": 300,
         "clean ctle_ac": 7}

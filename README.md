@@ -20,49 +20,51 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit cdc6091 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit a303219 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| PRBS7 bit errors, pad to word, aggressor on, after 94 settling bits, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| Eye height, worst of the four summer outputs at their slicer clock edges | 223 mV | 168 mV | 193 mV | `lane` |
-| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 211 mV, 5.1 % | 164 mV, 2.5 % | 207 mV, 7.5 % | `lane` (model and transistors) |
-| Lane's mean sampling instant from the held pulse's peak, measured and as the model's phase table and clock delay give it | -31.5, -29.5 ps | -10.4, -18.6 ps | -33.4, -39.3 ps | `lane` (schematic and model) |
-| Model's instant against the lane's, worst slice (at most 25 ps) | 2.7 ps | 9.8 ps | 7.0 ps | `lane` (model and schematic) |
-| Lane's eye on its held samples against a shift of every instant, left and right edge | -346, +314 ps | -328, +324 ps | -370, +277 ps | `lane` |
-| Model's eye with no noise or jitter at its own instants, same edges against the lane's mean instant | -327, +330 ps | -325, +327 ps | -342, +307 ps | `lane` (model) |
-| Model's eye edges against the lane's, larger distance (at most 0.05 UI) | 0.024 UI | 0.005 UI | 0.037 UI | `lane` (model and schematic) |
-| Lane's instant less its eye's middle, signed (late is positive) | +16.0 ps | +2.1 ps | +46.1 ps | `lane` |
-| Eye centre against the mean sampling instant (at most 50 ps) | 16.0 ps | 2.1 ps | 46.1 ps | `lane` |
-| Eye width on the held samples | 0.83 UI | 0.82 UI | 0.81 UI | `lane` |
-| Summer output common-mode drift across the window (at most 3 mV) | 1.83 mV | 1.68 mV | 1.61 mV | `lane` |
-| Energy of the analog lane with interpolator and clock buffers | 19.4 pJ/bit | 17.7 pJ/bit | 21.4 pJ/bit | `lane` (row at tt) |
-| Codes the logic found on the model (pi, pre, main, post, thr) | 113, -2, 105, -8, -31 | 2, -3, 66, -6, +31 | 126, -1, 127, -12, -22 | `lane` |
-| Block record cost, lane bench and model bench | 218, 202 CPU s | 217, 208 CPU s | 207, 195 CPU s | `lane`, `model` |
-| Lane simulation cost | 3.5 CPU s a bit, 24 CPU min | 3.3 CPU s a bit, 23 CPU min | 3.8 CPU s a bit, 25 CPU min | `lane` |
-| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.287 UI | 0.251 UI | 0.258 UI | `model` (model) |
-| Locked phase at 0 ppm from the held pulse's peak | -22.9 ps | -26.2 ps | -25.1 ps | `model` (model) |
-| Model eye at the locked phase, trained and with pre and post at zero | 165, 127 mV | 120, 88 mV | 147, 116 mV | `model` (model) |
+| PRBS7 bit errors, pad to word, aggressor on, window after 94 bits of channel history, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 212 mV | 157 mV | 202 mV | `lane` |
+| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 206 mV, 2.9 % | 159 mV, 1.4 % | 200 mV, 0.9 % | `lane` (model and transistors) |
+| Lane's mean sampling instant from the held pulse's peak, measured and as the model's phase table and clock delay give it | -30.9, -29.5 ps | -13.9, -22.6 ps | -15.5, -16.7 ps | `lane` (schematic and model) |
+| Model's instant against the lane's, worst slice (at most 25 ps) | 2.0 ps | 10.3 ps | 2.3 ps | `lane` (model and schematic) |
+| Lane's eye on its held samples against a shift of every instant, left and right edge | -339, +312 ps | -323, +319 ps | -374, +278 ps | `lane` |
+| Model's eye with no noise or jitter at its own instants, same edges against the lane's mean instant | -323, +326 ps | -321, +323 ps | -351, +300 ps | `lane` (model) |
+| Model's eye edges against the lane's, larger distance (at most 0.05 UI) | 0.020 UI | 0.004 UI | 0.030 UI | `lane` (model and schematic) |
+| Lane's instant less its eye's middle, signed (late is positive) | +13.6 ps | +2.0 ps | +48.0 ps | `lane` |
+| Eye centre against the mean sampling instant (at most 50 ps) | 13.6 ps | 2.0 ps | 48.0 ps | `lane` |
+| Eye width on the held samples | 0.81 UI | 0.80 UI | 0.82 UI | `lane` |
+| Summer output common-mode drift across the window (at most 3 mV) | 1.74 mV | 1.54 mV | 1.45 mV | `lane` |
+| Energy of the analog lane with interpolator and clock buffers | 25.7 pJ/bit | 23.1 pJ/bit | 28.8 pJ/bit | `lane` (row at tt) |
+| Codes the logic found on the model (pi, pre, main, post, thr) | 113, -16, 98, -48, -32 | 2, -17, 58, -37, +31 | 127, -17, 127, -49, +23 | `lane` |
+| Bits the lane simulates (at most 230), from bit 48 of the pattern on the trace's pads | 228 | 228 | 228 | `lane` |
+| Block record cost, lane bench and model bench | 258, 257 CPU s | 275, 289 CPU s | 254, 252 CPU s | `lane`, `model` |
+| Lane simulation cost, operating point and transient (the CI budget allows 6 CPU minutes) | **3.8 CPU s a bit, 14.5 CPU min** | **3.7 CPU s a bit, 14.1 CPU min** | **4.3 CPU s a bit, 16.5 CPU min** | `lane` |
+| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.264 UI | 0.243 UI | 0.260 UI | `model` (model) |
+| Locked phase at 0 ppm from the held pulse's peak | -29.5 ps | -27.7 ps | -10.5 ps | `model` (model) |
+| Model eye at the locked phase, trained and with pre and post at zero | 159, 123 mV | 119, 88 mV | 150, 117 mV | `model` (model) |
 | Channel SDD21 and FEXT at 625 MHz | -15.98 dB, -30.03 dB | same | same | `channel_ac` |
 | Termination, differential | 100.1 ohm | 116.6 ohm | 84.9 ohm | `rx_term_dc` |
-| CTLE peaking and peak frequency | 9.0 dB at 631 MHz | 9.0 dB at 506 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
+| CTLE peaking and peak frequency | 9.0 dB at 630 MHz | 8.9 dB at 503 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
 | CTLE input-referred noise, 1 MHz to 2 GHz | 178 uV | 217 uV | 152 uV | `model` (`ctle_noise` deck) |
-| T/H gain, track settling error at 0.6 UI | 0.877, 0.96 % | 0.870, 0.44 % | 0.871, 0.63 % | `th_quad_tran` |
-| T/H first held sample after a full step (at most 1 %) | 0.50 % | **1.83 %** | 0.16 % | `th_quad_tran` |
-| T/H output noise with the real summers as load | 0.29 mV | 0.32 mV | 0.28 mV | `model` (`th_quad_noise` deck) |
+| T/H gain, track settling error at 0.6 UI | 0.850, 0.70 % | 0.796, 0.01 % | 0.850, 0.39 % | `th_quad_tran` |
+| T/H first held sample after a full step (at most 1 %) | 0.37 % | **1.15 %** | 0.02 % | `th_quad_tran` |
+| T/H output noise with the real summers as load | 0.31 mV | 0.32 mV | 0.28 mV | `model` (`th_quad_noise` deck) |
 | Gap between adjacent track windows | 142 ps | 196 ps | 114 ps | `th_quad_gap` |
 | Sampling skew of the four slices, bench clocks (at most 8 ps; the row judges the extracted quad) | 2.1 ps | 2.5 ps | 1.5 ps | `thskew` |
-| Summer main-tap gain at full scale | 1.60 | 1.58 | 1.52 | `summer_tap` |
-| Summer settling to 1 % (at most 400 ps) | 267 ps | 395 ps | **441 ps** | `summer_tap` |
-| Summer output noise (at most 0.7 mV) | **0.89 mV** | **0.93 mV** | **0.85 mV** | `summer_tap` |
-| Tap DAC settling after the tails leave triode (at most 60 ns) | 49 ns | 57 ns | 44 ns | `tapdac_settle` |
-| Tap DAC worst DNL, 30 mismatch samples at tt | 0.53 LSB, monotonic | | | `tapdac` |
+| Summer main-tap gain at full scale | 1.62 | 1.51 | 1.55 | `summer_tap` |
+| Summer settling to 1 % (at most 400 ps) | 272 ps | 323 ps | 236 ps | `summer_tap` |
+| Summer output noise (at most 0.7 mV) | **0.77 mV** | **0.80 mV** | **0.75 mV** | `summer_tap` |
+| Summer linearity, worst tap over ±300 mV held input (at most 5 %) | **36.5 %** | **30.4 %** | **42.0 %** | `summer_tap` |
+| Tap DAC settling after the tails leave triode (at most 60 ns) | 42 ns | 50 ns | 37 ns | `tapdac_settle` |
+| Tap DAC worst DNL, 30 mismatch samples at tt, at the 20 and 30 uA references | 0.53 LSB, monotonic | | | `tapdac` |
 | Slicer offset after trim, 30 mismatch samples at tt, trimmed cold and measured hot and the reverse | 4.15 mV | | | `slicer` |
 | Slicer input noise | 0.32 mV | 0.35 mV | 0.35 mV | `slicer_noise` |
-| Slicer kickback on the real summer output (at most 5 mV) | **96 mV** | **72 mV** | **120 mV** | `slicer_kick` |
-| Slicer clock to the next track opening (at least 100 ps) | | | 204 ps | `track_guard` |
-| Interpolator DNL, INL (each at most 0.5 LSB) | 0.18, 0.48 LSB | 0.46, **0.92 LSB** | 0.23, **0.92 LSB** | `pi_phase` |
-| Interpolator I to Q spacing error (at most 3 ps) | 2.5 ps | **6.8 ps** | 0.9 ps | `pi_phase` |
+| Slicer kickback on the real summer output (at most 5 mV) | **104 mV** | **84 mV** | **124 mV** | `slicer_kick` |
+| Slicer clock to the next track opening (at least 100 ps) | | | 206 ps | `track_guard` |
+| Interpolator DNL, INL (each at most 0.5 LSB) | 0.17, 0.48 LSB | 0.46, **0.90 LSB** | 0.22, **0.92 LSB** | `pi_phase` |
+| Interpolator I to Q spacing error (at most 3 ps) | 2.5 ps | **6.8 ps** | 0.97 ps | `pi_phase` |
 | Word map, serial bit i at word bit i | 0 wrong bits | 0 wrong bits | 0 wrong bits | `wordmap` |
 | Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` |
 | Logic bench around the plant (synthetic record) | **2 failed checks** in 12 cases | | | `logic` |
@@ -80,23 +82,27 @@ The bathtub is the model's estimate at tt in the same `.ci/run`, on the record t
 
 ## CI time
 
-In the `.ci/run` of cdc6091 the sign-off runs with the fault runs took 213 CPU minutes and the whole run 37 minutes of wall time on 8 cores, against the 200 CPU minutes that a 2-core CI machine allows (listed in `signoff/pending`). The `.ci/run` of 8f3e8a8 took 389 CPU minutes and 82 minutes. `make check` prints the minutes of each bench's runs, read from the start and end of each run folder (every ngspice run has one thread), and the machine ran at a load of about 8 for most of the run, so these minutes are inflated by contention. In that run:
+Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of a303219 on a clean clone (8 cores, a load of about 8) the sign-off runs took 244 CPU minutes and the whole run 47 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows with the flow and the quad counted. Items over their ceilings are in bold, and the total stands in `signoff/pending` (`ci_cpu_budget`).
 
-| Bench | Minutes, all corners | Bench | Minutes, all corners |
-|---|---|---|---|
-| lane | 71.4 | summer_tap | 4.8 |
-| pi_phase | 22.5 | slicer_kick | 4.4 |
-| model | 15.8 | track_guard | 4.3 |
-| thskew | 12.5 | tapdac_settle | 3.8 |
-| pi_step | 11.8 | th_quad_tran | 2.5 |
-| slicer (30 samples) | 10.1 | logic | 2.5 |
-| wordmap | 8.2 | th_quad_gap | 2.4 |
-| slicer_noise | 5.8 | div5_start | 2.0 |
-| slicer_dc | 5.5 | ctle_tran | 1.9 |
-| slicer_eslicer | 4.9 | tapdac (30 samples) | 1.4 |
-| | | the rest | under 0.2 |
+| Item, CPU minutes over tt, slow and fast | Run | Ceiling |
+|---|---|---|
+| model bench | 23.5 | 24 |
+| lane bench | **68.7** | 33 |
+| hmargin fault (three model benches) | 14.5 | 24 |
+| the record's block decks in their own benches (th_quad_tran, th_quad_noise, ctle_noise, summer_tap, slicer_dc, slicer_eslicer, slicer_noise) | **22.5** | 12 |
+| pi_phase | **29.0** | 15 |
+| pi_step | **15.2** | 9 |
+| thskew | **14.2** | 9 |
+| wordmap | **9.8** | 6 |
+| slicer and tapdac mismatch runs | **13.7** | 12 |
+| every other block bench | **24.6** | 15 |
+| logic bench and the logic fault | 7.3 | 12 |
+| reset bench and the ctle fault | 0.1 | 1 |
+| signoff's own processes and the posts | 1.1 | |
+| flow and the quad's configuration, not built, at their ceiling | 21 | 21 |
+| total | **265.3** | 200 |
 
-The lane and model benches each build their corner's block record, because benches share no results, and each prints its cost as `record_cpu_s` (about 3 CPU minutes a corner when they run alone, model notes). The hmargin fault reruns the model bench at three corners, which took 8 of the 37 minutes.
+The lane costs 3.7 to 4.3 CPU s a simulated bit, about what it cost before, over 228 bits instead of 301 (lane notes, The cost of a simulated bit). The cuts to pi_phase, pi_step, thskew and wordmap took out what no measurement read and left their costs within a few per cent, because nearly all they simulate is read or is settling at slow (pi, th_quad and deser notes). The slicer benches and track_guard, ctle_tran and div5_start came down by a fifth to a half.
 
 ## Set-up and use
 
@@ -113,10 +119,10 @@ make test        # the unit tests, about 3 CPU minutes
 | Command | What it does | CPU minutes | Exit status |
 |---|---|---|---|
 | `make test` | the unit tests | about 3 | non-zero when a test fails |
-| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/`, `signoff/pending`, and the CPU minutes of every item of the CI budget | COST_CHECK | non-zero when `signoff run` ends in `SIGNOFF FAIL` or `ERROR`, or when a run's CPU cannot be counted; an item over its ceiling is marked and does not fail it |
-| `make lane` | the lane bench at tt: its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle | COST_LANE | non-zero when a row that the lane prints is missed, as `signoff sim` does |
-| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table | COST_MODEL | non-zero while the `resume` row it prints is not measured |
-| `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), with the eye over the first and last 127 of them (DR12) | about COST_508 | as `make lane` |
+| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/`, `signoff/pending`, and the CPU minutes of every item of the CI budget | about 250, 47 minutes on 8 cores | non-zero when `signoff run` ends in `SIGNOFF FAIL` or `ERROR`, or when a run's CPU cannot be counted; an item over its ceiling is marked and does not fail it |
+| `make lane` | the lane bench at tt: its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle | about 22 | non-zero when a row that the lane prints is missed, as `signoff sim` does |
+| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table | about 8 | non-zero while the `resume` row it prints is not measured |
+| `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), with the eye over the first and last 127 of them (DR12) | about 140 | as `make lane` |
 | `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` | under 1 | non-zero on a warning or a failed synthesis |
 | `make model-bench` | the plant's speed in bits per second on one core | under 1 | |
 | `make tables`, `make channel` | regenerate the sizing tables and the channel ladder | a few | |
@@ -133,7 +139,7 @@ make test        # the unit tests, about 3 CPU minutes
 6. Record: the figures above make the corner's block record (`blocks.json` in the run folder), which the model checks.
 7. Training: `rx_logic` runs in cocotb on Verilator around the plant of that record, from reset through trim, acquire, adapt and centre into track, at 0, +100 and -100 ppm (at 0 ppm alone in the `lane` bench, which needs only those codes), and the plant's locked phase is kept over 2,048 words of track.
 8. Model (bench `model` only): `hmargin_ui` is the smaller of the ±100 ppm margins, each the worst over the four data slicers of the statistical eye at 1e-12 around the locked-phase histogram, with 5 ps rms random jitter and 1 mV rms input noise. The bench also prints the eye at the locked phase with the trained taps and with pre and post at zero, the receiver's noise referred to the pads, and the instant that the phase table gives at the 0 ppm code, and writes the bathtub (`bathtub.txt`: BER at the data threshold against slice 0's phase, each slicer and the worst, with the locked phases marked). `doc/plot_bathtub.py` draws it.
-9. The lane (bench `lane` only): the 0 ppm run's codes (interpolator, taps, trims, threshold and its sign) drive the lane. PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, run for the settling window, 127 compared bits, 60 bits of latency and one spare word. The lane starts from the clock path's running state with the slicers decided, so no slicer sits at its metastable point. Its data and clock sources are behavioural PWL sources, which set no breakpoint at every edge, and the transient runs with a 25 ps maximum step and a 1 mV node tolerance.
+9. The lane (bench `lane` only): the 0 ppm run's codes (interpolator, taps, trims, threshold and its sign) drive the lane. PRBS7 on the victim and PRBS15 on the aggressor, both starting at their mean, run through the channel, rx_term, ctle and th_quad in the front-end trace for the settling window, 127 compared bits, and the bits to the read of the word that holds the window's last bit (55 at tt). The lane itself starts 40 ns of its own settling before the window (from bit 48 at tt), with the trace's pad voltages as its pad sources, from the clock path's running state with the slicers decided, so no slicer sits at its metastable point. Its data and clock sources are behavioural PWL sources, which set no breakpoint at every edge, and the transient runs with a 25 ps maximum step and a 1 mV node tolerance.
 10. Agreement: the model replays the compared window at the instants where the lane's slices really sampled, and the lane's own eye-height code measures both (`eye_height_model_error_pct`). The lane also prints the instants that the record's phase table and clock delay give at its code beside those it measured (`model_instant_error_ps`), and the edges of the model's eye with no noise or jitter at its own instants against the lane's (`model_eye_edge_error_ui`).
 11. The lane's eye against the sampling phase: each held sample, read on its follower when the summer reads it, is mapped onto the T/H input by a fitted gain, delay and offset, on a trace of the lane's front end under the lane's own data with slice 0 held in track (`front_end_trace`), and every instant is shifted together through the taps' measured transfer. On the lane's own CTLE output the next slice's opening kick would close the eye where a shifted clock would carry the kick along.
 
