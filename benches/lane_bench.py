@@ -1035,7 +1035,7 @@ def main():
         # ENERGY
         window_start, window_stop = measure.window_times(offset, settle, BITS_CHECKED, UI)
         (corner.folder / "lane_window.txt").write_text(
-            f"{window_start:.6g} {window_stop:.6g} {vdd} {offset:.6g} {delay:.6g} {settle} {BITS_CHECKED}\n")
+            f"{window_start:.6g} {window_stop:.6g} {vdd} {offset:.6g} {delay:.6g} {settle} {BITS_CHECKED} {first * UI:.6g}\n")
         supply = -data["i(vdd)"] if "i(vdd)" in data else -data["vdd#branch"]
         energy = measure.energy_pj_per_bit(t, supply, vdd, window_start, window_stop, BITS_CHECKED)
 

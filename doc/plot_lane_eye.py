@@ -2,7 +2,8 @@
 """Draws doc/lane_eye.png from a lane run's waveforms.
 
 Usage: plot_lane_eye.py RUN_FOLDER [OUTPUT]. RUN_FOLDER is the lane bench's
-run folder at tt (it holds lane.raw and lane_window.txt).
+run folder at tt (it holds lane.raw and lane_window.txt, whose last field is
+the pattern time at which the lane's own time starts).
 """
 import sys
 from pathlib import Path
@@ -25,11 +26,11 @@ def main(folder, output):
     folder = Path(folder)
     data = spice.read_raw(folder / "lane.raw")
     fields = (folder / "lane_window.txt").read_text().split()
-    if len(fields) != 7:
+    if len(fields) != 8:
         raise SystemExit(f"{folder / 'lane_window.txt'} is not a window record of this bench")
     _, _, vdd, origin, delay = (float(x) for x in fields[:5])
     first, count = int(fields[5]), int(fields[6])
-    t = data["time"]
+    t = data["time"] + float(fields[7])
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.4), dpi=100, sharex=True, sharey=True)
     for n, axis in enumerate(axes.flat):
         summer = (data[f"v(xlane.sum{n}_p)"] - data[f"v(xlane.sum{n}_n)"]) * 1e3
