@@ -20,7 +20,7 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit a303219 on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit f54831a on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners, the same figures as the run of a303219), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -39,8 +39,8 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | Energy of the analog lane with interpolator and clock buffers | 25.7 pJ/bit | 23.1 pJ/bit | 28.8 pJ/bit | `lane` (row at tt) |
 | Codes the logic found on the model (pi, pre, main, post, thr) | 113, -16, 98, -48, -32 | 2, -17, 58, -37, +31 | 127, -17, 127, -49, +23 | `lane` |
 | Bits the lane simulates (at most 230), from bit 48 of the pattern on the trace's pads | 228 | 228 | 228 | `lane` |
-| Block record cost, lane bench and model bench | 258, 257 CPU s | 275, 289 CPU s | 254, 252 CPU s | `lane`, `model` |
-| Lane simulation cost, operating point and transient (the CI budget allows 6 CPU minutes) | **3.8 CPU s a bit, 14.5 CPU min** | **3.7 CPU s a bit, 14.1 CPU min** | **4.3 CPU s a bit, 16.5 CPU min** | `lane` |
+| Block record cost, lane bench and model bench | 259, 247 CPU s | 278, 270 CPU s | 247, 248 CPU s | `lane`, `model` |
+| Lane simulation cost, operating point and transient (the CI budget allows 6 CPU minutes) | **3.9 CPU s a bit, 14.6 CPU min** | **3.7 CPU s a bit, 14.0 CPU min** | **4.3 CPU s a bit, 16.4 CPU min** | `lane` |
 | Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.264 UI | 0.243 UI | 0.260 UI | `model` (model) |
 | Locked phase at 0 ppm from the held pulse's peak | -29.5 ps | -27.7 ps | -10.5 ps | `model` (model) |
 | Model eye at the locked phase, trained and with pre and post at zero | 159, 123 mV | 119, 88 mV | 150, 117 mV | `model` (model) |
@@ -82,20 +82,20 @@ The bathtub is the model's estimate at tt in the same `.ci/run`, on the record t
 
 ## CI time
 
-Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of a303219 on a clean clone (8 cores, a load of about 8) the sign-off runs took 244 CPU minutes and the whole run 47 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows with the flow and the quad counted. Items over their ceilings are in bold, and the total stands in `signoff/pending` (`ci_cpu_budget`).
+Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of f54831a on a clean clone (8 cores, a load of about 8) the sign-off runs took 244 CPU minutes and the whole run 47 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows with the flow and the quad counted. Items over their ceilings are in bold, and the total stands in `signoff/pending` (`ci_cpu_budget`).
 
 | Item, CPU minutes over tt, slow and fast | Run | Ceiling |
 |---|---|---|
-| model bench | 23.5 | 24 |
+| model bench | 21.7 | 24 |
 | lane bench | **68.7** | 33 |
-| hmargin fault (three model benches) | 14.5 | 24 |
+| hmargin fault (three model benches) | 15.5 | 24 |
 | the record's block decks in their own benches (th_quad_tran, th_quad_noise, ctle_noise, summer_tap, slicer_dc, slicer_eslicer, slicer_noise) | **22.5** | 12 |
-| pi_phase | **29.0** | 15 |
-| pi_step | **15.2** | 9 |
-| thskew | **14.2** | 9 |
-| wordmap | **9.8** | 6 |
-| slicer and tapdac mismatch runs | **13.7** | 12 |
-| every other block bench | **24.6** | 15 |
+| pi_phase | **30.6** | 15 |
+| pi_step | **15.6** | 9 |
+| thskew | **13.9** | 9 |
+| wordmap | **9.7** | 6 |
+| slicer and tapdac mismatch runs | **13.3** | 12 |
+| every other block bench | **24.4** | 15 |
 | logic bench and the logic fault | 7.3 | 12 |
 | reset bench and the ctle fault | 0.1 | 1 |
 | signoff's own processes and the posts | 1.1 | |
