@@ -787,15 +787,11 @@ def summer_drift(data, offset, settle):
 # BLOCK RECORD
 
 
-def cpu_seconds():
-    return cost.process_cpu_seconds()
-
-
 def timed(label, work, *args):
     """work(*args), with the CPU seconds it took printed as a comment line."""
-    before = cpu_seconds()
+    before = cost.process_cpu_seconds()
     result = work(*args)
-    print(f"# {label}: {cpu_seconds() - before:.0f} CPU s", flush=True)
+    print(f"# {label}: {cost.process_cpu_seconds() - before:.0f} CPU s", flush=True)
     return result
 
 
@@ -940,9 +936,9 @@ def main():
 
     # BLOCKS
     try:
-        record_cpu = cpu_seconds()
+        record_cpu = cost.process_cpu_seconds()
         blocks, extras = block_record(corner)
-        record_cpu = cpu_seconds() - record_cpu
+        record_cpu = cost.process_cpu_seconds() - record_cpu
     except (spice.SimulationError, operating.OperatingPointError) as error:
         raise SystemExit(f"{name}: {error}")
     print(f"record_cpu_s = {record_cpu:.6g}", flush=True)
@@ -971,7 +967,7 @@ def main():
                                                   if entry["status"] == TRACK_STATUS),
                       "th_bandwidth_ghz": blocks.th_bandwidth * 1e-9, "kick_gain": blocks.kick_gain,
                       "block_deck_cpu_s": extras["deck_cpu"],
-                      "bench_cpu_s": cpu_seconds()})
+                      "bench_cpu_s": cost.process_cpu_seconds()})
         for key, value in model.items():
             print(f"{key} = {value:.6g}")
         return
@@ -990,9 +986,9 @@ def main():
     first = first_lane_bit(settle, delay)
     sent, offset = sources.prbs7(count), sources.offset(delay=START_DELAY)
     try:
-        trace_cpu = cpu_seconds()
+        trace_cpu = cost.process_cpu_seconds()
         front_end = front_end_trace(corner, count)
-        trace_cpu = cpu_seconds() - trace_cpu
+        trace_cpu = cost.process_cpu_seconds() - trace_cpu
         trace_time, trace = front_end["time"], front_end["v(ctle_p)"] - front_end["v(ctle_n)"]
         pads = pad_sources(front_end, first)
         state = clock_state(corner, settings)
@@ -1100,7 +1096,7 @@ def main():
     bench_current = (front_end["v(vsrc_p)"] - front_end["v(vtx_p)"] + front_end["v(vsrc_n)"]
                      - front_end["v(vtx_n)"]) / 50
 
-    total_cpu = cpu_seconds()
+    total_cpu = cost.process_cpu_seconds()
     figures = {
         "bit_errors": errors,
         "bits_checked": checked,

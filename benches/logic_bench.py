@@ -2,7 +2,6 @@ import json
 import os
 import shutil
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,7 +82,6 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "logic_results.jsonl"
     results.unlink(missing_ok=True)
-    began = time.process_time()
     stopped = None
     try:
         simulate(folder, results)
@@ -100,9 +98,7 @@ def main():
           "# plant on the synthetic single-pole record of model.blocks, not on a corner's block simulations")
     for line in report:
         print(line)
-    children = os.times()
-    spent = time.process_time() - began + children.children_user + children.children_system
-    print(f"# CPU time {spent:.0f} s")
+    print(f"# CPU time {cost.process_cpu_seconds():.0f} s")
     if stopped is not None:
         print(f"logic: simulation stopped: {stopped}", file=sys.stderr)
         return 1
