@@ -54,6 +54,8 @@ The lane prints:
 
 Every deck uses ngspice's default gmin stepping. Every deck writes its operating point or its whole record, and the bench fails when any saved node lies more than 0.3 V outside the rails, or when the termination's centre tap (or the pad common mode at t = 0) is more than 10 mV from 2/7 of vdd.
 
+With the follower and summer repairs, the lane's operating point at fast printed `Error: 2.33e+174, 2 out of range for ^` in the error slicer's xhigh_po body resistor during ngspice's plain Newton start, before gmin stepping converged on its own, and the bench rightly fails on any ngspice error. The lane's operating point now starts in gmin stepping (`.option noopiter`), as the tap-transfer runs do. Dynamic gmin stepping still fails there and true gmin stepping converges, as before, in 71 CPU s at fast. Skipping dynamic gmin stepping instead (`gminsteps=10`) made spice3 gmin and source stepping fail.
+
 With `gminsteps=0`, source stepping once settled ckbuf's input bias node at -185 V in the sampling-instant deck at fast. The kit's xhigh_po body resistance has a voltage term that makes such a runaway node self-consistent, and the node then hung on resistors alone. The same setting started a fast lane with the pads at 0.498 V against 0.540 V, which the 100 nF coupling capacitors then hold for milliseconds.
 
 ## Lane start
