@@ -2,7 +2,7 @@
 
 keiro is transistor-level PHY IP on open PDKs. This is its first product, a 1.25 Gb/s NRZ receiver slice in SKY130 for the host-side electrical input of a 1 Gb/s optical module. It takes the pads to a 20-bit word on a 62.5 MHz word clock, at 1.8 V ±5 % from −20 to 95 °C.
 
-The equaliser is a quarter-rate interleaved discrete-time FIR. A fixed CTLE takes the long tail of the channel, four track-and-hold slices keep the last three samples at all times, and four Gilbert-cell summers weight the held pre, main and post samples with currents from three shared 7-bit tap DACs. StrongARM slicers decide, and CMOS 1:5 deserialisers form the word. A CML phase-interpolator pair on quadrature 312.5 MHz clocks places the sampling phases in 25 ps steps.
+The equaliser is a quarter-rate interleaved discrete-time FIR. A fixed CTLE takes the long tail of the channel, four track-and-hold slices keep the last three samples at all times, and four Gilbert-cell summers weight the held pre, main and post samples with currents from three shared 7-bit tap DACs. StrongARM slicers decide, and CMOS 1:5 deserialisers form the word. A CML phase-interpolator pair on quadrature 312.5 MHz clocks places the sampling phases in 25 ps steps. Its clocks ci and cq are driven through 50 ohm per side with trapezoids between vdd − 0.6 V and vdd − 0.2 V and 40 ps edges (20 to 80 %), as every bench that drives them does, and the interpolator's step, DNL and INL figures hold for that drive.
 
 ```
 bench PRBS7, 800 mVppd EMF, 35 ps, 50 ohm/side       bench aggressor, PRBS15
