@@ -20,7 +20,7 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit f54831a on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners, the same figures as the run of a303219), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit f54831a on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners, the same figures as the runs of a303219 and 5ea20bb), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The bathtub is the model's estimate at tt in the same `.ci/run`, on the record t
 
 ## CI time
 
-Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of f54831a on a clean clone (8 cores, a load of about 8) the sign-off runs took 244 CPU minutes and the whole run 47 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows with the flow and the quad counted. Items over their ceilings are in bold, and the total stands in `signoff/pending` (`ci_cpu_budget`).
+Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of f54831a on a clean clone (8 cores, a load of about 8) the sign-off runs took 244 CPU minutes and the whole run 47 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows with the flow and the quad counted. Items over their ceilings are in bold, and the total stands in `signoff/pending` (`ci_cpu_budget`). In the `.ci/run` of 5ea20bb on a clean clone (8 cores) the same benches printed the same figures in 95 CPU minutes of sign-off runs, 116 with the flow and the quad, with every item within its ceiling (lane bench 29.5), and the whole run took 17 minutes of wall time. Every item counted 2.3 to 2.9 times less CPU than in the run of f54831a, so the count depends on the machine, and the table keeps the slower run until a 2-core CI machine's own count is known.
 
 | Item, CPU minutes over tt, slow and fast | Run | Ceiling |
 |---|---|---|
