@@ -561,8 +561,7 @@ def block_figures(corner):
         raise spice.SimulationError(str(error))
     th = {"th_noise": th_noise_mv * 1e-3, "th_droop": droop_uv * 1e-6,
           "th_feedthrough": 10 ** (feedthrough_db / 20), "th_pedestal": pedestal_mv * 1e-3}
-    slicers = {"slicer_offset": [offset_mv * 1e-3] * 4 + [e_offset_mv * 1e-3], "trim_step": trim_step_mv * 1e-3,
-               "slicer_noise": slicer_noise_mv * 1e-3}
+    slicers = record.slicer_entries(offset_mv, e_offset_mv, trim_step_mv, slicer_noise_mv)
     noise = {"ctle_noise": ctle_noise_uv * 1e-6, "summer_noise": summer_noise_mv * 1e-3}
     reported = {"th_sampled_noise_mv": th_sampled_mv, "th_output_noise_mv": th_noise_mv,
                 "ctle_input_noise_uv": ctle_noise_uv}

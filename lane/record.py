@@ -215,6 +215,17 @@ def track_bandwidth(time, pulse_in, pulse_hold):
 # NOISE AND THRESHOLDS
 
 
+def slicer_entries(offset_mv, e_offset_mv, trim_step_mv, noise_mv):
+    """The model's slicer figures from slicer_dc_record and slicer_noise_record.
+
+    Those decks print each slicer's threshold at trim code 32: the differential input at
+    which its decision turns. The model adds its slicer offset to the slicer's input
+    (decided = y + offset + trim > 0), so a threshold enters it with the opposite sign.
+    """
+    return {"slicer_offset": [-offset_mv * 1e-3] * 4 + [-e_offset_mv * 1e-3],
+            "trim_step": trim_step_mv * 1e-3, "slicer_noise": noise_mv * 1e-3}
+
+
 def threshold_table(found, deck="slicer_eslicer", sign=0):
     """Error-slicer threshold against code for one sign, from zero at code 0."""
     pattern = re.compile(rf"^thr_{sign}_(\d+)_mv$")

@@ -150,7 +150,7 @@ class Blocks:
     th_feedthrough: float  # V/V of the input during hold, over the T/H gain
     th_pedestal: float  # V, differential, at the held output
     taps: dict  # name -> Transfer
-    slicer_offset: np.ndarray  # V, d0 d1 d2 d3 e, untrimmed
+    slicer_offset: np.ndarray  # V added to each slicer's input at trim code 32, d0 d1 d2 d3 e: its threshold's negative
     slicer_noise: float  # V rms
     trim_step: float  # V per trim code
     threshold_codes: np.ndarray

@@ -241,6 +241,27 @@ def test_threshold_table_starts_at_code_zero_for_one_sign():
         record.threshold_table({"thr_0_32_mv": 145.0, "thr_0_63_mv": 242.0})
 
 
+def test_slicer_entries_null_a_known_threshold():
+    # The decks print thresholds: +5 mV for the data slicers and +9.6 mV for the error
+    # slicer at trim code 32, with 2.5 mV a code, where a higher code moves the threshold
+    # negative. Code 34 then puts the data slicer's threshold at 0 and code 36 the error
+    # slicer's (9.6 / 2.5 rounds to 4); a swapped sign gives 30 and 28, a factor of 2 in
+    # the offset 36 and 40.
+    entries = record.slicer_entries(5.0, 9.6, 2.5, 0.3)
+    figures = blocks.synthetic(**entries)
+    codes = {"tap_pre": 0, "tap_main": 127, "tap_post": 0}
+    trims = figures.ideal_trims(codes)
+    assert [trims[f"trim_d{k}"] for k in range(4)] == [34] * 4
+    assert trims["trim_e"] == 36
+    assert figures.trim_volts(33) == pytest.approx(2.5e-3)
+    assert figures.slicer_noise == pytest.approx(0.3e-3)
+    # threshold at code 32, as the plant and the eye decide (y + offset + trim > 0)
+    assert -(figures.slicer_offset[0] + figures.trim_volts(32)) == pytest.approx(5e-3)
+    assert -(figures.slicer_offset[4] + figures.trim_volts(32)) == pytest.approx(9.6e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.synthetic(**record.slicer_entries(150.0, 9.6, 2.5, 0.3))
+
+
 # LOCKED PHASE AND WORST PICK
 
 

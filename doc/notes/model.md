@@ -29,7 +29,7 @@ Slice k samples at pi_phase[code] + clock_delay[k] + m·3.2 ns. Summer n reads s
 | th_gain, th_bandwidth | V/V, Hz | T/H gain and tracking bandwidth | 0.3 to 1.5, 0.1 to 10,000 GHz |
 | th_droop, th_feedthrough, th_pedestal | V, V/V, V | droop over 3 UI, hold feedthrough over the gain, differential pedestal | 0 to 50 mV, 0 to 0.3, ±0.1 V |
 | taps | V | summer output against held input (±0.25 V at least) for 3 or more codes | rising in input, not falling in code |
-| slicer_offset | V | untrimmed offsets of d0 to d3 and e | 5 values, ±0.1 V |
+| slicer_offset | V | what each slicer of d0 to d3 and e adds to its input at trim code 32 (decided = y + offset + trim > 0), so the negative of its threshold there | 5 values, ±0.1 V |
 | trim_step | V | trim step | 0.5 to 10 mV |
 | threshold_codes, threshold_volts | V | error-slicer threshold against code | rising, 0 to 0.5 V |
 | ctle_noise, th_noise, summer_noise, slicer_noise | V rms | CTLE input, held sample, summer output, slicer input | 0.1 uV to 30 mV |
@@ -52,7 +52,7 @@ A missing or garbled figure raises `BlockError`. The ranges are wide enough for 
 | th_droop, th_feedthrough, th_pedestal | `th_quad_hold`, which runs the circuit, stimulus and measures of `th_quad_tran` with slice 0 first opening at 0.2 ns instead of 2 ns and prints only what the record reads: droop over 3 UI referred to the input, feedthrough in dB turned into V/V, and the held output at zero input (`pedestal_mv`). All three equal those of `th_quad_tran` in every printed digit at tt, slow and fast (317.13 uV, -36.3497 dB and -0.0597 mV at tt, schematic, runs in the track-and-hold notes under Record deck) |
 | th_noise | `th_quad_noise` unchanged: held output noise with the summers as load. The model bench also prints its `th_sampled_noise_mv` and `th_output_noise_mv` for the project rows |
 | taps | the lane bench's tap transfer, -300 to +300 mV at ten codes, each code one transient over pseudo-time whose points are the operating points at each level (at tt within 9.2 uV of the 241 separate operating points it replaces, lane notes, Run time); the summer's own output at code 0 is kept in main and taken out of pre and post, so it is counted once |
-| slicer_offset, trim_step | `slicer_dc_record` on the fixture and grid of `slicer_dc`: the data slicer's offset at code 32 for d0 to d3, the error slicer's for e, and the mean trim step from codes 0 and 63 (at tt the same figures as `slicer_dc`, runs in Slicers, Record decks) |
+| slicer_offset, trim_step | `slicer_dc_record` on the fixture and grid of `slicer_dc`: the data slicer's threshold at code 32 for d0 to d3, the error slicer's for e, each with its sign turned (`lane.record.slicer_entries`), and the mean trim step from codes 0 and 63 (at tt the same figures as `slicer_dc`, runs in Slicers, Record decks) |
 | threshold_codes, threshold_volts | `slicer_eslicer_record` on the fixture and grid of `slicer_eslicer`: threshold at codes 0, 16, 32, 48 and 63 for the positive sign, less its value at code 0 (codes 0, 32 and 63 as `slicer_eslicer` at tt, and the model within 0.73 of a code step at the codes measured between) |
 | slicer_noise | `slicer_noise_record`: the decision statistics of `slicer_noise` with a 200 ps step ceiling between noise windows (at tt the same counts and figure) |
 | ctle_noise, summer_noise | `ctle_noise` unchanged (pad-referred, 1 MHz to 2 GHz), whose figure the model bench also prints as `ctle_input_noise_uv` for the project row, and `summer_noise`, the `.noise` analysis of `summer_tap` alone (output noise with main at code 127 and pre and post at 0, at the held common mode read from the real th_quad). It equals `summer_tap` in every printed digit at tt, slow and fast (0.892254 mV at tt, schematic, runs in the summer notes under Benches) in 6 CPU s against 124 s at tt |
@@ -235,6 +235,7 @@ A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). Tha
 - The first plant evaluated every sample by interpolating the pulse at each cursor and ran at 2.3e4 bits/s. Numpy's call overhead dominated at 20 samples a word, so the cursors are now tabulated per phase level and per slot, and the samples of a word come from one batched product.
 - `einsum` over a table with the channel axis last cost 150 us a word at 300 cursors. The table now keeps the cursor axis last and uses a batched matrix product (19 us).
 - A test record built from an unsigned PRBS array gave 255 for a zero symbol in `2 × bit − 1`. The replay and plant convert bits to floats before forming symbols.
+- The record took each slicer's threshold at trim code 32 as the offset that the plant and the eye add to the slicer's input, so the model's slicers sat at the opposite side of zero from the transistors' by twice their threshold. With the data slicer's threshold at +0.05 mV this moved nothing, but the error slicer's +9.6 mV at tt put its model threshold 19 mV below the transistor's, and the trim the logic found on the model was off by about 8 codes for the lane's error slicer. It showed once the data slicer was centred and its threshold at code 32 became +5 mV: the lane would have taken trims 4 codes from the transistors' zero. `lane.record.slicer_entries` now turns the sign, and `tests/test_record.py` has a known answer (a +5 mV threshold at 2.5 mV a code is nulled at code 34, and +9.6 mV for the error slicer at code 36; a swapped sign gives 30 and 28, a doubled offset 36 and 40). The runs before this change trained the lane's error slicer on the wrong side; no lane row reads the error slicer's decisions.
 - A Gaussian eye exactly at Q = 7.03 is closed at 1e-12 under the ½ P1 + ½ P0 definition, because both tails add at the threshold. The height tests therefore use eyes well inside the contour.
 
 ## Not done
