@@ -48,16 +48,16 @@ end
 * EXPECTED THRESHOLDS
 * Where each search starts at slow, tt and fast (mV, schematic, from this deck): code 32
 * itself, and the other codes less code 32, data slicer then error slicer
-compose expect_d_32 values 0.0488 0.0488 0.0488
-compose expect_e_32 values 8.7402 9.6191 10.400
-compose shift_d_31 values 2.2461 2.4414 2.5391
-compose shift_e_31 values 2.0508 2.2461 2.4414
-compose shift_d_33 values (-2.2461) (-2.4414) (-2.5391)
-compose shift_e_33 values (-2.1484) (-2.3438) (-2.4414)
-compose shift_d_0 values 65.8203 68.9453 73.2422
-compose shift_e_0 values 59.8633 65.8203 71.6797
-compose shift_d_63 values (-79.7852) (-84.1797) (-89.8438)
-compose shift_e_63 values (-71.9727) (-79.2969) (-86.6211)
+compose expect_d_32 values 4.9316 5.1269 5.3223
+compose expect_e_32 values 7.0801 7.8613 8.5449
+compose shift_d_31 values 2.2461 2.3438 2.4902
+compose shift_e_31 values 2.1484 2.3438 2.5391
+compose shift_d_33 values (-2.2461) (-2.3438) (-2.4902)
+compose shift_e_33 values (-2.1484) (-2.3438) (-2.5391)
+compose shift_d_0 values 64.9414 67.9688 72.2656
+compose shift_e_0 values 61.1328 67.6758 73.8281
+compose shift_d_63 values (-78.4180) (-82.7148) (-88.1836)
+compose shift_e_63 values (-74.6094) (-82.3242) (-89.9414)
 
 op
 let rail = v(vdd)

@@ -41,12 +41,12 @@ end
 * EXPECTED THRESHOLDS
 * Where each search starts, from slicer_dc at slow, tt and fast (mV, schematic),
 * data slicer then error slicer
-compose expect_d_32 values 0.0488 0.0488 0.0488
-compose expect_e_32 values 8.7402 9.6191 10.400
-compose expect_d_0 values 65.869 68.994 73.291
-compose expect_e_0 values 68.603 75.440 82.080
-compose expect_d_63 values (-79.736) (-84.131) (-89.795)
-compose expect_e_63 values (-63.232) (-69.678) (-76.221)
+compose expect_d_32 values 4.9316 5.1269 5.3223
+compose expect_e_32 values 7.0801 7.8613 8.5449
+compose expect_d_0 values 69.873 73.096 77.588
+compose expect_e_0 values 68.213 75.537 82.373
+compose expect_d_63 values (-73.486) (-77.588) (-82.861)
+compose expect_e_63 values (-67.529) (-74.463) (-81.397)
 
 op
 let rail = v(vdd)

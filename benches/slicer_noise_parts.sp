@@ -35,11 +35,14 @@ Rin_n src_n in_n 50
 Vnoise in_p drv_p pwl(0 0 1n 0)
 
 * DEVICE UNDER TEST
+* Trim code 34 (t5 and t1 high), the code nearest the data slicer's nominal zero:
+* its threshold at code 34 is 0.3 to 0.5 mV at tt, slow and fast (slicer_dc,
+* schematic), inside the noise levels below, where code 32 lies near +5 mV.
 Vtrim_hi trim_hi_src vss {vdd}
 Rtrim_hi trim_hi_src trim_hi 1k
 Vtrim_lo trim_lo_src vss 0
 Rtrim_lo trim_lo_src trim_lo 1k
-Xdut in_p in_n clk out_p out_n trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss slicer
+Xdut in_p in_n clk out_p out_n trim_lo trim_hi trim_lo trim_lo trim_lo trim_hi vdd vss slicer
 Xload out_p vdd vss slicer_load
 
 * LATCH SPLIT

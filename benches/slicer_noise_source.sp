@@ -18,6 +18,13 @@ let span = 0
 * came 786, 544 and 407 ps after the edge there (slicer_noise, schematic).
 compose window_ends values 904 704 604
 
+* THRESHOLD AT THE DUT'S TRIM CODE
+* At slow, tt and fast, in V differential (slicer_dc, schematic: the threshold at
+* code 32 less twice trim_step_mid_mv). The levels sit about it, so the decisions
+* spread over the fit. The fit takes the mean from the decisions, so a poor value
+* costs precision, not a bias.
+compose centres values 0.44e-3 0.44e-3 0.34e-3
+
 op
 let rail = v(vdd)
 let vcm = v(rin_n)
@@ -55,12 +62,12 @@ set step_sigma = "$&step_sigma"
 set guess = "$&guess"
 
 * INPUT LEVELS
-* Four levels of per_level decisions each, in units near the expected sigma, changed
-* mid-cycle
+* Four levels of per_level decisions each, in units near the expected sigma about the
+* expected threshold, changed mid-cycle
 let unit = $guess
 let k = 0
 while k < 4
-  let level = (k - 1.5) * unit / 2
+  let level = (k - 1.5) * unit / 2 + centres[corner] / 2
   let levels[4 * k] = 0.5n + (k * $per_level - 0.5) * 3.2n + 0.1n
   let levels[4 * k + 1] = vcm + level
   let levels[4 * k + 2] = 0.5n + ((k + 1) * $per_level - 0.5) * 3.2n

@@ -32,7 +32,7 @@ Csck3 sck3 0 20f $ slicer clock input
 * and fast (schematic). The corners are told apart by their supply, so any
 * other corner must set both parameters itself.
 .param slicer_delay = {vdd > 1.85 ? 318p : vdd < 1.75 ? 494p : 389p}
-.param eslicer_delay = {vdd > 1.85 ? 426p : vdd < 1.75 ? 699p : 537p}
+.param eslicer_delay = {vdd > 1.85 ? 441p : vdd < 1.75 ? 721p : 555p}
 .param lag0 = 0 lag1 = 0 lag2 = 0 lag3 = 0 $ sck driver delays, measured below
 
 * SLICER STAND-INS

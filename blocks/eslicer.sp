@@ -25,24 +25,25 @@ XMrd_p dp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd
 XMrd_n dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of XMrd_p
 
 * TRIM CAPACITORS
-* A unit is on (inverted, 1.95 fF) with its channel at vss and off with its channel
-* at vdd. Code c leaves 66 - c units on at dp against 32 fixed units at dn, and a
+* A unit is on (inverted, 2.16 fF) with its channel at vss and off with its channel
+* at vdd. Code c leaves 65.6 - c units on at dp against 32 fixed units at dn, and a
 * higher code moves the threshold negative. A ratio of capacitances reaches further
-* below mid-code than above it, so two extra fixed units at dp centre the range.
-XMcp0 sp0 dp sp0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ unit, Cgg 1.35 fF/um from gm/ID 1.15 and ft 59 GHz at VGS 1.8 V, L 0.15 (nfet_01v8, tt), about 2.3 mV a step and +-66 mV at slow
-XMcp1 sp1 dp sp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=2 mult=2 $ 2 units
-XMcp2 sp2 dp sp2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=4 mult=4 $ 4 units
-XMcp3 sp3 dp sp3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=8 mult=8 $ 8 units
-XMcp4 sp4 dp sp4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=16 mult=16 $ 16 units
-XMcp5 sp5 dp sp5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=32 mult=32 $ 32 units
-XMcpx vss dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=3 mult=3 $ 3 units, always on, move the range up by about 4 mV so that both ends reach 66 mV at slow
-XMcn0 sn0 dn sn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ dummy of XMcp0, off
-XMcn1 sn1 dn sn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=2 mult=2 $ dummy of XMcp1, off
-XMcn2 sn2 dn sn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=4 mult=4 $ dummy of XMcp2, off
-XMcn3 sn3 dn sn3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=8 mult=8 $ dummy of XMcp3, off
-XMcn4 sn4 dn sn4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=16 mult=16 $ dummy of XMcp4, off
-XMcn5 sn5 dn sn5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 m=32 mult=32 $ dummy of XMcp5, on
-XMcnx vdd dn vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ dummy of XMcpx, off
+* below mid-code than above it, so 1.6 extra fixed units at dp centre the range.
+XMcp0 sp0 dp sp0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit, Cgg 1.35 fF/um from gm/ID 1.15 and ft 59 GHz at VGS 1.8 V, L 0.15 (nfet_01v8, tt), about 2.0 mV a step and +-62 mV at ss, 1.71 V and -20 C, where the step is smallest
+XMcp1 sp1 dp sp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 mult=2 $ 2 units
+XMcp2 sp2 dp sp2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 mult=4 $ 4 units
+XMcp3 sp3 dp sp3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=8 mult=8 $ 8 units
+XMcp4 sp4 dp sp4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16 mult=16 $ 16 units
+XMcp5 sp5 dp sp5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=32 mult=32 $ 32 units
+XMcpx vss dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 mult=2 $ 2 units, always on, with XMcpy centre the range
+XMcpy vss dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.96 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ 0.6 of a unit, always on: both ends reach 62 mV at ss, 1.71 V and -20 C (a whole third unit leaves the negative end at 60.0 mV)
+XMcn0 sn0 dn sn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ dummy of XMcp0, off
+XMcn1 sn1 dn sn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 mult=2 $ dummy of XMcp1, off
+XMcn2 sn2 dn sn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 mult=4 $ dummy of XMcp2, off
+XMcn3 sn3 dn sn3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=8 mult=8 $ dummy of XMcp3, off
+XMcn4 sn4 dn sn4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16 mult=16 $ dummy of XMcp4, off
+XMcn5 sn5 dn sn5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=32 mult=32 $ dummy of XMcp5, on
+XMcnx vdd dn vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ dummy of XMcpx, off
 
 * TRIM DRIVERS
 * Each driver scales with its bit. A small driver lets dp drag the channel node of

@@ -26,15 +26,17 @@ XMrd_n dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd
 
 * TRIM CAPACITORS
 * A unit is on (inverted, 1.3 fF) with its channel at vss and off with its channel
-* at vdd. Code c leaves 64 - c units on at dp against 32 fixed units at dn, so
-* code 32 is balanced and a higher code moves the threshold negative.
+* at vdd. Code c leaves 65 - c units on at dp against 32 fixed units at dn, and a
+* higher code moves the threshold negative. A ratio of capacitances reaches further
+* below mid-code than above it, so a second fixed unit at dp centres the range, and
+* the nominal zero lies near code 34.
 XMcp0 sp0 dp sp0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ unit, Cgg 1.35 fF/um from gm/ID 1.15 and ft 59 GHz at VGS 1.8 V, L 0.15 (nfet_01v8, tt), about 2.4 mV a step
 XMcp1 sp1 dp sp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=2 mult=2 $ 2 units
 XMcp2 sp2 dp sp2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=4 mult=4 $ 4 units
 XMcp3 sp3 dp sp3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=8 mult=8 $ 8 units
 XMcp4 sp4 dp sp4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16 mult=16 $ 16 units
 XMcp5 sp5 dp sp5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=32 mult=32 $ 32 units
-XMcpx vss dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ unit, always on, centres code 32
+XMcpx vss dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=2 mult=2 $ 2 units, always on, so that both ends reach 62 mV at ss, 1.71 V and -20 C, where the step is smallest
 XMcn0 sn0 dn sn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ dummy of XMcp0, off
 XMcn1 sn1 dn sn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=2 mult=2 $ dummy of XMcp1, off
 XMcn2 sn2 dn sn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=4 mult=4 $ dummy of XMcp2, off

@@ -4,9 +4,9 @@
 
 Both cells are StrongARM comparators that fire on the rising edge of their CMOS clock. The input pair is nfet_01v8_lvt (W 6 um, L 0.25 um) at the summer's 1.1 to 1.45 V output common mode, with an 8 um clocked tail. Half-width dummies of the input pair, each with its gate on one input and its channel on the other side's integration node, cancel the differential part of the kickback. The latch outputs (xp, xn) go through two inverters into an SR latch of NAND gates, so out_p and out_n hold the decision until the next rising edge.
 
-The offset trim is capacitive. Binary-weighted MOS capacitors (nfet_01v8, L 0.15 um) sit on the integration node dp, and 32 fixed units sit on dn. A unit is on when its channel is driven to vss and off when it is driven to vdd. The step is a ratio of capacitances on the slicer's own integration nodes, which moves with the pair's current rather than with a fixed current.
+The offset trim is capacitive. Binary-weighted MOS capacitors (nfet_01v8, L 0.15 um) sit on the integration node dp with two fixed units, and 32 fixed units sit on dn. A unit is on when its channel is driven to vss and off when it is driven to vdd. The step is a ratio of capacitances on the slicer's own integration nodes, which moves with the pair's current rather than with a fixed current.
 
-The error slicer (eslicer) has the same core and trim, with larger trim units (1.45 um against 0.95 um) because its integration nodes carry more load, and three fixed units on dp where the data slicer has one. Its threshold comes from 63 binary-weighted units of nfet_01v8_lvt (W 0.42 um, L 1 um) beside the input pair, each in series with a switch to the tail node. The units are biased at the input common mode (vcm_in), which a 50 kohm res_xhigh_po divider takes from in_p and in_n and a 1.9 pF MOS capacitor holds. For a positive threshold (ds low) the selected units add current at dn, and for a negative one at dp.
+The error slicer (eslicer) has the same core and trim, with larger trim units (1.6 um against 0.95 um) because its integration nodes carry more load, and 2.6 fixed units on dp (two units and one of 0.96 um) where the data slicer has two. Its threshold comes from 63 binary-weighted units of nfet_01v8_lvt (W 0.42 um, L 1 um) beside the input pair, each in series with a switch to the tail node. The units are biased at the input common mode (vcm_in), which a 50 kohm res_xhigh_po divider takes from in_p and in_n and a 1.9 pF MOS capacitor holds. For a positive threshold (ds low) the selected units add current at dn, and for a negative one at dp.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -19,9 +19,9 @@ The error slicer (eslicer) has the same core and trim, with larger trim units (1
 
 ## Codes
 
-A higher trim code moves the switching threshold negative, which has the effect of adding a positive voltage at the input. During the trim search a bit is kept when out_p stays low at zero input, and dropped when out_p goes high. Code 32 is the nominal zero of the data slicer. In the error slicer code c leaves 66 - c units on at dp against 32 at dn, so its nominal zero lies near code 36. The step is not uniform, because the trim is a ratio of capacitances (finer at low codes than at high ones). A ratio also reaches further below mid-code than above it, which is why the error slicer carries two extra fixed units on dp.
+A higher trim code moves the switching threshold negative, which has the effect of adding a positive voltage at the input. During the trim search a bit is kept when out_p stays low at zero input, and dropped when out_p goes high. In the data slicer code c leaves 65 - c units on at dp against 32 at dn, so its nominal zero lies near code 34 (+5.1 mV at code 32 at tt). In the error slicer code c leaves 65.6 - c units on at dp, so its nominal zero lies near code 35 (+7.9 mV at code 32). The step is not uniform, because the trim is a ratio of capacitances (finer at low codes than at high ones). A ratio also reaches further below mid-code than above it, which is why both slicers carry extra fixed units on dp, sized so that both ends of the range reach 62 mV at ss, 1.71 V and -20 C, where the step is smallest (Trim range at the crossed corners).
 
-The threshold DAC adds to the slicer's offset at its trim code, so at d = 0 `slicer_eslicer` (trim code 32) reads +9 to +11 mV. The threshold is compressive against the code, with steps of 3.5 to 5.5 mV at low codes and 2 to 3.5 mV near the top.
+The threshold DAC adds to the slicer's offset at its trim code, so at d = 0 `slicer_eslicer` (trim code 32) reads +7 to +9 mV. The threshold is compressive against the code, with steps of 3.5 to 5.5 mV at low codes and 2 to 3.5 mV near the top.
 
 ## Kickback
 
@@ -79,50 +79,50 @@ That bench costs 7 to 14 times as much, and with this fixture it cannot come bac
 
 ## Noise
 
-The input noise is found from decision statistics in `slicer_noise`. A replica of the input pair and tail, with the tail switch on and the integration nodes held near 1.2 V by kit resistors, gives the input-referred density in a .noise run (mean of 1 to 20 GHz). ngspice adds no device noise in transient, so a PWL source in series with in_p carries that density to the gate behind a 50 ohm source. Its values are seeded Gaussian samples 10 ps apart with sigma sqrt(S / (2 x 10 ps)), joined by straight lines, from 96 ps before each clock edge to 904 ps after it, and zero in between. Every latch must have split by 1.2 V at the end of its window, or the run fails. The data slicer then decides 50 times at each of four levels near its expected sigma, and a straight line through the probits of the levels that are neither all zeros nor all ones gives sigma (its inverse slope) and the offset. With 200 decisions the figure is good to about 15 %.
+The input noise is found from decision statistics in `slicer_noise`. A replica of the input pair and tail, with the tail switch on and the integration nodes held near 1.2 V by kit resistors, gives the input-referred density in a .noise run (mean of 1 to 20 GHz). ngspice adds no device noise in transient, so a PWL source in series with in_p carries that density to the gate behind a 50 ohm source. Its values are seeded Gaussian samples 10 ps apart with sigma sqrt(S / (2 x 10 ps)), joined by straight lines, from 96 ps before each clock edge to 904 ps after it, and zero in between. Every latch must have split by 1.2 V at the end of its window, or the run fails. The data slicer, at trim code 34 next to its nominal zero, then decides 50 times at each of four levels near its expected sigma about its expected threshold there (0.44, 0.44 and 0.34 mV at slow, tt and fast, from `slicer_dc`), and a straight line through the probits of the levels that are neither all zeros nor all ones gives sigma (its inverse slope) and the offset. With 200 decisions the figure is good to about 15 %.
 
 The source stands in for the input pair's thermal noise only. The replica's load resistors add about a quarter to the density, and kT/C of the precharged nodes and the latch's own noise are not in it.
 
 ## Results
 
-Schematic, from `signoff sim` on the benches named. Delay is from clk to out_p or out_n at half supply for an input 10 mV beyond the slicer's own threshold at code 32, the worse of the two edges. The trim ranges are the thresholds at codes 0 and 63 referred to zero input, which are the largest offsets the trim can null. Offsets are taken at code 32, which in the error slicer is no longer its zero.
+Schematic, from `signoff sim` on the benches named, on the working tree of 834903c with the trim change (the runs of Trim range at the crossed corners). Delay is from clk to out_p or out_n at half supply for an input 10 mV beyond the slicer's own threshold at code 32, the worse of the two edges. The trim ranges are the thresholds at codes 0 and 63 referred to zero input, which are the largest offsets the trim can null. Offsets are taken at code 32, which is no longer the zero of either slicer.
 
 | slicer_dc figure | tt | slow | fast |
 |---|---|---|---|
-| offset_mv | 0.05 | 0.05 | 0.05 |
-| trim_step_mv (mean over the range) | 2.43 | 2.31 | 2.59 |
-| trim_range_low_mv, trim_range_high_mv | -84.1, +69.0 | -79.7, +65.9 | -89.8, +73.3 |
-| delay_ps | 389 | 494 | 318 |
-| e_offset_mv | 9.62 | 8.74 | 10.40 |
-| e_trim_step_mv | 2.30 | 2.09 | 2.51 |
-| e_trim_range_low_mv, e_trim_range_high_mv | -69.7, +75.4 | -63.2, +68.6 | -76.2, +82.1 |
-| e_delay_ps | 537 | 699 | 426 |
+| offset_mv | 5.13 | 4.93 | 5.32 |
+| trim_step_mv (mean over the range) | 2.39 | 2.28 | 2.55 |
+| trim_range_low_mv, trim_range_high_mv | -77.6, +73.1 | -73.5, +69.9 | -82.9, +77.6 |
+| delay_ps | 390 | 495 | 319 |
+| e_offset_mv | 7.86 | 7.08 | 8.54 |
+| e_trim_step_mv | 2.38 | 2.15 | 2.60 |
+| e_trim_range_low_mv, e_trim_range_high_mv | -74.5, +75.5 | -67.5, +68.2 | -81.4, +82.4 |
+| e_delay_ps | 555 | 721 | 441 |
 
 | slicer_eslicer figure | tt | slow | fast |
 |---|---|---|---|
-| thr_top_pos_mv (code 63, ds low) | 242.1 | 199.0 | 286.0 |
-| thr_top_neg_mv (code 63, ds high, magnitude) | 219.4 | 179.2 | 260.1 |
-| threshold at code 32, ds low | 144.9 | 117.3 | 173.8 |
-| thr_step_mv (mean) | 3.69 | 3.02 | 4.37 |
+| thr_top_pos_mv (code 63, ds low) | 244.1 | 200.6 | 288.5 |
+| thr_top_neg_mv (code 63, ds high, magnitude) | 225.2 | 184.4 | 267.0 |
+| threshold at code 32, ds low | 145.2 | 117.4 | 174.1 |
+| thr_step_mv (mean) | 3.75 | 3.07 | 4.44 |
 
 | slicer_kick figure | tt | slow | fast |
 |---|---|---|---|
-| kick_cm_mv, data slicer alone | 65.8 | 51.6 | 76.9 |
-| kick_diff_mv, data slicer alone | 2.4 | 1.6 | 2.2 |
-| kick_sum0_cm_mv, data and error slicer | 97.0 | 72.3 | 120.1 |
-| kick_sum0_diff_mv, data and error slicer | 2.2 | 1.5 | 2.4 |
+| kick_cm_mv, data slicer alone | 73.1 | 61.5 | 82.7 |
+| kick_diff_mv, data slicer alone | 3.1 | 2.2 | 3.2 |
+| kick_sum0_cm_mv, data and error slicer | 103.7 | 83.5 | 124.2 |
+| kick_sum0_diff_mv, data and error slicer | 2.5 | 1.6 | 3.1 |
 
 | slicer_noise figure | tt | slow | fast |
 |---|---|---|---|
 | input_stage_density_nv (nV/rtHz) | 5.75 | 7.56 | 5.19 |
-| noise_mv | 0.32 | 0.35 | 0.35 |
-| noise_offset_mv | 0.05 | 0.03 | 0.12 |
+| noise_mv | 0.32 | 0.36 | 0.38 |
+| noise_offset_mv (at trim code 34) | -0.09 | -0.14 | 0.19 |
 
 The `slicer` bench trims one data slicer and the error slicer (threshold code 0) by the sequencer's binary search at zero input, then finds the residual offset by bisection to 0.1 mV within +-12.8 mV. A residual beyond that window reads 12.75 mV, which already fails the 12 mV limit. It does this at 27 C, trims at -20 C and measures at 95 C, and trims at 95 C and measures at -20 C. The temperature is changed inside the deck with `option temp`. Each decision is one clock edge from the precharged operating point and is read once both slicers have decided. A decision still open 1.2 ns after the edge fails the run. A residual search that can no longer change the sample's worst residual stops early (see Bench run time).
 
 | slicer bench, tt, 30 samples | Value |
 |---|---|
-| offset_trimmed_mv, worst sample | 4.15 (error slicer, trimmed at -20 C, measured at 95 C) |
+| offset_trimmed_mv, worst sample | 4.35 (sample 29, error slicer, trimmed at -20 C, measured at 95 C) |
 | offset_trimmed_mv, best sample | 1.05 |
 
 ## Bench run time
@@ -252,16 +252,41 @@ The resolution of noise_mv is statistical. In 20,000 simulated fits of 50 decisi
 
 The two threshold record decks run 6 and 10 transients where the full decks run 33 and 42. At slow and fast `slicer_eslicer_record` started from guessed thresholds at codes 16 and 48 and took 16 decisions. With the starts since set from those runs it took 10 (22.7 and 22.0 CPU s, `new2_slow` and `new2_fast`). The 50 CPU s aimed at is not reached, because of the noise deck. Its 200 decisions cost about 0.35 CPU s each, nearly all in the noise windows, where every 10 ps noise point is a breakpoint that ngspice follows with four or five time points.
 
+## Trim range at the crossed corners
+
+The architecture asks for at least ±60 mV of trim in 6 bits. At the crossing of slow transistors and cold (ss, 1.71 V, -20 C, passives high) the data slicer's trim reached +58.9 mV at code 0 and the error slicer's -58.3 mV at code 63 (`slicer_dc` at that crossing on commit 834903c, crossed-corner notes), because cold slow devices give the smallest step (2.07 mV for the data slicer against 2.43 mV at tt). The data slicer's range was lopsided (+69.0, -84.1 mV at tt), and the error slicer's had too little span there (120.8 mV from end to end).
+
+We tried the fixed units on dp and the width of the error slicer's units, each variant once with `slicer_dc` at that crossing and at slow, on copies of the tree (schematic, own configuration from `benches/crossed_config.py`). Ends at ss, 1.71 V, -20 C:
+
+| Variant | Data slicer fixed units on dp | Data +, - (mV) | Error unit W, fixed units on dp | Error +, - (mV) | Error delay at slow |
+|---|---|---|---|---|---|
+| before | 1 | **58.9**, 71.2 | 1.45 um, 3 | 62.5, **58.3** | 699 ps |
+| 1 | 3 | 66.1, 60.1 | 1.45 um, 2 | **59.3**, 63.4 | 698 ps |
+| 2 | 2 | 62.5, 65.7 | 1.6 um, 3 | 63.2, 60.0 | 722 ps |
+| 3 | 4 | 69.6, **54.7** | 1.6 um, 4 | 66.5, **54.8** | 724 ps |
+| 4 | 3 | 66.1, 60.1 | 1.75 um, 3 | 63.2, 61.5 | 743 ps |
+| 5 | 3 | 66.1, 60.1 | 1.75 um, 4 | 66.4, **56.0** | 746 ps |
+| 6 | 2 and one of 0.42 um | 64.1, 63.2 | 1.6 um, 2 and one of 0.96 um | 62.0, 62.3 | 721 ps |
+| 7 | 2 | 62.5, 65.7 | 1.75 um, 2 and one of 1.4 um | 62.6, 62.6 | 743 ps |
+| 8 | 2 | 62.5, 65.7 | 1.9 um, 3 | 62.6, 62.5 | not read |
+
+A fixed unit moves both ends the same way, by about +3.5 mV at code 0 and -5.5 mV at code 63 for the data slicer. Wider error-slicer units widen the span by less than their width, because they also load dp: 1.6 um gave 2 % more span than 1.45 um, 1.75 um 3 %, and each cost about 20 ps of delay at slow. We kept the data slicer with two fixed units (variant 2, the simpler of the two within 0.7 mV) and the error slicer of variant 6: 1.6 um units and 2.6 fixed units, both ends 62 mV at the crossing for 21 ps of delay at slow. The figures after the change are under Results; at the four crossings the least end is 62.0 mV (crossed-corner notes).
+
+The nominal zero of both slicers moved off code 32 (to near 34 and 35), so `slicer_noise` now runs the data slicer at code 34, where its threshold is 0.3 to 0.5 mV. At code 32 all 200 decisions came out low at tt, slow and fast ("fewer than two levels between all zeros and all ones"). At code 34 with the levels about zero the decisions at tt were 2, 3, 13 and 25 ones of 50 and the fit read 0.47 mV; with the levels about the expected threshold they are 8, 21, 36 and 48, and the fit reads 0.32 mV as before the change.
+
+The project rows `slicer_trim_pos_cold`, `slicer_trim_neg_cold`, `eslicer_trim_pos_cold` and `eslicer_trim_neg_cold` now hold all four ends at the slow corner moved to -20 C, which is that crossing, and cost one more `slicer_dc` run (20 to 60 CPU s).
+
 ## Problems met
 
 - **Trim by current steering.** The first trim used binary devices from dp and dn to the tail with their gates on the code bits. With a gate at vdd even a long 0.42 um unit carries about as much current as the input device, so the range came out at +-200 mV. Long units (L 3 um) put hundreds of fF on the tail node and the integration nodes did not precharge. The trim was moved to capacitors on the integration nodes.
-- **Narrow-width bins.** Binary units made as W 0.42 um times 2^k with nf = 2^k land a hair under the 0.42 um bin edge (6.72 / 16 in floating point), and ngspice stops with "Pclm is not positive". The same stop appears for nfet_01v8_lvt at L 0.15 um with fingers near 1 to 1.7 um at fast, and for nfet_01v8 at W 6 um nf 2 or 3 at fast. Units are now instances with m = 2^k, and every device size was checked in an operating point at tt, slow and fast (the 1.45 um error-slicer unit too).
+- **Narrow-width bins.** Binary units made as W 0.42 um times 2^k with nf = 2^k land a hair under the 0.42 um bin edge (6.72 / 16 in floating point), and ngspice stops with "Pclm is not positive". The same stop appears for nfet_01v8_lvt at L 0.15 um with fingers near 1 to 1.7 um at fast, and for nfet_01v8 at W 6 um nf 2 or 3 at fast. Units are now instances with m = 2^k, and every device size was checked in an operating point at tt, slow and fast (the 1.6 um and 0.96 um error-slicer units in `slicer_dc` at the three corners and the four crossings).
 - **Hysteresis from the SR latch.** With xp and xn driving the NAND inputs directly, the NAND input capacitance depended on the last decision and the threshold moved by +-21 mV with the previous bit. Two inverters now isolate the latch.
 - **Driver bootstrapping.** With one small driver per trim bit, dp dragged the channel node of the 32-unit bit along, and the threshold stepped the wrong way between codes 31 and 32. The drivers now scale with their bit.
 - **Incomplete precharge.** With 1 um precharge devices on dp and dn, the eslicer's integration nodes were still 0.1 to 0.3 V below vdd at the next edge. They are now 4 um.
 - **Capacitive threshold.** A threshold bank of switched capacitors gave 92 to 157 mV at code 63 and slowed the error slicer to 920 ps at slow, because the bank loads the integration nodes at every code. Current units replaced it.
 - **Common-mode droop.** Without the 1.9 pF capacitor on vcm_in, the switched units pulled vcm_in down through their Cgs as the tail fell, and code 63 gave a smaller threshold (85 mV) than code 32 (90 mV).
 - **Error-slicer trim range.** With 1.3 um units the trim reached only +60.1 mV above mid-code at slow. Wider units (1.45 um) gave +61.7 mV, because the larger array also loads dp and the ratio compresses. Two extra fixed units on dp then moved the whole range up by about two steps.
+- **Trim range cold and slow.** Both slicers missed 60 mV by 1.1 and 1.7 mV at ss, 1.71 V and -20 C, a crossing that no locked corner holds. Fixed by re-centring both ranges and widening the error slicer's units (Trim range at the crossed corners).
 - **Kickback understated.** Behind 700 ohm per side and a 50 um route the differential kick read 1.9 mV, and the common-mode part was not measured at all. On the real summer the common mode moves 66 to 97 mV (see Kickback).
 - **Noise source and clock edge.** A trrandom source whose step instants fell on the clock's breakpoint stopped the transient with "timestep too small". A 4 ps delay on the noise source avoided it, and the PWL noise points keep the same 4 ps offset from the clock's breakpoints.
 - **Trim code lost before the residual search.** Once the `slicer` bench set its codes with `alter` instead of `alterparam`, the residual search ran at the code of the last trial decision rather than the trimmed one, and sample 1 read -0.85 mV instead of 1.75 mV. The deck now writes the trimmed codes before the residual search.
