@@ -20,30 +20,30 @@ Every leaf is a hand-written SPICE subcircuit under `blocks/`, sized from the gm
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit f54831a on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners, the same figures as the runs of a303219 and 5ea20bb), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
+Every figure is from the schematic (no block is drawn yet) and from ngspice with the SKY130 models, in the `.ci/run` of commit a7778bd on a clean clone (`signoff run signoff/rx.toml`, each bench at tt, slow and fast unless a row names fewer corners), except where a row names an earlier run. The transistor lane adds no noise, so its bit count proves no low error rate. The model's figures are estimates with 5 ps rms random jitter, ±100 ppm and 1 mV rms input noise. Missed figures are in bold, and each stands in `signoff/pending` with its reason. Instants and eye edges are given from the held pulse's peak, where each bit is due, or against the lane's mean sampling instant.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | PRBS7 bit errors, pad to word, aggressor on, window after 94 bits of channel history, codes from the logic | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| Eye height, worst of the four summer outputs at their slicer clock edges | 212 mV | 157 mV | 202 mV | `lane` |
-| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 206 mV, 2.9 % | 159 mV, 1.4 % | 200 mV, 0.9 % | `lane` (model and transistors) |
-| Lane's mean sampling instant from the held pulse's peak, measured and as the model's phase table and clock delay give it | -30.9, -29.5 ps | -13.9, -22.6 ps | -15.5, -16.7 ps | `lane` (schematic and model) |
-| Model's instant against the lane's, worst slice (at most 25 ps) | 2.0 ps | 10.3 ps | 2.3 ps | `lane` (model and schematic) |
-| Lane's eye on its held samples against a shift of every instant, left and right edge | -339, +312 ps | -323, +319 ps | -374, +278 ps | `lane` |
-| Model's eye with no noise or jitter at its own instants, same edges against the lane's mean instant | -323, +326 ps | -321, +323 ps | -351, +300 ps | `lane` (model) |
-| Model's eye edges against the lane's, larger distance (at most 0.05 UI) | 0.020 UI | 0.004 UI | 0.030 UI | `lane` (model and schematic) |
-| Lane's instant less its eye's middle, signed (late is positive) | +13.6 ps | +2.0 ps | +48.0 ps | `lane` |
-| Eye centre against the mean sampling instant (at most 50 ps) | 13.6 ps | 2.0 ps | 48.0 ps | `lane` |
+| Eye height, worst of the four summer outputs at their slicer clock edges | 221 mV | 154 mV | 203 mV | `lane` |
+| Model replay of the lane's window, and its error against the transistors (at most 20 %) | 215 mV, 2.8 % | 157 mV, 1.8 % | 200 mV, 1.6 % | `lane` (model and transistors) |
+| Lane's mean sampling instant from the held pulse's peak, measured and as the model's phase table and clock delay give it | -7.2, -4.5 ps | -13.9, -22.6 ps | -15.6, -16.7 ps | `lane` (schematic and model) |
+| Model's instant against the lane's, worst slice (at most 25 ps) | 3.2 ps | 10.3 ps | 2.1 ps | `lane` (model and schematic) |
+| Lane's eye on its held samples against a shift of every instant, left and right edge | -357, +293 ps | -319, +324 ps | -372, +282 ps | `lane` |
+| Model's eye with no noise or jitter at its own instants, same edges against the lane's mean instant | -345, +303 ps | -316, +327 ps | -351, +300 ps | `lane` (model) |
+| Model's eye edges against the lane's, larger distance (at most 0.05 UI) | 0.015 UI | 0.004 UI | 0.026 UI | `lane` (model and schematic) |
+| Lane's instant less its eye's middle, signed (late is positive) | +31.9 ps | -2.6 ps | +45.4 ps | `lane` |
+| Eye centre against the mean sampling instant (at most 50 ps) | 31.9 ps | 2.6 ps | 45.4 ps | `lane` |
 | Eye width on the held samples | 0.81 UI | 0.80 UI | 0.82 UI | `lane` |
-| Summer output common-mode drift across the window (at most 3 mV) | 1.74 mV | 1.54 mV | 1.45 mV | `lane` |
+| Summer output common-mode drift across the window (at most 3 mV) | 1.69 mV | 1.59 mV | 1.45 mV | `lane` |
 | Energy of the analog lane with interpolator and clock buffers | 25.7 pJ/bit | 23.1 pJ/bit | 28.8 pJ/bit | `lane` (row at tt) |
-| Codes the logic found on the model (pi, pre, main, post, thr) | 113, -16, 98, -48, -32 | 2, -17, 58, -37, +31 | 127, -17, 127, -49, +23 | `lane` |
+| Codes the logic found on the model (pi, pre, main, post, thr; data and error trims) | 114, -18, 101, -48, +31; 34, 35 | 2, -21, 60, -34, +31; 34, 35 | 127, -16, 127, -48, +23; 34, 35 | `lane` |
 | Bits the lane simulates (at most 230), from bit 48 of the pattern on the trace's pads | 228 | 228 | 228 | `lane` |
-| Block record cost, lane bench and model bench | 259, 247 CPU s | 278, 270 CPU s | 247, 248 CPU s | `lane`, `model` |
-| Lane simulation cost, operating point and transient (the CI budget allows 6 CPU minutes) | **3.9 CPU s a bit, 14.6 CPU min** | **3.7 CPU s a bit, 14.0 CPU min** | **4.3 CPU s a bit, 16.4 CPU min** | `lane` |
-| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.264 UI | 0.243 UI | 0.260 UI | `model` (model) |
-| Locked phase at 0 ppm from the held pulse's peak | -29.5 ps | -27.7 ps | -10.5 ps | `model` (model) |
-| Model eye at the locked phase, trained and with pre and post at zero | 159, 123 mV | 119, 88 mV | 150, 117 mV | `model` (model) |
+| Block record cost, lane bench and model bench | 118, 108 CPU s | 128, 122 CPU s | 116, 111 CPU s | `lane`, `model` |
+| Lane simulation cost, operating point and transient (the CI budget allows 2 CPU s a bit and 6 CPU minutes) | **1.87 CPU s a bit, 7.1 CPU min** | **1.81 CPU s a bit, 6.9 CPU min** | **2.16 CPU s a bit, 8.2 CPU min** | `lane` |
+| Horizontal margin at 1e-12 from the locked phase, worst of ±100 ppm (at least 0.2 UI) | 0.270 UI | 0.261 UI | 0.257 UI | `model` (model) |
+| Locked phase at 0 ppm from the held pulse's peak | -8.4 ps | -18.0 ps | -14.1 ps | `model` (model) |
+| Model eye at the locked phase, trained and with pre and post at zero | 165, 125 mV | 119, 90 mV | 149, 117 mV | `model` (model) |
 | Channel SDD21 and FEXT at 625 MHz | -15.98 dB, -30.03 dB | same | same | `channel_ac` |
 | Termination, differential | 100.1 ohm | 116.6 ohm | 84.9 ohm | `rx_term_dc` |
 | CTLE peaking and peak frequency | 9.0 dB at 630 MHz | 8.9 dB at 503 MHz | 8.8 dB at 788 MHz | `ctle_ac` |
@@ -59,18 +59,22 @@ Every figure is from the schematic (no block is drawn yet) and from ngspice with
 | Summer linearity, worst tap over ±300 mV held input (at most 5 %) | **36.5 %** | **30.4 %** | **42.0 %** | `summer_tap` |
 | Tap DAC settling after the tails leave triode (at most 60 ns) | 42 ns | 50 ns | 37 ns | `tapdac_settle` |
 | Tap DAC worst DNL, 30 mismatch samples at tt, at the 20 and 30 uA references | 0.53 LSB, monotonic | | | `tapdac` |
-| Slicer offset after trim, 30 mismatch samples at tt, trimmed cold and measured hot and the reverse | 4.15 mV | | | `slicer` |
-| Slicer input noise | 0.32 mV | 0.35 mV | 0.35 mV | `slicer_noise` |
+| Slicer offset after trim, 30 mismatch samples at tt, trimmed cold and measured hot and the reverse | 4.35 mV | | | `slicer` |
+| Slicer trim range, data then error slicer, least of both ends (at least 60 mV) | 73.1, 74.5 mV | 69.9, 67.5 mV | 77.6, 81.4 mV | `slicer_dc` |
+| The same at ss, 1.71 V and -20 C, the slow corner moved to -20 C (at least 60 mV) | | 62.5, 62.0 mV | | `slicer_dc` (rows at slow, -20 C) |
+| Slicer input noise | 0.32 mV | 0.36 mV | 0.38 mV | `slicer_noise` |
 | Slicer kickback on the real summer output (at most 5 mV) | **104 mV** | **84 mV** | **124 mV** | `slicer_kick` |
 | Slicer clock to the next track opening (at least 100 ps) | | | 206 ps | `track_guard` |
 | Interpolator DNL, INL (each at most 0.5 LSB) | 0.17, 0.48 LSB | 0.46, **0.90 LSB** | 0.22, **0.92 LSB** | `pi_phase` |
 | Interpolator I to Q spacing error (at most 3 ps) | 2.5 ps | **6.8 ps** | 0.97 ps | `pi_phase` |
 | Word map, serial bit i at word bit i | 0 wrong bits | 0 wrong bits | 0 wrong bits | `wordmap` |
-| Load-register droop in a word at 95 C | 4.3 mV | 9.8 mV | 10.6 mV | `wordmap` |
+| Load-register droop in a word at 95 C | 4.1 mV | 9.8 mV | 10.6 mV | `wordmap` |
 | Logic bench around the plant (synthetic record) | **2 failed checks** in 12 cases | | | `logic` |
 | Output bits unknown after reset, Icarus | 0 | | | `reset` |
 
 The logic bench's plant still runs on a synthetic single-pole record rather than on figures from block simulations. Its two misses are listed cases of the training loops: the half-skin channel of DR15, and the permuted word map, where the logic fails in trim before the acquire failure that the case asks for. The notes in `doc/notes/` give the figures of every bench and what was not run, and `doc/design_review.rst` the status of every review finding.
+
+Beside the locked corners, each block's shortest bench and both interpolator benches ran once outside CI at four crossings of the specification's ranges (ss at 1.71 V and -20 C; ff at 1.71 V and 95 C with the passives low; ss at 1.71 V and 95 C with the passives low; ff at 1.89 V and -20 C with the passives high), on commit 834903c (schematic, `doc/notes/corners.md`). No block stopped working. The slicer trims missed 60 mV at ss and -20 C and were mended, and rows at the slow corner moved to -20 C now hold them. The summer's main-tap gain (**1.345** and **1.326** against 1.5 at the two crossings with the passives low at 1.71 V and 95 C), th_quad's held error (**1.01 %** at ss with the passives low) and the interpolator's INL and I to Q spacing with the passives high stand in `signoff/pending` (`crossed_summer`, `crossed_th_quad`, `crossed_pi`).
 
 ![Summer outputs at the slicer clocks, transistor lane at tt](doc/lane_eye.png)
 
@@ -82,27 +86,27 @@ The bathtub is the model's estimate at tt in the same `.ci/run`, on the record t
 
 ## CI time
 
-Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of f54831a on a clean clone (8 cores, a load of about 8) the sign-off runs took 244 CPU minutes and the whole run 47 minutes of wall time, against the 200 CPU minutes that a 2-core CI machine allows with the flow and the quad counted. Items over their ceilings are in bold, and the total stands in `signoff/pending` (`ci_cpu_budget`). In the `.ci/run` of 5ea20bb on a clean clone (8 cores) the same benches printed the same figures in 95 CPU minutes of sign-off runs, 116 with the flow and the quad, with every item within its ceiling (lane bench 29.5), and the whole run took 17 minutes of wall time. Every item counted 2.3 to 2.9 times less CPU than in the run of f54831a, so the count depends on the machine, and the table keeps the slower run until a 2-core CI machine's own count is known.
+Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of a7778bd on a clean clone (8 cores) the sign-off runs took 99.8 CPU minutes, 120.8 with the flow and the quad counted at their ceiling, against the 200 CPU minutes that a 2-core CI machine allows, and the whole run 18 minutes of wall time. Every item is within its ceiling. The `.ci/run` of f54831a, with the benches of that time and the same figures as the later run of 5ea20bb, counted 2.3 to 2.9 times more CPU for every item (244 CPU minutes, 47 minutes of wall time on 8 cores at a load of about 8), so the count depends on the machine, and the total stands in `signoff/pending` (`ci_cpu_budget`) until a 2-core CI machine's own count is known.
 
-| Item, CPU minutes over tt, slow and fast | Run | Ceiling |
-|---|---|---|
-| model bench | 21.7 | 24 |
-| lane bench | **68.7** | 33 |
-| hmargin fault (three model benches) | 15.5 | 24 |
-| the record's block decks in their own benches (th_quad_tran, th_quad_noise, ctle_noise, summer_tap, slicer_dc, slicer_eslicer, slicer_noise) | **22.5** | 12 |
-| pi_phase | **30.6** | 15 |
-| pi_step | **15.6** | 9 |
-| thskew | **13.9** | 9 |
-| wordmap | **9.7** | 6 |
-| slicer and tapdac mismatch runs | **13.3** | 12 |
-| every other block bench | **24.4** | 15 |
-| logic bench and the logic fault | 7.3 | 12 |
-| reset bench and the ctle fault | 0.1 | 1 |
-| signoff's own processes and the posts | 1.1 | |
-| flow and the quad's configuration, not built, at their ceiling | 21 | 21 |
-| total | **265.3** | 200 |
+| Item, CPU minutes over tt, slow and fast | a7778bd | f54831a | Ceiling |
+|---|---|---|---|
+| model bench | 9.3 | 21.7 | 24 |
+| lane bench | 31.7 | **68.7** | 33 |
+| hmargin fault (three model benches) | 7.5 | 15.5 | 24 |
+| the record's block decks in their own benches (th_quad_tran, th_quad_noise, ctle_noise, summer_tap, slicer_dc, slicer_eslicer, slicer_noise) | 9.6 | **22.5** | 12 |
+| pi_phase | 10.4 | **30.6** | 15 |
+| pi_step | 5.4 | **15.6** | 9 |
+| thskew | 5.3 | **13.9** | 9 |
+| wordmap | 3.3 | **9.7** | 6 |
+| slicer and tapdac mismatch runs | 5.0 | **13.3** | 12 |
+| every other block bench | 9.1 | **24.4** | 15 |
+| logic bench and the logic fault | 2.7 | 7.3 | 12 |
+| reset bench and the ctle fault | 0.0 | 0.1 | 1 |
+| signoff's own processes and the posts | 0.5 | 1.1 | |
+| flow and the quad's configuration, not built, at their ceiling | 21 | 21 | 21 |
+| total | 120.8 | **265.3** | 200 |
 
-The lane costs 3.7 to 4.3 CPU s a simulated bit, about what it cost before, over 228 bits instead of 301 (lane notes, The cost of a simulated bit). The cuts to pi_phase, pi_step, thskew and wordmap took out what no measurement read and left their costs within a few per cent, because nearly all they simulate is read or is settling at slow (pi, th_quad and deser notes). The slicer benches and track_guard, ctle_tran and div5_start came down by a fifth to a half.
+The lane costs 1.81 to 2.16 CPU s a simulated bit over its 228 bits in the run of a7778bd, and 3.7 to 4.3 in that of f54831a (lane notes, The cost of a simulated bit), against the 2 CPU s and 6 CPU minutes a corner of `lane_speed`. The lane bench sits 1.3 CPU minutes under its ceiling in the faster run. The cuts to pi_phase, pi_step, thskew and wordmap took out what no measurement read and left their costs within a few per cent, because nearly all they simulate is read or is settling at slow (pi, th_quad and deser notes). The slicer benches and track_guard, ctle_tran and div5_start came down by a fifth to a half.
 
 ## Set-up and use
 
@@ -119,13 +123,14 @@ make test        # the unit tests, about 3 CPU minutes
 | Command | What it does | CPU minutes | Exit status |
 |---|---|---|---|
 | `make test` | the unit tests | about 3 | non-zero when a test fails |
-| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/`, `signoff/pending`, and the CPU minutes of every item of the CI budget | about 250, 47 minutes on 8 cores | non-zero when `signoff run` ends in `SIGNOFF FAIL` or `ERROR`, or when a run's CPU cannot be counted; an item over its ceiling is marked and does not fail it |
-| `make lane` | the lane bench at tt: its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle | about 22 | non-zero when a row that the lane prints is missed, as `signoff sim` does |
-| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table | about 8 | non-zero while the `resume` row it prints is not measured |
+| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/`, `signoff/pending`, and the CPU minutes of every item of the CI budget | about 100 to 250 by the machine, 18 to 47 minutes on 8 cores | non-zero when `signoff run` ends in `SIGNOFF FAIL` or `ERROR`, or when a run's CPU cannot be counted; an item over its ceiling is marked and does not fail it |
+| `make lane` | the lane bench at tt: its figures, then its measured and predicted instants, its eye edges and its signed offset from the eye's middle | about 10 to 22 by the machine | non-zero when a row that the lane prints is missed, as `signoff sim` does |
+| `make model` | the model bench at tt: block record, training on the plant, hmargin, then the bathtub table | about 3 to 8 by the machine | non-zero while the `resume` row it prints is not measured |
 | `make lane508` | the lane bench at tt, slow and fast with 508 compared bits (DR14), with the eye over the first and last 127 of them (DR12) | about 140 | as `make lane` |
 | `make rtl-lint`, `make rtl-synth` | Verilator `--lint-only -Wall` and Yosys synthesis of `rx_logic` | under 1 | non-zero on a warning or a failed synthesis |
 | `make model-bench` | the plant's speed in bits per second on one core | under 1 | |
 | `make tables`, `make channel` | regenerate the sizing tables and the channel ladder | a few | |
+| `.venv/bin/python benches/crossed_config.py` | writes `build/crossed/crossed.toml`, each block's shortest bench at the four crossed corners (crossed-corner notes); run a bench there with `signoff sim build/crossed/crossed.toml BENCH --corner ss_cold` | under 1, and about 8 a crossing for its benches | as `signoff sim` |
 
 ## The model and lane benches
 

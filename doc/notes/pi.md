@@ -168,7 +168,7 @@ The curve is shaped by two effects of opposite sign. The input filter turns the 
 
 Less limiting (half the swing, or longer pairs) halves the spread but takes the output below its 250 mV budget at slow, so neither was taken into the block. A mend needs pairs that stay linear at every corner and a gain stage to restore the swing, and it was not attempted here. The mean fit with the present core leaves 0.92 LSB at slow and fast.
 
-The crossed-corner runs (see the crossed-corner notes) separate the passives from the transistors. ff at 1.89 V and -20 C with res and cap high bows like slow (INL 0.91 LSB), while the fast corner, which differs only in the passives, bows the other way (0.92 LSB). ss at 1.71 V and 95 C with the passives low reads 0.18 LSB, against 0.92 LSB at slow, and ff at 1.71 V and 95 C with them low reads 0.14 LSB. This fits the account above, since the filter's swing and the mixing pole both move with the passives. The res and cap corner moves the filter, the loads and the mixing capacitor together, so these runs do not say which of them sets the bow.
+The crossed-corner runs (see the crossed-corner notes, run on 834903c) separate the passives from the transistors. ff at 1.89 V and -20 C with res and cap high bows like slow (INL 0.92 LSB), while the fast corner, which differs only in the passives, bows the other way (0.92 LSB). ss at 1.71 V and 95 C with the passives low reads 0.18 LSB, against 0.90 LSB at slow, and ff at 1.71 V and 95 C with them low reads 0.14 LSB. This fits the account above, since the filter's swing and the mixing pole both move with the passives. The res and cap corner moves the filter, the loads and the mixing capacitor together, so these runs do not say which of them sets the bow.
 
 ## Simulation cost
 
