@@ -94,23 +94,23 @@ No block stops working at a crossing. The word path, the divider, the terminatio
 
 ## The slicer trim, mended
 
-Both slicers' trim ranges were re-centred with fixed units on dp, and the error slicer's units widened from 1.45 to 1.6 um (slicer notes, Trim range at the crossed corners, with the variants tried). `slicer_dc`, `slicer_eslicer` and `wordmap` then ran again at the four crossings and the three locked corners (same calls, working tree on 834903c with the change, 2026-12-22 from 01:17 to 01:29 UTC; wordmap at the crossings with the new slicer delays of each, and at the locked corners with its constants moved to the new error-slicer delays):
+Both slicers' trim ranges were re-centred with fixed units on dp, and the error slicer's units widened from 1.45 to 1.6 um (slicer notes, Trim range at the crossed corners, with the variants tried). `slicer_dc`, `slicer_eslicer` and `wordmap` then ran again at the four crossings and the three locked corners (same calls, working tree on 834903c with the change, 2026-12-22 from 01:17 to 01:29 UTC; wordmap at the crossings with the new slicer delays of each, and at the locked corners with its constants moved to the new error-slicer delays, each at its corner's own temperature):
 
 | Bench | Figure | Budget | ss_cold | ff_hot_lowv | ss_rc_low | ff_rc_high | slow | fast | tt |
 |---|---|---|---|---|---|---|---|---|---|
-| slicer_dc | trim_range_high_mv | at least 60 | 62.5 | 76.7 | 69.9 | 77.6 | 62.5 | 77.6 | 73.1 |
-| slicer_dc | trim_range_neg_mv | at least 60 | 65.7 | 80.5 | 73.5 | 82.9 | 65.7 | 82.9 | 77.6 |
-| slicer_dc | e_trim_range_high_mv | at least 60 | 62.0 | 79.2 | 68.5 | 82.0 | 62.0 | 82.4 | 75.5 |
-| slicer_dc | e_trim_range_neg_mv | at least 60 | 62.3 | 76.7 | 67.8 | 81.0 | 62.3 | 81.4 | 74.5 |
-| slicer_dc | delay_ps |  | 467 | 376 | 495 | 319 | 467 | 319 | 390 |
-| slicer_dc | e_delay_ps |  | 671 | 543 | 721 | 441 | 671 | 441 | 555 |
+| slicer_dc | trim_range_high_mv | at least 60 | 62.5 | 76.7 | 69.9 | 77.6 | 69.9 | 77.6 | 73.1 |
+| slicer_dc | trim_range_neg_mv | at least 60 | 65.7 | 80.5 | 73.5 | 82.9 | 73.5 | 82.9 | 77.6 |
+| slicer_dc | e_trim_range_high_mv | at least 60 | 62.0 | 79.2 | 68.5 | 82.0 | 68.2 | 82.4 | 75.5 |
+| slicer_dc | e_trim_range_neg_mv | at least 60 | 62.3 | 76.7 | 67.8 | 81.0 | 67.5 | 81.4 | 74.5 |
+| slicer_dc | delay_ps |  | 467 | 376 | 495 | 319 | 495 | 319 | 390 |
+| slicer_dc | e_delay_ps |  | 671 | 543 | 721 | 441 | 721 | 441 | 555 |
 | slicer_eslicer | thr_top_pos_mv | at least 160 | 201.8 | 266.7 | 202.1 | 286.6 | 200.6 | 288.5 | 244.1 |
 | slicer_eslicer | thr_top_neg_mv | at least 160 | 186.7 | 246.9 | 185.7 | 265.2 | 184.4 | 267.0 | 225.2 |
-| wordmap | wordmap_errors | 0 | 0 | 0 | 0 | 0 | 0 | not run | 0 |
-| wordmap | words_checked | at least 2 | 2 | 2 | 2 | 2 | 2 | not run | 2 |
-| wordmap | wordmap_load_hold_droop_mv | at most 100 | 5.59 | 8.62 | 9.84 | 3.23 | 9.84 | not run | 4.06 |
-| wordmap | wordmap_load_setup_ps |  | 970 | 1186 | 992 | 1244 | 992 | not run | 1142 |
-| wordmap | wordmap_load_hold_ps |  | 1269 | 1135 | 1300 | 1075 | 1300 | not run | 1178 |
+| wordmap | wordmap_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wordmap | words_checked | at least 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| wordmap | wordmap_load_hold_droop_mv | at most 100 | 5.59 | 8.62 | 9.84 | 3.23 | 9.84 | 3.23 | 4.00 |
+| wordmap | wordmap_load_setup_ps |  | 970 | 1186 | 992 | 1244 | 992 | 1243 | 1140 |
+| wordmap | wordmap_load_hold_ps |  | 1269 | 1135 | 1300 | 1075 | 1300 | 1075 | 1159 |
 
 The least end of either trim is 62.0 mV, at ss_cold. The error slicer decides 15 to 21 ps later than before; the word map still reads every bit right, with the load register's setup at least 970 ps. The rows `slicer_trim_pos_cold`, `slicer_trim_neg_cold`, `eslicer_trim_pos_cold` and `eslicer_trim_neg_cold` hold the four ends at ss_cold in CI.
 
