@@ -235,7 +235,7 @@ A first record took the T/H bandwidth from `th_quad_noise` (1.05 GHz at tt). Tha
 - The first plant evaluated every sample by interpolating the pulse at each cursor and ran at 2.3e4 bits/s. Numpy's call overhead dominated at 20 samples a word, so the cursors are now tabulated per phase level and per slot, and the samples of a word come from one batched product.
 - `einsum` over a table with the channel axis last cost 150 us a word at 300 cursors. The table now keeps the cursor axis last and uses a batched matrix product (19 us).
 - A test record built from an unsigned PRBS array gave 255 for a zero symbol in `2 × bit − 1`. The replay and plant convert bits to floats before forming symbols.
-- The record took each slicer's threshold at trim code 32 as the offset that the plant and the eye add to the slicer's input, so the model's slicers sat at the opposite side of zero from the transistors' by twice their threshold. With the data slicer's threshold at +0.05 mV this moved nothing, but the error slicer's +9.6 mV at tt put its model threshold 19 mV below the transistor's, and the trim the logic found on the model was off by about 8 codes for the lane's error slicer. It showed once the data slicer was centred and its threshold at code 32 became +5 mV: the lane would have taken trims 4 codes from the transistors' zero. `lane.record.slicer_entries` now turns the sign, and `tests/test_record.py` has a known answer (a +5 mV threshold at 2.5 mV a code is nulled at code 34, and +9.6 mV for the error slicer at code 36; a swapped sign gives 30 and 28, a doubled offset 36 and 40). The runs before this change trained the lane's error slicer on the wrong side; no lane row reads the error slicer's decisions.
+- The record took each slicer's threshold at trim code 32 as the offset that the plant and the eye add to the slicer's input, so the model's slicers sat at the opposite side of zero from the transistors' by twice their threshold. With the data slicer's threshold at +0.05 mV this moved nothing, but the error slicer's +9.6 mV at tt put its model threshold 19 mV below the transistor's, which by that arithmetic puts the trim that the logic finds on the model about 8 codes from the transistor's zero (9.6 mV each way at 2.3 mV a code); the old runs' trims were not read back. It showed once the data slicer was centred and its threshold at code 32 became +5 mV: the lane would have taken trims 4 codes from the transistors' zero. `lane.record.slicer_entries` now turns the sign, and `tests/test_record.py` has a known answer (a +5 mV threshold at 2.5 mV a code is nulled at code 34, and +9.6 mV for the error slicer at code 36; a swapped sign gives 30 and 28, a doubled offset 36 and 40). The runs before this change trained the lane's error slicer on the wrong side; no lane row reads the error slicer's decisions.
 - A Gaussian eye exactly at Q = 7.03 is closed at 1e-12 under the ½ P1 + ½ P0 definition, because both tails add at the threshold. The height tests therefore use eyes well inside the contour.
 
 ## Not done
