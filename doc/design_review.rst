@@ -218,7 +218,7 @@ Review of the first lane
      - The block budgets had no rows, so CI never ran their benches. The slicer's noise had never been simulated.
      - margin
      - Every budget of the block table is a project row at three corners. The slicer's noise comes from a decision-statistics run with a seeded source sized by ``.noise``.
-     - rows for termination, CTLE, T/H, summer, bias, tap DAC settling, slicer noise, kickback, trim and threshold range, interpolator DNL, INL, I to Q spacing and steps
+     - rows for termination, CTLE, T/H, summer, bias, tap DAC settling, slicer noise, kickback, trim and threshold range, interpolator DNL, INL, I to Q spacing and steps; the trim range also at ss, 1.71 V and -20 C (``slicer_trim_pos_cold`` and three more), where the crossed-corner runs found it short
      - covered as rows, figures in the results table. Each miss stands in ``signoff/pending``
    * - L10
      - deser5's load register drooped 235 mV in a word at ff 95 C.
