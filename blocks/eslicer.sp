@@ -43,7 +43,7 @@ XMcn2 sn2 dn sn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464
 XMcn3 sn3 dn sn3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=8 mult=8 $ dummy of XMcp3, off
 XMcn4 sn4 dn sn4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16 mult=16 $ dummy of XMcp4, off
 XMcn5 sn5 dn sn5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=32 mult=32 $ dummy of XMcp5, on
-XMcnx vdd dn vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ dummy of XMcpx, off
+XMcnx vdd dn vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ dummy of one XMcpx unit, off; the other fixed units on dp have none, their offset is part of what the trim centres
 
 * TRIM DRIVERS
 * Each driver scales with its bit. A small driver lets dp drag the channel node of

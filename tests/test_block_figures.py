@@ -54,6 +54,11 @@ def test_figures_reach_the_record_in_volts(monkeypatch, tmp_path):
     assert th["th_noise"] == pytest.approx(0.29e-3)
     assert noise == pytest.approx({"ctle_noise": 178e-6, "summer_noise": 0.89e-3})
     assert cpu == pytest.approx(2.0 * len(lane_bench.BLOCK_DECKS))
+    # thresholds of +1.5 mV (data) and -2.0 mV (error) enter the model with their sign
+    # turned, the data slicers' four first; swapped slicers or an unturned sign fail
+    assert slicers["slicer_offset"] == pytest.approx([-1.5e-3] * 4 + [2.0e-3])
+    assert slicers["trim_step"] == pytest.approx(2.5e-3)
+    assert slicers["slicer_noise"] == pytest.approx(0.32e-3)
 
 
 def test_noise_figures_for_the_rows_keep_their_own_decks(monkeypatch, tmp_path):
