@@ -86,27 +86,27 @@ The bathtub is the model's estimate at tt in the same `.ci/run`, on the record t
 
 ## CI time
 
-Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of a7778bd on a clean clone (8 cores) the sign-off runs took 99.8 CPU minutes, 120.8 with the flow and the quad counted at their ceiling, against the 200 CPU minutes that a 2-core CI machine allows, and the whole run 18 minutes of wall time. Every item is within its ceiling. The `.ci/run` of f54831a, with the benches of that time and the same figures as the later run of 5ea20bb, counted 2.3 to 2.9 times more CPU for every item (244 CPU minutes, 47 minutes of wall time on 8 cores at a load of about 8), so the count depends on the machine, and the total stands in `signoff/pending` (`ci_cpu_budget`) until a 2-core CI machine's own count is known.
+Every deck ends by printing its ngspice process's own CPU seconds (`benches/cpu_seconds.sh`), and every command bench prints its own and its children's when it exits, so `make check` sums each item of the CI budget from the processes' own CPU time and takes the total from the CPU time of all sign-off processes. In the `.ci/run` of a7778bd on a clean clone (8 cores) the sign-off runs took 99.8 CPU minutes, 120.8 with the flow and the quad counted at their ceiling, against the 200 CPU minutes that a 2-core CI machine allows, and the whole run 18 minutes of wall time. Every item is within its ceiling. The `.ci/run` of f54831a, with the benches of that time and the same figures as the later run of 5ea20bb, counted 2.3 to 2.9 times more CPU for every item (244 CPU minutes, 47 minutes of wall time on 8 cores at a load of about 8), so the count depends on the machine. The `.ci/run` of a88ffd0 on a clean clone (8 cores, another machine), with the same benches and the same lane, model and worst row figures, counted 195.2 CPU minutes, 216.2 with the flow and the quad, over the ceilings in seven items, and took 38 minutes of wall time. The total stands in `signoff/pending` (`ci_cpu_budget`) until a 2-core CI machine's own count is known.
 
-| Item, CPU minutes over tt, slow and fast | a7778bd | f54831a | Ceiling |
-|---|---|---|---|
-| model bench | 9.3 | 21.7 | 24 |
-| lane bench | 31.7 | **68.7** | 33 |
-| hmargin fault (three model benches) | 7.5 | 15.5 | 24 |
-| the record's block decks in their own benches (th_quad_tran, th_quad_noise, ctle_noise, summer_tap, slicer_dc, slicer_eslicer, slicer_noise) | 9.6 | **22.5** | 12 |
-| pi_phase | 10.4 | **30.6** | 15 |
-| pi_step | 5.4 | **15.6** | 9 |
-| thskew | 5.3 | **13.9** | 9 |
-| wordmap | 3.3 | **9.7** | 6 |
-| slicer and tapdac mismatch runs | 5.0 | **13.3** | 12 |
-| every other block bench | 9.1 | **24.4** | 15 |
-| logic bench and the logic fault | 2.7 | 7.3 | 12 |
-| reset bench and the ctle fault | 0.0 | 0.1 | 1 |
-| signoff's own processes and the posts | 0.5 | 1.1 | |
-| flow and the quad's configuration, not built, at their ceiling | 21 | 21 | 21 |
-| total | 120.8 | **265.3** | 200 |
+| Item, CPU minutes over tt, slow and fast | a7778bd | a88ffd0 | f54831a | Ceiling |
+|---|---|---|---|---|
+| model bench | 9.3 | 16.6 | 21.7 | 24 |
+| lane bench | 31.7 | **56.0** | **68.7** | 33 |
+| hmargin fault (three model benches) | 7.5 | 14.0 | 15.5 | 24 |
+| the record's block decks in their own benches (th_quad_tran, th_quad_noise, ctle_noise, summer_tap, slicer_dc, slicer_eslicer, slicer_noise) | 9.6 | **16.7** | **22.5** | 12 |
+| pi_phase | 10.4 | **23.8** | **30.6** | 15 |
+| pi_step | 5.4 | **12.6** | **15.6** | 9 |
+| thskew | 5.3 | **13.2** | **13.9** | 9 |
+| wordmap | 3.3 | **6.5** | **9.7** | 6 |
+| slicer and tapdac mismatch runs | 5.0 | 11.8 | **13.3** | 12 |
+| every other block bench | 9.1 | **17.8** | **24.4** | 15 |
+| logic bench and the logic fault | 2.7 | 5.3 | 7.3 | 12 |
+| reset bench and the ctle fault | 0.0 | 0.1 | 0.1 | 1 |
+| signoff's own processes and the posts | 0.5 | 0.8 | 1.1 | |
+| flow and the quad's configuration, not built, at their ceiling | 21 | 21 | 21 | 21 |
+| total | 120.8 | **216.2** | **265.3** | 200 |
 
-The lane costs 1.81 to 2.16 CPU s a simulated bit over its 228 bits in the run of a7778bd, and 3.7 to 4.3 in that of f54831a (lane notes, The cost of a simulated bit), against the 2 CPU s and 6 CPU minutes a corner of `lane_speed`. The lane bench sits 1.3 CPU minutes under its ceiling in the faster run. The cuts to pi_phase, pi_step, thskew and wordmap took out what no measurement read and left their costs within a few per cent, because nearly all they simulate is read or is settling at slow (pi, th_quad and deser notes). The slicer benches and track_guard, ctle_tran and div5_start came down by a fifth to a half.
+The lane costs 1.81 to 2.16 CPU s a simulated bit over its 228 bits in the run of a7778bd, 2.70 to 3.34 in that of a88ffd0, and 3.7 to 4.3 in that of f54831a (lane notes, The cost of a simulated bit), against the 2 CPU s and 6 CPU minutes a corner of `lane_speed`. The lane bench sits 1.3 CPU minutes under its ceiling in the faster run. The cuts to pi_phase, pi_step, thskew and wordmap took out what no measurement read and left their costs within a few per cent, because nearly all they simulate is read or is settling at slow (pi, th_quad and deser notes). The slicer benches and track_guard, ctle_tran and div5_start came down by a fifth to a half.
 
 ## Set-up and use
 
